@@ -1,0 +1,86 @@
+# SPICE deck rendering
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
+SUPPLY_LEVELS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "gnd", "VNB": "gnd"}
+EDGE_START_S = 50e-12
+STEPS_PER_EDGE = 30
+
+
+class DeckError(Exception):
+    pass
+
+
+@dataclass
+class Deck:
+    name: str
+    text: str
+    raw: str = "out.raw"
+    meta: dict = field(default_factory=dict)
+
+
+@dataclass(frozen=True)
+class Point:
+    slew: float      # 20-80 % input transition, seconds
+    load: float      # farads
+    edge: str        # input edge, "rise" or "fall"
+
+
+def render(template, **fields):
+    path = TEMPLATES / template
+    if not path.is_file():
+        raise DeckError(f"no deck template {path}")
+    try:
+        return Template(path.read_text()).substitute(**fields)
+    except (KeyError, ValueError) as error:
+        raise DeckError(f"template {template}: missing or bad field {error}") from error
+
+
+def supply_lines(supplies, vdd):
+    lines = []
+    for port in supplies:
+        if port not in SUPPLY_LEVELS:
+            raise DeckError(f"unknown supply port {port}")
+        level = vdd if SUPPLY_LEVELS[port] == "vdd" else 0.0
+        lines.append(f"V{port} {port} 0 {level:g}")
+    return "\n".join(lines)
+
+
+def ramp_time(slew, low=0.2, high=0.8):
+    """Full 0-100 % time of a straight ramp whose low-high time is slew."""
+    return slew / (high - low)
+
+
+def time_settings(point, drive_ohms):
+    """Step and stop time of one transient.
+
+    The step follows the faster of the input ramp and the expected output edge, and
+    the stop time leaves ten output time constants after the ramp.
+    """
+    ramp = ramp_time(point.slew)
+    output_edge = max(5e-12, drive_ohms * point.load)
+    step = max(0.05e-12, min(ramp, output_edge) / STEPS_PER_EDGE)
+    stop = EDGE_START_S + ramp + 0.5e-9 + 10 * output_edge
+    return step, stop
+
+
+def pulse(edge, vdd, slew):
+    ramp = ramp_time(slew)
+    low, high = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+    return f"{low:g} {high:g} {EDGE_START_S:g} {ramp:g} {ramp:g} 1 2"
+
+
+def transient_runs(source, points, vdd, saves, drive_ohms, step_scale=1.0):
+    lines = []
+    for point in points:
+        step, stop = time_settings(point, drive_ohms)
+        step *= step_scale
+        lines += [
+            f"alter @{source}[pulse] = [ {pulse(point.edge, vdd, point.slew)} ]",
+            f"alter @cload[capacitance] = {point.load:g}",
+            f"tran {step:g} {stop:g} 0 {step:g}",
+            f"write out.raw {' '.join(saves)}",
+        ]
+    return "\n".join(lines)

@@ -1,0 +1,215 @@
+# Kit access
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+LIBRARY = "sky130_fd_sc_hd"
+DEVICE_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt")
+
+HEADER_ATTRIBUTES = (
+    "delay_model", "time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
+    "pulling_resistance_unit", "capacitive_load_unit", "default_operating_conditions",
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library", "nom_process", "nom_temperature", "nom_voltage",
+)
+
+UNIT_SCALE = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ms": 1e-3, "s": 1.0,
+              "ff": 1e-15, "pf": 1e-12, "nf": 1e-9, "uf": 1e-6, "f": 1.0,
+              "mv": 1e-3, "v": 1.0}
+
+
+class KitError(Exception):
+    pass
+
+
+def _unquote(value):
+    return str(value).strip().strip('"')
+
+
+def unit_seconds(text):
+    """Seconds in a Liberty time unit such as "1ns"."""
+    match = re.fullmatch(r"\s*([0-9.eE+-]+)\s*([a-zA-Z]+)\s*", _unquote(text))
+    if not match or match.group(2).lower() not in UNIT_SCALE:
+        raise KitError(f"cannot read the unit {text!r}")
+    return float(match.group(1)) * UNIT_SCALE[match.group(2).lower()]
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    temperature: float
+    voltage: float
+
+    @classmethod
+    def from_lib_name(cls, name):
+        match = re.fullmatch(r"(tt|ss|ff|sf|fs)_(n?)(\d+)C_(\d)v(\d\d)", name)
+        if not match:
+            raise KitError(f"'{name}' is not a corner name of the form tt_025C_1v80")
+        process, minus, temp, volts, hundredths = match.groups()
+        temperature = -float(temp) if minus else float(temp)
+        return cls(name, process, temperature, int(volts) + int(hundredths) / 100)
+
+
+@dataclass
+class LibertyHeader:
+    """The kit Liberty's library-level values that a written library repeats."""
+    library_name: str
+    attributes: dict
+    operating_conditions: dict
+    voltage_maps: dict
+    time_unit_s: float
+    cap_unit_f: float
+
+    def threshold(self, name):
+        return float(self.attributes[name]) / 100.0
+
+
+@dataclass
+class Kit:
+    name: str
+    root: Path
+    library: str = LIBRARY
+
+    @classmethod
+    def find(cls, name=None, pdk_root=None):
+        pdk_root = pdk_root or os.environ.get("PDK_ROOT")
+        if not pdk_root:
+            raise KitError("PDK_ROOT is not set; point it at the folder that holds sky130A")
+        name = name or os.environ.get("PDK") or "sky130A"
+        root = Path(pdk_root) / name
+        if not root.is_dir():
+            raise KitError(f"no kit '{name}' under PDK_ROOT ({root} is missing)")
+        kit = cls(name, root)
+        for path in (kit.combined / "sky130.lib.spice", kit.cell_spice, kit.lef):
+            if not path.is_file():
+                raise KitError(f"kit '{name}' lacks {path}")
+        return kit
+
+    @property
+    def combined(self):
+        return self.root / "libs.tech" / "combined"
+
+    @property
+    def reference(self):
+        return self.root / "libs.ref" / self.library
+
+    @property
+    def cell_spice(self):
+        return self.reference / "spice" / f"{self.library}.spice"
+
+    @property
+    def lef(self):
+        return self.reference / "lef" / f"{self.library}.lef"
+
+    def liberty(self, lib_name):
+        path = self.reference / "lib" / f"{self.library}__{lib_name}.lib"
+        if not path.is_file():
+            raise KitError(f"kit '{self.name}' has no Liberty for '{lib_name}' ({path})")
+        return path
+
+    def cell_areas(self, cells):
+        """Cell areas in um2 from the kit's LEF (SIZE w BY h)."""
+        wanted = set(cells)
+        areas = {}
+        macro = None
+        with open(self.lef) as lef:
+            for line in lef:
+                words = line.split()
+                if len(words) >= 2 and words[0] == "MACRO":
+                    macro = words[1] if words[1] in wanted else None
+                elif macro and words[:1] == ["SIZE"]:
+                    areas[macro] = float(words[1]) * float(words[3])
+                    macro = None
+        missing = sorted(wanted - set(areas))
+        if missing:
+            raise KitError(f"no SIZE in {self.lef} for {', '.join(missing)}")
+        return areas
+
+
+class KitLiberty:
+    """The kit's Liberty for one corner: its header and the groups of some cells.
+
+    Table values read here serve comparisons only.
+    """
+
+    def __init__(self, kit, lib_name, cells):
+        from liberty.parser import LibertyParser
+
+        self.path = kit.liberty(lib_name)
+        wanted = set(cells)
+        parser = LibertyParser()
+        parser.set_cell_name_filter(lambda name: _unquote(name) in wanted)
+        try:
+            library = parser.parse_liberty(self.path.read_text())
+        except Exception as error:
+            raise KitError(f"cannot parse {self.path}: {error}") from error
+        self.cells = {_unquote(group.args[0]): group for group in library.get_groups("cell")}
+        missing = sorted(wanted - set(self.cells))
+        if missing:
+            raise KitError(f"{self.path} has no cell {', '.join(missing)}")
+        self.header = self._header(library)
+
+    def _header(self, library):
+        attributes = {}
+        for name in HEADER_ATTRIBUTES:
+            value = library.get_attribute(name)
+            if value is None:
+                raise KitError(f"{self.path} has no '{name}'")
+            attributes[name] = value
+        conditions_name = _unquote(attributes["default_operating_conditions"])
+        group = library.get_group("operating_conditions", conditions_name)
+        conditions = {"name": conditions_name}
+        for key in ("process", "voltage", "temperature", "tree_type"):
+            conditions[key] = group[key]
+        voltage_maps = {}
+        for attribute in library.attributes:
+            if attribute.name == "voltage_map":
+                name, volts = attribute.value
+                voltage_maps[_unquote(name)] = float(volts)
+        load_value, load_unit = library.get_attribute("capacitive_load_unit")
+        cap_unit = float(load_value) * UNIT_SCALE[_unquote(load_unit).lower()]
+        return LibertyHeader(
+            library_name=_unquote(library.args[0]),
+            attributes=attributes,
+            operating_conditions=conditions,
+            voltage_maps=voltage_maps,
+            time_unit_s=unit_seconds(attributes["time_unit"]),
+            cap_unit_f=cap_unit,
+        )
+
+    def cell(self, name):
+        return self.cells[name]
+
+    def function(self, cell, pin):
+        group = self.cells[cell].get_group("pin", pin)
+        if group is None or group.get_attribute("function") is None:
+            return None
+        return _unquote(group["function"])
+
+    def _timing(self, cell, output, related_pin):
+        pin = self.cells[cell].get_group("pin", output)
+        if pin is None:
+            raise KitError(f"{cell} has no pin {output} in {self.path}")
+        for timing in pin.get_groups("timing"):
+            if _unquote(timing["related_pin"]) == related_pin:
+                return timing
+        raise KitError(f"{cell} has no timing from {related_pin} to {output} in {self.path}")
+
+    def indices(self, cell, output, related_pin):
+        """Slew and load indices of the arc's cell_rise table, in seconds and farads."""
+        table = self._timing(cell, output, related_pin).get_group("cell_rise")
+        slews = np.array(table.get_array("index_1")).ravel() * self.header.time_unit_s
+        loads = np.array(table.get_array("index_2")).ravel() * self.header.cap_unit_f
+        return slews, loads
+
+    def table(self, cell, output, related_pin, kind):
+        """A kit table (cell_rise, cell_fall, rise_transition, fall_transition) in seconds."""
+        group = self._timing(cell, output, related_pin).get_group(kind)
+        return np.array(group.get_array("values")) * self.header.time_unit_s

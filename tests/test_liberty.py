@@ -1,0 +1,353 @@
+# Liberty writer tests
+import dataclasses
+import subprocess
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from observedsigma.kit import Kit, KitLiberty
+from observedsigma.liberty import (
+    Arc, Cell, LibertyError, Pin, build_library, read_back, write_library,
+)
+
+NS = 1e-9
+PF = 1e-12
+SUPPLIES = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
+THRESHOLDS = (
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library",
+)
+
+
+@pytest.fixture(scope="module")
+def header():
+    print("reading the kit header of tt_025C_1v80")
+    return KitLiberty(Kit.find(), "tt_025C_1v80", ["sky130_fd_sc_hd__inv_1"]).header
+
+
+def _table(base, rows, columns):
+    """A table whose entries all differ, in seconds."""
+    steps = np.arange(rows)[:, None] * 7.3e-12 + np.arange(columns)[None, :] * 1.9e-12
+    return base + steps + np.arange(rows * columns).reshape(rows, columns) * 0.011e-12
+
+
+def _arc(related_pin, sense, when="", sdf_cond="", rows=3, columns=4):
+    return Arc(
+        related_pin=related_pin,
+        timing_sense=sense,
+        when=when,
+        sdf_cond=sdf_cond,
+        index_1=np.geomspace(0.01, 1.5, rows) * NS,
+        index_2=np.geomspace(0.0005, 0.1666, columns) * PF,
+        cell_rise=_table(24.0063e-12, rows, columns),
+        cell_fall=_table(20.6305e-12, rows, columns),
+        rise_transition=_table(17.7745e-12, rows, columns),
+        fall_transition=_table(14.3751e-12, rows, columns),
+    )
+
+
+def _input(name, capacitance):
+    return Pin(name, "input", capacitance=capacitance,
+               rise_capacitance=capacitance * 1.03, fall_capacitance=capacitance * 0.97)
+
+
+def _inverter():
+    output = Pin("Y", "output", function="!A", max_capacitance=0.1658e-12,
+                 arcs=[_arc("A", "negative_unate")])
+    return Cell("demo_inv", 3.7536, [_input("A", 2.3671e-15), output], dict(SUPPLIES))
+
+
+def _nand():
+    arcs = [
+        _arc("A", "negative_unate", "B", "B == 1'b1", rows=2, columns=3),
+        _arc("B", "negative_unate", "A", "A == 1'b1", rows=2, columns=3),
+    ]
+    output = Pin("Y", "output", function="(!A) | (!B)", max_capacitance=0.1666e-12, arcs=arcs)
+    return Cell("demo_nand2", 3.7536, [_input("A", 2.315e-15), _input("B", 2.324e-15), output],
+                dict(SUPPLIES))
+
+
+@pytest.fixture(scope="module")
+def written(header, tmp_path_factory):
+    path = tmp_path_factory.mktemp("liberty") / "demo.lib"
+    print(f"writing {path} and reading it back with OpenSTA")
+    return write_library(path, "demo", header, [_inverter(), _nand()])
+
+
+def _values(group, key):
+    return np.asarray(group.get_array(key), dtype=float)
+
+
+# Round trip
+
+def test_read_back_passes(written):
+    print(f"reading {written} back a second time")
+    read_back(written)
+
+
+def test_tables_round_trip(written):
+    library = parse_liberty(written.read_text())
+    inverter = _inverter()
+    arc = inverter.pins[1].arcs[0]
+
+    print("checking the inverter tables in ns and the indices")
+    timing = library.get_group("cell", "demo_inv").get_group("pin", "Y").get_group("timing")
+    assert timing["timing_sense"] == "negative_unate"
+    assert timing["timing_type"] == "combinational"
+    assert "when" not in timing and "sdf_cond" not in timing
+    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        table = timing.get_group(kind)
+        assert table.args == ["delay_3x4"]
+        np.testing.assert_allclose(_values(table, "values"), getattr(arc, kind) / NS, rtol=1e-9)
+        np.testing.assert_allclose(_values(table, "index_1").ravel(), arc.index_1 / NS, rtol=1e-9)
+        np.testing.assert_allclose(_values(table, "index_2").ravel(), arc.index_2 / PF, rtol=1e-9)
+    corner = _values(timing.get_group("cell_rise"), "values")[2, 3]
+    assert corner == pytest.approx(arc.cell_rise[2, 3] / NS, rel=1e-9)
+
+    print("checking capacitances in pF")
+    pin = library.get_group("cell", "demo_inv").get_group("pin", "A")
+    assert pin["capacitance"] == pytest.approx(2.3671e-3, rel=1e-9)
+    assert pin["rise_capacitance"] == pytest.approx(2.3671e-3 * 1.03, rel=1e-9)
+    assert pin["fall_capacitance"] == pytest.approx(2.3671e-3 * 0.97, rel=1e-9)
+    assert pin["direction"] == "input"
+    output = library.get_group("cell", "demo_inv").get_group("pin", "Y")
+    assert output["max_capacitance"] == pytest.approx(0.1658, rel=1e-9)
+    assert output["function"] == "!A"
+
+
+def test_conditions_round_trip(written):
+    library = parse_liberty(written.read_text())
+    output = library.get_group("cell", "demo_nand2").get_group("pin", "Y")
+
+    print("checking when, sdf_cond and timing_sense of both nand2 arcs")
+    timings = {timing["related_pin"].value: timing for timing in output.get_groups("timing")}
+    assert sorted(timings) == ["A", "B"]
+    assert timings["A"]["when"] == "B" and timings["B"]["when"] == "A"
+    assert timings["A"]["sdf_cond"] == "B == 1'b1"
+    assert timings["B"]["sdf_cond"] == "A == 1'b1"
+    for timing in timings.values():
+        assert timing["timing_sense"] == "negative_unate"
+        assert timing.get_group("cell_fall").args == ["delay_2x3"]
+    nand = _nand()
+    np.testing.assert_allclose(_values(timings["B"].get_group("fall_transition"), "values"),
+                               nand.pins[2].arcs[1].fall_transition / NS, rtol=1e-9)
+
+
+def test_templates_and_supplies(written):
+    library = parse_liberty(written.read_text())
+
+    print("checking one template per table shape")
+    templates = {group.args[0]: group for group in library.get_groups("lu_table_template")}
+    assert sorted(templates) == ["delay_2x3", "delay_3x4"]
+    template = templates["delay_3x4"]
+    assert template["variable_1"] == "input_net_transition"
+    assert template["variable_2"] == "total_output_net_capacitance"
+    np.testing.assert_array_equal(_values(template, "index_1").ravel(), [1, 2, 3])
+    np.testing.assert_array_equal(_values(template, "index_2").ravel(), [1, 2, 3, 4])
+
+    print("checking pg_pin groups and related supplies")
+    cell = library.get_group("cell", "demo_nand2")
+    assert cell["area"] == pytest.approx(3.7536)
+    bias = {group.args[0].value: group.get("related_bias_pin") for group in cell.get_groups("pg_pin")}
+    assert bias == {"VGND": "VNB", "VNB": None, "VPB": None, "VPWR": "VPB"}
+    for group in cell.get_groups("pg_pin"):
+        assert group["voltage_name"] == group.args[0].value
+        assert group["pg_type"] == SUPPLIES[group.args[0].value]
+    for pin in cell.get_groups("pin"):
+        assert pin["related_power_pin"] == "VPWR"
+        assert pin["related_ground_pin"] == "VGND"
+
+
+def test_header_matches_kit(written, header):
+    library = parse_liberty(written.read_text())
+
+    print("checking units, thresholds and operating conditions against the kit")
+    assert library["delay_model"] == "table_lookup"
+    assert library["time_unit"] == "1ns"
+    assert library["capacitive_load_unit"][0] == 1.0
+    assert str(library["capacitive_load_unit"][1]).strip('"') == "pf"
+    for name in THRESHOLDS + ("nom_process", "nom_temperature", "nom_voltage"):
+        assert library[name] == pytest.approx(float(header.attributes[name])), name
+
+    conditions = header.operating_conditions
+    assert library["default_operating_conditions"] == conditions["name"]
+    group = library.get_group("operating_conditions", conditions["name"])
+    for key in ("process", "voltage", "temperature"):
+        assert group[key] == pytest.approx(float(conditions[key])), key
+    assert group["tree_type"] == conditions["tree_type"]
+
+    maps = {str(name).strip('"'): volts for name, volts in library.get_attributes("voltage_map")}
+    assert maps == pytest.approx(header.voltage_maps)
+
+
+def test_yosys_reads(written):
+    print(f"reading {written} with Yosys")
+    result = subprocess.run(["yosys", "-p", f"read_liberty -lib {written}"],
+                            capture_output=True, text=True, timeout=120)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "Warning" not in output and "ERROR" not in output, output
+    assert "Imported 2 cell types" in output
+
+
+# Values the writer refuses
+
+def _with_arc(cell, **changes):
+    output = cell.pins[-1]
+    arcs = [dataclasses.replace(output.arcs[0], **changes)] + output.arcs[1:]
+    pins = cell.pins[:-1] + [dataclasses.replace(output, arcs=arcs)]
+    return dataclasses.replace(cell, pins=pins)
+
+
+def _with_pin(cell, index, **changes):
+    pins = list(cell.pins)
+    pins[index] = dataclasses.replace(pins[index], **changes)
+    return dataclasses.replace(cell, pins=pins)
+
+
+def _nan_table():
+    table = _table(20e-12, 3, 4)
+    table[1, 2] = np.nan
+    return table
+
+
+def _inf_table():
+    table = _table(20e-12, 3, 4)
+    table[2, 3] = np.inf
+    return table
+
+
+BAD_CELLS = {
+    "nan in cell_fall": lambda: _with_arc(_inverter(), cell_fall=_nan_table()),
+    "inf in rise_transition": lambda: _with_arc(_inverter(), rise_transition=_inf_table()),
+    "one row too many": lambda: _with_arc(_inverter(), cell_rise=_table(20e-12, 4, 4)),
+    "one row too few": lambda: _with_arc(_inverter(), cell_rise=_table(20e-12, 2, 4)),
+    "one column too many": lambda: _with_arc(_inverter(), fall_transition=_table(20e-12, 3, 5)),
+    "one column too few": lambda: _with_arc(_inverter(), fall_transition=_table(20e-12, 3, 3)),
+    "flat table": lambda: _with_arc(_inverter(), cell_rise=_table(20e-12, 3, 4).ravel()),
+    "index_1 repeats a value": lambda: _with_arc(
+        _inverter(), index_1=np.array([0.01, 0.05, 0.05]) * NS),
+    "index_2 decreases": lambda: _with_arc(
+        _inverter(), index_2=np.array([0.0005, 0.002, 0.0019, 0.03]) * PF),
+    "input without capacitance": lambda: _with_pin(_inverter(), 0, capacitance=None),
+    "input without rise_capacitance": lambda: _with_pin(_inverter(), 0, rise_capacitance=None),
+    "input without fall_capacitance": lambda: _with_pin(_inverter(), 0, fall_capacitance=None),
+    "input capacitance nan": lambda: _with_pin(_inverter(), 0, capacitance=float("nan")),
+    "output without function": lambda: _with_pin(_inverter(), 1, function=None),
+    "output with empty function": lambda: _with_pin(_inverter(), 1, function=""),
+    "function names a missing pin": lambda: _with_pin(_inverter(), 1, function="!C"),
+    "output without max_capacitance": lambda: _with_pin(_inverter(), 1, max_capacitance=None),
+    "output without arcs": lambda: _with_pin(_inverter(), 1, arcs=[]),
+    "when names a missing pin": lambda: _with_arc(_nand(), when="C", sdf_cond="C == 1'b1"),
+    "when names the related pin": lambda: _with_arc(_nand(), when="A", sdf_cond="A == 1'b1"),
+    "when names the output": lambda: _with_arc(_nand(), when="B&Y", sdf_cond="B == 1'b1"),
+    "sdf_cond without when": lambda: _with_arc(_nand(), when=""),
+    "when without sdf_cond": lambda: _with_arc(_nand(), sdf_cond=""),
+    "related pin missing": lambda: _with_arc(_inverter(), related_pin="B"),
+    "unknown timing_sense": lambda: _with_arc(_inverter(), timing_sense="non_unate"),
+    "unknown direction": lambda: _with_pin(_inverter(), 0, direction="inout"),
+    "input with an arc": lambda: _with_pin(_inverter(), 0, arcs=[_arc("A", "negative_unate")]),
+    "cell without VPWR": lambda: dataclasses.replace(
+        _inverter(), supplies={"VGND": "primary_ground", "VNB": "pwell"}),
+    "cell without bias pin": lambda: dataclasses.replace(
+        _inverter(), supplies={"VGND": "primary_ground", "VPWR": "primary_power"}),
+    "supply without voltage_map": lambda: dataclasses.replace(
+        _inverter(), supplies=dict(SUPPLIES, VDDX="primary_power")),
+    "area nan": lambda: dataclasses.replace(_inverter(), area=float("nan")),
+}
+
+
+@pytest.mark.parametrize("case", sorted(BAD_CELLS))
+def test_build_refuses(header, case):
+    print(f"building with {case}")
+    with pytest.raises(LibertyError) as error:
+        build_library("demo", header, [BAD_CELLS[case]()])
+    print(f"  refused: {error.value}")
+
+
+def test_build_refuses_repeated_cell(header):
+    print("building with the same cell twice")
+    with pytest.raises(LibertyError, match="repeats a cell"):
+        build_library("demo", header, [_inverter(), _inverter()])
+
+
+def test_build_refuses_empty_library(header):
+    print("building a library without cells")
+    with pytest.raises(LibertyError, match="no cells"):
+        build_library("demo", header, [])
+
+
+def test_write_refuses_before_writing(header, tmp_path):
+    path = tmp_path / "refused.lib"
+    print(f"writing a library with a nan table to {path}")
+    with pytest.raises(LibertyError, match="not finite"):
+        write_library(path, "demo", header, [_with_arc(_inverter(), cell_fall=_nan_table())])
+    assert not path.exists()
+
+
+# Read-back failures
+
+def test_read_back_without_sta(written):
+    print("reading back with a missing OpenSTA")
+    with pytest.raises(LibertyError, match="nokit-sta-missing"):
+        read_back(written, sta="nokit-sta-missing")
+
+
+def test_read_back_missing_file(tmp_path):
+    print("reading back a file that does not exist")
+    with pytest.raises(LibertyError, match="does not exist"):
+        read_back(tmp_path / "absent.lib")
+
+
+def test_read_back_garbled(tmp_path):
+    path = tmp_path / "garbled.lib"
+    path.write_text('library ("garbled") {\n  cell ("demo_inv") {\n    area : ;\n    pin (A {\n')
+    print(f"reading back the garbled {path}")
+    with pytest.raises(LibertyError, match="Error") as error:
+        read_back(path)
+    print(f"  refused: {error.value}")
+
+
+def test_read_back_warning(header, tmp_path):
+    library = build_library("demo", header, [_inverter()])
+    timing = library.get_group("cell", "demo_inv").get_group("pin", "Y").get_group("timing")
+    timing["timing_sense"] = "sideways"
+    path = tmp_path / "warning.lib"
+    path.write_text(str(library) + "\n")
+    print(f"reading back {path}, which OpenSTA warns about")
+    with pytest.raises(LibertyError, match="Warning.*sideways") as error:
+        read_back(path)
+    print(f"  refused: {error.value}")
+
+
+def _fake_sta(tmp_path, body):
+    program = tmp_path / "fake-sta"
+    program.write_text("#!/bin/sh\n" + body + "\n")
+    program.chmod(0o755)
+    return str(program)
+
+
+def test_read_back_unlisted_cell(written, tmp_path):
+    sta = _fake_sta(tmp_path, 'echo "readback cell demo_inv"')
+    print("reading back with a stand-in OpenSTA that lists only demo_inv")
+    with pytest.raises(LibertyError, match="did not list demo_nand2"):
+        read_back(written, sta=sta)
+
+
+def test_read_back_exit_status(written, tmp_path):
+    lines = 'echo "readback cell demo_inv"\necho "readback cell demo_nand2"\nexit 3'
+    sta = _fake_sta(tmp_path, lines)
+    print("reading back with a stand-in OpenSTA that lists both cells and exits with 3")
+    with pytest.raises(LibertyError, match="exited with 3"):
+        read_back(written, sta=sta)
+
+
+def test_read_back_fake_listing_passes(written, tmp_path):
+    lines = 'echo "readback cell demo_inv"\necho "readback cell demo_nand2"'
+    sta = _fake_sta(tmp_path, lines)
+    print("reading back with a stand-in OpenSTA that lists both cells and exits with 0")
+    read_back(written, sta=sta)
