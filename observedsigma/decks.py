@@ -7,6 +7,7 @@ TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 SUPPLY_LEVELS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "gnd", "VNB": "gnd"}
 EDGE_START_S = 50e-12
 STEPS_PER_EDGE = 30
+RAMP_SEGMENTS = 10
 
 
 class DeckError(Exception):
@@ -56,20 +57,26 @@ def ramp_time(slew, low=0.2, high=0.8):
 def time_settings(point, drive_ohms):
     """Step and stop time of one transient.
 
-    The step follows the faster of the input ramp and the expected output edge, and
-    the stop time leaves ten output time constants after the ramp.
+    The step follows the expected output edge, or a twentieth of the input ramp where
+    that is longer, because a slow ramp slows the output too. The ramp itself is
+    resolved by the breakpoints of its piecewise-linear source.
     """
     ramp = ramp_time(point.slew)
     output_edge = max(5e-12, drive_ohms * point.load)
-    step = max(0.05e-12, min(ramp, output_edge) / STEPS_PER_EDGE)
+    step = max(output_edge, ramp / 20) / STEPS_PER_EDGE
     stop = EDGE_START_S + ramp + 0.5e-9 + 10 * output_edge
     return step, stop
 
 
-def pulse(edge, vdd, slew):
+def ramp_source(edge, vdd, slew):
+    """PWL values of a straight ramp, with a vertex every tenth of the swing."""
     ramp = ramp_time(slew)
     low, high = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
-    return f"{low:g} {high:g} {EDGE_START_S:g} {ramp:g} {ramp:g} 1 2"
+    pairs = [(0.0, low)]
+    for step in range(RAMP_SEGMENTS + 1):
+        fraction = step / RAMP_SEGMENTS
+        pairs.append((EDGE_START_S + fraction * ramp, low + fraction * (high - low)))
+    return " ".join(f"{time:.6g} {volts:.6g}" for time, volts in pairs)
 
 
 def transient_runs(source, points, vdd, saves, drive_ohms, step_scale=1.0):
@@ -78,7 +85,7 @@ def transient_runs(source, points, vdd, saves, drive_ohms, step_scale=1.0):
         step, stop = time_settings(point, drive_ohms)
         step *= step_scale
         lines += [
-            f"alter @{source}[pulse] = [ {pulse(point.edge, vdd, point.slew)} ]",
+            f"alter @{source}[pwl] = [ {ramp_source(point.edge, vdd, point.slew)} ]",
             f"alter @cload[capacitance] = {point.load:g}",
             f"tran {step:g} {stop:g} 0 {step:g}",
             f"write out.raw {' '.join(saves)}",

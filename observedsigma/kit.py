@@ -185,18 +185,24 @@ class KitLiberty:
         )
 
     def cell(self, name):
+        if name not in self.cells:
+            raise KitError(f"{name} was not read from {self.path}")
         return self.cells[name]
 
+    def _pin(self, cell, pin):
+        found = [group for group in self.cell(cell).get_groups("pin") if _unquote(group.args[0]) == pin]
+        if len(found) != 1:
+            raise KitError(f"{cell} has no pin {pin} in {self.path}")
+        return found[0]
+
     def function(self, cell, pin):
-        group = self.cells[cell].get_group("pin", pin)
-        if group is None or group.get_attribute("function") is None:
+        group = self._pin(cell, pin)
+        if group.get_attribute("function") is None:
             return None
         return _unquote(group["function"])
 
     def _timing(self, cell, output, related_pin):
-        pin = self.cells[cell].get_group("pin", output)
-        if pin is None:
-            raise KitError(f"{cell} has no pin {output} in {self.path}")
+        pin = self._pin(cell, output)
         for timing in pin.get_groups("timing"):
             if _unquote(timing["related_pin"]) == related_pin:
                 return timing

@@ -12,8 +12,8 @@ from .cells import characterise_logic, read_cell_list
 from .kit import Corner, Kit, KitLiberty
 
 DRIVE_OHMS = 20e3
-CHARGE_SLEW_INDEX = 0
 REFINE_ROUNDS = 3
+POINTS_PER_DECK = 40
 ARC_ERROR_PCT = 5.0
 ARC_ERROR_S = 2e-12
 
@@ -40,7 +40,7 @@ def arc_deck(info, arc, points, models_path, netlist_path, corner, step_scale=1.
     inputs = []
     for pin in info.inputs:
         if pin == arc.input:
-            inputs.append(f"V{pin} {pin} 0 PULSE({decks.pulse('rise', vdd, points[0].slew)})")
+            inputs.append(f"V{pin} {pin} 0 PWL({decks.ramp_source('rise', vdd, points[0].slew)})")
         else:
             inputs.append(f"V{pin} {pin} 0 {vdd if side[pin] else 0.0:g}")
     saves = [f"v({arc.input})", f"v({arc.output})", f"i(v{arc.input})"]
@@ -104,24 +104,23 @@ def _branch(plot, pin):
 PG_TYPES = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
 
 
-def build_decks(infos, kit_lib, models_path, netlists, corner, step_scale=1.0, with_measure=False,
-                indices=None):
-    """One deck an arc and input edge, holding every table point."""
+def half_bound(value):
+    """Half the arc bound (5 % or 2 ps, whichever is larger) around a simulated value."""
+    return 0.5 * max(ARC_ERROR_PCT / 100 * abs(value), ARC_ERROR_S)
+
+
+def point_decks(info, arc, wanted, models_path, netlist, corner, tag):
+    """Decks for an arc's wanted points, by input edge, at most POINTS_PER_DECK points each."""
     deck_list = []
-    for info in infos.values():
-        for arc in info.arcs:
-            if indices and (info.name, arc.input, arc.output) in indices:
-                slews, loads = indices[(info.name, arc.input, arc.output)]
-            else:
-                slews, loads = kit_lib.indices(info.name, arc.output, arc.input)
-            for edge in ("rise", "fall"):
-                points = [point for point in arc_points(slews, loads) if point.edge == edge]
-                deck = arc_deck(info, arc, points, models_path, netlists[info.name], corner,
-                                step_scale, with_measure)
-                deck.name = f"{arc.name}__{edge}"
-                deck.meta = {"cell": info.name, "arc": arc.name, "input": arc.input, "output": arc.output,
-                             "sense": arc.sense, "when": arc.when, "vdd": corner.voltage, "points": points}
-                deck_list.append(deck)
+    for edge in ("rise", "fall"):
+        points = [decks.Point(slew, load, edge) for slew, load in wanted]
+        for part, start in enumerate(range(0, len(points), POINTS_PER_DECK)):
+            chunk = points[start:start + POINTS_PER_DECK]
+            deck = arc_deck(info, arc, chunk, models_path, netlist, corner)
+            deck.name = f"{arc.name}__{edge}__{tag}_{part}"
+            deck.meta = {"cell": info.name, "arc": arc.name, "input": arc.input, "output": arc.output,
+                         "sense": arc.sense, "when": arc.when, "vdd": corner.voltage, "points": chunk}
+            deck_list.append(deck)
     return deck_list
 
 
@@ -129,42 +128,151 @@ def rows_frame(deck_list, results):
     frames = []
     for deck in deck_list:
         frame = pd.DataFrame(results[deck.name])
-        for key in ("cell", "arc", "input", "output", "sense", "when"):
+        for key in ("when", "sense", "output", "input", "arc", "cell"):
             frame.insert(0, key, deck.meta[key])
         frames.append(frame)
     return pd.concat(frames, ignore_index=True)
 
 
-def arc_tables(frame):
-    """Delay and transition tables of one arc, by output edge, on its own index grid."""
-    slews = np.sort(frame["slew"].unique())
-    loads = np.sort(frame["load"].unique())
+def lookup(rows):
+    """{(slew, load, input edge): row} of one arc's simulated points."""
+    return {(row.slew, row.load, row.edge): row for row in rows.itertuples(index=False)}
+
+
+def midpoints(slews, loads):
+    """Points halfway along every slew interval at every load, and along every load interval at every slew."""
+    along_slew = [((slews[i] + slews[i + 1]) / 2, load) for i in range(len(slews) - 1) for load in loads]
+    along_load = [(slew, (loads[j] + loads[j + 1]) / 2) for slew in slews for j in range(len(loads) - 1)]
+    return along_slew + along_load
+
+
+def interval_misses(rows, slews, loads):
+    """Intervals whose simulated midpoint misses linear interpolation by over half the arc bound.
+
+    Each axis is held to half the bound, so that bilinear interpolation between
+    points, whose error is close to the sum of the two, stays within the whole bound.
+    Returns the slew and load intervals to split and the midpoints not simulated yet.
+    """
+    known = lookup(rows) if rows is not None else {}
+    split_slews, split_loads, missing = set(), set(), []
+    checks = [(i, 0, (slews[i] + slews[i + 1]) / 2, load, (slews[i], load), (slews[i + 1], load))
+              for i in range(len(slews) - 1) for load in loads]
+    checks += [(j, 1, slew, (loads[j] + loads[j + 1]) / 2, (slew, loads[j]), (slew, loads[j + 1]))
+               for j in range(len(loads) - 1) for slew in slews]
+    for interval, axis, slew, load, low, high in checks:
+        for edge in ("rise", "fall"):
+            middle = known.get((slew, load, edge))
+            if middle is None:
+                missing.append((slew, load))
+                continue
+            ends = (known[(*low, edge)], known[(*high, edge)])
+            for column in ("delay", "transition"):
+                value = getattr(middle, column)
+                interpolated = (getattr(ends[0], column) + getattr(ends[1], column)) / 2
+                if abs(interpolated - value) > half_bound(value):
+                    (split_slews if axis == 0 else split_loads).add(interval)
+    return split_slews, split_loads, sorted(set(missing))
+
+
+def characterise_arcs(infos, kit_lib, models_path, netlists, corner, run_dir, workers, log):
+    """Run the kit grid of every arc, and split intervals whose midpoints miss, for up to three rounds.
+
+    The midpoints are simulated for the first arc of each input and output pair, and
+    the grid that it needs serves every arc of that pair.
+    """
+    groups, indices = {}, {}
+    for info in infos.values():
+        for arc in info.arcs:
+            groups.setdefault((info.name, arc.input, arc.output), []).append((info, arc))
+    jobs = {}
+    for (cell, pin, output), members in groups.items():
+        slews, loads = kit_lib.indices(cell, output, pin)
+        grid = ([float(x) for x in slews], [float(x) for x in loads])
+        for number, (info, arc) in enumerate(members):
+            indices[arc.name] = grid
+            wanted = list(itertools.product(*grid)) + (midpoints(*grid) if number == 0 else [])
+            jobs[arc.name] = (info, arc, wanted)
+
+    frame, transients, unresolved = None, 0, []
+    for round_number in range(REFINE_ROUNDS + 1):
+        deck_list = []
+        for info, arc, wanted in jobs.values():
+            deck_list += point_decks(info, arc, wanted, models_path, netlists[info.name], corner,
+                                     f"round{round_number}")
+        if deck_list:
+            count = sum(len(deck.meta["points"]) for deck in deck_list)
+            transients += count
+            log(f"nominal: round {round_number}, {len(deck_list)} decks, {count} transients")
+            results = runner.run_decks(deck_list, run_dir, parse_arc, workers=workers)
+            new_rows = rows_frame(deck_list, results)
+            frame = new_rows if frame is None else pd.concat([frame, new_rows], ignore_index=True)
+
+        # split missed intervals of each pair and queue what the new grid needs
+        jobs, unresolved = {}, []
+        for (cell, pin, output), members in groups.items():
+            first = members[0][1]
+            slews, loads = indices[first.name]
+            split_slews, split_loads, _ = interval_misses(frame[frame["arc"] == first.name], slews, loads)
+            if not (split_slews or split_loads):
+                continue
+            if round_number == REFINE_ROUNDS:
+                unresolved.append(first.name)
+                continue
+            slews = sorted(slews + [(slews[i] + slews[i + 1]) / 2 for i in split_slews])
+            loads = sorted(loads + [(loads[j] + loads[j + 1]) / 2 for j in split_loads])
+            log(f"nominal: {cell} {pin} to {output} grows to {len(slews)} x {len(loads)}")
+            for number, (info, arc) in enumerate(members):
+                indices[arc.name] = (slews, loads)
+                known = {(slew, load) for slew, load, _ in lookup(frame[frame["arc"] == arc.name])}
+                wanted = list(itertools.product(slews, loads))
+                if number == 0:
+                    wanted += midpoints(slews, loads)
+                wanted = [point for point in dict.fromkeys(wanted) if point not in known]
+                if wanted:
+                    jobs[arc.name] = (info, arc, wanted)
+        if not jobs:
+            break
+    return frame, indices, transients, unresolved
+
+
+def arc_tables(rows, slews, loads):
+    """Delay and transition tables of one arc on its index grid, by output edge."""
+    known = lookup(rows)
     tables = {}
     for out, delay_name, slew_name in (("rise", "cell_rise", "rise_transition"),
                                        ("fall", "cell_fall", "fall_transition")):
-        part = frame[frame["out_edge"] == out]
         for column, name in (("delay", delay_name), ("transition", slew_name)):
-            grid = part.pivot_table(index="slew", columns="load", values=column, aggfunc="first")
-            grid = grid.reindex(index=slews, columns=loads)
-            if grid.isna().to_numpy().any():
-                raise StageError(f"{frame['arc'].iloc[0]}: {name} has points with no run")
-            tables[name] = grid.to_numpy()
-    return slews, loads, tables
+            table = np.empty((len(slews), len(loads)))
+            for i, slew in enumerate(slews):
+                for j, load in enumerate(loads):
+                    matches = [row for edge in ("rise", "fall")
+                               if (row := known.get((slew, load, edge))) is not None and row.out_edge == out]
+                    if len(matches) != 1:
+                        raise StageError(f"{rows['arc'].iloc[0]}: {name} has no run at {slew:g} s, {load:g} F")
+                    table[i, j] = getattr(matches[0], column)
+            tables[name] = table
+    return tables
 
 
-def library_cells(infos, frame, areas, vdd):
+def input_capacitance(rows, vdd, pin):
+    """Charge over swing at the arcs' first slew and load, largest over side states."""
+    first = rows[(rows["slew"] == rows["slew"].min()) & (rows["load"] == rows["load"].min())]
+    values = {}
+    for edge in ("rise", "fall"):
+        charges = first[first["edge"] == edge]["charge"].to_numpy()
+        if len(charges) == 0 or not np.all(np.isfinite(charges)) or np.any(charges <= 0):
+            raise StageError(f"{pin}: no usable input charge for the {edge} edge")
+        values[edge] = float(charges.max()) / vdd
+    return values["rise"], values["fall"]
+
+
+def library_cells(infos, frame, indices, areas, vdd):
     cells = []
     for info in infos.values():
         cell_rows = frame[frame["cell"] == info.name]
         pins = []
         for pin in info.inputs:
-            pin_rows = cell_rows[cell_rows["input"] == pin]
-            first = pin_rows[(pin_rows["slew"] == pin_rows["slew"].min())
-                             & (pin_rows["load"] == pin_rows["load"].min())]
-            rise = first[first["edge"] == "rise"]["charge"].max() / vdd
-            fall = first[first["edge"] == "fall"]["charge"].max() / vdd
-            if not (np.isfinite(rise) and np.isfinite(fall)) or rise <= 0 or fall <= 0:
-                raise StageError(f"{info.name}/{pin}: no input charge measured")
+            rise, fall = input_capacitance(cell_rows[cell_rows["input"] == pin], vdd, f"{info.name}/{pin}")
             pins.append(liberty.Pin(pin, "input", capacitance=max(rise, fall),
                                     rise_capacitance=rise, fall_capacitance=fall))
         for output in info.outputs:
@@ -172,9 +280,10 @@ def library_cells(infos, frame, areas, vdd):
             for arc in info.arcs:
                 if arc.output != output:
                     continue
-                arc_rows = cell_rows[cell_rows["arc"] == arc.name]
-                slews, loads, tables = arc_tables(arc_rows)
-                arcs.append(liberty.Arc(arc.input, arc.sense, arc.when, arc.sdf_cond, slews, loads,
+                slews, loads = indices[arc.name]
+                tables = arc_tables(cell_rows[cell_rows["arc"] == arc.name], slews, loads)
+                arcs.append(liberty.Arc(arc.input, arc.sense, arc.when, arc.sdf_cond,
+                                        np.array(slews), np.array(loads),
                                         tables["cell_rise"], tables["cell_fall"],
                                         tables["rise_transition"], tables["fall_transition"]))
             max_load = max(arc.index_2.max() for arc in arcs)
@@ -191,7 +300,7 @@ def run_stage(cells_path, lib_name, build_dir="build", workers=None, log=print):
     out_dir = build_dir / "nominal"
     kit = Kit.find()
     corner = Corner.from_lib_name(lib_name)
-    cells = read_cell_list(cells_path)
+    cells = read_cell_list(cells_path, kit)
     kit_lib = KitLiberty(kit, lib_name, cells)
 
     # logic and arcs
@@ -201,43 +310,45 @@ def run_stage(cells_path, lib_name, build_dir="build", workers=None, log=print):
     netlists = {}
     (out_dir / "netlists").mkdir(parents=True, exist_ok=True)
     for info in infos.values():
-        netlists[info.name] = out_dir / "netlists" / f"{info.name}.sp"
+        netlists[info.name] = (out_dir / "netlists" / f"{info.name}.sp").resolve()
         netlists[info.name].write_text(f"* {info.name} as in the kit netlist\n{info.subckt}\n")
 
-    # arc transients, reusing finished runs whose manifest matches
-    deck_list = build_decks(infos, kit_lib, models_path.resolve(), {k: v.resolve() for k, v in netlists.items()},
-                            corner)
-    frames, pending = [], []
-    for cell in cells:
-        cell_decks = [deck for deck in deck_list if deck.meta["cell"] == cell]
-        fields = {"cell": cell, "lib": lib_name, "models": models_digest,
-                  "decks": runner.digest(*(deck.text for deck in cell_decks)),
-                  "seed": None, "samples": None, "steps": None}
-        csv_path = out_dir / f"{cell}.csv"
-        if runner.manifest_matches(out_dir / f"{cell}.manifest.json", fields) and csv_path.is_file():
-            log(f"nominal: {cell} reused from {csv_path}")
-            frames.append(pd.read_csv(csv_path, keep_default_na=False))
-        else:
-            pending.append((cell, cell_decks, fields, csv_path))
-    transients = sum(len(deck.meta["points"]) for _, cell_decks, _, _ in pending for deck in cell_decks)
-    log(f"nominal: {sum(len(c[1]) for c in pending)} decks, {transients} transients")
-    results = runner.run_decks([deck for _, cell_decks, _, _ in pending for deck in cell_decks],
-                               out_dir / "runs", parse_arc, workers=workers)
-    for cell, cell_decks, fields, csv_path in pending:
-        frame = rows_frame(cell_decks, results)
-        frame.to_csv(csv_path, index=False)
-        runner.write_manifest(out_dir / f"{cell}.manifest.json", fields)
-        frames.append(frame)
-        log(f"nominal: {cell} done, {len(frame)} points")
-    frame = pd.concat(frames, ignore_index=True)
+    # reuse only a finished run made from the same decks, models and settings
+    probe_decks = []
+    for info in infos.values():
+        for arc in info.arcs:
+            slews, loads = kit_lib.indices(info.name, arc.output, arc.input)
+            probe_decks += point_decks(info, arc, list(itertools.product(slews, loads)),
+                                       models_path.resolve(), netlists[info.name], corner, "round0")
+    fields = {"cells": cells, "lib": lib_name, "models": models_digest,
+              "decks": runner.digest(*(deck.text for deck in probe_decks)),
+              "steps": [decks.STEPS_PER_EDGE, decks.RAMP_SEGMENTS, DRIVE_OHMS],
+              "refine_rounds": REFINE_ROUNDS, "seed": None, "samples": None}
+    manifest = out_dir / "manifest.json"
+    rows_path, indices_path = out_dir / "points.csv", out_dir / "indices.json"
+    if runner.manifest_matches(manifest, fields) and rows_path.is_file() and indices_path.is_file():
+        log(f"nominal: reusing the finished run in {out_dir}")
+        frame = pd.read_csv(rows_path)
+        indices = json.loads(indices_path.read_text())
+        transients, unresolved = 0, json.loads((out_dir / "summary.json").read_text())["unresolved"]
+    else:
+        manifest.unlink(missing_ok=True)
+        frame, indices, transients, unresolved = characterise_arcs(
+            infos, kit_lib, models_path.resolve(), netlists, corner, out_dir / "runs", workers, log)
+        frame.to_csv(rows_path, index=False)
+        indices_path.write_text(json.dumps(indices, indent=1) + "\n")
+        runner.write_manifest(manifest, fields)
+    for name in unresolved:
+        log(f"nominal: {name} still misses between points after {REFINE_ROUNDS} rounds")
 
     # library
     areas = kit.cell_areas(cells)
-    lib_cells = library_cells(infos, frame, areas, corner.voltage)
+    lib_cells = library_cells(infos, frame, indices, areas, corner.voltage)
     lib_path = build_dir / "lib" / "nominal" / f"observedsigma__{lib_name}.lib"
     lib_path.parent.mkdir(parents=True, exist_ok=True)
     liberty.write_library(lib_path, f"observedsigma__{lib_name}", kit_lib.header, lib_cells)
-    summary = {"cells": cells, "transients": transients, "seconds": round(time.time() - started, 1)}
+    summary = {"cells": cells, "transients": transients, "unresolved": unresolved,
+               "seconds": round(time.time() - started, 1)}
     (out_dir / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
-    log(f"nominal: wrote {lib_path} in {summary['seconds']} s")
+    log(f"nominal: {transients} transients, wrote {lib_path} in {summary['seconds']} s")
     return lib_path

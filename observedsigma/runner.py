@@ -98,7 +98,9 @@ def run_decks(decks, run_dir, parse, workers=None, executor=None, keep_raw=False
                                        initializer=_init_worker, initargs=(counter,))
     results, failures = {}, []
     try:
-        futures = {executor.submit(run_deck, deck, run_dir, parse, keep_raw): deck.name for deck in decks}
+        # longest decks first, so that the pool drains evenly
+        ordered = sorted(decks, key=lambda deck: len(deck.text), reverse=True)
+        futures = {executor.submit(run_deck, deck, run_dir, parse, keep_raw): deck.name for deck in ordered}
         for done, future in enumerate(futures, start=1):
             name = futures[future]
             try:
@@ -130,7 +132,7 @@ def manifest_matches(path, fields):
         return False
     try:
         return json.loads(path.read_text()) == fields
-    except json.JSONDecodeError:
+    except (json.JSONDecodeError, UnicodeDecodeError):
         return False
 
 

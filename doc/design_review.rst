@@ -1,0 +1,272 @@
+Design review
+=============
+
+observedsigma applies the hierarchical method of *FinFET Centric
+Variability-Aware Compact Model Extraction and Generation Technology
+Supporting DTCO* (Sections III and IV) to the timing of sky130_fd_sc_hd
+cells. The architecture was put through a design review before the first
+stage was built. The design review gave twelve findings, each with a case
+that fails, and the architecture was changed for every one of them.
+
+The table lists each finding with the change in the architecture and the
+test or run that holds the build to it. Only the nominal stage is built
+today, so most findings wait for a later stage. Such a finding stands on
+``signoff/pending`` under the key given in the last column, and CI prints
+that list on every run.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 26 6 24 27
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+   * - 1
+     - Negative length shifts break pfet_01v8_hvt.
+     - A 1.0 um pfet_01v8_hvt at full bias carries 134.1 uA unshifted,
+       134.7 uA at -2 % length, 110.5 uA at -10 % and 84.5 uA at -12 %,
+       and ngspice fails at -15 %. Every dl = -1 node of ``doe --dl 10%``
+       is wrong or stops.
+     - High
+     - ``doe`` first sweeps every drawn size over the requested shifts and
+       refuses a node where a current is not finite or moves the wrong
+       way. Refused nodes are listed with their figures. ``--dl-levels
+       0,1,2`` places the length levels on the long side.
+     - Comes with ``doe``. A test of the sweep with a case just past the
+       limit, and the sweep's output for ``--dl 10%`` in the DoE report.
+       Stands on ``signoff/pending`` as ``mission:doe``.
+   * - 2
+     - The nfet mismatch is not plain Pelgrom.
+     - The nfet_01v8 wrapper scales its mismatch by a size factor of 3.0 at
+       0.65/0.15 um and 4.15 at 0.42/0.15 um, which gives a sigma(Vt) of
+       32 and 55 mV where the matching constant over root area gives 10.8
+       and 13.4 mV. A hand sum built from the constants is 3 to 4 times
+       low on fall arcs. Binding only the area to the shifted size
+       understates how sigma moves across the grid.
+     - High
+     - Every size-dependent expression of the wrapper follows the shifted
+       size. The hand sum evaluates each wrapper's own expression.
+     - Comes with ``mc``. The sensitivity comparison at one entry at 200
+       samples, and a test of the threshold sigma of one shifted device
+       against its wrapper expression. Stands on ``signoff/pending`` as
+       ``mission:mc-sensitivity``.
+   * - 3
+     - Shifted and drawn devices differ on a correct build.
+     - With drain squares and sheet resistance left at the drawn width, a
+       +10 % XW shift of a 0.42 um nfet is 2.3 % low in the linear
+       region. With the pfet threshold terms left at the drawn length, a
+       +10 % XL shift differs from a drawn 0.165 um device by 3.5 % near
+       threshold. A slip from um to metres in XL does not show at zero
+       shift.
+     - Medium
+     - As for finding 2. A probe transformed in this way matched drawn
+       devices to seven digits, also across a width bin edge.
+     - Comes with ``doe``. The comparison of shifted against drawn devices
+       for both device kinds and both axes, within one bin and across a
+       width bin edge. Stands on ``signoff/pending`` as
+       ``mission:shifted-vs-drawn``. The zero-shift row is held today
+       (see below).
+   * - 4
+     - The sigma gate fails correct builds.
+     - A per-entry 95 % interval of 0.139 sigma_class over four classes
+       fails at least one class on about 19 % of correct CI builds, and
+       under fixed seeds it fails them on every run. A doubled sigma on a
+       small entry passes.
+     - High
+     - A family-wise z over the m entries of a class, with the class
+       narrowed to cell, table kind and edge and the standard error taken
+       from the measured kurtosis. The report gives m, z and the figure.
+       Case 3 below changes this figure again.
+     - Comes with ``check``. ``check`` on a correct build, and tests of the
+       figure with a case just past it. Stands on ``signoff/pending`` as
+       ``mission:check-sigma-gate``.
+   * - 5
+     - The CI budget does not close.
+     - At measured costs the first CI sample needs about 91 core-minutes
+       (46 minutes on two cores) before refinement. A deck that saves
+       every node writes 0.4 GB of raw data for xnor3_1.
+     - High
+     - Raw files hold only the pins, a deck includes only its own cell,
+       and the step is set for 0.5 % against a four times finer step. The
+       CI sample and the budget table follow the measured costs.
+     - Built for the nominal stage. Each arc deck writes only v(input),
+       v(output) and the input source current to its raw file, and
+       includes only its own cell's subcircuit and the generated model
+       header.
+       ``tests/test_nominal.py::test_step_within_half_percent_of_four_times_finer``
+       holds the step to 0.5 % (or 0.1 ps) of a run with a four times
+       finer step. CI's own time on two cores is given in each closing
+       note and covers the nominal stage for three cells. The budgets of
+       the later stages are not measured yet and stand on
+       ``signoff/pending`` as ``mission:budget``.
+   * - 6
+     - The dropped-switch fault is caught by chance.
+     - A 20-sample sensitivity comparison puts a clean sigma outside
+       ±20 % in 22 % of seeds, and a faulted sigma inside it in 24 %.
+     - High
+     - Each Monte Carlo run also runs a reference deck without mismatch,
+       and a sample equal to it is refused.
+     - Comes with ``mc``. The planted fault, and a test with one sample
+       equal to the reference. Stands on ``signoff/pending`` as
+       ``fault:dropped-mismatch-switch``.
+   * - 7
+     - Resuming reuses runs made by other code or settings.
+     - The fault copy holds CI's finished samples, so a patched ``mc``
+       runs nothing. ``doe --dl 20%`` after ``--dl 10%`` finds node
+       folders named in steps and fits the 10 % runs as 20 %.
+     - High
+     - A manifest with digests of the deck text and model header, the
+       step, the seed and the sample count. A run is reused only on an
+       exact match. Fault builds run in their own folder.
+     - ``tests/test_runner.py::test_manifest_field_changed`` changes the
+       deck digest, model digest, step, seed and sample count in turn and
+       expects no reuse, and
+       ``tests/test_runner.py::test_manifest_fields_added_or_dropped``,
+       ``::test_garbled_manifest`` and ``::test_missing_manifest`` expect
+       the same. The nominal stage keeps its manifest in
+       ``build/nominal/manifest.json`` (deck digest, model header digest,
+       step settings, refinement rounds). Fault builds in their own folder
+       come with the planted faults and stand on ``signoff/pending`` as
+       ``mission:faults-own-folder``.
+   * - 8
+     - Skewness and mean shift are below their own noise.
+     - At 200 samples the skewness has a standard error of 0.17 against
+       typical values near 0.2, and the mean shift is about 0.03 sigma
+       against a noise of 0.07 sigma.
+     - Medium
+     - Liberty carries the sigma groups only. Skewness, mean shift and
+       rise/fall correlation stay in the node statistics with their
+       standard errors.
+     - Comes with ``mc`` and ``fit``. A 2,000-sample study at one entry,
+       kept in ``reports/``. Stands on ``signoff/pending`` as
+       ``mission:study-2000``.
+   * - 9
+     - A written mean shift or skewness is never compared.
+     - Swapping rise and fall in a mean-shift table passes every planned
+       check.
+     - Low
+     - Resolved by finding 8. ``check`` also compares the Monte Carlo mean
+       at the point with the predicted table.
+     - Comes with ``check``. Its mean comparison. Stands on
+       ``signoff/pending`` as ``mission:check-mean``.
+   * - 10
+     - The flipped ΔL fault is caught by a few entries only.
+     - At dl = 0.4 the flip moves o22ai_4 delays by 1 to 7 % against a
+       5 % bound, and moves sigma by about 4 % against its figure.
+     - Medium
+     - The fault also fails the interpolation test against hand values,
+       at a point off the grid in both axes with all four corners
+       different.
+     - Comes with ``predict``. The planted fault. Stands on
+       ``signoff/pending`` as ``fault:flipped-dl-axis``.
+   * - 11
+     - Sigma interpolated over a 3 x 3 subset of the table is coarse.
+     - Bilinear interpolation of the kit's a2111oi_1 fall delay over the
+       first, middle and last indices misses by up to 40 % at 0.65 ns and
+       0.5 fF.
+     - Medium
+     - Sigma over mean delay is interpolated in the logarithms of slew and
+       load and multiplied by the entry's delay. ``check`` adds one point
+       between statistical grid points. Case 2 below replaces the ratio.
+     - Comes with ``check``. ``check`` at the point between. Stands on
+       ``signoff/pending`` as ``mission:check-between``.
+   * - 12
+     - A library without an inverter may not map.
+     - Yosys's ABC needs an inverter to map a design.
+     - Low
+     - The library also carries inv_1 and nand2_1.
+     - Not built. The Yosys mapping test of a small design onto the
+       written library, which brings inv_1 and nand2_1 into the cell
+       list. Stands on ``signoff/pending`` as ``mission:mapping``.
+
+Zero shift
+----------
+
+The first row of the process-space table in the architecture asks that the
+generated model header, with no shift applied, give the same currents and
+delays as the kit's own ``.lib tt``. This is held today by
+``tests/test_models.py``. ``test_currents_match_kit`` compares the drain
+currents of nfet_01v8 and pfet_01v8_hvt at two widths (0.42 and 1.0 um)
+and four biases each, and they agree within one part in 10\ :sup:`9`.
+``test_delay_matches_kit`` compares the o22ai_4 delay from A1 rising to Y
+falling, which agrees within one part in 10\ :sup:`6`. The same decks run
+with the ``ss`` header must differ (``test_ss_currents_differ`` and
+``test_ss_delay_differs``), so the comparison can fail.
+
+Note that a zero shift does not show a slip in the units of XL, so
+finding 3 still needs the comparison with drawn devices.
+
+Cases from the second review
+----------------------------
+
+A second review of the architecture, as changed above, found four cases
+that the design still fails. Each holds for the design as it is written.
+They were found by reading, because the parts concerned are not built, and
+nothing was simulated for them except the nominal entry named in case 2.
+Each gives a rule that the later stage must keep.
+
+1. Input capacitance at a shifted point
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+A predicted library keeps the nominal input capacitance at every shifted
+point. At dl = +1, dw = +1 with 10 % steps the gate area is 1.21 times
+nominal and the overlap width 1.10 times, so the real input capacitance is
+10 to 21 % above the written value and OpenSTA times every stage that
+drives a gate too fast. The usual check point (dl = 0.4, dw = -0.7) hides
+this, because its area factor is 1.04 x 0.93 = 0.97.
+
+This holds for the design. The rule is that input capacitance is measured
+at every DoE node, fitted and predicted like a table entry, and compared
+with a direct run at the point. A timed path must use the predicted
+library at dl = +1, dw = +1. It stands on ``signoff/pending`` as
+``review2:pin-capacitance``.
+
+2. Sigma spread as a ratio to delay
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The architecture spreads sigma over the table as a ratio to the mean
+delay. The ratio fails where the delay passes through zero. On a2111oi_1,
+D1 to Y falling at slow slew and light load, the cell switches before the
+input reaches its midpoint, so the delay is near zero or negative and the
+ratio is unbounded or of the wrong sign. The nominal run measures this
+entry at NOMINAL_VALUE.
+
+This holds for the design. The rule is that sigma itself (or its
+logarithm) is interpolated, and its ratio to the delay is not. The result
+is compared with direct Monte Carlo between statistical indices, with
+slow slew and light load among those points, and an index is added where
+it misses. It stands on ``signoff/pending`` as ``review2:sigma-ratio``.
+
+3. Class sigma in the sigma gate
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The sigma figure of a class is set by the largest sigma in the class, so
+a small entry passes with almost any value. For the o22ai_4 fall delay
+m = 120 and z = 3.53, and the figure is 0.25 of the class sigma. With a
+largest sigma of 20 ps every entry is allowed 5 ps, so an entry of 1 ps
+passes whether it is written as 0 or as 6 ps.
+
+This holds for the design. The rule is that the figure is computed for
+each entry from its own sigma and kurtosis, with z kept for the class. A
+test that sets a small-sigma entry to zero must fail. It stands on
+``signoff/pending`` as ``review2:per-entry-sigma``.
+
+4. A fixed sigma passes the sigma check
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+A library that writes the sigma of the centre node (dl = 0, dw = 0) everywhere passes the sigma
+check. At dl = 0.4, dw = -0.7 the true sigma is about 12 % above the
+centre node's, while the allowance is 20 % for m = 12 and about 25 % on
+the full grid.
+
+This holds for the design. The rule is that the independent run stays,
+and a second run at the check point uses the nodes' seeds so that most of
+the sampling noise cancels. The predicted change of sigma from the centre
+node is then gated tightly enough that a fixed sigma fails. It stands on
+``signoff/pending`` as ``review2:fixed-sigma-gate``.

@@ -1,0 +1,94 @@
+# observedsigma
+
+observedsigma characterises sky130_fd_sc_hd cells with ngspice and writes Liberty for OpenSTA and Yosys. Its aim is Liberty whose LVF sigma follows the position of a wafer in process space, by the hierarchical method of *FinFET Centric Variability-Aware Compact Model Extraction and Generation Technology Supporting DTCO* (Sections III and IV): a nominal library, a response surface over a grid of global length and width shifts, mismatch statistics at every grid node, interpolation to any point, and a direct Monte Carlo run at an unseen point to validate it.
+
+This release builds the first stage, the nominal library at the kit's typical corner. The later stages (`doe`, `mc`, `fit`, `predict`, `check`) are present as commands that exit with status 2 and a one-line reason, and each stands on `signoff/pending`.
+
+## Quick start
+
+On a fresh machine with the tools below, two commands do all the set-up.
+
+| command | what it does |
+|---|---|
+| `make nominal` | creates `.venv`, installs the package, and writes `build/lib/nominal/observedsigma__tt_025C_1v80.lib` from the cells in `cells/core.txt` |
+| `make test` | creates `.venv` if needed, installs the package with its test extra, and runs the tests (`pytest`) |
+
+`make signoff` runs the nominal stage and then `signoff run signoff/observedsigma.toml`. CI runs `.ci/run`, which does all of this and prints `signoff/pending`.
+
+## Tools you need
+
+| tool | used for |
+|---|---|
+| ngspice (45 was used) | every simulation |
+| OpenSTA (`sta`) | reading back each written Liberty file |
+| Yosys | reading the Liberty in the tests |
+| the sky130A kit under `$PDK_ROOT` | sky130_fd_sc_hd netlists, Liberty header and indices, LEF areas, and sky130_fd_pr models from `libs.tech/combined` |
+| `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
+| Python 3.10 or newer | the package; `make` installs numpy, scipy, pandas, matplotlib and liberty-parser into `.venv` |
+
+The kit is found through `$PDK_ROOT` (with `$PDK`, default `sky130A`). A missing kit, Liberty file, netlist or cell stops the run with a message that names it.
+
+## The nominal stage
+
+```
+observedsigma nominal --cells cells/core.txt --lib tt_025C_1v80 [--build build] [--workers N]
+```
+
+`cells/core.txt` lists one cell a line, and a line starting with `#` is a comment. For each cell the stage
+
+1. reads the cell's subcircuit from the kit's SPICE netlist and finds its inputs and outputs from the transistors,
+2. simulates a DC operating point at every input vector, writes each output's function as a sum of products, and refuses the cell if it disagrees with the kit Liberty's function,
+3. forms one arc per input, output and sensitising side state, with `when` and `sdf_cond`,
+4. runs one ngspice transient per table point and input edge, with the slew and load indices of the kit's own tables for that cell,
+5. adds index points where the table would miss between points, and
+6. writes the library and reads it back with OpenSTA before the stage ends.
+
+Every number in the written library comes from these runs. The kit Liberty is read for its header (units, thresholds, slew derate, operating conditions and voltage maps) and for each cell's indices, and its tables are read only by comparisons. Areas come from the kit's LEF.
+
+### Simulation set-up
+
+The device models come from a header that is generated in `build/models/` from the kit's `libs.tech/combined` files. It includes the kit's parameter and global files and holds only the two device wrappers that the cells use (`sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt`), so a deck loads in a fraction of a second instead of the 8 s of the kit's `.lib tt`. The tests hold the header to the kit's own `.lib tt` (drain currents at several biases, and one delay). `reports/deck_setup_time.md` gives the measured set-up times.
+
+A deck holds one arc and one input edge, and its `.control` block runs one transient per table point, changing the ramp and the load with `alter`. The input is a straight ramp whose 20 % to 80 % time equals the slew index (the kit's `slew_derate_from_library` is 1.0). It is written as a piecewise-linear source with a vertex every tenth of the swing, so that ngspice steps finely through a fast ramp without a small step for the whole run. The maximum step is a thirtieth of the expected output edge, or of a twentieth of the ramp where that is longer.
+
+| measurement | definition |
+|---|---|
+| delay | input 50 % crossing to output 50 % crossing |
+| transition | output 20 % to 80 % time |
+| input capacitance | charge drawn from the input source over the whole run, divided by VDD, at the first slew and load index, largest over the side states |
+
+Crossings are roots of a local cubic through the samples around each crossing, read from the binary raw file by the package's own reader. The raw file holds only the cell's input, output and input current, and is deleted once it is parsed. A missing vector, a garbled or short file, or a signal that never crosses fails that run, and the stage exits non-zero with the deck and log of each failed run under `build/nominal/runs/failed/`.
+
+### Index refinement
+
+OpenSTA interpolates bilinearly between index points, and signoff checks one point between them. After the kit's grid has run, the midpoint of every slew interval (at every load) and of every load interval (at every slew) is simulated for the first arc of each input and output pair. Where a midpoint misses linear interpolation between its neighbours by more than half the arc bound (5 % or 2 ps), it becomes an index point for every arc of the pair, and the check repeats for up to three rounds. Half the bound goes to each axis, so that the error at a point between in both axes stays within the whole bound.
+
+### Reuse of finished runs
+
+`build/nominal/manifest.json` holds a digest of every deck's text and of the model header, the step settings and the refinement rounds. The stage reuses `build/nominal/points.csv` only when every field matches, and otherwise runs everything again.
+
+## Sign-off
+
+`signoff/observedsigma.toml` judges the nominal library. It includes the locked `signoff/observedsigma.limits.toml`, which is an exact copy of the project's locked specification and must not be edited. signoff simulates the cells again and checks that OpenSTA and Yosys read the library, that the logic and senses are right, that each delay and slew table lies within 5 % or 2 ps of ngspice on and between grid points, and that the median error against the kit's tables is at most 25 % for these plain netlists. Only a last line of `SIGNOFF PASS` means signed off. Until the pending list is empty, a run ends in `SIGNOFF OPEN` at best.
+
+`signoff/pending` lists every figure not met and every part of the specification not built yet, a row each with its reason.
+
+## Reports
+
+| report | content |
+|---|---|
+| `reports/nominal_tt_025C_1v80.md` | kit median error by cell and table kind, with a histogram, from signoff's `models/reference.tt.csv` |
+| `reports/deck_setup_time.md` | set-up time of one deck with the kit's library and with the generated header |
+
+## Layout
+
+| path | content |
+|---|---|
+| `observedsigma/` | the package |
+| `templates/` | SPICE deck templates |
+| `sta/` | Tcl for OpenSTA |
+| `cells/core.txt` | the cell list |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `tests/` | tests; `tests/cases/` holds inputs that the project wrote |
+| `doc/design_review.rst` | the design review findings and the test or run that covers each |
+| `reports/` | short committed reports |
