@@ -181,9 +181,12 @@ Findings
      - Yosys's ABC needs an inverter to map a design.
      - Low
      - The library also carries inv_1 and nand2_1.
-     - Not built. The Yosys mapping test of a small design onto the
-       written library, which brings inv_1 and nand2_1 into the cell
-       list. Stands on ``signoff/pending`` as ``mission:mapping``.
+     - ``cells/core.txt`` carries inv_1 and nand2_1.
+       ``tests/test_mapping.py`` maps a 4-bit adder onto a small library
+       and requires a library without an inverter to fail, and CI maps
+       the same adder onto the nominal library with
+       ``python -m observedsigma.mapping``, failing on any cell that is
+       not a library cell.
 
 Zero shift
 ----------

@@ -6,7 +6,7 @@ from string import Template
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 SUPPLY_LEVELS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "gnd", "VNB": "gnd"}
 EDGE_START_S = 50e-12
-STEPS_PER_EDGE = 30
+STEPS_PER_RUN = 500
 RAMP_SEGMENTS = 10
 
 
@@ -55,17 +55,17 @@ def ramp_time(slew, low=0.2, high=0.8):
 
 
 def time_settings(point, drive_ohms):
-    """Step and stop time of one transient.
+    """Largest step and stop time of one transient.
 
-    The step follows the expected output edge, or a twentieth of the input ramp where
-    that is longer, because a slow ramp slows the output too. The ramp itself is
-    resolved by the breakpoints of its piecewise-linear source.
+    The stop time leaves ten time constants of the drive after the ramp, plus the
+    cell's own delay, and the step is a fixed share of the run. ngspice's own error
+    control refines the step through the edges, and the breakpoints of the
+    piecewise-linear source resolve the ramp.
     """
     ramp = ramp_time(point.slew)
-    output_edge = max(5e-12, drive_ohms * point.load)
-    step = max(output_edge, ramp / 20) / STEPS_PER_EDGE
-    stop = EDGE_START_S + ramp + 0.5e-9 + 10 * output_edge
-    return step, stop
+    time_constant = max(5e-12, drive_ohms * point.load)
+    stop = EDGE_START_S + ramp + 0.5e-9 + 10 * time_constant
+    return stop / STEPS_PER_RUN, stop
 
 
 def ramp_source(edge, vdd, slew):

@@ -11,7 +11,7 @@ from . import decks, liberty, measure, models, rawfile, runner
 from .cells import characterise_logic, read_cell_list
 from .kit import Corner, Kit, KitLiberty
 
-DRIVE_OHMS = 20e3
+EDGE_PER_RC = 1.4
 REFINE_ROUNDS = 3
 POINTS_PER_DECK = 40
 ARC_ERROR_PCT = 5.0
@@ -33,7 +33,18 @@ def arc_points(slews, loads):
             for edge in ("rise", "fall") for slew in slews for load in loads]
 
 
-def arc_deck(info, arc, points, models_path, netlist_path, corner, step_scale=1.0, with_measure=False):
+def drive_ohms(slews, loads):
+    """Output resistance that the kit's grid implies.
+
+    The kit sizes each cell's load index so that the largest load, driven from the
+    slowest input, gives about the slowest transition index, so the largest slew over
+    the largest load (in 20-80 % time constants) estimates the drive. It sets only the
+    step and stop time of the transients.
+    """
+    return max(slews) / (EDGE_PER_RC * max(loads))
+
+
+def arc_deck(info, arc, points, models_path, netlist_path, corner, drive, step_scale=1.0, with_measure=False):
     vdd = corner.voltage
     source = f"v{arc.input.lower()}"
     side = dict(arc.side)
@@ -44,7 +55,7 @@ def arc_deck(info, arc, points, models_path, netlist_path, corner, step_scale=1.
         else:
             inputs.append(f"V{pin} {pin} 0 {vdd if side[pin] else 0.0:g}")
     saves = [f"v({arc.input})", f"v({arc.output})", f"i(v{arc.input})"]
-    runs = decks.transient_runs(source, points, vdd, saves, DRIVE_OHMS, step_scale)
+    runs = decks.transient_runs(source, points, vdd, saves, drive, step_scale)
     if with_measure:
         runs = _with_measure(runs, arc, points, vdd)
     text = decks.render(
@@ -109,14 +120,14 @@ def half_bound(value):
     return 0.5 * max(ARC_ERROR_PCT / 100 * abs(value), ARC_ERROR_S)
 
 
-def point_decks(info, arc, wanted, models_path, netlist, corner, tag):
+def point_decks(info, arc, wanted, models_path, netlist, corner, tag, drive):
     """Decks for an arc's wanted points, by input edge, at most POINTS_PER_DECK points each."""
     deck_list = []
     for edge in ("rise", "fall"):
         points = [decks.Point(slew, load, edge) for slew, load in wanted]
         for part, start in enumerate(range(0, len(points), POINTS_PER_DECK)):
             chunk = points[start:start + POINTS_PER_DECK]
-            deck = arc_deck(info, arc, chunk, models_path, netlist, corner)
+            deck = arc_deck(info, arc, chunk, models_path, netlist, corner, drive)
             deck.name = f"{arc.name}__{edge}__{tag}_{part}"
             deck.meta = {"cell": info.name, "arc": arc.name, "input": arc.input, "output": arc.output,
                          "sense": arc.sense, "when": arc.when, "vdd": corner.voltage, "points": chunk}
@@ -198,7 +209,7 @@ def characterise_arcs(infos, kit_lib, models_path, netlists, corner, run_dir, wo
         deck_list = []
         for info, arc, wanted in jobs.values():
             deck_list += point_decks(info, arc, wanted, models_path, netlists[info.name], corner,
-                                     f"round{round_number}")
+                                     f"round{round_number}", drive_ohms(*indices[arc.name]))
         if deck_list:
             count = sum(len(deck.meta["points"]) for deck in deck_list)
             transients += count
@@ -319,10 +330,11 @@ def run_stage(cells_path, lib_name, build_dir="build", workers=None, log=print):
         for arc in info.arcs:
             slews, loads = kit_lib.indices(info.name, arc.output, arc.input)
             probe_decks += point_decks(info, arc, list(itertools.product(slews, loads)),
-                                       models_path.resolve(), netlists[info.name], corner, "round0")
+                                       models_path.resolve(), netlists[info.name], corner, "round0",
+                                       drive_ohms(slews, loads))
     fields = {"cells": cells, "lib": lib_name, "models": models_digest,
               "decks": runner.digest(*(deck.text for deck in probe_decks)),
-              "steps": [decks.STEPS_PER_EDGE, decks.RAMP_SEGMENTS, DRIVE_OHMS],
+              "steps": [decks.STEPS_PER_RUN, decks.RAMP_SEGMENTS, EDGE_PER_RC],
               "refine_rounds": REFINE_ROUNDS, "seed": None, "samples": None}
     manifest = out_dir / "manifest.json"
     rows_path, indices_path = out_dir / "points.csv", out_dir / "indices.json"

@@ -73,7 +73,8 @@ def fixed_runs(setup):
             for edge in ("rise", "fall"):
                 points = [decks.Point(slew, load, edge) for slew, load in wanted]
                 deck = nominal.arc_deck(info, arc, points, setup["models"], setup["netlists"][cell],
-                                        setup["corner"], step_scale=scale, with_measure=True)
+                                        setup["corner"], nominal.drive_ohms(slews, loads),
+                                        step_scale=scale, with_measure=True)
                 deck.name = f"{arc.name}__{edge}__{tag}"
                 deck.meta = {"input": arc.input, "output": arc.output, "sense": arc.sense,
                              "vdd": setup["corner"].voltage, "points": points}
@@ -116,7 +117,8 @@ def test_input_capacitance_against_hand_value(setup):
     arc = info.arcs[0]
     slews, loads = setup["kit_lib"].indices(info.name, arc.output, arc.input)
     deck_list = nominal.point_decks(info, arc, [(float(slews[0]), float(loads[0]))], setup["models"],
-                                    setup["netlists"][info.name], setup["corner"], "capacitance")
+                                    setup["netlists"][info.name], setup["corner"], "capacitance",
+                                    nominal.drive_ohms(slews, loads))
     results = runner.run_decks(deck_list, setup["build"] / "capacitance", nominal.parse_arc, workers=2)
     frame = nominal.rows_frame(deck_list, results)
     rise, fall = nominal.input_capacitance(frame, setup["corner"].voltage, "inv_1/A")

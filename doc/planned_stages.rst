@@ -1,0 +1,200 @@
+Planned stages
+==============
+
+After the nominal library, observedsigma moves the cells through process
+space in five more stages. A grid of global length and width shifts is
+characterised without mismatch, the kit's mismatch is sampled at the grid
+nodes, a response surface and node statistics are fitted, a library with
+LVF sigma is written at any point inside the grid, and a direct Monte Carlo
+run at a point that the fit never saw checks it. This follows the
+hierarchical method of *FinFET Centric Variability-Aware Compact Model
+Extraction and Generation Technology Supporting DTCO* (Sections III and
+IV).
+
+None of these stages is built yet. ``doe``, ``mc``, ``fit``, ``predict``
+and ``check`` exit with status 2 and a one-line reason today, and each
+stands on ``signoff/pending``. The command lines below are those that the
+stages will take. Each stage reads what the one before it left in
+``build/`` and refuses to start when an input is missing or was made for
+other cells, another grid or another corner, naming the file. The CI time
+of each stage is measured when it is built, and until then it stands on
+``signoff/pending`` as ``mission:budget``.
+
+The cases and findings named below are those of the *Design review* page.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 42 22 36
+
+   * - Command
+     - Reads
+     - Writes
+   * - ``observedsigma doe --dl 10% --dw 10% --grid 3x3``
+     - nominal arcs and grids
+     - ``build/doe/node_<l>_<w>/``
+   * - ``observedsigma mc --node dl=+1,dw=-1 --samples 200 --seed 11``
+     - arcs, statistical grid
+     - ``build/mc/node_<l>_<w>/``
+   * - ``observedsigma fit``
+     - DoE tables, node samples
+     - ``build/fit/surface.csv``, ``build/fit/node_stats.csv``
+   * - ``observedsigma predict --at dl=0.4,dw=-0.7 --out build/lvf/``
+     - fit
+     - Liberty with LVF groups
+   * - ``observedsigma check --at dl=0.4,dw=-0.7 --samples 200``
+     - prediction, direct runs
+     - ``build/check/``, ``reports/check_<point>.md``
+
+doe
+---
+
+``doe`` characterises every cell without mismatch at each node of a grid of
+length and width shifts. Grid coordinates are in steps, so with
+``--dl 10%`` the node ``dl=+1`` has every channel 10 % longer than drawn.
+The n and p devices always move together. The drawn size still chooses the
+model card, and the shift reaches the model cards through the BSIM4 offsets
+XL and XW.
+
+The stage must keep these rules:
+
+- Before any cell runs, every drawn size that the cells use is swept over
+  the requested shifts. A node where a current is not finite or moves the
+  wrong way (less current for a shorter or wider channel) is refused and
+  listed with its measured figure. The kit's models fail below the drawn
+  length, so you can pass ``--dl-levels 0,1,2`` to place the length levels
+  on the long side (finding 1, ``mission:doe``).
+- Every size-dependent expression of a device wrapper follows the shifted
+  size. XL and XW are in metres while the wrapper sizes are in um. A
+  shifted device must match a drawn device of the shifted size for both
+  device kinds and both axes, within one bin and across a width bin edge
+  (finding 3, ``mission:shifted-vs-drawn``).
+- Node folders are named in steps, so each run keeps a manifest and is
+  reused only when every field matches. ``doe --dl 20%`` after
+  ``--dl 10%`` must run again or refuse (finding 7).
+- Input capacitance is measured at every node, in the same way as in the
+  nominal stage (case 1, ``review2:pin-capacitance``).
+
+mc
+--
+
+``mc`` samples the kit's mismatch statistics at one node. Sample k of a
+run with ``--seed S`` uses ``.option seed=S+k``. Nodes share seeds, so the
+differences between nodes are not lost in sampling noise. One deck carries
+every arc of one cell for one sample, so every arc of a sample sees the
+same devices.
+
+The stage must keep these rules:
+
+- Each run also runs one reference deck without mismatch. A sample whose
+  every entry equals the reference within 1e-6 is refused, because its
+  mismatch was not applied. The planted fault drops the mismatch switch for
+  half the samples of a 20-sample run and must fail on every dropped sample
+  (finding 6, ``fault:dropped-mismatch-switch``).
+- The sigma at one entry at 200 samples must lie within 20 % of a linear
+  sensitivity sum over the devices, where each device's threshold sigma is
+  taken from its own wrapper expression and not from the matching constant
+  over root area (finding 2, ``mission:mc-sensitivity``).
+- The seed and the sample count are in the manifest, and a fault build runs
+  in its own folder (finding 7, ``mission:faults-own-folder``).
+- A 2,000-sample study at one entry gives the skewness and rise/fall
+  correlation with their intervals (finding 8, ``mission:study-2000``).
+
+fit
+---
+
+``fit`` fits a polynomial in (dl, dw) by least squares to every table entry
+across the DoE nodes. The surface is a full quadratic where each axis has
+three levels, and a term that fewer levels cannot support is dropped and
+named. For each node, cell, arc, table and entry of the statistical grid it
+stores the sample mean, sigma with its standard error, skewness with its
+standard error and the rise/fall correlation. The statistical grid is the
+first, middle and last index of each axis by default.
+
+The stage must keep these rules:
+
+- A residual over a quarter of the arc bound is reported by name.
+- A node whose samples are incomplete is refused.
+- Skewness, mean shift and rise/fall correlation stay in
+  ``build/fit/node_stats.csv`` with their standard errors and do not go
+  into Liberty (finding 8).
+- Input capacitance is fitted like a table entry (case 1).
+
+predict
+-------
+
+``predict`` evaluates the response surface at the requested point for every
+entry of the nominal grid and interpolates the node statistics bilinearly
+over the four nodes that enclose the point, as in the generation step of
+the paper (Section IV). It writes Liberty with the same structure as the
+nominal library, with ``ocv_sigma_cell_rise``, ``ocv_sigma_cell_fall``,
+``ocv_sigma_rise_transition`` and ``ocv_sigma_fall_transition`` and
+``sigma_type : early_and_late``. A point outside the characterised nodes
+is refused.
+
+The stage must keep these rules:
+
+- Sigma itself (or its logarithm) is interpolated across the table, and
+  its ratio to the delay is not, because the delay passes through zero on
+  some entries (case 2, ``review2:sigma-ratio``).
+- The interpolation is tested against hand values at a point off the grid
+  in both axes, with all four corners different. The planted fault reads
+  the ΔL axis with its sign flipped and must fail this test (finding 10,
+  ``fault:flipped-dl-axis``).
+- Input capacitance is predicted at the point and compared with a direct
+  run there. A timed path uses the library predicted at dl = +1, dw = +1,
+  where the gate area is 1.21 times nominal (case 1,
+  ``review2:pin-capacitance``).
+- Every library written is read back by OpenSTA, and Yosys maps a small
+  design onto it, as CI already does for the nominal library (finding 12).
+
+check
+-----
+
+``check`` runs direct simulations at a point that the fit never saw and
+compares them with the predicted library. It uses its own default seed,
+far from any node seed, so its samples are independent of the fit. It
+writes ``reports/check_<point>.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Comparison
+     - Bound
+   * - delay and slew at every entry of every arc, against runs without
+       mismatch
+     - worst error 5 % or 2 ps
+   * - Monte Carlo mean against the predicted table
+     - 5 % or 2 ps
+   * - sigma at the statistical grid and between it, against direct Monte
+       Carlo
+     - the per-entry figure below
+   * - change of sigma from the centre node, against a run with the nodes'
+       seeds
+     - tight enough that a fixed sigma fails
+
+The sigma figure of an entry is z x sqrt(2) x s x sigma, where sigma is
+that entry's own sigma and s is the relative standard error of its
+200-sample sigma, taken from the entry's measured kurtosis. The factor z is
+Φ\ :sup:`-1`\ (1 - 0.025/m) over the m entries of the class (cell, table
+kind and edge), so a correct build passes a whole class 95 % of the time.
+The factor sqrt(2) is there because the prediction and the direct run are
+both 200-sample estimates. The report gives m, z, s and the figure for
+every class.
+
+The stage must keep these rules:
+
+- The figure is computed per entry and never from the largest sigma of the
+  class. A test that sets a small-sigma entry to zero must fail (finding 4,
+  ``mission:check-sigma-gate``, and case 3, ``review2:per-entry-sigma``).
+- The Monte Carlo mean is compared with the predicted table, so a swapped
+  rise and fall mean is caught (finding 9, ``mission:check-mean``).
+- Sigma is also compared between statistical indices, with slow slew and
+  light load among those points. An index is added where the comparison
+  misses (finding 11, ``mission:check-between``, and case 2,
+  ``review2:sigma-ratio``).
+- The independent run stays. A second run at the check point uses the
+  nodes' seeds, so that most of the sampling noise cancels, and the
+  predicted change of sigma from the centre node is gated tightly enough
+  that a library with one sigma everywhere fails (case 4,
+  ``review2:fixed-sigma-gate``).

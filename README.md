@@ -2,7 +2,20 @@
 
 observedsigma characterises sky130_fd_sc_hd cells with ngspice and writes Liberty for OpenSTA and Yosys. Its aim is Liberty whose LVF sigma follows the position of a wafer in process space, by the hierarchical method of *FinFET Centric Variability-Aware Compact Model Extraction and Generation Technology Supporting DTCO* (Sections III and IV): a nominal library, a response surface over a grid of global length and width shifts, mismatch statistics at every grid node, interpolation to any point, and a direct Monte Carlo run at an unseen point to validate it.
 
-This release builds the first stage, the nominal library at the kit's typical corner. The later stages (`doe`, `mc`, `fit`, `predict`, `check`) are present as commands that exit with status 2 and a one-line reason, and each stands on `signoff/pending`.
+This release builds the first stage, the nominal library at the kit's typical corner (tt, 1.8 V, 25 C), for the cells of `cells/core.txt`:
+
+| cell | arcs |
+|---|---|
+| sky130_fd_sc_hd__clkbuf_8 | 1 |
+| sky130_fd_sc_hd__a2111oi_1 | 11 |
+| sky130_fd_sc_hd__o22ai_4 | 12 |
+| sky130_fd_sc_hd__mux2i_2 | 6 |
+| sky130_fd_sc_hd__fa_1 | 18 |
+| sky130_fd_sc_hd__xnor3_1 | 12 |
+| sky130_fd_sc_hd__inv_1 | 1 |
+| sky130_fd_sc_hd__nand2_1 | 2 |
+
+Each arc is one `timing` group with both output edges. The later stages (`doe`, `mc`, `fit`, `predict`, `check`) are present as commands that exit with status 2 and a one-line reason, and each stands on `signoff/pending`.
 
 ## Quick start
 
@@ -49,7 +62,7 @@ Every number in the written library comes from these runs. The kit Liberty is re
 
 The device models come from a header that is generated in `build/models/` from the kit's `libs.tech/combined` files. It includes the kit's parameter and global files and holds only the two device wrappers that the cells use (`sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt`), so a deck loads in a fraction of a second instead of the 8 s of the kit's `.lib tt`. The tests hold the header to the kit's own `.lib tt` (drain currents at several biases, and one delay). `reports/deck_setup_time.md` gives the measured set-up times.
 
-A deck holds one arc and one input edge, and its `.control` block runs one transient per table point, changing the ramp and the load with `alter`. The input is a straight ramp whose 20 % to 80 % time equals the slew index (the kit's `slew_derate_from_library` is 1.0). It is written as a piecewise-linear source with a vertex every tenth of the swing, so that ngspice steps finely through a fast ramp without a small step for the whole run. The maximum step is a thirtieth of the expected output edge, or of a twentieth of the ramp where that is longer.
+A deck holds one arc and one input edge, and its `.control` block runs one transient per table point, changing the ramp and the load with `alter`. The input is a straight ramp whose 20 % to 80 % time equals the slew index (the kit's `slew_derate_from_library` is 1.0). It is written as a piecewise-linear source with a vertex every tenth of the swing, so that ngspice steps finely through a fast ramp. Each transient stops ten drive time constants after the ramp, plus 0.5 ns for the cell's own delay, and its largest step is a 500th of the run, within which ngspice's own error control sets the step. The drive is estimated from the kit's grid for the cell, because the kit sizes the largest load index to give about the largest slew index. The tests hold these settings to 0.5 % (or 0.1 ps) of a run with a four times finer step, on a fixed list of arcs.
 
 | measurement | definition |
 |---|---|
@@ -72,6 +85,10 @@ OpenSTA interpolates bilinearly between index points, and signoff checks one poi
 `signoff/observedsigma.toml` judges the nominal library. It includes the locked `signoff/observedsigma.limits.toml`, which is an exact copy of the project's locked specification and must not be edited. signoff simulates the cells again and checks that OpenSTA and Yosys read the library, that the logic and senses are right, that each delay and slew table lies within 5 % or 2 ps of ngspice on and between grid points, and that the median error against the kit's tables is at most 25 % for these plain netlists. Only a last line of `SIGNOFF PASS` means signed off. Until the pending list is empty, a run ends in `SIGNOFF OPEN` at best.
 
 `signoff/pending` lists every figure not met and every part of the specification not built yet, a row each with its reason.
+
+## Timed paths and mapping
+
+Two checks use the written library as a timing engineer would. `python -m observedsigma.paths LIB` times chains of three to five library cells in OpenSTA, with the side inputs held by case analysis, and runs the same chains at transistor level in ngspice. The OpenSTA path delay must lie within 10 % of ngspice for both input edges, at 0.05 ns and 0.5 ns input slew and a 5 fF load. `python -m observedsigma.mapping LIB` maps a 4-bit adder (`tests/cases/mapping/adder4.v`) onto the library with Yosys and ABC, and fails if any cell of the mapped netlist is not a library cell. CI runs both on the nominal library and fails when either misses.
 
 ## Reports
 
