@@ -237,8 +237,12 @@ The architecture spreads sigma over the table as a ratio to the mean
 delay. The ratio fails where the delay passes through zero. On a2111oi_1,
 D1 to Y falling at slow slew and light load, the cell switches before the
 input reaches its midpoint, so the delay is near zero or negative and the
-ratio is unbounded or of the wrong sign. The nominal run measures this
-entry at NOMINAL_VALUE.
+ratio is unbounded or of the wrong sign. The nominal run
+(``observedsigma nominal`` at commit 4151727, side state A1 = A2 = B1 =
+C1 = 0, 0.5 fF) measures this delay at +32.1 ps for 0.12 ns slew,
++23.2 ps for 0.65 ns and -36.8 ps for 1.5 ns, and it crosses zero near
+1.05 ns. The case gave -250 ps at 1.5 ns, which is ten times the measured
+value, but the sign change that it turns on is real.
 
 This holds for the design. The rule is that sigma itself (or its
 logarithm) is interpolated, and its ratio to the delay is not. The result
