@@ -1,8 +1,6 @@
 # Cell logic and arc tests
 import itertools
 import math
-import os
-import shutil
 from pathlib import Path
 
 import pytest
@@ -38,13 +36,6 @@ def evaluate(function, inputs, vector):
     """Evaluate a Liberty function of !, &, | and parentheses with Python's own operators."""
     text = function.replace("!", " not ").replace("&", " and ").replace("|", " or ")
     return int(bool(eval(text, {"__builtins__": {}}, dict(zip(inputs, map(bool, vector))))))
-
-
-@pytest.fixture(scope="module")
-def kit():
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT must name the folder that holds sky130A"
-    assert shutil.which("ngspice"), "ngspice must be on PATH"
-    return Kit.find()
 
 
 @pytest.fixture(scope="module")

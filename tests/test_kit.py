@@ -1,7 +1,5 @@
 # Kit access tests
 import math
-import os
-import shutil
 
 import pytest
 
@@ -13,11 +11,7 @@ O22AI = "sky130_fd_sc_hd__o22ai_4"
 MISSING = "sky130_fd_sc_hd__nokit"
 
 
-@pytest.fixture(scope="module", autouse=True)
-def kit():
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT must name the folder that holds sky130A"
-    assert shutil.which("ngspice"), "ngspice must be on PATH"
-    return Kit.find()
+pytestmark = pytest.mark.usefixtures("kit")
 
 
 @pytest.fixture(scope="module")

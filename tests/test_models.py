@@ -2,7 +2,6 @@
 import hashlib
 import os
 import re
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
@@ -30,11 +29,7 @@ LOAD = "5f"
 NGSPICE_AT_ONCE = 3
 
 
-@pytest.fixture(scope="module", autouse=True)
-def kit():
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT must name the folder that holds sky130A"
-    assert shutil.which("ngspice"), "ngspice must be on PATH"
-    return Kit.find()
+pytestmark = pytest.mark.usefixtures("kit")
 
 
 @pytest.fixture(scope="module")
