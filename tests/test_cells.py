@@ -7,7 +7,7 @@ import pytest
 
 from observedsigma import cells
 from observedsigma.cells import CellArc, CellError
-from observedsigma.kit import Kit, KitLiberty
+from observedsigma.kit import KitLiberty
 
 CASES = Path(__file__).parent / "cases" / "cells"
 LIB_NAME = "tt_025C_1v80"

@@ -8,7 +8,6 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from observedsigma import cells, decks, rawfile
-from observedsigma.kit import Kit
 from observedsigma.models import ModelError, header_text, wrapper_text, write_header
 
 VDD = 1.8

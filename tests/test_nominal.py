@@ -1,9 +1,7 @@
 # Nominal stage: crossings, time step, input capacitance, refinement
 import re
-import shutil
 from pathlib import Path
 
-import numpy as np
 import pandas as pd
 import pytest
 
