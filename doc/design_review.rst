@@ -131,7 +131,10 @@ Findings
        ``::test_garbled_manifest`` and ``::test_missing_manifest`` expect
        the same. The nominal stage keeps its manifest in
        ``build/nominal/manifest.json`` (deck digest, model header digest,
-       step settings, refinement rounds). Fault builds in their own folder
+       step settings, refinement rounds), and ``tests/test_stage.py``
+       runs the stage twice on inv_1, expecting reuse with the same
+       settings and a full run again after the model digest or the step
+       settings change. Fault builds in their own folder
        come with the planted faults and stand on ``signoff/pending`` as
        ``mission:faults-own-folder``.
    * - 8
