@@ -20,6 +20,7 @@ def parser():
     nominal.add_argument("--lib", required=True, help="kit corner, e.g. tt_025C_1v80")
     nominal.add_argument("--build", default="build", help="build folder")
     nominal.add_argument("--workers", type=int, default=None, help="parallel ngspice runs (default: one a core)")
+    nominal.add_argument("--keep-raw", action="store_true", help="keep each run's raw file in build/nominal/runs")
 
     doe = commands.add_parser("doe", help="characterise a grid of global length and width shifts")
     doe.add_argument("--dl", default="10%")
@@ -57,7 +58,7 @@ def main(argv=None):
     from .runner import RunError
 
     try:
-        run_stage(arguments.cells, arguments.lib, arguments.build, arguments.workers)
+        run_stage(arguments.cells, arguments.lib, arguments.build, arguments.workers, keep_raw=arguments.keep_raw)
     except (CellError, KitError, LibertyError, RunError, StageError) as error:
         print(f"observedsigma nominal: {error}", file=sys.stderr)
         return 1

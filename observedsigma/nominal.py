@@ -185,7 +185,7 @@ def interval_misses(rows, slews, loads):
     return split_slews, split_loads, sorted(set(missing))
 
 
-def characterise_arcs(infos, kit_lib, models_path, netlists, corner, run_dir, workers, log):
+def characterise_arcs(infos, kit_lib, models_path, netlists, corner, run_dir, workers, log, keep_raw=False):
     """Run the kit grid of every arc, and split intervals whose midpoints miss, for up to three rounds.
 
     The midpoints are simulated for the first arc of each input and output pair, and
@@ -214,7 +214,7 @@ def characterise_arcs(infos, kit_lib, models_path, netlists, corner, run_dir, wo
             count = sum(len(deck.meta["points"]) for deck in deck_list)
             transients += count
             log(f"nominal: round {round_number}, {len(deck_list)} decks, {count} transients")
-            results = runner.run_decks(deck_list, run_dir, parse_arc, workers=workers)
+            results = runner.run_decks(deck_list, run_dir, parse_arc, workers=workers, keep_raw=keep_raw)
             new_rows = rows_frame(deck_list, results)
             frame = new_rows if frame is None else pd.concat([frame, new_rows], ignore_index=True)
 
@@ -305,7 +305,7 @@ def library_cells(infos, frame, indices, areas, vdd):
     return cells
 
 
-def run_stage(cells_path, lib_name, build_dir="build", workers=None, log=print):
+def run_stage(cells_path, lib_name, build_dir="build", workers=None, log=print, keep_raw=False):
     started = time.time()
     build_dir = Path(build_dir)
     out_dir = build_dir / "nominal"
@@ -346,7 +346,7 @@ def run_stage(cells_path, lib_name, build_dir="build", workers=None, log=print):
     else:
         manifest.unlink(missing_ok=True)
         frame, indices, transients, unresolved = characterise_arcs(
-            infos, kit_lib, models_path.resolve(), netlists, corner, out_dir / "runs", workers, log)
+            infos, kit_lib, models_path.resolve(), netlists, corner, out_dir / "runs", workers, log, keep_raw)
         frame.to_csv(rows_path, index=False)
         indices_path.write_text(json.dumps(indices, indent=1) + "\n")
         runner.write_manifest(manifest, fields)

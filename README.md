@@ -44,8 +44,10 @@ The kit is found through `$PDK_ROOT` (with `$PDK`, default `sky130A`). A missing
 ## The nominal stage
 
 ```
-observedsigma nominal --cells cells/core.txt --lib tt_025C_1v80 [--build build] [--workers N]
+observedsigma nominal --cells cells/core.txt --lib tt_025C_1v80 [--build build] [--workers N] [--keep-raw]
 ```
+
+`--workers` defaults to one ngspice run a core, and each run uses one thread. `--keep-raw` keeps every run's raw file in `build/nominal/runs/`, which takes about 17 MB for inv_1 alone.
 
 `cells/core.txt` lists one cell a line, and a line starting with `#` is a comment. For each cell the stage
 
