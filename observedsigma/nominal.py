@@ -28,11 +28,6 @@ def output_edge(sense, edge):
     return "fall" if edge == "rise" else "rise"
 
 
-def arc_points(slews, loads):
-    return [decks.Point(float(slew), float(load), edge)
-            for edge in ("rise", "fall") for slew in slews for load in loads]
-
-
 def drive_ohms(slews, loads):
     """Output resistance that the kit's grid implies.
 
@@ -96,20 +91,13 @@ def parse_arc(raw_path, deck):
         out = output_edge(meta["sense"], point.edge)
         delay, transition = measure.edge_times(time_axis, vin, vout, meta["vdd"], point.edge, out,
                                                start=decks.EDGE_START_S * 0.5)
-        current = _branch(plot, meta["input"])
+        current = plot.vector(f"i(v{meta['input'].lower()})")
         charge = -measure.charge(time_axis, current, time_axis[0], time_axis[-1])
         if point.edge == "fall":
             charge = -charge
         rows.append({"slew": point.slew, "load": point.load, "edge": point.edge, "out_edge": out,
                      "delay": delay, "transition": transition, "charge": charge})
     return rows
-
-
-def _branch(plot, pin):
-    for name in (f"i(v{pin.lower()})", f"v{pin.lower()}#branch"):
-        if name in plot.names:
-            return plot.vector(name)
-    return plot.vector(f"i(v{pin.lower()})")
 
 
 PG_TYPES = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
