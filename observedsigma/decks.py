@@ -76,7 +76,7 @@ def ramp_source(edge, vdd, slew):
     for step in range(RAMP_SEGMENTS + 1):
         fraction = step / RAMP_SEGMENTS
         pairs.append((EDGE_START_S + fraction * ramp, low + fraction * (high - low)))
-    return " ".join(f"{time:.6g} {volts:.6g}" for time, volts in pairs)
+    return " ".join(f"{time:.10g} {volts:.10g}" for time, volts in pairs)
 
 
 def transient_runs(source, points, vdd, saves, drive_ohms, step_scale=1.0):
@@ -86,7 +86,7 @@ def transient_runs(source, points, vdd, saves, drive_ohms, step_scale=1.0):
         step *= step_scale
         lines += [
             f"alter @{source}[pwl] = [ {ramp_source(point.edge, vdd, point.slew)} ]",
-            f"alter @cload[capacitance] = {point.load:g}",
+            f"alter @cload[capacitance] = {point.load:.10g}",
             f"tran {step:g} {stop:g} 0 {step:g}",
             f"write out.raw {' '.join(saves)}",
         ]
