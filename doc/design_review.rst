@@ -12,7 +12,8 @@ The table lists each finding with the change in the architecture and the
 test or run that holds the build to it. Only the nominal stage is built
 today, so most findings wait for a later stage. Such a finding stands on
 ``signoff/pending`` under the key given in the last column, and CI prints
-that list on every run.
+that list on every run. The review of the first landing, further down,
+added findings 13 to 24.
 
 Findings
 --------
@@ -82,7 +83,8 @@ Findings
      - A family-wise z over the m entries of a class, with the class
        narrowed to cell, table kind and edge and the standard error taken
        from the measured kurtosis. The report gives m, z and the figure.
-       Case 3 below changes this figure again.
+       Case 3 below makes the figure per entry, and finding 22 takes z
+       over every entry that one ``check`` run compares.
      - Comes with ``check``. ``check`` on a correct build, and tests of the
        figure with a case just past it. Stands on ``signoff/pending`` as
        ``mission:check-sigma-gate``.
@@ -102,9 +104,10 @@ Findings
        ``tests/test_nominal.py::test_step_within_half_percent_of_four_times_finer``
        holds the step to 0.5 % (or 0.1 ps) of a run with a four times
        finer step. CI's own time on two cores is given in each closing
-       note and covers the nominal stage for three cells. The budgets of
-       the later stages are not measured yet and stand on
-       ``signoff/pending`` as ``mission:budget``.
+       note, and ``.ci/run`` prints the time of each step. The budgets of
+       the later stages, with the coarser Monte Carlo step of finding 24,
+       are not measured yet and stand on ``signoff/pending`` as
+       ``mission:budget``.
    * - 6
      - The dropped-switch fault is caught by chance.
      - A 20-sample sensitivity comparison puts a clean sigma outside
@@ -130,13 +133,11 @@ Findings
        ``tests/test_runner.py::test_manifest_fields_added_or_dropped``,
        ``::test_garbled_manifest`` and ``::test_missing_manifest`` expect
        the same. The nominal stage keeps its manifest in
-       ``build/nominal/manifest.json`` (deck digest, model header digest,
-       step settings, refinement rounds), and ``tests/test_stage.py``
-       runs the stage twice on inv_1, expecting reuse with the same
-       settings and a full run again after the model digest or the step
-       settings change. Fault builds in their own folder
-       come with the planted faults and stand on ``signoff/pending`` as
-       ``mission:faults-own-folder``.
+       ``build/nominal/manifest.json`` with the fields of finding 13, and
+       ``tests/test_stage.py`` runs the stage on inv_1 again after each
+       change. Fault builds in their own folder, which reuse what their
+       patch does not touch (finding 19), come with the planted faults and
+       stand on ``signoff/pending`` as ``mission:faults-own-folder``.
    * - 8
      - Skewness and mean shift are below their own noise.
      - At 200 samples the skewness has a standard error of 0.17 against
@@ -176,7 +177,9 @@ Findings
      - Medium
      - Sigma over mean delay is interpolated in the logarithms of slew and
        load and multiplied by the entry's delay. ``check`` adds one point
-       between statistical grid points. Case 2 below replaces the ratio.
+       between statistical grid points. Case 2 below replaces the ratio,
+       and finding 23 replaces the fixed grid by a 3 x 3 grid where the
+       2 x 2 spread misses.
      - Comes with ``check``. ``check`` at the point between. Stands on
        ``signoff/pending`` as ``mission:check-between``.
    * - 12
@@ -190,6 +193,173 @@ Findings
        the same adder onto the nominal library with
        ``python -m observedsigma.mapping``, failing on any cell that is
        not a library cell.
+
+Review of the first landing
+---------------------------
+
+The nominal stage, as it first landed, was searched for faults by a reader
+of its code who also ran small probes, and the revised architecture was
+read again across the statistical stages. Findings 13 to 17 are repairs of
+the nominal stage and are built. Findings 18 to 24 change the plan of the
+later stages, and each stands on ``signoff/pending`` under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 26 6 24 27
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 13
+     - A finished run is reused after what sets its numbers changed.
+     - An inv_1 stage, run again with the arc bound tightened to 1 % or
+       0.4 ps, reported that it reused the finished run and ran no
+       transient. The manifest held the deck text and file paths, so a kit
+       file changed at the same path was reused as well.
+     - High
+     - The manifest digests the contents of every file that a deck
+       includes at any depth, the bounds and the step and refinement
+       settings, the source of the modules that make the points and the
+       output of ``ngspice -v``.
+     - ``tests/test_stage.py``: ``test_tightened_bound_runs_again``,
+       ``test_changed_byte_of_a_kit_model_file_runs_again`` (one byte of a
+       copy of the kit's ``parameters_fet_tt.spice``) and
+       ``test_changed_ngspice_version_runs_again`` each expect a full run,
+       and ``test_same_settings_reuse_the_finished_run`` expects reuse.
+       ``test_included_files_follow_every_include`` and
+       ``test_file_digests_change_with_one_byte`` hold the digest itself.
+   * - 14
+     - A refinement that fails does not fail the stage.
+     - A pair that still missed after the last round was only logged, the
+       library was written and the exit status was 0. A midpoint that did
+       not run counted as a pass.
+     - High
+     - The stage stops with a non-zero status and writes no library,
+       naming the arc, input edge, table, interval, value and error of
+       every miss. A grid point or midpoint without a run is an error.
+     - ``tests/test_nominal.py``: ``test_step_just_inside_half_bound_passes``
+       and ``test_step_just_past_half_bound_stops_the_stage`` run the
+       refinement rounds on a made-up arc with a step of 0.9 and 1.1 times
+       half the bound, and ``test_midpoint_without_a_run_stops_the_stage``
+       drops one midpoint. ``test_midpoint_just_inside_and_past_half_bound``
+       holds the check of one interval on each axis.
+   * - 15
+     - ``rise_capacitance`` and ``fall_capacitance`` cannot differ.
+     - The charge over the whole run is the difference of two steady
+       states. inv_1 A gave 2.056 fF for both edges at every slew and
+       load, against the kit's 2.390 and 2.214 fF.
+     - High
+     - The charge is taken during the input's own edge, from the start of
+       the ramp until the input reaches its final rail, for each edge and
+       side state, at the slew nearest the middle of the range and the
+       lightest load.
+     - ``tests/test_nominal.py::test_input_charge_agrees_with_measure_integ``
+       holds the charge to ``.measure tran integ`` over the same window
+       within 1 % at nine points of inv_1 and nine of clkbuf_8, both
+       edges. ``tests/test_tables.py`` holds the choice of point and of
+       the largest side state.
+   * - 16
+     - The capacitance test cannot fail.
+     - The test of a factor of 2 compared constants, and the ±30 % band
+       around a hand value that was itself 24 % off passed a 70 % error.
+     - Medium
+     - The hand value is a band for a full output swing: each device's
+       gate charge lies between its channel charge above threshold and
+       its whole oxide charge, with the drain overlap counted twice. The
+       band is narrower than a factor of 2.
+     - ``tests/test_nominal.py::test_input_capacitance_against_hand_value``
+       requires both edges of inv_1 A inside the band (1.763 to
+       2.692 fF) and half and twice each measured value outside it. The
+       test of constants is removed.
+   * - 17
+     - Transition has no independent check.
+     - The ``.measure`` cross-check covered delay only.
+     - Medium
+     - The cross-check covers the transition between the slew thresholds.
+     - ``tests/test_nominal.py::test_crossings_agree_with_measure``
+       compares delays at the chosen step and at a four times finer one,
+       and transitions at the finer step, within 0.2 % or 0.1 ps. At the
+       chosen step ``.measure`` interpolates linearly and lies up to
+       0.44 ps from the cubic crossings, which are the closer of the two
+       to the finer step's figure.
+   * - 18
+     - The Monte Carlo mean gate fails a correct a2111oi_1.
+     - At 1.5 ns and 0.5 fF, D1 to Y falling is -36.8 ps, so the bound is
+       2 ps, while the noise of a 200-sample mean is 1.7 to 2.7 ps.
+     - High
+     - The bound of the mean is 5 % or 2 ps plus z times sigma over the
+       root of the sample count.
+     - Comes with ``check``. ``check`` on a correct build, and a test just
+       past the combined bound. Stands on ``signoff/pending`` as
+       ``review3:mean-noise-bound``.
+   * - 19
+     - Fault builds run everything again.
+     - Digesting the whole package means that a patch to ``predict``
+       invalidates the direct runs of ``check`` in the fault's copy.
+     - High
+     - A run digests only the modules that make its numbers. The nominal
+       stage already lists them (``NUMBER_MODULES``).
+     - Comes with the planted faults. The swapped-sigma and flipped-ΔL
+       faults reuse the copied runs, shown by their run counts. Stands on
+       ``signoff/pending`` as ``review3:fault-reuse``.
+   * - 20
+     - CI's predicted library cannot be mapped or timed.
+     - A predicted library of xnor3_1 alone has no inverter, and a timed
+       path at dl = +1, dw = +1 needs statistics at a node that CI does
+       not run.
+     - High
+     - The CI sample adds inv_1 and nand2_1, and ``predict --tables nldm``
+       writes a library without LVF where no statistics enclose the
+       point.
+     - Comes with ``predict``. Mapping and timed paths on the predicted
+       libraries in CI. Stands on ``signoff/pending`` as
+       ``review3:ci-predicted-library``.
+   * - 21
+     - Shared seeds are assumed, not enforced.
+     - One node run at another seed adds about 2.2 % of sigma of
+       independent noise against a paired bound near 2.2 %.
+     - High
+     - The first ``mc`` run fixes the seed and the count for the build,
+       and later runs, ``fit`` and ``check`` refuse others, naming the
+       node.
+     - Comes with ``mc``. Tests that run a node with another seed and
+       another count. Stands on ``signoff/pending`` as
+       ``review3:shared-seeds``.
+   * - 22
+     - The family-wise z is per class, not per build.
+     - CI's four classes in two gates fail up to 34 % of correct builds,
+       and a six-cell run up to 91 %.
+     - High
+     - z is taken over all entries that one ``check`` run compares. This
+       replaces the class z of finding 4.
+     - Comes with ``check``. ``check`` on a correct build, and the swapped
+       arc chosen against the new figure. Stands on ``signoff/pending``
+       as ``review3:build-z``.
+   * - 23
+     - A 2 x 2 statistical grid may miss mid-table.
+     - A model of sigma as a drive term and an input term puts the miss
+       of bilinear spread from the corners at 15 to 19 % on xnor3_1,
+       near the figure.
+     - Medium
+     - ``mc`` first runs a 3 x 3 grid at the centre node and reports the
+       miss of the 2 x 2 spread, and CI takes the 3 x 3 grid where it
+       misses. This replaces the fix of finding 11.
+     - Comes with ``mc``. That report, and ``check`` at the points
+       between. Stands on ``signoff/pending`` as
+       ``review3:statistical-grid``.
+   * - 24
+     - The Monte Carlo budget closes only at a coarser step.
+     - At 0.1 core-s a transient, CI with the statistical chain needs
+       about 115 minutes on two cores.
+     - High
+     - Monte Carlo decks take a coarser step, held to sigma within 2 % of
+       the nominal step under the same seeds. The DoE may take it where
+       its tables stay within a quarter of the arc bound.
+     - Comes with ``doe`` and ``mc``. The step study, and CI's time on two
+       cores. Stands on ``signoff/pending`` as ``review3:mc-step``.
 
 Zero shift
 ----------

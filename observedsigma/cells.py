@@ -23,6 +23,15 @@ class CellError(Exception):
     pass
 
 
+def output_edge(sense, edge):
+    """Output edge that an input edge gives through an arc of this timing sense."""
+    if sense == "positive_unate":
+        return edge
+    if sense == "negative_unate":
+        return "fall" if edge == "rise" else "rise"
+    raise CellError(f"timing sense {sense!r} gives no single output edge")
+
+
 @dataclass(frozen=True)
 class Device:
     name: str
@@ -50,6 +59,9 @@ class CellArc:
     @property
     def sdf_cond(self):
         return " && ".join(f"{pin} == 1'b{level}" for pin, level in self.side)
+
+    def output_edge(self, edge):
+        return output_edge(self.sense, edge)
 
     @property
     def name(self):
@@ -390,7 +402,7 @@ def _check_pins(info, kit_lib, path):
         raise CellError(f"{info.name}: the transistors give pins {ours}, but {path} lists {pins}")
 
 
-def characterise_logic(kit, cells, lib_name, build_dir, workers=None):
+def characterise_logic(kit, cells, lib_name, build_dir, workers=None, kit_lib=None):
     """Simulate the truth table of every cell and derive its functions and arcs."""
     corner = Corner.from_lib_name(lib_name)
     cells = list(cells)
@@ -398,7 +410,7 @@ def characterise_logic(kit, cells, lib_name, build_dir, workers=None):
         raise CellError("a cell is listed twice")
     build_dir = Path(build_dir)
     subckts = _read_subckts(kit.cell_spice, cells)
-    kit_lib = KitLiberty(kit, lib_name, cells)
+    kit_lib = kit_lib or KitLiberty(kit, lib_name, cells)
     infos = {cell: parse_cell(subckts[cell], cell) for cell in cells}
     for info in infos.values():
         _check_pins(info, kit_lib, kit_lib.path)

@@ -1,66 +1,101 @@
 # Command line
 import argparse
 import sys
+from dataclasses import dataclass
+from typing import Callable
 
-NOT_BUILT = {
-    "doe": "the DoE stage (global length and width shifts) is not built yet",
-    "mc": "the Monte Carlo stage (mismatch samples at a node) is not built yet",
-    "fit": "the fit stage (response surface and node statistics) is not built yet",
-    "predict": "the predict stage (Liberty with LVF at a point) is not built yet",
-    "check": "the check stage (direct Monte Carlo at an unseen point) is not built yet",
+DESCRIPTION = ("Characterise sky130_fd_sc_hd cells with ngspice and write Liberty for OpenSTA and Yosys: "
+               "a nominal library, then LVF sigma that follows a wafer's place in process space.")
+
+
+@dataclass
+class Stage:
+    help: str
+    arguments: Callable
+    run: Callable | None = None
+    not_built: str = ""
+
+
+def nominal_arguments(command):
+    command.add_argument("--cells", required=True, help="cell list, one name a line")
+    command.add_argument("--lib", required=True, help="kit corner, e.g. tt_025C_1v80")
+    command.add_argument("--build", default="build", help="build folder")
+    command.add_argument("--workers", type=int, default=None, help="parallel ngspice runs (default: one a core)")
+    command.add_argument("--keep-raw", action="store_true", help="keep each run's raw file in build/nominal/runs")
+
+
+def run_nominal(arguments):
+    from .nominal import run_stage
+    run_stage(arguments.cells, arguments.lib, arguments.build, arguments.workers, keep_raw=arguments.keep_raw)
+
+
+def doe_arguments(command):
+    command.add_argument("--dl", default="10%")
+    command.add_argument("--dw", default="10%")
+    command.add_argument("--grid", default="3x3")
+    command.add_argument("--dl-levels", default=None)
+
+
+def mc_arguments(command):
+    command.add_argument("--node", required=True)
+    command.add_argument("--samples", type=int, default=200)
+    command.add_argument("--seed", type=int, default=11)
+
+
+def no_arguments(command):
+    pass
+
+
+def predict_arguments(command):
+    command.add_argument("--at", required=True)
+    command.add_argument("--out", default="build/lvf/")
+
+
+def check_arguments(command):
+    command.add_argument("--at", required=True)
+    command.add_argument("--samples", type=int, default=200)
+
+
+STAGES = {
+    "nominal": Stage("characterise the nominal library", nominal_arguments, run_nominal),
+    "doe": Stage("characterise a grid of global length and width shifts", doe_arguments,
+                 not_built="the DoE stage (global length and width shifts) is not built yet"),
+    "mc": Stage("sample mismatch at one grid node", mc_arguments,
+                not_built="the Monte Carlo stage (mismatch samples at a node) is not built yet"),
+    "fit": Stage("fit the response surface and node statistics", no_arguments,
+                 not_built="the fit stage (response surface and node statistics) is not built yet"),
+    "predict": Stage("write Liberty with LVF at a point", predict_arguments,
+                     not_built="the predict stage (Liberty with LVF at a point) is not built yet"),
+    "check": Stage("compare a prediction with direct Monte Carlo", check_arguments,
+                   not_built="the check stage (direct Monte Carlo at an unseen point) is not built yet"),
 }
 
 
 def parser():
-    top = argparse.ArgumentParser(prog="observedsigma", description=__doc__)
+    top = argparse.ArgumentParser(prog="observedsigma", description=DESCRIPTION)
     commands = top.add_subparsers(dest="command", required=True)
-
-    nominal = commands.add_parser("nominal", help="characterise the nominal library")
-    nominal.add_argument("--cells", required=True, help="cell list, one name a line")
-    nominal.add_argument("--lib", required=True, help="kit corner, e.g. tt_025C_1v80")
-    nominal.add_argument("--build", default="build", help="build folder")
-    nominal.add_argument("--workers", type=int, default=None, help="parallel ngspice runs (default: one a core)")
-    nominal.add_argument("--keep-raw", action="store_true", help="keep each run's raw file in build/nominal/runs")
-
-    doe = commands.add_parser("doe", help="characterise a grid of global length and width shifts")
-    doe.add_argument("--dl", default="10%")
-    doe.add_argument("--dw", default="10%")
-    doe.add_argument("--grid", default="3x3")
-    doe.add_argument("--dl-levels", default=None)
-
-    mc = commands.add_parser("mc", help="sample mismatch at one grid node")
-    mc.add_argument("--node", required=True)
-    mc.add_argument("--samples", type=int, default=200)
-    mc.add_argument("--seed", type=int, default=11)
-
-    commands.add_parser("fit", help="fit the response surface and node statistics")
-
-    predict = commands.add_parser("predict", help="write Liberty with LVF at a point")
-    predict.add_argument("--at", required=True)
-    predict.add_argument("--out", default="build/lvf/")
-
-    check = commands.add_parser("check", help="compare a prediction with direct Monte Carlo")
-    check.add_argument("--at", required=True)
-    check.add_argument("--samples", type=int, default=200)
+    for name, entry in STAGES.items():
+        entry.arguments(commands.add_parser(name, help=entry.help))
     return top
 
 
 def main(argv=None):
     arguments = parser().parse_args(argv)
-    if arguments.command in NOT_BUILT:
-        print(f"observedsigma {arguments.command}: {NOT_BUILT[arguments.command]}", file=sys.stderr)
+    entry = STAGES[arguments.command]
+    if entry.run is None:
+        print(f"observedsigma {arguments.command}: {entry.not_built}", file=sys.stderr)
         return 2
 
     from .cells import CellError
     from .kit import KitError
     from .liberty import LibertyError
-    from .nominal import StageError, run_stage
     from .runner import RunError
+    from .stage import StageError
 
     try:
-        run_stage(arguments.cells, arguments.lib, arguments.build, arguments.workers, keep_raw=arguments.keep_raw)
+        entry.run(arguments)
     except (CellError, KitError, LibertyError, RunError, StageError) as error:
-        print(f"observedsigma nominal: {error}", file=sys.stderr)
+        print(f"observedsigma {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -49,12 +49,12 @@ def supply_lines(supplies, vdd):
     return "\n".join(lines)
 
 
-def ramp_time(slew, low=0.2, high=0.8):
-    """Full 0-100 % time of a straight ramp whose low-high time is slew."""
-    return slew / (high - low)
+def edge_window(point, thresholds):
+    """Start and end of the input's own edge, from the start of the ramp to the far rail."""
+    return EDGE_START_S, EDGE_START_S + thresholds.ramp_time(point.slew, point.edge)
 
 
-def time_settings(point, drive_ohms):
+def time_settings(point, drive_ohms, thresholds):
     """Largest step and stop time of one transient.
 
     The stop time leaves ten time constants of the drive after the ramp, plus the
@@ -62,15 +62,15 @@ def time_settings(point, drive_ohms):
     control refines the step through the edges, and the breakpoints of the
     piecewise-linear source resolve the ramp.
     """
-    ramp = ramp_time(point.slew)
+    _, ramp_end = edge_window(point, thresholds)
     time_constant = max(5e-12, drive_ohms * point.load)
-    stop = EDGE_START_S + ramp + 0.5e-9 + 10 * time_constant
+    stop = ramp_end + 0.5e-9 + 10 * time_constant
     return stop / STEPS_PER_RUN, stop
 
 
-def ramp_source(edge, vdd, slew):
+def ramp_source(edge, vdd, slew, thresholds):
     """PWL values of a straight ramp, with a vertex every tenth of the swing."""
-    ramp = ramp_time(slew)
+    ramp = thresholds.ramp_time(slew, edge)
     low, high = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
     pairs = [(0.0, low)]
     for step in range(RAMP_SEGMENTS + 1):
@@ -79,15 +79,18 @@ def ramp_source(edge, vdd, slew):
     return " ".join(f"{time:.10g} {volts:.10g}" for time, volts in pairs)
 
 
-def transient_runs(source, points, vdd, saves, drive_ohms, step_scale=1.0):
+def transient_runs(source, points, vdd, saves, drive_ohms, thresholds, step_scale=1.0, after_each=None):
+    """Control lines of one transient a point; after_each(index, point) adds lines after each."""
     lines = []
-    for point in points:
-        step, stop = time_settings(point, drive_ohms)
+    for index, point in enumerate(points):
+        step, stop = time_settings(point, drive_ohms, thresholds)
         step *= step_scale
         lines += [
-            f"alter @{source}[pwl] = [ {ramp_source(point.edge, vdd, point.slew)} ]",
+            f"alter @{source}[pwl] = [ {ramp_source(point.edge, vdd, point.slew, thresholds)} ]",
             f"alter @cload[capacitance] = {point.load:.10g}",
             f"tran {step:g} {stop:g} 0 {step:g}",
-            f"write out.raw {' '.join(saves)}",
         ]
+        if after_each:
+            lines += after_each(index, point)
+        lines.append(f"write out.raw {' '.join(saves)}")
     return "\n".join(lines)

@@ -6,38 +6,13 @@ from pathlib import Path
 
 import numpy as np
 
+from .liberty import LibertyError, plain, read_header
+
 LIBRARY = "sky130_fd_sc_hd"
 DEVICE_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt")
 
-HEADER_ATTRIBUTES = (
-    "delay_model", "time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
-    "pulling_resistance_unit", "capacitive_load_unit", "default_operating_conditions",
-    "input_threshold_pct_rise", "input_threshold_pct_fall",
-    "output_threshold_pct_rise", "output_threshold_pct_fall",
-    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
-    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
-    "slew_derate_from_library", "nom_process", "nom_temperature", "nom_voltage",
-)
-
-UNIT_SCALE = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ms": 1e-3, "s": 1.0,
-              "ff": 1e-15, "pf": 1e-12, "nf": 1e-9, "uf": 1e-6, "f": 1.0,
-              "mv": 1e-3, "v": 1.0}
-
-
 class KitError(Exception):
     pass
-
-
-def _unquote(value):
-    return str(value).strip().strip('"')
-
-
-def unit_seconds(text):
-    """Seconds in a Liberty time unit such as "1ns"."""
-    match = re.fullmatch(r"\s*([0-9.eE+-]+)\s*([a-zA-Z]+)\s*", _unquote(text))
-    if not match or match.group(2).lower() not in UNIT_SCALE:
-        raise KitError(f"cannot read the unit {text!r}")
-    return float(match.group(1)) * UNIT_SCALE[match.group(2).lower()]
 
 
 @dataclass
@@ -55,20 +30,6 @@ class Corner:
         process, minus, temp, volts, hundredths = match.groups()
         temperature = -float(temp) if minus else float(temp)
         return cls(name, process, temperature, int(volts) + int(hundredths) / 100)
-
-
-@dataclass
-class LibertyHeader:
-    """The kit Liberty's library-level values that a written library repeats."""
-    library_name: str
-    attributes: dict
-    operating_conditions: dict
-    voltage_maps: dict
-    time_unit_s: float
-    cap_unit_f: float
-
-    def threshold(self, name):
-        return float(self.attributes[name]) / 100.0
 
 
 @dataclass
@@ -145,44 +106,22 @@ class KitLiberty:
         self.path = kit.liberty(lib_name)
         wanted = set(cells)
         parser = LibertyParser()
-        parser.set_cell_name_filter(lambda name: _unquote(name) in wanted)
+        parser.set_cell_name_filter(lambda name: plain(name) in wanted)
         try:
             library = parser.parse_liberty(self.path.read_text())
         except Exception as error:
             raise KitError(f"cannot parse {self.path}: {error}") from error
-        self.cells = {_unquote(group.args[0]): group for group in library.get_groups("cell")}
+        self.cells = {plain(group.args[0]): group for group in library.get_groups("cell")}
         missing = sorted(wanted - set(self.cells))
         if missing:
             raise KitError(f"{self.path} has no cell {', '.join(missing)}")
         self.header = self._header(library)
 
     def _header(self, library):
-        attributes = {}
-        for name in HEADER_ATTRIBUTES:
-            value = library.get_attribute(name)
-            if value is None:
-                raise KitError(f"{self.path} has no '{name}'")
-            attributes[name] = value
-        conditions_name = _unquote(attributes["default_operating_conditions"])
-        group = library.get_group("operating_conditions", conditions_name)
-        conditions = {"name": conditions_name}
-        for key in ("process", "voltage", "temperature", "tree_type"):
-            conditions[key] = group[key]
-        voltage_maps = {}
-        for attribute in library.attributes:
-            if attribute.name == "voltage_map":
-                name, volts = attribute.value
-                voltage_maps[_unquote(name)] = float(volts)
-        load_value, load_unit = library.get_attribute("capacitive_load_unit")
-        cap_unit = float(load_value) * UNIT_SCALE[_unquote(load_unit).lower()]
-        return LibertyHeader(
-            library_name=_unquote(library.args[0]),
-            attributes=attributes,
-            operating_conditions=conditions,
-            voltage_maps=voltage_maps,
-            time_unit_s=unit_seconds(attributes["time_unit"]),
-            cap_unit_f=cap_unit,
-        )
+        try:
+            return read_header(library, self.path)
+        except LibertyError as error:
+            raise KitError(str(error)) from None
 
     def cell(self, name):
         if name not in self.cells:
@@ -190,7 +129,7 @@ class KitLiberty:
         return self.cells[name]
 
     def _pin(self, cell, pin):
-        found = [group for group in self.cell(cell).get_groups("pin") if _unquote(group.args[0]) == pin]
+        found = [group for group in self.cell(cell).get_groups("pin") if plain(group.args[0]) == pin]
         if len(found) != 1:
             raise KitError(f"{cell} has no pin {pin} in {self.path}")
         return found[0]
@@ -199,12 +138,12 @@ class KitLiberty:
         group = self._pin(cell, pin)
         if group.get_attribute("function") is None:
             return None
-        return _unquote(group["function"])
+        return plain(group["function"])
 
     def _timing(self, cell, output, related_pin):
         pin = self._pin(cell, output)
         for timing in pin.get_groups("timing"):
-            if _unquote(timing["related_pin"]) == related_pin:
+            if plain(timing["related_pin"]) == related_pin:
                 return timing
         raise KitError(f"{cell} has no timing from {related_pin} to {output} in {self.path}")
 

@@ -1,4 +1,4 @@
-# Liberty writer
+# Liberty reader and writer
 import math
 import os
 import re
@@ -11,7 +11,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
-from .kit import LibertyHeader
+from .measure import MeasureError, Thresholds
 
 READBACK_SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "readback.tcl"
 READBACK_PREFIX = "readback cell "
@@ -35,6 +35,18 @@ LEVEL_ATTRIBUTES = (
     "slew_derate_from_library", "nom_process", "nom_temperature", "nom_voltage",
 )
 CONDITION_KEYS = ("process", "voltage", "temperature")
+HEADER_ATTRIBUTES = (
+    "delay_model", "time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
+    "pulling_resistance_unit", "capacitive_load_unit", "default_operating_conditions",
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library", "nom_process", "nom_temperature", "nom_voltage",
+)
+UNIT_SCALE = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ms": 1e-3, "s": 1.0,
+              "ff": 1e-15, "pf": 1e-12, "nf": 1e-9, "uf": 1e-6, "f": 1.0,
+              "mv": 1e-3, "v": 1.0}
 
 # Liberty names, leaving out the constants 0 and 1
 PIN_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
@@ -45,17 +57,33 @@ class LibertyError(Exception):
 
 
 @dataclass
+class LibertyHeader:
+    """The library-level values that a written library repeats from the kit."""
+    library_name: str
+    attributes: dict
+    operating_conditions: dict
+    voltage_maps: dict
+    time_unit_s: float
+    cap_unit_f: float
+
+    @property
+    def thresholds(self):
+        try:
+            return Thresholds.from_liberty(self.attributes)
+        except MeasureError as error:
+            raise LibertyError(f"{self.library_name}: {error}") from None
+
+
+@dataclass
 class Arc:
+    """One timing group, its tables in seconds by Liberty name."""
     related_pin: str
     timing_sense: str
     when: str
     sdf_cond: str
     index_1: np.ndarray
     index_2: np.ndarray
-    cell_rise: np.ndarray
-    cell_fall: np.ndarray
-    rise_transition: np.ndarray
-    fall_transition: np.ndarray
+    tables: dict[str, np.ndarray]
 
 
 @dataclass
@@ -77,9 +105,76 @@ class Cell:
     pins: list[Pin]
     supplies: dict[str, str]
 
+    def pin(self, name):
+        found = [pin for pin in self.pins if pin.name == name]
+        if len(found) != 1:
+            raise LibertyError(f"{self.name} has no pin {name}")
+        return found[0]
 
-def _plain(value):
+    @property
+    def inputs(self):
+        return [pin.name for pin in self.pins if pin.direction == "input"]
+
+    @property
+    def outputs(self):
+        return [pin.name for pin in self.pins if pin.direction == "output"]
+
+
+@dataclass
+class Library:
+    name: str
+    path: Path
+    header: LibertyHeader
+    cells: dict[str, Cell]
+
+
+def plain(value):
+    """A Liberty value as text, without quotes."""
     return str(getattr(value, "value", value)).strip().strip('"')
+
+
+def unit_seconds(text):
+    """Seconds in a Liberty time unit such as "1ns"."""
+    match = re.fullmatch(r"\s*([0-9.eE+-]+)\s*([a-zA-Z]+)\s*", plain(text))
+    if not match or match.group(2).lower() not in UNIT_SCALE:
+        raise LibertyError(f"cannot read the unit {text!r}")
+    return float(match.group(1)) * UNIT_SCALE[match.group(2).lower()]
+
+
+def read_header(library, source):
+    """The header values of a parsed library group."""
+    attributes = {}
+    for name in HEADER_ATTRIBUTES:
+        value = library.get_attribute(name)
+        if value is None:
+            raise LibertyError(f"{source} has no '{name}'")
+        attributes[name] = value
+    conditions_name = plain(attributes["default_operating_conditions"])
+    try:
+        group = library.get_group("operating_conditions", conditions_name)
+    except Exception:
+        raise LibertyError(f"{source} has no operating_conditions {conditions_name}") from None
+    conditions = {"name": conditions_name}
+    for key in ("process", "voltage", "temperature", "tree_type"):
+        if group.get_attribute(key) is None:
+            raise LibertyError(f"{source}: operating_conditions {conditions_name} has no {key}")
+        conditions[key] = group[key]
+    voltage_maps = {}
+    for attribute in library.attributes:
+        if attribute.name == "voltage_map":
+            name, volts = attribute.value
+            voltage_maps[plain(name)] = float(volts)
+    load_value, load_unit = attributes["capacitive_load_unit"]
+    if plain(load_unit).lower() not in UNIT_SCALE:
+        raise LibertyError(f"{source}: cannot read the capacitive_load_unit {plain(load_unit)!r}")
+    return LibertyHeader(
+        library_name=plain(library.args[0]),
+        attributes=attributes,
+        operating_conditions=conditions,
+        voltage_maps=voltage_maps,
+        time_unit_s=unit_seconds(attributes["time_unit"]),
+        cap_unit_f=float(load_value) * UNIT_SCALE[plain(load_unit).lower()],
+    )
 
 
 def _number(value, what, scale=1.0):
@@ -124,10 +219,10 @@ def _header_attributes(header):
     ]
     try:
         for name in UNIT_ATTRIBUTES:
-            attributes.append(Attribute(name, EscapedString(_plain(header.attributes[name]))))
+            attributes.append(Attribute(name, EscapedString(plain(header.attributes[name]))))
         load_value, load_unit = header.attributes["capacitive_load_unit"]
         attributes.append(Attribute("capacitive_load_unit", [
-            _number(load_value, "capacitive_load_unit"), _plain(load_unit)]))
+            _number(load_value, "capacitive_load_unit"), plain(load_unit)]))
         for name in LEVEL_ATTRIBUTES:
             attributes.append(Attribute(name, _number(header.attributes[name], name)))
         conditions_name = header.operating_conditions["name"]
@@ -145,7 +240,7 @@ def _operating_conditions(header):
     try:
         attributes = [Attribute(key, _number(conditions[key], f"operating condition {key}"))
                       for key in CONDITION_KEYS]
-        attributes.append(Attribute("tree_type", EscapedString(_plain(conditions["tree_type"]))))
+        attributes.append(Attribute("tree_type", EscapedString(plain(conditions["tree_type"]))))
     except KeyError as error:
         raise LibertyError(f"operating conditions of {header.library_name} lack {error}") from error
     return Group("operating_conditions", [EscapedString(conditions["name"])], attributes)
@@ -171,7 +266,7 @@ def _table(kind, arc, header, what):
     index_2 = _index(arc.index_2, header.cap_unit_f, f"{what} index_2")
     shape = (index_1.size, index_2.size)
 
-    values = np.asarray(getattr(arc, kind), dtype=float)
+    values = np.asarray(arc.tables[kind], dtype=float)
     if values.shape != shape:
         raise LibertyError(f"{what} {kind} has shape {values.shape}, the indices need {shape}")
     if not np.all(np.isfinite(values)):
@@ -209,6 +304,12 @@ def _timing(arc, cell, pin, inputs, header):
         attributes.append(Attribute("when", EscapedString(arc.when)))
         attributes.append(Attribute("sdf_cond", EscapedString(arc.sdf_cond)))
 
+    missing = [kind for kind in TABLES if kind not in arc.tables]
+    unknown = sorted(set(arc.tables) - set(TABLES))
+    if missing or unknown:
+        raise LibertyError(f"{what}: the tables must be {', '.join(TABLES)}"
+                           + (f" ({', '.join(missing)} missing)" if missing else "")
+                           + (f" (no writer for {', '.join(unknown)})" if unknown else ""))
     tables = [_table(kind, arc, header, what) for kind in TABLES]
     return Group("timing", [], attributes, tables)
 
@@ -320,14 +421,95 @@ def write_library(path, name: str, header: LibertyHeader, cells: list[Cell]) -> 
     return path
 
 
+# Reading
+
+def _parse(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"the library {path} does not exist")
+    try:
+        return parse_liberty(path.read_text())
+    except Exception as error:
+        raise LibertyError(f"liberty-parser cannot read {path}: {error}") from None
+
+
+def _scaled(group, name, scale, where):
+    if group.get_attribute(name) is None:
+        raise LibertyError(f"{where} has no {name}")
+    try:
+        return np.array(group.get_array(name), dtype=float) * scale
+    except (TypeError, ValueError) as error:
+        raise LibertyError(f"{where}: cannot read {name}: {error}") from None
+
+
+def _read_arc(timing, header, where):
+    related, sense = timing.get_attribute("related_pin"), timing.get_attribute("timing_sense")
+    if related is None or sense is None:
+        raise LibertyError(f"{where}: a timing group lacks related_pin or timing_sense")
+    where = f"{where} from {plain(related)}"
+    tables, index_1, index_2 = {}, None, None
+    for table in timing.groups:
+        if table.get_attribute("values") is None:
+            continue
+        name = f"{where} {table.group_name}"
+        slews = _scaled(table, "index_1", header.time_unit_s, name).ravel()
+        loads = _scaled(table, "index_2", header.cap_unit_f, name).ravel()
+        values = _scaled(table, "values", header.time_unit_s, name)
+        if values.shape != (slews.size, loads.size):
+            raise LibertyError(f"{name} has shape {values.shape} on indices of {slews.size} x {loads.size}")
+        if index_1 is None:
+            index_1, index_2 = slews, loads
+        elif not (np.array_equal(index_1, slews) and np.array_equal(index_2, loads)):
+            raise LibertyError(f"{name} has other indices than the arc's first table")
+        tables[table.group_name] = values
+    if not tables:
+        raise LibertyError(f"{where} has no tables")
+    when, sdf_cond = timing.get_attribute("when"), timing.get_attribute("sdf_cond")
+    return Arc(plain(related), plain(sense), plain(when) if when is not None else "",
+               plain(sdf_cond) if sdf_cond is not None else "", index_1, index_2, tables)
+
+
+def _read_pin(group, header, where):
+    name = plain(group.args[0])
+    where = f"{where} pin {name}"
+    direction = group.get_attribute("direction")
+    if direction is None:
+        raise LibertyError(f"{where} has no direction")
+
+    def capacitance(key):
+        value = group.get_attribute(key)
+        return None if value is None else float(value) * header.cap_unit_f
+
+    function = group.get_attribute("function")
+    arcs = [_read_arc(timing, header, where) for timing in group.get_groups("timing")]
+    return Pin(name, plain(direction), capacitance("capacitance"), capacitance("rise_capacitance"),
+               capacitance("fall_capacitance"), plain(function) if function is not None else None,
+               capacitance("max_capacitance"), arcs)
+
+
+def read_library(path) -> Library:
+    """Header, cells, pins and arcs of a Liberty file, in seconds and farads."""
+    path = Path(path)
+    group = _parse(path)
+    header = read_header(group, path)
+    cells = {}
+    for cell_group in group.get_groups("cell"):
+        name = plain(cell_group.args[0])
+        where = f"{path}: {name}"
+        area = cell_group.get_attribute("area")
+        pins = [_read_pin(pin, header, where) for pin in cell_group.get_groups("pin")]
+        supplies = {plain(pg.args[0]): plain(pg.get_attribute("pg_type")) for pg in cell_group.get_groups("pg_pin")}
+        cells[name] = Cell(name, float(area) if area is not None else math.nan, pins, supplies)
+    if not cells:
+        raise LibertyError(f"{path} holds no cells")
+    return Library(plain(group.args[0]), path, header, cells)
+
+
 # OpenSTA read-back
 
 def _written_cells(path):
-    try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise LibertyError(f"liberty-parser cannot read {path}: {error}") from error
-    names = [_plain(group.args[0]) for group in library.get_groups("cell")]
+    library = _parse(path)
+    names = [plain(group.args[0]) for group in library.get_groups("cell")]
     if not names:
         raise LibertyError(f"{path} holds no cells")
     return names

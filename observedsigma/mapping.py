@@ -10,6 +10,8 @@ import tempfile
 from collections import Counter
 from pathlib import Path
 
+from . import liberty
+
 ROOT = Path(__file__).resolve().parent.parent
 MAP_SCRIPT = ROOT / "sta" / "map.tcl"
 DESIGN = ROOT / "tests" / "cases" / "mapping" / "adder4.v"
@@ -25,35 +27,14 @@ class MappingError(Exception):
     pass
 
 
-def _plain(value):
-    return str(getattr(value, "value", value)).strip().strip('"')
-
-
 def library_cells(lib_path):
     """{cell: (inputs, {output: function})} of a Liberty file."""
-    from liberty.parser import parse_liberty
-
-    path = Path(lib_path)
-    if not path.is_file():
-        raise MappingError(f"the library {path} does not exist")
     try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise MappingError(f"liberty-parser cannot read {path}: {error}") from None
-    cells = {}
-    for cell in library.get_groups("cell"):
-        inputs, functions = [], {}
-        for pin in cell.get_groups("pin"):
-            direction = _plain(pin.get_attribute("direction"))
-            if direction == "input":
-                inputs.append(_plain(pin.args[0]))
-            elif direction == "output":
-                function = pin.get_attribute("function")
-                functions[_plain(pin.args[0])] = _plain(function) if function is not None else None
-        cells[_plain(cell.args[0])] = (inputs, functions)
-    if not cells:
-        raise MappingError(f"{path} holds no cells")
-    return cells
+        library = liberty.read_library(lib_path)
+    except liberty.LibertyError as error:
+        raise MappingError(str(error)) from None
+    return {name: (cell.inputs, {pin.name: pin.function for pin in cell.pins if pin.direction == "output"})
+            for name, cell in library.cells.items()}
 
 
 def inverters(cells):

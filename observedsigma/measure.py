@@ -1,5 +1,6 @@
 # Waveform measurements
 import math
+from dataclasses import dataclass
 
 import numpy as np
 from numpy.polynomial import polynomial
@@ -38,32 +39,96 @@ def crossing(t, v, level, edge, start=0.0):
         f"(the signal spans {v.min():g} to {v.max():g})")
 
 
-def edge_times(t, vin, vout, vdd, in_edge, out_edge, input_pct=0.5, output_pct=0.5,
-               slew_low=0.2, slew_high=0.8, start=0.0):
+LIBERTY_NAMES = {
+    "input_rise": "input_threshold_pct_rise",
+    "input_fall": "input_threshold_pct_fall",
+    "output_rise": "output_threshold_pct_rise",
+    "output_fall": "output_threshold_pct_fall",
+    "slew_lower_rise": "slew_lower_threshold_pct_rise",
+    "slew_upper_rise": "slew_upper_threshold_pct_rise",
+    "slew_lower_fall": "slew_lower_threshold_pct_fall",
+    "slew_upper_fall": "slew_upper_threshold_pct_fall",
+}
+
+
+@dataclass(frozen=True)
+class Thresholds:
+    """Measurement levels as shares of the swing, with Liberty's slew derate."""
+    input_rise: float
+    input_fall: float
+    output_rise: float
+    output_fall: float
+    slew_lower_rise: float
+    slew_upper_rise: float
+    slew_lower_fall: float
+    slew_upper_fall: float
+    slew_derate: float
+
+    def __post_init__(self):
+        for name in LIBERTY_NAMES:
+            if not 0 < _finite(getattr(self, name), name) < 1:
+                raise MeasureError(f"{name} must lie between 0 and 1, not {getattr(self, name):g}")
+        for edge in EDGES:
+            low, high = self.slew(edge)
+            if low >= high:
+                raise MeasureError(f"the lower slew threshold of a {edge} ({low:g}) must be below "
+                                   f"the upper one ({high:g})")
+        if not _finite(self.slew_derate, "slew_derate") > 0:
+            raise MeasureError(f"slew_derate must be positive, not {self.slew_derate:g}")
+
+    @classmethod
+    def from_liberty(cls, attributes):
+        """From a Liberty header's *_pct_* attributes and slew_derate_from_library."""
+        try:
+            shares = {name: float(attributes[liberty_name]) / 100 for name, liberty_name in LIBERTY_NAMES.items()}
+            derate = float(attributes["slew_derate_from_library"])
+        except KeyError as error:
+            raise MeasureError(f"the Liberty header has no {error}") from None
+        except (TypeError, ValueError) as error:
+            raise MeasureError(f"a threshold of the Liberty header is not a number: {error}") from None
+        return cls(**shares, slew_derate=derate)
+
+    def input(self, edge):
+        return self.input_rise if _edge(edge) == "rise" else self.input_fall
+
+    def output(self, edge):
+        return self.output_rise if _edge(edge) == "rise" else self.output_fall
+
+    def slew(self, edge):
+        """Lower and upper slew threshold of an edge."""
+        if _edge(edge) == "rise":
+            return self.slew_lower_rise, self.slew_upper_rise
+        return self.slew_lower_fall, self.slew_upper_fall
+
+    def ramp_time(self, slew, edge):
+        """Full swing time of a straight ramp whose table slew is slew."""
+        low, high = self.slew(edge)
+        return slew * self.slew_derate / (high - low)
+
+
+def edge_times(t, vin, vout, vdd, in_edge, out_edge, thresholds, start=0.0):
+    """Delay and table transition of one switching, at the library's thresholds."""
     t, vin = _samples(t, vin)
     vdd = _finite(vdd, "vdd")
     if vdd <= 0:
         raise MeasureError(f"vdd must be positive, not {vdd:g}")
-    for name, value in (("input_pct", input_pct), ("output_pct", output_pct),
-                        ("slew_low", slew_low), ("slew_high", slew_high)):
-        if not 0 < _finite(value, name) < 1:
-            raise MeasureError(f"{name} must lie between 0 and 1, not {value:g}")
-    if slew_low >= slew_high:
-        raise MeasureError(f"slew_low ({slew_low:g}) must be below slew_high ({slew_high:g})")
+    if not isinstance(thresholds, Thresholds):
+        raise MeasureError(f"thresholds must be a Thresholds, not {type(thresholds).__name__}")
 
-    # measure delay between midpoints
-    input_time = crossing(t, vin, input_pct * vdd, in_edge, start=t[0])
-    output_time = crossing(t, vout, output_pct * vdd, out_edge, start=start)
+    # measure delay between the input and output thresholds
+    input_time = crossing(t, vin, thresholds.input(in_edge) * vdd, in_edge, start=t[0])
+    output_time = crossing(t, vout, thresholds.output(out_edge) * vdd, out_edge, start=start)
 
     # measure transition, taking the second threshold after the first
+    low, high = thresholds.slew(out_edge)
     if out_edge == "rise":
-        first = crossing(t, vout, slew_low * vdd, "rise", start=start)
-        second = crossing(t, vout, slew_high * vdd, "rise", start=first)
+        first = crossing(t, vout, low * vdd, "rise", start=start)
+        second = crossing(t, vout, high * vdd, "rise", start=first)
     else:
-        first = crossing(t, vout, slew_high * vdd, "fall", start=start)
-        second = crossing(t, vout, slew_low * vdd, "fall", start=first)
+        first = crossing(t, vout, high * vdd, "fall", start=start)
+        second = crossing(t, vout, low * vdd, "fall", start=first)
 
-    return output_time - input_time, second - first
+    return output_time - input_time, (second - first) / thresholds.slew_derate
 
 
 def charge(t, current, t0, t1):
@@ -109,6 +174,12 @@ def _finite(value, name):
     if not math.isfinite(number):
         raise MeasureError(f"{name} must be finite, not {value!r}")
     return number
+
+
+def _edge(edge):
+    if edge not in EDGES:
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    return edge
 
 
 def _cubic_root(t, offset, index):

@@ -10,7 +10,7 @@ import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cells, decks, measure, models, rawfile, runner
+from . import cells, decks, liberty, measure, models, rawfile, runner
 from .kit import Corner, Kit, KitError
 
 PATH_SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "path.tcl"
@@ -80,6 +80,7 @@ class Library:
     path: Path
     corner: Corner
     cells: dict[str, LibraryCell]
+    thresholds: measure.Thresholds | None = None
 
 
 @dataclass
@@ -90,22 +91,18 @@ class PathRun:
     load: float
 
 
-def _plain(value):
-    return str(getattr(value, "value", value)).strip().strip('"')
-
-
 def when_levels(text, where):
     """Side levels of a Liberty when, which must be a plain product of pins."""
-    if text is None:
+    if text is None or not liberty.plain(text):
         return {}
     levels = {}
-    for term in _plain(text).replace(" ", "").split("&"):
+    for term in liberty.plain(text).replace(" ", "").split("&"):
         match = WHEN_TERM.fullmatch(term)
         if not match:
-            raise PathError(f"{where}: cannot read the when {_plain(text)!r} as a product of pins")
+            raise PathError(f"{where}: cannot read the when {liberty.plain(text)!r} as a product of pins")
         inverted, pin = match.groups()
         if pin in levels:
-            raise PathError(f"{where}: the when {_plain(text)!r} names {pin} twice")
+            raise PathError(f"{where}: the when {liberty.plain(text)!r} names {pin} twice")
         levels[pin] = 0 if inverted else 1
     return levels
 
@@ -117,51 +114,37 @@ def when_text(side):
 # Library reading
 
 def read_library(lib_path):
-    from liberty.parser import parse_liberty
+    """The library's cells and their arcs with side levels, leaving out default arcs.
 
-    path = Path(lib_path)
-    if not path.is_file():
-        raise PathError(f"the library {path} does not exist")
+    A cell with more than one input carries an arc without when only as the default
+    beside its conditional arcs. OpenSTA drops it once the case analysis satisfies a
+    when, so a stage never uses one.
+    """
     try:
-        group = parse_liberty(path.read_text())
-    except Exception as error:
-        raise PathError(f"liberty-parser cannot read {path}: {error}") from None
-
-    # take the corner from the operating conditions
-    conditions = group.get_attribute("default_operating_conditions")
-    if conditions is None:
-        raise PathError(f"{path} has no default_operating_conditions")
+        library = liberty.read_library(lib_path)
+        thresholds = library.header.thresholds
+    except liberty.LibertyError as error:
+        raise PathError(str(error)) from None
     try:
-        corner = Corner.from_lib_name(_plain(conditions))
+        corner = Corner.from_lib_name(library.header.operating_conditions["name"])
     except KitError as error:
-        raise PathError(f"{path}: {error}") from None
+        raise PathError(f"{library.path}: {error}") from None
 
-    # collect pins and arcs
+    # collect pins and conditional arcs
     library_cells = {}
-    for cell_group in group.get_groups("cell"):
-        name = _plain(cell_group.args[0])
-        inputs, outputs, arcs = [], [], []
-        for pin in cell_group.get_groups("pin"):
-            pin_name = _plain(pin.args[0])
-            direction = _plain(pin.get_attribute("direction"))
-            if direction == "input":
-                inputs.append(pin_name)
-                continue
-            if direction != "output":
-                raise PathError(f"{path}: {name} pin {pin_name} has direction {direction!r}")
-            outputs.append(pin_name)
-            for timing in pin.get_groups("timing"):
-                where = f"{path}: {name} arc to {pin_name}"
-                related = timing.get_attribute("related_pin")
-                sense = timing.get_attribute("timing_sense")
-                if related is None or sense is None:
-                    raise PathError(f"{where}: a timing group lacks related_pin or timing_sense")
-                arcs.append(LibraryArc(_plain(related), pin_name,
-                                       when_levels(timing.get_attribute("when"), where), _plain(sense)))
-        library_cells[name] = LibraryCell(name, inputs, outputs, arcs)
-    if not library_cells:
-        raise PathError(f"{path} holds no cells")
-    return Library(path, corner, library_cells)
+    for name, cell in library.cells.items():
+        for pin in cell.pins:
+            if pin.direction not in ("input", "output"):
+                raise PathError(f"{library.path}: {name} pin {pin.name} has direction {pin.direction!r}")
+        arcs = []
+        for pin in cell.pins:
+            for arc in pin.arcs:
+                if not arc.when and len(cell.inputs) > 1:
+                    continue
+                where = f"{library.path}: {name} arc to {pin.name}"
+                arcs.append(LibraryArc(arc.related_pin, pin.name, when_levels(arc.when, where), arc.timing_sense))
+        library_cells[name] = LibraryCell(name, cell.inputs, cell.outputs, arcs)
+    return Library(library.path, corner, library_cells, thresholds)
 
 
 def stage_arc(library, stage, position):
@@ -314,8 +297,7 @@ def output_edges(senses):
     for edge in EDGES:
         out = edge
         for sense in senses:
-            if sense == "negative_unate":
-                out = "fall" if out == "rise" else "rise"
+            out = cells.output_edge(sense, out)
         edges[edge] = out
     return edges
 
@@ -331,17 +313,18 @@ def instance_line(index, stage, info, nets):
     return f"X{index} {' '.join(connections[port] for port in info.ports)} {stage.cell}"
 
 
-def path_deck(run, infos, senses, corner, models_path, netlist_path, sta_delays):
+def path_deck(run, infos, senses, corner, models_path, netlist_path, sta_delays, thresholds):
     stages = run.chain.stages
     vdd = corner.voltage
     nets = ["path_in"] + [f"n{index}" for index in range(1, len(stages))] + ["path_out"]
 
     # Size the run from the OpenSTA delay, which only sets how long it lasts.
-    stop = decks.EDGE_START_S + decks.ramp_time(run.slew) + 3 * max(sta_delays.values()) + SETTLE_S
+    ramp = max(thresholds.ramp_time(run.slew, edge) for edge in EDGES)
+    stop = decks.EDGE_START_S + ramp + 3 * max(sta_delays.values()) + SETTLE_S
 
     runs = []
     for edge in EDGES:
-        runs += [f"alter @vpath_in[pwl] = [ {decks.ramp_source(edge, vdd, run.slew)} ]",
+        runs += [f"alter @vpath_in[pwl] = [ {decks.ramp_source(edge, vdd, run.slew, thresholds)} ]",
                  f"tran {STEP_S:g} {stop:.6g} 0 {STEP_S:g}",
                  "write out.raw v(path_in) v(path_out)"]
     lines = [
@@ -355,7 +338,7 @@ def path_deck(run, infos, senses, corner, models_path, netlist_path, sta_delays)
         decks.supply_lines(cells.SUPPLIES, vdd),
         "",
         "* stimulus and load",
-        f"Vpath_in path_in 0 PWL({decks.ramp_source('rise', vdd, run.slew)})",
+        f"Vpath_in path_in 0 PWL({decks.ramp_source('rise', vdd, run.slew, thresholds)})",
         f"Cload path_out 0 {run.load:g}",
         "",
         "* stages",
@@ -370,12 +353,12 @@ def path_deck(run, infos, senses, corner, models_path, netlist_path, sta_delays)
         ".end",
     ]
     deck = decks.Deck(run.name, "\n".join(lines) + "\n")
-    deck.meta = {"vdd": vdd, "out_edges": output_edges(senses)}
+    deck.meta = {"vdd": vdd, "out_edges": output_edges(senses), "thresholds": thresholds}
     return deck
 
 
 def parse_path(raw_path, deck):
-    """50 %-50 % delay from path_in to path_out for each input edge."""
+    """Delay from path_in to path_out for each input edge, at the library's thresholds."""
     vdd = deck.meta["vdd"]
     plots = rawfile.read_raw(raw_path, expect_plots=len(EDGES))
     delays = {}
@@ -391,8 +374,9 @@ def parse_path(raw_path, deck):
         if (start, end) != ((0, 1) if out == "rise" else (1, 0)):
             raise PathError(f"input {edge}: path_out goes from {start} to {end}, not a {out} edge")
 
-        input_time = measure.crossing(time_axis, vin, vdd / 2, edge)
-        output_time = measure.crossing(time_axis, vout, vdd / 2, out, start=time_axis[0])
+        thresholds = deck.meta["thresholds"]
+        input_time = measure.crossing(time_axis, vin, thresholds.input(edge) * vdd, edge)
+        output_time = measure.crossing(time_axis, vout, thresholds.output(out) * vdd, out, start=time_axis[0])
         delays[edge] = output_time - input_time
     return delays
 
@@ -457,7 +441,7 @@ def time_runs(library, runs, work_dir, workers=WORKERS, log=print):
         cases = write_netlist(run.chain.stages, verilog)
         sta_delays[run.name] = run_sta(library.path, verilog, cases, run.slew, run.load)
         deck_list.append(path_deck(run, infos, senses[run.name], library.corner, models_path.resolve(),
-                                   netlist_path.resolve(), sta_delays[run.name]))
+                                   netlist_path.resolve(), sta_delays[run.name], library.thresholds))
 
     # simulate every run
     log(f"paths: ngspice on {len(deck_list)} runs")

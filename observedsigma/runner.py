@@ -1,6 +1,4 @@
 # Deck runner
-import hashlib
-import json
 import multiprocessing
 import os
 import shutil
@@ -115,26 +113,3 @@ def run_decks(decks, run_dir, parse, workers=None, executor=None, keep_raw=False
     if failures:
         raise RunError(f"{len(failures)} of {len(decks)} runs failed:\n" + "\n".join(failures))
     return results
-
-
-def digest(*texts):
-    hasher = hashlib.sha256()
-    for text in texts:
-        hasher.update(text.encode() if isinstance(text, str) else text)
-        hasher.update(b"\0")
-    return hasher.hexdigest()
-
-
-def manifest_matches(path, fields):
-    """True when a finished run's manifest has exactly these fields."""
-    path = Path(path)
-    if not path.is_file():
-        return False
-    try:
-        return json.loads(path.read_text()) == fields
-    except (json.JSONDecodeError, UnicodeDecodeError):
-        return False
-
-
-def write_manifest(path, fields):
-    Path(path).write_text(json.dumps(fields, indent=1, sort_keys=True) + "\n")

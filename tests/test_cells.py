@@ -283,3 +283,15 @@ def test_duplicate_cells_refused(kit, tmp_path):
     with pytest.raises(CellError, match="no such subcircuit"):
         cells.characterise_logic(kit, ["sky130_fd_sc_hd__inv_7"], LIB_NAME, tmp_path, workers=1)
     assert not (tmp_path / "logic").exists()
+
+
+def test_output_edge_follows_sense():
+    print("positive arcs keep the edge, negative arcs turn it over")
+    assert cells.output_edge("positive_unate", "rise") == "rise"
+    assert cells.output_edge("positive_unate", "fall") == "fall"
+    assert cells.output_edge("negative_unate", "rise") == "fall"
+    assert cells.output_edge("negative_unate", "fall") == "rise"
+    arc = CellArc("made_up", "A", "Y", (("B", 1),), "negative_unate")
+    assert arc.output_edge("rise") == "fall"
+    with pytest.raises(CellError, match="non_unate"):
+        cells.output_edge("non_unate", "rise")

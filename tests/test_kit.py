@@ -93,11 +93,13 @@ def test_liberty_header(kit_lib):
     assert math.isclose(header.cap_unit_f, 1e-12)
     assert header.voltage_maps["VPWR"] == 1.8
     assert header.operating_conditions["name"] == LIB_NAME
+    levels = header.thresholds
+    print(f"thresholds {levels}")
     for edge in ("rise", "fall"):
-        assert header.threshold(f"input_threshold_pct_{edge}") == 0.5
-        assert header.threshold(f"output_threshold_pct_{edge}") == 0.5
-        assert header.threshold(f"slew_lower_threshold_pct_{edge}") == 0.2
-        assert header.threshold(f"slew_upper_threshold_pct_{edge}") == 0.8
+        assert levels.input(edge) == 0.5
+        assert levels.output(edge) == 0.5
+        assert levels.slew(edge) == (0.2, 0.8)
+    assert levels.slew_derate == 1.0
 
 
 def test_indices(kit_lib):

@@ -8,8 +8,9 @@ from liberty.parser import parse_liberty
 
 from observedsigma.kit import Kit, KitLiberty
 from observedsigma.liberty import (
-    Arc, Cell, LibertyError, Pin, build_library, read_back, write_library,
+    Arc, Cell, LibertyError, Pin, build_library, read_back, read_library, write_library,
 )
+from observedsigma.tables import with_default_arcs
 
 NS = 1e-9
 PF = 1e-12
@@ -43,10 +44,12 @@ def _arc(related_pin, sense, when="", sdf_cond="", rows=3, columns=4):
         sdf_cond=sdf_cond,
         index_1=np.geomspace(0.01, 1.5, rows) * NS,
         index_2=np.geomspace(0.0005, 0.1666, columns) * PF,
-        cell_rise=_table(24.0063e-12, rows, columns),
-        cell_fall=_table(20.6305e-12, rows, columns),
-        rise_transition=_table(17.7745e-12, rows, columns),
-        fall_transition=_table(14.3751e-12, rows, columns),
+        tables={
+            "cell_rise": _table(24.0063e-12, rows, columns),
+            "cell_fall": _table(20.6305e-12, rows, columns),
+            "rise_transition": _table(17.7745e-12, rows, columns),
+            "fall_transition": _table(14.3751e-12, rows, columns),
+        },
     )
 
 
@@ -102,11 +105,11 @@ def test_tables_round_trip(written):
     for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         table = timing.get_group(kind)
         assert table.args == ["delay_3x4"]
-        np.testing.assert_allclose(_values(table, "values"), getattr(arc, kind) / NS, rtol=1e-9)
+        np.testing.assert_allclose(_values(table, "values"), arc.tables[kind] / NS, rtol=1e-9)
         np.testing.assert_allclose(_values(table, "index_1").ravel(), arc.index_1 / NS, rtol=1e-9)
         np.testing.assert_allclose(_values(table, "index_2").ravel(), arc.index_2 / PF, rtol=1e-9)
     corner = _values(timing.get_group("cell_rise"), "values")[2, 3]
-    assert corner == pytest.approx(arc.cell_rise[2, 3] / NS, rel=1e-9)
+    assert corner == pytest.approx(arc.tables["cell_rise"][2, 3] / NS, rel=1e-9)
 
     print("checking capacitances in pF")
     pin = library.get_group("cell", "demo_inv").get_group("pin", "A")
@@ -134,7 +137,7 @@ def test_conditions_round_trip(written):
         assert timing.get_group("cell_fall").args == ["delay_2x3"]
     nand = _nand()
     np.testing.assert_allclose(_values(timings["B"].get_group("fall_transition"), "values"),
-                               nand.pins[2].arcs[1].fall_transition / NS, rtol=1e-9)
+                               nand.pins[2].arcs[1].tables["fall_transition"] / NS, rtol=1e-9)
 
 
 def test_templates_and_supplies(written):
@@ -203,6 +206,15 @@ def _with_arc(cell, **changes):
     return dataclasses.replace(cell, pins=pins)
 
 
+def _with_table(cell, name, table):
+    tables = dict(cell.pins[-1].arcs[0].tables)
+    if table is None:
+        del tables[name]
+    else:
+        tables[name] = table
+    return _with_arc(cell, tables=tables)
+
+
 def _with_pin(cell, index, **changes):
     pins = list(cell.pins)
     pins[index] = dataclasses.replace(pins[index], **changes)
@@ -222,13 +234,15 @@ def _inf_table():
 
 
 BAD_CELLS = {
-    "nan in cell_fall": lambda: _with_arc(_inverter(), cell_fall=_nan_table()),
-    "inf in rise_transition": lambda: _with_arc(_inverter(), rise_transition=_inf_table()),
-    "one row too many": lambda: _with_arc(_inverter(), cell_rise=_table(20e-12, 4, 4)),
-    "one row too few": lambda: _with_arc(_inverter(), cell_rise=_table(20e-12, 2, 4)),
-    "one column too many": lambda: _with_arc(_inverter(), fall_transition=_table(20e-12, 3, 5)),
-    "one column too few": lambda: _with_arc(_inverter(), fall_transition=_table(20e-12, 3, 3)),
-    "flat table": lambda: _with_arc(_inverter(), cell_rise=_table(20e-12, 3, 4).ravel()),
+    "nan in cell_fall": lambda: _with_table(_inverter(), "cell_fall", _nan_table()),
+    "inf in rise_transition": lambda: _with_table(_inverter(), "rise_transition", _inf_table()),
+    "one row too many": lambda: _with_table(_inverter(), "cell_rise", _table(20e-12, 4, 4)),
+    "one row too few": lambda: _with_table(_inverter(), "cell_rise", _table(20e-12, 2, 4)),
+    "one column too many": lambda: _with_table(_inverter(), "fall_transition", _table(20e-12, 3, 5)),
+    "one column too few": lambda: _with_table(_inverter(), "fall_transition", _table(20e-12, 3, 3)),
+    "flat table": lambda: _with_table(_inverter(), "cell_rise", _table(20e-12, 3, 4).ravel()),
+    "cell_fall missing": lambda: _with_table(_inverter(), "cell_fall", None),
+    "table of no known kind": lambda: _with_table(_inverter(), "cell_rise_typo", _table(20e-12, 3, 4)),
     "index_1 repeats a value": lambda: _with_arc(
         _inverter(), index_1=np.array([0.01, 0.05, 0.05]) * NS),
     "index_2 decreases": lambda: _with_arc(
@@ -285,7 +299,7 @@ def test_write_refuses_before_writing(header, tmp_path):
     path = tmp_path / "refused.lib"
     print(f"writing a library with a nan table to {path}")
     with pytest.raises(LibertyError, match="not finite"):
-        write_library(path, "demo", header, [_with_arc(_inverter(), cell_fall=_nan_table())])
+        write_library(path, "demo", header, [_with_table(_inverter(), "cell_fall", _nan_table())])
     assert not path.exists()
 
 
@@ -351,3 +365,78 @@ def test_read_back_fake_listing_passes(written, tmp_path):
     sta = _fake_sta(tmp_path, lines)
     print("reading back with a stand-in OpenSTA that lists both cells and exits with 0")
     read_back(written, sta=sta)
+
+
+# Reading
+
+def test_read_library_round_trip(written, header):
+    print(f"reading {written} with the package's reader")
+    library = read_library(written)
+    assert library.name == "demo"
+    assert sorted(library.cells) == ["demo_inv", "demo_nand2"]
+    assert library.header.time_unit_s == pytest.approx(header.time_unit_s)
+    assert library.header.cap_unit_f == pytest.approx(header.cap_unit_f)
+    assert library.header.thresholds == header.thresholds
+    assert library.header.operating_conditions["name"] == header.operating_conditions["name"]
+
+    for made in (_inverter(), _nand()):
+        read = library.cells[made.name]
+        assert read.area == pytest.approx(made.area)
+        assert read.supplies == made.supplies
+        assert read.inputs == [pin.name for pin in made.pins if pin.direction == "input"]
+        for pin in made.pins:
+            got = read.pin(pin.name)
+            for key in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"):
+                expected = getattr(pin, key)
+                assert (getattr(got, key) is None) if expected is None else \
+                    getattr(got, key) == pytest.approx(expected, rel=1e-9), (pin.name, key)
+            assert got.function == pin.function
+            assert len(got.arcs) == len(pin.arcs)
+            for mine, theirs in zip(pin.arcs, got.arcs):
+                assert (theirs.related_pin, theirs.timing_sense, theirs.when, theirs.sdf_cond) == \
+                    (mine.related_pin, mine.timing_sense, mine.when, mine.sdf_cond)
+                np.testing.assert_allclose(theirs.index_1, mine.index_1, rtol=1e-9)
+                np.testing.assert_allclose(theirs.index_2, mine.index_2, rtol=1e-9)
+                assert sorted(theirs.tables) == sorted(mine.tables)
+                for name, table in mine.tables.items():
+                    np.testing.assert_allclose(theirs.tables[name], table, rtol=1e-9)
+
+
+def test_read_library_refuses(written, tmp_path):
+    print("reading a missing, a garbled and a headless library")
+    with pytest.raises(LibertyError, match="does not exist"):
+        read_library(tmp_path / "absent.lib")
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text('library ("garbled") {\n  cell ("demo_inv") {\n    area : ;\n')
+    with pytest.raises(LibertyError, match="cannot read"):
+        read_library(garbled)
+    headless = tmp_path / "headless.lib"
+    headless.write_text(written.read_text().replace("slew_derate_from_library", "slew_derate_unknown"))
+    with pytest.raises(LibertyError, match="slew_derate_from_library"):
+        read_library(headless)
+
+
+def test_read_library_refuses_tables_on_other_indices(written, tmp_path):
+    library = parse_liberty(written.read_text())
+    timing = library.get_group("cell", "demo_inv").get_group("pin", "Y").get_group("timing")
+    table = timing.get_group("fall_transition")
+    table.set_array("index_1", np.array([[0.011, 0.05, 1.5]]))
+    path = tmp_path / "other_indices.lib"
+    path.write_text(str(library) + "\n")
+    print(f"reading {path}, whose fall_transition has its own index_1")
+    with pytest.raises(LibertyError, match="other indices"):
+        read_library(path)
+
+
+def test_default_arcs_are_written_and_read(header, tmp_path):
+    nand = _nand()
+    output = nand.pins[-1]
+    arcs = with_default_arcs(output.arcs)
+    cell = dataclasses.replace(nand, pins=nand.pins[:-1] + [dataclasses.replace(output, arcs=arcs)])
+    path = tmp_path / "defaults.lib"
+    print(f"writing {path} with default arcs and reading it back with OpenSTA")
+    write_library(path, "defaults", header, [cell])
+    read = read_library(path).cells["demo_nand2"].pin("Y").arcs
+    assert [(arc.related_pin, arc.when) for arc in read] == [("A", "B"), ("B", "A"), ("A", ""), ("B", "")]
+    assert "sdf_cond" not in str(parse_liberty(path.read_text()).get_group("cell", "demo_nand2")
+                                 .get_group("pin", "Y").get_groups("timing")[2])

@@ -9,12 +9,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from observedsigma.measure import MeasureError, charge, crossing, edge_times
+from observedsigma.measure import MeasureError, Thresholds, charge, crossing, edge_times
 from observedsigma.rawfile import read_raw
 
 DECK = Path(__file__).parent / "cases" / "raw" / "rc_deck.sp"
 VDD = 1.8
 PS = 1e-12
+KIT_LEVELS = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
 
 
 def uneven_times(count, stop, seed):
@@ -163,7 +164,7 @@ def test_falling_output():
     t = np.arange(501) * PS
     vin = ramp(t, 100 * PS, 200 * PS, 0, VDD)
     vout = ramp(t, 180 * PS, 280 * PS, VDD, 0)
-    delay, transition = edge_times(t, vin, vout, VDD, "rise", "fall")
+    delay, transition = edge_times(t, vin, vout, VDD, "rise", "fall", KIT_LEVELS)
     print(f"fall: delay {delay:.4e}, transition {transition:.4e}")
     assert delay == pytest.approx(80 * PS, abs=1e-15)
     assert transition == pytest.approx(60 * PS, abs=1e-15)
@@ -173,7 +174,7 @@ def test_rising_output():
     t = np.arange(501) * PS
     vin = ramp(t, 100 * PS, 200 * PS, VDD, 0)
     vout = ramp(t, 160 * PS, 360 * PS, 0, VDD)
-    delay, transition = edge_times(t, vin, vout, VDD, "fall", "rise")
+    delay, transition = edge_times(t, vin, vout, VDD, "fall", "rise", KIT_LEVELS)
     print(f"rise: delay {delay:.4e}, transition {transition:.4e}")
     assert delay == pytest.approx(110 * PS, abs=1e-15)
     assert transition == pytest.approx(120 * PS, abs=1e-15)
@@ -183,7 +184,7 @@ def test_negative_delay():
     t = np.arange(501) * PS
     vin = ramp(t, 100 * PS, 400 * PS, VDD, 0)
     vout = ramp(t, 200 * PS, 260 * PS, 0, VDD)
-    delay, transition = edge_times(t, vin, vout, VDD, "fall", "rise")
+    delay, transition = edge_times(t, vin, vout, VDD, "fall", "rise", KIT_LEVELS)
     print(f"negative: delay {delay:.4e}, transition {transition:.4e}")
     assert delay == pytest.approx(-20 * PS, abs=1e-15)
     assert transition == pytest.approx(36 * PS, abs=1e-15)
@@ -196,8 +197,8 @@ def test_glitch_before_edge():
     vout = vout - ramp(t, 40 * PS, 60 * PS, 0, 0.7 * VDD) + ramp(t, 60 * PS, 80 * PS, 0, 0.7 * VDD)
 
     # measure from 0, which takes the glitch as the edge, then from past the glitch
-    early, _ = edge_times(t, vin, vout, VDD, "rise", "fall")
-    delay, transition = edge_times(t, vin, vout, VDD, "rise", "fall", start=100 * PS)
+    early, _ = edge_times(t, vin, vout, VDD, "rise", "fall", KIT_LEVELS)
+    delay, transition = edge_times(t, vin, vout, VDD, "rise", "fall", KIT_LEVELS, start=100 * PS)
     print(f"glitch: from 0 {early:.4e}, from 100 ps {delay:.4e}")
     assert early == pytest.approx((40 + 20 * 0.5 / 0.7 - 150) * PS, abs=1e-15)
     assert delay == pytest.approx(80 * PS, abs=1e-15)
@@ -208,11 +209,48 @@ def test_custom_thresholds():
     t = np.arange(501) * PS
     vin = ramp(t, 100 * PS, 200 * PS, 0, VDD)
     vout = ramp(t, 180 * PS, 280 * PS, VDD, 0)
-    delay, transition = edge_times(t, vin, vout, VDD, "rise", "fall", input_pct=0.3,
-                                   output_pct=0.6, slew_low=0.1, slew_high=0.9)
+    levels = Thresholds(0.3, 0.7, 0.4, 0.6, 0.15, 0.85, 0.1, 0.9, 1.0)
+    delay, transition = edge_times(t, vin, vout, VDD, "rise", "fall", levels)
     print(f"custom: delay {delay:.4e}, transition {transition:.4e}")
     assert delay == pytest.approx((220 - 130) * PS, abs=1e-15)
     assert transition == pytest.approx(80 * PS, abs=1e-15)
+
+    # the falling input and rising output take the other edge's levels
+    back_in = ramp(t, 100 * PS, 200 * PS, VDD, 0)
+    back_out = ramp(t, 180 * PS, 280 * PS, 0, VDD)
+    delay, transition = edge_times(t, back_in, back_out, VDD, "fall", "rise", levels)
+    print(f"custom, other edges: delay {delay:.4e}, transition {transition:.4e}")
+    assert delay == pytest.approx((220 - 130) * PS, abs=1e-15)
+    assert transition == pytest.approx(70 * PS, abs=1e-15)
+
+
+def test_slew_derate_scales_transition():
+    t = np.arange(501) * PS
+    vin = ramp(t, 100 * PS, 200 * PS, 0, VDD)
+    vout = ramp(t, 180 * PS, 280 * PS, VDD, 0)
+    levels = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 0.6)
+    _, transition = edge_times(t, vin, vout, VDD, "rise", "fall", levels)
+    print(f"derate 0.6: transition {transition:.4e}")
+    assert transition == pytest.approx(100 * PS, abs=1e-15)
+    assert levels.ramp_time(60 * PS, "rise") == pytest.approx(60 * PS)
+    assert KIT_LEVELS.ramp_time(60 * PS, "fall") == pytest.approx(100 * PS)
+
+
+def test_thresholds_from_liberty():
+    attributes = {"input_threshold_pct_rise": 30, "input_threshold_pct_fall": 70,
+                  "output_threshold_pct_rise": 40, "output_threshold_pct_fall": 60,
+                  "slew_lower_threshold_pct_rise": 15, "slew_upper_threshold_pct_rise": 85,
+                  "slew_lower_threshold_pct_fall": 10, "slew_upper_threshold_pct_fall": 90,
+                  "slew_derate_from_library": 1.0}
+    levels = Thresholds.from_liberty(attributes)
+    print("read:", levels)
+    assert (levels.input("rise"), levels.input("fall")) == (0.3, 0.7)
+    assert (levels.output("rise"), levels.output("fall")) == (0.4, 0.6)
+    assert levels.slew("rise") == (0.15, 0.85) and levels.slew("fall") == (0.1, 0.9)
+    refused(lambda: Thresholds.from_liberty({key: value for key, value in attributes.items()
+                                             if key != "output_threshold_pct_fall"}), "output_threshold_pct_fall")
+    refused(lambda: Thresholds.from_liberty(dict(attributes, input_threshold_pct_rise="half")), "not a number")
+    refused(lambda: Thresholds.from_liberty(dict(attributes, slew_derate_from_library=0)), "positive")
 
 
 def test_edge_times_refusals():
@@ -225,15 +263,12 @@ def test_edge_times_refusals():
         ("output stops just above 20 %", dict(vout=ramp(t, 180 * PS, 280 * PS, VDD, 0.2 * VDD + 1e-9)), "no fall"),
         ("input never rises", dict(vin=np.zeros(501)), "no rise crossing"),
         ("wrong output edge", dict(out_edge="rise"), "no rise crossing"),
-        ("slew thresholds swapped", dict(slew_low=0.8, slew_high=0.2), "must be below"),
-        ("slew thresholds equal", dict(slew_low=0.5, slew_high=0.5), "must be below"),
         ("zero vdd", dict(vdd=0.0), "positive"),
         ("NaN vdd", dict(vdd=float("nan")), "finite"),
-        ("percent above 1", dict(output_pct=50), "between 0 and 1"),
-        ("percent of 0", dict(input_pct=0.0), "between 0 and 1"),
+        ("thresholds as a tuple", dict(thresholds=(0.5, 0.5)), "Thresholds"),
     ]
     for name, change, fragment in cases:
-        arguments = dict(t=t, vin=vin, vout=vout, vdd=VDD, in_edge="rise", out_edge="fall")
+        arguments = dict(t=t, vin=vin, vout=vout, vdd=VDD, in_edge="rise", out_edge="fall", thresholds=KIT_LEVELS)
         arguments.update(change)
         print("case:", name)
         refused(lambda: edge_times(**arguments), fragment)
@@ -241,7 +276,7 @@ def test_edge_times_refusals():
     # pass once the output gets just below 20 %
     reach = 0.8 * VDD + 1e-9
     delay, transition = edge_times(t, vin, ramp(t, 180 * PS, 280 * PS, VDD, 0.2 * VDD - 1e-9),
-                                   VDD, "rise", "fall")
+                                   VDD, "rise", "fall", KIT_LEVELS)
     print(f"just below 20 %: delay {delay:.4e}, transition {transition:.4e}")
     assert delay == pytest.approx((180 + 0.5 * VDD / reach * 100 - 150) * PS, rel=1e-9)
     assert transition == pytest.approx(0.6 * VDD / reach * 100 * PS, rel=1e-9)
@@ -327,4 +362,19 @@ def test_charge_against_ngspice(rc_run):
 
 
 def test_edge_times_empty():
-    refused(lambda: edge_times([], [], [], VDD, "rise", "fall"), "at least 2")
+    refused(lambda: edge_times([], [], [], VDD, "rise", "fall", KIT_LEVELS), "at least 2")
+
+
+def test_thresholds_refused():
+    cases = [
+        ("rise slew levels swapped", (0.5, 0.5, 0.5, 0.5, 0.8, 0.2, 0.2, 0.8, 1.0), "must be below"),
+        ("fall slew levels equal", (0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.5, 0.5, 1.0), "must be below"),
+        ("share above 1", (0.5, 0.5, 50, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0), "between 0 and 1"),
+        ("share of 0", (0.0, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0), "between 0 and 1"),
+        ("negative derate", (0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, -1.0), "positive"),
+        ("NaN share", (0.5, float("nan"), 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0), "finite"),
+    ]
+    for name, values, fragment in cases:
+        print("case:", name)
+        refused(lambda: Thresholds(*values), fragment)
+    refused(lambda: KIT_LEVELS.input("up"), "'rise' or 'fall'")

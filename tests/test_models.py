@@ -8,6 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from observedsigma import cells, decks, rawfile
+from observedsigma.measure import Thresholds
 from observedsigma.models import ModelError, header_text, wrapper_text, write_header
 
 VDD = 1.8
@@ -26,6 +27,7 @@ DELAY_TOLERANCE = 1e-6
 RAMP_SLEW = 100e-12
 LOAD = "5f"
 NGSPICE_AT_ONCE = 3
+KIT_LEVELS = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
 
 
 pytestmark = pytest.mark.usefixtures("kit")
@@ -67,7 +69,7 @@ def current_cases():
 
 
 def delay_deck(models, subckt):
-    ramp = decks.ramp_source("rise", VDD, RAMP_SLEW)
+    ramp = decks.ramp_source("rise", VDD, RAMP_SLEW, KIT_LEVELS)
     lines = [
         f"* {CELL} A1 to Y delay", models, ".temp 25",
         decks.supply_lines(("VPWR", "VGND", "VPB", "VNB"), VDD),

@@ -1,45 +1,63 @@
 # Nominal stage: crossings, time step, input capacitance, refinement
 import re
+import tomllib
 from pathlib import Path
 
 import pandas as pd
 import pytest
 
-from observedsigma import decks, models, nominal, runner
-from observedsigma.cells import characterise_logic
+from observedsigma import arcs, decks, models, nominal, runner, tables
+from observedsigma.cells import CellArc, CellInfo, characterise_logic, output_edge
 from observedsigma.kit import Corner, Kit, KitLiberty
+from observedsigma.measure import Thresholds
+from observedsigma.stage import StageError
 
 LIB = "tt_025C_1v80"
-CELLS = ["sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__a2111oi_1", "sky130_fd_sc_hd__o22ai_4",
-         "sky130_fd_sc_hd__inv_1"]
+ROOT = Path(__file__).resolve().parent.parent
+INV = "sky130_fd_sc_hd__inv_1"
+CLKBUF = "sky130_fd_sc_hd__clkbuf_8"
+CELLS = [CLKBUF, "sky130_fd_sc_hd__a2111oi_1", "sky130_fd_sc_hd__o22ai_4", INV]
 FIXED_ARCS = {
-    "sky130_fd_sc_hd__clkbuf_8": "A",
+    CLKBUF: "A",
     "sky130_fd_sc_hd__a2111oi_1": "D1",
     "sky130_fd_sc_hd__o22ai_4": "A1",
+    INV: "A",
 }
 MEASURE_PCT, MEASURE_S = 0.2, 0.1e-12
 STEP_PCT, STEP_S = 0.5, 0.1e-12
+CHARGE_PCT = 1.0
 
-# inv_1 gate charge by hand: oxide capacitance times gate area, plus overlap with the
-# drain counted twice because the output swings the other way (kit bins for W/L
-# 0.65/0.15 nfet_01v8 and 1.0/0.15 pfet_01v8_hvt)
+# inv_1 gate charge by hand, for a full output swing within the input edge. Each
+# device's gate charge lies between its channel charge above threshold and its
+# whole oxide charge, and the drain overlap counts twice because the drain swings
+# the other way. Oxide thickness and overlap capacitance are the kit's model cards
+# for W/L 0.65/0.15 nfet_01v8 and 1.0/0.15 pfet_01v8_hvt; the thresholds are those
+# that ngspice reports for the two devices at |VDS| = 0.9 V and full gate drive.
+VDD = 1.8
 EPSILON_OX = 3.9 * 8.854e-12
-NFET_TOX, NFET_OVERLAP = 4.148e-9, 2.449068e-10
-PFET_TOX, PFET_OVERLAP = 4.23e-9, 5.93202e-11
-INV_1_HAND_F = (EPSILON_OX / NFET_TOX * 0.65e-6 * 0.15e-6 + 3 * NFET_OVERLAP * 0.65e-6
-                + EPSILON_OX / PFET_TOX * 1.0e-6 * 0.15e-6 + 3 * PFET_OVERLAP * 1.0e-6)
-HAND_TOLERANCE = 0.30
+NFET_TOX, NFET_OVERLAP, NFET_VTH = 4.148e-9, 2.449068e-10, 0.772
+PFET_TOX, PFET_OVERLAP, PFET_VTH = 4.23e-9, 5.93202e-11, 0.854
+NFET_OXIDE = EPSILON_OX / NFET_TOX * 0.65e-6 * 0.15e-6
+PFET_OXIDE = EPSILON_OX / PFET_TOX * 1.0e-6 * 0.15e-6
+OVERLAPS = 3 * NFET_OVERLAP * 0.65e-6 + 3 * PFET_OVERLAP * 1.0e-6
+INV_1_HAND_LOW_F = NFET_OXIDE * (1 - NFET_VTH / VDD) + PFET_OXIDE * (1 - PFET_VTH / VDD) + OVERLAPS
+INV_1_HAND_HIGH_F = NFET_OXIDE + PFET_OXIDE + OVERLAPS
 
 
 def parse_with_measure(raw_path, deck):
-    """Own crossings from the raw file, and ngspice's .measure delays from the log."""
-    rows = nominal.parse_arc(raw_path, deck)
+    """Own figures from the raw file, and ngspice's .measure figures from the log."""
+    rows = arcs.parse_arc(raw_path, deck)
     log = (Path(raw_path).parent / "deck.log").read_text()
-    measured = {int(index): float(value)
-                for index, value in re.findall(r"^mdelay(\d+)\s*=\s*(\S+)", log, re.MULTILINE)}
-    if sorted(measured) != list(range(len(rows))):
-        raise AssertionError(f"{deck.name}: the log holds {len(measured)} measures for {len(rows)} runs")
-    return rows, [measured[index] for index in range(len(rows))]
+    measured = []
+    for index in range(len(rows)):
+        values = {}
+        for name in ("delay", "transition", "charge"):
+            found = re.findall(rf"^m{name}{index}\s*=\s*(\S+)", log, re.MULTILINE)
+            if len(found) != 1:
+                raise AssertionError(f"{deck.name}: the log holds {len(found)} m{name}{index} lines")
+            values[name] = float(found[0])
+        measured.append(values)
+    return rows, measured
 
 
 @pytest.fixture(scope="module")
@@ -48,14 +66,15 @@ def setup(tmp_path_factory):
     kit = Kit.find()
     corner = Corner.from_lib_name(LIB)
     print("characterising logic of", ", ".join(CELLS))
-    infos = characterise_logic(kit, CELLS, LIB, build, workers=4)
+    kit_lib = KitLiberty(kit, LIB, CELLS)
+    infos = characterise_logic(kit, CELLS, LIB, build, workers=4, kit_lib=kit_lib)
     models_path, _ = models.write_header(kit, build / "models")
     netlists = {}
     for info in infos.values():
         netlists[info.name] = build / f"{info.name}.sp"
         netlists[info.name].write_text(info.subckt + "\n")
     return {"kit": kit, "corner": corner, "infos": infos, "models": models_path, "netlists": netlists,
-            "build": build, "kit_lib": KitLiberty(kit, LIB, CELLS)}
+            "build": build, "kit_lib": kit_lib, "thresholds": kit_lib.header.thresholds}
 
 
 @pytest.fixture(scope="module")
@@ -70,12 +89,10 @@ def fixed_runs(setup):
         for scale, tag in ((1.0, "chosen"), (0.25, "fine")):
             for edge in ("rise", "fall"):
                 points = [decks.Point(slew, load, edge) for slew, load in wanted]
-                deck = nominal.arc_deck(info, arc, points, setup["models"], setup["netlists"][cell],
-                                        setup["corner"], nominal.drive_ohms(slews, loads),
-                                        step_scale=scale, with_measure=True)
+                deck = arcs.arc_deck(info, arc, points, setup["models"], setup["netlists"][cell], setup["corner"],
+                                     setup["thresholds"], arcs.drive_ohms(slews, loads), step_scale=scale,
+                                     with_measure=True)
                 deck.name = f"{arc.name}__{edge}__{tag}"
-                deck.meta = {"input": arc.input, "output": arc.output, "sense": arc.sense,
-                             "vdd": setup["corner"].voltage, "points": points}
                 deck_list.append(deck)
     print("running", len(deck_list), "decks of the fixed arcs")
     results = runner.run_decks(deck_list, setup["build"] / "fixed", parse_with_measure, workers=4)
@@ -83,15 +100,42 @@ def fixed_runs(setup):
 
 
 def test_crossings_agree_with_measure(fixed_runs):
+    """Delay at both steps and transition at the fine step, against ngspice's .measure.
+
+    .measure interpolates linearly between samples. At the chosen step that puts its
+    transitions up to 0.44 ps from the own cubic crossings on the slowest edges, and
+    the own figure lies the closer of the two to the fine step's, so transitions are
+    compared where the samples are four times denser.
+    """
     deck_list, results = fixed_runs
-    worst = 0.0
+    worst = {"delay": 0.0, "transition": 0.0}
     for deck in deck_list:
         rows, measured = results[deck.name]
-        for row, value in zip(rows, measured):
-            allowed = max(MEASURE_PCT / 100 * abs(value), MEASURE_S)
-            worst = max(worst, abs(row["delay"] - value) / allowed)
-            assert abs(row["delay"] - value) <= allowed, (deck.name, row, value)
-    print(f"worst own against .measure: {worst:.3f} of the allowance")
+        columns = ("delay", "transition") if deck.name.endswith("__fine") else ("delay",)
+        for row, values in zip(rows, measured):
+            for column in columns:
+                allowed = max(MEASURE_PCT / 100 * abs(values[column]), MEASURE_S)
+                worst[column] = max(worst[column], abs(row[column] - values[column]) / allowed)
+                assert abs(row[column] - values[column]) <= allowed, (deck.name, column, row, values)
+    print(f"worst own against .measure, as a share of the allowance: {worst}")
+
+
+def test_input_charge_agrees_with_measure_integ(fixed_runs):
+    deck_list, results = fixed_runs
+    checked = set()
+    for deck in deck_list:
+        if deck.arc.cell not in (INV, CLKBUF) or not deck.name.endswith("__chosen"):
+            continue
+        rows, measured = results[deck.name]
+        for row, values in zip(rows, measured):
+            # .measure integrates the source's own current, which runs into its positive node
+            integral = -values["charge"] if row["edge"] == "rise" else values["charge"]
+            print(f"{deck.name} {row['slew'] * 1e12:.4g} ps {row['load'] * 1e15:.4g} fF: "
+                  f"own {row['charge'] * 1e15:.5f} fC, integ {integral * 1e15:.5f} fC")
+            assert integral > 0
+            assert abs(row["charge"] - integral) <= CHARGE_PCT / 100 * integral
+        checked.add((deck.arc.cell, deck.points[0].edge))
+    assert checked == {(cell, edge) for cell in (INV, CLKBUF) for edge in ("rise", "fall")}
 
 
 def test_step_within_half_percent_of_four_times_finer(fixed_runs):
@@ -111,27 +155,32 @@ def test_step_within_half_percent_of_four_times_finer(fixed_runs):
 
 
 def test_input_capacitance_against_hand_value(setup):
-    info = setup["infos"]["sky130_fd_sc_hd__inv_1"]
+    info = setup["infos"][INV]
     arc = info.arcs[0]
     slews, loads = setup["kit_lib"].indices(info.name, arc.output, arc.input)
-    deck_list = nominal.point_decks(info, arc, [(float(slews[0]), float(loads[0]))], setup["models"],
-                                    setup["netlists"][info.name], setup["corner"], "capacitance",
-                                    nominal.drive_ohms(slews, loads))
-    results = runner.run_decks(deck_list, setup["build"] / "capacitance", nominal.parse_arc, workers=2)
-    frame = nominal.rows_frame(deck_list, results)
-    rise, fall = nominal.input_capacitance(frame, setup["corner"].voltage, "inv_1/A")
-    print(f"inv_1 A: rise {rise * 1e15:.3f} fF, fall {fall * 1e15:.3f} fF, hand {INV_1_HAND_F * 1e15:.3f} fF")
+    grid = [(float(slew), float(load)) for slew in slews for load in loads[:1]]
+    deck_list = arcs.point_decks(info, arc, grid, setup["models"], setup["netlists"][info.name], setup["corner"],
+                                 setup["thresholds"], "capacitance", arcs.drive_ohms(slews, loads))
+    results = runner.run_decks(deck_list, setup["build"] / "capacitance", arcs.parse_arc, workers=2)
+    frame = arcs.rows_frame(deck_list, results)
+    rise, fall = tables.input_capacitance(frame, setup["corner"].voltage, "inv_1/A")
+    print(f"inv_1 A at {tables.capacitance_point(frame)}: rise {rise * 1e15:.3f} fF, fall {fall * 1e15:.3f} fF, "
+          f"hand {INV_1_HAND_LOW_F * 1e15:.3f} to {INV_1_HAND_HIGH_F * 1e15:.3f} fF")
+    assert INV_1_HAND_HIGH_F / INV_1_HAND_LOW_F < 2
     for value in (rise, fall):
-        assert abs(value / INV_1_HAND_F - 1) <= HAND_TOLERANCE
+        assert INV_1_HAND_LOW_F <= value <= INV_1_HAND_HIGH_F
+        for wrong in (value / 2, value * 2):
+            assert not INV_1_HAND_LOW_F <= wrong <= INV_1_HAND_HIGH_F
 
 
-def test_hand_tolerance_catches_a_factor_of_two():
-    print("a doubled or halved capacitance lies outside the hand tolerance")
-    for factor in (0.5, 2.0):
-        assert abs(factor - 1) > HAND_TOLERANCE
+# Refinement against made-up arcs
 
+def test_bounds_are_the_specification_limits():
+    limits = tomllib.loads((ROOT / "signoff" / "observedsigma.limits.toml").read_text())["limits"]
+    print("limits:", limits)
+    assert nominal.ARC_ERROR_PCT == limits["arc_error_pct"]
+    assert nominal.ARC_ERROR_S == limits["arc_error_ps"] * 1e-12
 
-# pure functions
 
 def test_half_bound_switches_from_picoseconds_to_percent():
     print("half bound below and above 40 ps")
@@ -141,27 +190,22 @@ def test_half_bound_switches_from_picoseconds_to_percent():
     assert nominal.half_bound(40e-12) == pytest.approx(1e-12)
 
 
-def test_output_edge_follows_sense():
-    assert nominal.output_edge("positive_unate", "rise") == "rise"
-    assert nominal.output_edge("negative_unate", "rise") == "fall"
-    assert nominal.output_edge("negative_unate", "fall") == "rise"
+SLEWS = [10e-12, 100e-12, 1000e-12]
+LOADS = [1e-15, 5e-15, 20e-15]
+
+
+def made_up_row(function, slew, load, edge, arc="made_up"):
+    value = function(slew, load, edge)
+    keys = {"arc": arc} if arc else {}
+    return keys | {"slew": slew, "load": load, "edge": edge, "out_edge": output_edge("negative_unate", edge),
+            "delay": value, "transition": 2 * value, "charge": 1e-15}
 
 
 def synthetic_rows(function, slews, loads):
     """Rows of a made-up arc whose delay and transition follow function(slew, load, edge)."""
-    rows = []
     points = set((slew, load) for slew in slews for load in loads) | set(nominal.midpoints(slews, loads))
-    for slew, load in points:
-        for edge in ("rise", "fall"):
-            value = function(slew, load, edge)
-            rows.append({"arc": "made_up", "slew": slew, "load": load, "edge": edge,
-                         "out_edge": nominal.output_edge("negative_unate", edge),
-                         "delay": value, "transition": 2 * value, "charge": 1e-15})
-    return pd.DataFrame(rows)
-
-
-SLEWS = [10e-12, 100e-12, 1000e-12]
-LOADS = [1e-15, 5e-15, 20e-15]
+    return pd.DataFrame([made_up_row(function, slew, load, edge) for slew, load in points
+                         for edge in ("rise", "fall")])
 
 
 def plane(slew, load, edge):
@@ -173,7 +217,7 @@ def plane(slew, load, edge):
 def test_bilinear_surface_needs_no_split():
     rows = synthetic_rows(plane, SLEWS, LOADS)
     print("a bilinear surface splits nothing")
-    assert nominal.interval_misses(rows, SLEWS, LOADS) == (set(), set(), [])
+    assert nominal.interval_misses(rows, SLEWS, LOADS) == ([], [])
 
 
 @pytest.mark.parametrize("axis", ["slew", "load"])
@@ -192,44 +236,89 @@ def test_midpoint_just_inside_and_past_half_bound(axis, factor, splits):
         return value
 
     rows = synthetic_rows(bumped, SLEWS, LOADS)
-    split_slews, split_loads, missing = nominal.interval_misses(rows, SLEWS, LOADS)
-    print(axis, factor, split_slews, split_loads)
+    misses, missing = nominal.interval_misses(rows, SLEWS, LOADS, "made_up")
+    print(axis, factor, [miss.text() for miss in misses])
     assert missing == []
-    expected = ({len(SLEWS) - 2} if axis == "slew" else set(), {len(LOADS) - 2} if axis == "load" else set())
-    assert (split_slews, split_loads) == (expected if splits else (set(), set()))
+    if not splits:
+        assert misses == []
+        return
+    assert [(miss.axis, miss.interval, miss.column, miss.edge) for miss in misses] == \
+        [(axis, 1, "delay", "fall"), (axis, 1, "transition", "fall")]
+    for miss in misses:
+        assert (miss.slew, miss.load) == target
+        assert abs(miss.error) == pytest.approx(factor * nominal.half_bound(miss.value))
 
 
 def test_missing_midpoints_are_listed():
     rows = synthetic_rows(plane, SLEWS, LOADS)
     mid = ((SLEWS[0] + SLEWS[1]) / 2, LOADS[1])
     rows = rows[~((rows["slew"] == mid[0]) & (rows["load"] == mid[1]))]
-    assert nominal.interval_misses(rows, SLEWS, LOADS)[2] == [mid]
+    assert nominal.interval_misses(rows, SLEWS, LOADS)[1] == [mid]
 
 
-def test_tables_on_a_grid_with_a_hole_fail():
-    rows = synthetic_rows(plane, SLEWS, LOADS)
-    tables = nominal.arc_tables(rows, SLEWS, LOADS)
-    assert tables["cell_fall"][2, 1] == pytest.approx(plane(SLEWS[2], LOADS[1], "rise"))
-    assert tables["cell_rise"][0, 2] == pytest.approx(plane(SLEWS[0], LOADS[2], "fall"))
-    holed = rows[~((rows["slew"] == SLEWS[1]) & (rows["load"] == LOADS[2]))]
-    with pytest.raises(nominal.StageError):
-        nominal.arc_tables(holed, SLEWS, LOADS)
+# Refinement rounds of the stage, with a made-up runner
+
+STEP_SLEW = 0.37e-9
 
 
-@pytest.mark.parametrize("order", [(1.0, 2.0), (2.0, 1.0)])
-def test_input_capacitance_takes_the_largest_side_state(order):
-    rows = pd.DataFrame([
-        {"slew": 1e-11, "load": 5e-16, "edge": edge, "charge": charge * 1e-15}
-        for charge in order for edge in ("rise", "fall")
-    ] + [{"slew": 2e-11, "load": 5e-16, "edge": "rise", "charge": 9e-15}])
-    rise, fall = nominal.input_capacitance(rows, 1.8, "made_up/A")
-    assert rise == pytest.approx(2e-15 / 1.8)
-    assert fall == pytest.approx(2e-15 / 1.8)
+class MadeUpKit:
+    def indices(self, cell, output, pin):
+        return SLEWS, LOADS
 
 
-@pytest.mark.parametrize("charges", [[], [-1e-15], [float("nan")], [0.0]])
-def test_input_capacitance_refuses_bad_charge(charges):
-    rows = pd.DataFrame([{"slew": 1e-11, "load": 5e-16, "edge": "rise", "charge": 1e-15}]
-                        + [{"slew": 1e-11, "load": 5e-16, "edge": "fall", "charge": value} for value in charges])
-    with pytest.raises(nominal.StageError):
-        nominal.input_capacitance(rows, 1.8, "made_up/A")
+def made_up_cell():
+    arc = CellArc("made_up_cell", "A", "Y", (("B", 1),), "negative_unate")
+    info = CellInfo("made_up_cell", ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A", "B"], ["Y"],
+                    ["VGND", "VNB", "VPB", "VPWR"], [], "")
+    info.arcs = [arc]
+    return {info.name: info}
+
+
+def stepped(height):
+    """A flat arc with a step in slew between grid points, which no split can resolve."""
+    def function(slew, load, edge):
+        return 100e-12 + 1e3 * load + (height if slew > STEP_SLEW else 0.0)
+    return function
+
+
+def run_made_up(monkeypatch, function, drop=None):
+    def fake_run_decks(deck_list, run_dir, parse, workers=None, keep_raw=False):
+        return {deck.name: [made_up_row(function, point.slew, point.load, point.edge, arc=None)
+                            for point in deck.points if (point.slew, point.load) != drop]
+                for deck in deck_list}
+
+    monkeypatch.setattr(nominal.runner, "run_decks", fake_run_decks)
+    thresholds = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
+    messages = []
+    result = nominal.characterise_arcs(made_up_cell(), MadeUpKit(), "models.sp", {"made_up_cell": "cell.sp"},
+                                       Corner.from_lib_name(LIB), thresholds, "runs", 1, messages.append)
+    print("\n".join(messages))
+    return result, messages
+
+
+def step_height(factor):
+    # the midpoint error of a step is half its height, held to half the bound of the
+    # low side's transition (twice the delay), which is the smaller bound
+    return 2 * factor * nominal.half_bound(2 * 100e-12) / 2
+
+
+def test_step_just_inside_half_bound_passes(monkeypatch):
+    (frame, indices, transients), messages = run_made_up(monkeypatch, stepped(step_height(0.9)))
+    assert indices["made_up_cell__A__Y__B_1"] == (SLEWS, LOADS)
+    assert len(messages) == 1 and transients == 2 * (9 + 12)
+
+
+def test_step_just_past_half_bound_stops_the_stage(monkeypatch):
+    with pytest.raises(StageError) as error:
+        run_made_up(monkeypatch, stepped(step_height(1.1)))
+    text = str(error.value)
+    print(text)
+    assert "after 3 rounds" in text and "no library is written" in text
+    assert "made_up_cell__A__Y__B_1" in text and "slew interval" in text and "error of" in text
+
+
+def test_midpoint_without_a_run_stops_the_stage(monkeypatch):
+    missing = ((SLEWS[0] + SLEWS[1]) / 2, LOADS[2])
+    with pytest.raises(StageError, match="no run at") as error:
+        run_made_up(monkeypatch, plane, drop=missing)
+    print(error.value)

@@ -197,3 +197,14 @@ def test_stage_off_the_library_raises(small_library, tmp_path, stage, message):
     print(f"refusing {stage.text()}")
     with pytest.raises(PathError, match=message):
         paths.time_path(small_library, [THREE_STAGES[0], stage], SLEW, LOAD, tmp_path)
+
+
+def test_read_library_leaves_out_default_arcs(small_library):
+    from observedsigma import liberty
+
+    written = liberty.read_library(small_library).cells[NAND2].pin("Y").arcs
+    print("nand2_1 timing groups:", [(arc.related_pin, arc.when) for arc in written])
+    assert sorted((arc.related_pin, arc.when) for arc in written) == [("A", ""), ("A", "B"), ("B", ""), ("B", "A")]
+    library = paths.read_library(small_library)
+    assert [(arc.input, arc.side) for arc in library.cells[NAND2].arcs] == [("A", {"B": 1}), ("B", {"A": 1})]
+    assert [(arc.input, arc.side) for arc in library.cells[INV].arcs] == [("A", {})]

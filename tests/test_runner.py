@@ -8,7 +8,8 @@ import pytest
 
 from observedsigma import rawfile
 from observedsigma.decks import Deck
-from observedsigma.runner import RunError, digest, manifest_matches, run_deck, run_decks, write_manifest
+from observedsigma.runner import RunError, run_deck, run_decks
+from observedsigma.stage import digest, manifest_matches, write_manifest
 
 CAPACITANCE = 1e-12
 RESISTANCES = {"rc_1k": 1e3, "rc_2k": 2e3, "rc_3k": 3e3}

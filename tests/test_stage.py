@@ -1,52 +1,178 @@
-# Nominal stage reuse of finished runs
+# Reuse of finished runs
 import json
+import os
+import shutil
 
 import pytest
 
-from observedsigma import nominal
+from observedsigma import nominal, stage
 
 LIB = "tt_025C_1v80"
+CELL = "sky130_fd_sc_hd__inv_1"
+COPIED = "libs.tech/combined/continuous/parameters_fet_tt.spice"
+
+
+def link_tree(source, target, copied):
+    """Links to every file of the kit, except real copies of the paths in copied."""
+    target.mkdir(parents=True, exist_ok=True)
+    for entry in source.iterdir():
+        inside = [path.relative_to(entry.name) for path in copied if path.parts[0] == entry.name]
+        if entry.name in {path.as_posix() for path in copied}:
+            shutil.copyfile(entry, target / entry.name)
+        elif inside:
+            link_tree(entry, target / entry.name, inside)
+        else:
+            (target / entry.name).symlink_to(entry)
 
 
 @pytest.fixture(scope="module")
-def first_run(tmp_path_factory, kit):
+def kit_copy(tmp_path_factory, kit):
+    from pathlib import PurePosixPath
+    root = tmp_path_factory.mktemp("pdk")
+    print(f"linking the kit into {root}, with its own copy of {COPIED}")
+    link_tree(kit.root, root / kit.name, [PurePosixPath(COPIED)])
+    assert not (root / kit.name / COPIED).is_symlink()
+    return root
+
+
+@pytest.fixture(scope="module")
+def first_run(tmp_path_factory, kit_copy):
     build = tmp_path_factory.mktemp("stage")
     cells_file = build / "cells.txt"
-    cells_file.write_text("sky130_fd_sc_hd__inv_1\n")
+    cells_file.write_text(f"{CELL}\n")
     messages = []
-    print("first nominal run of inv_1")
-    path = nominal.run_stage(cells_file, LIB, build_dir=build, workers=4, log=messages.append)
+    print(f"first nominal run of {CELL}")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("PDK_ROOT", str(kit_copy))
+        path = nominal.run_stage(cells_file, LIB, build_dir=build, workers=4, log=messages.append)
     return build, cells_file, path, messages
 
 
-def rerun(build, cells_file):
-    messages = []
-    nominal.run_stage(cells_file, LIB, build_dir=build, workers=4, log=messages.append)
-    return messages
+@pytest.fixture
+def finished(first_run, kit_copy, monkeypatch):
+    """A build whose last run was made with the settings in force, and a rerun that returns its log."""
+    build, cells_file, _, _ = first_run
+    monkeypatch.setenv("PDK_ROOT", str(kit_copy))
+
+    def rerun():
+        messages = []
+        nominal.run_stage(cells_file, LIB, build_dir=build, workers=4, log=messages.append)
+        print("\n".join(messages[:3]))
+        return messages
+
+    rerun()
+    return build, rerun
+
+
+def simulated(messages):
+    return any(message.startswith("nominal: round 0") for message in messages)
+
+
+def reused(messages):
+    return any("reusing the finished run" in message for message in messages)
 
 
 def test_first_run_simulates(first_run):
     _, _, path, messages = first_run
     assert path.is_file()
-    assert any(message.startswith("nominal: round 0") for message in messages)
+    assert simulated(messages)
 
 
-def test_same_settings_reuse_the_finished_run(first_run):
-    build, cells_file, _, _ = first_run
-    messages = rerun(build, cells_file)
-    print("\n".join(messages))
-    assert any("reusing the finished run" in message for message in messages)
-    assert not any(message.startswith("nominal: round") for message in messages)
+def test_same_settings_reuse_the_finished_run(finished):
+    _, rerun = finished
+    messages = rerun()
+    assert reused(messages) and not simulated(messages)
 
 
-@pytest.mark.parametrize("field", ["models", "steps"])
-def test_changed_manifest_field_runs_again(first_run, field):
-    build, cells_file, _, _ = first_run
+@pytest.mark.parametrize("field", ["steps"])
+def test_changed_manifest_field_runs_again(finished, field):
+    build, rerun = finished
     manifest = build / "nominal" / "manifest.json"
     fields = json.loads(manifest.read_text())
     fields[field] = "changed"
     manifest.write_text(json.dumps(fields))
-    messages = rerun(build, cells_file)
-    print(field, messages[:3])
-    assert any(message.startswith("nominal: round 0") for message in messages)
-    assert not any("reusing" in message for message in messages)
+    messages = rerun()
+    assert simulated(messages) and not reused(messages)
+
+
+def test_changed_byte_of_a_kit_model_file_runs_again(finished, kit_copy):
+    _, rerun = finished
+    path = kit_copy / "sky130A" / COPIED
+    text = path.read_bytes()
+    first = text.index(b"*")
+    print(f"changing byte {first + 1} of {path}")
+    path.write_bytes(text[:first + 1] + (b"x" if text[first + 1:first + 2] != b"x" else b"y") + text[first + 2:])
+    messages = rerun()
+    assert simulated(messages) and not reused(messages)
+
+
+def test_tightened_bound_runs_again(finished, monkeypatch):
+    _, rerun = finished
+    print("tightening the arc bound from 5 % to 4.5 %")
+    monkeypatch.setattr(nominal, "ARC_ERROR_PCT", 4.5)
+    messages = rerun()
+    assert simulated(messages) and not reused(messages)
+
+
+def test_changed_ngspice_version_runs_again(finished, monkeypatch, tmp_path):
+    _, rerun = finished
+    real = shutil.which("ngspice")
+    wrapper = tmp_path / "bin" / "ngspice"
+    wrapper.parent.mkdir()
+    wrapper.write_text(f'#!/bin/sh\nif [ "$1" = "-v" ]; then\n  "{real}" -v | sed "s/ngspice-/ngspice-rebuilt-/"\n'
+                       f'  exit 0\nfi\nexec "{real}" "$@"\n')
+    wrapper.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{wrapper.parent}{os.pathsep}{os.environ['PATH']}")
+    print(f"ngspice -v now says: {stage.ngspice_version().splitlines()[1]}")
+    assert "rebuilt" in stage.ngspice_version()
+    messages = rerun()
+    assert simulated(messages) and not reused(messages)
+
+
+# Manifest helpers
+
+def test_included_files_follow_every_include(tmp_path):
+    (tmp_path / "deep").mkdir()
+    (tmp_path / "deep" / "last.spice").write_text("* last\n")
+    (tmp_path / "middle.spice").write_text('* middle\n.lib "deep/last.spice" tt\n')
+    (tmp_path / "top.sp").write_text(f'* top\n.include "{tmp_path / "middle.spice"}"\n.inc middle.spice\n')
+    found = stage.included_files(tmp_path / "top.sp")
+    print([path.name for path in found])
+    assert [path.name for path in found] == ["top.sp", "middle.spice", "last.spice"]
+
+    print("a missing include fails")
+    (tmp_path / "broken.sp").write_text('.include "nowhere.spice"\n')
+    with pytest.raises(stage.StageError, match="nowhere.spice"):
+        stage.included_files(tmp_path / "broken.sp")
+
+
+def test_file_digests_change_with_one_byte(tmp_path):
+    (tmp_path / "child.spice").write_text(".param a=1\n")
+    (tmp_path / "top.sp").write_text(".include child.spice\n")
+    before = stage.file_digests([tmp_path / "top.sp"])
+    (tmp_path / "child.spice").write_text(".param a=2\n")
+    after = stage.file_digests([tmp_path / "top.sp"])
+    assert sorted(before) == sorted(after) and before != after
+
+
+def test_ngspice_version_missing_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(stage.StageError, match="not on PATH"):
+        stage.ngspice_version()
+
+
+def test_ngspice_version_without_a_version_fails(tmp_path):
+    program = tmp_path / "fake-ngspice"
+    program.write_text("#!/bin/sh\necho hello\n")
+    program.chmod(0o755)
+    with pytest.raises(stage.StageError, match="without a version"):
+        stage.ngspice_version(str(program))
+
+
+def test_start_run_clears_the_manifest_and_outputs(tmp_path):
+    stage.write_manifest(tmp_path / "manifest.json", {"stage": "made_up"})
+    (tmp_path / "points.csv").write_text("slew\n")
+    assert stage.reusable(tmp_path, {"stage": "made_up"}, ["points.csv"])
+    stage.start_run(tmp_path, ["points.csv"])
+    assert not (tmp_path / "manifest.json").exists() and not (tmp_path / "points.csv").exists()
+    assert not stage.reusable(tmp_path, {"stage": "made_up"}, ["points.csv"])

@@ -1,0 +1,106 @@
+# Stage folders and manifests
+import hashlib
+import importlib
+import json
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+INCLUDE_LINE = re.compile(r"^\s*\.(?:include|inc|lib)\s+(\"[^\"]+\"|'[^']+'|\S+)", re.IGNORECASE | re.MULTILINE)
+NGSPICE_TIMEOUT_S = 60
+
+
+class StageError(Exception):
+    pass
+
+
+def digest(*texts):
+    hasher = hashlib.sha256()
+    for text in texts:
+        hasher.update(text.encode() if isinstance(text, str) else text)
+        hasher.update(b"\0")
+    return hasher.hexdigest()
+
+
+def included_files(path):
+    """A SPICE file and every file that it includes, at any depth, in the order first met."""
+    found, pending = [], [Path(path).resolve()]
+    while pending:
+        current = pending.pop(0)
+        if current in found:
+            continue
+        if not current.is_file():
+            raise StageError(f"{current} is included by a deck but does not exist")
+        found.append(current)
+        text = current.read_text(errors="replace")
+        for match in INCLUDE_LINE.finditer(text):
+            name = match.group(1).strip("\"'")
+            child = Path(name) if Path(name).is_absolute() else current.parent / name
+            pending.append(child.resolve())
+    return found
+
+
+def file_digests(paths):
+    """{path: digest of its contents} of the files and everything they include."""
+    digests = {}
+    for path in paths:
+        for found in included_files(path):
+            digests[str(found)] = digest(found.read_bytes())
+    return dict(sorted(digests.items()))
+
+
+def module_digests(names):
+    """{module: digest of its source} of the package modules that make a run's numbers."""
+    digests = {}
+    for name in names:
+        module = importlib.import_module(f"observedsigma.{name}")
+        digests[name] = digest(Path(module.__file__).read_bytes())
+    return digests
+
+
+def ngspice_version(program="ngspice"):
+    """The text that `ngspice -v` prints."""
+    found = shutil.which(program)
+    if found is None:
+        raise StageError(f"{program} is not on PATH")
+    try:
+        result = subprocess.run([found, "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                                timeout=NGSPICE_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise StageError(f"'{program} -v' did not answer in {NGSPICE_TIMEOUT_S} s") from None
+    text = result.stdout.strip()
+    if result.returncode != 0 or "ngspice" not in text.lower():
+        raise StageError(f"'{program} -v' exited {result.returncode} without a version: "
+                         f"{(result.stdout + result.stderr).strip()[-200:]}")
+    return text
+
+
+def manifest_matches(path, fields):
+    """True when a finished run's manifest has exactly these fields."""
+    path = Path(path)
+    if not path.is_file():
+        return False
+    try:
+        return json.loads(path.read_text()) == json.loads(json.dumps(fields))
+    except (json.JSONDecodeError, UnicodeDecodeError):
+        return False
+
+
+def write_manifest(path, fields):
+    Path(path).write_text(json.dumps(fields, indent=1, sort_keys=True) + "\n")
+
+
+def reusable(folder, fields, outputs):
+    """True when the folder holds a finished run with these manifest fields and every output."""
+    folder = Path(folder)
+    return manifest_matches(folder / "manifest.json", fields) and all((folder / name).is_file() for name in outputs)
+
+
+def start_run(folder, outputs):
+    """Clear a folder's manifest and outputs before a run, so that a run cut short is never reused."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "manifest.json").unlink(missing_ok=True)
+    for name in outputs:
+        (folder / name).unlink(missing_ok=True)

@@ -1,0 +1,93 @@
+# Delay, transition and capacitance tables
+import numpy as np
+
+from . import liberty
+from .stage import StageError
+
+EDGES = ("rise", "fall")
+DELAY_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+
+
+def lookup(rows):
+    """{(slew, load, input edge): row} of one arc's simulated points."""
+    return {(row.slew, row.load, row.edge): row for row in rows.itertuples(index=False)}
+
+
+def arc_tables(rows, slews, loads):
+    """Delay and transition tables of one arc on its index grid, by Liberty name."""
+    known = lookup(rows)
+    tables = {}
+    for out, (delay_name, slew_name) in DELAY_TABLES.items():
+        for column, name in (("delay", delay_name), ("transition", slew_name)):
+            table = np.empty((len(slews), len(loads)))
+            for i, slew in enumerate(slews):
+                for j, load in enumerate(loads):
+                    matches = [row for edge in EDGES
+                               if (row := known.get((slew, load, edge))) is not None and row.out_edge == out]
+                    if len(matches) != 1:
+                        raise StageError(f"{rows['arc'].iloc[0]}: {name} has no run at {slew:g} s, {load:g} F")
+                    table[i, j] = getattr(matches[0], column)
+            tables[name] = table
+    return tables
+
+
+def capacitance_point(rows):
+    """The slew nearest the geometric middle of the slew range, at the lightest load."""
+    slews = np.unique(rows["slew"].to_numpy(dtype=float))
+    loads = rows["load"].to_numpy(dtype=float)
+    if slews.size == 0 or not np.all(slews > 0):
+        raise StageError("no positive slews to measure input capacitance at")
+    middle = np.sqrt(slews[0] * slews[-1])
+    return float(slews[np.argmin(np.abs(np.log(slews / middle)))]), float(loads.min())
+
+
+def input_capacitance(rows, vdd, pin):
+    """Input charge during the input's own edge over the swing, largest over the pin's arcs.
+
+    Each arc (one output and side state) is taken at its own capacitance_point,
+    where the cell switches within the input edge as it does inside a path. Returns
+    the rise and fall capacitance, each from its own input edge.
+    """
+    charges = {edge: [] for edge in EDGES}
+    for arc, arc_rows in rows.groupby("arc", sort=True):
+        slew, load = capacitance_point(arc_rows)
+        at_point = arc_rows[(arc_rows["slew"] == slew) & (arc_rows["load"] == load)]
+        for edge in EDGES:
+            found = at_point[at_point["edge"] == edge]["charge"].to_numpy(dtype=float)
+            if len(found) != 1 or not np.isfinite(found[0]) or found[0] <= 0:
+                raise StageError(f"{pin}: {arc} has no usable input charge for the {edge} edge "
+                                 f"at {slew:g} s, {load:g} F ({found.tolist()})")
+            charges[edge].append(found[0])
+    if not charges["rise"]:
+        raise StageError(f"{pin}: no arc to measure input capacitance on")
+    return max(charges["rise"]) / vdd, max(charges["fall"]) / vdd
+
+
+def slowest_arc(arcs):
+    """A timing group without when whose every entry is the largest of the arcs' at that entry."""
+    if not arcs:
+        raise StageError("no arcs to take the slowest of")
+    first = arcs[0]
+    for arc in arcs[1:]:
+        same = (arc.related_pin == first.related_pin and arc.timing_sense == first.timing_sense
+                and np.array_equal(arc.index_1, first.index_1) and np.array_equal(arc.index_2, first.index_2)
+                and sorted(arc.tables) == sorted(first.tables))
+        if not same:
+            raise StageError(f"arc from {arc.related_pin} ({arc.when}) differs from the arc from "
+                             f"{first.related_pin} ({first.when}) in pin, sense, indices or tables")
+    tables = {name: np.max([arc.tables[name] for arc in arcs], axis=0) for name in first.tables}
+    return liberty.Arc(first.related_pin, first.timing_sense, "", "", first.index_1.copy(),
+                       first.index_2.copy(), tables)
+
+
+def with_default_arcs(arcs):
+    """The arcs, then one default arc for each pin and sense that has arcs with when."""
+    groups = {}
+    for arc in arcs:
+        if arc.when:
+            groups.setdefault((arc.related_pin, arc.timing_sense), []).append(arc)
+    plain = {(arc.related_pin, arc.timing_sense) for arc in arcs if not arc.when}
+    clash = sorted(set(groups) & plain)
+    if clash:
+        raise StageError(f"pin and sense {clash[0]} has arcs with and without when")
+    return list(arcs) + [slowest_arc(members) for members in groups.values()]

@@ -1,0 +1,41 @@
+# Command line
+import pytest
+
+from observedsigma import cli
+
+
+def test_description_and_table():
+    top = cli.parser()
+    print(top.description)
+    assert top.description and "sky130_fd_sc_hd" in top.description
+    assert list(cli.STAGES) == ["nominal", "doe", "mc", "fit", "predict", "check"]
+    for name, entry in cli.STAGES.items():
+        assert entry.help
+        assert (entry.run is None) == bool(entry.not_built), name
+
+
+@pytest.mark.parametrize("argv", [["doe"], ["mc", "--node", "dl=+1,dw=-1"], ["fit"],
+                                  ["predict", "--at", "dl=0.4,dw=-0.7"], ["check", "--at", "dl=0.4,dw=-0.7"]])
+def test_stages_not_built_exit_2(argv, capsys):
+    assert cli.main(argv) == 2
+    message = capsys.readouterr().err
+    print(message)
+    assert message.startswith(f"observedsigma {argv[0]}: ") and "not built" in message
+
+
+def test_nominal_with_a_missing_cell_list_exits_1(tmp_path, capsys, kit):
+    status = cli.main(["nominal", "--cells", str(tmp_path / "absent.txt"), "--lib", "tt_025C_1v80",
+                       "--build", str(tmp_path / "build")])
+    message = capsys.readouterr().err
+    print(message)
+    assert status == 1 and "absent.txt" in message
+
+
+def test_nominal_with_a_wrong_kit_exits_1(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    (tmp_path / "cells.txt").write_text("sky130_fd_sc_hd__inv_1\n")
+    status = cli.main(["nominal", "--cells", str(tmp_path / "cells.txt"), "--lib", "tt_025C_1v80",
+                       "--build", str(tmp_path / "build")])
+    message = capsys.readouterr().err
+    print(message)
+    assert status == 1 and "nokit" in message

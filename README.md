@@ -15,7 +15,7 @@ This release builds the first stage, the nominal library at the kit's typical co
 | sky130_fd_sc_hd__inv_1 | 1 |
 | sky130_fd_sc_hd__nand2_1 | 2 |
 
-Each arc is one `timing` group with both output edges. The later stages (`doe`, `mc`, `fit`, `predict`, `check`) are present as commands that exit with status 2 and a one-line reason, and each stands on `signoff/pending`.
+Each arc is one `timing` group with `when` and `sdf_cond` and both output edges. Each pin pair and sense also has a default `timing` group without `when`, whose every entry is the slowest of its side states, for tools that ignore `when`. The later stages (`doe`, `mc`, `fit`, `predict`, `check`) are present as commands that exit with status 2 and a one-line reason, and each stands on `signoff/pending`.
 
 ## Quick start
 
@@ -37,7 +37,7 @@ On a fresh machine with the tools below, two commands do all the set-up.
 | Yosys | reading the Liberty in the tests |
 | the sky130A kit under `$PDK_ROOT` | sky130_fd_sc_hd netlists, Liberty header and indices, LEF areas, and sky130_fd_pr models from `libs.tech/combined` |
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
-| Python 3.10 or newer | the package; `make` installs numpy, scipy, pandas, matplotlib and liberty-parser into `.venv` |
+| Python 3.11 or newer | the package; `make` installs numpy, scipy, pandas, matplotlib and liberty-parser into `.venv` |
 
 The kit is found through `$PDK_ROOT` (with `$PDK`, default `sky130A`). A missing kit, Liberty file, netlist or cell stops the run with a message that names it.
 
@@ -55,8 +55,9 @@ observedsigma nominal --cells cells/core.txt --lib tt_025C_1v80 [--build build] 
 2. simulates a DC operating point at every input vector, writes each output's function as a sum of products, and refuses the cell if it disagrees with the kit Liberty's function,
 3. forms one arc per input, output and sensitising side state, with `when` and `sdf_cond`,
 4. runs one ngspice transient per table point and input edge, with the slew and load indices of the kit's own tables for that cell,
-5. adds index points where the table would miss between points, and
-6. writes the library and reads it back with OpenSTA before the stage ends.
+5. adds index points where the table would miss between points, and stops if a pin pair still misses after the last round,
+6. adds a default arc for each pin pair and sense, and
+7. writes the library and reads it back with OpenSTA before the stage ends.
 
 Every number in the written library comes from these runs. The kit Liberty is read for its header (units, thresholds, slew derate, operating conditions and voltage maps) and for each cell's indices, and its tables are read only by comparisons. Areas come from the kit's LEF.
 
@@ -68,19 +69,38 @@ A deck holds one arc and one input edge, and its `.control` block runs one trans
 
 | measurement | definition |
 |---|---|
-| delay | input 50 % crossing to output 50 % crossing |
-| transition | output 20 % to 80 % time |
-| input capacitance | charge drawn from the input source over the whole run, divided by VDD, at the first slew and load index, largest over the side states |
+| delay | input threshold crossing to output threshold crossing (50 % and 50 % in the kit's header) |
+| transition | output time between the slew thresholds (20 % and 80 %), divided by `slew_derate_from_library` |
+| input capacitance | charge delivered by the input source during its own edge, divided by VDD, for each input edge |
+
+The thresholds and the slew derate are read once from the kit's Liberty header and passed to every measurement and ramp.
+
+The window of the input charge runs from the start of the ramp until the input reaches its final rail. The charge over the whole run is not used, because it is only the difference between two steady states and makes the rise and fall values equal. The charge is taken at the slew index nearest the geometric middle of the arc's slew range and at its lightest load, where the cell switches within the input edge as it does inside a path. At the fastest slew index the output has not moved by the end of the edge, so most of the Miller charge falls outside the window (inv_1 A gives 1.79 fF there against 2.05 fF at the middle slew). The largest value over the side states and outputs of a pin is written as `rise_capacitance` or `fall_capacitance`, and the larger of the two as `capacitance`.
 
 Crossings are roots of a local cubic through the samples around each crossing, read from the binary raw file by the package's own reader. The raw file holds only the cell's input, output and input current, and is deleted once it is parsed. A missing vector, a garbled or short file, or a signal that never crosses fails that run, and the stage exits non-zero with the deck and log of each failed run under `build/nominal/runs/failed/`.
 
+The tests hold the reader's figures to ngspice's own `.measure` on a fixed list of arcs (clkbuf_8 A, a2111oi_1 D1, o22ai_4 A1 and inv_1 A, at three slews and three loads). Delays must agree within 0.2 % or 0.1 ps at the chosen step and at a four times finer one. Transitions are compared at the finer step, because `.measure` interpolates linearly between samples and at the chosen step lies up to 0.44 ps from the cubic crossings, which are the closer of the two to the finer step's figure. The input charge must agree with `.measure tran integ` over the same window within 1 % on inv_1 and clkbuf_8.
+
 ### Index refinement
 
-OpenSTA interpolates bilinearly between index points, and signoff checks one point between them. After the kit's grid has run, the midpoint of every slew interval (at every load) and of every load interval (at every slew) is simulated for the first arc of each input and output pair. Where a midpoint misses linear interpolation between its neighbours by more than half the arc bound (5 % or 2 ps), it becomes an index point for every arc of the pair, and the check repeats for up to three rounds. Half the bound goes to each axis, so that the error at a point between in both axes stays within the whole bound.
+OpenSTA interpolates bilinearly between index points, and signoff checks one point between them. After the kit's grid has run, the midpoint of every slew interval (at every load) and of every load interval (at every slew) is simulated for the first arc of each input and output pair. Where a midpoint misses linear interpolation between its neighbours by more than half the arc bound (5 % or 2 ps, the specification's limits), it becomes an index point for every arc of the pair, and the check repeats for up to three rounds. Half the bound goes to each axis, so that the error at a point between in both axes stays within the whole bound.
+
+A pair that still misses after the third round stops the stage with a non-zero status, and no library is written. The message names each miss by arc, input edge, table, interval and point, with the simulated and interpolated values and the error against half the bound. A grid point or midpoint without a run is an error too.
 
 ### Reuse of finished runs
 
-`build/nominal/manifest.json` holds a digest of every deck's text and of the model header, the step settings and the refinement rounds. The stage reuses `build/nominal/points.csv` only when every field matches, and otherwise runs everything again.
+`build/nominal/manifest.json` holds everything that sets the simulated points, and the stage reuses `build/nominal/points.csv` only when every field matches. Otherwise it clears the manifest and runs everything again.
+
+| field | content |
+|---|---|
+| `decks` | digest of the text of every deck of the kit grid |
+| `files` | digest of the contents of every file that a deck includes, at any depth: the model header, the kit's parameter and global model files, and each cell's netlist |
+| `modules` | digest of the source of each module that makes the points (`arcs`, `cells`, `decks`, `kit`, `measure`, `models`, `nominal`, `rawfile`) |
+| `ngspice` | the text that `ngspice -v` prints |
+| `bounds`, `steps`, `refine_rounds`, `thresholds` | the arc bound, the step and stop settings, the number of refinement rounds and the kit header's thresholds |
+| `cells`, `lib` | the cell list and the corner |
+
+Modules that only read the points, such as the Liberty writer, are not digested, so the library is written again from the reused points.
 
 ## Sign-off
 
@@ -90,7 +110,7 @@ OpenSTA interpolates bilinearly between index points, and signoff checks one poi
 
 ## Timed paths and mapping
 
-Two checks use the written library as a timing engineer would. `python -m observedsigma.paths LIB` times chains of three to five library cells in OpenSTA, with the side inputs held by case analysis, and runs the same chains at transistor level in ngspice. The OpenSTA path delay must lie within 10 % of ngspice for both input edges, at 0.05 ns and 0.5 ns input slew and a 5 fF load. `python -m observedsigma.mapping LIB` maps a 4-bit adder (`tests/cases/mapping/adder4.v`) onto the library with Yosys and ABC, and fails if any cell of the mapped netlist is not a library cell. CI runs both on the nominal library and fails when either misses.
+Two checks use the written library as a timing engineer would. `python -m observedsigma.paths LIB` times chains of three to five library cells in OpenSTA, with the side inputs held by case analysis and the default arcs turned off (`sta_cond_default_arcs_enabled`), and runs the same chains at transistor level in ngspice. The OpenSTA path delay must lie within 10 % of ngspice for both input edges, at 0.05 ns and 0.5 ns input slew and a 5 fF load. `python -m observedsigma.mapping LIB` maps a 4-bit adder (`tests/cases/mapping/adder4.v`) onto the library with Yosys and ABC, and fails if any cell of the mapped netlist is not a library cell. CI runs both on the nominal library and fails when either misses.
 
 ## Reports
 
@@ -103,7 +123,7 @@ Two checks use the written library as a timing engineer would. `python -m observ
 
 | path | content |
 |---|---|
-| `observedsigma/` | the package |
+| `observedsigma/` | the package: `cli.py` dispatches from a table of stages, `stage.py` holds manifests and build folders, `arcs.py` arc decks and their parsing, `tables.py` tables and default arcs, `liberty.py` the one Liberty reader and writer, `nominal.py` refinement and the nominal library |
 | `templates/` | SPICE deck templates |
 | `sta/` | Tcl for OpenSTA |
 | `cells/core.txt` | the cell list |
