@@ -39,9 +39,17 @@ Findings
        refuses a node where a current is not finite or moves the wrong
        way. Refused nodes are listed with their figures. ``--dl-levels
        0,1,2`` places the length levels on the long side.
-     - Comes with ``doe``. A test of the sweep with a case just past the
-       limit, and the sweep's output for ``--dl 10%`` in the DoE report.
-       Stands on ``signoff/pending`` as ``mission:doe``.
+     - Built with ``doe``. ``tests/test_doe.py::test_direction_just_inside_and_past``
+       puts a node's current one part in 10\ :sup:`9` on either side of its
+       inward neighbour's on each axis and both ways,
+       ``::test_failed_or_not_finite_nodes_are_refused_and_so_are_those_beyond``
+       covers failed runs, and ``::test_kit_sweep_refuses_the_short_pfet``
+       runs the kit's pfet_01v8_hvt and refuses dl = -1 at 110.5 uA against
+       133.7 uA. ``reports/doe_10pct.md`` gives the sweep of ``doe --dl 10%
+       --dw 10% --grid 3x3`` on the eight cells. That run also refused
+       dl = +1, dw = -1, where a 0.42 um pfet below the kit's smallest
+       width carries more current at the longer length. Stands on
+       ``signoff/pending`` as ``doe:refused-nodes``.
    * - 2
      - The nfet mismatch is not plain Pelgrom.
      - The nfet_01v8 wrapper scales its mismatch by a size factor of 3.0 at
@@ -66,13 +74,24 @@ Findings
        threshold. A slip from um to metres in XL does not show at zero
        shift.
      - Medium
-     - As for finding 2. A probe transformed in this way matched drawn
-       devices to seven digits, also across a width bin edge.
-     - Comes with ``doe``. The comparison of shifted against drawn devices
-       for both device kinds and both axes, within one bin and across a
-       width bin edge. Stands on ``signoff/pending`` as
-       ``mission:shifted-vs-drawn``. The zero-shift row is held today
-       (see below).
+     - As for finding 2. The probe that matched drawn devices to seven
+       digits "across a width bin edge" shifted a 1.0 um device to 0.9 um,
+       and ngspice gives a drawn 1.0 um device the card below 1 um, so it
+       never crossed an edge. A true crossing (1.0 um at +10 % width, or
+       0.15 um at +30 % length) missed the drawn device by up to 9.6 %
+       near threshold when the drawn card was kept, because the kit's bins
+       kink at their edges. The device therefore takes the card of the
+       shifted size, and the smallest card only below the kit's smallest
+       size.
+     - Built with ``doe``. ``tests/test_shift.py::test_shift_matches_drawn``
+       holds drain currents at three biases within 10\ :sup:`-6` for both
+       kinds and both axes, within one bin and across the width edge at
+       1 um and the length edge at 0.18 um, and
+       ``::test_o22ai_4_shifted_netlist_against_wider_drawn`` holds the
+       o22ai_4 delay and transition at dw = +10 % within 0.1 % of the kit
+       netlist drawn 10 % wider. ``::test_zero_shift_matches_kit_lib_tt``
+       holds the zero shift, and the planted fault
+       ``tests/faults/dw_nfet_only.patch`` must fail the o22ai_4 test.
    * - 4
      - The sigma gate fails correct builds.
      - A per-entry 95 % interval of 0.139 sigma_class over four classes
@@ -127,7 +146,11 @@ Findings
      - A manifest with digests of the deck text and model header, the
        step, the seed and the sample count. A run is reused only on an
        exact match. Fault builds run in their own folder.
-     - ``tests/test_runner.py::test_manifest_field_changed`` changes the
+     - ``tests/test_doe.py::test_nodes_run_then_reuse_and_never_mix`` runs
+       ``doe`` on inv_1, expects every node reused on a second run, every
+       shifted node run again at ``--dl 20%``, and the folder of a level
+       that a later grid drops removed.
+       ``tests/test_runner.py::test_manifest_field_changed`` changes the
        deck digest, model digest, step, seed and sample count in turn and
        expects no reuse, and
        ``tests/test_runner.py::test_manifest_fields_added_or_dropped``,

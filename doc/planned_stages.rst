@@ -11,9 +11,9 @@ hierarchical method of *FinFET Centric Variability-Aware Compact Model
 Extraction and Generation Technology Supporting DTCO* (Sections III and
 IV).
 
-None of these stages is built yet. ``doe``, ``mc``, ``fit``, ``predict``
-and ``check`` exit with status 2 and a one-line reason today, and each
-stands on ``signoff/pending``. The command lines below are those that the
+``doe`` is built, and the README describes it. ``mc``, ``fit``,
+``predict`` and ``check`` exit with status 2 and a one-line reason today,
+and each stands on ``signoff/pending``. The command lines below are those that the
 stages will take. Each stage reads what the one before it left in
 ``build/`` and refuses to start when an input is missing or was made for
 other cells, another grid or another corner, naming the file. The CI time
@@ -48,31 +48,22 @@ The cases and findings named below are those of the *Design review* page.
 doe
 ---
 
-``doe`` characterises every cell without mismatch at each node of a grid of
-length and width shifts. Grid coordinates are in steps, so with
-``--dl 10%`` the node ``dl=+1`` has every channel 10 % longer than drawn.
-The n and p devices always move together. The drawn size still chooses the
-model card, and the shift reaches the model cards through the BSIM4 offsets
-XL and XW.
-
-The stage must keep these rules:
+``doe`` is built. It keeps these rules, each held by a test named in the
+*Design review* page:
 
 - Before any cell runs, every drawn size that the cells use is swept over
-  the requested shifts. A node where a current is not finite or moves the
-  wrong way (less current for a shorter or wider channel) is refused and
-  listed with its measured figure. The kit's models fail below the drawn
-  length, so you can pass ``--dl-levels 0,1,2`` to place the length levels
-  on the long side (finding 1, ``mission:doe``).
+  the grid, and a node where a current is not finite or moves the wrong
+  way is refused and listed with its figures (finding 1).
 - Every size-dependent expression of a device wrapper follows the shifted
-  size. XL and XW are in metres while the wrapper sizes are in um. A
-  shifted device must match a drawn device of the shifted size for both
-  device kinds and both axes, within one bin and across a width bin edge
-  (finding 3, ``mission:shifted-vs-drawn``).
-- Node folders are named in steps, so each run keeps a manifest and is
-  reused only when every field matches. ``doe --dl 20%`` after
-  ``--dl 10%`` must run again or refuse (finding 7).
+  size, and a shifted device matches a device drawn at the shifted size
+  for both kinds and both axes, within one bin and across bin edges
+  (finding 3).
+- Each node keeps a manifest and is reused only when every field matches,
+  so ``doe --dl 20%`` after ``--dl 10%`` runs again (finding 7).
 - Input capacitance is measured at every node, in the same way as in the
-  nominal stage (case 1, ``review2:pin-capacitance``).
+  nominal stage (case 1). Its fit, prediction and comparison come with
+  ``fit``, ``predict`` and ``check`` and stand on ``signoff/pending`` as
+  ``review2:pin-capacitance``.
 
 mc
 --

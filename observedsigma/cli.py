@@ -30,10 +30,20 @@ def run_nominal(arguments):
 
 
 def doe_arguments(command):
-    command.add_argument("--dl", default="10%")
-    command.add_argument("--dw", default="10%")
-    command.add_argument("--grid", default="3x3")
-    command.add_argument("--dl-levels", default=None)
+    command.add_argument("--dl", default="10%", help="length step, a percentage of the drawn length")
+    command.add_argument("--dw", default="10%", help="width step, a percentage of the drawn width")
+    command.add_argument("--grid", default="3x3", help="levels on each axis, odd counts centred on the drawn size")
+    command.add_argument("--dl-levels", default=None, help="length levels in steps instead, e.g. 0,1,2")
+    command.add_argument("--cells", default=None, help="a subset of the nominal build's cells, one name a line")
+    command.add_argument("--build", default="build", help="build folder that holds the nominal run")
+    command.add_argument("--workers", type=int, default=None, help="parallel ngspice runs (default: one a core)")
+    command.add_argument("--keep-raw", action="store_true", help="keep each run's raw file in build/doe/runs")
+
+
+def run_doe(arguments):
+    from .doe import run_stage
+    run_stage(arguments.dl, arguments.dw, arguments.grid, arguments.dl_levels, arguments.cells, arguments.build,
+              arguments.workers, keep_raw=arguments.keep_raw)
 
 
 def mc_arguments(command):
@@ -58,8 +68,7 @@ def check_arguments(command):
 
 STAGES = {
     "nominal": Stage("characterise the nominal library", nominal_arguments, run_nominal),
-    "doe": Stage("characterise a grid of global length and width shifts", doe_arguments,
-                 not_built="the DoE stage (global length and width shifts) is not built yet"),
+    "doe": Stage("characterise a grid of global length and width shifts", doe_arguments, run_doe),
     "mc": Stage("sample mismatch at one grid node", mc_arguments,
                 not_built="the Monte Carlo stage (mismatch samples at a node) is not built yet"),
     "fit": Stage("fit the response surface and node statistics", no_arguments,

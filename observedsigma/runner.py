@@ -84,6 +84,15 @@ def run_decks(decks, run_dir, parse, workers=None, executor=None, keep_raw=False
     deck is returned.
     """
     decks = list(decks)
+    results, failures = run_decks_allowing_failures(decks, run_dir, parse, workers, executor, keep_raw, progress)
+    if failures:
+        raise RunError(f"{len(failures)} of {len(decks)} runs failed:\n" + "\n".join(failures.values()))
+    return results
+
+
+def run_decks_allowing_failures(decks, run_dir, parse, workers=None, executor=None, keep_raw=False, progress=None):
+    """Run every deck; return the parsed results and {deck name: reason} of the decks that failed."""
+    decks = list(decks)
     names = [deck.name for deck in decks]
     if len(set(names)) != len(names):
         raise RunError("two decks of one run set share a name")
@@ -94,7 +103,7 @@ def run_decks(decks, run_dir, parse, workers=None, executor=None, keep_raw=False
         counter = multiprocessing.Value("i", 0)
         executor = ProcessPoolExecutor(max_workers=workers or default_workers(),
                                        initializer=_init_worker, initargs=(counter,))
-    results, failures = {}, []
+    results, failures = {}, {}
     try:
         # longest decks first, so that the pool drains evenly
         ordered = sorted(decks, key=lambda deck: len(deck.text), reverse=True)
@@ -104,12 +113,10 @@ def run_decks(decks, run_dir, parse, workers=None, executor=None, keep_raw=False
             try:
                 results[name] = future.result()
             except RunError as error:
-                failures.append(str(error))
+                failures[name] = str(error)
             if progress:
                 progress(done, len(decks), name)
     finally:
         if own_executor:
             executor.shutdown()
-    if failures:
-        raise RunError(f"{len(failures)} of {len(decks)} runs failed:\n" + "\n".join(failures))
-    return results
+    return results, failures

@@ -14,7 +14,7 @@ def test_description_and_table():
         assert (entry.run is None) == bool(entry.not_built), name
 
 
-@pytest.mark.parametrize("argv", [["doe"], ["mc", "--node", "dl=+1,dw=-1"], ["fit"],
+@pytest.mark.parametrize("argv", [["mc", "--node", "dl=+1,dw=-1"], ["fit"],
                                   ["predict", "--at", "dl=0.4,dw=-0.7"], ["check", "--at", "dl=0.4,dw=-0.7"]])
 def test_stages_not_built_exit_2(argv, capsys):
     assert cli.main(argv) == 2
@@ -39,3 +39,17 @@ def test_nominal_with_a_wrong_kit_exits_1(tmp_path, capsys, monkeypatch):
     message = capsys.readouterr().err
     print(message)
     assert status == 1 and "nokit" in message
+
+
+def test_doe_without_a_nominal_build_exits_1(tmp_path, capsys, kit):
+    status = cli.main(["doe", "--build", str(tmp_path / "build")])
+    message = capsys.readouterr().err
+    print(message)
+    assert status == 1 and "run `observedsigma nominal` first" in message
+
+
+def test_doe_with_a_bad_grid_exits_1(tmp_path, capsys):
+    status = cli.main(["doe", "--grid", "2x2", "--build", str(tmp_path / "build")])
+    message = capsys.readouterr().err
+    print(message)
+    assert status == 1 and "odd count" in message

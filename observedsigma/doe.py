@@ -1,0 +1,379 @@
+# DoE: global length and width shifts
+import dataclasses
+import json
+import math
+import os
+import re
+import shutil
+import time
+from pathlib import Path
+
+import pandas as pd
+
+from . import arcs, decks, models, rawfile, runner, stage, tables
+from .cells import characterise_logic, read_cell_list
+from .kit import Corner, Kit, KitLiberty
+from .stage import StageError
+
+# DoE decks keep the nominal stage's largest step. A 200th and a 100th of the run both
+# put a transition of the fixed arc list more than a quarter of the arc bound from the
+# nominal step (reports/doe_step.md), and tests/test_doe.py holds the step chosen here.
+STEPS_PER_RUN = decks.STEPS_PER_RUN
+SWEEP_BIASES = (("saturation", 1.0, 1.0), ("linear", 1.0, 0.05))
+NUMBER_MODULES = ("arcs", "cells", "decks", "doe", "kit", "measure", "models", "rawfile")
+NODE_OUTPUTS = ("points.csv", "capacitance.csv")
+WRAPPER_NAMES = {"sky130_fd_pr__nfet_01v8": ("n", "observedsigma__nfet_01v8"),
+                 "sky130_fd_pr__pfet_01v8_hvt": ("p", "observedsigma__pfet_01v8_hvt")}
+
+
+@dataclasses.dataclass(frozen=True, order=True)
+class Node:
+    """A grid node in steps of the length and width shifts."""
+    dl: int
+    dw: int
+
+    @property
+    def name(self):
+        return f"node_{_level(self.dl)}_{_level(self.dw)}"
+
+    def shift(self, dl_step, dw_step):
+        return self.dl * dl_step, self.dw * dw_step
+
+
+def _level(value):
+    return "0" if value == 0 else f"{value:+d}"
+
+
+def parse_step(text, axis):
+    """A shift step such as "10%" as a fraction."""
+    match = re.fullmatch(r"\s*([0-9]*\.?[0-9]+)\s*%\s*", str(text))
+    if not match or not 0 < float(match.group(1)) < 50:
+        raise StageError(f"--{axis} must be a percentage above 0 and below 50, such as 10%, not {text!r}")
+    return float(match.group(1)) / 100
+
+
+def parse_levels(grid, dl_levels=None):
+    """Length and width levels in steps, from --grid NxM and an optional --dl-levels list."""
+    match = re.fullmatch(r"\s*(\d+)\s*x\s*(\d+)\s*", str(grid))
+    if not match:
+        raise StageError(f"--grid must read as NxM, such as 3x3, not {grid!r}")
+    counts = [int(match.group(1)), int(match.group(2))]
+    levels = []
+    for axis, count in zip(("dl", "dw"), counts):
+        if count % 2 == 0:
+            raise StageError(f"--grid needs an odd count of levels on {axis}, centred on the drawn size, "
+                             f"not {count}")
+        levels.append(list(range(-(count // 2), count // 2 + 1)))
+    if dl_levels is not None:
+        try:
+            chosen = [int(level) for level in str(dl_levels).split(",")]
+        except ValueError:
+            raise StageError(f"--dl-levels must be whole steps such as 0,1,2, not {dl_levels!r}") from None
+        if len(chosen) != counts[0] or len(set(chosen)) != len(chosen) or 0 not in chosen:
+            raise StageError(f"--dl-levels must give {counts[0]} different levels, 0 among them, "
+                             f"not {dl_levels!r}")
+        levels[0] = sorted(chosen)
+    return levels
+
+
+def grid_nodes(levels):
+    return [Node(dl, dw) for dl in levels[0] for dw in levels[1]]
+
+
+# Validity sweep
+
+def device_sizes(infos):
+    """(model, width, length) of every drawn device of the cells, in um."""
+    return sorted({(device.model, device.width_um, device.length_um)
+                   for info in infos.values() for device in info.devices})
+
+
+def sweep_deck(node, sizes, dl_step, dw_step, parameters, wrappers, corner):
+    """One operating point of every drawn size at the node, at each sweep bias."""
+    vdd = corner.voltage
+    dl, dw = node.shift(dl_step, dw_step)
+    lines, saves = [], []
+    for number, ((model, width, length), (bias, gate, drain)) in enumerate(
+            ((size, bias) for size in sizes for bias in SWEEP_BIASES), start=1):
+        kind, wrapper = WRAPPER_NAMES[model]
+        vgs, vds = gate * vdd, drain * vdd
+        rail = "0" if kind == "n" else "vdd"
+        drain_volts, gate_volts = (vds, vgs) if kind == "n" else (vdd - vds, vdd - vgs)
+        lines += [f"X{number} d{number} g{number} {rail} {rail} {wrapper} w={width:.10g} l={length:.10g} "
+                  f"dl={dl:.10g} dw={dw:.10g}",
+                  f"Vd{number} d{number} 0 {drain_volts:.10g}",
+                  f"Vg{number} g{number} 0 {gate_volts:.10g}"]
+        saves.append(f"i(vd{number})")
+    text = decks.render("sweep.sp", title=f"validity sweep at {node.name}", parameters=parameters,
+                        wrappers=wrappers, temperature=f"{corner.temperature:g}", vdd=f"{vdd:g}",
+                        devices="\n".join(lines), saves=" ".join(saves))
+    deck = decks.Deck(f"sweep_{node.name}", text)
+    deck.meta = {"saves": saves}
+    return deck
+
+
+def parse_sweep(raw_path, deck):
+    """Drain current magnitude of every device and bias of a sweep deck."""
+    plot, = rawfile.read_raw(raw_path, expect_plots=1)
+    return [abs(float(plot.vector(save)[0])) for save in deck.meta["saves"]]
+
+
+def sweep_frame(nodes, sizes, results, failures, dl_step, dw_step):
+    """One row a node, device size and bias; a node whose deck failed has no finite current."""
+    rows = []
+    for node in nodes:
+        deck_name = f"sweep_{node.name}"
+        currents = results.get(deck_name)
+        keys = [(*size, bias) for size in sizes for bias, _, _ in SWEEP_BIASES]
+        for index, (model, width, length, bias) in enumerate(keys):
+            rows.append({"node": node.name, "dl_level": node.dl, "dw_level": node.dw,
+                         "dl": node.dl * dl_step, "dw": node.dw * dw_step, "model": model,
+                         "width_um": width, "length_um": length, "bias": bias,
+                         "current": currents[index] if currents is not None else math.nan,
+                         "failure": failures.get(deck_name, "")})
+    return pd.DataFrame(rows)
+
+
+def refused_nodes(frame):
+    """{node: reasons} of nodes where a current is not finite or does not move the right way.
+
+    Each node is compared with its neighbour one step towards the drawn size on each
+    axis that it is shifted on: a longer channel must carry less current and a wider
+    one more. A node beyond a refused node on either axis is refused too.
+    """
+    nodes = sorted({(row.dl_level, row.dw_level) for row in frame.itertuples()},
+                   key=lambda levels: (abs(levels[0]) + abs(levels[1]), levels))
+    current = {(row.dl_level, row.dw_level, row.model, row.width_um, row.length_um, row.bias): row.current
+               for row in frame.itertuples()}
+    failures = {(row.dl_level, row.dw_level): row.failure for row in frame.itertuples() if row.failure}
+    devices = sorted({(row.model, row.width_um, row.length_um, row.bias) for row in frame.itertuples()})
+    refused = {}
+    for dl, dw in nodes:
+        reasons = []
+        if (dl, dw) in failures:
+            reasons.append(f"ngspice failed: {failures[(dl, dw)].splitlines()[0][:300]}")
+        for axis, inward in (("length", (dl - _sign(dl), dw)), ("width", (dl, dw - _sign(dw)))):
+            if inward == (dl, dw) or inward not in nodes:
+                continue
+            neighbour = Node(*inward).name
+            if neighbour in refused:
+                reasons.append(f"its neighbour {neighbour} is refused")
+                continue
+            if axis == "length":
+                change = "shorter" if dl < 0 else "longer"
+            else:
+                change = "wider" if dw > 0 else "narrower"
+            more = change in ("shorter", "wider")
+            for model, width, length, bias in devices:
+                here = current[(dl, dw, model, width, length, bias)]
+                there = current[(*inward, model, width, length, bias)]
+                where = f"{model} W/L {width:g}/{length:g} um, {bias} bias"
+                if not (math.isfinite(here) and math.isfinite(there)):
+                    if (dl, dw) not in failures:
+                        reasons.append(f"{where}: the current is not finite ({here!r} A)")
+                    continue
+                if not (here > there if more else here < there):
+                    reasons.append(f"{where}: {here * 1e6:.4f} uA against {there * 1e6:.4f} uA at {neighbour}, "
+                                   f"so the {change} channel does not carry {'more' if more else 'less'} current")
+        if reasons:
+            refused[Node(dl, dw).name] = reasons
+    return refused
+
+
+def _sign(value):
+    return (value > 0) - (value < 0)
+
+
+# Node runs
+
+def node_fields(node, dl_step, dw_step, cells, lib_name, deck_list, files, thresholds, nominal_indices):
+    return {
+        "stage": "doe",
+        "node": [node.dl, node.dw],
+        "shift": list(node.shift(dl_step, dw_step)),
+        "steps": {"dl": dl_step, "dw": dw_step, "steps_per_run": STEPS_PER_RUN,
+                  "ramp_segments": decks.RAMP_SEGMENTS, "edge_start_s": decks.EDGE_START_S,
+                  "edge_per_rc": arcs.EDGE_PER_RC, "points_per_deck": arcs.POINTS_PER_DECK},
+        "cells": list(cells),
+        "lib": lib_name,
+        "decks": stage.digest(*(deck.text for deck in deck_list)),
+        "files": files,
+        "modules": stage.module_digests(NUMBER_MODULES),
+        "ngspice": stage.ngspice_version(),
+        "thresholds": dataclasses.asdict(thresholds),
+        "indices": stage.digest(json.dumps(nominal_indices, sort_keys=True)),
+        "seed": None,
+        "samples": None,
+    }
+
+
+def node_decks(node, infos, indices, parameters, netlists, corner, thresholds):
+    deck_list = []
+    step_scale = decks.STEPS_PER_RUN / STEPS_PER_RUN
+    for info in infos.values():
+        for arc in info.arcs:
+            slews, loads = indices[arc.name]
+            wanted = [(slew, load) for slew in slews for load in loads]
+            for edge in ("rise", "fall"):
+                points = [decks.Point(slew, load, edge) for slew, load in wanted]
+                for part, start in enumerate(range(0, len(points), arcs.POINTS_PER_DECK)):
+                    deck = arcs.arc_deck(info, arc, points[start:start + arcs.POINTS_PER_DECK], parameters,
+                                         netlists[info.name], corner, thresholds, arcs.drive_ohms(slews, loads),
+                                         step_scale=step_scale)
+                    deck.name = f"{node.name}__{arc.name}__{edge}_{part}"
+                    deck_list.append(deck)
+    return deck_list
+
+
+def capacitance_frame(frame, infos, vdd):
+    rows = []
+    for info in infos.values():
+        cell_rows = frame[frame["cell"] == info.name]
+        for pin in info.inputs:
+            rise, fall = tables.input_capacitance(cell_rows[cell_rows["input"] == pin], vdd, f"{info.name}/{pin}")
+            rows.append({"cell": info.name, "pin": pin, "rise_capacitance": rise, "fall_capacitance": fall})
+    return pd.DataFrame(rows)
+
+
+def read_nominal(build_dir):
+    """The nominal run's manifest, indices and points, which every node builds on."""
+    folder = Path(build_dir) / "nominal"
+    paths = {name: folder / name for name in ("manifest.json", "indices.json", "points.csv")}
+    for path in paths.values():
+        if not path.is_file():
+            raise StageError(f"{path} is missing; run `observedsigma nominal` first")
+    manifest = json.loads(paths["manifest.json"].read_text())
+    if manifest.get("stage") != "nominal":
+        raise StageError(f"{paths['manifest.json']} is not the manifest of a nominal run")
+    indices = {name: (grid[0], grid[1]) for name, grid in json.loads(paths["indices.json"].read_text()).items()}
+    points = pd.read_csv(paths["points.csv"], keep_default_na=False)
+    return manifest, indices, points
+
+
+def run_stage(dl="10%", dw="10%", grid="3x3", dl_levels=None, cells_path=None, build_dir="build", workers=None,
+              log=print, keep_raw=False):
+    started = time.time()
+    build_dir = Path(build_dir)
+    out_dir = build_dir / "doe"
+    dl_step, dw_step = parse_step(dl, "dl"), parse_step(dw, "dw")
+    levels = parse_levels(grid, dl_levels)
+    nodes = grid_nodes(levels)
+    nominal_manifest, nominal_indices, nominal_points = read_nominal(build_dir)
+    lib_name = nominal_manifest["lib"]
+    kit = Kit.find()
+    corner = Corner.from_lib_name(lib_name)
+
+    # cells: the nominal build's, or a subset of them
+    cells = list(nominal_manifest["cells"])
+    if cells_path is not None:
+        chosen = read_cell_list(cells_path, kit)
+        strangers = [cell for cell in chosen if cell not in cells]
+        if strangers:
+            raise StageError(f"{', '.join(strangers)} of {cells_path} is not in the nominal build "
+                             f"({build_dir / 'nominal'}), whose cells are {', '.join(cells)}")
+        cells = chosen
+    kit_lib = KitLiberty(kit, lib_name, cells)
+    thresholds = kit_lib.header.thresholds
+    infos = characterise_logic(kit, cells, lib_name, build_dir / "doe" / "logic", workers, kit_lib)
+    indices = {}
+    for info in infos.values():
+        for arc in info.arcs:
+            if arc.name not in nominal_indices:
+                raise StageError(f"the nominal build has no indices for {arc.name}")
+            indices[arc.name] = nominal_indices[arc.name]
+
+    # generated models
+    parameters, _ = models.write_parameters(kit, build_dir / "models", corner.process)
+    parameters = parameters.resolve()
+    fets = models.read_fet_models(kit)
+
+    # validity sweep of every drawn size over the grid
+    sizes = device_sizes(infos)
+    sweep_dir = out_dir / "sweep"
+    wrappers, _ = models.write_text(sweep_dir / "wrappers.sp", models.shifted_wrappers(fets))
+    sweep_decks = [sweep_deck(node, sizes, dl_step, dw_step, parameters, wrappers.resolve(), corner)
+                   for node in nodes]
+    log(f"doe: validity sweep of {len(sizes)} drawn sizes at {len(nodes)} nodes")
+    results, failures = runner.run_decks_allowing_failures(sweep_decks, sweep_dir / "runs", parse_sweep,
+                                                           workers=workers)
+    sweep = sweep_frame(nodes, sizes, results, failures, dl_step, dw_step)
+    sweep.to_csv(sweep_dir / "currents.csv", index=False)
+    refused = refused_nodes(sweep)
+    for name, reasons in refused.items():
+        log(f"doe: {name} refused: " + "; ".join(reasons[:3]) + (f" (and {len(reasons) - 3} more)"
+                                                                 if len(reasons) > 3 else ""))
+    valid = [node for node in nodes if node.name not in refused]
+    if Node(0, 0) not in valid:
+        raise StageError("the centre node is refused, so the grid has no drawn size to build on")
+
+    # drop node folders that this grid does not hold, so that runs are never mixed
+    names = {node.name for node in valid}
+    for folder in out_dir.glob("node_*"):
+        if folder.is_dir() and folder.name not in names:
+            log(f"doe: removing {folder}, which this grid does not hold")
+            shutil.rmtree(folder)
+
+    # queue every node that has no finished run with these settings
+    pending, node_files = {}, {}
+    for node in valid:
+        folder = out_dir / node.name
+        if node == Node(0, 0):
+            continue
+        netlists = {}
+        node_dl, node_dw = node.shift(dl_step, dw_step)
+        node_wrappers = models.shifted_wrappers(fets, node_dl, node_dw)
+        for info in infos.values():
+            text = models.shifted_netlist(info.subckt, info.name, node_wrappers)
+            netlists[info.name], _ = models.write_text(folder / "netlists" / f"{info.name}.sp", text)
+            netlists[info.name] = netlists[info.name].resolve()
+        deck_list = node_decks(node, infos, indices, parameters, netlists, corner, thresholds)
+        files = stage.file_digests([parameters, *netlists.values()])
+        fields = node_fields(node, dl_step, dw_step, cells, lib_name, deck_list, files, thresholds, indices)
+        node_files[node.name] = fields
+        if stage.reusable(folder, fields, NODE_OUTPUTS):
+            log(f"doe: reusing the finished run in {folder}")
+            continue
+        stage.start_run(folder, NODE_OUTPUTS)
+        pending[node] = deck_list
+
+    # run every queued node in one pool
+    transients = sum(len(deck.points) for deck_list in pending.values() for deck in deck_list)
+    before = os.times()
+    if pending:
+        every_deck = [deck for deck_list in pending.values() for deck in deck_list]
+        log(f"doe: {len(pending)} nodes, {len(every_deck)} decks, {transients} transients")
+        results = runner.run_decks(every_deck, out_dir / "runs", arcs.parse_arc, workers=workers, keep_raw=keep_raw)
+        for node, deck_list in pending.items():
+            folder = out_dir / node.name
+            frame = arcs.rows_frame(deck_list, results)
+            frame.to_csv(folder / "points.csv", index=False)
+            capacitance_frame(frame, infos, corner.voltage).to_csv(folder / "capacitance.csv", index=False)
+            stage.write_manifest(folder / "manifest.json", node_files[node.name])
+    after = os.times()
+    core_seconds = (after.children_user + after.children_system) - (before.children_user + before.children_system)
+
+    # the centre node is the nominal run
+    centre = out_dir / Node(0, 0).name
+    centre.mkdir(parents=True, exist_ok=True)
+    frame = nominal_points[nominal_points["cell"].isin(cells)]
+    frame = frame[[(row.slew in indices[row.arc][0] and row.load in indices[row.arc][1])
+                   for row in frame.itertuples()]]
+    frame.to_csv(centre / "points.csv", index=False)
+    capacitance_frame(frame, infos, corner.voltage).to_csv(centre / "capacitance.csv", index=False)
+    stage.write_manifest(centre / "manifest.json", {"stage": "doe", "node": [0, 0], "from": "nominal",
+                                                    "nominal": nominal_manifest})
+
+    command = f"observedsigma doe --dl {dl} --dw {dw} --grid {grid}"
+    command += f" --dl-levels {dl_levels}" if dl_levels is not None else ""
+    command += f" --cells {cells_path}" if cells_path is not None else ""
+    summary = {
+        "command": command, "dl_step": dl_step, "dw_step": dw_step, "levels": {"dl": levels[0], "dw": levels[1]},
+        "cells": cells, "lib": lib_name, "steps_per_run": STEPS_PER_RUN,
+        "nodes": [node.name for node in valid], "refused": refused,
+        "transients": transients, "core_seconds": round(core_seconds, 1),
+        "seconds": round(time.time() - started, 1),
+    }
+    (out_dir / "doe.json").write_text(json.dumps(summary, indent=1) + "\n")
+    log(f"doe: {len(valid)} nodes, {len(refused)} refused, {transients} transients, "
+        f"{summary['core_seconds']} core-s, {summary['seconds']} s")
+    return summary

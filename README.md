@@ -2,7 +2,7 @@
 
 observedsigma characterises sky130_fd_sc_hd cells with ngspice and writes Liberty for OpenSTA and Yosys. Its aim is Liberty whose LVF sigma follows the position of a wafer in process space, by the hierarchical method of *FinFET Centric Variability-Aware Compact Model Extraction and Generation Technology Supporting DTCO* (Sections III and IV): a nominal library, a response surface over a grid of global length and width shifts, mismatch statistics at every grid node, interpolation to any point, and a direct Monte Carlo run at an unseen point to validate it.
 
-This release builds the first stage, the nominal library at the kit's typical corner (tt, 1.8 V, 25 C), for the cells of `cells/core.txt`:
+This release builds the first two stages: the nominal library at the kit's typical corner (tt, 1.8 V, 25 C) for the cells of `cells/core.txt`, and the DoE, which characterises the same cells at every node of a grid of global length and width shifts.
 
 | cell | arcs |
 |---|---|
@@ -15,7 +15,7 @@ This release builds the first stage, the nominal library at the kit's typical co
 | sky130_fd_sc_hd__inv_1 | 1 |
 | sky130_fd_sc_hd__nand2_1 | 2 |
 
-Each arc is one `timing` group with `when` and `sdf_cond` and both output edges. Each pin pair and sense also has a default `timing` group without `when`, whose every entry is the slowest of its side states, for tools that ignore `when`. The later stages (`doe`, `mc`, `fit`, `predict`, `check`) are present as commands that exit with status 2 and a one-line reason, and each stands on `signoff/pending`.
+Each arc is one `timing` group with `when` and `sdf_cond` and both output edges. Each pin pair and sense also has a default `timing` group without `when`, whose every entry is the slowest of its side states, for tools that ignore `when`. The later stages (`mc`, `fit`, `predict`, `check`) are present as commands that exit with status 2 and a one-line reason, and each stands on `signoff/pending`.
 
 ## Quick start
 
@@ -26,7 +26,7 @@ On a fresh machine with the tools below, two commands do all the set-up.
 | `make nominal` | creates `.venv`, installs the package, and writes `build/lib/nominal/observedsigma__tt_025C_1v80.lib` from the cells in `cells/core.txt` |
 | `make test` | creates `.venv` if needed, installs the package with its test extra, and runs the tests (`pytest`) |
 
-`make signoff` runs the nominal stage and then `signoff run signoff/observedsigma.toml`. CI runs `.ci/run`, which does all of this and prints `signoff/pending`.
+`make signoff` runs the nominal stage and then `signoff run signoff/observedsigma.toml`. CI runs `.ci/run`, which does all of this, runs the DoE on the CI sample (`doe --dl 10% --dw 10% --grid 3x3 --dl-levels 0,1,2 --cells cells/ci.txt`), writes the reports to `build/reports/`, prints the time of each step and prints `signoff/pending`.
 
 ## Tools you need
 
@@ -102,9 +102,46 @@ A pair that still misses after the third round stops the stage with a non-zero s
 
 Modules that only read the points, such as the Liberty writer, are not digested, so the library is written again from the reused points.
 
+## The DoE stage
+
+```
+observedsigma doe --dl 10% --dw 10% --grid 3x3 [--dl-levels 0,1,2] [--cells FILE] [--build build] [--workers N] [--keep-raw]
+```
+
+The DoE reads the finished nominal run in `build/nominal/` and characterises its cells, or the subset that `--cells` lists, without mismatch at every node of the grid. A node is named by its levels in steps, so with `--dl 10%` the node `node_+1_-1` has every channel 10 % longer and 10 % narrower than drawn. The n and p devices always move together. `--grid 3x3` gives the levels -1, 0 and +1 on each axis, and `--dl-levels 0,1,2` puts the length levels on the long side instead. Each node runs every arc on the nominal run's refined indices with the nominal stage's arc decks, step and measurements, input capacitance included, and the centre node is the nominal run itself.
+
+| file | content |
+|---|---|
+| `build/doe/sweep/currents.csv` | the validity sweep: drain current of every drawn size at every node |
+| `build/doe/node_<l>_<w>/netlists/<cell>.sp` | the cell on shifted device wrappers, self-contained but for the kit's parameter files |
+| `build/doe/node_<l>_<w>/points.csv` | delay, transition and input charge of every arc, table point and input edge |
+| `build/doe/node_<l>_<w>/capacitance.csv` | `rise_capacitance` and `fall_capacitance` of every input |
+| `build/doe/node_<l>_<w>/manifest.json` | what sets the node's numbers, as for the nominal run, with the node's shift and the nominal indices |
+| `build/doe/doe.json` | the command, steps, levels, nodes, refused nodes, transients and core-seconds |
+
+### Shifted devices
+
+The kit's `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt` wrappers are copied as `observedsigma__nfet_01v8` and `observedsigma__pfet_01v8_hvt`, which take the shift as instance parameters `dl` and `dw` (fractions of the drawn size, defaulting to the node's). Every size-dependent expression of a wrapper (drain and source squares, sheet resistance, threshold offsets with their mismatch term and area) takes the shifted size. The device takes the model card that the kit gives a device drawn at the shifted size, and where the shifted size lies below every card (shorter than 0.15 um or narrower than 0.42 um) it takes the smallest card, and the rest of the shift reaches the card through the BSIM4 offsets `XL` and `XW` in metres. Each transform must find the expected number of places in the kit's text, or the generator stops and names it.
+
+The card follows the shifted size because the kit's bins are continuous at their edges but kink there. With the drawn card kept and the whole shift in `XW`, a 1.0 um nfet at +10 % width missed a drawn 1.1 um device by 0.15 % in saturation current, 1.0 % in the linear region and 9.6 % at a 0.6 V gate, and the o22ai_4 delay moved by 0.53 % (probe of the DoE work). The tests hold a shifted device to a device drawn at the shifted size within 1e-6 in drain current, for both kinds and both axes, within one bin and across the width bin edge at 1 um and the length bin edge at 0.18 um, and o22ai_4 at +10 % width to the kit netlist drawn 10 % wider within 0.1 % in delay and transition. At zero shift the wrappers equal the kit's `.lib tt`.
+
+### Validity sweep
+
+The kit's models do not hold below the drawn length. Before any cell runs, every drawn size of the cells is simulated at every node, at full bias and in the linear region (|VDS| = VDD/20). A node is refused where a current is not finite, where ngspice fails, or where a current does not move the right way against the node one step nearer the drawn size on each shifted axis (more current for a shorter or wider channel, less for a longer or narrower one). A node beyond a refused node is refused too. With `--dl 10% --dw 10% --grid 3x3` every dl = -1 node is refused, because a 1.0 um pfet_01v8_hvt carries 110.5 uA at -10 % length against 133.7 uA drawn, and so is dl = +1, dw = -1, where a 0.42 um pfet_01v8_hvt made narrower than the kit's smallest card carries 49.65 uA at the longer length against 49.41 uA. The refused nodes are logged, written in `doe.json` and in the DoE report, and the other nodes run. The stage stops only if the centre node is refused.
+
+### Reuse and mixing
+
+Each node keeps a manifest like the nominal run's, with the node's levels and shift, the steps, the cell list, the corner and a digest of the nominal indices. A node is reused only when every field matches and is run again otherwise, so `--dl 20%` after `--dl 10%` runs every shifted node again. Node folders that the new grid does not hold are removed, so the runs of two grids are never mixed.
+
+### Time step
+
+The DoE decks keep the nominal stage's largest step, a 500th of the run. A 200th and a 100th put the xnor3_1 transition at 1.5 ns and 0.5 fF 3.3 and 12 times a quarter of the arc bound away from it (`reports/doe_step.md`), so neither holds.
+
 ## Sign-off
 
 `signoff/observedsigma.toml` judges the nominal library. It includes the locked `signoff/observedsigma.limits.toml`, which is an exact copy of the project's locked specification and must not be edited. signoff simulates the cells again and checks that OpenSTA and Yosys read the library, that the logic and senses are right, that each delay and slew table lies within 5 % or 2 ps of ngspice on and between grid points, and that the median error against the kit's tables is at most 25 % for these plain netlists. Only a last line of `SIGNOFF PASS` means signed off, and it speaks for the nominal library alone. The later stages are not judged until they are built, so no release is cut while `signoff/pending` holds a row.
+
+The configuration also lists the project's planted faults. Each is a patch under `tests/faults/` that signoff applies to a copy of the project, and each must turn a passing test into a failing one. `dw_nfet_only.patch` leaves the pfets of o22ai_4 at their drawn width in the shifted netlists, and the o22ai_4 comparison with drawn devices in `tests/test_shift.py` must fail on it. The locked `signoff/predicted.limits.toml` is kept for the predicted library, which no configuration judges yet.
 
 `signoff/pending` lists every figure not met and every part of the specification not built yet, a row each with its reason.
 
@@ -118,6 +155,8 @@ Two checks use the written library as a timing engineer would. `python -m observ
 |---|---|
 | `reports/nominal_tt_025C_1v80.md` | kit median error by cell and table kind, with a histogram, from signoff's `models/reference.tt.csv` |
 | `reports/deck_setup_time.md` | set-up time of one deck with the kit's library and with the generated header |
+| `reports/doe_10pct.md` | the DoE of `cells/core.txt` at 10 % steps: validity sweep, refused nodes, and delay and input capacitance across the nodes, with a plot |
+| `reports/doe_step.md` | the DoE time step study |
 
 ## Layout
 
@@ -127,7 +166,8 @@ Two checks use the written library as a timing engineer would. `python -m observ
 | `templates/` | SPICE deck templates |
 | `sta/` | Tcl for OpenSTA |
 | `cells/core.txt` | the cell list |
+| `cells/ci.txt` | the CI sample of the DoE (xnor3_1, inv_1, nand2_1) |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `tests/` | tests; `tests/cases/` holds inputs that the project wrote |
+| `tests/` | tests; `tests/cases/` holds inputs that the project wrote, `tests/faults/` the planted faults |
 | `doc/design_review.rst` | the design review findings and the test or run that covers each |
 | `reports/` | short committed reports |
