@@ -156,6 +156,7 @@ Two checks use the written library as a timing engineer would. `python -m observ
 | `reports/nominal_tt_025C_1v80.md` | kit median error by cell and table kind, with a histogram, from signoff's `models/reference.tt.csv` |
 | `reports/deck_setup_time.md` | set-up time of one deck with the kit's library and with the generated header |
 | `reports/doe_10pct.md` | the DoE of `cells/core.txt` at 10 % steps: validity sweep, refused nodes, and delay and input capacitance across the nodes, with a plot |
+| `reports/doe_10pct_ci.md` | the DoE of CI's sample (`--dl-levels 0,1,2 --cells cells/ci.txt`), with its transients and core-seconds |
 | `reports/doe_step.md` | the DoE time step study |
 
 ## Layout
