@@ -47,9 +47,21 @@ def run_doe(arguments):
 
 
 def mc_arguments(command):
-    command.add_argument("--node", required=True)
-    command.add_argument("--samples", type=int, default=200)
-    command.add_argument("--seed", type=int, default=11)
+    command.add_argument("--node", required=True, help="DoE node in steps, e.g. dl=+1,dw=-1")
+    command.add_argument("--samples", type=int, default=200, help="mismatch samples")
+    command.add_argument("--seed", type=int, default=11, help="seed of sample 0; sample k takes seed + k")
+    command.add_argument("--stat-grid", default="3x3", help="3x3 (first, middle, last index) or 2x2 (first, last)")
+    command.add_argument("--cells", default=None, help="a subset of the DoE's cells, one name a line")
+    command.add_argument("--build", default="build", help="build folder that holds the nominal and DoE runs")
+    command.add_argument("--out", default=None, help="folder for the Monte Carlo runs (default: BUILD/mc)")
+    command.add_argument("--workers", type=int, default=None, help="parallel ngspice runs (default: one a core)")
+    command.add_argument("--keep-raw", action="store_true", help="keep each run's raw file")
+
+
+def run_mc(arguments):
+    from .mc import run_stage
+    run_stage(arguments.node, arguments.samples, arguments.seed, arguments.stat_grid, arguments.cells,
+              arguments.build, arguments.out, arguments.workers, keep_raw=arguments.keep_raw)
 
 
 def no_arguments(command):
@@ -69,8 +81,7 @@ def check_arguments(command):
 STAGES = {
     "nominal": Stage("characterise the nominal library", nominal_arguments, run_nominal),
     "doe": Stage("characterise a grid of global length and width shifts", doe_arguments, run_doe),
-    "mc": Stage("sample mismatch at one grid node", mc_arguments,
-                not_built="the Monte Carlo stage (mismatch samples at a node) is not built yet"),
+    "mc": Stage("sample mismatch at one grid node", mc_arguments, run_mc),
     "fit": Stage("fit the response surface and node statistics", no_arguments,
                  not_built="the fit stage (response surface and node statistics) is not built yet"),
     "predict": Stage("write Liberty with LVF at a point", predict_arguments,

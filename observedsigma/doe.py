@@ -235,21 +235,6 @@ def capacitance_frame(frame, infos, vdd):
     return pd.DataFrame(rows)
 
 
-def read_nominal(build_dir):
-    """The nominal run's manifest, indices and points, which every node builds on."""
-    folder = Path(build_dir) / "nominal"
-    paths = {name: folder / name for name in ("manifest.json", "indices.json", "points.csv")}
-    for path in paths.values():
-        if not path.is_file():
-            raise StageError(f"{path} is missing; run `observedsigma nominal` first")
-    manifest = json.loads(paths["manifest.json"].read_text())
-    if manifest.get("stage") != "nominal":
-        raise StageError(f"{paths['manifest.json']} is not the manifest of a nominal run")
-    indices = {name: (grid[0], grid[1]) for name, grid in json.loads(paths["indices.json"].read_text()).items()}
-    points = pd.read_csv(paths["points.csv"], keep_default_na=False)
-    return manifest, indices, points
-
-
 def run_stage(dl="10%", dw="10%", grid="3x3", dl_levels=None, cells_path=None, build_dir="build", workers=None,
               log=print, keep_raw=False):
     started = time.time()
@@ -258,7 +243,7 @@ def run_stage(dl="10%", dw="10%", grid="3x3", dl_levels=None, cells_path=None, b
     dl_step, dw_step = parse_step(dl, "dl"), parse_step(dw, "dw")
     levels = parse_levels(grid, dl_levels)
     nodes = grid_nodes(levels)
-    nominal_manifest, nominal_indices, nominal_points = read_nominal(build_dir)
+    nominal_manifest, nominal_indices, nominal_points = stage.read_nominal(build_dir)
     lib_name = nominal_manifest["lib"]
     kit = Kit.find()
     corner = Corner.from_lib_name(lib_name)

@@ -1,5 +1,6 @@
 # Device model header
 import hashlib
+import math
 import re
 from pathlib import Path
 
@@ -58,6 +59,7 @@ def shifted_wrapper(fet_text, device, dl=0.0, dw=0.0):
 
     dl and dw are fractions of the drawn size and default to the node's values, and
     every size-dependent expression of the wrapper takes the shifted size (ls, ws).
+    dvth adds to the threshold offset of one instance.
     The model card is the one that the kit gives a device drawn at the shifted size,
     or its smallest card where the shifted size lies below every card. The rest of
     the shift reaches the card through the BSIM4 offsets XL and XW, which are in
@@ -100,8 +102,12 @@ def shifted_wrapper(fet_text, device, dl=0.0, dw=0.0):
     _expect(changed, SIZE_EXPRESSIONS[device], "size-dependent expressions", device)
     head, count = PARAM_START.subn(
         rf"\g<1> dl = {dl:.10g} dw = {dw:.10g} ls = {{l*(1+dl)}} ws = {{w*(1+dw)}}"
-        rf" lc = {{max(ls, {length_min:.10g})}} wc = {{max(ws, {width_min:.10g})}}\g<2>", "\n".join(lines))
+        rf" lc = {{max(ls, {length_min:.10g})}} wc = {{max(ws, {width_min:.10g})}} dvth = 0\g<2>", "\n".join(lines))
     _expect(count, 1, "'.param l = 1 w = 1' lines", device)
+
+    # dvth moves one device's threshold, for sensitivities
+    head, count = re.subn(r"^(\+\s*delvto\s*=\s*\{)(.*)\}\s*$", r"\g<1>\g<2>+dvth}", head, flags=re.MULTILINE)
+    _expect(count, 1, "delvto lines", device)
 
     # the model cards take what the card's size leaves of the shift, in metres
     models = len(re.findall(r"^\.model\s", cards, re.MULTILINE | re.IGNORECASE))
@@ -181,3 +187,31 @@ def write_parameters(kit, out_dir, process="tt"):
 def shifted_wrappers(fets, dl=0.0, dw=0.0, devices=DEVICE_MODELS):
     """Every shifted wrapper in use, with the node's shift as the default."""
     return "".join(shifted_wrapper(fets, device, dl, dw) for device in devices)
+
+
+def mismatch_constants(kit):
+    """The kit's threshold mismatch constants (sw_mm_vth0_<device>) in V um."""
+    text = (kit.combined / "continuous" / "models_global.spice").read_text()
+    constants = {}
+    for device in DEVICE_MODELS:
+        found = re.findall(rf"\bsw_mm_vth0_{re.escape(device)}\s*=\s*([0-9.eE+-]+)", text)
+        if len(found) != 1:
+            raise ModelError(f"expected one sw_mm_vth0_{device} in the kit's models_global.spice, found {len(found)}")
+        constants[device] = float(found[0])
+    return constants
+
+
+def threshold_sigma(constants, device, width_um, length_um, dl=0.0, dw=0.0, mismatch_factor=1.0, mult=1.0):
+    """Sigma of a device's threshold offset, from its wrapper's own expression at the shifted size.
+
+    The nfet_01v8 wrapper scales the area term by its size factors, and the
+    pfet_01v8_hvt wrapper adds the area term alone.
+    """
+    length, width = length_um * (1 + dl), width_um * (1 + dw)
+    sigma = constants[device] * mismatch_factor / math.sqrt(length * width * mult)
+    if device == "sky130_fd_pr__nfet_01v8":
+        sigma *= ((0.008 * 8 / length + 0.992) * (0.035 * 7 / width + 0.965)
+                  * (0.001 * 56 / (width * length) + 0.999))
+    elif device != "sky130_fd_pr__pfet_01v8_hvt":
+        raise ModelError(f"no threshold sigma expression is known for {device}")
+    return sigma

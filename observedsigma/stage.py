@@ -7,6 +7,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import pandas as pd
+
 INCLUDE_LINE = re.compile(r"^\s*\.(?:include|inc|lib)\s+(\"[^\"]+\"|'[^']+'|\S+)", re.IGNORECASE | re.MULTILINE)
 NGSPICE_TIMEOUT_S = 60
 
@@ -104,3 +106,18 @@ def start_run(folder, outputs):
     (folder / "manifest.json").unlink(missing_ok=True)
     for name in outputs:
         (folder / name).unlink(missing_ok=True)
+
+
+def read_nominal(build_dir):
+    """The nominal run's manifest, indices and points, which every node builds on."""
+    folder = Path(build_dir) / "nominal"
+    paths = {name: folder / name for name in ("manifest.json", "indices.json", "points.csv")}
+    for path in paths.values():
+        if not path.is_file():
+            raise StageError(f"{path} is missing; run `observedsigma nominal` first")
+    manifest = json.loads(paths["manifest.json"].read_text())
+    if manifest.get("stage") != "nominal":
+        raise StageError(f"{paths['manifest.json']} is not the manifest of a nominal run")
+    indices = {name: (grid[0], grid[1]) for name, grid in json.loads(paths["indices.json"].read_text()).items()}
+    points = pd.read_csv(paths["points.csv"], keep_default_na=False)
+    return manifest, indices, points

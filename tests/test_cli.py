@@ -14,7 +14,7 @@ def test_description_and_table():
         assert (entry.run is None) == bool(entry.not_built), name
 
 
-@pytest.mark.parametrize("argv", [["mc", "--node", "dl=+1,dw=-1"], ["fit"],
+@pytest.mark.parametrize("argv", [["fit"],
                                   ["predict", "--at", "dl=0.4,dw=-0.7"], ["check", "--at", "dl=0.4,dw=-0.7"]])
 def test_stages_not_built_exit_2(argv, capsys):
     assert cli.main(argv) == 2

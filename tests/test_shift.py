@@ -100,6 +100,7 @@ def test_wrapper_is_renamed_and_shifted(generated):
         assert ("dl = 0.1 dw = -0.2 ls = {l*(1+dl)} ws = {w*(1+dw)} lc = {max(ls, 0.15)} "
                 "wc = {max(ws, 0.42)}") in text
         assert text.count("xl = {(ls-lc)*1e-6}") == cards and text.count("xw = {(ws-wc)*1e-6}") == cards
+        assert len(re.findall(r"^\+ delvto = \{.*\+dvth\}$", text, re.MULTILINE)) == 1 and " dvth = 0 " in text
         device_line = next(line for line in text.splitlines() if line.startswith("M"))
         assert "l = {lc} w = {wc}" in device_line
         active = [line for line in text.split(".model")[0].splitlines() if not line.startswith("*")]
@@ -113,6 +114,7 @@ def test_wrapper_is_renamed_and_shifted(generated):
     (lambda text: text.replace("+ sa = 0", "+ sa = {0.1/w}", 1), "size-dependent expressions"),
     (lambda text: text.replace(".param  l = 1 w = 1", ".param  w = 1 l = 1", 1), "'.param l = 1 w = 1' lines"),
     (lambda text: text.replace("l = {l} w = {w}", "w = {w} l = {l}", 1), "device lines"),
+    (lambda text: text.replace("+ delvto = ", "+ delvto_moved = ", 1), "delvto lines"),
 ])
 def test_transform_refuses_other_text(generated, damage, place):
     text = damage(models.wrapper_text(generated["fets"], NFET))

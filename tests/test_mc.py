@@ -1,0 +1,208 @@
+# Monte Carlo stage
+import json
+import shutil
+import subprocess
+
+import pandas as pd
+import pytest
+
+from observedsigma import doe, mc, models, rawfile
+from observedsigma.stage import StageError
+
+INV = "sky130_fd_sc_hd__inv_1"
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8_hvt"
+SAME_NORMALS = 1e-6
+
+
+# Arguments
+
+def test_node_and_grid_arguments():
+    assert mc.parse_node("dl=+1,dw=-1") == (1, -1)
+    assert mc.parse_node(" dl = 0 , dw = 2 ") == (0, 2)
+    assert mc.node_name(1, -1) == "node_+1_-1" and mc.node_name(0, 0) == "node_0_0"
+    assert mc.statistical_indices([5, 1, 3, 2, 4], "3x3") == [1, 3, 5]
+    assert mc.statistical_indices([5, 1, 3, 2], "2x2") == [1, 5]
+    for text in ("dl=1", "dw=1,dl=0", "dl=0.4,dw=-0.7", "node_+1_-1"):
+        with pytest.raises(StageError, match="--node"):
+            mc.parse_node(text)
+    with pytest.raises(StageError, match="--stat-grid"):
+        mc.statistical_indices([1, 2, 3], "4x4")
+
+
+# Samples against the reference
+
+def made_up_runs(scale_of_sample):
+    rows, reference = [], []
+    for edge in ("rise", "fall"):
+        for slew in (1e-11, 1e-9):
+            value = 100e-12 if edge == "rise" else 120e-12
+            reference.append({"cell": "made_up", "arc": "made_up__A__Y", "slew": slew, "load": 5e-16,
+                              "edge": edge, "out_edge": "fall", "delay": value, "transition": 2 * value})
+            for sample, scale in scale_of_sample.items():
+                rows.append({"sample": sample, "seed": 11 + sample, **reference[-1],
+                             "delay": value * scale, "transition": 2 * value * scale})
+    return pd.DataFrame(rows), pd.DataFrame(reference)
+
+
+@pytest.mark.parametrize("relative, refused", [(0.0, True), (0.9e-6, True), (1.1e-6, False), (-1.1e-6, False)])
+def test_sample_equal_to_the_reference_is_refused(relative, refused):
+    samples, reference = made_up_runs({0: 1.03, 1: 1 + relative, 2: 0.98})
+    found = mc.refused_samples(samples, reference)
+    print(relative, found)
+    assert found == ([("made_up", 1)] if refused else [])
+
+
+def test_sample_with_one_entry_moved_is_kept():
+    samples, reference = made_up_runs({0: 1.0, 1: 1.0})
+    samples.loc[(samples["sample"] == 1) & (samples["edge"] == "fall") & (samples["slew"] == 1e-9), "delay"] *= 1.01
+    assert mc.refused_samples(samples, reference) == [("made_up", 0)]
+
+
+def test_reference_without_an_entry_fails():
+    samples, reference = made_up_runs({0: 1.02})
+    with pytest.raises(StageError, match="no entry"):
+        mc.refused_samples(samples, reference.iloc[1:])
+
+
+# Same standard normals at two nodes
+
+def threshold_offsets(folder, parameters, fets, shift, seed, mismatch, sizes):
+    """delvto of each device of a deck at one node and seed."""
+    wrappers, _ = models.write_text(folder / f"wrappers_{shift[0]}_{shift[1]}.sp",
+                                    models.shifted_wrappers(fets, *shift))
+    lines = [f"* offsets at {shift}", f'.include "{parameters}"', f'.include "{wrappers}"',
+             f".param MC_MM_SWITCH={mismatch}", f".option seed={seed}", ".temp 25", "Vdd vdd 0 1.8",
+             "Vg g 0 0.9", "Vd d 0 0.9"]
+    prints = []
+    for number, (device, width, length) in enumerate(sizes, start=1):
+        rail = "0" if device == NFET else "vdd"
+        lines.append(f"X{number} d g {rail} {rail} {models.SHIFTED_NAMES[device]} w={width} l={length}")
+        prints.append(f"@m.x{number}.m{device}[delvto]")
+    lines += [".control", "set numdgt=15", "op"] + [f"print {name}" for name in prints] + [".endc", ".end"]
+    deck = folder / f"offsets_{shift[0]}_{shift[1]}_{seed}_{mismatch}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=300)
+    values = {}
+    for line in result.stdout.splitlines():
+        for number, name in enumerate(prints, start=1):
+            if line.strip().startswith(name + " ="):
+                values[number] = float(line.split("=")[1])
+    if len(values) != len(sizes):
+        pytest.fail(f"ngspice printed {len(values)} of {len(sizes)} offsets:\n{result.stdout[-2000:]}")
+    return [values[number] for number in range(1, len(sizes) + 1)]
+
+
+def test_two_nodes_draw_the_same_standard_normals(kit, tmp_path):
+    parameters, _ = models.write_parameters(kit, tmp_path)
+    fets = models.read_fet_models(kit)
+    constants = models.mismatch_constants(kit)
+    sizes = [(NFET, 0.65, 0.15), (NFET, 0.42, 0.15), (PFET, 1.0, 0.15)]
+    nodes = [(0.0, 0.0), (0.1, -0.1)]
+    for seed in (11, 12, 13):
+        normals = []
+        for shift in nodes:
+            on = threshold_offsets(tmp_path, parameters, fets, shift, seed, 1, sizes)
+            off = threshold_offsets(tmp_path, parameters, fets, shift, seed, 0, sizes)
+            normals.append([(a - b) / models.threshold_sigma(constants, device, width, length, *shift)
+                            for a, b, (device, width, length) in zip(on, off, sizes)])
+        print(f"seed {seed}: {normals}")
+        assert any(abs(value) > 0.05 for value in normals[0])
+        for first, second in zip(*normals):
+            assert first == pytest.approx(second, rel=SAME_NORMALS, abs=1e-9)
+    assert normals[0] != pytest.approx([0.0, 0.0, 0.0])
+
+
+def test_threshold_sigma_of_the_finding():
+    constants = {NFET: 3.356e-3, PFET: 5.5e-3}
+    print("nfet_01v8 at 0.65/0.15 and 0.42/0.15 um, as the design review measured")
+    assert models.threshold_sigma(constants, NFET, 0.65, 0.15) == pytest.approx(0.0322, rel=0.01)
+    assert models.threshold_sigma(constants, NFET, 0.42, 0.15) == pytest.approx(0.0554, rel=0.01)
+    longer = models.threshold_sigma(constants, PFET, 1.0, 0.15, dl=0.1)
+    assert longer == pytest.approx(5.5e-3 / (0.165 * 1.0) ** 0.5)
+    with pytest.raises(models.ModelError, match="nokit"):
+        models.threshold_sigma({"nokit": 1.0}, "nokit", 1.0, 0.15)
+
+
+# The stage on inv_1
+
+@pytest.fixture(scope="module")
+def mc_build(small_library, tmp_path_factory):
+    build = tmp_path_factory.mktemp("mc")
+    shutil.copytree(small_library.parents[2] / "nominal", build / "nominal", ignore=shutil.ignore_patterns("runs"))
+    cells_file = build / "cells.txt"
+    cells_file.write_text(f"{INV}\n")
+    doe.run_stage(grid="3x1", dl_levels="0,1,2", cells_path=cells_file, build_dir=build, workers=4)
+    return build
+
+
+def run_mc(build, node="dl=+1,dw=0", samples=6, seed=11, out=None):
+    messages = []
+    summary = mc.run_stage(node, samples=samples, seed=seed, grid="2x2", build_dir=build, out_dir=out,
+                           workers=4, log=messages.append)
+    print("\n".join(messages))
+    return summary, messages
+
+
+def test_node_runs_then_reuses(mc_build):
+    first, _ = run_mc(mc_build)
+    folder = mc_build / "mc" / "node_+1_0"
+    samples = pd.read_csv(folder / "samples.csv")
+    assert first["transients"] == 7 * 8 and sorted(samples["sample"].unique()) == list(range(6))
+    assert sorted(samples["seed"].unique()) == list(range(11, 17))
+    table = pd.read_csv(folder / "stats.csv")
+    assert len(table) == 4 * 4 and (table["sigma"] > 0).all() and (table["n"] == 6).all()
+    second, messages = run_mc(mc_build)
+    assert second["transients"] == 0 and any("reusing" in message for message in messages)
+
+
+def test_other_seed_or_count_is_refused(mc_build):
+    run_mc(mc_build)
+    with pytest.raises(StageError, match=r"node_0_0: --seed 12 is refused.*seed 11"):
+        run_mc(mc_build, node="dl=0,dw=0", seed=12)
+    with pytest.raises(StageError, match=r"node_\+2_0: --samples 8 is refused.*samples 6"):
+        run_mc(mc_build, node="dl=+2,dw=0", samples=8)
+    print(json.loads((mc_build / "mc" / "mc.json").read_text()))
+
+
+def test_node_outside_the_doe_is_refused(mc_build, tmp_path):
+    with pytest.raises(StageError, match="node_-1_0 is not a characterised node"):
+        run_mc(mc_build, node="dl=-1,dw=0", out=tmp_path / "mc")
+
+
+# Time step
+
+def test_chosen_step_holds_sigma_within_two_percent(mc_build):
+    """inv_1 at the statistical grid, 30 samples, at the chosen step and the nominal one under the same seeds."""
+    from observedsigma import arcs, cells, decks, runner, stats
+    from observedsigma.kit import Corner, Kit, KitLiberty
+
+    kit = Kit.find()
+    corner = Corner.from_lib_name("tt_025C_1v80")
+    kit_lib = KitLiberty(kit, "tt_025C_1v80", [INV])
+    info = cells.characterise_logic(kit, [INV], "tt_025C_1v80", mc_build / "step", 4, kit_lib)[INV]
+    indices = json.loads((mc_build / "nominal" / "indices.json").read_text())
+    points = pd.read_csv(mc_build / "nominal" / "points.csv", keep_default_na=False)
+    edges = {(row.arc, row.slew, row.load, row.edge): (row.delay, row.transition) for row in points.itertuples()}
+    parameters, _ = models.write_parameters(kit, mc_build / "step")
+    netlist, _ = models.write_text(mc_build / "step" / "inv_1.sp", models.shifted_netlist(
+        info.subckt, INV, models.shifted_wrappers(models.read_fet_models(kit))))
+    runs = mc.statistical_runs(info, indices, "3x3")
+    drives = {arc.name: arcs.drive_ohms(*indices[arc.name]) for arc in info.arcs}
+    frames = {}
+    for steps, with_edges in ((decks.STEPS_PER_RUN, False), (mc.STEPS_PER_RUN, True)):
+        deck_list = []
+        for number in range(30):
+            deck = mc.sample_deck(info, runs, parameters.resolve(), netlist.resolve(), corner,
+                                  kit_lib.header.thresholds, drives, 11 + number, 1, f"s{number}_{steps}",
+                                  steps_per_run=steps, edges=edges if with_edges else None)
+            deck.sample = number
+            deck_list.append(deck)
+        results = runner.run_decks(deck_list, mc_build / "step" / f"runs_{steps}", mc.parse_sample, workers=4)
+        frames[steps] = stats.node_statistics(pd.DataFrame(
+            [{"sample": deck.sample, **row} for deck in deck_list for row in results[deck.name]])
+        ).set_index(["table", "slew", "load"])["sigma"]
+    change = 100 * (frames[mc.STEPS_PER_RUN] / frames[decks.STEPS_PER_RUN] - 1)
+    print(f"worst change of sigma at a {mc.STEPS_PER_RUN}th of the run: {change.abs().max():.2f} % at "
+          f"{change.abs().idxmax()}")
+    assert change.abs().max() <= 2.0

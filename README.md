@@ -2,7 +2,7 @@
 
 observedsigma characterises sky130_fd_sc_hd cells with ngspice and writes Liberty for OpenSTA and Yosys. Its aim is Liberty whose LVF sigma follows the position of a wafer in process space, by the hierarchical method of *FinFET Centric Variability-Aware Compact Model Extraction and Generation Technology Supporting DTCO* (Sections III and IV): a nominal library, a response surface over a grid of global length and width shifts, mismatch statistics at every grid node, interpolation to any point, and a direct Monte Carlo run at an unseen point to validate it.
 
-This release builds the first two stages: the nominal library at the kit's typical corner (tt, 1.8 V, 25 C) for the cells of `cells/core.txt`, and the DoE, which characterises the same cells at every node of a grid of global length and width shifts.
+This release builds the first three stages: the nominal library at the kit's typical corner (tt, 1.8 V, 25 C) for the cells of `cells/core.txt`, the DoE, which characterises the same cells at every node of a grid of global length and width shifts, and the Monte Carlo stage, which samples the kit's own mismatch at a DoE node.
 
 | cell | arcs |
 |---|---|
@@ -15,7 +15,7 @@ This release builds the first two stages: the nominal library at the kit's typic
 | sky130_fd_sc_hd__inv_1 | 1 |
 | sky130_fd_sc_hd__nand2_1 | 2 |
 
-Each arc is one `timing` group with `when` and `sdf_cond` and both output edges. Each pin pair and sense also has a default `timing` group without `when`, whose every entry is the slowest of its side states, for tools that ignore `when`. The later stages (`mc`, `fit`, `predict`, `check`) are present as commands that exit with status 2 and a one-line reason, and each stands on `signoff/pending`.
+Each arc is one `timing` group with `when` and `sdf_cond` and both output edges. Each pin pair and sense also has a default `timing` group without `when`, whose every entry is the slowest of its side states, for tools that ignore `when`. The later stages (`fit`, `predict`, `check`) are present as commands that exit with status 2 and a one-line reason, and each stands on `signoff/pending`.
 
 ## Quick start
 
@@ -26,7 +26,7 @@ On a fresh machine with the tools below, two commands do all the set-up.
 | `make nominal` | creates `.venv`, installs the package, and writes `build/lib/nominal/observedsigma__tt_025C_1v80.lib` from the cells in `cells/core.txt` |
 | `make test` | creates `.venv` if needed, installs the package with its test extra, and runs the tests (`pytest`) |
 
-`make signoff` runs the nominal stage and then `signoff run signoff/observedsigma.toml`. CI runs `.ci/run`, which does all of this, runs the DoE on the CI sample (`doe --dl 10% --dw 10% --grid 3x3 --dl-levels 0,1,2 --cells cells/ci.txt`), writes the reports to `build/reports/`, prints the time of each step and prints `signoff/pending`.
+`make signoff` runs the nominal stage and then `signoff run signoff/observedsigma.toml`. CI runs `.ci/run`, which does all of this, runs the DoE on the CI sample (`doe --dl 10% --dw 10% --grid 3x3 --dl-levels 0,1,2 --cells cells/ci.txt`) and the Monte Carlo stage at the four nodes around the point dl = 0.4, dw = -0.7 (200 samples, seed 11, the 2 x 2 statistical grid), writes the reports to `build/reports/`, prints the time of each step and prints `signoff/pending`.
 
 ## Tools you need
 
@@ -137,11 +137,31 @@ Each node keeps a manifest like the nominal run's, with the node's levels and sh
 
 The DoE decks keep the nominal stage's largest step, a 500th of the run. A 200th and a 100th put the xnor3_1 transition at 1.5 ns and 0.5 fF 3.3 and 12 times a quarter of the arc bound away from it (`reports/doe_step.md`), so neither holds.
 
+## The Monte Carlo stage
+
+```
+observedsigma mc --node dl=+1,dw=-1 [--samples 200] [--seed 11] [--stat-grid 3x3|2x2] [--cells FILE] [--build build] [--out DIR] [--workers N] [--keep-raw]
+```
+
+The Monte Carlo stage samples the kit's mismatch at one node that the DoE characterised, and refuses a node that the DoE refused or never ran. It switches mismatch on as the kit's `tt_mm` section does (`.param MC_MM_SWITCH=1`), and the shifted wrappers carry the kit's mismatch terms bound to the shifted size. Sample k of a run with `--seed S` is one deck with `.option seed=S+k` for each cell. The deck carries every arc, both input edges and every point of the statistical grid, and its `.control` block sets the inputs and the load of each run with `alter`, so every arc of a sample sees the same devices. `--stat-grid 3x3` takes the first, middle and last slew and load index of the nominal run, and `2x2` the first and last.
+
+| file | content |
+|---|---|
+| `build/mc/mc.json` | the seed and sample count that the build's first run fixed |
+| `build/mc/node_<l>_<w>/samples.csv` | delay and transition of every sample, arc, statistical point and input edge |
+| `build/mc/node_<l>_<w>/reference.csv` | the same decks without mismatch |
+| `build/mc/node_<l>_<w>/stats.csv` | for each cell, arc, table and entry: mean, sigma (n - 1), its standard error from the kurtosis, the bias-corrected skewness and its standard error, and the correlation of the rise and fall input runs |
+| `build/mc/node_<l>_<w>/manifest.json`, `summary.json` | what sets the run's numbers, and its transients and core-seconds |
+
+Each run also runs every deck with mismatch off. A sample whose every delay and transition equals that reference within one part in a million did not get its mismatch, so the run fails and names each such sample. The first run of a build fixes the seed and the sample count, and a later run at any node with another seed or count is refused, because the nodes' paired comparison of sigma needs the same standard normals at every node. Under one seed two nodes draw the same normals: a device's threshold offset over its wrapper's sigma expression is equal at both, sample by sample.
+
+The decks take a largest step of a 25th of the run, but never more than a tenth of the output transition without mismatch, and each run ends once the latest output edge that mismatch could give is over (one and a half times the delay without mismatch, plus four transitions and 0.1 ns). A step tied to the run alone misses sigma at slow slew and light load by up to 391 % (`reports/mc_step.md`).
+
 ## Sign-off
 
 `signoff/observedsigma.toml` judges the nominal library. It includes the locked `signoff/observedsigma.limits.toml`, which is an exact copy of the project's locked specification and must not be edited. signoff simulates the cells again and checks that OpenSTA and Yosys read the library, that the logic and senses are right, that each delay and slew table lies within 5 % or 2 ps of ngspice on and between grid points, and that the median error against the kit's tables is at most 25 % for these plain netlists. Only a last line of `SIGNOFF PASS` means signed off, and it speaks for the nominal library alone. The later stages are not judged until they are built, so no release is cut while `signoff/pending` holds a row.
 
-The configuration also lists the project's planted faults. Each is a patch under `tests/faults/` that signoff applies to a copy of the project, and each must turn a passing test into a failing one. `dw_nfet_only.patch` leaves the pfets of o22ai_4 at their drawn width in the shifted netlists, and the o22ai_4 comparison with drawn devices in `tests/test_shift.py` must fail on it. The locked `signoff/predicted.limits.toml` is kept for the predicted library, which no configuration judges yet.
+The configuration also lists the project's planted faults. Each is a patch under `tests/faults/` that signoff applies to a copy of the project, and each must turn a passing command into a failing one. `dw_nfet_only.patch` leaves the pfets of o22ai_4 at their drawn width in the shifted netlists, and the o22ai_4 comparison with drawn devices in `tests/test_shift.py` must fail on it. `dropped_mismatch_switch.patch` runs every odd Monte Carlo sample without mismatch, and a 20-sample run of inv_1 in `build/mc_fault` must refuse all ten of them. The locked `signoff/predicted.limits.toml` is kept for the predicted library, which no configuration judges yet.
 
 `signoff/pending` lists every figure not met and every part of the specification not built yet, a row each with its reason.
 
@@ -158,6 +178,8 @@ Two checks use the written library as a timing engineer would. `python -m observ
 | `reports/doe_10pct.md` | the DoE of `cells/core.txt` at 10 % steps: validity sweep, refused nodes, and delay and input capacitance across the nodes, with a plot |
 | `reports/doe_10pct_ci.md` | the DoE of CI's sample (`--dl-levels 0,1,2 --cells cells/ci.txt`), with its transients and core-seconds |
 | `reports/doe_step.md` | the DoE time step study |
+| `reports/mc_step.md` | the Monte Carlo time step study (`python reports/mc_step.py`) |
+| `reports/mc_grid.md`, `reports/mc_sensitivity.md`, `reports/mc_2000.md` | the statistical grid, the sensitivity sum and the 2,000-sample study of xnor3_1 at the centre node (`python reports/mc_studies.py`) |
 
 ## Layout
 
