@@ -61,10 +61,16 @@ Findings
      - High
      - Every size-dependent expression of the wrapper follows the shifted
        size. The hand sum evaluates each wrapper's own expression.
-     - Comes with ``mc``. The sensitivity comparison at one entry at 200
-       samples, and a test of the threshold sigma of one shifted device
-       against its wrapper expression. Stands on ``signoff/pending`` as
-       ``mission:mc-sensitivity``.
+     - Built with ``mc``. ``reports/mc_sensitivity.md`` compares the
+       200-sample sigma of xnor3_1 at one entry with a linear sum over its
+       22 devices, each threshold sigma from its wrapper's own expression
+       and each sensitivity from the shifted wrapper's ``dvth``; the four
+       tables agree within 1.2 % against a bound of 20 %.
+       ``tests/test_mc.py::test_two_nodes_draw_the_same_standard_normals``
+       divides each device's threshold offset by that expression at two
+       nodes and requires the same normal within 10\ :sup:`-6`, which
+       holds the expression's size dependence, and
+       ``::test_threshold_sigma_of_the_finding`` gives 32 and 55 mV.
    * - 3
      - Shifted and drawn devices differ on a correct build.
      - With drain squares and sheet resistance left at the drawn width, a
@@ -134,9 +140,11 @@ Findings
      - High
      - Each Monte Carlo run also runs a reference deck without mismatch,
        and a sample equal to it is refused.
-     - Comes with ``mc``. The planted fault, and a test with one sample
-       equal to the reference. Stands on ``signoff/pending`` as
-       ``fault:dropped-mismatch-switch``.
+     - Built with ``mc``.
+       ``tests/test_mc.py::test_sample_equal_to_the_reference_is_refused``
+       puts a sample 0.9 and 1.1 parts in a million from the reference,
+       and the planted fault ``tests/faults/dropped_mismatch_switch.patch``
+       must make a 20-sample run refuse all ten dropped samples.
    * - 7
      - Resuming reuses runs made by other code or settings.
      - The fault copy holds CI's finished samples, so a patched ``mc``
@@ -170,9 +178,14 @@ Findings
      - Liberty carries the sigma groups only. Skewness, mean shift and
        rise/fall correlation stay in the node statistics with their
        standard errors.
-     - Comes with ``mc`` and ``fit``. A 2,000-sample study at one entry,
-       kept in ``reports/``. Stands on ``signoff/pending`` as
-       ``mission:study-2000``.
+     - Built with ``mc``. ``build/mc/node_*/stats.csv`` keeps skewness,
+       its standard error and the rise/fall correlation, and
+       ``reports/mc_2000.md`` gives both at one entry of xnor3_1 from
+       2,000 samples, with the first 200 beside them. Two of the six
+       200-sample figures fall just outside the narrow 2,000-sample
+       interval, as a 200-sample skewness error near 0.17 predicts, and
+       this stands on ``signoff/pending`` as ``mission:study-2000``.
+       ``tests/test_stats.py`` holds the figures to hand values.
    * - 9
      - A written mean shift or skewness is never compared.
      - Swapping rise and fall in a mean-shift table passes every planned
@@ -348,9 +361,10 @@ later stages, and each stands on ``signoff/pending`` under the key given.
      - The first ``mc`` run fixes the seed and the count for the build,
        and later runs, ``fit`` and ``check`` refuse others, naming the
        node.
-     - Comes with ``mc``. Tests that run a node with another seed and
-       another count. Stands on ``signoff/pending`` as
-       ``review3:shared-seeds``.
+     - Built with ``mc``. ``tests/test_mc.py::test_other_seed_or_count_is_refused``
+       runs a node with another seed and another count, and each is
+       refused naming the node and both values. The refusals in ``fit``
+       and ``check`` come with those stages.
    * - 22
      - The family-wise z is per class, not per build.
      - CI's four classes in two gates fail up to 34 % of correct builds,
@@ -370,9 +384,12 @@ later stages, and each stands on ``signoff/pending`` under the key given.
      - ``mc`` first runs a 3 x 3 grid at the centre node and reports the
        miss of the 2 x 2 spread, and CI takes the 3 x 3 grid where it
        misses. This replaces the fix of finding 11.
-     - Comes with ``mc``. That report, and ``check`` at the points
-       between. Stands on ``signoff/pending`` as
-       ``review3:statistical-grid``.
+     - Built with ``mc``. ``reports/mc_grid.md``: the 2 x 2 spread misses
+       75 of 240 middle entries of xnor3_1 by more than their figure, up
+       to 216 % of sigma, so the rule asks CI for the 3 x 3 grid. CI keeps
+       the 2 x 2 grid because the 3 x 3 grid at four nodes passes the CI
+       limit, and this stands on ``signoff/pending`` as
+       ``mc:ci-statistical-grid``.
    * - 24
      - The Monte Carlo budget closes only at a coarser step.
      - At 0.1 core-s a transient, CI with the statistical chain needs
@@ -381,8 +398,16 @@ later stages, and each stands on ``signoff/pending`` under the key given.
      - Monte Carlo decks take a coarser step, held to sigma within 2 % of
        the nominal step under the same seeds. The DoE may take it where
        its tables stay within a quarter of the arc bound.
-     - Comes with ``doe`` and ``mc``. The step study, and CI's time on two
-       cores. Stands on ``signoff/pending`` as ``review3:mc-step``.
+     - Measured. ``reports/doe_step.md``: neither a 200th nor a 100th of
+       the run holds for the DoE, which keeps the 500th.
+       ``reports/mc_step.md``: a step tied to the run alone misses sigma
+       at slow slew and light load, and the Monte Carlo decks hold the
+       step to a tenth of the output transition as well, which holds
+       sigma within 2 % but costs about 0.04 to 0.06 core-seconds a
+       transient against the planned 0.025.
+       ``tests/test_mc.py::test_chosen_step_holds_sigma_within_two_percent``
+       holds the chosen step on inv_1. Stands on ``signoff/pending`` as
+       ``review3:mc-step``.
 
 Zero shift
 ----------

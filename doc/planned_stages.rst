@@ -11,7 +11,7 @@ hierarchical method of *FinFET Centric Variability-Aware Compact Model
 Extraction and Generation Technology Supporting DTCO* (Sections III and
 IV).
 
-``doe`` is built, and the README describes it. ``mc``, ``fit``,
+``doe`` and ``mc`` are built, and the README describes them. ``fit``,
 ``predict`` and ``check`` exit with status 2 and a one-line reason today,
 and each stands on ``signoff/pending``. The command lines below are those that the
 stages will take. Each stage reads what the one before it left in
@@ -68,27 +68,20 @@ doe
 mc
 --
 
-``mc`` samples the kit's mismatch statistics at one node. Sample k of a
-run with ``--seed S`` uses ``.option seed=S+k``. Nodes share seeds, so the
-differences between nodes are not lost in sampling noise. One deck carries
-every arc of one cell for one sample, so every arc of a sample sees the
-same devices.
+``mc`` is built. It keeps these rules, each held by a test or report
+named in the *Design review* page:
 
-The stage must keep these rules:
-
-- Each run also runs one reference deck without mismatch. A sample whose
-  every entry equals the reference within 1e-6 is refused, because its
-  mismatch was not applied. The planted fault drops the mismatch switch for
-  half the samples of a 20-sample run and must fail on every dropped sample
-  (finding 6, ``fault:dropped-mismatch-switch``).
-- The sigma at one entry at 200 samples must lie within 20 % of a linear
-  sensitivity sum over the devices, where each device's threshold sigma is
-  taken from its own wrapper expression and not from the matching constant
-  over root area (finding 2, ``mission:mc-sensitivity``).
-- The seed and the sample count are in the manifest, and a fault build runs
-  in its own folder (finding 7, ``mission:faults-own-folder``).
-- A 2,000-sample study at one entry gives the skewness and rise/fall
-  correlation with their intervals (finding 8, ``mission:study-2000``).
+- Each run also runs every deck without mismatch, and a sample equal to
+  that reference is refused, naming it (finding 6).
+- The first run of a build fixes the seed and the sample count, and two
+  nodes under one seed draw the same standard normals (finding 21).
+- The node statistics hold the mean, sigma and its standard error, the
+  skewness and its standard error and the rise/fall correlation, and a
+  2,000-sample study gives skewness and correlation at one entry
+  (finding 8).
+- A 3 x 3 run at the centre node reports the miss of the 2 x 2 spread
+  (finding 23), and a step study holds the coarser Monte Carlo step to
+  sigma within 2 % (finding 24).
 
 fit
 ---
