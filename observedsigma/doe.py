@@ -11,7 +11,7 @@ from pathlib import Path
 import pandas as pd
 
 from . import arcs, decks, models, rawfile, runner, stage, tables
-from .cells import characterise_logic, read_cell_list
+from .cells import characterise_logic
 from .kit import Corner, Kit, KitLiberty
 from .stage import StageError
 
@@ -248,15 +248,8 @@ def run_stage(dl="10%", dw="10%", grid="3x3", dl_levels=None, cells_path=None, b
     kit = Kit.find()
     corner = Corner.from_lib_name(lib_name)
 
-    # cells: the nominal build's, or a subset of them
-    cells = list(nominal_manifest["cells"])
-    if cells_path is not None:
-        chosen = read_cell_list(cells_path, kit)
-        strangers = [cell for cell in chosen if cell not in cells]
-        if strangers:
-            raise StageError(f"{', '.join(strangers)} of {cells_path} is not in the nominal build "
-                             f"({build_dir / 'nominal'}), whose cells are {', '.join(cells)}")
-        cells = chosen
+    cells = stage.subset_cells(nominal_manifest["cells"], cells_path, kit,
+                               f"the nominal build ({build_dir / 'nominal'})")
     kit_lib = KitLiberty(kit, lib_name, cells)
     thresholds = kit_lib.header.thresholds
     infos = characterise_logic(kit, cells, lib_name, build_dir / "doe" / "logic", workers, kit_lib)

@@ -10,7 +10,7 @@ from pathlib import Path
 import pandas as pd
 
 from . import arcs, decks, measure, models, rawfile, runner, stage, stats
-from .cells import CellArc, characterise_logic, read_cell_list
+from .cells import CellArc, characterise_logic
 from .kit import Corner, Kit, KitLiberty
 from .stage import StageError
 
@@ -215,13 +215,7 @@ def run_stage(node_text, samples=200, seed=11, grid="3x3", cells_path=None, buil
     lib_name = nominal_manifest["lib"]
     kit = Kit.find()
     corner = Corner.from_lib_name(lib_name)
-    cells = list(doe_summary["cells"])
-    if cells_path is not None:
-        chosen = read_cell_list(cells_path, kit)
-        strangers = [cell for cell in chosen if cell not in cells]
-        if strangers:
-            raise StageError(f"{', '.join(strangers)} of {cells_path} is not in the DoE run ({summary_path})")
-        cells = chosen
+    cells = stage.subset_cells(doe_summary["cells"], cells_path, kit, f"the DoE run ({summary_path})")
     kit_lib = KitLiberty(kit, lib_name, cells)
     thresholds = kit_lib.header.thresholds
     folder = out_dir / node

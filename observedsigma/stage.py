@@ -9,6 +9,8 @@ from pathlib import Path
 
 import pandas as pd
 
+from .cells import read_cell_list
+
 INCLUDE_LINE = re.compile(r"^\s*\.(?:include|inc|lib)\s+(\"[^\"]+\"|'[^']+'|\S+)", re.IGNORECASE | re.MULTILINE)
 NGSPICE_TIMEOUT_S = 60
 
@@ -121,3 +123,15 @@ def read_nominal(build_dir):
     indices = {name: (grid[0], grid[1]) for name, grid in json.loads(paths["indices.json"].read_text()).items()}
     points = pd.read_csv(paths["points.csv"], keep_default_na=False)
     return manifest, indices, points
+
+
+def subset_cells(available, cells_path, kit, source):
+    """The cells of an earlier run, or the subset of them that a cell list names."""
+    if cells_path is None:
+        return list(available)
+    chosen = read_cell_list(cells_path, kit)
+    strangers = [cell for cell in chosen if cell not in available]
+    if strangers:
+        raise StageError(f"{', '.join(strangers)} of {cells_path} is not in {source}, whose cells are "
+                         f"{', '.join(available)}")
+    return chosen

@@ -176,3 +176,14 @@ def test_start_run_clears_the_manifest_and_outputs(tmp_path):
     stage.start_run(tmp_path, ["points.csv"])
     assert not (tmp_path / "manifest.json").exists() and not (tmp_path / "points.csv").exists()
     assert not stage.reusable(tmp_path, {"stage": "made_up"}, ["points.csv"])
+
+
+def test_subset_cells(kit, tmp_path):
+    available = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"]
+    assert stage.subset_cells(available, None, kit, "a made-up run") == available
+    chosen = tmp_path / "chosen.txt"
+    chosen.write_text("sky130_fd_sc_hd__nand2_1\n")
+    assert stage.subset_cells(available, chosen, kit, "a made-up run") == ["sky130_fd_sc_hd__nand2_1"]
+    chosen.write_text("sky130_fd_sc_hd__nand2_1\nsky130_fd_sc_hd__buf_1\n")
+    with pytest.raises(stage.StageError, match="buf_1 of .* is not in a made-up run"):
+        stage.subset_cells(available, chosen, kit, "a made-up run")
