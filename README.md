@@ -185,8 +185,8 @@ Two checks use the written library as a timing engineer would. `python -m observ
 
 | path | content |
 |---|---|
-| `observedsigma/` | the package: `cli.py` dispatches from a table of stages, `stage.py` holds manifests and build folders, `arcs.py` arc decks and their parsing, `tables.py` tables and default arcs, `liberty.py` the one Liberty reader and writer, `nominal.py` refinement and the nominal library |
-| `templates/` | SPICE deck templates |
+| `observedsigma/` | the package: `cli.py` dispatches from a table of stages, `stage.py` holds manifests and build folders, `arcs.py` arc decks and their parsing, `tables.py` tables and default arcs, `liberty.py` the one Liberty reader and writer, `nominal.py` refinement and the nominal library, `doe.py` the DoE, `mc.py` the Monte Carlo stage and `stats.py` its sample statistics |
+| `templates/` | SPICE deck templates: `arc.sp` (one arc and input edge), `truth.sp` (logic), `sweep.sp` (the DoE's validity sweep), `sample.sp` (one Monte Carlo sample) |
 | `sta/` | Tcl for OpenSTA |
 | `cells/core.txt` | the cell list |
 | `cells/ci.txt` | the CI sample of the DoE (xnor3_1, inv_1, nand2_1) |
