@@ -187,24 +187,16 @@ def _sign(value):
 # Node runs
 
 def node_fields(node, dl_step, dw_step, cells, lib_name, deck_list, files, thresholds, nominal_indices):
-    return {
-        "stage": "doe",
+    fields = stage.run_fields("doe", cells, lib_name, deck_list, files, NUMBER_MODULES, thresholds)
+    fields.update({
         "node": [node.dl, node.dw],
         "shift": list(node.shift(dl_step, dw_step)),
         "steps": {"dl": dl_step, "dw": dw_step, "steps_per_run": STEPS_PER_RUN,
                   "ramp_segments": decks.RAMP_SEGMENTS, "edge_start_s": decks.EDGE_START_S,
                   "edge_per_rc": arcs.EDGE_PER_RC, "points_per_deck": arcs.POINTS_PER_DECK},
-        "cells": list(cells),
-        "lib": lib_name,
-        "decks": stage.digest(*(deck.text for deck in deck_list)),
-        "files": files,
-        "modules": stage.module_digests(NUMBER_MODULES),
-        "ngspice": stage.ngspice_version(),
-        "thresholds": dataclasses.asdict(thresholds),
         "indices": stage.digest(json.dumps(nominal_indices, sort_keys=True)),
-        "seed": None,
-        "samples": None,
-    }
+    })
+    return fields
 
 
 def node_decks(node, infos, indices, parameters, netlists, corner, thresholds):

@@ -1,5 +1,4 @@
 # Monte Carlo: the kit's mismatch at a DoE node
-import dataclasses
 import json
 import os
 import re
@@ -150,25 +149,17 @@ def refused_samples(samples, reference):
 
 
 def node_fields(node, shift, seed, samples, grid, cells, lib_name, deck_list, files, thresholds, indices):
-    return {
-        "stage": "mc",
+    fields = stage.run_fields("mc", cells, lib_name, deck_list, files, NUMBER_MODULES, thresholds, seed, samples)
+    fields.update({
         "node": list(node),
         "shift": list(shift),
-        "seed": seed,
-        "samples": samples,
         "stat_grid": grid,
         "steps": {"steps_per_run": STEPS_PER_RUN, "steps_per_edge": STEPS_PER_EDGE,
                   "ramp_segments": decks.RAMP_SEGMENTS,
                   "edge_start_s": decks.EDGE_START_S, "edge_per_rc": arcs.EDGE_PER_RC},
-        "cells": list(cells),
-        "lib": lib_name,
-        "decks": stage.digest(*(deck.text for deck in deck_list)),
-        "files": files,
-        "modules": stage.module_digests(NUMBER_MODULES),
-        "ngspice": stage.ngspice_version(),
-        "thresholds": dataclasses.asdict(thresholds),
         "indices": stage.digest(json.dumps(indices, sort_keys=True)),
-    }
+    })
+    return fields
 
 
 def fix_seed(out_dir, node, seed, samples):

@@ -206,23 +206,16 @@ def manifest_fields(cells, lib_name, infos, kit_lib, models_path, netlists, corn
             probe_decks += arcs.point_decks(info, arc, list(itertools.product(slews, loads)), models_path,
                                             netlists[info.name], corner, thresholds, "round0",
                                             arcs.drive_ohms(slews, loads))
-    return {
-        "stage": "nominal",
-        "cells": list(cells),
-        "lib": lib_name,
-        "decks": stage.digest(*(deck.text for deck in probe_decks)),
-        "files": stage.file_digests([models_path, *netlists.values()]),
-        "modules": stage.module_digests(NUMBER_MODULES),
-        "ngspice": stage.ngspice_version(),
+    fields = stage.run_fields("nominal", cells, lib_name, probe_decks,
+                              stage.file_digests([models_path, *netlists.values()]), NUMBER_MODULES, thresholds)
+    fields.update({
         "bounds": {"arc_error_pct": ARC_ERROR_PCT, "arc_error_s": ARC_ERROR_S},
         "steps": {"steps_per_run": decks.STEPS_PER_RUN, "ramp_segments": decks.RAMP_SEGMENTS,
                   "edge_start_s": decks.EDGE_START_S, "edge_per_rc": arcs.EDGE_PER_RC,
                   "points_per_deck": arcs.POINTS_PER_DECK},
         "refine_rounds": REFINE_ROUNDS,
-        "thresholds": dataclasses.asdict(thresholds),
-        "seed": None,
-        "samples": None,
-    }
+    })
+    return fields
 
 
 def run_stage(cells_path, lib_name, build_dir="build", workers=None, log=print, keep_raw=False):

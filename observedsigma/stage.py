@@ -1,4 +1,5 @@
 # Stage folders and manifests
+import dataclasses
 import hashlib
 import importlib
 import json
@@ -78,6 +79,22 @@ def ngspice_version(program="ngspice"):
         raise StageError(f"'{program} -v' exited {result.returncode} without a version: "
                          f"{(result.stdout + result.stderr).strip()[-200:]}")
     return text
+
+
+def run_fields(name, cells, lib_name, deck_list, files, modules, thresholds, seed=None, samples=None):
+    """Manifest fields that every stage's run shares: its decks, files, code, simulator and settings."""
+    return {
+        "stage": name,
+        "cells": list(cells),
+        "lib": lib_name,
+        "decks": digest(*(deck.text for deck in deck_list)),
+        "files": files,
+        "modules": module_digests(modules),
+        "ngspice": ngspice_version(),
+        "thresholds": dataclasses.asdict(thresholds),
+        "seed": seed,
+        "samples": samples,
+    }
 
 
 def manifest_matches(path, fields):
