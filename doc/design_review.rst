@@ -203,8 +203,16 @@ Findings
      - The fault also fails the interpolation test against hand values,
        at a point off the grid in both axes with all four corners
        different.
-     - Comes with ``predict``. The planted fault. Stands on
-       ``signoff/pending`` as ``fault:flipped-dl-axis``.
+     - Built with ``predict``. ``tests/test_interpolate.py`` holds the
+       node weights and the sigma interpolated between nodes to hand
+       values at (1.4, 0.6), in the last interval of both axes, and at the
+       check point (0.4, -0.7), over corners that all differ, and the
+       surface and the table spread likewise.
+       ``tests/faults/flipped_dl_axis.patch`` reads dl with its sign
+       flipped about the middle of the length levels, and its
+       ``[[fault]]`` entry runs that file, which fails on five tests.
+       ``check``'s mean comparison on the arcs past the bound comes with
+       ``check``.
    * - 11
      - Sigma interpolated over a 3 x 3 subset of the table is coarse.
      - Bilinear interpolation of the kit's a2111oi_1 fall delay over the
@@ -228,7 +236,9 @@ Findings
        and requires a library without an inverter to fail, and CI maps
        the same adder onto the nominal library with
        ``python -m observedsigma.mapping``, failing on any cell that is
-       not a library cell.
+       not a library cell. ABC's ``&nf`` mapper also stops ("ABC failed
+       with status B") on a library of xnor3_1, inv_1 and nand2_1, which
+       has no buffer, so the CI sample carries clkbuf_8 as well.
 
 Review of the first landing
 ---------------------------
@@ -350,9 +360,13 @@ later stages, and each stands on ``signoff/pending`` under the key given.
      - The CI sample adds inv_1 and nand2_1, and ``predict --tables nldm``
        writes a library without LVF where no statistics enclose the
        point.
-     - Comes with ``predict``. Mapping and timed paths on the predicted
-       libraries in CI. Stands on ``signoff/pending`` as
-       ``review3:ci-predicted-library``.
+     - Built with ``predict``. The CI sample is xnor3_1, inv_1, nand2_1
+       and clkbuf_8 (see finding 12). CI predicts the library with LVF at
+       the check point and with ``--tables nldm`` at dl = +1, dw = +1,
+       maps the adder onto both, prints OpenSTA's path sigma on the first
+       and times the default paths of the second against ngspice on the
+       shifted netlists of node_+1_+1. ``tests/test_fit.py`` refuses LVF
+       where no statistics enclose the point and writes NLDM there.
    * - 21
      - Shared seeds are assumed, not enforced.
      - One node run at another seed adds about 2.2 % of sigma of
@@ -361,10 +375,13 @@ later stages, and each stands on ``signoff/pending`` under the key given.
      - The first ``mc`` run fixes the seed and the count for the build,
        and later runs, ``fit`` and ``check`` refuse others, naming the
        node.
-     - Built with ``mc``. ``tests/test_mc.py::test_other_seed_or_count_is_refused``
+     - Built with ``mc`` and ``fit``. ``tests/test_mc.py::test_other_seed_or_count_is_refused``
        runs a node with another seed and another count, and each is
-       refused naming the node and both values. The refusals in ``fit``
-       and ``check`` come with those stages.
+       refused naming the node and both values.
+       ``tests/test_fit.py::test_mc_node_with_other_seed_or_count_is_refused``
+       does the same for ``fit``, which also refuses a node with short
+       samples, without a manifest, without an entry or made on other
+       indices. The refusal in ``check`` comes with that stage.
    * - 22
      - The family-wise z is per class, not per build.
      - CI's four classes in two gates fail up to 34 % of correct builds,
@@ -448,8 +465,18 @@ this, because its area factor is 1.04 x 0.93 = 0.97.
 This holds for the design. The rule is that input capacitance is measured
 at every DoE node, fitted and predicted like a table entry, and compared
 with a direct run at the point. A timed path must use the predicted
-library at dl = +1, dw = +1. It stands on ``signoff/pending`` as
-``review2:pin-capacitance``.
+library at dl = +1, dw = +1.
+
+``fit`` fits ``rise_capacitance`` and ``fall_capacitance`` of every input
+like a table entry, and ``predict`` writes them at the point
+(``tests/test_fit.py::test_predict_nldm_at_a_node_without_statistics``
+holds a capacitance that scales with both shifts to its hand value at
+1.21 times nominal). CI times the default paths of the library predicted
+at dl = +1, dw = +1 against ngspice on the shifted netlists of that node,
+within 10 %, and ``reports/predict_ci.md`` gives the predicted
+capacitances there against nominal. The comparison with a direct run at
+the check point comes with ``check`` and stands on ``signoff/pending``
+as ``review2:pin-capacitance``.
 
 2. Sigma spread as a ratio to delay
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -469,7 +496,14 @@ This holds for the design. The rule is that sigma itself (or its
 logarithm) is interpolated, and its ratio to the delay is not. The result
 is compared with direct Monte Carlo between statistical indices, with
 slow slew and light load among those points, and an index is added where
-it misses. It stands on ``signoff/pending`` as ``review2:sigma-ratio``.
+it misses.
+
+``predict`` interpolates sigma itself, bilinearly between nodes and then
+in slew and load (``tests/test_interpolate.py::test_spread_to_the_full_grid``
+and ``tests/test_fit.py::test_predict_writes_lvf_at_the_check_point``
+hold both to hand values). The comparison with direct Monte Carlo
+between statistical indices comes with ``check`` and stands on
+``signoff/pending`` as ``review2:sigma-ratio``.
 
 3. Class sigma in the sigma gate
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^

@@ -11,9 +11,9 @@ hierarchical method of *FinFET Centric Variability-Aware Compact Model
 Extraction and Generation Technology Supporting DTCO* (Sections III and
 IV).
 
-``doe`` and ``mc`` are built, and the README describes them. ``fit``,
-``predict`` and ``check`` exit with status 2 and a one-line reason today,
-and each stands on ``signoff/pending``. The command lines below are those that the
+``doe``, ``mc``, ``fit`` and ``predict`` are built, and the README
+describes them. ``check`` exits with status 2 and a one-line reason today,
+and stands on ``signoff/pending``. The command lines below are those that the
 stages will take. Each stage reads what the one before it left in
 ``build/`` and refuses to start when an input is missing or was made for
 other cells, another grid or another corner, naming the file. The CI time
@@ -86,50 +86,42 @@ named in the *Design review* page:
 fit
 ---
 
-``fit`` fits a polynomial in (dl, dw) by least squares to every table entry
-across the DoE nodes. The surface is a full quadratic where each axis has
-three levels, and a term that fewer levels cannot support is dropped and
-named. For each node, cell, arc, table and entry of the statistical grid it
-stores the sample mean, sigma with its standard error, skewness with its
-standard error and the rise/fall correlation. The statistical grid is the
-first, middle and last index of each axis by default.
+``fit`` is built. It fits a polynomial in (dl, dw) by least squares to
+every table entry and input capacitance across the DoE nodes, the full
+quadratic where each axis has three levels, and gathers the statistics of
+every Monte Carlo node. It keeps these rules:
 
-The stage must keep these rules:
-
-- A residual over a quarter of the arc bound is reported by name.
-- A node whose samples are incomplete is refused.
+- A term that fewer levels cannot support is dropped and named
+  (``tests/test_interpolate.py``).
+- A residual over a quarter of the arc bound is written out by name, in
+  ``build/fit/residuals_over.csv`` and the log.
+- A DoE node that is missing or lacks an entry stops the stage naming it,
+  and a refused node is named and left out.
+- A Monte Carlo node whose samples are incomplete, or whose seed, count,
+  entries or indices differ, is refused, naming it (finding 21).
 - Skewness, mean shift and rise/fall correlation stay in
   ``build/fit/node_stats.csv`` with their standard errors and do not go
   into Liberty (finding 8).
-- Input capacitance is fitted like a table entry (case 1).
 
 predict
 -------
 
-``predict`` evaluates the response surface at the requested point for every
-entry of the nominal grid and interpolates the node statistics bilinearly
-over the four nodes that enclose the point, as in the generation step of
-the paper (Section IV). It writes Liberty with the same structure as the
-nominal library, with ``ocv_sigma_cell_rise``, ``ocv_sigma_cell_fall``,
-``ocv_sigma_rise_transition`` and ``ocv_sigma_fall_transition`` and
-``sigma_type : early_and_late``. A point outside the characterised nodes
-is refused.
+``predict`` is built. It evaluates the response surface at the point for
+every entry of the nominal grid, interpolates the node statistics
+bilinearly over the nodes that enclose the point, as in the generation
+step of the paper (Section IV), and spreads sigma bilinearly in slew and
+load to the full table. It keeps these rules:
 
-The stage must keep these rules:
-
-- Sigma itself (or its logarithm) is interpolated across the table, and
-  its ratio to the delay is not, because the delay passes through zero on
-  some entries (case 2, ``review2:sigma-ratio``).
-- The interpolation is tested against hand values at a point off the grid
-  in both axes, with all four corners different. The planted fault reads
-  the ΔL axis with its sign flipped and must fail this test (finding 10,
-  ``fault:flipped-dl-axis``).
-- Input capacitance is predicted at the point and compared with a direct
-  run there. A timed path uses the library predicted at dl = +1, dw = +1,
-  where the gate area is 1.21 times nominal (case 1,
-  ``review2:pin-capacitance``).
-- Every library written is read back by OpenSTA, and Yosys maps a small
-  design onto it, as CI already does for the nominal library (finding 12).
+- Sigma itself is interpolated, and its ratio to the delay is not
+  (case 2).
+- Each interpolation is tested against hand values off the grid in both
+  axes and in the last interval, with all corners different, and the
+  planted fault that flips the ΔL axis fails that test (finding 10).
+- Input capacitance is predicted at the point. CI times a path on the
+  library predicted at dl = +1, dw = +1 against ngspice on that node's
+  shifted netlists (case 1).
+- Every library written is read back by OpenSTA, and CI maps the adder
+  onto both predicted libraries (finding 12).
 
 check
 -----

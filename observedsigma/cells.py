@@ -207,6 +207,15 @@ def _subckt_lines(lines, cell, path):
     raise CellError(f"{cell}: the subcircuit in {path} has no .ends line")
 
 
+def netlist_lines(path):
+    return _netlist_text(path).splitlines()
+
+
+def subckt_lines(lines, cell, path):
+    """The lines of one subcircuit, as written, without checking its devices."""
+    return _subckt_lines(lines, cell, path)
+
+
 def _read_subckts(path, cells):
     text = _netlist_text(path)
     lines = text.splitlines()

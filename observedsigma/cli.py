@@ -64,13 +64,27 @@ def run_mc(arguments):
               arguments.build, arguments.out, arguments.workers, keep_raw=arguments.keep_raw)
 
 
-def no_arguments(command):
-    pass
+def fit_arguments(command):
+    command.add_argument("--build", default="build", help="build folder that holds the DoE and Monte Carlo runs")
+
+
+def run_fit(arguments):
+    from .fit import run_stage
+    run_stage(arguments.build)
 
 
 def predict_arguments(command):
-    command.add_argument("--at", required=True)
-    command.add_argument("--out", default="build/lvf/")
+    command.add_argument("--at", required=True, help="point in steps of the DoE, e.g. dl=0.4,dw=-0.7")
+    command.add_argument("--out", default="build/lvf/", help="folder for the library")
+    command.add_argument("--tables", choices=("lvf", "nldm"), default="lvf",
+                         help="lvf (default) adds ocv_sigma tables; nldm writes delay, transition and "
+                              "capacitance alone, where no Monte Carlo nodes enclose the point")
+    command.add_argument("--build", default="build", help="build folder that holds the fit")
+
+
+def run_predict(arguments):
+    from .predict import run_stage
+    run_stage(arguments.at, arguments.out, arguments.build, arguments.tables)
 
 
 def check_arguments(command):
@@ -82,10 +96,8 @@ STAGES = {
     "nominal": Stage("characterise the nominal library", nominal_arguments, run_nominal),
     "doe": Stage("characterise a grid of global length and width shifts", doe_arguments, run_doe),
     "mc": Stage("sample mismatch at one grid node", mc_arguments, run_mc),
-    "fit": Stage("fit the response surface and node statistics", no_arguments,
-                 not_built="the fit stage (response surface and node statistics) is not built yet"),
-    "predict": Stage("write Liberty with LVF at a point", predict_arguments,
-                     not_built="the predict stage (Liberty with LVF at a point) is not built yet"),
+    "fit": Stage("fit the response surface and node statistics", fit_arguments, run_fit),
+    "predict": Stage("write Liberty with LVF at a point", predict_arguments, run_predict),
     "check": Stage("compare a prediction with direct Monte Carlo", check_arguments,
                    not_built="the check stage (direct Monte Carlo at an unseen point) is not built yet"),
 }

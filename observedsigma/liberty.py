@@ -19,6 +19,8 @@ READBACK_TIMEOUT_S = 300
 
 SIGNIFICANT_DIGITS = 10
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+SIGMA_TABLES = {table: f"ocv_sigma_{table}" for table in TABLES}
+SIGMA_TYPE = "early_and_late"
 TIMING_SENSES = ("positive_unate", "negative_unate")
 DIRECTIONS = ("input", "output")
 POWER_PIN = "VPWR"
@@ -281,6 +283,18 @@ def _table(kind, arc, header, what):
     ])
 
 
+def _sigma_table(kind, arc, header, what):
+    """An LVF sigma table, which applies to early and late arrivals alike."""
+    values = np.asarray(arc.tables[kind], dtype=float)
+    if values.shape == (np.size(arc.index_1), np.size(arc.index_2)) and np.all(np.isfinite(values)):
+        places = [tuple(place) for place in np.argwhere(values <= 0).tolist()]
+        if places:
+            raise LibertyError(f"{what} {kind} is not positive at {places}")
+    table = _table(kind, arc, header, what)
+    table.attributes.insert(0, Attribute("sigma_type", SIGMA_TYPE))
+    return table
+
+
 def _timing(arc, cell, pin, inputs, header):
     what = f"{cell.name} arc {arc.related_pin}->{pin.name}"
     if arc.related_pin not in inputs:
@@ -305,12 +319,18 @@ def _timing(arc, cell, pin, inputs, header):
         attributes.append(Attribute("sdf_cond", EscapedString(arc.sdf_cond)))
 
     missing = [kind for kind in TABLES if kind not in arc.tables]
-    unknown = sorted(set(arc.tables) - set(TABLES))
+    sigmas = [kind for kind in SIGMA_TABLES.values() if kind in arc.tables]
+    if sigmas:
+        missing += [kind for kind in SIGMA_TABLES.values() if kind not in arc.tables]
+    unknown = sorted(set(arc.tables) - set(TABLES) - set(SIGMA_TABLES.values()))
     if missing or unknown:
-        raise LibertyError(f"{what}: the tables must be {', '.join(TABLES)}"
+        raise LibertyError(f"{what}: the tables must be {', '.join(TABLES)}, with or without all of "
+                           f"{', '.join(SIGMA_TABLES.values())}"
                            + (f" ({', '.join(missing)} missing)" if missing else "")
                            + (f" (no writer for {', '.join(unknown)})" if unknown else ""))
     tables = [_table(kind, arc, header, what) for kind in TABLES]
+    if sigmas:
+        tables += [_sigma_table(SIGMA_TABLES[kind], arc, header, what) for kind in TABLES]
     return Group("timing", [], attributes, tables)
 
 
@@ -411,12 +431,14 @@ def build_library(name: str, header: LibertyHeader, cells: list[Cell]) -> Group:
     return Group("library", [EscapedString(name)], _header_attributes(header), groups)
 
 
-def write_library(path, name: str, header: LibertyHeader, cells: list[Cell]) -> Path:
-    """Write the library, then have OpenSTA read it back."""
+def write_library(path, name: str, header: LibertyHeader, cells: list[Cell], comment: str = "") -> Path:
+    """Write the library, after a comment if one is given, then have OpenSTA read it back."""
     library = build_library(name, header, cells)
+    if "*/" in comment:
+        raise LibertyError(f"a library comment cannot hold '*/' ({comment!r})")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(str(library) + "\n")
+    path.write_text((f"/* {comment} */\n" if comment else "") + str(library) + "\n")
     read_back(path)
     return path
 

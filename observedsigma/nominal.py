@@ -14,8 +14,7 @@ from .kit import Corner, Kit, KitLiberty
 from .stage import StageError
 
 REFINE_ROUNDS = 3
-ARC_ERROR_PCT = 5.0
-ARC_ERROR_S = 2e-12
+ARC_ERROR_PCT, ARC_ERROR_S = tables.ARC_ERROR_PCT, tables.ARC_ERROR_S
 EDGES = ("rise", "fall")
 COLUMNS = ("delay", "transition")
 PG_TYPES = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}

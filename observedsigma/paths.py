@@ -14,6 +14,7 @@ from . import cells, decks, liberty, measure, models, rawfile, runner
 from .kit import Corner, Kit, KitError
 
 PATH_SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "path.tcl"
+SIGMA_SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "pocv_path.tcl"
 STA_TIMEOUT_S = 300
 TOP = "path_chain"
 EDGES = ("rise", "fall")
@@ -32,6 +33,8 @@ MIN_MAX_TOLERANCE = 1e-6
 DEFAULT_PATHS = None
 
 STA_LINE = re.compile(r"path (rise|fall) (max|min) (\S+)")
+SIGMA_STAGE_LINE = re.compile(r"stage (rise|fall) (\d+) sigma (\S+)")
+SIGMA_PATH_LINE = re.compile(r"path (rise|fall) arrival (\S+) sigma (\S+) quantile (\S+)")
 WHEN_TERM = re.compile(r"(!?)([A-Za-z_][A-Za-z0-9_]*)")
 
 
@@ -261,17 +264,61 @@ def parse_sta_output(text):
     return delays
 
 
-def run_sta(lib_path, netlist_path, cases, slew, load, sta="sta"):
+def parse_sigma_output(text, stages):
+    """Mean delay, sigma and stage sigmas of each input edge, from the lines of sta/pocv_path.tcl.
+
+    OpenSTA's arrival is the mean plus its POCV quantile times the sigma, so the mean
+    is taken back out of it.
+    """
+    found = {edge: {"stages": []} for edge in EDGES}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        stage_match = SIGMA_STAGE_LINE.fullmatch(line.strip())
+        path_match = SIGMA_PATH_LINE.fullmatch(line.strip())
+        try:
+            if stage_match:
+                edge, number, sigma = stage_match.groups()
+                found[edge]["stages"].append(float(sigma))
+            elif path_match:
+                edge, arrival, sigma, quantile = path_match.groups()
+                if "delay" in found[edge]:
+                    raise PathError(f"OpenSTA gave two input-{edge} paths")
+                found[edge]["arrival"], found[edge]["sigma"] = float(arrival), float(sigma)
+                found[edge]["quantile"] = float(quantile)
+                found[edge]["delay"] = found[edge]["arrival"] - found[edge]["quantile"] * found[edge]["sigma"]
+            else:
+                raise PathError(f"cannot read the OpenSTA line {line.strip()!r}")
+        except ValueError:
+            raise PathError(f"the OpenSTA line {line.strip()!r} holds a value that is not a number") from None
+    for edge, values in found.items():
+        if "delay" not in values:
+            raise PathError(f"OpenSTA gave no input-{edge} path")
+        if len(values["stages"]) != stages:
+            raise PathError(f"input {edge}: OpenSTA gave the sigma of {len(values['stages'])} of {stages} stages, "
+                            f"so the library lacks LVF sigma on the path")
+        unsigned = [number for number, sigma in enumerate(values["stages"], start=1) if sigma == 0]
+        if unsigned:
+            raise PathError(f"input {edge}: OpenSTA gives stage {unsigned[0]} a sigma of 0, so the library "
+                            f"lacks LVF sigma on the path")
+        numbers = [values["arrival"], values["delay"], values["sigma"], *values["stages"]]
+        if not all(math.isfinite(number) and number > 0 for number in numbers):
+            raise PathError(f"input {edge}: OpenSTA gave a delay or sigma that is not positive and finite")
+    return found
+
+
+def run_sta(lib_path, netlist_path, cases, slew, load, sta="sta", script=PATH_SCRIPT, parse=None):
+    parse = parse or parse_sta_output
     program = shutil.which(sta)
     if program is None:
         raise PathError(f"OpenSTA ('{sta}') is not on PATH")
-    if not PATH_SCRIPT.is_file():
-        raise PathError(f"the path script {PATH_SCRIPT} is missing")
+    if not script.is_file():
+        raise PathError(f"the path script {script} is missing")
     environment = dict(os.environ, LIBERTY_FILE=str(Path(lib_path).resolve()),
                        CHAIN_NETLIST=str(Path(netlist_path).resolve()), CHAIN_TOP=TOP,
                        CHAIN_SLEW=f"{slew:.9e}", CHAIN_LOAD=f"{load:.9e}",
                        CHAIN_CASES=" ".join(f"{port}={level}" for port, level in cases.items()))
-    command = [program, "-no_init", "-no_splash", "-exit", str(PATH_SCRIPT)]
+    command = [program, "-no_init", "-no_splash", "-exit", str(script)]
     try:
         result = subprocess.run(command, capture_output=True, text=True, env=environment,
                                 stdin=subprocess.DEVNULL, timeout=STA_TIMEOUT_S)
@@ -284,7 +331,7 @@ def run_sta(lib_path, netlist_path, cases, slew, load, sta="sta"):
         raise PathError(f"OpenSTA exited with {result.returncode} on {netlist_path}: "
                         f"{lines[-1] if lines else 'no output'}")
     try:
-        return parse_sta_output(output)
+        return parse(output)
     except PathError as error:
         raise PathError(f"{netlist_path}: {error}") from None
 
@@ -394,8 +441,39 @@ def misses(rows, limit_pct=LIMIT_PCT):
     return [row for row in rows if not abs(row["error_pct"]) <= limit_pct]
 
 
-def time_runs(library, runs, work_dir, workers=WORKERS, log=print):
-    """OpenSTA and ngspice delays of every run, {run name: {edge: (sta_s, spice_s)}}."""
+def shifted_netlists(pattern, infos):
+    """The cells' subcircuits from shifted netlists such as build/doe/node_+1_+1/netlists/{cell}.sp,
+    followed once by the device wrappers that every one of them carries."""
+    parts, wrappers = [], None
+    for name, info in infos.items():
+        path = Path(str(pattern).replace("{cell}", name))
+        try:
+            lines = cells.netlist_lines(path)
+            subckt = cells.subckt_lines(lines, name, path)
+        except cells.CellError as error:
+            raise PathError(str(error)) from None
+        if subckt[0].split()[2:] != info.ports:
+            raise PathError(f"{path}: {name} has ports {subckt[0].split()[2:]}, the kit's are {info.ports}")
+        devices = sum(1 for line in subckt if line.strip()[:1] in "Xx")
+        if devices != len(info.devices):
+            raise PathError(f"{path}: {name} has {devices} devices, the kit's netlist {len(info.devices)}")
+        start = lines.index(subckt[-1], lines.index(subckt[0]))
+        rest = "\n".join(lines[start + 1:]).strip()
+        if not rest:
+            raise PathError(f"{path} holds no device wrappers after {name}")
+        if wrappers is not None and rest != wrappers:
+            raise PathError(f"{path} carries other device wrappers than the other cells' netlists")
+        wrappers = rest
+        parts.append("\n".join(subckt))
+    return "\n\n".join(parts) + "\n\n" + wrappers + "\n"
+
+
+def time_runs(library, runs, work_dir, workers=WORKERS, log=print, netlist=None):
+    """OpenSTA and ngspice delays of every run, {run name: {edge: (sta_s, spice_s)}}.
+
+    netlist names shifted netlists by a pattern with {cell}; without it the cells are
+    simulated on the kit's netlists.
+    """
     work_dir = Path(work_dir)
     work_dir.mkdir(parents=True, exist_ok=True)
     names = [run.name for run in runs]
@@ -415,7 +493,10 @@ def time_runs(library, runs, work_dir, workers=WORKERS, log=print):
     # read the kit's netlists and check their pins against the library
     try:
         kit = Kit.find()
-        models_path, _ = models.write_header(kit, work_dir / "models", library.corner.process)
+        if netlist is None:
+            models_path, _ = models.write_header(kit, work_dir / "models", library.corner.process)
+        else:
+            models_path, _ = models.write_parameters(kit, work_dir / "models", library.corner.process)
         infos = {}
         for run in runs:
             for stage in run.chain.stages:
@@ -429,8 +510,11 @@ def time_runs(library, runs, work_dir, workers=WORKERS, log=print):
             raise PathError(f"{name}: the kit netlist has pins {info.inputs} to {info.outputs}, "
                             f"but {library.path} has {cell.inputs} to {cell.outputs}")
     netlist_path = work_dir / "cells.sp"
-    netlist_path.write_text("* path cells as in the kit netlist\n"
-                            + "\n".join(info.subckt for info in infos.values()) + "\n")
+    if netlist is None:
+        netlist_path.write_text("* path cells as in the kit netlist\n"
+                                + "\n".join(info.subckt for info in infos.values()) + "\n")
+    else:
+        netlist_path.write_text(f"* path cells from {netlist}\n" + shifted_netlists(netlist, infos))
 
     # time each run in OpenSTA, then build its deck
     sta_delays, deck_list = {}, []
@@ -461,7 +545,8 @@ def time_path(lib_path, stages, slew, load, work_dir):
     return time_runs(library, [run], work_dir, workers=1)[run.name]
 
 
-def check_paths(lib_path, work_dir, paths=DEFAULT_PATHS, slews=SLEWS, load=LOAD, workers=WORKERS, log=print):
+def check_paths(lib_path, work_dir, paths=DEFAULT_PATHS, slews=SLEWS, load=LOAD, workers=WORKERS, log=print,
+                netlist=None):
     """Time every chain at every slew, and raise PathError naming every edge past LIMIT_PCT."""
     library = read_library(lib_path)
     chains = default_paths(library) if paths is None else list(paths)
@@ -471,7 +556,7 @@ def check_paths(lib_path, work_dir, paths=DEFAULT_PATHS, slews=SLEWS, load=LOAD,
         log(f"paths: {chain.name}: " + ", ".join(stage.text() for stage in chain.stages))
     runs = [PathRun(f"{chain.name}__{slew * 1e12:g}ps", chain, float(slew), float(load))
             for chain in chains for slew in slews]
-    timed = time_runs(library, runs, work_dir, workers, log)
+    timed = time_runs(library, runs, work_dir, workers, log, netlist)
 
     # compare per edge
     rows = []
@@ -489,6 +574,20 @@ def check_paths(lib_path, work_dir, paths=DEFAULT_PATHS, slews=SLEWS, load=LOAD,
     return rows
 
 
+def path_sigma(lib_path, work_dir, chain=None, slew=SLEWS[-1], load=LOAD):
+    """OpenSTA's delay and sigma of one chain in its normal POCV mode, by input edge."""
+    library = read_library(lib_path)
+    chain = chain or default_paths(library)[0]
+    for position, stage in enumerate(chain.stages, start=1):
+        stage_arc(library, stage, position)
+    verilog = Path(work_dir) / "sigma" / f"{chain.name}.v"
+    verilog.parent.mkdir(parents=True, exist_ok=True)
+    cases = write_netlist(chain.stages, verilog)
+    found = run_sta(library.path, verilog, cases, slew, load, script=SIGMA_SCRIPT,
+                    parse=lambda text: parse_sigma_output(text, len(chain.stages)))
+    return chain, found
+
+
 def format_rows(rows):
     lines = [f"{'path':<12} {'slew ps':>8} {'edge':<5} {'sta ps':>9} {'spice ps':>9} {'error %':>8}"]
     for row in rows:
@@ -502,11 +601,29 @@ def main(argv=None):
                                      description="Compare OpenSTA path delays on a written library with ngspice.")
     parser.add_argument("lib", help="Liberty file to check")
     parser.add_argument("--work", help="folder for netlists, decks and logs (default: a temporary folder)")
+    parser.add_argument("--netlist", help="shifted netlists to simulate, such as "
+                                          "build/doe/node_+1_+1/netlists/{cell}.sp (default: the kit's)")
+    parser.add_argument("--sigma", action="store_true",
+                        help="print OpenSTA's path sigma from the LVF tables instead, without ngspice")
     arguments = parser.parse_args(argv)
 
     with tempfile.TemporaryDirectory(prefix="paths_") as scratch:
+        if arguments.sigma:
+            try:
+                chain, found = path_sigma(arguments.lib, arguments.work or scratch)
+            except PathError as error:
+                print(f"paths: {error}", file=sys.stderr)
+                return 1
+            print(f"paths: {chain.name}: " + ", ".join(stage.text() for stage in chain.stages)
+                  + f", {SLEWS[-1] * 1e12:g} ps input slew, {LOAD * 1e15:g} fF load, sta_pocv_mode normal")
+            for edge, values in found.items():
+                stages = ", ".join(f"{sigma * 1e12:.3f}" for sigma in values["stages"])
+                print(f"paths: input {edge}: mean delay {values['delay'] * 1e12:.2f} ps, sigma "
+                      f"{values['sigma'] * 1e12:.3f} ps (stages {stages} ps), arrival "
+                      f"{values['arrival'] * 1e12:.2f} ps at {values['quantile']:g} sigma")
+            return 0
         try:
-            rows = check_paths(arguments.lib, arguments.work or scratch)
+            rows = check_paths(arguments.lib, arguments.work or scratch, netlist=arguments.netlist)
         except PathError as error:
             if error.rows:
                 print(format_rows(error.rows))

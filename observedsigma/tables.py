@@ -7,6 +7,21 @@ from .stage import StageError
 EDGES = ("rise", "fall")
 DELAY_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
+# the specification's arc bound
+ARC_ERROR_PCT = 5.0
+ARC_ERROR_S = 2e-12
+
+
+def arc_bound(value):
+    """The arc bound at a table value: 5 % of it or 2 ps, whichever is larger."""
+    return max(ARC_ERROR_PCT / 100 * abs(value), ARC_ERROR_S)
+
+
+def table_name(column, out_edge):
+    """The Liberty table of a delay or transition column at an output edge."""
+    delay_name, slew_name = DELAY_TABLES[out_edge]
+    return {"delay": delay_name, "transition": slew_name}[column]
+
 
 def lookup(rows):
     """{(slew, load, input edge): row} of one arc's simulated points."""
@@ -64,7 +79,11 @@ def input_capacitance(rows, vdd, pin):
 
 
 def slowest_arc(arcs):
-    """A timing group without when whose every entry is the largest of the arcs' at that entry."""
+    """A timing group without when whose every entry is the largest of the arcs' at that entry.
+
+    Sigma tables take, at each entry, the sigma of the arc whose delay or transition
+    is the largest there, so that mean and sigma come from the same side state.
+    """
     if not arcs:
         raise StageError("no arcs to take the slowest of")
     first = arcs[0]
@@ -75,7 +94,18 @@ def slowest_arc(arcs):
         if not same:
             raise StageError(f"arc from {arc.related_pin} ({arc.when}) differs from the arc from "
                              f"{first.related_pin} ({first.when}) in pin, sense, indices or tables")
-    tables = {name: np.max([arc.tables[name] for arc in arcs], axis=0) for name in first.tables}
+    tables = {name: np.max([arc.tables[name] for arc in arcs], axis=0)
+              for name in first.tables if name in liberty.TABLES}
+
+    # an entry's sigma is that of the arc with the largest value there, the larger sigma on a tie
+    for name, sigma_name in liberty.SIGMA_TABLES.items():
+        if sigma_name in first.tables:
+            values = np.array([arc.tables[name] for arc in arcs])
+            sigmas = np.array([arc.tables[sigma_name] for arc in arcs])
+            tables[sigma_name] = np.max(np.where(values == values.max(axis=0), sigmas, -np.inf), axis=0)
+    unknown = sorted(set(first.tables) - set(tables))
+    if unknown:
+        raise StageError(f"no rule takes the slowest of {', '.join(unknown)}")
     return liberty.Arc(first.related_pin, first.timing_sense, "", "", first.index_1.copy(),
                        first.index_2.copy(), tables)
 

@@ -14,8 +14,7 @@ def test_description_and_table():
         assert (entry.run is None) == bool(entry.not_built), name
 
 
-@pytest.mark.parametrize("argv", [["fit"],
-                                  ["predict", "--at", "dl=0.4,dw=-0.7"], ["check", "--at", "dl=0.4,dw=-0.7"]])
+@pytest.mark.parametrize("argv", [["check", "--at", "dl=0.4,dw=-0.7"]])
 def test_stages_not_built_exit_2(argv, capsys):
     assert cli.main(argv) == 2
     message = capsys.readouterr().err
@@ -53,3 +52,25 @@ def test_doe_with_a_bad_grid_exits_1(tmp_path, capsys):
     message = capsys.readouterr().err
     print(message)
     assert status == 1 and "odd count" in message
+
+
+def test_fit_without_a_doe_exits_1(tmp_path, capsys):
+    status = cli.main(["fit", "--build", str(tmp_path / "build")])
+    message = capsys.readouterr().err
+    print(message)
+    assert status == 1 and "run `observedsigma doe` first" in message
+
+
+def test_predict_without_a_fit_exits_1(tmp_path, capsys):
+    status = cli.main(["predict", "--at", "dl=0.4,dw=-0.7", "--build", str(tmp_path / "build"),
+                       "--out", str(tmp_path / "lvf")])
+    message = capsys.readouterr().err
+    print(message)
+    assert status == 1 and "run `observedsigma fit` first" in message
+
+
+def test_predict_with_a_garbled_point_exits_1(tmp_path, capsys):
+    status = cli.main(["predict", "--at", "dl=0.4;dw=-0.7", "--build", str(tmp_path / "build")])
+    message = capsys.readouterr().err
+    print(message)
+    assert status == 1 and "--at must read as" in message

@@ -14,6 +14,7 @@ from observedsigma.tables import with_default_arcs
 
 NS = 1e-9
 PF = 1e-12
+NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SUPPLIES = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
 THRESHOLDS = (
     "input_threshold_pct_rise", "input_threshold_pct_fall",
@@ -233,7 +234,29 @@ def _inf_table():
     return table
 
 
+def _with_sigma(cell, scale=0.05):
+    tables = dict(cell.pins[-1].arcs[0].tables)
+    for name in NAMES:
+        tables[f"ocv_sigma_{name}"] = tables[name] * scale
+    return _with_arc(cell, tables=tables)
+
+
+def _sigma_with(name, table):
+    return _with_table(_with_sigma(_inverter()), name, table)
+
+
+def _zero_sigma():
+    table = _table(20e-12, 3, 4) * 0.05
+    table[2, 1] = 0.0
+    return table
+
+
 BAD_CELLS = {
+    "sigma without ocv_sigma_fall_transition": lambda: _sigma_with("ocv_sigma_fall_transition", None),
+    "sigma zero at one entry": lambda: _sigma_with("ocv_sigma_cell_rise", _zero_sigma()),
+    "sigma negative": lambda: _sigma_with("ocv_sigma_cell_fall", -_table(1e-12, 3, 4)),
+    "sigma nan": lambda: _sigma_with("ocv_sigma_rise_transition", _nan_table()),
+    "sigma of the wrong shape": lambda: _sigma_with("ocv_sigma_cell_rise", _table(1e-12, 3, 3)),
     "nan in cell_fall": lambda: _with_table(_inverter(), "cell_fall", _nan_table()),
     "inf in rise_transition": lambda: _with_table(_inverter(), "rise_transition", _inf_table()),
     "one row too many": lambda: _with_table(_inverter(), "cell_rise", _table(20e-12, 4, 4)),
@@ -440,3 +463,30 @@ def test_default_arcs_are_written_and_read(header, tmp_path):
     assert [(arc.related_pin, arc.when) for arc in read] == [("A", "B"), ("B", "A"), ("A", ""), ("B", "")]
     assert "sdf_cond" not in str(parse_liberty(path.read_text()).get_group("cell", "demo_nand2")
                                  .get_group("pin", "Y").get_groups("timing")[2])
+
+
+# LVF sigma
+
+def test_sigma_tables_round_trip(header, tmp_path):
+    path = tmp_path / "sigma.lib"
+    print(f"writing {path} with sigma on the inverter and reading it back with OpenSTA")
+    write_library(path, "demo", header, [_with_sigma(_inverter()), _nand()], comment="made-up sigma")
+    text = path.read_text()
+    assert text.startswith("/* made-up sigma */\n")
+    library = read_library(path)
+    arc = library.cells["demo_inv"].pin("Y").arcs[0]
+    for name in NAMES:
+        np.testing.assert_allclose(arc.tables[f"ocv_sigma_{name}"], _inverter().pins[-1].arcs[0].tables[name] * 0.05,
+                                   rtol=1e-9)
+    assert not any(name.startswith("ocv_") for name in library.cells["demo_nand2"].pin("Y").arcs[0].tables)
+    parsed = parse_liberty(text.split("*/", 1)[1])
+    timing = parsed.get_groups("cell")[0].get_groups("pin")[1].get_groups("timing")[0]
+    kinds = [group.group_name for group in timing.groups]
+    print(kinds)
+    assert kinds == list(NAMES) + [f"ocv_sigma_{name}" for name in NAMES]
+    assert all(str(group.get_attribute("sigma_type")) == "early_and_late" for group in timing.groups[4:])
+
+
+def test_comment_cannot_close_early(header, tmp_path):
+    with pytest.raises(LibertyError, match="cannot hold"):
+        write_library(tmp_path / "comment.lib", "demo", header, [_inverter()], comment="a */ b")

@@ -208,3 +208,116 @@ def test_read_library_leaves_out_default_arcs(small_library):
     library = paths.read_library(small_library)
     assert [(arc.input, arc.side) for arc in library.cells[NAND2].arcs] == [("A", {"B": 1}), ("B", {"A": 1})]
     assert [(arc.input, arc.side) for arc in library.cells[INV].arcs] == [("A", {})]
+
+
+# Paths on shifted netlists
+
+def shifted_copies(folder, dl=0.0, dw=0.0, cells=(INV, NAND2, BUF)):
+    from observedsigma import cells as cell_module, models
+    from observedsigma.kit import Kit
+    kit = Kit.find()
+    wrappers = models.shifted_wrappers(models.read_fet_models(kit), dl, dw)
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell in cells:
+        text = models.shifted_netlist(cell_module.read_subckt(kit, cell), cell, wrappers)
+        (folder / f"{cell}.sp").write_text(text)
+    return str(folder / "{cell}.sp")
+
+
+def test_zero_shift_netlists_time_like_the_kit(small_library, tmp_path):
+    pattern = shifted_copies(tmp_path / "netlists")
+    print(f"timing {', '.join(stage.text() for stage in THREE_STAGES)} on {pattern}")
+    rows = paths.check_paths(small_library, tmp_path / "work", paths=[Chain("three", THREE_STAGES)],
+                             slews=(SLEW,), netlist=pattern)
+    kit_rows = paths.check_paths(small_library, tmp_path / "kit", paths=[Chain("three", THREE_STAGES)],
+                                 slews=(SLEW,))
+    show(rows)
+    for shifted, plain in zip(rows, kit_rows):
+        assert shifted["spice"] == pytest.approx(plain["spice"], rel=1e-6)
+
+
+def test_shifted_netlists_move_the_path(small_library, tmp_path):
+    pattern = shifted_copies(tmp_path / "netlists", dl=0.1, dw=0.1)
+    rows = paths.check_paths(small_library, tmp_path / "work", paths=[Chain("three", THREE_STAGES)],
+                             slews=(SLEW,), netlist=pattern)
+    show(rows)
+    assert all(row["error_pct"] < -1.0 for row in rows)
+
+
+def test_shifted_netlists_with_other_wrappers_raise(small_library, tmp_path):
+    pattern = shifted_copies(tmp_path / "netlists")
+    shifted_copies(tmp_path / "netlists", dl=0.1, cells=(BUF,))
+    with pytest.raises(PathError, match="other device wrappers"):
+        paths.check_paths(small_library, tmp_path / "work", paths=[Chain("three", THREE_STAGES)],
+                          slews=(SLEW,), netlist=pattern)
+
+
+def test_missing_shifted_netlist_raises(small_library, tmp_path):
+    pattern = shifted_copies(tmp_path / "netlists", cells=(INV, NAND2))
+    with pytest.raises(PathError, match="does not exist"):
+        paths.check_paths(small_library, tmp_path / "work", paths=[Chain("three", THREE_STAGES)],
+                          slews=(SLEW,), netlist=pattern)
+
+
+# Path sigma in OpenSTA's normal POCV mode
+
+def with_sigma(source, target, rise_share=0.08, fall_share=0.05):
+    """A copy of a library whose sigma is a share of each table's size, unequal for rise and fall.
+
+    Some inv_1 delays are negative at slow slew and light load, hence the size.
+    """
+    from observedsigma import liberty
+    library = liberty.read_library(source)
+    shares = {"cell_rise": rise_share, "cell_fall": fall_share, "rise_transition": 0.03,
+              "fall_transition": 0.02}
+    for cell in library.cells.values():
+        for pin in cell.pins:
+            for arc in pin.arcs:
+                for name, share in shares.items():
+                    arc.tables[f"ocv_sigma_{name}"] = np.abs(arc.tables[name]) * share + 0.1e-12
+    return liberty.write_library(target, library.name, library.header, list(library.cells.values()))
+
+
+@pytest.mark.parametrize("edge, table", [("rise", "cell_fall"), ("fall", "cell_rise")])
+def test_one_stage_sigma_is_the_table_entry(small_library, tmp_path, edge, table):
+    from observedsigma import liberty
+    lib = with_sigma(small_library, tmp_path / "sigma.lib")
+    arc = liberty.read_library(lib).cells[INV].pin("Y").arcs[0]
+    slew, load = arc.index_1[2], arc.index_2[3]
+    chain, found = paths.path_sigma(lib, tmp_path / "work", Chain("one", [Stage(INV, "A", "Y", {})]), slew, load)
+    hand = arc.tables[f"ocv_sigma_{table}"][2, 3]
+    print(f"input {edge}: OpenSTA sigma {found[edge]['sigma'] * 1e12:.4f} ps, {table} sigma at "
+          f"{slew * 1e12:g} ps, {load * 1e15:g} fF {hand * 1e12:.4f} ps")
+    assert found[edge]["sigma"] == pytest.approx(hand, abs=1e-15)
+    assert found[edge]["delay"] == pytest.approx(arc.tables[table][2, 3], abs=2e-15)
+    assert found[edge]["arrival"] == pytest.approx(arc.tables[table][2, 3] + 3 * hand, abs=2e-15)
+
+
+def test_path_sigma_adds_stage_variances(small_library, tmp_path):
+    lib = with_sigma(small_library, tmp_path / "sigma.lib")
+    chain, found = paths.path_sigma(lib, tmp_path / "work", Chain("three", THREE_STAGES), SLEW, LOAD)
+    for edge, values in found.items():
+        print(f"input {edge}: sigma {values['sigma'] * 1e12:.4f} ps from stages "
+              f"{[round(sigma * 1e12, 4) for sigma in values['stages']]}")
+        assert len(values["stages"]) == 3
+        assert values["sigma"] == pytest.approx(np.sqrt(np.sum(np.square(values["stages"]))), rel=1e-6)
+        assert values["sigma"] < sum(values["stages"])
+
+
+def test_path_sigma_without_lvf_raises(small_library, tmp_path):
+    with pytest.raises(PathError, match="lacks LVF sigma"):
+        paths.path_sigma(small_library, tmp_path / "work", Chain("three", THREE_STAGES), SLEW, LOAD)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("stage rise 1 sigma 2e-12\npath rise arrival 1e-10 sigma 2e-12 quantile 3\n", "no input-fall path"),
+    ("stage rise 1 sigma 2e-12\npath rise arrival 1e-10 sigma 2e-12 quantile 3\n"
+     "path fall arrival 1e-10 sigma 0 quantile 3\nstage fall 1 sigma 2e-12\n", "not positive"),
+    ("stage rise 1 sigma 2e-12\npath rise arrival 1e-10 sigma 2e-12 quantile 3\n"
+     "path fall arrival 1e-10 sigma 2e-12 quantile 3\n", "sigma of 0 of 1 stages"),
+    ("stage rise 1 sigma x\n", "not a number"),
+    ("stage rise one sigma 2e-12\n", "cannot read"),
+])
+def test_garbled_sigma_output_raises(text, message):
+    with pytest.raises(PathError, match=message):
+        paths.parse_sigma_output(text, 1)

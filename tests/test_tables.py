@@ -75,6 +75,37 @@ def test_slowest_takes_the_larger_entry_of_either_state(order):
     assert slowest.tables["cell_rise"][2, 1] == first.tables["cell_rise"][2, 1]
 
 
+@pytest.mark.parametrize("order", ["first_then_second", "second_then_first"])
+def test_slowest_takes_the_sigma_of_the_slower_arc(order):
+    base = np.arange(9.0).reshape(3, 3) * 1e-12 + 50e-12
+    bump = np.zeros((3, 3))
+    bump[0, 0], bump[2, 1] = 7e-12, -4e-12
+    first, second = side_arc("B", base, 0.0), side_arc("!B", base, bump)
+
+    # the faster arc carries the larger sigma where it is faster, so a plain maximum would differ
+    for arc, sigma in ((first, 1.5e-12), (second, 0.9e-12)):
+        for name in NAMES:
+            arc.tables[f"ocv_sigma_{name}"] = np.full((3, 3), sigma)
+    arcs = [first, second] if order == "first_then_second" else [second, first]
+    slowest = tables.slowest_arc(arcs)
+    sigma = slowest.tables["ocv_sigma_cell_rise"]
+    print(order, sigma[0, 0], sigma[2, 1], sigma[1, 1])
+    assert sigma[0, 0] == 0.9e-12 and sigma[2, 1] == 1.5e-12
+
+    # equal delays take the larger sigma, in either order
+    assert sigma[1, 1] == 1.5e-12
+    assert sorted(slowest.tables) == sorted(list(NAMES) + [f"ocv_sigma_{name}" for name in NAMES])
+
+
+def test_slowest_refuses_a_table_without_a_rule():
+    base = np.full((3, 3), 50e-12)
+    first, second = side_arc("B", base, 0.0), side_arc("!B", base, 1e-12)
+    for arc in (first, second):
+        arc.tables["ocv_std_dev_cell_rise"] = base
+    with pytest.raises(StageError, match="no rule takes the slowest of ocv_std_dev_cell_rise"):
+        tables.slowest_arc([first, second])
+
+
 def test_slowest_refuses_arcs_that_differ():
     base = np.full((3, 3), 50e-12)
     other = side_arc("!B", base, 0.0)

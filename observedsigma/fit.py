@@ -1,0 +1,275 @@
+# Fit: response surface and node statistics
+import json
+import time
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from . import stage, tables
+from .interpolate import fit_surface, supported_terms
+from .stage import StageError
+
+ENTRY_KEYS = ("cell", "arc", "pin", "table", "slew", "load")
+CAPACITANCE_TABLES = ("rise_capacitance", "fall_capacitance")
+CAPACITANCE_ERROR_PCT = 2.0
+RESIDUAL_SHARE = 0.25
+STATS_KEYS = ("cell", "arc", "table", "slew", "load")
+OUTPUTS = ("surface.csv", "residuals.csv", "node_stats.csv", "fit.json")
+
+
+# Response surface
+
+def entry_bound(table, value):
+    """A quarter of the bound that an entry is checked to: the arc bound, or 2 % for capacitance."""
+    if table in CAPACITANCE_TABLES:
+        return RESIDUAL_SHARE * CAPACITANCE_ERROR_PCT / 100 * abs(value)
+    return RESIDUAL_SHARE * tables.arc_bound(value)
+
+
+# DoE node values
+
+def numbers(frame, column, path):
+    """A column as finite floats, naming the file and the first value that is not one."""
+    if column not in frame.columns:
+        raise StageError(f"{path.parent.name}: {path} has no {column} column")
+    values = pd.to_numeric(frame[column], errors="coerce").astype(float)
+    bad = ~np.isfinite(values.to_numpy())
+    if bad.any():
+        raise StageError(f"{path.parent.name}: {column} {frame[column].iloc[int(np.argmax(bad))]!r} in {path} "
+                         f"is not a finite number")
+    return values
+
+def node_entries(folder):
+    """Every table entry and input capacitance of one DoE node, one row each."""
+    paths = [folder / name for name in ("manifest.json", "points.csv", "capacitance.csv")]
+    for path in paths:
+        if not path.is_file():
+            raise StageError(f"{folder.name}: {path} is missing, so the node's run is not finished")
+    points = pd.read_csv(paths[1], keep_default_na=False)
+    capacitance = pd.read_csv(paths[2], keep_default_na=False)
+    rows = []
+    for column in ("delay", "transition"):
+        frame = pd.DataFrame({
+            "cell": points["cell"], "arc": points["arc"], "pin": points["input"],
+            "table": [tables.table_name(column, out) for out in points["out_edge"]],
+            "slew": numbers(points, "slew", paths[1]), "load": numbers(points, "load", paths[1]),
+            "value": numbers(points, column, paths[1])})
+        rows.append(frame)
+    for table in CAPACITANCE_TABLES:
+        rows.append(pd.DataFrame({"cell": capacitance["cell"], "arc": "", "pin": capacitance["pin"],
+                                  "table": table, "slew": 0.0, "load": 0.0,
+                                  "value": numbers(capacitance, table, paths[2])}))
+    frame = pd.concat(rows, ignore_index=True)
+    repeated = frame.duplicated(list(ENTRY_KEYS))
+    if repeated.any():
+        first = frame[repeated].iloc[0]
+        raise StageError(f"{folder.name}: {first['arc'] or first['pin']} {first['table']} at "
+                         f"{first['slew']:g} s, {first['load']:g} F appears twice")
+    return frame
+
+
+def node_matrix(doe_dir, nodes, cells):
+    """Entries (rows) by node (columns), refusing a node that lacks an entry or has a stranger."""
+    frames = {}
+    for node in nodes:
+        frame = node_entries(doe_dir / node)
+        frames[node] = frame[frame["cell"].isin(cells)].set_index(list(ENTRY_KEYS))["value"]
+    centre = frames.get("node_0_0")
+    if centre is None:
+        raise StageError(f"{doe_dir} has no centre node, node_0_0")
+    for node, values in frames.items():
+        missing = centre.index.difference(values.index)
+        if len(missing):
+            cell, arc, pin, table, slew, load = missing[0]
+            raise StageError(f"{node} lacks {len(missing)} entries that the centre node holds, the first "
+                             f"{arc or pin} {table} at {slew:g} s, {load:g} F")
+        extra = values.index.difference(centre.index)
+        if len(extra):
+            cell, arc, pin, table, slew, load = extra[0]
+            raise StageError(f"{node} holds {arc or pin} {table} at {slew:g} s, {load:g} F, "
+                             f"which the centre node lacks")
+    matrix = pd.concat({node: frames[node].reindex(centre.index) for node in nodes}, axis=1)
+    return matrix
+
+
+def node_levels(name):
+    """(dl, dw) in steps of a node folder name such as node_+1_-1."""
+    parts = name.split("_")
+    if len(parts) != 3 or parts[0] != "node":
+        raise StageError(f"{name} is not a node name")
+    try:
+        return int(parts[1]), int(parts[2])
+    except ValueError:
+        raise StageError(f"{name} is not a node name") from None
+
+
+def surface_frames(matrix, nodes):
+    """The surface of every entry, and its residual at every node."""
+    levels = [node_levels(node) for node in nodes]
+    terms, dropped = supported_terms(levels)
+    values = matrix[nodes].to_numpy(dtype=float).T
+    coefficients, residuals = fit_surface(levels, values, terms)
+
+    surface = matrix.index.to_frame(index=False)
+    for number, term in enumerate(terms):
+        surface[f"c_{term}"] = coefficients[number]
+    surface["dropped"] = " ".join(sorted(dropped))
+
+    rows = []
+    keys = matrix.index.to_frame(index=False)
+    for number, node in enumerate(nodes):
+        frame = keys.copy()
+        frame["node"], frame["dl"], frame["dw"] = node, levels[number][0], levels[number][1]
+        frame["value"] = values[number]
+        frame["residual"] = residuals[number]
+        frame["bound"] = [entry_bound(table, value) for table, value in zip(frame["table"], frame["value"])]
+        rows.append(frame)
+    residual_frame = pd.concat(rows, ignore_index=True)
+    residual_frame["over"] = residual_frame["residual"].abs() > residual_frame["bound"]
+    return surface, residual_frame, terms, dropped
+
+
+# Node statistics
+
+def node_statistics(mc_dir, doe_nodes, nominal_indices):
+    """Statistics of every Monte Carlo node, refusing a node that is unfinished or differs.
+
+    Every node must have finished, hold every entry of its statistical grid for the
+    same cells and arcs, and share the seed, sample count and statistical grid that
+    the build's first run fixed, because the paired comparison of sigma needs them.
+    """
+    mc_dir = Path(mc_dir)
+    folders = sorted(folder for folder in mc_dir.glob("node_*") if folder.is_dir())
+    if not folders:
+        return pd.DataFrame(), {}
+    record_path = mc_dir / "mc.json"
+    if not record_path.is_file():
+        raise StageError(f"{record_path} is missing, so the seed and count of {mc_dir} are not known")
+    record = json.loads(record_path.read_text())
+
+    frames, settings = [], {}
+    for folder in folders:
+        node = folder.name
+        paths = {name: folder / name for name in ("manifest.json", "summary.json", "stats.csv")}
+        for path in paths.values():
+            if not path.is_file():
+                raise StageError(f"{node} is refused: {path} is missing, so its Monte Carlo run is not finished")
+        if node not in doe_nodes:
+            raise StageError(f"{node} is refused: it is not a characterised node of the DoE")
+        manifest = json.loads(paths["manifest.json"].read_text())
+        for key in ("seed", "samples"):
+            if manifest.get(key) != record.get(key):
+                raise StageError(f"{node} is refused: its {key} is {manifest.get(key)}, but the build's Monte "
+                                 f"Carlo runs use {record.get(key)} ({record_path}), and nodes must share seeds "
+                                 f"and counts for the paired comparison of sigma")
+        settings[node] = {"stat_grid": manifest.get("stat_grid"), "cells": manifest.get("cells")}
+        frame = pd.read_csv(paths["stats.csv"], keep_default_na=False)
+        short = frame[frame["n"] != record["samples"]]
+        if len(short):
+            first = short.iloc[0]
+            raise StageError(f"{node} is refused: {first['arc']} {first['table']} at {first['slew']:g} s, "
+                             f"{first['load']:g} F has {first['n']} of {record['samples']} samples")
+        arcs = sorted(frame["arc"].unique())
+        unknown = [arc for arc in arcs if arc not in nominal_indices]
+        if unknown:
+            raise StageError(f"{node} is refused: the nominal build has no arc {unknown[0]}")
+        made_on = stage.digest(json.dumps({arc: nominal_indices[arc] for arc in arcs}, sort_keys=True))
+        if manifest.get("indices") != made_on:
+            raise StageError(f"{node} is refused: its runs were made on other table indices than the nominal "
+                             f"build's")
+        frame.insert(0, "node", node)
+        frame.insert(1, "dl", node_levels(node)[0])
+        frame.insert(2, "dw", node_levels(node)[1])
+        frames.append(frame)
+
+    # every node must hold the same cells, grid and entries
+    first = folders[0].name
+    keys = {frame["node"].iloc[0]: set(map(tuple, frame[list(STATS_KEYS)].to_numpy().tolist())) for frame in frames}
+    every = set().union(*keys.values())
+    for node in keys:
+        if settings[node] != settings[first]:
+            raise StageError(f"{node} is refused: its cells or statistical grid ({settings[node]}) differ from "
+                             f"{first}'s ({settings[first]})")
+        missing = every - keys[node]
+        if missing:
+            cell, arc, table, slew, load = sorted(missing)[0]
+            holder = next(other for other in keys if (cell, arc, table, slew, load) in keys[other])
+            raise StageError(f"{node} is refused: it lacks {len(missing)} entries, the first {arc} {table} at "
+                             f"{slew:g} s, {load:g} F, which {holder} holds")
+    table = pd.concat(frames, ignore_index=True)
+    table["seed"], table["samples"] = record["seed"], record["samples"]
+    return table, {"seed": record["seed"], "samples": record["samples"], "nodes": sorted(keys),
+                   **settings[first]}
+
+
+# Stage
+
+def nominal_library(build_dir, lib_name):
+    return Path(build_dir) / "lib" / "nominal" / f"observedsigma__{lib_name}.lib"
+
+
+def run_stage(build_dir="build", log=print):
+    started = time.time()
+    build_dir = Path(build_dir)
+    doe_dir, out_dir = build_dir / "doe", build_dir / "fit"
+    summary_path = doe_dir / "doe.json"
+    if not summary_path.is_file():
+        raise StageError(f"{summary_path} is missing; run `observedsigma doe` first")
+    doe = json.loads(summary_path.read_text())
+    nominal_manifest, indices, _ = stage.read_nominal(build_dir)
+    if nominal_manifest["lib"] != doe["lib"] or not set(doe["cells"]) <= set(nominal_manifest["cells"]):
+        raise StageError(f"{summary_path} was made for other cells or another corner than {build_dir / 'nominal'}")
+    library = nominal_library(build_dir, doe["lib"])
+    if not library.is_file():
+        raise StageError(f"{library} is missing; run `observedsigma nominal` first")
+    for node, reasons in doe.get("refused", {}).items():
+        log(f"fit: {node} is refused by the DoE and left out: {reasons[0]}")
+
+    # nodes of the DoE, checked against the DoE's own record
+    nodes = list(doe["nodes"])
+    for node in nodes:
+        manifest_path = doe_dir / node / "manifest.json"
+        if not manifest_path.is_file():
+            raise StageError(f"{node} is missing: {manifest_path} does not exist, so the DoE run is not finished")
+        manifest = json.loads(manifest_path.read_text())
+        if node != "node_0_0" and (manifest.get("cells") != doe["cells"] or manifest.get("lib") != doe["lib"]):
+            raise StageError(f"{node} was run for other cells or another corner than {summary_path} names")
+
+    # response surface
+    matrix = node_matrix(doe_dir, nodes, doe["cells"])
+    surface, residuals, terms, dropped = surface_frames(matrix, nodes)
+    for term, reason in dropped.items():
+        log(f"fit: the term {term} is dropped, because {reason}")
+    over = residuals[residuals["over"]]
+    out_dir.mkdir(parents=True, exist_ok=True)
+    for name in OUTPUTS:
+        (out_dir / name).unlink(missing_ok=True)
+    surface.to_csv(out_dir / "surface.csv", index=False)
+    residuals.to_csv(out_dir / "residuals.csv", index=False)
+    over.to_csv(out_dir / "residuals_over.csv", index=False)
+    log(f"fit: {len(surface)} entries on {len(nodes)} nodes with the terms {', '.join(terms)}; "
+        f"{len(over)} residuals of {len(residuals)} lie over a quarter of the bound (residuals_over.csv)")
+    for row in over.reindex(over["residual"].abs().sort_values(ascending=False).index).head(10).itertuples():
+        log(f"fit: residual {row.residual:+.4g} against {row.bound:.4g} at {row.node}: {row.arc or row.pin} "
+            f"{row.table} at {row.slew:g} s, {row.load:g} F")
+
+    # node statistics
+    statistics, record = node_statistics(build_dir / "mc", set(nodes), indices)
+    statistics.to_csv(out_dir / "node_stats.csv", index=False)
+    if record:
+        log(f"fit: statistics of {len(record['nodes'])} nodes ({', '.join(record['nodes'])}), seed {record['seed']}, "
+            f"{record['samples']} samples")
+    else:
+        log(f"fit: {build_dir / 'mc'} holds no Monte Carlo node, so predict can write NLDM tables only")
+
+    summary = {
+        "lib": doe["lib"], "cells": doe["cells"], "dl_step": doe["dl_step"], "dw_step": doe["dw_step"],
+        "levels": doe["levels"], "nodes": nodes, "refused": doe.get("refused", {}),
+        "terms": terms, "dropped": dropped, "entries": len(surface),
+        "residuals_over": int(len(over)), "statistics": record,
+        "nominal_library": str(library), "nominal_library_digest": stage.digest(library.read_bytes()),
+        "seconds": round(time.time() - started, 1),
+    }
+    (out_dir / "fit.json").write_text(json.dumps(summary, indent=1) + "\n")
+    return summary

@@ -1,0 +1,217 @@
+# Predict: Liberty with LVF sigma at a point of process space
+import json
+import re
+import time
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from . import liberty, stage, tables
+from .cells import LIBRARY, CellArc
+from .interpolate import design_matrix, node_name, node_weights, parse_point, point_tag, spread
+from .stage import StageError
+
+MODES = ("lvf", "nldm")
+SIGMA_KEYS = ("cell", "arc", "table", "slew", "load")
+INDEX_MATCH = 1e-9
+
+
+# Surface and statistics at the point
+
+def surface_at(surface, terms, dl, dw):
+    """Every entry of the surface evaluated at the point, in a value column."""
+    row = design_matrix([[dl, dw]], terms)[0]
+    coefficients = surface[[f"c_{term}" for term in terms]].to_numpy(dtype=float)
+    frame = surface[["cell", "arc", "pin", "table", "slew", "load"]].copy()
+    frame["value"] = coefficients @ row
+    return frame
+
+
+def sigma_at(statistics, weights):
+    """Sigma of every statistical entry at the point, bilinear over the enclosing nodes."""
+    parts = []
+    for (dl_level, dw_level), weight in weights.items():
+        node = statistics[(statistics["dl"] == dl_level) & (statistics["dw"] == dw_level)]
+        if node.empty:
+            raise StageError(f"{node_name((dl_level, dw_level))} has no Monte Carlo statistics")
+        parts.append(node.set_index(list(SIGMA_KEYS))["sigma"].astype(float) * weight)
+    combined = pd.concat(parts, axis=1)
+    if combined.isna().any().any():
+        raise StageError("the enclosing nodes do not hold the same statistical entries")
+    return combined.sum(axis=1)
+
+
+def grid_tables(frame, column):
+    """{(cell, arc, ..., table): (slews, loads, table)} of a frame with slew and load columns."""
+    keys = [key for key in frame.columns if key not in ("slew", "load", column)]
+    found = {}
+    for key, group in frame.groupby(keys, sort=False):
+        pivot = group.pivot(index="slew", columns="load", values=column).sort_index().sort_index(axis=1)
+        if pivot.isna().any().any():
+            raise StageError(f"{' '.join(str(part) for part in key if part)} is not a full grid of slew and load")
+        found[key] = (pivot.index.to_numpy(dtype=float), pivot.columns.to_numpy(dtype=float),
+                      pivot.to_numpy(dtype=float))
+    return found
+
+
+# Library
+
+def side_of(when, where):
+    """The side levels of a when such as "!B&C", in its own order."""
+    side = []
+    for term in when.split("&"):
+        match = re.fullmatch(r"\s*(!?)([A-Za-z_][A-Za-z0-9_]*)\s*", term)
+        if not match:
+            raise StageError(f"{where}: when {when!r} is not a product of pins")
+        side.append((match.group(2), 0 if match.group(1) else 1))
+    return tuple(side)
+
+
+def on_grid(found, arc, what):
+    """The table of a (slews, loads, table) entry, once its indices match the arc's."""
+    slews, loads, table = found
+    for ours, theirs, axis in ((slews, arc.index_1, "slew"), (loads, arc.index_2, "load")):
+        if len(ours) != len(theirs) or not np.allclose(ours, theirs, rtol=INDEX_MATCH, atol=0):
+            raise StageError(f"{what}: the {axis} indices of the fit differ from the nominal library's")
+    return table
+
+
+def predicted_cells(nominal, cells, values, capacitances, sigmas):
+    """Liberty cells with the nominal library's structure and the predicted tables.
+
+    values maps (cell, arc, table) to (slews, loads, table) at the point, capacitances
+    maps (cell, pin, table) to a value and sigmas (cell, arc, table) to (slews, loads,
+    sigma), empty for NLDM tables alone. The default arcs are built again from the
+    predicted arcs.
+    """
+    written = []
+    for name in cells:
+        if name not in nominal.cells:
+            raise StageError(f"the nominal library {nominal.path} has no cell {name}")
+        cell = nominal.cells[name]
+        short = name.removeprefix(f"{LIBRARY}__")
+        pins = []
+        for pin in cell.pins:
+            if pin.direction == "input":
+                rise = capacitances.get((name, pin.name, "rise_capacitance"))
+                fall = capacitances.get((name, pin.name, "fall_capacitance"))
+                if rise is None or fall is None:
+                    raise StageError(f"the surface has no input capacitance of {short} {pin.name}")
+                pins.append(liberty.Pin(pin.name, "input", capacitance=max(rise, fall),
+                                        rise_capacitance=rise, fall_capacitance=fall))
+                continue
+
+            # conditional and single arcs from the surface, default arcs built again
+            conditional = {(arc.related_pin, arc.timing_sense) for arc in pin.arcs if arc.when}
+            arcs = []
+            for arc in pin.arcs:
+                if not arc.when and (arc.related_pin, arc.timing_sense) in conditional:
+                    continue
+                side = side_of(arc.when, f"{short} {arc.related_pin} to {pin.name}") if arc.when else ()
+                arc_name = CellArc(name, arc.related_pin, pin.name, side, arc.timing_sense).name
+                arc_tables = {}
+                for table in liberty.TABLES:
+                    if (name, arc_name, table) not in values:
+                        raise StageError(f"the surface has no {table} of {arc_name}")
+                    arc_tables[table] = on_grid(values[(name, arc_name, table)], arc, f"{arc_name} {table}")
+                    if sigmas:
+                        if (name, arc_name, table) not in sigmas:
+                            raise StageError(f"the node statistics have no {table} of {arc_name}")
+                        arc_tables[liberty.SIGMA_TABLES[table]] = on_grid(sigmas[(name, arc_name, table)], arc,
+                                                                          f"{arc_name} sigma of {table}")
+                arcs.append(liberty.Arc(arc.related_pin, arc.timing_sense, arc.when, arc.sdf_cond,
+                                        arc.index_1.copy(), arc.index_2.copy(), arc_tables))
+            pins.append(liberty.Pin(pin.name, "output", function=pin.function,
+                                    max_capacitance=pin.max_capacitance, arcs=tables.with_default_arcs(arcs)))
+        written.append(liberty.Cell(name, cell.area, pins, dict(cell.supplies)))
+    return written
+
+
+# Stage
+
+def read_fit(build_dir):
+    fit_dir = Path(build_dir) / "fit"
+    paths = {name: fit_dir / name for name in ("fit.json", "surface.csv", "node_stats.csv")}
+    for path in paths.values():
+        if not path.is_file():
+            raise StageError(f"{path} is missing; run `observedsigma fit` first")
+    fit = json.loads(paths["fit.json"].read_text())
+    surface = pd.read_csv(paths["surface.csv"], keep_default_na=False)
+    try:
+        statistics = pd.read_csv(paths["node_stats.csv"], keep_default_na=False)
+    except pd.errors.EmptyDataError:
+        statistics = pd.DataFrame()
+    return fit, surface, statistics
+
+
+def enclosing_nodes(fit, dl, dw, mode):
+    """Weights of the nodes that enclose the point, refusing a point that they cannot serve."""
+    weights = node_weights(fit["levels"]["dl"], fit["levels"]["dw"], dl, dw)
+    absent = [node_name(levels) for levels in weights if node_name(levels) not in fit["nodes"]]
+    if absent:
+        raise StageError(f"dl={dl:g}, dw={dw:g} is refused: of its enclosing nodes, {', '.join(absent)} "
+                         f"{'is not a characterised node' if len(absent) == 1 else 'are not characterised nodes'} "
+                         f"of the DoE")
+    sampled = (fit.get("statistics") or {}).get("nodes", [])
+    unsampled = [node_name(levels) for levels in weights if node_name(levels) not in sampled]
+    if mode == "lvf" and unsampled:
+        raise StageError(f"dl={dl:g}, dw={dw:g} is refused: of its enclosing nodes, {', '.join(unsampled)} "
+                         f"{'has' if len(unsampled) == 1 else 'have'} no Monte Carlo statistics; give --tables "
+                         f"nldm for delay, transition and capacitance alone")
+    return weights
+
+
+def run_stage(point_text, out_dir="build/lvf", build_dir="build", mode="lvf", log=print):
+    started = time.time()
+    if mode not in MODES:
+        raise StageError(f"--tables must be one of {', '.join(MODES)}, not {mode!r}")
+    dl, dw = parse_point(point_text)
+    out_dir = Path(out_dir)
+    fit, surface, statistics = read_fit(build_dir)
+    library_path = Path(fit["nominal_library"])
+    if not library_path.is_file() or stage.digest(library_path.read_bytes()) != fit["nominal_library_digest"]:
+        raise StageError(f"{library_path} is not the nominal library that the fit was made with; "
+                         f"run `observedsigma fit` again")
+    nominal = liberty.read_library(library_path)
+    weights = enclosing_nodes(fit, dl, dw, mode)
+    for levels, weight in sorted(weights.items()):
+        log(f"predict: {node_name(levels)} takes weight {weight:.4f}")
+
+    # surface at the point
+    frame = surface_at(surface, fit["terms"], dl, dw)
+    capacitances = {(row.cell, row.pin, row.table): float(row.value)
+                    for row in frame[frame["arc"] == ""].itertuples()}
+    values = grid_tables(frame[frame["arc"] != ""].drop(columns="pin"), "value")
+
+    # sigma at the point, spread over each table
+    sigmas = {}
+    if mode == "lvf":
+        at_point = sigma_at(statistics, weights).rename("sigma").reset_index()
+        for key, (stat_slews, stat_loads, sigma) in grid_tables(at_point, "sigma").items():
+            if key not in values:
+                raise StageError(f"the node statistics hold {key[1]} {key[2]}, which the surface lacks")
+            slews, loads, _ = values[key]
+            sigmas[key] = (slews, loads, spread(stat_slews, stat_loads, sigma, slews, loads))
+
+    # the library, read back by OpenSTA
+    lib_name = f"observedsigma__{fit['lib']}__{point_tag(dl, dw)}"
+    cells = predicted_cells(nominal, fit["cells"], values, capacitances, sigmas)
+    shift = (f"dl = {dl:g}, dw = {dw:g} steps ({dl * fit['dl_step'] * 100:+.4g} % length, "
+             f"{dw * fit['dw_step'] * 100:+.4g} % width)")
+    nodes = ", ".join(node_name(levels) for levels in sorted(weights))
+    if mode == "lvf":
+        comment = (f"observedsigma predict at {shift}: delay, transition and capacitance from the response "
+                   f"surface, LVF sigma interpolated from the Monte Carlo nodes {nodes}")
+    else:
+        comment = (f"observedsigma predict at {shift}: delay, transition and capacitance tables alone, "
+                   f"without LVF sigma (--tables nldm)")
+    lib_path = out_dir / f"{lib_name}.lib"
+    lib_path.unlink(missing_ok=True)
+    liberty.write_library(lib_path, lib_name, nominal.header, cells, comment)
+    summary = {"point": [dl, dw], "shift": [dl * fit["dl_step"], dw * fit["dw_step"]], "mode": mode,
+               "weights": {node_name(levels): weight for levels, weight in sorted(weights.items())},
+               "cells": fit["cells"], "library": str(lib_path), "seconds": round(time.time() - started, 1)}
+    lib_path.with_suffix(".json").write_text(json.dumps(summary, indent=1) + "\n")
+    log(f"predict: wrote {lib_path} ({mode}) in {summary['seconds']} s")
+    return lib_path

@@ -1,0 +1,398 @@
+# Fit and predict on a small made-up build
+import json
+import shutil
+
+import numpy as np
+import pandas as pd
+import pytest
+from liberty.parser import parse_liberty
+
+from observedsigma import fit, interpolate, liberty, predict, stage
+from observedsigma.kit import Kit, KitLiberty
+from observedsigma.stage import StageError
+
+LIB = "tt_025C_1v80"
+INV = "sky130_fd_sc_hd__inv_1"
+NAND = "sky130_fd_sc_hd__nand2_1"
+SUPPLIES = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
+SLEWS = [1e-11, 1e-10, 1.5e-9]
+LOADS = [5e-16, 1e-14, 1e-13]
+STAT_SLEWS, STAT_LOADS = [SLEWS[0], SLEWS[-1]], [LOADS[0], LOADS[-1]]
+DL_LEVELS, DW_LEVELS = (0, 1, 2), (-1, 0, 1)
+NODES = [(dl, dw) for dl in DL_LEVELS for dw in DW_LEVELS]
+MC_NODES = [(0, -1), (0, 0), (1, -1), (1, 0)]
+
+# arcs: name, cell, input, output, sense, when
+ARCS = [
+    ("inv_1__A__Y", INV, "A", "Y", "negative_unate", ""),
+    ("nand2_1__A__Y__B_1", NAND, "A", "Y", "negative_unate", "B"),
+    ("nand2_1__B__Y__A_1", NAND, "B", "Y", "negative_unate", "A"),
+]
+PINS = {INV: ["A"], NAND: ["A", "B"]}
+
+
+def entry_value(number, column, out_edge, slew, load, dl, dw):
+    """A quadratic in (dl, dw) whose coefficients differ by entry."""
+    base = (20e-12 + 0.3 * slew + 4e3 * load) * (1 + 0.1 * number) * (1.1 if column == "transition" else 1.0)
+    base *= 1.07 if out_edge == "rise" else 1.0
+    return base * (1 + 0.08 * dl - 0.05 * dw + 0.01 * dl * dl + 0.006 * dl * dw + 0.004 * dw * dw)
+
+
+def capacitance_value(cell, pin, table, dl, dw):
+    base = {"A": 2.1e-15, "B": 2.3e-15}[pin] * (1.2 if cell == NAND else 1.0) * (1.05 if table == "rise" else 1)
+    return base * (1 + 0.1 * dl) * (1 + 0.1 * dw)
+
+
+def sigma_value(number, table, slew, load, dl, dw):
+    """Node sigma, different at every node, entry and table."""
+    return (1e-12 + 0.01 * slew + 30 * load) * (1 + 0.05 * number + 0.02 * len(table)) \
+        * (1 + 0.06 * dl - 0.04 * dw + 0.003 * dl * dw)
+
+
+def write_doe_node(folder, dl, dw):
+    rows, capacitance = [], []
+    for number, (arc, cell, pin, output, sense, when) in enumerate(ARCS):
+        for slew in SLEWS:
+            for load in LOADS:
+                for edge, out in (("rise", "fall"), ("fall", "rise")):
+                    rows.append({"cell": cell, "arc": arc, "input": pin, "output": output, "sense": sense,
+                                 "when": when, "slew": slew, "load": load, "edge": edge, "out_edge": out,
+                                 "delay": entry_value(number, "delay", out, slew, load, dl, dw),
+                                 "transition": entry_value(number, "transition", out, slew, load, dl, dw),
+                                 "charge": 1e-15})
+    for cell, pins in PINS.items():
+        for pin in pins:
+            capacitance.append({"cell": cell, "pin": pin,
+                                "rise_capacitance": capacitance_value(cell, pin, "rise", dl, dw),
+                                "fall_capacitance": capacitance_value(cell, pin, "fall", dl, dw)})
+    folder.mkdir(parents=True, exist_ok=True)
+    pd.DataFrame(rows).to_csv(folder / "points.csv", index=False)
+    pd.DataFrame(capacitance).to_csv(folder / "capacitance.csv", index=False)
+    manifest = {"stage": "doe", "node": [dl, dw], "cells": [INV, NAND], "lib": LIB}
+    (folder / "manifest.json").write_text(json.dumps(manifest))
+
+
+def indices():
+    return {arc[0]: (SLEWS, LOADS) for arc in ARCS}
+
+
+def write_mc_node(folder, dl, dw, seed=11, samples=200):
+    rows = []
+    for number, (arc, cell, *_rest) in enumerate(ARCS):
+        for table, edge in (("cell_fall", "rise"), ("fall_transition", "rise"), ("cell_rise", "fall"),
+                            ("rise_transition", "fall")):
+            for slew in STAT_SLEWS:
+                for load in STAT_LOADS:
+                    rows.append({"cell": cell, "arc": arc, "table": table, "slew": slew, "load": load,
+                                 "input_edge": edge, "n": samples, "mean": 1e-11,
+                                 "sigma": sigma_value(number, table, slew, load, dl, dw), "sigma_error": 1e-13,
+                                 "kurtosis": 0.1, "skewness": 0.05, "skewness_error": 0.17,
+                                 "rise_fall_correlation": -0.1})
+    folder.mkdir(parents=True, exist_ok=True)
+    pd.DataFrame(rows).to_csv(folder / "stats.csv", index=False)
+    made_on = stage.digest(json.dumps(indices(), sort_keys=True))
+    manifest = {"stage": "mc", "seed": seed, "samples": samples, "stat_grid": "2x2", "cells": [INV, NAND],
+                "indices": made_on}
+    (folder / "manifest.json").write_text(json.dumps(manifest))
+    (folder / "summary.json").write_text(json.dumps({"seed": seed, "samples": samples}))
+
+
+def nominal_cells():
+    cells = []
+    for cell, pins in PINS.items():
+        arcs = []
+        for arc, arc_cell, pin, output, sense, when in ARCS:
+            if arc_cell != cell:
+                continue
+            tables = {name: np.full((3, 3), 1e-11) for name in liberty.TABLES}
+            arcs.append(liberty.Arc(pin, sense, when, f"{when} == 1'b1" if when else "", np.array(SLEWS),
+                                    np.array(LOADS), tables))
+        from observedsigma.tables import with_default_arcs
+        output = liberty.Pin("Y", "output", function="!A" if cell == INV else "(!A) | (!B)",
+                             max_capacitance=LOADS[-1], arcs=with_default_arcs(arcs))
+        inputs = [liberty.Pin(pin, "input", capacitance=2e-15, rise_capacitance=2e-15, fall_capacitance=2e-15)
+                  for pin in pins]
+        cells.append(liberty.Cell(cell, 3.75, inputs + [output], dict(SUPPLIES)))
+    return cells
+
+
+@pytest.fixture(scope="module")
+def header():
+    return KitLiberty(Kit.find(), LIB, [INV]).header
+
+
+@pytest.fixture(scope="module")
+def made_build(tmp_path_factory, header):
+    """A build with a nominal run, a 3 x 3 DoE and Monte Carlo at four nodes."""
+    build = tmp_path_factory.mktemp("fit_build") / "build"
+    print(f"\nwriting a made-up build in {build}")
+    nominal = build / "nominal"
+    nominal.mkdir(parents=True)
+    (nominal / "manifest.json").write_text(json.dumps({"stage": "nominal", "lib": LIB, "cells": [INV, NAND]}))
+    (nominal / "indices.json").write_text(json.dumps(indices()))
+    pd.DataFrame([{"cell": INV, "arc": ARCS[0][0]}]).to_csv(nominal / "points.csv", index=False)
+    liberty.write_library(build / "lib" / "nominal" / f"observedsigma__{LIB}.lib", f"observedsigma__{LIB}",
+                          header, nominal_cells())
+    for dl, dw in NODES:
+        write_doe_node(build / "doe" / predict.node_name((dl, dw)), dl, dw)
+    summary = {"dl_step": 0.1, "dw_step": 0.1, "levels": {"dl": list(DL_LEVELS), "dw": list(DW_LEVELS)},
+               "cells": [INV, NAND], "lib": LIB, "nodes": [predict.node_name(node) for node in NODES],
+               "refused": {}}
+    (build / "doe" / "doe.json").write_text(json.dumps(summary))
+    (build / "mc").mkdir()
+    (build / "mc" / "mc.json").write_text(json.dumps({"seed": 11, "samples": 200}))
+    for dl, dw in MC_NODES:
+        write_mc_node(build / "mc" / predict.node_name((dl, dw)), dl, dw)
+    return build
+
+
+def copy_build(made_build, tmp_path):
+    build = tmp_path / "build"
+    shutil.copytree(made_build, build)
+    return build
+
+
+@pytest.fixture(scope="module")
+def fitted(made_build):
+    summary = fit.run_stage(made_build)
+    print(f"fit: {summary['entries']} entries, terms {summary['terms']}")
+    return made_build
+
+
+# fit
+
+def test_fit_recovers_every_entry_exactly(fitted):
+    surface = pd.read_csv(fitted / "fit" / "surface.csv", keep_default_na=False)
+    residuals = pd.read_csv(fitted / "fit" / "residuals.csv", keep_default_na=False)
+    assert len(surface) == len(ARCS) * 4 * len(SLEWS) * len(LOADS) + 2 * 3
+    assert (residuals["residual"].abs() / residuals["value"].abs()).max() < 1e-9 and not residuals["over"].any()
+    row = surface[(surface["arc"] == ARCS[1][0]) & (surface["table"] == "cell_rise")
+                  & (surface["slew"] == SLEWS[1]) & (surface["load"] == LOADS[2])].iloc[0]
+    base = entry_value(1, "delay", "rise", SLEWS[1], LOADS[2], 0, 0)
+    for term, share in {"1": 1, "dl": 0.08, "dw": -0.05, "dl2": 0.01, "dl_dw": 0.006, "dw2": 0.004}.items():
+        assert row[f"c_{term}"] == pytest.approx(base * share, rel=1e-9, abs=1e-22)
+
+
+def test_fit_gathers_node_statistics(fitted):
+    statistics = pd.read_csv(fitted / "fit" / "node_stats.csv", keep_default_na=False)
+    summary = json.loads((fitted / "fit" / "fit.json").read_text())
+    assert sorted(statistics["node"].unique()) == sorted(predict.node_name(node) for node in MC_NODES)
+    assert summary["statistics"]["seed"] == 11 and summary["statistics"]["samples"] == 200
+    assert set(statistics.columns) >= {"mean", "sigma", "sigma_error", "skewness", "skewness_error",
+                                       "rise_fall_correlation"}
+
+
+def test_refused_node_is_named_and_left_out(made_build, tmp_path):
+    build = copy_build(made_build, tmp_path)
+    summary_path = build / "doe" / "doe.json"
+    summary = json.loads(summary_path.read_text())
+    summary["nodes"].remove("node_+2_+1")
+    summary["refused"] = {"node_+2_+1": ["a made-up reason"]}
+    summary_path.write_text(json.dumps(summary))
+    lines = []
+    result = fit.run_stage(build, log=lines.append)
+    print("\n".join(lines))
+    assert any("node_+2_+1 is refused by the DoE" in line for line in lines)
+    assert result["refused"] == {"node_+2_+1": ["a made-up reason"]} and "node_+2_+1" not in result["nodes"]
+    assert result["terms"] == list(interpolate.TERMS)
+
+
+def test_missing_node_is_named(made_build, tmp_path):
+    build = copy_build(made_build, tmp_path)
+    shutil.rmtree(build / "doe" / "node_+1_-1")
+    with pytest.raises(StageError, match=r"node_\+1_-1 is missing"):
+        fit.run_stage(build)
+
+
+def test_node_without_an_entry_is_named(made_build, tmp_path):
+    build = copy_build(made_build, tmp_path)
+    points = pd.read_csv(build / "doe" / "node_+2_0" / "points.csv", keep_default_na=False)
+    points.iloc[1:].to_csv(build / "doe" / "node_+2_0" / "points.csv", index=False)
+    with pytest.raises(StageError, match=r"node_\+2_0 lacks 2 entries .* inv_1__A__Y cell_fall"):
+        fit.run_stage(build)
+
+
+def test_garbled_node_value_fails(made_build, tmp_path):
+    build = copy_build(made_build, tmp_path)
+    path = build / "doe" / "node_+2_0" / "points.csv"
+    points = pd.read_csv(path, keep_default_na=False)
+    points["delay"] = points["delay"].astype(object)
+    points.loc[3, "delay"] = "garbled"
+    points.to_csv(path, index=False)
+    with pytest.raises(StageError, match=r"node_\+2_0: .*delay .*'garbled'"):
+        fit.run_stage(build)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"seed": 12}, "its seed is 12"),
+    ({"samples": 100}, "its samples is 100"),
+])
+def test_mc_node_with_other_seed_or_count_is_refused(made_build, tmp_path, change, message):
+    build = copy_build(made_build, tmp_path)
+    write_mc_node(build / "mc" / "node_+1_0", 1, 0, **{"seed": 11, "samples": 200, **change})
+    with pytest.raises(StageError, match=rf"node_\+1_0 is refused: {message}"):
+        fit.run_stage(build)
+
+
+def test_mc_node_with_short_samples_is_refused(made_build, tmp_path):
+    build = copy_build(made_build, tmp_path)
+    path = build / "mc" / "node_0_0" / "stats.csv"
+    frame = pd.read_csv(path, keep_default_na=False)
+    frame.loc[5, "n"] = 199
+    frame.to_csv(path, index=False)
+    with pytest.raises(StageError, match="node_0_0 is refused: .* has 199 of 200 samples"):
+        fit.run_stage(build)
+
+
+def test_mc_node_without_a_manifest_is_refused(made_build, tmp_path):
+    build = copy_build(made_build, tmp_path)
+    (build / "mc" / "node_0_-1" / "manifest.json").unlink()
+    with pytest.raises(StageError, match="node_0_-1 is refused: .*not finished"):
+        fit.run_stage(build)
+
+
+def test_mc_node_without_an_entry_is_refused(made_build, tmp_path):
+    build = copy_build(made_build, tmp_path)
+    path = build / "mc" / "node_+1_-1" / "stats.csv"
+    frame = pd.read_csv(path, keep_default_na=False)
+    frame.iloc[1:].to_csv(path, index=False)
+    with pytest.raises(StageError, match=r"node_\+1_-1 is refused: it lacks 1 entries"):
+        fit.run_stage(build)
+
+
+def test_mc_node_on_other_indices_is_refused(made_build, tmp_path):
+    build = copy_build(made_build, tmp_path)
+    path = build / "mc" / "node_0_0" / "manifest.json"
+    manifest = json.loads(path.read_text())
+    manifest["indices"] = "0" * 64
+    path.write_text(json.dumps(manifest))
+    with pytest.raises(StageError, match="node_0_0 is refused: .*other table indices"):
+        fit.run_stage(build)
+
+
+# residual bound
+
+def test_entry_bound_just_past_and_inside():
+    assert fit.entry_bound("cell_rise", 100e-12) == pytest.approx(1.25e-12)
+    assert fit.entry_bound("cell_fall", -10e-12) == pytest.approx(0.5e-12)
+    assert fit.entry_bound("rise_capacitance", 2e-15) == pytest.approx(0.01e-15)
+
+
+@pytest.mark.parametrize("scale, over", [(1.001, True), (0.999, False)])
+def test_residual_just_past_and_inside_the_quarter_bound(scale, over):
+    nodes = [predict.node_name(node) for node in NODES]
+    index = pd.MultiIndex.from_tuples([(INV, ARCS[0][0], "A", "cell_rise", SLEWS[0], LOADS[0])],
+                                      names=list(fit.ENTRY_KEYS))
+
+    # a bump b at one node leaves (1 - leverage) b as its residual, against a quarter of
+    # 5 % of (100 ps + b)
+    matrix = interpolate.design_matrix(NODES, list(interpolate.TERMS))
+    leverage = (matrix @ np.linalg.pinv(matrix))[NODES.index((1, 0)), NODES.index((1, 0))]
+    share = 0.25 * 0.05
+    bump = scale * share * 100e-12 / ((1 - leverage) - scale * share)
+    values = np.full((1, len(NODES)), 100e-12)
+    values[0, NODES.index((1, 0))] += bump
+    frame = pd.DataFrame(values, index=index, columns=nodes)
+    _, residuals, _, _ = fit.surface_frames(frame, nodes)
+    centre = residuals[residuals["node"] == "node_+1_0"].iloc[0]
+    print(f"leverage {leverage:.4f}, residual {centre['residual']:.6g} against {centre['bound']:.6g}")
+    assert centre["residual"] / centre["bound"] == pytest.approx(scale, rel=1e-9)
+    assert bool(centre["over"]) == over
+
+
+# predict
+
+def test_predict_writes_lvf_at_the_check_point(fitted, tmp_path):
+    path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted)
+    text = path.read_text()
+    print(text.splitlines()[0])
+    assert text.startswith("/* observedsigma predict at dl = 0.4, dw = -0.7")
+    library = liberty.read_library(path)
+    cell = library.cells[NAND]
+    arc = [arc for arc in cell.pin("Y").arcs if arc.related_pin == "A" and arc.when == "B"][0]
+
+    # the surface at the point is the quadratic itself
+    base = entry_value(1, "delay", "rise", SLEWS[1], LOADS[2], 0, 0)
+    dl, dw = 0.4, -0.7
+    hand = base * (1 + 0.08 * dl - 0.05 * dw + 0.01 * dl * dl + 0.006 * dl * dw + 0.004 * dw * dw)
+    assert arc.tables["cell_rise"][1, 2] == pytest.approx(hand, rel=1e-9)
+
+    # sigma: bilinear over the nodes at the statistical corners, then over slew and load
+    weights = {(0, -1): 0.42, (1, -1): 0.28, (0, 0): 0.18, (1, 0): 0.12}
+    corners = np.array([[sum(weight * sigma_value(1, "cell_rise", slew, load, *node)
+                             for node, weight in weights.items()) for load in STAT_LOADS] for slew in STAT_SLEWS])
+    t = (SLEWS[1] - SLEWS[0]) / (SLEWS[2] - SLEWS[0])
+    hand_sigma = (1 - t) * corners[0, 1] + t * corners[1, 1]
+    print(f"sigma at {SLEWS[1]:g} s, {LOADS[2]:g} F: {arc.tables['ocv_sigma_cell_rise'][1, 2]:.6g}, "
+          f"by hand {hand_sigma:.6g}")
+    assert arc.tables["ocv_sigma_cell_rise"][1, 2] == pytest.approx(hand_sigma, rel=1e-9)
+    assert arc.tables["ocv_sigma_cell_fall"][0, 0] == pytest.approx(
+        sum(weight * sigma_value(1, "cell_fall", SLEWS[0], LOADS[0], *node) for node, weight in weights.items()),
+        rel=1e-9)
+
+    # input capacitance follows the gate area
+    pin = cell.pin("B")
+    assert pin.rise_capacitance == pytest.approx(2.3e-15 * 1.2 * 1.05 * 1.04 * 0.93, rel=1e-9)
+
+    # every table carries sigma_type early_and_late
+    parsed = parse_liberty(text.split("*/", 1)[1])
+    groups = [group for cell_group in parsed.get_groups("cell") for pin_group in cell_group.get_groups("pin")
+              for timing in pin_group.get_groups("timing") for group in timing.groups
+              if group.group_name.startswith("ocv_sigma_")]
+    assert len(groups) == 4 * (1 + 2 + 2)
+    assert all(str(group.get_attribute("sigma_type")) == "early_and_late" for group in groups)
+
+
+def test_predicted_sigma_differs_from_the_centre_node(fitted, tmp_path):
+    path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted)
+    arc = liberty.read_library(path).cells[INV].pin("Y").arcs[0]
+    centre = sigma_value(0, "cell_rise", SLEWS[0], LOADS[0], 0, 0)
+    print(f"sigma {arc.tables['ocv_sigma_cell_rise'][0, 0]:.6g} at the point, {centre:.6g} at the centre")
+    assert abs(arc.tables["ocv_sigma_cell_rise"][0, 0] / centre - 1) > 0.02
+
+
+@pytest.mark.parametrize("point", ["dl=2.5,dw=0", "dl=-0.1,dw=0", "dl=1,dw=1.2"])
+def test_predict_refuses_a_point_outside_the_nodes(fitted, tmp_path, point):
+    with pytest.raises(StageError, match="outside the characterised levels"):
+        predict.run_stage(point, tmp_path / "lvf", fitted)
+    assert not list((tmp_path / "lvf").glob("*.lib")) if (tmp_path / "lvf").exists() else True
+
+
+def test_predict_refuses_lvf_where_no_statistics_enclose(fitted, tmp_path):
+    with pytest.raises(StageError, match=r"node_0_\+1, node_\+1_\+1 have no Monte Carlo statistics"):
+        predict.run_stage("dl=0.5,dw=0.5", tmp_path / "lvf", fitted)
+
+
+def test_predict_nldm_at_a_node_without_statistics(fitted, tmp_path):
+    path = predict.run_stage("dl=1,dw=1", tmp_path / "nldm", fitted, mode="nldm")
+    first = path.read_text().splitlines()[0]
+    print(first)
+    assert "tables alone, without LVF sigma (--tables nldm)" in first
+    library = liberty.read_library(path)
+    arc = library.cells[INV].pin("Y").arcs[0]
+    assert not any(name.startswith("ocv_sigma_") for name in arc.tables)
+    assert arc.tables["cell_fall"][2, 0] == pytest.approx(
+        entry_value(0, "delay", "fall", SLEWS[2], LOADS[0], 1, 1), rel=1e-9)
+    pin = library.cells[INV].pin("A")
+    assert pin.fall_capacitance == pytest.approx(2.1e-15 * 1.21, rel=1e-9)
+
+
+def test_predict_refuses_a_changed_nominal_library(made_build, tmp_path):
+    build = copy_build(made_build, tmp_path)
+    fit.run_stage(build)
+    path = build / "lib" / "nominal" / f"observedsigma__{LIB}.lib"
+    path.write_text(path.read_text() + "\n")
+    with pytest.raises(StageError, match="not the nominal library that the fit was made with"):
+        predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", build)
+
+
+def test_predict_refuses_a_point_beside_a_refused_node(made_build, tmp_path):
+    build = copy_build(made_build, tmp_path)
+    summary_path = build / "doe" / "doe.json"
+    summary = json.loads(summary_path.read_text())
+    summary["nodes"].remove("node_+2_+1")
+    summary["refused"] = {"node_+2_+1": ["a made-up reason"]}
+    summary_path.write_text(json.dumps(summary))
+    fit.run_stage(build)
+    with pytest.raises(StageError, match=r"node_\+2_\+1 is not a characterised node"):
+        predict.run_stage("dl=1.5,dw=0.5", tmp_path / "nldm", build, mode="nldm")

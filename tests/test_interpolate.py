@@ -1,0 +1,210 @@
+# Surface and interpolation against hand values
+import numpy as np
+import pandas as pd
+import pytest
+
+from observedsigma import interpolate, predict
+from observedsigma.stage import StageError
+
+LEVELS = [(dl, dw) for dl in (0, 1, 2) for dw in (-1, 0, 1)]
+COEFFICIENTS = {"1": 31.0, "dl": 2.5, "dw": -1.75, "dl2": 0.4, "dl_dw": -0.3, "dw2": 0.65}
+
+# corner values of the interpolation cases, all different
+CORNERS = {(1, 0): 10.0, (2, 0): 20.0, (1, 1): 13.0, (2, 1): 29.0,
+           (0, -1): 3.0, (1, -1): 5.0, (0, 0): 17.0}
+
+
+def quadratic(dl, dw):
+    return (COEFFICIENTS["1"] + COEFFICIENTS["dl"] * dl + COEFFICIENTS["dw"] * dw + COEFFICIENTS["dl2"] * dl ** 2
+            + COEFFICIENTS["dl_dw"] * dl * dw + COEFFICIENTS["dw2"] * dw ** 2)
+
+
+# Response surface
+
+def test_known_quadratic_is_recovered_exactly():
+    terms, dropped = interpolate.supported_terms(LEVELS)
+    print(f"terms {terms}, dropped {dropped}")
+    assert terms == list(interpolate.TERMS) and dropped == {}
+    values = [quadratic(dl, dw) for dl, dw in LEVELS]
+    coefficients, residuals = interpolate.fit_surface(LEVELS, values, terms)
+    for number, term in enumerate(terms):
+        assert coefficients[number, 0] == pytest.approx(COEFFICIENTS[term], abs=1e-12)
+    assert np.abs(residuals).max() < 1e-12
+
+
+def test_surface_off_the_grid_in_the_last_interval():
+    terms, _ = interpolate.supported_terms(LEVELS)
+    coefficients, _ = interpolate.fit_surface(LEVELS, [quadratic(dl, dw) for dl, dw in LEVELS], terms)
+
+    # 31 + 2.5 x 1.4 - 1.75 x 0.6 + 0.4 x 1.96 - 0.3 x 0.84 + 0.65 x 0.36
+    hand = 31 + 3.5 - 1.05 + 0.784 - 0.252 + 0.234
+    value = interpolate.evaluate(coefficients, terms, 1.4, 0.6)[0]
+    print(f"surface at (1.4, 0.6): {value!r}, by hand {hand!r}")
+    assert value == pytest.approx(hand, abs=1e-12)
+
+
+def test_a_refused_node_leaves_the_quadratic_exact():
+    levels = [node for node in LEVELS if node != (1, -1)]
+    terms, dropped = interpolate.supported_terms(levels)
+    assert terms == list(interpolate.TERMS) and dropped == {}
+    coefficients, _ = interpolate.fit_surface(levels, [quadratic(dl, dw) for dl, dw in levels], terms)
+    assert interpolate.evaluate(coefficients, terms, 1.0, -1.0)[0] == pytest.approx(quadratic(1, -1), abs=1e-12)
+
+
+def test_two_length_levels_drop_the_length_square():
+    levels = [(dl, dw) for dl in (0, 1) for dw in (-1, 0, 1)]
+    terms, dropped = interpolate.supported_terms(levels)
+    print(f"terms {terms}, dropped {dropped}")
+    assert "dl2" not in terms and dropped == {"dl2": "dl has 2 levels"}
+
+
+def test_one_width_level_drops_every_width_term():
+    levels = [(dl, 0) for dl in (0, 1, 2)]
+    terms, dropped = interpolate.supported_terms(levels)
+    print(f"terms {terms}, dropped {dropped}")
+    assert terms == ["1", "dl", "dl2"]
+    assert sorted(dropped) == ["dl_dw", "dw", "dw2"] and "dw has 1 levels" in dropped["dw"]
+
+
+def test_cross_term_dropped_where_the_nodes_cannot_separate_it():
+    levels = [(0, -1), (0, 0), (0, 1), (1, 0), (2, 0)]
+    terms, dropped = interpolate.supported_terms(levels)
+    print(f"terms {terms}, dropped {dropped}")
+    assert "dl_dw" not in terms and "separate" in dropped["dl_dw"]
+
+
+def test_residual_of_a_quartic_term():
+    values = [quadratic(dl, dw) + dl ** 2 * dw ** 2 for dl, dw in LEVELS]
+    terms, _ = interpolate.supported_terms(LEVELS)
+    _, residuals = interpolate.fit_surface(LEVELS, values, terms)
+    print(f"largest residual {np.abs(residuals).max():.4f}")
+    assert np.abs(residuals).max() > 0.1
+
+
+def test_surface_refuses_a_missing_value():
+    terms, _ = interpolate.supported_terms(LEVELS)
+    with pytest.raises(StageError, match="8 values a entry for 9 nodes"):
+        interpolate.fit_surface(LEVELS, np.ones(8), terms)
+    values = np.ones(9)
+    values[4] = np.nan
+    with pytest.raises(StageError, match="not finite"):
+        interpolate.fit_surface(LEVELS, values, terms)
+
+
+# Bilinear interpolation between nodes
+
+def test_node_weights_in_the_last_interval():
+    weights = interpolate.node_weights([0, 1, 2], [-1, 0, 1], 1.4, 0.6)
+    print(f"weights at (1.4, 0.6): {weights}")
+    assert weights.keys() == {(1, 0), (2, 0), (1, 1), (2, 1)}
+    for node, hand in {(1, 0): 0.24, (2, 0): 0.16, (1, 1): 0.36, (2, 1): 0.24}.items():
+        assert weights[node] == pytest.approx(hand, abs=1e-12)
+
+    # 0.24 x 10 + 0.16 x 20 + 0.36 x 13 + 0.24 x 29
+    value = interpolate.between_nodes(CORNERS, weights)
+    assert value == pytest.approx(17.24, abs=1e-12)
+
+
+def test_node_weights_at_the_check_point():
+    weights = interpolate.node_weights([0, 1, 2], [-1, 0, 1], 0.4, -0.7)
+    print(f"weights at (0.4, -0.7): {weights}")
+    for node, hand in {(0, -1): 0.42, (1, -1): 0.28, (0, 0): 0.18, (1, 0): 0.12}.items():
+        assert weights[node] == pytest.approx(hand, abs=1e-12)
+
+    # 0.42 x 3 + 0.28 x 5 + 0.18 x 17 + 0.12 x 10
+    assert interpolate.between_nodes(CORNERS, weights) == pytest.approx(6.92, abs=1e-12)
+
+
+def test_node_weights_on_a_node_and_on_a_grid_line():
+    assert interpolate.node_weights([0, 1, 2], [-1, 0, 1], 1.0, 1.0) == {(1, 1): 1.0}
+    weights = interpolate.node_weights([0, 1, 2], [-1, 0, 1], 2.0, -0.25)
+    assert weights == {(2, -1): pytest.approx(0.25), (2, 0): pytest.approx(0.75)}
+
+
+@pytest.mark.parametrize("point", [(2.01, 0.0), (-0.5, 0.0), (1.0, 1.2), (1.0, -1.01)])
+def test_node_weights_refuse_a_point_outside(point):
+    with pytest.raises(StageError, match="outside the characterised levels"):
+        interpolate.node_weights([0, 1, 2], [-1, 0, 1], *point)
+
+
+def test_between_nodes_refuses_a_missing_node():
+    weights = interpolate.node_weights([0, 1, 2], [-1, 0, 1], 1.4, -0.5)
+    with pytest.raises(StageError, match=r"dl=\+2, dw=-1"):
+        interpolate.between_nodes(CORNERS, weights)
+
+
+def test_sigma_between_nodes_off_the_grid():
+    rows = []
+    for (dl, dw), sigma in CORNERS.items():
+        rows.append({"node": predict.node_name((dl, dw)), "dl": dl, "dw": dw, "cell": "demo", "arc": "demo__A__Y",
+                     "table": "cell_rise", "slew": 1e-11, "load": 5e-16, "sigma": sigma * 1e-12})
+    statistics = pd.DataFrame(rows)
+    weights = interpolate.node_weights([0, 1, 2], [-1, 0, 1], 1.4, 0.6)
+    sigma = predict.sigma_at(statistics, weights).iloc[0]
+    print(f"sigma at (1.4, 0.6): {sigma!r}")
+    assert sigma == pytest.approx(17.24e-12, rel=1e-12)
+
+
+# Bilinear interpolation over a table
+
+SLEWS = [0.01, 0.1, 1.5]
+LOADS = [0.5, 10.0, 100.0]
+TABLE = [[1.0, 2.0, 4.0], [3.0, 7.0, 11.0], [5.0, 13.0, 29.0]]
+
+
+def test_bilinear_off_the_grid_in_the_last_interval():
+    # t = 0.9 / 1.4 = 9/14 and u = 30 / 90 = 1/3 over the corners 7, 13, 11 and 29
+    value = interpolate.bilinear(SLEWS, LOADS, TABLE, 1.0, 40.0)
+    print(f"bilinear at (1.0, 40): {value!r}, by hand {310 / 21!r}")
+    assert value == pytest.approx(310 / 21, abs=1e-12)
+
+
+def test_bilinear_off_the_grid_in_the_first_interval():
+    # t = 0.05 / 0.09 = 5/9 and u = 2 / 9.5 = 4/19 over the corners 1, 3, 2 and 7
+    hand = (4 / 9) * (15 / 19) * 1 + (5 / 9) * (15 / 19) * 3 + (4 / 9) * (4 / 19) * 2 + (5 / 9) * (4 / 19) * 7
+    assert interpolate.bilinear(SLEWS, LOADS, TABLE, 0.06, 2.5) == pytest.approx(hand, abs=1e-12)
+
+
+def test_bilinear_at_the_corners():
+    for i, slew in enumerate(SLEWS):
+        for j, load in enumerate(LOADS):
+            assert interpolate.bilinear(SLEWS, LOADS, TABLE, slew, load) == TABLE[i][j]
+
+
+@pytest.mark.parametrize("point", [(1.6, 40.0), (0.005, 40.0), (1.0, 101.0), (1.0, 0.4)])
+def test_bilinear_refuses_a_point_outside(point):
+    with pytest.raises(StageError, match="outside the indices"):
+        interpolate.bilinear(SLEWS, LOADS, TABLE, *point)
+
+
+def test_bilinear_refuses_a_garbled_table():
+    with pytest.raises(StageError, match="does not fit"):
+        interpolate.bilinear(SLEWS, LOADS, [[1.0, 2.0], [3.0, 4.0]], 1.0, 40.0)
+    with pytest.raises(StageError, match="strictly increasing"):
+        interpolate.bilinear([0.01, 0.01, 1.5], LOADS, TABLE, 1.0, 40.0)
+
+
+def test_spread_to_the_full_grid():
+    stat_slews, stat_loads = [0.01, 1.5], [0.5, 100.0]
+    corners = [[1.0, 4.0], [5.0, 29.0]]
+    table = interpolate.spread(stat_slews, stat_loads, corners, SLEWS, LOADS)
+    print(f"spread table:\n{table}")
+    assert table.shape == (3, 3)
+    assert table[0, 0] == 1.0 and table[0, 2] == 4.0 and table[2, 0] == 5.0 and table[2, 2] == 29.0
+
+    # slew 0.1: t = 0.09 / 1.49; load 10: u = 9.5 / 99.5
+    t, u = 0.09 / 1.49, 9.5 / 99.5
+    hand = (1 - t) * (1 - u) * 1 + t * (1 - u) * 5 + (1 - t) * u * 4 + t * u * 29
+    assert table[1, 1] == pytest.approx(hand, abs=1e-12)
+
+
+# Points
+
+def test_points_read_and_name():
+    assert interpolate.parse_point(" dl = .4 , dw=-0.7") == (0.4, -0.7)
+    assert interpolate.parse_point("dl=+1,dw=1") == (1.0, 1.0)
+    assert interpolate.point_tag(0.4, -0.7) == "dl+0.4_dw-0.7" and interpolate.point_tag(1, 1) == "dl+1_dw+1"
+    assert interpolate.node_name((1, -1)) == "node_+1_-1" and interpolate.node_name((0, 0)) == "node_0_0"
+    for text in ("dl=0.4", "dw=-0.7,dl=0.4", "dl=0.4;dw=-0.7", "dl=x,dw=1"):
+        with pytest.raises(StageError, match="--at must read as"):
+            interpolate.parse_point(text)

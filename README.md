@@ -2,7 +2,7 @@
 
 observedsigma characterises sky130_fd_sc_hd cells with ngspice and writes Liberty for OpenSTA and Yosys. Its aim is Liberty whose LVF sigma follows the position of a wafer in process space, by the hierarchical method of *FinFET Centric Variability-Aware Compact Model Extraction and Generation Technology Supporting DTCO* (Sections III and IV): a nominal library, a response surface over a grid of global length and width shifts, mismatch statistics at every grid node, interpolation to any point, and a direct Monte Carlo run at an unseen point to validate it.
 
-This release builds the first three stages: the nominal library at the kit's typical corner (tt, 1.8 V, 25 C) for the cells of `cells/core.txt`, the DoE, which characterises the same cells at every node of a grid of global length and width shifts, and the Monte Carlo stage, which samples the kit's own mismatch at a DoE node.
+This release builds the first five stages: the nominal library at the kit's typical corner (tt, 1.8 V, 25 C) for the cells of `cells/core.txt`, the DoE, which characterises the same cells at every node of a grid of global length and width shifts, the Monte Carlo stage, which samples the kit's own mismatch at a DoE node, the fit, which fits a response surface to every table entry across the nodes and gathers the node statistics, and the prediction, which writes Liberty with LVF sigma at any point inside the grid.
 
 | cell | arcs |
 |---|---|
@@ -15,7 +15,7 @@ This release builds the first three stages: the nominal library at the kit's typ
 | sky130_fd_sc_hd__inv_1 | 1 |
 | sky130_fd_sc_hd__nand2_1 | 2 |
 
-Each arc is one `timing` group with `when` and `sdf_cond` and both output edges. Each pin pair and sense also has a default `timing` group without `when`, whose every entry is the slowest of its side states, for tools that ignore `when`. The later stages (`fit`, `predict`, `check`) are present as commands that exit with status 2 and a one-line reason, and each stands on `signoff/pending`.
+Each arc is one `timing` group with `when` and `sdf_cond` and both output edges. Each pin pair and sense also has a default `timing` group without `when`, whose every entry is the slowest of its side states, for tools that ignore `when`. The last stage, `check`, is present as a command that exits with status 2 and a one-line reason, and stands on `signoff/pending`.
 
 ## Quick start
 
@@ -26,7 +26,7 @@ On a fresh machine with the tools below, two commands do all the set-up.
 | `make nominal` | creates `.venv`, installs the package, and writes `build/lib/nominal/observedsigma__tt_025C_1v80.lib` from the cells in `cells/core.txt` |
 | `make test` | creates `.venv` if needed, installs the package with its test extra, and runs the tests (`pytest`) |
 
-`make signoff` runs the nominal stage and then `signoff run signoff/observedsigma.toml`. CI runs `.ci/run`, which does all of this, runs the DoE on the CI sample (`doe --dl 10% --dw 10% --grid 3x3 --dl-levels 0,1,2 --cells cells/ci.txt`) and the Monte Carlo stage at the four nodes around the point dl = 0.4, dw = -0.7 (200 samples, seed 11, the 2 x 2 statistical grid), writes the reports to `build/reports/`, prints the time of each step and prints `signoff/pending`.
+`make signoff` runs the nominal stage and then `signoff run signoff/observedsigma.toml`. CI runs `.ci/run`, which does all of this, runs the DoE on the CI sample (`doe --dl 10% --dw 10% --grid 3x3 --dl-levels 0,1,2 --cells cells/ci.txt`) and the Monte Carlo stage at the four nodes around the point dl = 0.4, dw = -0.7 (200 samples, seed 11, the 2 x 2 statistical grid), fits them, predicts a library with LVF at that point and one with NLDM tables alone at dl = +1, dw = +1, times paths and maps the adder on both, writes the reports to `build/reports/`, prints the time of each step and prints `signoff/pending`.
 
 ## Tools you need
 
@@ -34,7 +34,7 @@ On a fresh machine with the tools below, two commands do all the set-up.
 |---|---|
 | ngspice (45 was used) | every simulation |
 | OpenSTA (`sta`) | reading back each written Liberty file |
-| Yosys | reading the Liberty in the tests |
+| Yosys | reading the Liberty in the tests, and mapping a 4-bit adder onto the written libraries |
 | the sky130A kit under `$PDK_ROOT` | sky130_fd_sc_hd netlists, Liberty header and indices, LEF areas, and sky130_fd_pr models from `libs.tech/combined` |
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
 | Python 3.11 or newer | the package; `make` installs numpy, scipy, pandas, matplotlib and liberty-parser into `.venv` |
@@ -157,17 +157,49 @@ Each run also runs every deck with mismatch off. A sample whose every delay and 
 
 The decks take a largest step of a 25th of the run, but never more than a tenth of the output transition without mismatch, and each run ends once the latest output edge that mismatch could give is over (one and a half times the delay without mismatch, plus four transitions and 0.1 ns). A step tied to the run alone misses sigma at slow slew and light load by up to 391 % (`reports/mc_step.md`).
 
+## The fit stage
+
+```
+observedsigma fit [--build build]
+```
+
+The fit reads the DoE in `build/doe/` and the Monte Carlo nodes in `build/mc/`. For every cell, arc, table and entry of the nominal grid, and for the `rise_capacitance` and `fall_capacitance` of every input, it fits a polynomial in (dl, dw), in steps, by least squares to the characterised nodes. The polynomial is the full quadratic (1, dl, dw, dl², dl·dw, dw²) where each axis has three levels. A square is dropped where its axis has fewer than three levels, a linear term where it has fewer than two, and the cross term where the nodes do not separate it, and `fit.json` names each dropped term with its reason. Refused nodes are left out and named in the log and in `fit.json`.
+
+| file | content |
+|---|---|
+| `build/fit/surface.csv` | the coefficients of every entry; capacitance rows have no arc and zero slew and load |
+| `build/fit/residuals.csv` | the residual of every entry at every node, with a quarter of its bound (the arc bound, or 2 % for capacitance) |
+| `build/fit/residuals_over.csv` | the residuals over that quarter, which the log also names, largest first |
+| `build/fit/node_stats.csv` | the statistics of every Monte Carlo node, with its levels, seed and sample count |
+| `build/fit/fit.json` | the nodes, terms, refused nodes, residual count, statistics nodes and the digest of the nominal library |
+
+A node whose DoE or Monte Carlo run is unfinished, whose entries differ from the others', whose seed or sample count differs from the build's record in `build/mc/mc.json`, or whose runs were made on other table indices than the nominal run's is refused, and the stage stops naming it. Without any Monte Carlo node the fit still writes the surface, and `predict` can then write NLDM tables alone.
+
+## The predict stage
+
+```
+observedsigma predict --at dl=0.4,dw=-0.7 [--out build/lvf/] [--tables lvf|nldm] [--build build]
+```
+
+The point is given in steps of the DoE. The library takes the nominal library's structure (cells, pins, functions, arcs with `when` and `sdf_cond`, indices, area and header) and replaces every number. Delay, transition and input capacitance are the response surface evaluated at the point. Sigma follows the generation step of the paper (Section IV): the sigma of each statistical entry is interpolated bilinearly over the Monte Carlo nodes that enclose the point, and then spread from the statistical grid to the full table grid by bilinear interpolation in slew and load, which are the coordinates that every reader interpolates the written table in. Sigma itself is interpolated and never its ratio to the delay, because the delay passes through zero at slow slew and light load on some arcs (a2111oi_1 D1 to Y falling at 0.5 fF is -36.8 ps at 1.5 ns and +23.2 ps at 0.65 ns), where the ratio changes sign. The default arcs are built again from the predicted arcs, and each sigma entry of a default arc is that of the side state with the largest delay or transition at that entry, the larger sigma on a tie.
+
+The library is written to `--out` as `observedsigma__tt_025C_1v80__dl+0.4_dw-0.7.lib`, with a first comment that gives the point and the nodes, and OpenSTA reads it back before the stage ends. Each timing group carries `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` with `sigma_type : early_and_late` on the grid of its delay tables. Skewness, mean shift and the rise/fall correlation stay in `build/fit/node_stats.csv`, because at 200 samples they are smaller than their own noise.
+
+A point outside the DoE's levels is refused, and so is a point whose enclosing nodes include a refused node. A point whose enclosing nodes lack Monte Carlo statistics is refused unless `--tables nldm` is given, which writes the delay, transition and capacitance tables alone and says so in the library's first comment. A point on a node or on a grid line takes only the nodes with a weight. `predict` also refuses to run when the nominal library has changed since the fit.
+
+`python -m observedsigma.paths LIB --sigma` times the first default chain of a library in OpenSTA with `sta_pocv_mode` set to normal (`sta/pocv_path.tcl`) and prints each stage's sigma and the path's. OpenSTA 3.1.0 prints stage sigmas under `report_checks -fields {variation}` but no path sigma, so the path sigma is their root sum of squares, and the arrival it reports is the mean plus three sigma (`sta::pocv_quantile`). `python -m observedsigma.paths LIB --netlist 'build/doe/node_+1_+1/netlists/{cell}.sp'` runs the timed paths on a node's shifted netlists instead of the kit's.
+
 ## Sign-off
 
 `signoff/observedsigma.toml` judges the nominal library. It includes the locked `signoff/observedsigma.limits.toml`, which is an exact copy of the project's locked specification and must not be edited. signoff simulates the cells again and checks that OpenSTA and Yosys read the library, that the logic and senses are right, that each delay and slew table lies within 5 % or 2 ps of ngspice on and between grid points, and that the median error against the kit's tables is at most 25 % for these plain netlists. Only a last line of `SIGNOFF PASS` means signed off, and it speaks for the nominal library alone. The later stages are not judged until they are built, so no release is cut while `signoff/pending` holds a row.
 
-The configuration also lists the project's planted faults. Each is a patch under `tests/faults/` that signoff applies to a copy of the project, and each must turn a passing command into a failing one. `dw_nfet_only.patch` leaves the pfets of o22ai_4 at their drawn width in the shifted netlists, and the o22ai_4 comparison with drawn devices in `tests/test_shift.py` must fail on it. `dropped_mismatch_switch.patch` runs every odd Monte Carlo sample without mismatch, and a 20-sample run of inv_1 in `build/mc_fault` must refuse all ten of them. The locked `signoff/predicted.limits.toml` is kept for the predicted library, which no configuration judges yet.
+The configuration also lists the project's planted faults. Each is a patch under `tests/faults/` that signoff applies to a copy of the project, and each must turn a passing command into a failing one. `dw_nfet_only.patch` leaves the pfets of o22ai_4 at their drawn width in the shifted netlists, and the o22ai_4 comparison with drawn devices in `tests/test_shift.py` must fail on it. `dropped_mismatch_switch.patch` runs every odd Monte Carlo sample without mismatch, and a 20-sample run of inv_1 in `build/mc_fault` must refuse all ten of them. `flipped_dl_axis.patch` makes the interpolation between DoE nodes read dl with its sign flipped about the middle of the length levels, and `tests/test_interpolate.py`, which holds the node weights and the sigma between nodes to hand values, must fail on it. The locked `signoff/predicted.limits.toml` is kept for the predicted library, which no configuration judges yet.
 
 `signoff/pending` lists every figure not met and every part of the specification not built yet, a row each with its reason.
 
 ## Timed paths and mapping
 
-Two checks use the written library as a timing engineer would. `python -m observedsigma.paths LIB` times chains of three to five library cells in OpenSTA, with the side inputs held by case analysis and the default arcs turned off (`sta_cond_default_arcs_enabled`), and runs the same chains at transistor level in ngspice. The OpenSTA path delay must lie within 10 % of ngspice for both input edges, at 0.05 ns and 0.5 ns input slew and a 5 fF load. `python -m observedsigma.mapping LIB` maps a 4-bit adder (`tests/cases/mapping/adder4.v`) onto the library with Yosys and ABC, and fails if any cell of the mapped netlist is not a library cell. CI runs both on the nominal library and fails when either misses.
+Two checks use the written library as a timing engineer would. `python -m observedsigma.paths LIB` times chains of three to five library cells in OpenSTA, with the side inputs held by case analysis and the default arcs turned off (`sta_cond_default_arcs_enabled`), and runs the same chains at transistor level in ngspice. The OpenSTA path delay must lie within 10 % of ngspice for both input edges, at 0.05 ns and 0.5 ns input slew and a 5 fF load. `python -m observedsigma.mapping LIB` maps a 4-bit adder (`tests/cases/mapping/adder4.v`) onto the library with Yosys and ABC, and fails if any cell of the mapped netlist is not a library cell. CI runs both on the nominal library, maps the adder onto both predicted libraries, and times the paths of the library predicted at dl = +1, dw = +1 on the shifted netlists of node_+1_+1, and fails when any of them misses.
 
 ## Reports
 
@@ -180,16 +212,17 @@ Two checks use the written library as a timing engineer would. `python -m observ
 | `reports/doe_step.md` | the DoE time step study |
 | `reports/mc_step.md` | the Monte Carlo time step study (`python reports/mc_step.py`) |
 | `reports/mc_grid.md`, `reports/mc_sensitivity.md`, `reports/mc_2000.md` | the statistical grid, the sensitivity sum and the 2,000-sample study of xnor3_1 at the centre node (`python reports/mc_studies.py`) |
+| `reports/predict_ci.md`, `reports/lvf_sample_inv_1.lib` | the fit and prediction of CI's sample: residuals, sigma at the check point against the centre node, input capacitance and timed paths at dl = +1, dw = +1, OpenSTA's path sigma, and the inv_1 cell group of the predicted library (`python reports/predict_ci.py`) |
 
 ## Layout
 
 | path | content |
 |---|---|
-| `observedsigma/` | the package: `cli.py` dispatches from a table of stages, `stage.py` holds manifests and build folders, `arcs.py` arc decks and their parsing, `tables.py` tables and default arcs, `liberty.py` the one Liberty reader and writer, `nominal.py` refinement and the nominal library, `doe.py` the DoE, `mc.py` the Monte Carlo stage and `stats.py` its sample statistics |
+| `observedsigma/` | the package: `cli.py` dispatches from a table of stages, `stage.py` holds manifests and build folders, `arcs.py` arc decks and their parsing, `tables.py` tables and default arcs, `liberty.py` the one Liberty reader and writer, `nominal.py` refinement and the nominal library, `doe.py` the DoE, `mc.py` the Monte Carlo stage and `stats.py` its sample statistics, `fit.py` the response surface and node statistics, `interpolate.py` the polynomial and bilinear interpolation, `predict.py` the library at a point |
 | `templates/` | SPICE deck templates: `arc.sp` (one arc and input edge), `truth.sp` (logic), `sweep.sp` (the DoE's validity sweep), `sample.sp` (one Monte Carlo sample) |
-| `sta/` | Tcl for OpenSTA |
+| `sta/` | Tcl for OpenSTA: `readback.tcl`, `path.tcl` (timed paths), `pocv_path.tcl` (path sigma), `map.tcl` (Yosys) |
 | `cells/core.txt` | the cell list |
-| `cells/ci.txt` | the CI sample of the DoE (xnor3_1, inv_1, nand2_1) |
+| `cells/ci.txt` | the CI sample of the DoE and later stages (xnor3_1, inv_1, nand2_1, clkbuf_8) |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | tests; `tests/cases/` holds inputs that the project wrote, `tests/faults/` the planted faults |
 | `doc/design_review.rst` | the design review findings and the test or run that covers each |
