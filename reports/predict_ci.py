@@ -75,16 +75,32 @@ def sample_cell(path, cell):
     raise ValueError(f"the cell group of {cell} in {path} does not close")
 
 
+def write_cut(build, path):
+    """The nominal library with only the fit's cells, the cell groups copied as written."""
+    from liberty.parser import parse_liberty
+    fit = json.loads((build / "fit" / "fit.json").read_text())
+    library = parse_liberty(Path(fit["nominal_library"]).read_text())
+    library.groups = [group for group in library.groups
+                      if group.group_name != "cell" or str(group.args[0]).strip('"') in fit["cells"]]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(str(library) + "\n")
+    print(f"wrote {path} with {', '.join(fit['cells'])}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the fit and prediction report of a CI build.")
     parser.add_argument("--build", default="build")
-    parser.add_argument("--paths", required=True, help="output of the timed paths at dl=+1, dw=+1")
-    parser.add_argument("--sigma", required=True, help="output of `paths --sigma` on the check-point library")
-    parser.add_argument("--nominal-paths", required=True,
+    parser.add_argument("--write-cut", metavar="LIB", help="only write the nominal library cut to the fit's cells")
+    parser.add_argument("--paths", help="output of the timed paths at dl=+1, dw=+1")
+    parser.add_argument("--sigma", help="output of `paths --sigma` on the check-point library")
+    parser.add_argument("--nominal-paths",
                         help="output of the same timed paths on the nominal library cut to the same cells")
     parser.add_argument("--out", default=str(ROOT / "reports"))
-    arguments = parser.parse_args(argv)
+    arguments = parser.parse_args(argv if argv is not None else sys.argv[1:])
     build, out = Path(arguments.build), Path(arguments.out)
+    if arguments.write_cut:
+        write_cut(build, arguments.write_cut)
+        return 0
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip()
 
@@ -136,7 +152,7 @@ OpenSTA on the NLDM library predicted at dl = +1, dw = +1 against ngspice on the
 {Path(arguments.paths).read_text().strip()}
 ```
 
-The nominal library cut to the same cells (the cell groups copied as written), timed on the same shifted netlists, shows what a library that keeps the nominal tables and capacitances would give there:
+The nominal library cut to the same cells (`python reports/predict_ci.py --write-cut build/lvf/nominal_ci.lib`, which copies the cell groups as written), timed on the same shifted netlists, shows what a library that keeps the nominal tables and capacitances would give there:
 
 ```
 {Path(arguments.nominal_paths).read_text().strip()}
@@ -156,7 +172,7 @@ The cell group of {SAMPLE_CELL} in `{lvf_path.name}`, as written: `reports/lvf_s
 """
     (out / "predict_ci.md").write_text(text)
     sample = (f"/* The {SAMPLE_CELL} cell group of {lvf_path.name}, written by observedsigma predict "
-              f"--at dl=0.4,dw=-0.7 at commit {commit} (CI sample build) and cut out by reports/predict_ci.py */\n"
+              f"--at dl=0.4,dw=-0.7 at commit {commit} on a build of CI's sample made by CI's commands, and cut out by reports/predict_ci.py */\n"
               + sample_cell(lvf_path, SAMPLE_CELL) + "\n")
     (out / "lvf_sample_inv_1.lib").write_text(sample)
     print(f"wrote {out / 'predict_ci.md'} and {out / 'lvf_sample_inv_1.lib'}")
