@@ -1,0 +1,131 @@
+# Fit and prediction of the CI sample
+
+Made at commit 2863739 by CI's own commands, run outside CI: `observedsigma fit`, then `observedsigma predict --at dl=0.4,dw=-0.7 --out build/lvf` and `observedsigma predict --at dl=1,dw=1 --tables nldm --out build/lvf`, after the DoE (`doe --dl 10% --dw 10% --grid 3x3 --dl-levels 0,1,2 --cells cells/ci.txt`) and Monte Carlo at the four nodes around the check point (`mc --samples 200 --seed 11 --stat-grid 2x2`). Written by `python reports/predict_ci.py`.
+
+## Response surface
+
+The surface is fitted with the terms 1, dl, dw, dl2, dl_dw, dw2 to the nodes node_0_-1, node_0_0, node_0_+1, node_+1_-1, node_+1_0, node_+1_+1, node_+2_-1, node_+2_0, node_+2_+1. 65 of 41094 residuals lie over a quarter of their bound (5 % or 2 ps for tables, 2 % for capacitance). The table gives the residual count of each cell and table, the count over a quarter of the bound, and the worst residual as a share of that quarter.
+
+| cell | table | residuals | over | worst share | node | entry |
+|---|---|---|---|---|---|---|
+| clkbuf_8 | cell_fall | 630 | 0 | 0.31 | node_+2_0 | 1500 ps, 0.5 fF |
+| clkbuf_8 | cell_rise | 630 | 0 | 0.81 | node_0_0 | 1500 ps, 0.5 fF |
+| clkbuf_8 | fall_capacitance | 9 | 0 | 0.12 | node_+2_0 |  |
+| clkbuf_8 | fall_transition | 630 | 0 | 0.32 | node_+1_-1 | 1500 ps, 0.5 fF |
+| clkbuf_8 | rise_capacitance | 9 | 0 | 0.02 | node_+1_-1 |  |
+| clkbuf_8 | rise_transition | 630 | 0 | 0.38 | node_+1_-1 | 1500 ps, 0.5 fF |
+| inv_1 | cell_fall | 1485 | 27 | 1.84 | node_+2_0 | 1500 ps, 1.34 fF |
+| inv_1 | cell_rise | 1485 | 0 | 0.57 | node_+2_0 | 1500 ps, 0.5 fF |
+| inv_1 | fall_capacitance | 9 | 0 | 0.09 | node_0_0 |  |
+| inv_1 | fall_transition | 1485 | 0 | 0.14 | node_0_0 | 202.392 ps, 67.9 fF |
+| inv_1 | rise_capacitance | 9 | 0 | 0.08 | node_0_0 |  |
+| inv_1 | rise_transition | 1485 | 0 | 0.23 | node_+2_0 | 282.311 ps, 25.4 fF |
+| nand2_1 | cell_fall | 2583 | 38 | 1.91 | node_+2_0 | 1500 ps, 0.908 fF |
+| nand2_1 | cell_rise | 2583 | 0 | 0.57 | node_+2_0 | 1500 ps, 0.5 fF |
+| nand2_1 | fall_capacitance | 18 | 0 | 0.20 | node_+2_0 |  |
+| nand2_1 | fall_transition | 2583 | 0 | 0.15 | node_+1_+1 | 53.1329 ps, 1.32 fF |
+| nand2_1 | rise_capacitance | 18 | 0 | 0.08 | node_0_0 |  |
+| nand2_1 | rise_transition | 2583 | 0 | 0.23 | node_+2_0 | 87.8034 ps, 6.3 fF |
+| xnor3_1 | cell_fall | 5544 | 0 | 0.82 | node_0_0 | 1500 ps, 0.5 fF |
+| xnor3_1 | cell_rise | 5544 | 0 | 0.39 | node_0_0 | 1500 ps, 0.5 fF |
+| xnor3_1 | fall_capacitance | 27 | 0 | 0.12 | node_+2_0 |  |
+| xnor3_1 | fall_transition | 5544 | 0 | 0.57 | node_+1_-1 | 1500 ps, 0.5 fF |
+| xnor3_1 | rise_capacitance | 27 | 0 | 0.07 | node_0_0 |  |
+| xnor3_1 | rise_transition | 5544 | 0 | 0.23 | node_+2_0 | 1500 ps, 155 fF |
+
+## Sigma at the check point against the centre node
+
+The predicted sigma at dl = 0.4, dw = -0.7 against the centre node's sigma at the same statistical entries, in percent, by cell and table. A library with one sigma everywhere would show zero.
+
+| cell | table | entries | least % | median % | largest % |
+|---|---|---|---|---|---|
+| clkbuf_8 | cell_fall | 4 | +2.42 | +11.55 | +17.92 |
+| clkbuf_8 | cell_rise | 4 | +6.63 | +9.87 | +14.71 |
+| clkbuf_8 | fall_transition | 4 | -5.05 | +12.46 | +18.31 |
+| clkbuf_8 | rise_transition | 4 | +2.60 | +10.24 | +13.18 |
+| inv_1 | cell_fall | 4 | +5.11 | +8.95 | +17.51 |
+| inv_1 | cell_rise | 4 | +1.74 | +12.59 | +15.87 |
+| inv_1 | fall_transition | 4 | +17.06 | +31.94 | +42.06 |
+| inv_1 | rise_transition | 4 | +9.53 | +13.16 | +14.84 |
+| nand2_1 | cell_fall | 8 | +5.01 | +11.26 | +18.15 |
+| nand2_1 | cell_rise | 8 | +2.03 | +12.33 | +15.84 |
+| nand2_1 | fall_transition | 8 | +11.39 | +17.57 | +30.16 |
+| nand2_1 | rise_transition | 8 | +4.04 | +11.78 | +16.03 |
+| xnor3_1 | cell_fall | 48 | +3.13 | +10.53 | +16.51 |
+| xnor3_1 | cell_rise | 48 | +1.04 | +10.98 | +15.92 |
+| xnor3_1 | fall_transition | 48 | +1.43 | +14.91 | +17.50 |
+| xnor3_1 | rise_transition | 48 | -5.09 | +12.98 | +15.05 |
+
+## Input capacitance at dl = +1, dw = +1
+
+The gate area there is 1.21 times nominal. The table gives the nominal and predicted capacitance in fF and their ratio.
+
+| cell | pin | rise nominal | rise at +1, +1 | ratio | fall nominal | fall at +1, +1 | ratio |
+|---|---|---|---|---|---|---|---|
+| xnor3_1 | A | 2.0250 | 2.3746 | 1.1726 | 1.8098 | 2.1069 | 1.1642 |
+| xnor3_1 | B | 4.6569 | 5.4936 | 1.1797 | 4.5111 | 5.2870 | 1.1720 |
+| xnor3_1 | C | 3.1179 | 3.6417 | 1.1680 | 2.8096 | 3.2614 | 1.1608 |
+| inv_1 | A | 2.0535 | 2.4146 | 1.1759 | 2.0372 | 2.3911 | 1.1737 |
+| nand2_1 | A | 2.0463 | 2.4051 | 1.1753 | 2.0310 | 2.3802 | 1.1719 |
+| nand2_1 | B | 2.0184 | 2.3753 | 1.1768 | 1.9364 | 2.2545 | 1.1642 |
+| clkbuf_8 | A | 3.2367 | 3.7913 | 1.1714 | 2.9614 | 3.4581 | 1.1677 |
+
+## Timed paths at dl = +1, dw = +1
+
+OpenSTA on the NLDM library predicted at dl = +1, dw = +1 against ngspice on the shifted netlists of node_+1_+1 (`python -m observedsigma.paths build/lvf/observedsigma__tt_025C_1v80__dl+1_dw+1.lib --netlist 'build/doe/node_+1_+1/netlists/{cell}.sp'`), limit 10 %:
+
+```
+paths: forward: sky130_fd_sc_hd__xnor3_1 A->X (B=0, C=0), sky130_fd_sc_hd__inv_1 A->Y, sky130_fd_sc_hd__nand2_1 A->Y (B=1), sky130_fd_sc_hd__clkbuf_8 A->X
+paths: backward: sky130_fd_sc_hd__clkbuf_8 A->X, sky130_fd_sc_hd__nand2_1 B->Y (A=1), sky130_fd_sc_hd__inv_1 A->Y, sky130_fd_sc_hd__xnor3_1 C->X (A=1, B=1)
+paths: OpenSTA on forward__50ps
+paths: OpenSTA on forward__500ps
+paths: OpenSTA on backward__50ps
+paths: OpenSTA on backward__500ps
+paths: ngspice on 4 runs
+path          slew ps edge     sta ps  spice ps  error %
+forward            50 rise     423.70    427.05    -0.78
+forward            50 fall     387.75    394.62    -1.74
+forward           500 rise     503.38    510.55    -1.40
+forward           500 fall     571.55    582.87    -1.94
+backward           50 rise     337.10    335.43    +0.50
+backward           50 fall     338.74    337.40    +0.40
+backward          500 rise     448.75    446.93    +0.41
+backward          500 fall     538.18    536.93    +0.23
+paths: every delay lies within 10 % of ngspice
+```
+
+The nominal library cut to the same cells (`python reports/predict_ci.py --write-cut build/lvf/nominal_ci.lib`, which copies the cell groups as written), timed on the same shifted netlists, shows what a library that keeps the nominal tables and capacitances would give there:
+
+```
+paths: forward: sky130_fd_sc_hd__clkbuf_8 A->X, sky130_fd_sc_hd__xnor3_1 A->X (B=0, C=0), sky130_fd_sc_hd__inv_1 A->Y, sky130_fd_sc_hd__nand2_1 A->Y (B=1)
+paths: backward: sky130_fd_sc_hd__nand2_1 B->Y (A=1), sky130_fd_sc_hd__inv_1 A->Y, sky130_fd_sc_hd__xnor3_1 C->X (A=1, B=1), sky130_fd_sc_hd__clkbuf_8 A->X
+paths: OpenSTA on forward__50ps
+paths: OpenSTA on forward__500ps
+paths: OpenSTA on backward__50ps
+paths: OpenSTA on backward__500ps
+paths: ngspice on 4 runs
+path          slew ps edge     sta ps  spice ps  error %
+forward            50 rise     366.17    397.83    -7.96
+forward            50 fall     371.90    403.49    -7.83
+forward           500 rise     470.62    510.24    -7.76
+forward           500 fall     551.48    603.02    -8.55
+backward           50 rise     330.63    360.21    -8.21
+backward           50 fall     292.73    327.99   -10.75
+backward          500 rise     392.49    416.14    -5.68
+backward          500 fall     453.76    501.80    -9.57
+paths: 1 of 8 path delays lie over 10 % from ngspice: backward at 50 ps, input fall: -10.75 %
+```
+
+## Path sigma at the check point
+
+`python -m observedsigma.paths build/lvf/observedsigma__tt_025C_1v80__dl+0.4_dw-0.7.lib --sigma`:
+
+```
+paths: forward: sky130_fd_sc_hd__xnor3_1 A->X (B=0, C=0), sky130_fd_sc_hd__inv_1 A->Y, sky130_fd_sc_hd__nand2_1 A->Y (B=1), sky130_fd_sc_hd__clkbuf_8 A->X, 500 ps input slew, 5 fF load, sta_pocv_mode normal
+paths: input rise: mean delay 483.97 ps, sigma 20.124 ps (stages 19.940, 1.082, 1.647, 1.870 ps), arrival 544.35 ps at 3 sigma
+paths: input fall: mean delay 544.09 ps, sigma 10.520 ps (stages 9.554, 1.396, 1.035, 4.046 ps), arrival 575.65 ps at 3 sigma
+```
+
+## Sample of the predicted library
+
+The cell group of sky130_fd_sc_hd__inv_1 in `observedsigma__tt_025C_1v80__dl+0.4_dw-0.7.lib`, as written: `reports/lvf_sample_inv_1.lib`.
