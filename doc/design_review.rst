@@ -236,9 +236,20 @@ Findings
        and requires a library without an inverter to fail, and CI maps
        the same adder onto the nominal library with
        ``python -m observedsigma.mapping``, failing on any cell that is
-       not a library cell. ABC's ``&nf`` mapper also stops ("ABC failed
-       with status B") on a library of xnor3_1, inv_1 and nand2_1, which
-       has no buffer, so the CI sample carries clkbuf_8 as well.
+       not a library cell. ABC's ``&nf`` mapper, Yosys's default for
+       ``abc -liberty``, also stops ("ABC failed with status B") on a
+       library of xnor3_1, inv_1 and nand2_1, which has no buffer. A
+       buffer in CI's sample (clkbuf_8) raised the Monte Carlo cost of a
+       node by about 70 % (1,612 core-s against some 940), so
+       ``sta/map.tcl`` runs Yosys's own script with ABC's classic
+       ``map`` in place of ``&nf``. The classic mapper writes a netlist
+       without the inversions that a library with no inverter cannot
+       give, so the script then proves the mapped netlist equal to the
+       design with a SAT miter, each cell taken as its Liberty function,
+       and the mapping fails without that proof.
+       ``tests/test_mapping.py::test_library_without_a_buffer_maps`` maps
+       a library without a buffer, the inverter case still fails, and
+       ``::test_unproved_mapping_fails`` fails a log without the proof.
 
 Review of the first landing
 ---------------------------
@@ -360,8 +371,8 @@ later stages, and each stands on ``signoff/pending`` under the key given.
      - The CI sample adds inv_1 and nand2_1, and ``predict --tables nldm``
        writes a library without LVF where no statistics enclose the
        point.
-     - Built with ``predict``. The CI sample is xnor3_1, inv_1, nand2_1
-       and clkbuf_8 (see finding 12). CI predicts the library with LVF at
+     - Built with ``predict``. The CI sample is xnor3_1, inv_1 and
+       nand2_1 (see finding 12). CI predicts the library with LVF at
        the check point and with ``--tables nldm`` at dl = +1, dw = +1,
        maps the adder onto both, prints OpenSTA's path sigma on the first
        and times the default paths of the second against ngspice on the
@@ -425,6 +436,60 @@ later stages, and each stands on ``signoff/pending`` under the key given.
        ``tests/test_mc.py::test_chosen_step_holds_sigma_within_two_percent``
        holds the chosen step on inv_1. Stands on ``signoff/pending`` as
        ``review3:mc-step``.
+
+Findings of the fit, predict and check work
+-------------------------------------------
+
+Building the later stages turned up three more faults of the design as it
+was written. Each was measured and is held by a test or a report.
+
+HSPICE mode and the shifted wrappers
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+signoff, like the kit's own ngspice set-up, runs ngspice with
+``set ngbehavior=hsa``. In that mode ngspice picks a model card by the
+wrapper's ``l`` and ``w``, while the shifted wrappers carried the drawn size
+there and gave the card's size to the device line only. Every
+pfet_01v8_hvt made narrower than drawn (dw < 0) then stopped with "could
+not find a valid modelname", so ``signoff run signoff/predicted.toml`` on
+the netlists of the check point failed in its logic and arcs checks. The
+project's own runs, which do not set that mode, were not affected, and a
+shifted device there matches a drawn one within 10\ :sup:`-6`.
+
+The wrappers now take the drawn size as ``ld`` and ``wd``, and ``l`` and
+``w`` are the card's size. ``tests/test_shift.py::test_shift_matches_drawn_in_hspice_mode``
+runs every shifted-against-drawn case in both modes, the 1 um
+pfet_01v8_hvt at the check point (dl = +4 %, dw = -7 %) among them.
+
+Sigma between statistical indices
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+``check`` on CI's sample, run outside CI (``reports/check_dl+0.4_dw-0.7.md``),
+compares sigma at one entry between the statistical indices of every arc,
+three quarters along the slews and a quarter along the loads. Spread from
+the 2 x 2 grid, sigma misses there at 35 of 60 entries, up to 6.2 times
+the entry's figure (xnor3_1 A to X with B = 0, C = 1, fall transition at
+282 ps and 3.38 fF: 4.13 ps predicted against 1.43 ps). At the entries of
+the statistical grid itself no sigma misses. This confirms finding 23 at
+the point, and the remedy that the architecture names, an index added
+where the spread misses, is not built. It stands on ``signoff/pending`` as
+``mission:check-between``.
+
+The change of sigma between nodes
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The same run measures the paired standard error of sigma(point) -
+sigma(centre) at 0.2 to 2 % of sigma, near the architecture's 0.66 %, so
+the sigma-change gate allows 0.9 to 7.4 % of sigma. A library with the
+centre node's sigma everywhere misses by about 10 % and fails it. The
+bilinear interpolation between the four nodes meets it at 226 of 240
+entries, and misses at 14, all at 1.5 ns slew (12 at 0.5 fF), by up to
+8.3 % of sigma, where sigma changes by up to 59 % from node to node. A
+standard error taken from the prediction's own sample terms as well, which
+share the draws of the paired run, is 0.07 % of sigma at the median and
+would fail nearly every entry on interpolation error alone, so the gate
+keeps the paired difference that the architecture names. The misses stand
+on ``signoff/pending`` as ``review2:fixed-sigma-gate``.
 
 Zero shift
 ----------

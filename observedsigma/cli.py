@@ -88,8 +88,25 @@ def run_predict(arguments):
 
 
 def check_arguments(command):
-    command.add_argument("--at", required=True)
-    command.add_argument("--samples", type=int, default=200)
+    from .check import CHECK_SEED
+    command.add_argument("--at", required=True, help="point in steps of the DoE, between nodes, e.g. dl=0.4,dw=-0.7")
+    command.add_argument("--samples", type=int, default=200, help="samples of the independent Monte Carlo run")
+    command.add_argument("--seed", type=int, default=CHECK_SEED,
+                         help=f"seed of the independent run's sample 0 (default {CHECK_SEED}, far from any node's)")
+    command.add_argument("--lib", default=None, help="predicted library (default: the one `predict` wrote in "
+                                                     "BUILD/lvf for the point)")
+    command.add_argument("--build", default="build", help="build folder that holds the fit and the nodes")
+    command.add_argument("--report", default="reports", help="folder for check_<point>.md and its plot")
+    command.add_argument("--workers", type=int, default=None, help="parallel ngspice runs (default: one a core)")
+    command.add_argument("--keep-raw", action="store_true", help="keep each run's raw file")
+    command.add_argument("--direct", action="store_true",
+                         help="run and compare the direct runs without mismatch alone, without Monte Carlo")
+
+
+def run_check(arguments):
+    from .check import run_stage
+    run_stage(arguments.at, arguments.samples, arguments.seed, arguments.lib, arguments.build, arguments.report,
+              arguments.workers, keep_raw=arguments.keep_raw, direct_only=arguments.direct)
 
 
 STAGES = {
@@ -98,8 +115,7 @@ STAGES = {
     "mc": Stage("sample mismatch at one grid node", mc_arguments, run_mc),
     "fit": Stage("fit the response surface and node statistics", fit_arguments, run_fit),
     "predict": Stage("write Liberty with LVF at a point", predict_arguments, run_predict),
-    "check": Stage("compare a prediction with direct Monte Carlo", check_arguments,
-                   not_built="the check stage (direct Monte Carlo at an unseen point) is not built yet"),
+    "check": Stage("compare a prediction with direct Monte Carlo", check_arguments, run_check),
 }
 
 

@@ -99,7 +99,7 @@ def sweep_deck(node, sizes, dl_step, dw_step, parameters, wrappers, corner):
         vgs, vds = gate * vdd, drain * vdd
         rail = "0" if kind == "n" else "vdd"
         drain_volts, gate_volts = (vds, vgs) if kind == "n" else (vdd - vds, vdd - vgs)
-        lines += [f"X{number} d{number} g{number} {rail} {rail} {wrapper} w={width:.10g} l={length:.10g} "
+        lines += [f"X{number} d{number} g{number} {rail} {rail} {wrapper} wd={width:.10g} ld={length:.10g} "
                   f"dl={dl:.10g} dw={dw:.10g}",
                   f"Vd{number} d{number} 0 {drain_volts:.10g}",
                   f"Vg{number} g{number} 0 {gate_volts:.10g}"]

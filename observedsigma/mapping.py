@@ -21,6 +21,7 @@ YOSYS_TIMEOUT_S = 300
 FAILURE_LINE = re.compile(r"\s*(ERROR|ABC: Error)\b")
 REASON_LINE = re.compile(r"\b(error|cannot|failed)\b", re.IGNORECASE)
 SECTION_LINE = re.compile(r"\d+(\.\d+)*\. ")
+PROOF_LINE = "SAT proof finished - no model found: SUCCESS!"
 
 
 class MappingError(Exception):
@@ -118,12 +119,15 @@ def map_design(lib_path, verilog, top, work_dir):
     log = result.stdout + result.stderr
     (work_dir / "yosys.log").write_text(log)
 
-    # check the run, noting a missing inverter because abc cannot map without one
+    # check the run and the proof, noting a missing inverter because abc cannot map without one
     try:
         check_log(log)
         if result.returncode != 0:
             lines = log.strip().splitlines()
             raise MappingError(f"Yosys exited with {result.returncode}: {lines[-1] if lines else 'no output'}")
+        if PROOF_LINE not in log:
+            raise MappingError(f"Yosys did not prove the mapped netlist equal to {verilog.name} "
+                               f"(no '{PROOF_LINE}')")
     except MappingError as error:
         note = "" if inverters(cells) else f"; {Path(lib_path).name} has no inverter, which abc needs"
         raise MappingError(f"{error}{note} (log {work_dir / 'yosys.log'})") from None

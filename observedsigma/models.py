@@ -100,9 +100,13 @@ def shifted_wrapper(fet_text, device, dl=0.0, dw=0.0):
         lines.append(line)
     _expect(device_lines, 1, "device lines with 'l = {l} w = {w}'", device)
     _expect(changed, SIZE_EXPRESSIONS[device], "size-dependent expressions", device)
+    # The drawn size comes in as ld and wd, and l and w are the card's size, because
+    # ngspice in HSPICE mode (ngbehavior=hsa, the kit's own setting) picks the card by
+    # the wrapper's l and w, not by the device line's.
     head, count = PARAM_START.subn(
-        rf"\g<1> dl = {dl:.10g} dw = {dw:.10g} ls = {{l*(1+dl)}} ws = {{w*(1+dw)}}"
-        rf" lc = {{max(ls, {length_min:.10g})}} wc = {{max(ws, {width_min:.10g})}} dvth = 0\g<2>", "\n".join(lines))
+        rf".param ld = 1 wd = 1 dl = {dl:.10g} dw = {dw:.10g} ls = {{ld*(1+dl)}} ws = {{wd*(1+dw)}}"
+        rf" lc = {{max(ls, {length_min:.10g})}} wc = {{max(ws, {width_min:.10g})}} l = {{lc}} w = {{wc}}"
+        rf" dvth = 0\g<2>", "\n".join(lines))
     _expect(count, 1, "'.param l = 1 w = 1' lines", device)
 
     # dvth moves one device's threshold, for sensitivities
@@ -124,6 +128,16 @@ def shifted_netlist(subckt, cell, wrappers):
     for device, name in SHIFTED_NAMES.items():
         text, count = re.subn(rf"(?<=\s){re.escape(device)}(?=\s)", name, text)
         total += count
+
+    # the drawn size goes to the wrappers' ld and wd
+    lines = []
+    for line in text.splitlines():
+        if line.strip()[:1] in "Xx":
+            line, count = re.subn(r"(?<=\s)([wl])\s*=", r"\g<1>d=", line)
+            if count != 2:
+                raise ModelError(f"{cell}: device line {line!r} does not give one w and one l")
+        lines.append(line)
+    text = "\n".join(lines)
     devices = sum(1 for line in subckt.splitlines() if line.strip()[:1] in "Xx")
     if total != devices:
         raise ModelError(f"{cell}: {total} of its {devices} devices were moved onto shifted wrappers")

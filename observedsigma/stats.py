@@ -79,3 +79,49 @@ def node_statistics(samples):
                 rows.append({"cell": cell, "arc": arc, "table": table, "slew": slew, "load": load,
                              "input_edge": edge, **figures, "rise_fall_correlation": pair})
     return pd.DataFrame(rows)
+
+
+# Gates of the check stage
+
+def family_z(entries, tail=0.025):
+    """z = Phi^-1(1 - tail/M), so that a correct build passes M two-sided comparisons 95 % of the time."""
+    if entries < 1:
+        raise StageError(f"a family of {entries} entries has no z")
+    from scipy.stats import norm
+    return float(norm.ppf(1 - tail / entries))
+
+
+def relative_sigma_error(samples, kurtosis):
+    """The relative standard error of a sample sigma, from the sample's excess kurtosis."""
+    if samples < MIN_SAMPLES:
+        raise StageError(f"{samples} samples, and the kurtosis needs at least {MIN_SAMPLES}")
+    return 0.5 * math.sqrt(max(2 / (samples - 1) + kurtosis / samples, 0.0))
+
+
+def sigma_figure(sigma, relative_error, z):
+    """The allowance of a predicted sigma against a direct one, both 200-sample estimates."""
+    return z * math.sqrt(2) * relative_error * sigma
+
+
+def sigma_influence(values):
+    """Each sample's share in the sample sigma, ((x - mean)^2 - sigma^2) / (2 sigma).
+
+    The standard error of any weighted sum of sigmas of paired sample sets is the
+    standard deviation of the same sum of these terms over the root of the count.
+    """
+    x = np.asarray(values, dtype=float)
+    if x.size < MIN_SAMPLES or not np.all(np.isfinite(x)):
+        raise StageError(f"{x.size} samples, or a sample that is not finite, give no sigma influence")
+    sigma = float(np.std(x, ddof=1))
+    if not sigma > 0:
+        raise StageError("every sample is equal, so sigma has no influence terms")
+    return ((x - x.mean()) ** 2 - sigma ** 2) / (2 * sigma)
+
+
+def paired_error(weighted):
+    """Standard error of sum(weight x sigma) over paired sample sets, [(weight, values)]."""
+    sizes = {len(values) for _, values in weighted}
+    if len(sizes) != 1:
+        raise StageError(f"paired sample sets differ in size ({sorted(sizes)})")
+    combined = sum(weight * sigma_influence(values) for weight, values in weighted)
+    return float(np.std(combined, ddof=1) / math.sqrt(sizes.pop()))

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from observedsigma import arcs, cells, decks, mc, models, runner, stats
+from observedsigma import arcs, cells, decks, models, runner, sampling, stats
 from observedsigma.kit import Corner, Kit, KitLiberty
 
 LIB = "tt_025C_1v80"
@@ -37,13 +37,13 @@ def main():
         slews, loads = kit_lib.indices(CELL, arc.output, arc.input)
         indices = {arc.name: ([float(value) for value in slews], [float(value) for value in loads])}
         info.arcs = [arc]
-        runs = mc.statistical_runs(info, indices, "3x3")
+        runs = sampling.statistical_runs(info, indices, "3x3")
         drives = {arc.name: arcs.drive_ohms(*indices[arc.name])}
 
         # expected output transitions from a run without mismatch at the nominal step
-        reference = mc.sample_deck(info, runs, parameters, netlist.resolve(), corner, thresholds, drives, SEED, 0,
+        reference = sampling.sample_deck(info, runs, parameters, netlist.resolve(), corner, thresholds, drives, SEED, 0,
                                    "reference", steps_per_run=decks.STEPS_PER_RUN)
-        rows = runner.run_decks([reference], folder / "reference", mc.parse_sample, workers=1)[reference.name]
+        rows = runner.run_decks([reference], folder / "reference", sampling.parse_sample, workers=1)[reference.name]
         edges = {(row["arc"], row["slew"], row["load"], row["edge"]): (row["delay"], row["transition"])
                  for row in rows}
 
@@ -52,13 +52,13 @@ def main():
         for steps, per_edge in ((decks.STEPS_PER_RUN, None), *CANDIDATES):
             deck_list = []
             for number in range(SAMPLES):
-                deck = mc.sample_deck(info, runs, parameters, netlist.resolve(), corner, thresholds, drives,
+                deck = sampling.sample_deck(info, runs, parameters, netlist.resolve(), corner, thresholds, drives,
                                       SEED + number, 1, f"sample{number}_{steps}_{per_edge}", steps_per_run=steps,
                                       edges=edges if per_edge else None, steps_per_edge=per_edge)
                 deck.sample = number
                 deck_list.append(deck)
             before = os.times()
-            results = runner.run_decks(deck_list, folder / f"runs_{steps}_{per_edge}", mc.parse_sample,
+            results = runner.run_decks(deck_list, folder / f"runs_{steps}_{per_edge}", sampling.parse_sample,
                                        workers=WORKERS)
             after = os.times()
             costs[(steps, per_edge)] = ((after.children_user + after.children_system)

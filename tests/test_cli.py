@@ -1,6 +1,4 @@
 # Command line
-import pytest
-
 from observedsigma import cli
 
 
@@ -14,12 +12,16 @@ def test_description_and_table():
         assert (entry.run is None) == bool(entry.not_built), name
 
 
-@pytest.mark.parametrize("argv", [["check", "--at", "dl=0.4,dw=-0.7"]])
-def test_stages_not_built_exit_2(argv, capsys):
-    assert cli.main(argv) == 2
+def test_every_stage_is_built():
+    assert all(entry.run is not None for entry in cli.STAGES.values())
+
+
+def test_check_without_a_fit_exits_1(tmp_path, capsys):
+    status = cli.main(["check", "--at", "dl=0.4,dw=-0.7", "--build", str(tmp_path / "build"),
+                       "--report", str(tmp_path / "reports")])
     message = capsys.readouterr().err
     print(message)
-    assert message.startswith(f"observedsigma {argv[0]}: ") and "not built" in message
+    assert status == 1 and "run `observedsigma fit` first" in message
 
 
 def test_nominal_with_a_missing_cell_list_exits_1(tmp_path, capsys, kit):

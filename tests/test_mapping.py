@@ -119,3 +119,30 @@ def test_failure_lines_fail(log):
 
 def test_clean_log_passes():
     mapping.check_log("3.1. Executing ABC pass\nWarning: something harmless\nEnd of script.\n")
+
+
+def test_library_without_a_buffer_maps(small_library, tmp_path):
+    # three cell functions and no buffer, as in CI's predicted libraries
+    source = parse_liberty(Path(small_library).read_text())
+    nand2 = next(group for group in source.get_groups("cell") if cell_name(group) == NAND2)
+    source.groups = [group for group in source.groups if group.group_name != "cell" or cell_name(group) != BUF]
+    and2 = copy.deepcopy(nand2)
+    and2.args = [EscapedString("test_and2")]
+    for pin in and2.get_groups("pin"):
+        if pin["direction"] == "output":
+            pin["function"] = EscapedString("(A&B)")
+            for timing in pin.get_groups("timing"):
+                timing["timing_sense"] = "positive_unate"
+    source.groups.append(and2)
+    library = tmp_path / "no_buffer.lib"
+    library.write_text(str(source) + "\n")
+    counts = mapping.map_design(library, DESIGN, "adder4", tmp_path / "work")
+    print("mapped cells:", counts)
+    assert BUF not in counts and INV in counts and NAND2 in counts
+    assert "SAT proof finished - no model found: SUCCESS!" in (tmp_path / "work" / "yosys.log").read_text()
+
+
+def test_unproved_mapping_fails(small_library, tmp_path, monkeypatch):
+    monkeypatch.setattr(mapping, "PROOF_LINE", "a proof line that Yosys never prints")
+    with pytest.raises(MappingError, match="did not prove the mapped netlist equal"):
+        mapping.map_design(small_library, DESIGN, "adder4", tmp_path / "work")

@@ -6,7 +6,7 @@ import subprocess
 import pandas as pd
 import pytest
 
-from observedsigma import doe, mc, models, rawfile
+from observedsigma import doe, mc, models, sampling
 from observedsigma.stage import StageError
 
 INV = "sky130_fd_sc_hd__inv_1"
@@ -21,13 +21,13 @@ def test_node_and_grid_arguments():
     assert mc.parse_node("dl=+1,dw=-1") == (1, -1)
     assert mc.parse_node(" dl = 0 , dw = 2 ") == (0, 2)
     assert mc.node_name(1, -1) == "node_+1_-1" and mc.node_name(0, 0) == "node_0_0"
-    assert mc.statistical_indices([5, 1, 3, 2, 4], "3x3") == [1, 3, 5]
-    assert mc.statistical_indices([5, 1, 3, 2], "2x2") == [1, 5]
+    assert sampling.statistical_indices([5, 1, 3, 2, 4], "3x3") == [1, 3, 5]
+    assert sampling.statistical_indices([5, 1, 3, 2], "2x2") == [1, 5]
     for text in ("dl=1", "dw=1,dl=0", "dl=0.4,dw=-0.7", "node_+1_-1"):
         with pytest.raises(StageError, match="--node"):
             mc.parse_node(text)
     with pytest.raises(StageError, match="--stat-grid"):
-        mc.statistical_indices([1, 2, 3], "4x4")
+        sampling.statistical_indices([1, 2, 3], "4x4")
 
 
 # Samples against the reference
@@ -48,7 +48,7 @@ def made_up_runs(scale_of_sample):
 @pytest.mark.parametrize("relative, refused", [(0.0, True), (0.9e-6, True), (1.1e-6, False), (-1.1e-6, False)])
 def test_sample_equal_to_the_reference_is_refused(relative, refused):
     samples, reference = made_up_runs({0: 1.03, 1: 1 + relative, 2: 0.98})
-    found = mc.refused_samples(samples, reference)
+    found = sampling.refused_samples(samples, reference)
     print(relative, found)
     assert found == ([("made_up", 1)] if refused else [])
 
@@ -56,13 +56,13 @@ def test_sample_equal_to_the_reference_is_refused(relative, refused):
 def test_sample_with_one_entry_moved_is_kept():
     samples, reference = made_up_runs({0: 1.0, 1: 1.0})
     samples.loc[(samples["sample"] == 1) & (samples["edge"] == "fall") & (samples["slew"] == 1e-9), "delay"] *= 1.01
-    assert mc.refused_samples(samples, reference) == [("made_up", 0)]
+    assert sampling.refused_samples(samples, reference) == [("made_up", 0)]
 
 
 def test_reference_without_an_entry_fails():
     samples, reference = made_up_runs({0: 1.02})
     with pytest.raises(StageError, match="no entry"):
-        mc.refused_samples(samples, reference.iloc[1:])
+        sampling.refused_samples(samples, reference.iloc[1:])
 
 
 # Same standard normals at two nodes
@@ -77,7 +77,7 @@ def threshold_offsets(folder, parameters, fets, shift, seed, mismatch, sizes):
     prints = []
     for number, (device, width, length) in enumerate(sizes, start=1):
         rail = "0" if device == NFET else "vdd"
-        lines.append(f"X{number} d g {rail} {rail} {models.SHIFTED_NAMES[device]} w={width} l={length}")
+        lines.append(f"X{number} d g {rail} {rail} {models.SHIFTED_NAMES[device]} wd={width} ld={length}")
         prints.append(f"@m.x{number}.m{device}[delvto]")
     lines += [".control", "set numdgt=15", "op"] + [f"print {name}" for name in prints] + [".endc", ".end"]
     deck = folder / f"offsets_{shift[0]}_{shift[1]}_{seed}_{mismatch}.sp"
@@ -187,22 +187,22 @@ def test_chosen_step_holds_sigma_within_two_percent(mc_build):
     parameters, _ = models.write_parameters(kit, mc_build / "step")
     netlist, _ = models.write_text(mc_build / "step" / "inv_1.sp", models.shifted_netlist(
         info.subckt, INV, models.shifted_wrappers(models.read_fet_models(kit))))
-    runs = mc.statistical_runs(info, indices, "3x3")
+    runs = sampling.statistical_runs(info, indices, "3x3")
     drives = {arc.name: arcs.drive_ohms(*indices[arc.name]) for arc in info.arcs}
     frames = {}
-    for steps, with_edges in ((decks.STEPS_PER_RUN, False), (mc.STEPS_PER_RUN, True)):
+    for steps, with_edges in ((decks.STEPS_PER_RUN, False), (sampling.STEPS_PER_RUN, True)):
         deck_list = []
         for number in range(30):
-            deck = mc.sample_deck(info, runs, parameters.resolve(), netlist.resolve(), corner,
+            deck = sampling.sample_deck(info, runs, parameters.resolve(), netlist.resolve(), corner,
                                   kit_lib.header.thresholds, drives, 11 + number, 1, f"s{number}_{steps}",
                                   steps_per_run=steps, edges=edges if with_edges else None)
             deck.sample = number
             deck_list.append(deck)
-        results = runner.run_decks(deck_list, mc_build / "step" / f"runs_{steps}", mc.parse_sample, workers=4)
+        results = runner.run_decks(deck_list, mc_build / "step" / f"runs_{steps}", sampling.parse_sample, workers=4)
         frames[steps] = stats.node_statistics(pd.DataFrame(
             [{"sample": deck.sample, **row} for deck in deck_list for row in results[deck.name]])
         ).set_index(["table", "slew", "load"])["sigma"]
-    change = 100 * (frames[mc.STEPS_PER_RUN] / frames[decks.STEPS_PER_RUN] - 1)
-    print(f"worst change of sigma at a {mc.STEPS_PER_RUN}th of the run: {change.abs().max():.2f} % at "
+    change = 100 * (frames[sampling.STEPS_PER_RUN] / frames[decks.STEPS_PER_RUN] - 1)
+    print(f"worst change of sigma at a {sampling.STEPS_PER_RUN}th of the run: {change.abs().max():.2f} % at "
           f"{change.abs().idxmax()}")
     assert change.abs().max() <= 2.0

@@ -36,8 +36,10 @@ DRAWN_CASES = (
     (PFET, 0.95, 0.15, 0.0, 0.1),
     (NFET, 0.42, 0.15, 0.3, 0.0),
     (PFET, 0.42, 0.15, 0.3, 0.0),
+    (PFET, 1.0, 0.15, 0.04, -0.07),
 )
 CROSSING = {(0.95, 0.0, 0.1), (0.42, 0.3, 0.0)}
+HSA_INIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 
 
 def relative(first, second):
@@ -59,9 +61,11 @@ def bin_of(fets, device, width_um, length_um):
     return found[0]
 
 
-def run_deck(folder, text):
+def run_deck(folder, text, init=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
+    if init is not None:
+        (folder / ".spiceinit").write_text(init)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                             stdin=subprocess.DEVNULL, timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1"})
     if result.returncode != 0 or not (folder / "out.raw").is_file():
@@ -97,8 +101,8 @@ def test_wrapper_is_renamed_and_shifted(generated):
         print(f"{name}: {cards} model cards")
         assert text.splitlines()[0].split()[:2] == [".subckt", name]
         assert text.rstrip().splitlines()[-1].split() == [".ends", name]
-        assert ("dl = 0.1 dw = -0.2 ls = {l*(1+dl)} ws = {w*(1+dw)} lc = {max(ls, 0.15)} "
-                "wc = {max(ws, 0.42)}") in text
+        assert (".param ld = 1 wd = 1 dl = 0.1 dw = -0.2 ls = {ld*(1+dl)} ws = {wd*(1+dw)} lc = {max(ls, 0.15)} "
+                "wc = {max(ws, 0.42)} l = {lc} w = {wc}") in text
         assert text.count("xl = {(ls-lc)*1e-6}") == cards and text.count("xw = {(ws-wc)*1e-6}") == cards
         assert len(re.findall(r"^\+ delvto = \{.*\+dvth\}$", text, re.MULTILINE)) == 1 and " dvth = 0 " in text
         device_line = next(line for line in text.splitlines() if line.startswith("M"))
@@ -129,6 +133,8 @@ def test_netlist_moves_every_device(kit, generated):
     print(text.splitlines()[2][:120])
     assert NFET not in text and PFET not in text
     assert text.count("observedsigma__nfet_01v8") + text.count("observedsigma__pfet_01v8_hvt") == 32
+    device_lines = [line for line in text.splitlines() if line.startswith("X")]
+    assert all(" wd=" in line and " ld=" in line and " w=" not in line for line in device_lines)
     with pytest.raises(models.ModelError, match="31 of its 32 devices"):
         models.shifted_netlist(subckt.replace(NFET, "sky130_fd_pr__nfet_nokit", 1), O22AI, "")
 
@@ -151,7 +157,7 @@ def currents(kit, generated):
         for width in (0.42, 1.0):
             for vgs, vds in BIASES:
                 index += 1
-                zero += current_lines(index, models.SHIFTED_NAMES[device], f"w={width} l=0.15", channel, vgs, vds)
+                zero += current_lines(index, models.SHIFTED_NAMES[device], f"wd={width} ld=0.15", channel, vgs, vds)
                 kit_deck += current_lines(index, device, f"w={width} l=0.15", channel, vgs, vds)
                 zero_keys.append((device, width, vgs, vds, index))
     index = 0
@@ -161,7 +167,7 @@ def currents(kit, generated):
         for vgs, vds in BIASES:
             index += 2
             shifted += current_lines(index - 1, models.SHIFTED_NAMES[device],
-                                     f"w={width} l={length} dl={dl} dw={dw}", channel, vgs, vds)
+                                     f"wd={width} ld={length} dl={dl} dw={dw}", channel, vgs, vds)
             shifted += current_lines(index, device, f"w={width * (1 + dw):.10g} l={length * (1 + dl):.10g}",
                                      channel, vgs, vds)
             drawn_keys.append((case, vgs, vds, index))
@@ -169,6 +175,10 @@ def currents(kit, generated):
     print("running the zero-shift, kit and drawn decks")
     plots = {name: run_deck(folder / name, "\n".join(text + ending) + "\n")
              for name, text in (("zero", zero), ("kit", kit_deck), ("drawn", shifted))}
+
+    # ngspice in HSPICE mode, as the kit's own set-up and signoff run it, picks the model
+    # card by a wrapper's l and w, so the drawn decks must agree there too
+    plots["drawn_hsa"] = run_deck(folder / "drawn_hsa", "\n".join(shifted + ending) + "\n", HSA_INIT)
     return plots, zero_keys, drawn_keys
 
 
@@ -232,3 +242,17 @@ def test_o22ai_4_shifted_netlist_against_wider_drawn(kit, generated):
                   f"drawn wider {drawn[column] * 1e12:.4f} ps")
             assert relative(shifted[column], drawn[column]) <= DELAY_TOLERANCE, \
                 f"{O22AI} shifted against drawn: {column} differs"
+
+
+@pytest.mark.parametrize("case", DRAWN_CASES, ids=lambda case: f"{case[0][-7:]}_w{case[1]}_dl{case[3]}_dw{case[4]}")
+def test_shift_matches_drawn_in_hspice_mode(currents, case):
+    plots, _, drawn_keys = currents
+    for key_case, vgs, vds, index in drawn_keys:
+        if key_case != case:
+            continue
+        shifted = float(plots["drawn_hsa"].vector(f"i(vd{index - 1})")[0])
+        drawn = float(plots["drawn_hsa"].vector(f"i(vd{index})")[0])
+        plain = float(plots["drawn"].vector(f"i(vd{index - 1})")[0])
+        print(f"  |Vgs| {vgs} |Vds| {vds}: shifted {shifted!r} A, drawn {drawn!r} A, plain mode {plain!r} A")
+        assert relative(shifted, drawn) <= DRAWN_TOLERANCE
+        assert relative(shifted, plain) <= DRAWN_TOLERANCE

@@ -84,3 +84,56 @@ def test_node_statistics_refuses_missing_runs():
         stats.node_statistics(frame.drop(index=3))
     with pytest.raises(StageError, match="both input edges"):
         stats.node_statistics(frame[frame["edge"] == "rise"])
+
+
+# Gates of the check stage
+
+def test_family_z_by_hand():
+    assert stats.family_z(1) == pytest.approx(1.959964, abs=1e-6)
+    assert stats.family_z(1000) == pytest.approx(4.055626, abs=1e-5)
+    assert stats.family_z(1000) > stats.family_z(999)
+    with pytest.raises(StageError):
+        stats.family_z(0)
+
+
+def test_relative_sigma_error_by_hand():
+    assert stats.relative_sigma_error(200, 0.0) == pytest.approx(0.5 * (2 / 199) ** 0.5, rel=1e-12)
+    assert stats.relative_sigma_error(200, 1.0) == pytest.approx(0.5 * (2 / 199 + 1 / 200) ** 0.5, rel=1e-12)
+    with pytest.raises(StageError):
+        stats.relative_sigma_error(3, 0.0)
+
+
+def test_sigma_figure_by_hand():
+    assert stats.sigma_figure(10e-12, 0.05, 3.9) == pytest.approx(3.9 * 2 ** 0.5 * 0.05 * 10e-12, rel=1e-12)
+
+
+def test_paired_error_against_repeated_draws():
+    generator = np.random.default_rng(5)
+
+    # two paired sets that share most of their draws, and a third measured against them
+    def draw(count):
+        common = generator.standard_normal(count)
+        first = common + 0.2 * generator.standard_normal(count)
+        second = 1.1 * common + 0.3 * generator.standard_normal(count)
+        point = 1.05 * common + 0.25 * generator.standard_normal(count)
+        return first, second, point
+
+    def difference(first, second, point):
+        return (0.6 * np.std(first, ddof=1) + 0.4 * np.std(second, ddof=1)) - np.std(point, ddof=1)
+
+    repeated = np.std([difference(*draw(200)) for _ in range(3000)], ddof=1)
+    estimates = []
+    for _ in range(200):
+        first, second, point = draw(200)
+        estimates.append(stats.paired_error([(0.6, first), (0.4, second), (-1.0, point)]))
+    print(f"repeated draws {repeated:.5f}, influence estimate {np.mean(estimates):.5f}")
+    assert np.mean(estimates) == pytest.approx(repeated, rel=0.08)
+
+
+def test_paired_error_of_equal_sets_is_zero_and_sizes_must_match():
+    values = np.random.default_rng(1).standard_normal(200)
+    assert stats.paired_error([(1.0, values), (-1.0, values)]) == pytest.approx(0.0, abs=1e-15)
+    with pytest.raises(StageError, match="differ in size"):
+        stats.paired_error([(1.0, values), (-1.0, values[1:])])
+    with pytest.raises(StageError):
+        stats.sigma_influence(np.full(200, 3.0))

@@ -1,0 +1,168 @@
+# Monte Carlo sample decks
+from dataclasses import dataclass, field
+
+import pandas as pd
+
+from . import arcs, decks, measure, rawfile, runner, stats
+from .cells import CellArc
+from .stage import StageError
+
+# Monte Carlo decks take a coarser largest step than the nominal stage, because a step
+# error is nearly the same in every sample, but never more than a tenth of the output
+# transition without mismatch, which a coarse step misses at slow slew and light load.
+# reports/mc_step.md measures both.
+STEPS_PER_RUN = 25
+STEPS_PER_EDGE = 10
+
+# a run lasts until the output edge could be over at one and a half times the delay
+# without mismatch, plus four of its transitions and 0.1 ns
+LATE_DELAY, LATE_EDGES, LATE_S = 1.5, 4.0, 0.1e-9
+SAME_RELATIVE = 1e-6
+STAT_GRIDS = {"3x3": "first, middle and last", "2x2": "first and last"}
+
+
+@dataclass
+class SampleDeck(decks.Deck):
+    """Every arc of one cell for one sample: a transient a statistical point and input edge."""
+    cell: str = ""
+    sample: int | None = None
+    runs: list[tuple[CellArc, decks.Point]] = field(default_factory=list)
+    vdd: float = 0.0
+    thresholds: measure.Thresholds | None = None
+
+
+def statistical_indices(values, grid):
+    """The index values of one axis that the statistical grid keeps."""
+    values = sorted(values)
+    if grid == "3x3":
+        return [values[0], values[len(values) // 2], values[-1]]
+    if grid == "2x2":
+        return [values[0], values[-1]]
+    raise StageError(f"--stat-grid must be one of {', '.join(STAT_GRIDS)}, not {grid!r}")
+
+
+def sample_deck(info, runs, parameters, netlist, corner, thresholds, drives, seed, mismatch, name,
+                steps_per_run=None, edges=None, steps_per_edge=None):
+    """One deck that sets the inputs and load of each run with alter and runs one transient each.
+
+    edges gives the delay and output transition of each run without mismatch,
+    {(arc name, slew, load, input edge): (delay, transition)}. The run then stops
+    once the latest output edge that mismatch can give is over, and the largest step
+    is held to 1/steps_per_edge of the transition, so that a fast output edge is
+    resolved however long the run.
+    """
+    vdd = corner.voltage
+    steps_per_run = steps_per_run or STEPS_PER_RUN
+    steps_per_edge = steps_per_edge or STEPS_PER_EDGE
+    lines = []
+    for arc, point in runs:
+        for pin in info.inputs:
+            if pin == arc.input:
+                wave = decks.ramp_source(point.edge, vdd, point.slew, thresholds)
+            else:
+                level = vdd if dict(arc.side)[pin] else 0.0
+                wave = f"0 {level:.10g} 1 {level:.10g}"
+            lines.append(f"alter @v{pin.lower()}[pwl] = [ {wave} ]")
+        for output in info.outputs:
+            lines.append(f"alter @cload_{output.lower()}[capacitance] = "
+                         f"{point.load if output == arc.output else 0.0:.10g}")
+        _, stop = decks.time_settings(point, drives[arc.name], thresholds)
+        step = stop / steps_per_run
+        if edges is not None:
+            delay, transition = edges[(arc.name, point.slew, point.load, point.edge)]
+            start, end = decks.edge_window(point, thresholds)
+            stop = min(stop, (start + end) / 2 + LATE_DELAY * max(delay, 0.0)
+                       + LATE_EDGES * transition * thresholds.slew_derate + LATE_S)
+            step = min(stop / steps_per_run, transition / steps_per_edge)
+        lines += [f"tran {step:g} {stop:g} 0 {step:g}",
+                  "write out.raw " + " ".join(f"v({pin})" for pin in info.inputs + info.outputs)]
+    text = decks.render(
+        "sample.sp", title=f"{info.name} {name} {corner.name}", parameters=parameters, netlist=netlist,
+        mismatch=mismatch, seed=seed, temperature=f"{corner.temperature:g}", reltol="1e-3",
+        supplies=decks.supply_lines(info.supplies, vdd),
+        inputs="\n".join(f"V{pin} {pin} 0 PWL(0 0 1 0)" for pin in info.inputs),
+        loads="\n".join(f"Cload_{output} {output} 0 0" for output in info.outputs),
+        ports=" ".join(info.ports), cell=info.name, runs="\n".join(lines))
+    return SampleDeck(f"{info.name}__{name}", text, cell=info.name, runs=list(runs), vdd=vdd,
+                      thresholds=thresholds)
+
+
+def parse_sample(raw_path, deck):
+    """Delay and transition of every run of a sample deck."""
+    plots = rawfile.read_raw(raw_path, expect_plots=len(deck.runs))
+    rows = []
+    for plot, (arc, point) in zip(plots, deck.runs):
+        out = arc.output_edge(point.edge)
+        delay, transition = measure.edge_times(plot.vector("time"), plot.vector(f"v({arc.input})"),
+                                               plot.vector(f"v({arc.output})"), deck.vdd, point.edge, out,
+                                               deck.thresholds, start=decks.EDGE_START_S * 0.5)
+        rows.append({"cell": arc.cell, "arc": arc.name, "slew": point.slew, "load": point.load,
+                     "edge": point.edge, "out_edge": out, "delay": delay, "transition": transition})
+    return rows
+
+
+def statistical_runs(info, indices, grid):
+    runs = []
+    for arc in info.arcs:
+        slews, loads = indices[arc.name]
+        for slew in statistical_indices(slews, grid):
+            for load in statistical_indices(loads, grid):
+                for edge in ("rise", "fall"):
+                    runs.append((arc, decks.Point(slew, load, edge)))
+    return runs
+
+
+def refused_samples(samples, reference):
+    """Samples whose every entry equals the reference without mismatch within SAME_RELATIVE."""
+    keys = ["cell", "arc", "slew", "load", "edge"]
+    merged = samples.merge(reference, on=keys, suffixes=("", "_reference"), how="left")
+    if merged["delay_reference"].isna().any():
+        missing = merged[merged["delay_reference"].isna()].iloc[0]
+        raise StageError(f"the reference run has no entry for {missing['arc']} at {missing['slew']:g} s, "
+                         f"{missing['load']:g} F, {missing['edge']} input")
+    same = pd.Series(True, index=merged.index)
+    for column in stats.COLUMNS:
+        same &= (merged[column] - merged[f"{column}_reference"]).abs() <= \
+            SAME_RELATIVE * merged[f"{column}_reference"].abs()
+    verdict = merged.assign(same=same).groupby(["cell", "sample"])["same"].all()
+    return sorted((cell, int(sample)) for (cell, sample), equal in verdict.items() if equal)
+
+
+def sample_decks(infos, runs, parameters, netlists, corner, thresholds, indices, edges, seed, samples):
+    """Every cell's reference deck without mismatch, then one deck a sample with seed + k.
+
+    runs maps each cell to its (arc, point) runs.
+    """
+    deck_list = []
+    for info in infos.values():
+        drives = {arc.name: arcs.drive_ohms(*indices[arc.name]) for arc in info.arcs}
+        deck_list.append(sample_deck(info, runs[info.name], parameters, netlists[info.name], corner, thresholds,
+                                     drives, seed, 0, "reference", edges=edges))
+        for number in range(samples):
+            deck = sample_deck(info, runs[info.name], parameters, netlists[info.name], corner, thresholds, drives,
+                               seed + number, 1, f"sample{number}", edges=edges)
+            deck.sample = number
+            deck_list.append(deck)
+    return deck_list
+
+
+def run_samples(deck_list, run_dir, seed, workers=None, keep_raw=False):
+    """Samples and reference frames of a deck list, refusing samples that did not get their mismatch."""
+    results = runner.run_decks(deck_list, run_dir, parse_sample, workers=workers, keep_raw=keep_raw)
+    rows, reference_rows = [], []
+    for deck in deck_list:
+        if deck.sample is None:
+            reference_rows += results[deck.name]
+        else:
+            rows += [{"sample": deck.sample, "seed": seed + deck.sample, **row} for row in results[deck.name]]
+    frame, reference = pd.DataFrame(rows), pd.DataFrame(reference_rows)
+
+    # a sample that equals the run without mismatch did not get its mismatch
+    refused = refused_samples(frame, reference)
+    if refused:
+        count = sum(1 for deck in deck_list if deck.sample is not None)
+        listed = ", ".join(f"{cell.removeprefix('sky130_fd_sc_hd__')} sample {sample} (seed {seed + sample})"
+                           for cell, sample in refused)
+        raise StageError(f"{len(refused)} of {count} samples equal the reference without "
+                         f"mismatch within {SAME_RELATIVE:g}, so their mismatch was not applied: {listed}")
+    return frame, reference

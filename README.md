@@ -15,7 +15,7 @@ This release builds the first five stages: the nominal library at the kit's typi
 | sky130_fd_sc_hd__inv_1 | 1 |
 | sky130_fd_sc_hd__nand2_1 | 2 |
 
-Each arc is one `timing` group with `when` and `sdf_cond` and both output edges. Each pin pair and sense also has a default `timing` group without `when`, whose every entry is the slowest of its side states, for tools that ignore `when`. The last stage, `check`, is present as a command that exits with status 2 and a one-line reason, and stands on `signoff/pending`.
+Each arc is one `timing` group with `when` and `sdf_cond` and both output edges. Each pin pair and sense also has a default `timing` group without `when`, whose every entry is the slowest of its side states, for tools that ignore `when`. The last stage, `check`, is built and runs outside CI. It misses some of its statistical gates on CI's sample, so CI does not run it yet, and it stands on `signoff/pending` with its measured misses.
 
 ## Quick start
 
@@ -26,7 +26,7 @@ On a fresh machine with the tools below, two commands do all the set-up.
 | `make nominal` | creates `.venv`, installs the package, and writes `build/lib/nominal/observedsigma__tt_025C_1v80.lib` from the cells in `cells/core.txt` |
 | `make test` | creates `.venv` if needed, installs the package with its test extra, and runs the tests (`pytest`) |
 
-`make signoff` runs the nominal stage and then `signoff run signoff/observedsigma.toml`. CI runs `.ci/run`, which does all of this, runs the DoE on the CI sample (`doe --dl 10% --dw 10% --grid 3x3 --dl-levels 0,1,2 --cells cells/ci.txt`) and the Monte Carlo stage at the four nodes around the point dl = 0.4, dw = -0.7 (200 samples, seed 11, the 2 x 2 statistical grid), fits them, predicts a library with LVF at that point and one with NLDM tables alone at dl = +1, dw = +1, times paths and maps the adder on both, writes the reports to `build/reports/`, prints the time of each step and prints `signoff/pending`.
+`make signoff` runs the nominal stage and then `signoff run signoff/observedsigma.toml`. CI runs `.ci/run`, which does all of this, runs the DoE on the CI sample (`doe --dl 10% --dw 10% --grid 3x3 --dl-levels 0,1,2 --cells cells/ci.txt`) and the Monte Carlo stage at the four nodes around the point dl = 0.4, dw = -0.7 (200 samples, seed 11, the 2 x 2 statistical grid), fits them, predicts a library with LVF at that point and one with NLDM tables alone at dl = +1, dw = +1, runs the check's direct runs at that point (`check --direct`), runs `signoff run signoff/predicted.toml` on the first, times paths and maps the adder on both, writes the reports to `build/reports/`, prints the time of each step and prints `signoff/pending`.
 
 ## Tools you need
 
@@ -121,7 +121,7 @@ The DoE reads the finished nominal run in `build/nominal/` and characterises its
 
 ### Shifted devices
 
-The kit's `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt` wrappers are copied as `observedsigma__nfet_01v8` and `observedsigma__pfet_01v8_hvt`, which take the shift as instance parameters `dl` and `dw` (fractions of the drawn size, defaulting to the node's). Every size-dependent expression of a wrapper (drain and source squares, sheet resistance, threshold offsets with their mismatch term and area) takes the shifted size. The device takes the model card that the kit gives a device drawn at the shifted size, and where the shifted size lies below every card (shorter than 0.15 um or narrower than 0.42 um) it takes the smallest card, and the rest of the shift reaches the card through the BSIM4 offsets `XL` and `XW` in metres. Each transform must find the expected number of places in the kit's text, or the generator stops and names it.
+The kit's `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt` wrappers are copied as `observedsigma__nfet_01v8` and `observedsigma__pfet_01v8_hvt`, which take the drawn size as `ld` and `wd` and the shift as instance parameters `dl` and `dw` (fractions of the drawn size, defaulting to the node's). Inside a wrapper `l` and `w` are the size of the model card, because ngspice in HSPICE mode (`set ngbehavior=hsa`, the kit's own setting and signoff's) picks the card by the wrapper's `l` and `w`. With the drawn size in `l` and `w`, every shifted pfet_01v8_hvt narrower than drawn stopped there with "could not find a valid modelname", while the project's own runs, without that mode, were unaffected. The tests compare shifted and drawn devices in both modes. Every size-dependent expression of a wrapper (drain and source squares, sheet resistance, threshold offsets with their mismatch term and area) takes the shifted size. The device takes the model card that the kit gives a device drawn at the shifted size, and where the shifted size lies below every card (shorter than 0.15 um or narrower than 0.42 um) it takes the smallest card, and the rest of the shift reaches the card through the BSIM4 offsets `XL` and `XW` in metres. Each transform must find the expected number of places in the kit's text, or the generator stops and names it.
 
 The card follows the shifted size because the kit's bins are continuous at their edges but kink there. With the drawn card kept and the whole shift in `XW`, a 1.0 um nfet at +10 % width missed a drawn 1.1 um device by 0.15 % in saturation current, 1.0 % in the linear region and 9.6 % at a 0.6 V gate, and the o22ai_4 delay moved by 0.53 % (probe of the DoE work). The tests hold a shifted device to a device drawn at the shifted size within 1e-6 in drain current, for both kinds and both axes, within one bin and across the width bin edge at 1 um and the length bin edge at 0.18 um, and o22ai_4 at +10 % width to the kit netlist drawn 10 % wider within 0.1 % in delay and transition. At zero shift the wrappers equal the kit's `.lib tt`.
 
@@ -189,17 +189,35 @@ A point outside the DoE's levels is refused, and so is a point whose enclosing n
 
 `python -m observedsigma.paths LIB --sigma` times the first default chain of a library in OpenSTA with `sta_pocv_mode` set to normal (`sta/pocv_path.tcl`) and prints each stage's sigma and the path's. OpenSTA 3.1.0 prints stage sigmas under `report_checks -fields {variation}` but no path sigma, so the path sigma is their root sum of squares, and the arrival it reports is the mean plus three sigma (`sta::pocv_quantile`). `python -m observedsigma.paths LIB --netlist 'build/doe/node_+1_+1/netlists/{cell}.sp'` runs the timed paths on a node's shifted netlists instead of the kit's.
 
+## The check stage
+
+```
+observedsigma check --at dl=0.4,dw=-0.7 [--samples 200] [--seed 1000001] [--lib LIB] [--build build] [--report reports] [--workers N] [--keep-raw]
+```
+
+The check validates the library that `predict` wrote for the point against runs that the fit never saw, as the off-grid validation of the paper (Section IV) does. The point must lie between nodes, and its enclosing nodes must hold Monte Carlo statistics with the build's seed and count. It makes three runs on netlists shifted to the point (`build/check/netlists/<cell>.sp`), each reused only when its manifest matches.
+
+| run | what it simulates | compared with |
+|---|---|---|
+| direct | every arc at every entry of its nominal grid, both input edges, and input capacitance, without mismatch | the predicted delay and transition within 5 % or 2 ps, capacitance within 2 % |
+| independent | `--samples` samples from `--seed`, far from the nodes' seeds, at the statistical grid and at one entry between its indices at slow slew and light load on each arc | each entry's predicted sigma within its own figure, and the predicted table within 5 % or 2 ps plus z x sigma/sqrt(n) of the sample mean |
+| paired | the nodes' seed and count at the statistical grid | the predicted change of sigma from the centre node against the measured paired change, within z paired standard errors |
+
+The figure of an entry is z x sqrt(2) x s x sigma, with sigma and s (the relative standard error of the sample sigma, from the entry's own excess kurtosis) from the independent run, and z = Φ⁻¹(1 − 0.025/M) over all M entries that the run compares in its statistical gates. The paired standard error comes from each sample's share in every sigma involved, because sample k draws the same standard normals at every node and at the point. A missed entry of any gate stops the stage with a non-zero status after the report is written, naming arc, table, entry, values and bound. `--direct` makes and compares the direct runs alone, which also write the netlists that `signoff/predicted.toml` simulates, and CI runs it so, because on CI's sample the Monte Carlo gates still miss (`signoff/pending`).
+
+The stage writes `build/check/check.json` and one CSV a comparison, and the report `check_<point>.md` with a plot of predicted against direct sigma in `--report`. The report gives for every class (cell, table kind and edge) m, z, s and the class's figure as a share of sigma, the worst mean and sigma errors, the paired change, and the fixed-sigma error at every node (the error made where the centre node's sigma is used across the grid), which is reported and not gated.
+
 ## Sign-off
 
 `signoff/observedsigma.toml` judges the nominal library. It includes the locked `signoff/observedsigma.limits.toml`, which is an exact copy of the project's locked specification and must not be edited. signoff simulates the cells again and checks that OpenSTA and Yosys read the library, that the logic and senses are right, that each delay and slew table lies within 5 % or 2 ps of ngspice on and between grid points, and that the median error against the kit's tables is at most 25 % for these plain netlists. Only a last line of `SIGNOFF PASS` means signed off, and it speaks for the nominal library alone. The later stages are not judged until they are built, so no release is cut while `signoff/pending` holds a row.
 
-The configuration also lists the project's planted faults. Each is a patch under `tests/faults/` that signoff applies to a copy of the project, and each must turn a passing command into a failing one. `dw_nfet_only.patch` leaves the pfets of o22ai_4 at their drawn width in the shifted netlists, and the o22ai_4 comparison with drawn devices in `tests/test_shift.py` must fail on it. `dropped_mismatch_switch.patch` runs every odd Monte Carlo sample without mismatch, and a 20-sample run of inv_1 in `build/mc_fault` must refuse all ten of them. `flipped_dl_axis.patch` makes the interpolation between DoE nodes read dl with its sign flipped about the middle of the length levels, and `tests/test_interpolate.py`, which holds the node weights and the sigma between nodes to hand values, must fail on it. The locked `signoff/predicted.limits.toml` is kept for the predicted library, which no configuration judges yet.
+The configuration also lists the project's planted faults. Each is a patch under `tests/faults/` that signoff applies to a copy of the project, and each must turn a passing command into a failing one. `dw_nfet_only.patch` leaves the pfets of o22ai_4 at their drawn width in the shifted netlists, and the o22ai_4 comparison with drawn devices in `tests/test_shift.py` must fail on it. `dropped_mismatch_switch.patch` runs every odd Monte Carlo sample without mismatch, and a 20-sample run of inv_1 in `build/mc_fault` must refuse all ten of them. `flipped_dl_axis.patch` makes the interpolation between DoE nodes read dl with its sign flipped about the middle of the length levels, and `tests/test_interpolate.py`, which holds the node weights and the sigma between nodes to hand values, must fail on it. `signoff/predicted.toml` includes the locked `signoff/predicted.limits.toml` and judges the library predicted at the check point on the netlists shifted to that point (`build/check/netlists/{cell}.sp`), with the kit comparison set aside by its `unlike_kit` reason.
 
 `signoff/pending` lists every figure not met and every part of the specification not built yet, a row each with its reason.
 
 ## Timed paths and mapping
 
-Two checks use the written library as a timing engineer would. `python -m observedsigma.paths LIB` times chains of three to five library cells in OpenSTA, with the side inputs held by case analysis and the default arcs turned off (`sta_cond_default_arcs_enabled`), and runs the same chains at transistor level in ngspice. The OpenSTA path delay must lie within 10 % of ngspice for both input edges, at 0.05 ns and 0.5 ns input slew and a 5 fF load. `python -m observedsigma.mapping LIB` maps a 4-bit adder (`tests/cases/mapping/adder4.v`) onto the library with Yosys and ABC, and fails if any cell of the mapped netlist is not a library cell. CI runs both on the nominal library, maps the adder onto both predicted libraries, and times the paths of the library predicted at dl = +1, dw = +1 on the shifted netlists of node_+1_+1, and fails when any of them misses.
+Two checks use the written library as a timing engineer would. `python -m observedsigma.paths LIB` times chains of three to five library cells in OpenSTA, with the side inputs held by case analysis and the default arcs turned off (`sta_cond_default_arcs_enabled`), and runs the same chains at transistor level in ngspice. The OpenSTA path delay must lie within 10 % of ngspice for both input edges, at 0.05 ns and 0.5 ns input slew and a 5 fF load. `python -m observedsigma.mapping LIB` maps a 4-bit adder (`tests/cases/mapping/adder4.v`) onto the library with Yosys and ABC's classic mapper, proves the mapped netlist equal to the adder with a SAT miter in which each cell is its Liberty function, and fails if the proof fails or any cell of the mapped netlist is not a library cell. The classic mapper is used because ABC's newer `&nf`, Yosys's default, stops on a library without a buffer, such as CI's sample of xnor3_1, inv_1 and nand2_1. CI runs both on the nominal library, maps the adder onto both predicted libraries, and times the paths of the library predicted at dl = +1, dw = +1 on the shifted netlists of node_+1_+1, and fails when any of them misses.
 
 ## Reports
 
@@ -222,7 +240,7 @@ Two checks use the written library as a timing engineer would. `python -m observ
 | `templates/` | SPICE deck templates: `arc.sp` (one arc and input edge), `truth.sp` (logic), `sweep.sp` (the DoE's validity sweep), `sample.sp` (one Monte Carlo sample) |
 | `sta/` | Tcl for OpenSTA: `readback.tcl`, `path.tcl` (timed paths), `pocv_path.tcl` (path sigma), `map.tcl` (Yosys) |
 | `cells/core.txt` | the cell list |
-| `cells/ci.txt` | the CI sample of the DoE and later stages (xnor3_1, inv_1, nand2_1, clkbuf_8) |
+| `cells/ci.txt` | the CI sample of the DoE and later stages (xnor3_1, inv_1, nand2_1) |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | tests; `tests/cases/` holds inputs that the project wrote, `tests/faults/` the planted faults |
 | `doc/design_review.rst` | the design review findings and the test or run that covers each |
