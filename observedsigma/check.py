@@ -523,7 +523,7 @@ def write_report(report_dir, tag, summary, direct, sigma, change, classes, fixed
 
     text = f"""# Check at {tag}
 
-Made at commit {source_commit()} by `observedsigma check --at dl={summary['point'][0]:g},dw={summary['point'][1]:g} --samples {summary['samples']} --seed {summary['seed']}` on the library `{Path(summary['library']).name}`, for {', '.join(_short(cell) for cell in summary['cells'])}, with {summary['transients']} transients ({summary['core_seconds']} core-s). The point lies between the nodes {', '.join(f'{node} (weight {weight:.2f})' for node, weight in summary['weights'].items())}, which the fit used, and the check's own runs are new. Result: {verdict}.
+Made at commit {source_commit()} by `observedsigma check --at dl={summary['point'][0]:g},dw={summary['point'][1]:g} --samples {summary['samples']} --seed {summary['seed']}` on the library `{Path(summary['library']).name}`, for {', '.join(_short(cell) for cell in summary['cells'])}, with {sum(summary['transients'].values())} transients run by this command ({summary['core_seconds']} core-s; runs found finished in `build/check` are reused and count zero). The point lies between the nodes {', '.join(f'{node} (weight {weight:.2f})' for node, weight in summary['weights'].items())}, which the fit used, and the check's own runs are new. Result: {verdict}.
 
 ## Delay, transition and capacitance against direct runs
 
