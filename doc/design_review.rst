@@ -484,7 +484,7 @@ the sigma-change gate allows 0.9 to 7.4 % of sigma. A library with the
 centre node's sigma everywhere misses by about 10 % and fails it. The
 bilinear interpolation between the four nodes meets it at 226 of 240
 entries, and misses at 14, all at 1.5 ns slew (12 at 0.5 fF), by up to
-8.3 % of sigma, where sigma changes by up to 59 % from node to node. A
+8.3 % of sigma, where sigma changes by up to 57 % from node to node. A
 standard error taken from the prediction's own sample terms as well, which
 share the draws of the paired run, is 0.07 % of sigma at the median and
 would fail nearly every entry on interpolation error alone, so the gate

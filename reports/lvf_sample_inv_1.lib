@@ -1,4 +1,4 @@
-/* The sky130_fd_sc_hd__inv_1 cell group of observedsigma__tt_025C_1v80__dl+0.4_dw-0.7.lib, written by observedsigma predict --at dl=0.4,dw=-0.7 at commit 2863739 on a build of CI's sample made by CI's commands, and cut out by reports/predict_ci.py */
+/* The sky130_fd_sc_hd__inv_1 cell group of observedsigma__tt_025C_1v80__dl+0.4_dw-0.7.lib, written by observedsigma predict --at dl=0.4,dw=-0.7 at commit c0e113e on a build of CI's sample made by CI's commands, and cut out by reports/predict_ci.py */
   cell ("sky130_fd_sc_hd__inv_1") {
     area : 3.7536;
     pg_pin ("VGND") {

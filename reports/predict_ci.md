@@ -1,19 +1,13 @@
 # Fit and prediction of the CI sample
 
-Made at commit 2863739 by CI's own commands, run outside CI: `observedsigma fit`, then `observedsigma predict --at dl=0.4,dw=-0.7 --out build/lvf` and `observedsigma predict --at dl=1,dw=1 --tables nldm --out build/lvf`, after the DoE (`doe --dl 10% --dw 10% --grid 3x3 --dl-levels 0,1,2 --cells cells/ci.txt`) and Monte Carlo at the four nodes around the check point (`mc --samples 200 --seed 11 --stat-grid 2x2`). Written by `python reports/predict_ci.py`.
+Made at commit c0e113e by CI's own commands, run outside CI: `observedsigma fit`, then `observedsigma predict --at dl=0.4,dw=-0.7 --out build/lvf` and `observedsigma predict --at dl=1,dw=1 --tables nldm --out build/lvf`, after the DoE (`doe --dl 10% --dw 10% --grid 3x3 --dl-levels 0,1,2 --cells cells/ci.txt`) and Monte Carlo at the four nodes around the check point (`mc --samples 200 --seed 11 --stat-grid 2x2`). Written by `python reports/predict_ci.py`.
 
 ## Response surface
 
-The surface is fitted with the terms 1, dl, dw, dl2, dl_dw, dw2 to the nodes node_0_-1, node_0_0, node_0_+1, node_+1_-1, node_+1_0, node_+1_+1, node_+2_-1, node_+2_0, node_+2_+1. 65 of 41094 residuals lie over a quarter of their bound (5 % or 2 ps for tables, 2 % for capacitance). The table gives the residual count of each cell and table, the count over a quarter of the bound, and the worst residual as a share of that quarter.
+The surface is fitted with the terms 1, dl, dw, dl2, dl_dw, dw2 to the nodes node_0_-1, node_0_0, node_0_+1, node_+1_-1, node_+1_0, node_+1_+1, node_+2_-1, node_+2_0, node_+2_+1. 65 of 38556 residuals lie over a quarter of their bound (5 % or 2 ps for tables, 2 % for capacitance). The table gives the residual count of each cell and table, the count over a quarter of the bound, and the worst residual as a share of that quarter.
 
 | cell | table | residuals | over | worst share | node | entry |
 |---|---|---|---|---|---|---|
-| clkbuf_8 | cell_fall | 630 | 0 | 0.31 | node_+2_0 | 1500 ps, 0.5 fF |
-| clkbuf_8 | cell_rise | 630 | 0 | 0.81 | node_0_0 | 1500 ps, 0.5 fF |
-| clkbuf_8 | fall_capacitance | 9 | 0 | 0.12 | node_+2_0 |  |
-| clkbuf_8 | fall_transition | 630 | 0 | 0.32 | node_+1_-1 | 1500 ps, 0.5 fF |
-| clkbuf_8 | rise_capacitance | 9 | 0 | 0.02 | node_+1_-1 |  |
-| clkbuf_8 | rise_transition | 630 | 0 | 0.38 | node_+1_-1 | 1500 ps, 0.5 fF |
 | inv_1 | cell_fall | 1485 | 27 | 1.84 | node_+2_0 | 1500 ps, 1.34 fF |
 | inv_1 | cell_rise | 1485 | 0 | 0.57 | node_+2_0 | 1500 ps, 0.5 fF |
 | inv_1 | fall_capacitance | 9 | 0 | 0.09 | node_0_0 |  |
@@ -39,10 +33,6 @@ The predicted sigma at dl = 0.4, dw = -0.7 against the centre node's sigma at th
 
 | cell | table | entries | least % | median % | largest % |
 |---|---|---|---|---|---|
-| clkbuf_8 | cell_fall | 4 | +2.42 | +11.55 | +17.92 |
-| clkbuf_8 | cell_rise | 4 | +6.63 | +9.87 | +14.71 |
-| clkbuf_8 | fall_transition | 4 | -5.05 | +12.46 | +18.31 |
-| clkbuf_8 | rise_transition | 4 | +2.60 | +10.24 | +13.18 |
 | inv_1 | cell_fall | 4 | +5.11 | +8.95 | +17.51 |
 | inv_1 | cell_rise | 4 | +1.74 | +12.59 | +15.87 |
 | inv_1 | fall_transition | 4 | +17.06 | +31.94 | +42.06 |
@@ -68,52 +58,51 @@ The gate area there is 1.21 times nominal. The table gives the nominal and predi
 | inv_1 | A | 2.0535 | 2.4146 | 1.1759 | 2.0372 | 2.3911 | 1.1737 |
 | nand2_1 | A | 2.0463 | 2.4051 | 1.1753 | 2.0310 | 2.3802 | 1.1719 |
 | nand2_1 | B | 2.0184 | 2.3753 | 1.1768 | 1.9364 | 2.2545 | 1.1642 |
-| clkbuf_8 | A | 3.2367 | 3.7913 | 1.1714 | 2.9614 | 3.4581 | 1.1677 |
 
 ## Timed paths at dl = +1, dw = +1
 
 OpenSTA on the NLDM library predicted at dl = +1, dw = +1 against ngspice on the shifted netlists of node_+1_+1 (`python -m observedsigma.paths build/lvf/observedsigma__tt_025C_1v80__dl+1_dw+1.lib --netlist 'build/doe/node_+1_+1/netlists/{cell}.sp'`), limit 10 %:
 
 ```
-paths: forward: sky130_fd_sc_hd__xnor3_1 A->X (B=0, C=0), sky130_fd_sc_hd__inv_1 A->Y, sky130_fd_sc_hd__nand2_1 A->Y (B=1), sky130_fd_sc_hd__clkbuf_8 A->X
-paths: backward: sky130_fd_sc_hd__clkbuf_8 A->X, sky130_fd_sc_hd__nand2_1 B->Y (A=1), sky130_fd_sc_hd__inv_1 A->Y, sky130_fd_sc_hd__xnor3_1 C->X (A=1, B=1)
+paths: forward: sky130_fd_sc_hd__xnor3_1 A->X (B=0, C=0), sky130_fd_sc_hd__inv_1 A->Y, sky130_fd_sc_hd__nand2_1 A->Y (B=1)
+paths: backward: sky130_fd_sc_hd__nand2_1 B->Y (A=1), sky130_fd_sc_hd__inv_1 A->Y, sky130_fd_sc_hd__xnor3_1 C->X (A=1, B=1)
 paths: OpenSTA on forward__50ps
 paths: OpenSTA on forward__500ps
 paths: OpenSTA on backward__50ps
 paths: OpenSTA on backward__500ps
 paths: ngspice on 4 runs
 path          slew ps edge     sta ps  spice ps  error %
-forward            50 rise     423.70    427.05    -0.78
-forward            50 fall     387.75    394.62    -1.74
-forward           500 rise     503.38    510.55    -1.40
-forward           500 fall     571.55    582.87    -1.94
-backward           50 rise     337.10    335.43    +0.50
-backward           50 fall     338.74    337.40    +0.40
-backward          500 rise     448.75    446.93    +0.41
-backward          500 fall     538.18    536.93    +0.23
+forward            50 rise     321.62    317.96    +1.15
+forward            50 fall     303.66    303.07    +0.19
+forward           500 rise     401.30    401.46    -0.04
+forward           500 fall     487.46    491.32    -0.79
+backward           50 rise     257.26    253.88    +1.33
+backward           50 fall     239.41    237.18    +0.94
+backward          500 rise     320.75    309.82    +3.53
+backward          500 fall     421.84    410.99    +2.64
 paths: every delay lies within 10 % of ngspice
 ```
 
 The nominal library cut to the same cells (`python reports/predict_ci.py --write-cut build/lvf/nominal_ci.lib`, which copies the cell groups as written), timed on the same shifted netlists, shows what a library that keeps the nominal tables and capacitances would give there:
 
 ```
-paths: forward: sky130_fd_sc_hd__clkbuf_8 A->X, sky130_fd_sc_hd__xnor3_1 A->X (B=0, C=0), sky130_fd_sc_hd__inv_1 A->Y, sky130_fd_sc_hd__nand2_1 A->Y (B=1)
-paths: backward: sky130_fd_sc_hd__nand2_1 B->Y (A=1), sky130_fd_sc_hd__inv_1 A->Y, sky130_fd_sc_hd__xnor3_1 C->X (A=1, B=1), sky130_fd_sc_hd__clkbuf_8 A->X
+paths: forward: sky130_fd_sc_hd__xnor3_1 A->X (B=0, C=0), sky130_fd_sc_hd__inv_1 A->Y, sky130_fd_sc_hd__nand2_1 A->Y (B=1)
+paths: backward: sky130_fd_sc_hd__nand2_1 B->Y (A=1), sky130_fd_sc_hd__inv_1 A->Y, sky130_fd_sc_hd__xnor3_1 C->X (A=1, B=1)
 paths: OpenSTA on forward__50ps
 paths: OpenSTA on forward__500ps
 paths: OpenSTA on backward__50ps
 paths: OpenSTA on backward__500ps
 paths: ngspice on 4 runs
 path          slew ps edge     sta ps  spice ps  error %
-forward            50 rise     366.17    397.83    -7.96
-forward            50 fall     371.90    403.49    -7.83
-forward           500 rise     470.62    510.24    -7.76
-forward           500 fall     551.48    603.02    -8.55
-backward           50 rise     330.63    360.21    -8.21
-backward           50 fall     292.73    327.99   -10.75
-backward          500 rise     392.49    416.14    -5.68
-backward          500 fall     453.76    501.80    -9.57
-paths: 1 of 8 path delays lie over 10 % from ngspice: backward at 50 ps, input fall: -10.75 %
+forward            50 rise     297.59    317.96    -6.41
+forward            50 fall     282.39    303.07    -6.82
+forward           500 rise     374.15    401.46    -6.80
+forward           500 fall     448.35    491.32    -8.75
+backward           50 rise     237.80    253.88    -6.34
+backward           50 fall     221.81    237.18    -6.48
+backward          500 rise     299.67    309.82    -3.28
+backward          500 fall     382.85    410.99    -6.85
+paths: every delay lies within 10 % of ngspice
 ```
 
 ## Path sigma at the check point
@@ -121,9 +110,9 @@ paths: 1 of 8 path delays lie over 10 % from ngspice: backward at 50 ps, input f
 `python -m observedsigma.paths build/lvf/observedsigma__tt_025C_1v80__dl+0.4_dw-0.7.lib --sigma`:
 
 ```
-paths: forward: sky130_fd_sc_hd__xnor3_1 A->X (B=0, C=0), sky130_fd_sc_hd__inv_1 A->Y, sky130_fd_sc_hd__nand2_1 A->Y (B=1), sky130_fd_sc_hd__clkbuf_8 A->X, 500 ps input slew, 5 fF load, sta_pocv_mode normal
-paths: input rise: mean delay 483.97 ps, sigma 20.124 ps (stages 19.940, 1.082, 1.647, 1.870 ps), arrival 544.35 ps at 3 sigma
-paths: input fall: mean delay 544.09 ps, sigma 10.520 ps (stages 9.554, 1.396, 1.035, 4.046 ps), arrival 575.65 ps at 3 sigma
+paths: forward: sky130_fd_sc_hd__xnor3_1 A->X (B=0, C=0), sky130_fd_sc_hd__inv_1 A->Y, sky130_fd_sc_hd__nand2_1 A->Y (B=1), 500 ps input slew, 5 fF load, sta_pocv_mode normal
+paths: input rise: mean delay 391.68 ps, sigma 20.087 ps (stages 19.940, 1.082, 2.170 ps), arrival 451.94 ps at 3 sigma
+paths: input fall: mean delay 471.04 ps, sigma 9.761 ps (stages 9.554, 1.396, 1.434 ps), arrival 500.33 ps at 3 sigma
 ```
 
 ## Sample of the predicted library
