@@ -9,7 +9,7 @@ import numpy as np
 import pandas as pd
 
 from . import arcs, decks, liberty, models, runner, sampling, stage, stats, tables
-from .cells import LIBRARY, CellArc, characterise_logic
+from .cells import LIBRARY, characterise_logic
 from .interpolate import node_name, node_weights, parse_point, point_tag
 from .kit import Corner, Kit, KitLiberty
 from .stage import StageError
@@ -60,15 +60,9 @@ def library_arcs(library, cells):
     for name in cells:
         if name not in library.cells:
             raise StageError(f"the predicted library {library.path} has no cell {name}")
-        cell = library.cells[name]
-        for pin in cell.pins:
-            conditional = {(arc.related_pin, arc.timing_sense) for arc in pin.arcs if arc.when}
-            for arc in pin.arcs:
-                if not arc.when and (arc.related_pin, arc.timing_sense) in conditional:
-                    continue
-                side = tuple((term.lstrip("!"), 0 if term.startswith("!") else 1)
-                             for term in arc.when.split("&")) if arc.when else ()
-                found[(name, CellArc(name, arc.related_pin, pin.name, side, arc.timing_sense).name)] = arc
+        for pin in library.cells[name].pins:
+            for arc, arc_name in tables.characterised_arcs(name, pin):
+                found[(name, arc_name)] = arc
     return found
 
 

@@ -1,6 +1,5 @@
 # Predict: Liberty with LVF sigma at a point of process space
 import json
-import re
 import time
 from pathlib import Path
 
@@ -8,7 +7,7 @@ import numpy as np
 import pandas as pd
 
 from . import liberty, stage, tables
-from .cells import LIBRARY, CellArc
+from .cells import LIBRARY
 from .interpolate import design_matrix, node_name, node_weights, parse_point, point_tag, spread
 from .stage import StageError
 
@@ -57,17 +56,6 @@ def grid_tables(frame, column):
 
 # Library
 
-def side_of(when, where):
-    """The side levels of a when such as "!B&C", in its own order."""
-    side = []
-    for term in when.split("&"):
-        match = re.fullmatch(r"\s*(!?)([A-Za-z_][A-Za-z0-9_]*)\s*", term)
-        if not match:
-            raise StageError(f"{where}: when {when!r} is not a product of pins")
-        side.append((match.group(2), 0 if match.group(1) else 1))
-    return tuple(side)
-
-
 def on_grid(found, arc, what):
     """The table of a (slews, loads, table) entry, once its indices match the arc's."""
     slews, loads, table = found
@@ -103,13 +91,8 @@ def predicted_cells(nominal, cells, values, capacitances, sigmas):
                 continue
 
             # conditional and single arcs from the surface, default arcs built again
-            conditional = {(arc.related_pin, arc.timing_sense) for arc in pin.arcs if arc.when}
             arcs = []
-            for arc in pin.arcs:
-                if not arc.when and (arc.related_pin, arc.timing_sense) in conditional:
-                    continue
-                side = side_of(arc.when, f"{short} {arc.related_pin} to {pin.name}") if arc.when else ()
-                arc_name = CellArc(name, arc.related_pin, pin.name, side, arc.timing_sense).name
+            for arc, arc_name in tables.characterised_arcs(name, pin):
                 arc_tables = {}
                 for table in liberty.TABLES:
                     if (name, arc_name, table) not in values:

@@ -1,7 +1,10 @@
 # Delay, transition and capacitance tables
+import re
+
 import numpy as np
 
 from . import liberty
+from .cells import CellArc
 from .stage import StageError
 
 EDGES = ("rise", "fall")
@@ -121,3 +124,25 @@ def with_default_arcs(arcs):
     if clash:
         raise StageError(f"pin and sense {clash[0]} has arcs with and without when")
     return list(arcs) + [slowest_arc(members) for members in groups.values()]
+
+
+def side_of(when, where):
+    """The side levels of a when such as "!B&C", in its own order."""
+    side = []
+    for term in when.split("&"):
+        match = re.fullmatch(r"\s*(!?)([A-Za-z_][A-Za-z0-9_]*)\s*", term)
+        if not match:
+            raise StageError(f"{where}: when {when!r} is not a product of pins")
+        side.append((match.group(2), 0 if match.group(1) else 1))
+    return tuple(side)
+
+
+def characterised_arcs(cell_name, pin):
+    """(arc, arc name) of an output pin's conditional and single arcs, leaving out its default arcs."""
+    conditional = {(arc.related_pin, arc.timing_sense) for arc in pin.arcs if arc.when}
+    for arc in pin.arcs:
+        if not arc.when and (arc.related_pin, arc.timing_sense) in conditional:
+            continue
+        where = f"{cell_name} {arc.related_pin} to {pin.name}"
+        side = side_of(arc.when, where) if arc.when else ()
+        yield arc, CellArc(cell_name, arc.related_pin, pin.name, side, arc.timing_sense).name
