@@ -1,31 +1,6 @@
 # Timed path with LVF sigma
 set sta_pocv_mode normal
-read_liberty $::env(LIBERTY_FILE)
-read_verilog $::env(CHAIN_NETLIST)
-link_design $::env(CHAIN_TOP)
-
-# Clock the path from a virtual clock
-create_clock -name virtual_clock -period 1000
-set_input_delay 0 -clock virtual_clock [get_ports path_in]
-set_output_delay 0 -clock virtual_clock [get_ports path_out]
-
-# Drive and load, given in seconds and farads
-set_input_transition [sta::time_sta_ui $::env(CHAIN_SLEW)] [get_ports path_in]
-set_load [sta::capacitance_sta_ui $::env(CHAIN_LOAD)] [get_ports path_out]
-
-# Time each stage by the arc that its side inputs select, as sta/path.tcl does
-set sta_cond_default_arcs_enabled 0
-foreach case $::env(CHAIN_CASES) {
-  lassign [split $case "="] port level
-  set_case_analysis $level [get_ports $port]
-}
-foreach cell [get_cells *] {
-  foreach edge [concat {*}[get_timing_edges -of_objects $cell]] {
-    if {[$edge is_disabled_constant]} {
-      set_disable_timing $edge
-    }
-  }
-}
+source [file join [file dirname [info script]] chain.tcl]
 
 # Print each stage's sigma and the path's, in seconds. OpenSTA 3.1.0 reports the
 # sigma of every stage under -fields variation but not the path's, so the path sigma

@@ -238,7 +238,7 @@ Two checks use the written library as a timing engineer would. `python -m observ
 |---|---|
 | `observedsigma/` | the package: `cli.py` dispatches from a table of stages, `stage.py` holds manifests and build folders, `arcs.py` arc decks and their parsing, `tables.py` tables and default arcs, `liberty.py` the one Liberty reader and writer, `nominal.py` refinement and the nominal library, `doe.py` the DoE, `mc.py` the Monte Carlo stage and `stats.py` its sample statistics, `fit.py` the response surface and node statistics, `interpolate.py` the polynomial and bilinear interpolation, `predict.py` the library at a point |
 | `templates/` | SPICE deck templates: `arc.sp` (one arc and input edge), `truth.sp` (logic), `sweep.sp` (the DoE's validity sweep), `sample.sp` (one Monte Carlo sample) |
-| `sta/` | Tcl for OpenSTA: `readback.tcl`, `path.tcl` (timed paths), `pocv_path.tcl` (path sigma), `map.tcl` (Yosys) |
+| `sta/` | Tcl for OpenSTA: `readback.tcl`, `chain.tcl` (a timed chain, shared by the next two), `path.tcl` (timed paths), `pocv_path.tcl` (path sigma), `map.tcl` (Yosys) |
 | `cells/core.txt` | the cell list |
 | `cells/ci.txt` | the CI sample of the DoE and later stages (xnor3_1, inv_1, nand2_1) |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
