@@ -19,6 +19,19 @@ def cell_name(group):
     return str(group.args[0]).strip('"')
 
 
+def and_cell(library):
+    """An AND cell made from nand2_1's pins and tables."""
+    nand2 = next(group for group in library.get_groups("cell") if cell_name(group) == NAND2)
+    and2 = copy.deepcopy(nand2)
+    and2.args = [EscapedString("test_and2")]
+    for pin in and2.get_groups("pin"):
+        if pin["direction"] == "output":
+            pin["function"] = EscapedString("(A&B)")
+            for timing in pin.get_groups("timing"):
+                timing["timing_sense"] = "positive_unate"
+    return and2
+
+
 def without_inverter(source, target):
     """A copy with inv_1 replaced by an AND cell made from nand2_1's pins.
 
@@ -28,15 +41,7 @@ def without_inverter(source, target):
     """
     library = parse_liberty(Path(source).read_text())
     library.groups = [group for group in library.groups if group.group_name != "cell" or cell_name(group) != INV]
-    nand2 = next(group for group in library.get_groups("cell") if cell_name(group) == NAND2)
-    and2 = copy.deepcopy(nand2)
-    and2.args = [EscapedString("test_and2")]
-    for pin in and2.get_groups("pin"):
-        if pin["direction"] == "output":
-            pin["function"] = EscapedString("(A&B)")
-            for timing in pin.get_groups("timing"):
-                timing["timing_sense"] = "positive_unate"
-    library.groups.append(and2)
+    library.groups.append(and_cell(library))
     Path(target).write_text(str(library) + "\n")
     return Path(target)
 
@@ -124,16 +129,8 @@ def test_clean_log_passes():
 def test_library_without_a_buffer_maps(small_library, tmp_path):
     # three cell functions and no buffer, as in CI's predicted libraries
     source = parse_liberty(Path(small_library).read_text())
-    nand2 = next(group for group in source.get_groups("cell") if cell_name(group) == NAND2)
     source.groups = [group for group in source.groups if group.group_name != "cell" or cell_name(group) != BUF]
-    and2 = copy.deepcopy(nand2)
-    and2.args = [EscapedString("test_and2")]
-    for pin in and2.get_groups("pin"):
-        if pin["direction"] == "output":
-            pin["function"] = EscapedString("(A&B)")
-            for timing in pin.get_groups("timing"):
-                timing["timing_sense"] = "positive_unate"
-    source.groups.append(and2)
+    source.groups.append(and_cell(source))
     library = tmp_path / "no_buffer.lib"
     library.write_text(str(source) + "\n")
     counts = mapping.map_design(library, DESIGN, "adder4", tmp_path / "work")
