@@ -307,11 +307,7 @@ def run_stage(point_text, count=200, seed=CHECK_SEED, lib_path=None, build_dir="
     parameters, _ = models.write_parameters(kit, build_dir / "models", corner.process)
     parameters = parameters.resolve()
     wrappers = models.shifted_wrappers(models.read_fet_models(kit), *shift)
-    netlists = {}
-    for info in infos.values():
-        netlists[info.name], _ = models.write_text(out_dir / "netlists" / f"{info.name}.sp",
-                                                   models.shifted_netlist(info.subckt, info.name, wrappers))
-        netlists[info.name] = netlists[info.name].resolve()
+    netlists = models.write_shifted_netlists(infos, wrappers, out_dir / "netlists")
     files = stage.file_digests([parameters, *netlists.values()])
     edges = {(row.arc, row.slew, row.load, row.edge): (row.delay, row.transition)
              for row in nominal_points.itertuples()}

@@ -289,13 +289,9 @@ def run_stage(dl="10%", dw="10%", grid="3x3", dl_levels=None, cells_path=None, b
         folder = out_dir / node.name
         if node == Node(0, 0):
             continue
-        netlists = {}
         node_dl, node_dw = node.shift(dl_step, dw_step)
         node_wrappers = models.shifted_wrappers(fets, node_dl, node_dw)
-        for info in infos.values():
-            text = models.shifted_netlist(info.subckt, info.name, node_wrappers)
-            netlists[info.name], _ = models.write_text(folder / "netlists" / f"{info.name}.sp", text)
-            netlists[info.name] = netlists[info.name].resolve()
+        netlists = models.write_shifted_netlists(infos, node_wrappers, folder / "netlists")
         deck_list = node_decks(node, infos, indices, parameters, netlists, corner, thresholds)
         files = stage.file_digests([parameters, *netlists.values()])
         fields = node_fields(node, dl_step, dw_step, cells, lib_name, deck_list, files, thresholds, indices)

@@ -98,11 +98,7 @@ def run_stage(node_text, samples=200, seed=11, grid="3x3", cells_path=None, buil
     parameters, _ = models.write_parameters(kit, build_dir / "models", corner.process)
     parameters = parameters.resolve()
     wrappers = models.shifted_wrappers(models.read_fet_models(kit), *shift)
-    netlists = {}
-    for info in infos.values():
-        netlists[info.name], _ = models.write_text(folder / "netlists" / f"{info.name}.sp",
-                                                   models.shifted_netlist(info.subckt, info.name, wrappers))
-        netlists[info.name] = netlists[info.name].resolve()
+    netlists = models.write_shifted_netlists(infos, wrappers, folder / "netlists")
     runs = {info.name: statistical_runs(info, indices, grid) for info in infos.values()}
     deck_list = sample_decks(infos, runs, parameters, netlists, corner, thresholds, indices, edges, seed, samples)
 

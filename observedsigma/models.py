@@ -144,6 +144,15 @@ def shifted_netlist(subckt, cell, wrappers):
     return f"* {cell} on shifted device wrappers\n{text}\n\n{wrappers}"
 
 
+def write_shifted_netlists(infos, wrappers, folder):
+    """Write folder/<cell>.sp for every cell on the shifted wrappers; return {cell: resolved path}."""
+    netlists = {}
+    for info in infos.values():
+        path, _ = write_text(Path(folder) / f"{info.name}.sp", shifted_netlist(info.subckt, info.name, wrappers))
+        netlists[info.name] = path.resolve()
+    return netlists
+
+
 def parameters_text(kit, process="tt"):
     """The kit's parameter and global model files of a corner, without device wrappers."""
     continuous = kit.combined / "continuous"
