@@ -19,7 +19,6 @@ CHECK_SEED = 1_000_001
 NUMBER_MODULES = ("arcs", "cells", "decks", "kit", "measure", "models", "rawfile", "sampling")
 DIRECT_OUTPUTS = ("points.csv", "capacitance.csv")
 SAMPLE_OUTPUTS = ("samples.csv", "reference.csv")
-CAPACITANCE_ERROR_PCT = 2.0
 ENTRY_KEYS = ["cell", "arc", "table", "slew", "load"]
 
 
@@ -99,7 +98,7 @@ def direct_comparison(points, capacitance, library_by_arc, library, cells):
             predicted, direct = getattr(pin, table), float(getattr(row, table))
             rows.append({"cell": row.cell, "arc": row.pin, "table": table, "slew": 0.0, "load": 0.0,
                          "predicted": predicted, "direct": direct, "error": predicted - direct,
-                         "bound": CAPACITANCE_ERROR_PCT / 100 * abs(direct)})
+                         "bound": tables.CAPACITANCE_ERROR_PCT / 100 * abs(direct)})
     frame = pd.DataFrame(rows)
     frame["share"] = frame["error"].abs() / frame["bound"]
     frame["miss"] = frame["share"] > 1

@@ -12,7 +12,6 @@ from .stage import StageError
 
 ENTRY_KEYS = ("cell", "arc", "pin", "table", "slew", "load")
 CAPACITANCE_TABLES = ("rise_capacitance", "fall_capacitance")
-CAPACITANCE_ERROR_PCT = 2.0
 RESIDUAL_SHARE = 0.25
 STATS_KEYS = ("cell", "arc", "table", "slew", "load")
 OUTPUTS = ("surface.csv", "residuals.csv", "node_stats.csv", "fit.json")
@@ -23,7 +22,7 @@ OUTPUTS = ("surface.csv", "residuals.csv", "node_stats.csv", "fit.json")
 def entry_bound(table, value):
     """A quarter of the bound that an entry is checked to: the arc bound, or 2 % for capacitance."""
     if table in CAPACITANCE_TABLES:
-        return RESIDUAL_SHARE * CAPACITANCE_ERROR_PCT / 100 * abs(value)
+        return RESIDUAL_SHARE * tables.CAPACITANCE_ERROR_PCT / 100 * abs(value)
     return RESIDUAL_SHARE * tables.arc_bound(value)
 
 

@@ -13,6 +13,7 @@ DELAY_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", 
 # the specification's arc bound
 ARC_ERROR_PCT = 5.0
 ARC_ERROR_S = 2e-12
+CAPACITANCE_ERROR_PCT = 2.0
 
 
 def arc_bound(value):
