@@ -110,8 +110,12 @@ Findings
        from the measured kurtosis. The report gives m, z and the figure.
        Case 3 below makes the figure per entry, and finding 22 takes z
        over every entry that one ``check`` run compares.
-     - Comes with ``check``. ``check`` on a correct build, and tests of the
-       figure with a case just past it. Stands on ``signoff/pending`` as
+     - Built with ``check``, not run in CI. ``tests/test_check.py`` holds
+       the figure to a hand value, puts a sigma just inside and just past
+       it both ways, fails a small-sigma entry set to zero, and takes the
+       class's widest entry in either order. ``check`` on CI's sample
+       (``reports/check_dl+0.4_dw-0.7.md``) misses 35 entries, all between statistical
+       indices. Stands on ``signoff/pending`` as
        ``mission:check-sigma-gate``.
    * - 5
      - The CI budget does not close.
@@ -193,8 +197,11 @@ Findings
      - Low
      - Resolved by finding 8. ``check`` also compares the Monte Carlo mean
        at the point with the predicted table.
-     - Comes with ``check``. Its mean comparison. Stands on
-       ``signoff/pending`` as ``mission:check-mean``.
+     - Built with ``check``, not run in CI.
+       ``tests/test_check.py::test_swapped_rise_and_fall_mean_fails``, and
+       ``check`` on CI's sample (``reports/check_dl+0.4_dw-0.7.md``) meets the bound at all
+       300 entries. Stands on ``signoff/pending`` as
+       ``mission:check-mean``.
    * - 10
      - The flipped ΔL fault is caught by a few entries only.
      - At dl = 0.4 the flip moves o22ai_4 delays by 1 to 7 % against a
@@ -224,7 +231,9 @@ Findings
        between statistical grid points. Case 2 below replaces the ratio,
        and finding 23 replaces the fixed grid by a 3 x 3 grid where the
        2 x 2 spread misses.
-     - Comes with ``check``. ``check`` at the point between. Stands on
+     - Built with ``check``, not run in CI. ``check`` compares one point
+       between statistical indices on every arc and misses 35 of 60
+       entries there on CI's sample (``reports/check_dl+0.4_dw-0.7.md``). Stands on
        ``signoff/pending`` as ``mission:check-between``.
    * - 12
      - A library without an inverter may not map.
@@ -349,9 +358,10 @@ later stages, and each stands on ``signoff/pending`` under the key given.
      - High
      - The bound of the mean is 5 % or 2 ps plus z times sigma over the
        root of the sample count.
-     - Comes with ``check``. ``check`` on a correct build, and a test just
-       past the combined bound. Stands on ``signoff/pending`` as
-       ``review3:mean-noise-bound``.
+     - Built with ``check``, not run in CI.
+       ``tests/test_check.py::test_mean_just_inside_and_past_the_combined_bound``
+       at the a2111oi_1 case's -36.8 ps. Stands on ``signoff/pending``
+       as ``review3:mean-noise-bound``.
    * - 19
      - Fault builds run everything again.
      - Digesting the whole package means that a patch to ``predict``
@@ -400,9 +410,11 @@ later stages, and each stands on ``signoff/pending`` under the key given.
      - High
      - z is taken over all entries that one ``check`` run compares. This
        replaces the class z of finding 4.
-     - Comes with ``check``. ``check`` on a correct build, and the swapped
-       arc chosen against the new figure. Stands on ``signoff/pending``
-       as ``review3:build-z``.
+     - Built with ``check``, not run in CI. z is taken over all 840
+       entries of one run on CI's sample (z = 4.015, ``reports/check_dl+0.4_dw-0.7.md``),
+       and the swapped arc (xnor3_1 C to X with A = 0, B = 0) was chosen
+       against that figure. Stands on ``signoff/pending`` as
+       ``review3:build-z``.
    * - 23
      - A 2 x 2 statistical grid may miss mid-table.
      - A model of sigma as a drive term and an input term puts the miss
@@ -539,9 +551,10 @@ holds a capacitance that scales with both shifts to its hand value at
 1.21 times nominal). CI times the default paths of the library predicted
 at dl = +1, dw = +1 against ngspice on the shifted netlists of that node,
 within 10 %, and ``reports/predict_ci.md`` gives the predicted
-capacitances there against nominal. The comparison with a direct run at
-the check point comes with ``check`` and stands on ``signoff/pending``
-as ``review2:pin-capacitance``.
+capacitances there against nominal. ``check --direct``, which CI runs, compares
+every pin's capacitance with a direct run at the check point within 2 %
+(worst 0.04 % on CI's sample, ``reports/check_dl+0.4_dw-0.7.md``). The row
+``review2:pin-capacitance`` stands until ``check`` is whole.
 
 2. Sigma spread as a ratio to delay
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -566,9 +579,10 @@ it misses.
 ``predict`` interpolates sigma itself, bilinearly between nodes and then
 in slew and load (``tests/test_interpolate.py::test_spread_to_the_full_grid``
 and ``tests/test_fit.py::test_predict_writes_lvf_at_the_check_point``
-hold both to hand values). The comparison with direct Monte Carlo
-between statistical indices comes with ``check`` and stands on
-``signoff/pending`` as ``review2:sigma-ratio``.
+hold both to hand values). ``check`` compares it with direct Monte
+Carlo between statistical indices, where it misses (see *Sigma between
+statistical indices* below), and it stands on ``signoff/pending`` as
+``review2:sigma-ratio``.
 
 3. Class sigma in the sigma gate
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -581,8 +595,12 @@ passes whether it is written as 0 or as 6 ps.
 
 This holds for the design. The rule is that the figure is computed for
 each entry from its own sigma and kurtosis, with z kept for the class. A
-test that sets a small-sigma entry to zero must fail. It stands on
-``signoff/pending`` as ``review2:per-entry-sigma``.
+test that sets a small-sigma entry to zero must fail.
+
+``tests/test_check.py::test_small_sigma_entry_set_to_zero_fails`` does
+so beside a wide entry of the same class. CI does not run the sigma gate
+yet, so this stands on ``signoff/pending`` as
+``review2:per-entry-sigma``.
 
 4. A fixed sigma passes the sigma check
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -595,5 +613,11 @@ the full grid.
 This holds for the design. The rule is that the independent run stays,
 and a second run at the check point uses the nodes' seeds so that most of
 the sampling noise cancels. The predicted change of sigma from the centre
-node is then gated tightly enough that a fixed sigma fails. It stands on
-``signoff/pending`` as ``review2:fixed-sigma-gate``.
+node is then gated tightly enough that a fixed sigma fails.
+
+``check`` runs it. ``tests/test_check.py::test_centre_sigma_everywhere_fails_the_change_gate``
+fails a library with the centre node's sigma, and
+``::test_interpolated_sigma_passes_the_change_gate`` passes the
+interpolated one. On CI's sample the gate misses 14 entries at slow slew
+(see *The change of sigma between nodes* below), so CI does not run it,
+and it stands on ``signoff/pending`` as ``review2:fixed-sigma-gate``.
