@@ -12,7 +12,7 @@ from . import arcs, decks, liberty, models, runner, sampling, stage, stats, tabl
 from .cells import LIBRARY, characterise_logic
 from .interpolate import node_name, node_weights, parse_point, point_tag
 from .kit import Corner, Kit, KitLiberty
-from .stage import StageError
+from .stage import StageError, read_left_out
 
 # The check's own seeds start far above any node's, so its samples are independent of the fit
 CHECK_SEED = 1_000_001
@@ -254,7 +254,7 @@ def read_node_samples(mc_dir, levels_list, record):
 
 
 def run_stage(point_text, count=200, seed=CHECK_SEED, lib_path=None, build_dir="build", report_dir="reports",
-              workers=None, log=print, keep_raw=False, direct_only=False):
+              workers=None, log=print, keep_raw=False, direct_only=False, left_out_path=None):
     started = time.time()
     build_dir = Path(build_dir)
     out_dir = build_dir / "check"
@@ -380,7 +380,9 @@ def run_stage(point_text, count=200, seed=CHECK_SEED, lib_path=None, build_dir="
     sigma = sigma_comparison(independent, library_by_arc, z)
     node_samples = read_node_samples(build_dir / "mc", list(weights) + [(0, 0)], record)
     change = change_comparison(frames["paired"], node_samples, weights, (0, 0), library_by_arc, z)
-    classes = class_figures(sigma, z)
+    left_out = read_left_out(left_out_path) if left_out_path else {}
+    sigma, change, left_out_rows = mark_left_out(sigma, change, left_out)
+    classes = class_figures(sigma[~sigma["left_out"]], z)
     node_stats = pd.read_csv(build_dir / "fit" / "node_stats.csv", keep_default_na=False)
     fixed = fixed_sigma_errors(node_stats)
 
@@ -395,20 +397,58 @@ def run_stage(point_text, count=200, seed=CHECK_SEED, lib_path=None, build_dir="
         "entries": entries, "z": z, "transients": transients,
         "core_seconds": round((after.children_user + after.children_system)
                               - (before.children_user + before.children_system), 1),
-        "misses": {"direct": int(direct["miss"].sum()), "sigma": int(sigma["sigma_miss"].sum()),
-                   "mean": int(sigma["mean_miss"].sum()), "change": int(change["change_miss"].sum())},
+        "misses": {"direct": int(direct["miss"].sum()),
+                   "sigma": int((sigma["sigma_miss"] & ~sigma["left_out"]).sum()),
+                   "mean": int((sigma["mean_miss"] & ~sigma["left_out"]).sum()),
+                   "change": int((change["change_miss"] & ~change["left_out"]).sum())},
+        "left_out": left_out_rows,
         "seconds": round(time.time() - started, 1),
     }
     (out_dir / "check.json").write_text(json.dumps(summary, indent=1) + "\n")
     report = write_report(Path(report_dir), tag, summary, direct, sigma, change, classes, fixed)
+    ran = sum(transients.values())
     log(f"check: {entries} entries in the statistical gates, z = {z:.3f}; misses: direct {summary['misses']['direct']}, "
         f"sigma {summary['misses']['sigma']}, mean {summary['misses']['mean']}, change {summary['misses']['change']}; "
-        f"{sum(transients.values())} transients, {summary['core_seconds']} core-s; report {report}")
-    failures = gate_failures(direct, sigma, change)
+        f"{ran} transients, {summary['core_seconds']} core-s; report {report}")
+    for row in left_out_rows:
+        log(f"check: left out {row['arc']}: sigma misses {row['sigma_misses']} (worst {row['sigma_share']:.2f} of "
+            f"its figure), change misses {row['change_misses']} (worst {row['change_share']:.2f} of its bound), "
+            f"mean misses {row['mean_misses']}")
+    failures = gate_failures(direct, sigma, change) + [
+        f"left-out: {row['arc']} meets every statistical gate at {tag}, so its left-out row must go"
+        for row in left_out_rows if not (row["sigma_misses"] or row["change_misses"] or row["mean_misses"])]
     if failures:
-        raise StageError(f"{len(failures)} entries miss at {tag}:\n" + "\n".join(failures[:40])
+        raise StageError(f"{len(failures)} entries miss at {tag}, with {ran} transients run by this command:\n"
+                         + "\n".join(failures[:40])
                          + (f"\n(and {len(failures) - 40} more, in {out_dir})" if len(failures) > 40 else ""))
     return summary
+
+
+def mark_left_out(sigma, change, left_out):
+    """Mark the entries of the left-out arcs, which the statistical gates do not judge, and
+    give each left-out arc's misses and worst shares as measured here.
+
+    A left-out arc that this run did not compare stops the stage.
+    """
+    compared = set(sigma["arc"]) | set(change["arc"])
+    unknown = sorted(set(left_out) - compared)
+    if unknown:
+        raise StageError(f"the left-out arc {unknown[0]} is not among the arcs that this check compares")
+    sigma = sigma.assign(left_out=sigma["arc"].isin(list(left_out)))
+    change = change.assign(left_out=change["arc"].isin(list(left_out)))
+    rows = []
+    for arc in sorted(left_out):
+        own_sigma, own_change = sigma[sigma["arc"] == arc], change[change["arc"] == arc]
+        rows.append({
+            "arc": arc, "reason": left_out[arc],
+            "sigma_misses": int(own_sigma["sigma_miss"].sum()),
+            "sigma_share": float((own_sigma["sigma_error"].abs() / own_sigma["sigma_figure"]).max()),
+            "mean_misses": int(own_sigma["mean_miss"].sum()),
+            "change_misses": int(own_change["change_miss"].sum()),
+            "change_share": float(((own_change["predicted_change"] - own_change["measured_change"]).abs()
+                                   / own_change["change_bound"]).max()),
+        })
+    return sigma, change, rows
 
 
 def gate_failures(direct, sigma=None, change=None):
@@ -420,6 +460,8 @@ def gate_failures(direct, sigma=None, change=None):
                      f"bound {row.bound:.3g}")
     if sigma is None or change is None:
         return lines
+    if "left_out" in sigma:
+        sigma, change = sigma[~sigma["left_out"]], change[~change["left_out"]]
     for row in sigma[sigma["sigma_miss"]].itertuples():
         lines.append(f"sigma: {row.arc} {row.table} at {row.slew:g} s, {row.load:g} F: predicted "
                      f"{row.predicted_sigma:.4g}, direct {row.sigma:.4g}, figure {row.sigma_figure:.3g}")
@@ -444,18 +486,25 @@ def _short(name):
     return name.removeprefix(f"{LIBRARY}__")
 
 
-def sigma_plot(sigma, path):
-    """Predicted against direct sigma at every compared entry, with the entry's figure."""
+def sigma_plot(sigma, path, left_out=None):
+    """Predicted against direct sigma at every compared entry, with the entry's figure; the
+    entries of left-out arcs, if given, are drawn apart and marked so."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     figure, axis = plt.subplots(figsize=(6, 6))
-    for kind, marker in (("cell_", "o"), ("_transition", "s")):
-        chosen = sigma[[kind in table for table in sigma["table"]]]
-        axis.errorbar(chosen["sigma"] * 1e12, chosen["predicted_sigma"] * 1e12, yerr=chosen["sigma_figure"] * 1e12,
-                      fmt=marker, markersize=3, elinewidth=0.5, alpha=0.7,
-                      label="delay" if kind == "cell_" else "transition")
-    top = float(max(sigma["sigma"].max(), sigma["predicted_sigma"].max())) * 1e12 * 1.05
+    parts = [(sigma, "")] + ([(left_out, ", left out, not gated")] if left_out is not None and len(left_out) else [])
+    for frame, suffix in parts:
+        for kind, marker in (("cell_", "o"), ("_transition", "s")):
+            chosen = frame[[kind in table for table in frame["table"]]]
+            if chosen.empty:
+                continue
+            axis.errorbar(chosen["sigma"] * 1e12, chosen["predicted_sigma"] * 1e12,
+                          yerr=chosen["sigma_figure"] * 1e12, fmt=marker, markersize=3, elinewidth=0.5, alpha=0.7,
+                          mfc="none" if suffix else None,
+                          label=("delay" if kind == "cell_" else "transition") + suffix)
+    every = pd.concat([frame for frame, _ in parts])
+    top = float(max(every["sigma"].max(), every["predicted_sigma"].max())) * 1e12 * 1.05
     axis.plot([0, top], [0, top], color="black", linewidth=0.8)
     axis.set_xscale("log")
     axis.set_yscale("log")
@@ -482,7 +531,12 @@ def write_report(report_dir, tag, summary, direct, sigma, change, classes, fixed
     report_dir.mkdir(parents=True, exist_ok=True)
     path = report_dir / f"check_{tag}.md"
     plot = report_dir / f"check_{tag}_sigma.png"
-    sigma_plot(sigma, plot)
+    # the left-out arcs stand in their own section, out of the figures of the gated arcs
+    left_out_rows = summary.get("left_out") or []
+    left_sigma = sigma[sigma["left_out"]] if "left_out" in sigma else None
+    if "left_out" in sigma:
+        sigma, change = sigma[~sigma["left_out"]], change[~change["left_out"]]
+    sigma_plot(sigma, plot, left_sigma)
     z = summary["z"]
 
     # worst direct entry of each cell and table
@@ -498,12 +552,43 @@ def write_report(report_dir, tag, summary, direct, sigma, change, classes, fixed
     class_rows = [[_short(row.cell), row.kind, row.edge, row.m, f"{row.z:.3f}", f"{row.s:.4f}",
                    f"{row.figure_share * 100:.1f} %", row.sigma_misses, row.mean_misses]
                   for row in classes.itertuples()]
-    sigma_share = (sigma["sigma_error"].abs() / sigma["sigma_figure"])
-    worst_sigma = sigma.loc[sigma_share.idxmax()]
-    mean_share = (sigma["mean_error"].abs() / sigma["mean_bound"])
-    worst_mean = sigma.loc[mean_share.idxmax()]
-    change_share = ((change["predicted_change"] - change["measured_change"]).abs() / change["change_bound"])
-    worst_change = change.loc[change_share.idxmax()]
+    if sigma.empty:
+        worst_text = "No entry is gated, because every arc is left out (see Left out)."
+    else:
+        sigma_share = (sigma["sigma_error"].abs() / sigma["sigma_figure"])
+        worst_sigma = sigma.loc[sigma_share.idxmax()]
+        mean_share = (sigma["mean_error"].abs() / sigma["mean_bound"])
+        worst_mean = sigma.loc[mean_share.idxmax()]
+        worst_text = (
+            f"The worst sigma entry is {_short(worst_sigma['arc'])} {worst_sigma['table']} at "
+            f"{worst_sigma['slew'] * 1e12:g} ps, {worst_sigma['load'] * 1e15:.3g} fF: predicted "
+            f"{worst_sigma['predicted_sigma'] * 1e12:.3f} ps against {worst_sigma['sigma'] * 1e12:.3f} ps, "
+            f"{sigma_share.max():.2f} of its figure. The worst mean entry is {_short(worst_mean['arc'])} "
+            f"{worst_mean['table']} at {worst_mean['slew'] * 1e12:g} ps, {worst_mean['load'] * 1e15:.3g} fF: "
+            f"{worst_mean['mean'] * 1e12:.2f} ps against {worst_mean['predicted_mean'] * 1e12:.2f} ps, "
+            f"{mean_share.max():.2f} of its bound.")
+    if change.empty:
+        change_text = "No entry is gated, because every arc is left out (see Left out)."
+    else:
+        change_share = ((change["predicted_change"] - change["measured_change"]).abs() / change["change_bound"])
+        worst_change = change.loc[change_share.idxmax()]
+        change_text = (
+            f"The worst entry is {_short(worst_change['arc'])} {worst_change['table']} at "
+            f"{worst_change['slew'] * 1e12:g} ps, {worst_change['load'] * 1e15:.3g} fF: predicted "
+            f"{worst_change['predicted_change'] * 1e12:+.3f} ps against {worst_change['measured_change'] * 1e12:+.3f} "
+            f"ps measured, {change_share.max():.2f} of its bound of {worst_change['change_bound'] * 1e12:.3f} ps. "
+            f"Across the {len(change)} gated entries the median paired standard error is "
+            f"{float((change['paired_error'] / change['sigma']).median()) * 100:.2f} % of sigma and the median "
+            f"measured change is {float((change['measured_change'] / change['centre_sigma']).abs().median()) * 100:.2f} "
+            f"% of the centre node's sigma.")
+    left_rows = [[_short(row["arc"]), row["sigma_misses"], f"{row['sigma_share']:.2f}", row["change_misses"],
+                  f"{row['change_share']:.2f}", row["mean_misses"]] for row in left_out_rows]
+    left_text = ("No arc is left out." if not left_rows else
+                 f"These arcs are left out of the written library with the default arc of their pin and sense, "
+                 f"because their sigma model missed at this point; they stand on `signoff/pending` by name with "
+                 f"their measured error. The statistical gates above do not judge them, and this run measured:\n\n"
+                 + _table(left_rows, ["arc", "sigma misses", "worst share of figure", "change misses",
+                                      "worst share of bound", "mean misses"]))
     fixed_rows = [[row.node, row.entries, f"{row.median_pct:.2f}", f"{row.largest_pct:.2f}", row.largest_entry]
                   for row in fixed.itertuples()]
     misses = summary["misses"]
@@ -530,13 +615,17 @@ For each class (cell, table kind and output edge) the table gives m, z, s at the
 
 {_table(class_rows, ['cell', 'kind', 'edge', 'm', 'z', 's', 'figure', 'sigma misses', 'mean misses'])}
 
-The worst sigma entry is {_short(worst_sigma['arc'])} {worst_sigma['table']} at {worst_sigma['slew'] * 1e12:g} ps, {worst_sigma['load'] * 1e15:.3g} fF: predicted {worst_sigma['predicted_sigma'] * 1e12:.3f} ps against {worst_sigma['sigma'] * 1e12:.3f} ps, {sigma_share.max():.2f} of its figure. The worst mean entry is {_short(worst_mean['arc'])} {worst_mean['table']} at {worst_mean['slew'] * 1e12:g} ps, {worst_mean['load'] * 1e15:.3g} fF: {worst_mean['mean'] * 1e12:.2f} ps against {worst_mean['predicted_mean'] * 1e12:.2f} ps, {mean_share.max():.2f} of its bound.
+{worst_text}
 
 ![predicted against direct sigma]({plot.name})
 
 ## Change of sigma from the centre node
 
-A second run at the point uses the nodes' seeds, so sample k draws the same standard normals at every node and at the point. The predicted change from the centre node must match the measured paired change within z times the standard error of the paired difference sigma(point) - sigma(centre), which comes from each sample's share in both sigmas. The worst entry is {_short(worst_change['arc'])} {worst_change['table']} at {worst_change['slew'] * 1e12:g} ps, {worst_change['load'] * 1e15:.3g} fF: predicted {worst_change['predicted_change'] * 1e12:+.3f} ps against {worst_change['measured_change'] * 1e12:+.3f} ps measured, {change_share.max():.2f} of its bound of {worst_change['change_bound'] * 1e12:.3f} ps. Across the {len(change)} entries the median paired standard error is {float((change['paired_error'] / change['sigma']).median()) * 100:.2f} % of sigma and the median measured change is {float((change['measured_change'] / change['centre_sigma']).abs().median()) * 100:.2f} % of the centre node's sigma.
+A second run at the point uses the nodes' seeds, so sample k draws the same standard normals at every node and at the point. The predicted change from the centre node must match the measured paired change within z times the standard error of the paired difference sigma(point) - sigma(centre), which comes from each sample's share in both sigmas. {change_text}
+
+## Left out
+
+{left_text}
 
 ## Fixed-sigma error
 

@@ -80,11 +80,14 @@ def predict_arguments(command):
                          help="lvf (default) adds ocv_sigma tables; nldm writes delay, transition and "
                               "capacitance alone, where no Monte Carlo nodes enclose the point")
     command.add_argument("--build", default="build", help="build folder that holds the fit")
+    command.add_argument("--leave-out", default=None, metavar="LIST",
+                         help="a pending list whose rows left-out:<arc> name arcs whose sigma missed the check; "
+                              "they are left out of an LVF library, with the default arc of their pin and sense")
 
 
 def run_predict(arguments):
     from .predict import run_stage
-    run_stage(arguments.at, arguments.out, arguments.build, arguments.tables)
+    run_stage(arguments.at, arguments.out, arguments.build, arguments.tables, left_out_path=arguments.leave_out)
 
 
 def check_arguments(command):
@@ -101,12 +104,16 @@ def check_arguments(command):
     command.add_argument("--keep-raw", action="store_true", help="keep each run's raw file")
     command.add_argument("--direct", action="store_true",
                          help="run and compare the direct runs without mismatch alone, without Monte Carlo")
+    command.add_argument("--leave-out", default=None, metavar="LIST",
+                         help="a pending list whose rows left-out:<arc> name arcs that the statistical gates "
+                              "do not judge; each is still measured, and one that meets every gate fails the run")
 
 
 def run_check(arguments):
     from .check import run_stage
     run_stage(arguments.at, arguments.samples, arguments.seed, arguments.lib, arguments.build, arguments.report,
-              arguments.workers, keep_raw=arguments.keep_raw, direct_only=arguments.direct)
+              arguments.workers, keep_raw=arguments.keep_raw, direct_only=arguments.direct,
+              left_out_path=arguments.leave_out)
 
 
 STAGES = {

@@ -9,11 +9,25 @@ import pandas as pd
 from . import liberty, stage, tables
 from .cells import LIBRARY
 from .interpolate import design_matrix, node_name, node_weights, parse_point, point_tag, spread
-from .stage import StageError
+from .stage import StageError, read_left_out
 
 MODES = ("lvf", "nldm")
 SIGMA_KEYS = ("cell", "arc", "table", "slew", "load")
 INDEX_MATCH = 1e-9
+
+
+# Arcs whose sigma model missed at the check point
+
+def leave_out(arcs, names, left_out):
+    """The arcs of one output pin without the left-out arcs and without the default arc of
+    each pin and sense that lost one, since that default arc is the slowest of them all.
+
+    arcs lists the characterised arcs, then their default arcs; names gives the arc
+    names of the characterised ones, in order.
+    """
+    dropped = {(arc.related_pin, arc.timing_sense) for arc, name in zip(arcs, names) if name in left_out}
+    kept = [arc for arc, name in zip(arcs, names) if name not in left_out]
+    return kept + [arc for arc in arcs[len(names):] if (arc.related_pin, arc.timing_sense) not in dropped]
 
 
 # Surface and statistics at the point
@@ -65,14 +79,17 @@ def on_grid(found, arc, what):
     return table
 
 
-def predicted_cells(nominal, cells, values, capacitances, sigmas):
+def predicted_cells(nominal, cells, values, capacitances, sigmas, left_out=None):
     """Liberty cells with the nominal library's structure and the predicted tables.
 
     values maps (cell, arc, table) to (slews, loads, table) at the point, capacitances
     maps (cell, pin, table) to a value and sigmas (cell, arc, table) to (slews, loads,
     sigma), empty for NLDM tables alone. The default arcs are built again from the
-    predicted arcs.
+    predicted arcs. The arcs named in left_out, and the default arcs built with them,
+    are left out; a name that is no arc of these cells stops the stage.
     """
+    left_out = left_out or {}
+    found = set()
     written = []
     for name in cells:
         if name not in nominal.cells:
@@ -91,8 +108,9 @@ def predicted_cells(nominal, cells, values, capacitances, sigmas):
                 continue
 
             # conditional and single arcs from the surface, default arcs built again
-            arcs = []
+            arcs, names = [], []
             for arc, arc_name in tables.characterised_arcs(name, pin):
+                names.append(arc_name)
                 arc_tables = {}
                 for table in liberty.TABLES:
                     if (name, arc_name, table) not in values:
@@ -105,9 +123,19 @@ def predicted_cells(nominal, cells, values, capacitances, sigmas):
                                                                           f"{arc_name} sigma of {table}")
                 arcs.append(liberty.Arc(arc.related_pin, arc.timing_sense, arc.when, arc.sdf_cond,
                                         arc.index_1.copy(), arc.index_2.copy(), arc_tables))
-            pins.append(liberty.Pin(pin.name, "output", function=pin.function,
-                                    max_capacitance=pin.max_capacitance, arcs=tables.with_default_arcs(arcs)))
+            found.update(names)
+            pins.append(liberty.Pin(pin.name, "output", function=pin.function, max_capacitance=pin.max_capacitance,
+                                    arcs=leave_out(tables.with_default_arcs(arcs), names, left_out)))
+        # a cell with an output that has lost every arc is left out whole
+        if any(pin.direction == "output" and not pin.arcs for pin in pins):
+            continue
         written.append(liberty.Cell(name, cell.area, pins, dict(cell.supplies)))
+    unknown = sorted(set(left_out) - found)
+    if unknown:
+        raise StageError(f"the left-out arc {unknown[0]} is no arc of {', '.join(cells)}")
+    if not written:
+        raise StageError(f"every cell is left out, because every arc of an output of each is left out "
+                         f"({', '.join(sorted(left_out))}), so no library is written")
     return written
 
 
@@ -145,7 +173,7 @@ def enclosing_nodes(fit, dl, dw, mode):
     return weights
 
 
-def run_stage(point_text, out_dir="build/lvf", build_dir="build", mode="lvf", log=print):
+def run_stage(point_text, out_dir="build/lvf", build_dir="build", mode="lvf", log=print, left_out_path=None):
     started = time.time()
     if mode not in MODES:
         raise StageError(f"--tables must be one of {', '.join(MODES)}, not {mode!r}")
@@ -158,6 +186,8 @@ def run_stage(point_text, out_dir="build/lvf", build_dir="build", mode="lvf", lo
                          f"run `observedsigma fit` again")
     nominal = liberty.read_library(library_path)
     weights = enclosing_nodes(fit, dl, dw, mode)
+    # a sigma model that missed is left out of libraries with sigma alone
+    left_out = read_left_out(left_out_path) if left_out_path and mode == "lvf" else {}
     for levels, weight in sorted(weights.items()):
         log(f"predict: {node_name(levels)} takes weight {weight:.4f}")
 
@@ -179,22 +209,35 @@ def run_stage(point_text, out_dir="build/lvf", build_dir="build", mode="lvf", lo
 
     # the library, read back by OpenSTA
     lib_name = f"observedsigma__{fit['lib']}__{point_tag(dl, dw)}"
-    cells = predicted_cells(nominal, fit["cells"], values, capacitances, sigmas)
+    # a library of an earlier run never stands in for one that this run refuses to write
+    lib_path = out_dir / f"{lib_name}.lib"
+    lib_path.unlink(missing_ok=True)
+    lib_path.with_suffix(".json").unlink(missing_ok=True)
+    cells = predicted_cells(nominal, fit["cells"], values, capacitances, sigmas, left_out)
+    left_out_cells = [name for name in fit["cells"] if name not in {cell.name for cell in cells}]
     shift = (f"dl = {dl:g}, dw = {dw:g} steps ({dl * fit['dl_step'] * 100:+.4g} % length, "
              f"{dw * fit['dw_step'] * 100:+.4g} % width)")
     nodes = ", ".join(node_name(levels) for levels in sorted(weights))
     if mode == "lvf":
         comment = (f"observedsigma predict at {shift}: delay, transition and capacitance from the response "
-                   f"surface, LVF sigma interpolated from the Monte Carlo nodes {nodes}")
+                   f"surface, LVF sigma interpolated from the Monte Carlo nodes {nodes}"
+                   + (f"; left out, with the default arc of their pin and sense, because their sigma missed "
+                      f"the check: {', '.join(sorted(left_out))}" if left_out else "")
+                   + (f"; left out whole, because an output lost every arc: {', '.join(left_out_cells)}"
+                      if left_out_cells else ""))
     else:
         comment = (f"observedsigma predict at {shift}: delay, transition and capacitance tables alone, "
                    f"without LVF sigma (--tables nldm)")
-    lib_path = out_dir / f"{lib_name}.lib"
-    lib_path.unlink(missing_ok=True)
     liberty.write_library(lib_path, lib_name, nominal.header, cells, comment)
     summary = {"point": [dl, dw], "shift": [dl * fit["dl_step"], dw * fit["dw_step"]], "mode": mode,
                "weights": {node_name(levels): weight for levels, weight in sorted(weights.items())},
-               "cells": fit["cells"], "library": str(lib_path), "seconds": round(time.time() - started, 1)}
+               "cells": [cell.name for cell in cells], "library": str(lib_path), "left_out": left_out,
+               "left_out_cells": left_out_cells,
+               "seconds": round(time.time() - started, 1)}
     lib_path.with_suffix(".json").write_text(json.dumps(summary, indent=1) + "\n")
+    for arc, reason in sorted(left_out.items()):
+        log(f"predict: left out {arc}: {reason}")
+    for name in left_out_cells:
+        log(f"predict: left out {name} whole, because an output lost every arc")
     log(f"predict: wrote {lib_path} ({mode}) in {summary['seconds']} s")
     return lib_path

@@ -14,6 +14,7 @@ from .cells import read_cell_list
 
 INCLUDE_LINE = re.compile(r"^\s*\.(?:include|inc|lib)\s+(\"[^\"]+\"|'[^']+'|\S+)", re.IGNORECASE | re.MULTILINE)
 NGSPICE_TIMEOUT_S = 60
+LEFT_OUT_KEY = "left-out:"
 
 
 class StageError(Exception):
@@ -26,6 +27,12 @@ def digest(*texts):
         hasher.update(text.encode() if isinstance(text, str) else text)
         hasher.update(b"\0")
     return hasher.hexdigest()
+
+
+def portable(text):
+    """A deck text or path with the working folder's own path written as <root>, so that a
+    copy of the project and its build elsewhere reuses the same finished runs."""
+    return str(text).replace(str(Path.cwd().resolve()) + "/", "<root>/")
 
 
 def included_files(path):
@@ -51,7 +58,8 @@ def file_digests(paths):
     digests = {}
     for path in paths:
         for found in included_files(path):
-            digests[str(found)] = digest(found.read_bytes())
+            root = (str(Path.cwd().resolve()) + "/").encode()
+            digests[portable(found)] = digest(found.read_bytes().replace(root, b"<root>/"))
     return dict(sorted(digests.items()))
 
 
@@ -87,7 +95,7 @@ def run_fields(name, cells, lib_name, deck_list, files, modules, thresholds, see
         "stage": name,
         "cells": list(cells),
         "lib": lib_name,
-        "decks": digest(*(deck.text for deck in deck_list)),
+        "decks": digest(*(portable(deck.text) for deck in deck_list)),
         "files": files,
         "modules": module_digests(modules),
         "ngspice": ngspice_version(),
@@ -152,3 +160,26 @@ def subset_cells(available, cells_path, kit, source):
         raise StageError(f"{', '.join(strangers)} of {cells_path} is not in {source}, whose cells are "
                          f"{', '.join(available)}")
     return chosen
+
+
+def read_left_out(path):
+    """{arc name: reason} of the rows `left-out:<arc> <reason>` of a pending list.
+
+    Rows with other keys are left alone. A left-out row without an arc name or a
+    reason, or an arc named twice, stops the stage.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise StageError(f"the list of left-out arcs {path} is missing")
+    left_out = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.startswith(LEFT_OUT_KEY):
+            continue
+        parts = line.split(None, 1)
+        arc = parts[0][len(LEFT_OUT_KEY):]
+        if not arc or len(parts) < 2 or not parts[1].strip():
+            raise StageError(f"{path} line {number}: a left-out row needs an arc name and its measured error")
+        if arc in left_out:
+            raise StageError(f"{path} line {number}: {arc} is left out twice")
+        left_out[arc] = parts[1].strip()
+    return left_out

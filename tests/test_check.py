@@ -247,3 +247,41 @@ def test_delay_just_inside_and_past_the_arc_bound(scale, missed):
     assert len(lines) == (2 if missed else 0)
     if missed:
         assert lines[0].startswith(f"direct: {ARC} cell_fall at 1e-11 s, 5e-16 F")
+
+
+# Arcs left out of the written library
+
+def two_arc_frames():
+    """Sigma and change frames of two arcs, the second missing its sigma figure."""
+    other = "inv_1__A__Y_copy"
+    sigma_rows = [statistics_row(), {**statistics_row(), "arc": other}]
+    library = {(CELL, ARC): made_arc(), (CELL, other): made_arc(sigma=4e-12)}
+    sigma = check.sigma_comparison(pd.DataFrame(sigma_rows), library, 3.9)
+    change = pd.DataFrame([{"arc": name, "table": "cell_fall", "slew": SLEWS[0], "load": LOADS[0],
+                            "predicted_change": 0.1e-12, "measured_change": 0.1e-12, "change_bound": 0.05e-12,
+                            "change_miss": False} for name in (ARC, other)])
+    return sigma, change, other
+
+
+def test_left_out_arc_is_measured_but_not_gated():
+    sigma, change, other = two_arc_frames()
+    direct = pd.DataFrame(columns=["miss"], dtype=bool)
+    assert len(check.gate_failures(direct, sigma, change)) == 1
+    marked_sigma, marked_change, rows = check.mark_left_out(sigma, change, {other: "sigma 2 of its figure"})
+    print(rows)
+    assert check.gate_failures(direct, marked_sigma, marked_change) == []
+    assert rows[0]["arc"] == other and rows[0]["sigma_misses"] == 1
+    assert rows[0]["sigma_share"] == pytest.approx(2e-12 / marked_sigma["sigma_figure"].iloc[1], rel=1e-9)
+
+
+def test_left_out_arc_that_passes_is_named():
+    sigma, change, other = two_arc_frames()
+    _, _, rows = check.mark_left_out(sigma, change, {ARC: "sigma 2 of its figure"})
+    assert rows[0]["arc"] == ARC
+    assert rows[0]["sigma_misses"] == rows[0]["change_misses"] == rows[0]["mean_misses"] == 0
+
+
+def test_left_out_arc_that_was_not_compared_fails():
+    sigma, change, _ = two_arc_frames()
+    with pytest.raises(StageError, match="not among the arcs that this check compares"):
+        check.mark_left_out(sigma, change, {"inv_1__A__Y_nothing": "sigma 2 of its figure"})

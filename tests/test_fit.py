@@ -396,3 +396,67 @@ def test_predict_refuses_a_point_beside_a_refused_node(made_build, tmp_path):
     fit.run_stage(build)
     with pytest.raises(StageError, match=r"node_\+2_\+1 is not a characterised node"):
         predict.run_stage("dl=1.5,dw=0.5", tmp_path / "nldm", build, mode="nldm")
+
+
+# arcs left out because their sigma missed the check
+
+def pending_list(tmp_path, rows):
+    path = tmp_path / "pending"
+    path.write_text("mission:other            a row of another kind stays out of it\n" + "".join(rows))
+    return path
+
+
+def test_predict_leaves_out_a_listed_arc_and_its_default_arc(fitted, tmp_path):
+    listed = pending_list(tmp_path, ["left-out:nand2_1__A__Y__B_1  sigma 3 of its figure at 1.5 ns, 0.5 fF\n"])
+    whole = liberty.read_library(predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "whole", fitted))
+    path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, left_out_path=listed)
+    first = path.read_text().splitlines()[0]
+    print(first)
+    assert "left out, with the default arc of their pin and sense" in first and "nand2_1__A__Y__B_1" in first
+    library = liberty.read_library(path)
+    kept = [(arc.related_pin, arc.when) for arc in library.cells[NAND].pin("Y").arcs]
+    print(f"nand2_1 Y arcs: {kept}")
+    assert sorted(kept) == [("B", ""), ("B", "A")]
+    assert len(whole.cells[NAND].pin("Y").arcs) == 4
+    assert len(library.cells[INV].pin("Y").arcs) == len(whole.cells[INV].pin("Y").arcs) == 1
+    summary = json.loads(path.with_suffix(".json").read_text())
+    assert list(summary["left_out"]) == ["nand2_1__A__Y__B_1"]
+
+
+def test_predict_nldm_keeps_a_listed_arc(fitted, tmp_path):
+    listed = pending_list(tmp_path, ["left-out:nand2_1__A__Y__B_1  sigma 3 of its figure\n"])
+    path = predict.run_stage("dl=1,dw=1", tmp_path / "nldm", fitted, mode="nldm", left_out_path=listed)
+    assert len(liberty.read_library(path).cells[NAND].pin("Y").arcs) == 4
+
+
+@pytest.mark.parametrize("rows, message", [
+    (["left-out:  sigma 3 of its figure\n"], "needs an arc name"),
+    (["left-out:nand2_1__A__Y__B_1\n"], "needs an arc name and its measured error"),
+    (["left-out:nand2_1__A__Y__B_1  one\n", "left-out:nand2_1__A__Y__B_1  two\n"], "left out twice"),
+    (["left-out:nand2_1__A__Y__B_0  sigma 3 of its figure\n"], "no arc of"),
+])
+def test_garbled_left_out_list_fails(fitted, tmp_path, rows, message):
+    with pytest.raises(StageError, match=message):
+        predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, left_out_path=pending_list(tmp_path, rows))
+
+
+def test_missing_left_out_list_fails(fitted, tmp_path):
+    with pytest.raises(StageError, match="is missing"):
+        predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, left_out_path=tmp_path / "nothing")
+
+
+def test_predict_leaves_out_a_cell_whose_output_lost_every_arc(fitted, tmp_path):
+    listed = pending_list(tmp_path, ["left-out:inv_1__A__Y  sigma 2 of its figure\n"])
+    path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, left_out_path=listed)
+    library = liberty.read_library(path)
+    assert INV not in library.cells and NAND in library.cells
+    assert "left out whole, because an output lost every arc: sky130_fd_sc_hd__inv_1" in path.read_text()
+
+
+def test_predict_with_every_cell_left_out_writes_nothing(fitted, tmp_path):
+    listed = pending_list(tmp_path, [f"left-out:{arc}  sigma 2 of its figure\n"
+                                     for arc in ("inv_1__A__Y", "nand2_1__A__Y__B_1", "nand2_1__B__Y__A_1")])
+    earlier = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted)
+    with pytest.raises(StageError, match="every cell is left out"):
+        predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, left_out_path=listed)
+    assert not earlier.exists() and not earlier.with_suffix(".json").exists()

@@ -155,6 +155,27 @@ def test_file_digests_change_with_one_byte(tmp_path):
     assert sorted(before) == sorted(after) and before != after
 
 
+def test_a_copy_elsewhere_has_the_same_digests(monkeypatch, tmp_path):
+    # the same project at two places, each deck naming its own build by absolute path
+    fields = {}
+    for place in ("first", "second"):
+        root = tmp_path / place
+        (root / "build").mkdir(parents=True)
+        (root / "build" / "child.spice").write_text(".param a=1\n")
+        (root / "build" / "top.sp").write_text(f'.include "{root / "build" / "child.spice"}"\n')
+        monkeypatch.chdir(root)
+        deck = f'.include "{(root / "build" / "top.sp").resolve()}"\n'
+        fields[place] = (stage.file_digests([root / "build" / "top.sp"]),
+                         stage.digest(stage.portable(deck)))
+    print(fields["first"][0])
+    assert fields["first"] == fields["second"]
+    assert all(key.startswith("<root>/build/") for key in fields["first"][0])
+
+    print("a copy with one byte changed differs")
+    (tmp_path / "second" / "build" / "child.spice").write_text(".param a=2\n")
+    assert stage.file_digests([tmp_path / "second" / "build" / "top.sp"]) != fields["first"][0]
+
+
 def test_ngspice_version_missing_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(stage.StageError, match="not on PATH"):
