@@ -110,13 +110,13 @@ Findings
        from the measured kurtosis. The report gives m, z and the figure.
        Case 3 below makes the figure per entry, and finding 22 takes z
        over every entry that one ``check`` run compares.
-     - Built with ``check``, not run in CI. ``tests/test_check.py`` holds
+     - Built with ``check``, and CI runs it. ``tests/test_check.py`` holds
        the figure to a hand value, puts a sigma just inside and just past
        it both ways, fails a small-sigma entry set to zero, and takes the
-       class's widest entry in either order. ``check`` on CI's sample
-       (``reports/check_dl+0.4_dw-0.7.md``) misses 35 entries, all between statistical
-       indices. Stands on ``signoff/pending`` as
-       ``mission:check-sigma-gate``.
+       class's widest entry in either order. ``check`` on CI's sample with
+       the 3 x 3 statistical grid (``observedsigma check --at dl=0.4,dw=-0.7 --samples 200`` on CI's sample, 2026-12-20, ``reports/check_dl+0.4_dw-0.7.md``) misses 20 of 600 entries, 19 of them between statistical
+       indices, so the arcs concerned are left out and stand on
+       ``signoff/pending`` as ``left-out:`` rows.
    * - 5
      - The CI budget does not close.
      - At measured costs the first CI sample needs about 91 core-minutes
@@ -197,11 +197,10 @@ Findings
      - Low
      - Resolved by finding 8. ``check`` also compares the Monte Carlo mean
        at the point with the predicted table.
-     - Built with ``check``, not run in CI.
+     - Built with ``check``, and CI runs it.
        ``tests/test_check.py::test_swapped_rise_and_fall_mean_fails``, and
-       ``check`` on CI's sample (``reports/check_dl+0.4_dw-0.7.md``) meets the bound at all
-       300 entries. Stands on ``signoff/pending`` as
-       ``mission:check-mean``.
+       ``check`` on CI's sample with the 3 x 3 statistical grid (``observedsigma check --at dl=0.4,dw=-0.7 --samples 200`` on CI's sample, 2026-12-20, ``reports/check_dl+0.4_dw-0.7.md``) meets the bound at all
+       600 entries.
    * - 10
      - The flipped ΔL fault is caught by a few entries only.
      - At dl = 0.4 the flip moves o22ai_4 delays by 1 to 7 % against a
@@ -218,8 +217,8 @@ Findings
        ``tests/faults/flipped_dl_axis.patch`` reads dl with its sign
        flipped about the middle of the length levels, and its
        ``[[fault]]`` entry runs that file, which fails on five tests.
-       ``check``'s mean comparison on the arcs past the bound comes with
-       ``check``.
+       ``check``'s mean comparison, which CI runs, is not part of the
+       fault's entry, which runs the interpolation test alone.
    * - 11
      - Sigma interpolated over a 3 x 3 subset of the table is coarse.
      - Bilinear interpolation of the kit's a2111oi_1 fall delay over the
@@ -231,10 +230,12 @@ Findings
        between statistical grid points. Case 2 below replaces the ratio,
        and finding 23 replaces the fixed grid by a 3 x 3 grid where the
        2 x 2 spread misses.
-     - Built with ``check``, not run in CI. ``check`` compares one point
-       between statistical indices on every arc and misses 35 of 60
-       entries there on CI's sample (``reports/check_dl+0.4_dw-0.7.md``). Stands on
-       ``signoff/pending`` as ``mission:check-between``.
+     - Built with ``check``, and CI runs it. ``check`` compares one point
+       between statistical indices on every arc. With the 2 x 2 grid it
+       missed 35 of 60 entries there; with the 3 x 3 statistical grid (``observedsigma check --at dl=0.4,dw=-0.7 --samples 200`` on CI's sample, 2026-12-20, ``reports/check_dl+0.4_dw-0.7.md``) it misses 19 of 60,
+       up to 2.86 times the figure, so the arcs concerned are left out
+       (``left-out:`` rows), and the indices that the bound between them
+       needs are not added yet (``mission:stat-grid-points``).
    * - 12
      - A library without an inverter may not map.
      - Yosys's ABC needs an inverter to map a design.
@@ -358,10 +359,9 @@ later stages, and each stands on ``signoff/pending`` under the key given.
      - High
      - The bound of the mean is 5 % or 2 ps plus z times sigma over the
        root of the sample count.
-     - Built with ``check``, not run in CI.
+     - Built with ``check``, and CI runs it.
        ``tests/test_check.py::test_mean_just_inside_and_past_the_combined_bound``
-       at the a2111oi_1 case's -36.8 ps. Stands on ``signoff/pending``
-       as ``review3:mean-noise-bound``.
+       at the a2111oi_1 case's -36.8 ps.
    * - 19
      - Fault builds run everything again.
      - Digesting the whole package means that a patch to ``predict``
@@ -369,9 +369,14 @@ later stages, and each stands on ``signoff/pending`` under the key given.
      - High
      - A run digests only the modules that make its numbers. The nominal
        stage already lists them (``NUMBER_MODULES``).
-     - Comes with the planted faults. The swapped-sigma and flipped-ΔL
-       faults reuse the copied runs, shown by their run counts. Stands on
-       ``signoff/pending`` as ``review3:fault-reuse``.
+     - ``check`` digests only the modules that make its numbers, and
+       every manifest writes the project's own path as ``<root>``, so a
+       copy of the project and its build elsewhere reuses the finished
+       runs (``tests/test_stage.py::test_a_copy_elsewhere_has_the_same_digests``).
+       The flipped-ΔL fault runs a test alone. The swapped-sigma fault
+       (``signoff/predicted.toml``) predicts again with the patch and runs
+       ``check`` on the copied runs, which reports the transients that it
+       ran.
    * - 20
      - CI's predicted library cannot be mapped or timed.
      - A predicted library of xnor3_1 alone has no inverter, and a timed
@@ -410,11 +415,14 @@ later stages, and each stands on ``signoff/pending`` under the key given.
      - High
      - z is taken over all entries that one ``check`` run compares. This
        replaces the class z of finding 4.
-     - Built with ``check``, not run in CI. z is taken over all 840
-       entries of one run on CI's sample (z = 4.015, ``reports/check_dl+0.4_dw-0.7.md``),
-       and the swapped arc (xnor3_1 C to X with A = 0, B = 0) was chosen
-       against that figure. Stands on ``signoff/pending`` as
-       ``review3:build-z``.
+     - Built with ``check``, and CI runs it. z is taken over all 1,740
+       entries of one run on CI's sample with the 3 x 3 statistical grid (``observedsigma check --at dl=0.4,dw=-0.7 --samples 200`` on CI's sample, 2026-12-20, ``reports/check_dl+0.4_dw-0.7.md``) (z = 4.183),
+       the entries of left-out arcs among them, and the swapped arc
+       (xnor3_1 C to X with A = 0, B = 0, whose rise and fall delay sigma
+       differ by up to 2.47 times the larger figure, 3.45 ps against
+       9.63 ps at 202 ps and 0.5 fF) was chosen against that figure. It is
+       left out for its sigma change gate alone, so its sigma gate still
+       judges it, and the fault fails that gate on 16 entries.
    * - 23
      - A 2 x 2 statistical grid may miss mid-table.
      - A model of sigma as a drive term and an input term puts the miss
@@ -426,10 +434,8 @@ later stages, and each stands on ``signoff/pending`` under the key given.
        misses. This replaces the fix of finding 11.
      - Built with ``mc``. ``reports/mc_grid.md``: the 2 x 2 spread misses
        75 of 240 middle entries of xnor3_1 by more than their figure, up
-       to 216 % of sigma, so the rule asks CI for the 3 x 3 grid. CI keeps
-       the 2 x 2 grid because the 3 x 3 grid at four nodes passes the CI
-       limit, and this stands on ``signoff/pending`` as
-       ``mc:ci-statistical-grid``.
+       to 216 % of sigma, so CI takes the 3 x 3 grid. Its budget on two
+       cores is not measured yet (``mission:budget``).
    * - 24
      - The Monte Carlo budget closes only at a coarser step.
      - At 0.1 core-s a transient, CI with the statistical chain needs
@@ -476,32 +482,43 @@ pfet_01v8_hvt at the check point (dl = +4 %, dw = -7 %) among them.
 Sigma between statistical indices
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-``check`` on CI's sample, run outside CI (``reports/check_dl+0.4_dw-0.7.md``),
-compares sigma at one entry between the statistical indices of every arc,
-three quarters along the slews and a quarter along the loads. Spread from
-the 2 x 2 grid, sigma misses there at 35 of 60 entries, up to 6.2 times
-the entry's figure (xnor3_1 A to X with B = 0, C = 1, fall transition at
-282 ps and 3.38 fF: 4.13 ps predicted against 1.43 ps). At the entries of
-the statistical grid itself no sigma misses. This confirms finding 23 at
-the point, and the remedy that the architecture names, an index added
-where the spread misses, is not built. It stands on ``signoff/pending`` as
-``mission:check-between``.
+``check`` on CI's sample compares sigma at one entry between the
+statistical indices of every arc, three quarters along the slews and a
+quarter along the loads. Spread from the 2 x 2 grid (run outside CI at
+c0e113e), sigma missed there at 35 of 60 entries, up to 6.2 times the
+entry's figure (xnor3_1 A to X with B = 0, C = 1, fall transition at
+282 ps and 3.38 fF: 4.13 ps predicted against 1.43 ps). With the 3 x 3
+grid, which CI now runs, the 3 x 3 statistical grid (``observedsigma check --at dl=0.4,dw=-0.7 --samples 200`` on CI's sample, 2026-12-20, ``reports/check_dl+0.4_dw-0.7.md``), it misses at 19 of 60 entries, up
+to 2.86 times the figure (the same entry: 2.73 ps against 1.43 ps), and
+at 1 of 540 entries of the statistical grid itself (1.04 times). Sigma of
+an output transition at light load rises faster than linearly in slew
+between the middle and the last slew index, so a straight line between
+them overshoots. The arcs concerned are left out and stand on
+``signoff/pending`` as ``left-out:`` rows, and the remedy of the house
+rule, statistical indices added where the bound between them needs them,
+is not built (``mission:stat-grid-points``).
 
 The change of sigma between nodes
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The same run measures the paired standard error of sigma(point) -
-sigma(centre) at 0.2 to 2 % of sigma, near the architecture's 0.66 %, so
-the sigma-change gate allows 0.9 to 7.4 % of sigma. A library with the
-centre node's sigma everywhere misses by about 10 % and fails it. The
-bilinear interpolation between the four nodes meets it at 226 of 240
-entries, and misses at 14, all at 1.5 ns slew (12 at 0.5 fF), by up to
-8.3 % of sigma, where sigma changes by up to 57 % from node to node. A
+The 2 x 2 run at c0e113e measured the paired standard error of
+sigma(point) - sigma(centre) at 0.2 to 2 % of sigma, near the
+architecture's 0.66 %, so the sigma-change gate allowed 0.9 to 7.4 % of
+sigma, and the bilinear interpolation between the four nodes missed at 14
+of 240 entries, all at 1.5 ns slew. With the 3 x 3 grid, the 3 x 3 statistical grid (``observedsigma check --at dl=0.4,dw=-0.7 --samples 200`` on CI's sample, 2026-12-20, ``reports/check_dl+0.4_dw-0.7.md``), the
+paired standard error is 0.19 to 2.6 % of sigma (median 0.51 %), the
+gate allows 0.8 to 10.9 % of sigma, and the interpolation misses at 22 of
+540 entries, 17 of them at 1.5 ns slew, by up to 8.3 % of sigma, where
+the measured change from the centre node has a median of 11 % and reaches
+55 %. A library with the centre node's sigma everywhere misses by about
+10 % and fails it. A
 standard error taken from the prediction's own sample terms as well, which
 share the draws of the paired run, is 0.07 % of sigma at the median and
 would fail nearly every entry on interpolation error alone, so the gate
-keeps the paired difference that the architecture names. The misses stand
-on ``signoff/pending`` as ``review2:fixed-sigma-gate``.
+keeps the paired difference that the architecture names. The arcs that
+miss are left out (``left-out:`` rows), and a denser node grid or a sigma
+surface over more nodes, which could hold sigma within about 2 % of
+itself between nodes, is not built (``mission:change-gate``).
 
 Zero shift
 ----------
@@ -551,10 +568,9 @@ holds a capacitance that scales with both shifts to its hand value at
 1.21 times nominal). CI times the default paths of the library predicted
 at dl = +1, dw = +1 against ngspice on the shifted netlists of that node,
 within 10 %, and ``reports/predict_ci.md`` gives the predicted
-capacitances there against nominal. ``check --direct``, which CI runs, compares
-every pin's capacitance with a direct run at the check point within 2 %
-(worst 0.04 % on CI's sample, ``reports/check_dl+0.4_dw-0.7.md``). The row
-``review2:pin-capacitance`` stands until ``check`` is whole.
+capacitances there against nominal. ``check``, which CI runs whole,
+compares every pin's capacitance with a direct run at the check point
+within 2 % (worst 0.04 % on CI's sample, ``reports/check_dl+0.4_dw-0.7.md``).
 
 2. Sigma spread as a ratio to delay
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -580,9 +596,10 @@ it misses.
 in slew and load (``tests/test_interpolate.py::test_spread_to_the_full_grid``
 and ``tests/test_fit.py::test_predict_writes_lvf_at_the_check_point``
 hold both to hand values). ``check`` compares it with direct Monte
-Carlo between statistical indices, where it misses (see *Sigma between
-statistical indices* below), and it stands on ``signoff/pending`` as
-``review2:sigma-ratio``.
+Carlo between statistical indices in CI, where it misses on 19 of 60
+entries (see *Sigma between statistical indices* above); the arcs
+concerned are left out and stand on ``signoff/pending`` as ``left-out:``
+rows.
 
 3. Class sigma in the sigma gate
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -598,9 +615,7 @@ each entry from its own sigma and kurtosis, with z kept for the class. A
 test that sets a small-sigma entry to zero must fail.
 
 ``tests/test_check.py::test_small_sigma_entry_set_to_zero_fails`` does
-so beside a wide entry of the same class. CI does not run the sigma gate
-yet, so this stands on ``signoff/pending`` as
-``review2:per-entry-sigma``.
+so beside a wide entry of the same class, and CI runs the sigma gate.
 
 4. A fixed sigma passes the sigma check
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -618,6 +633,7 @@ node is then gated tightly enough that a fixed sigma fails.
 ``check`` runs it. ``tests/test_check.py::test_centre_sigma_everywhere_fails_the_change_gate``
 fails a library with the centre node's sigma, and
 ``::test_interpolated_sigma_passes_the_change_gate`` passes the
-interpolated one. On CI's sample the gate misses 14 entries at slow slew
-(see *The change of sigma between nodes* below), so CI does not run it,
-and it stands on ``signoff/pending`` as ``review2:fixed-sigma-gate``.
+interpolated one. CI runs it; on CI's sample it misses 22 entries, most
+at slow slew (see *The change of sigma between nodes* above), and the arcs
+concerned are left out and stand on ``signoff/pending`` as ``left-out:``
+rows.

@@ -382,7 +382,7 @@ def run_stage(point_text, count=200, seed=CHECK_SEED, lib_path=None, build_dir="
     change = change_comparison(frames["paired"], node_samples, weights, (0, 0), library_by_arc, z)
     left_out = read_left_out(left_out_path) if left_out_path else {}
     sigma, change, left_out_rows = mark_left_out(sigma, change, left_out)
-    classes = class_figures(sigma[~sigma["left_out"]], z)
+    classes = class_figures(sigma[sigma["sigma_gated"]], z)
     node_stats = pd.read_csv(build_dir / "fit" / "node_stats.csv", keep_default_na=False)
     fixed = fixed_sigma_errors(node_stats)
 
@@ -398,9 +398,9 @@ def run_stage(point_text, count=200, seed=CHECK_SEED, lib_path=None, build_dir="
         "core_seconds": round((after.children_user + after.children_system)
                               - (before.children_user + before.children_system), 1),
         "misses": {"direct": int(direct["miss"].sum()),
-                   "sigma": int((sigma["sigma_miss"] & ~sigma["left_out"]).sum()),
-                   "mean": int((sigma["mean_miss"] & ~sigma["left_out"]).sum()),
-                   "change": int((change["change_miss"] & ~change["left_out"]).sum())},
+                   "sigma": int((sigma["sigma_miss"] & sigma["sigma_gated"]).sum()),
+                   "mean": int((sigma["mean_miss"] & sigma["mean_gated"]).sum()),
+                   "change": int((change["change_miss"] & change["change_gated"]).sum())},
         "left_out": left_out_rows,
         "seconds": round(time.time() - started, 1),
     }
@@ -411,12 +411,9 @@ def run_stage(point_text, count=200, seed=CHECK_SEED, lib_path=None, build_dir="
         f"sigma {summary['misses']['sigma']}, mean {summary['misses']['mean']}, change {summary['misses']['change']}; "
         f"{ran} transients, {summary['core_seconds']} core-s; report {report}")
     for row in left_out_rows:
-        log(f"check: left out {row['arc']}: sigma misses {row['sigma_misses']} (worst {row['sigma_share']:.2f} of "
-            f"its figure), change misses {row['change_misses']} (worst {row['change_share']:.2f} of its bound), "
-            f"mean misses {row['mean_misses']}")
-    failures = gate_failures(direct, sigma, change) + [
-        f"left-out: {row['arc']} meets every statistical gate at {tag}, so its left-out row must go"
-        for row in left_out_rows if not (row["sigma_misses"] or row["change_misses"] or row["mean_misses"])]
+        log(f"check: left out {row['arc']} for its {row['gate']} gate: {row['misses']} of {row['entries']} entries "
+            f"miss, worst {row['worst_share']:.2f} of the bound")
+    failures = gate_failures(direct, sigma, change) + passed_left_out(left_out_rows, tag)
     if failures:
         raise StageError(f"{len(failures)} entries miss at {tag}, with {ran} transients run by this command:\n"
                          + "\n".join(failures[:40])
@@ -425,30 +422,43 @@ def run_stage(point_text, count=200, seed=CHECK_SEED, lib_path=None, build_dir="
 
 
 def mark_left_out(sigma, change, left_out):
-    """Mark the entries of the left-out arcs, which the statistical gates do not judge, and
-    give each left-out arc's misses and worst shares as measured here.
+    """Mark which entries each statistical gate judges: every entry but those of an arc left
+    out for that gate. Give each left-out arc and gate its misses and worst share as
+    measured here.
 
-    A left-out arc that this run did not compare stops the stage.
+    left_out maps an arc to {gate: reason}. A left-out arc that this run did not compare
+    stops the stage.
     """
     compared = set(sigma["arc"]) | set(change["arc"])
     unknown = sorted(set(left_out) - compared)
     if unknown:
         raise StageError(f"the left-out arc {unknown[0]} is not among the arcs that this check compares")
-    sigma = sigma.assign(left_out=sigma["arc"].isin(list(left_out)))
-    change = change.assign(left_out=change["arc"].isin(list(left_out)))
+
+    def excused(frame, gate):
+        return frame["arc"].isin([arc for arc, gates in left_out.items() if gate in gates])
+
+    sigma = sigma.assign(sigma_gated=~excused(sigma, "sigma"), mean_gated=~excused(sigma, "mean"))
+    change = change.assign(change_gated=~excused(change, "change"))
+    shares = {
+        "sigma": (sigma, "sigma_miss", sigma["sigma_error"].abs() / sigma["sigma_figure"]),
+        "mean": (sigma, "mean_miss", sigma["mean_error"].abs() / sigma["mean_bound"]),
+        "change": (change, "change_miss", (change["predicted_change"] - change["measured_change"]).abs()
+                   / change["change_bound"]),
+    }
     rows = []
     for arc in sorted(left_out):
-        own_sigma, own_change = sigma[sigma["arc"] == arc], change[change["arc"] == arc]
-        rows.append({
-            "arc": arc, "reason": left_out[arc],
-            "sigma_misses": int(own_sigma["sigma_miss"].sum()),
-            "sigma_share": float((own_sigma["sigma_error"].abs() / own_sigma["sigma_figure"]).max()),
-            "mean_misses": int(own_sigma["mean_miss"].sum()),
-            "change_misses": int(own_change["change_miss"].sum()),
-            "change_share": float(((own_change["predicted_change"] - own_change["measured_change"]).abs()
-                                   / own_change["change_bound"]).max()),
-        })
+        for gate in sorted(left_out[arc]):
+            frame, miss, share = shares[gate]
+            own = frame["arc"] == arc
+            rows.append({"arc": arc, "gate": gate, "reason": left_out[arc][gate], "entries": int(own.sum()),
+                         "misses": int(frame.loc[own, miss].sum()), "worst_share": float(share[own].max())})
     return sigma, change, rows
+
+
+def passed_left_out(rows, tag):
+    """One line a left-out arc and gate that this run meets, whose row must go."""
+    return [f"left-out: {row['arc']} meets its {row['gate']} gate at {tag}, so its left-out row must go"
+            for row in rows if not row["misses"]]
 
 
 def gate_failures(direct, sigma=None, change=None):
@@ -460,15 +470,16 @@ def gate_failures(direct, sigma=None, change=None):
                      f"bound {row.bound:.3g}")
     if sigma is None or change is None:
         return lines
-    if "left_out" in sigma:
-        sigma, change = sigma[~sigma["left_out"]], change[~change["left_out"]]
-    for row in sigma[sigma["sigma_miss"]].itertuples():
+    sigma_gated = sigma["sigma_gated"] if "sigma_gated" in sigma else True
+    mean_gated = sigma["mean_gated"] if "mean_gated" in sigma else True
+    change_gated = change["change_gated"] if "change_gated" in change else True
+    for row in sigma[sigma["sigma_miss"] & sigma_gated].itertuples():
         lines.append(f"sigma: {row.arc} {row.table} at {row.slew:g} s, {row.load:g} F: predicted "
                      f"{row.predicted_sigma:.4g}, direct {row.sigma:.4g}, figure {row.sigma_figure:.3g}")
-    for row in sigma[sigma["mean_miss"]].itertuples():
+    for row in sigma[sigma["mean_miss"] & mean_gated].itertuples():
         lines.append(f"mean: {row.arc} {row.table} at {row.slew:g} s, {row.load:g} F: predicted "
                      f"{row.predicted_mean:.5g}, Monte Carlo {row.mean:.5g}, bound {row.mean_bound:.3g}")
-    for row in change[change["change_miss"]].itertuples():
+    for row in change[change["change_miss"] & change_gated].itertuples():
         lines.append(f"change: {row.arc} {row.table} at {row.slew:g} s, {row.load:g} F: predicted "
                      f"{row.predicted_change:+.4g}, measured {row.measured_change:+.4g}, bound {row.change_bound:.3g}")
     return lines
@@ -533,9 +544,10 @@ def write_report(report_dir, tag, summary, direct, sigma, change, classes, fixed
     plot = report_dir / f"check_{tag}_sigma.png"
     # the left-out arcs stand in their own section, out of the figures of the gated arcs
     left_out_rows = summary.get("left_out") or []
-    left_sigma = sigma[sigma["left_out"]] if "left_out" in sigma else None
-    if "left_out" in sigma:
-        sigma, change = sigma[~sigma["left_out"]], change[~change["left_out"]]
+    left_sigma = sigma[~sigma["sigma_gated"]] if "sigma_gated" in sigma else None
+    mean_frame = sigma[sigma["mean_gated"]] if "mean_gated" in sigma else sigma
+    if "sigma_gated" in sigma:
+        sigma, change = sigma[sigma["sigma_gated"]], change[change["change_gated"]]
     sigma_plot(sigma, plot, left_sigma)
     z = summary["z"]
 
@@ -552,13 +564,13 @@ def write_report(report_dir, tag, summary, direct, sigma, change, classes, fixed
     class_rows = [[_short(row.cell), row.kind, row.edge, row.m, f"{row.z:.3f}", f"{row.s:.4f}",
                    f"{row.figure_share * 100:.1f} %", row.sigma_misses, row.mean_misses]
                   for row in classes.itertuples()]
-    if sigma.empty:
-        worst_text = "No entry is gated, because every arc is left out (see Left out)."
+    if sigma.empty or mean_frame.empty:
+        worst_text = "No entry is gated by the sigma or the mean gate, because every arc is left out for it (see Left out)."
     else:
         sigma_share = (sigma["sigma_error"].abs() / sigma["sigma_figure"])
         worst_sigma = sigma.loc[sigma_share.idxmax()]
-        mean_share = (sigma["mean_error"].abs() / sigma["mean_bound"])
-        worst_mean = sigma.loc[mean_share.idxmax()]
+        mean_share = (mean_frame["mean_error"].abs() / mean_frame["mean_bound"])
+        worst_mean = mean_frame.loc[mean_share.idxmax()]
         worst_text = (
             f"The worst sigma entry is {_short(worst_sigma['arc'])} {worst_sigma['table']} at "
             f"{worst_sigma['slew'] * 1e12:g} ps, {worst_sigma['load'] * 1e15:.3g} fF: predicted "
@@ -568,7 +580,7 @@ def write_report(report_dir, tag, summary, direct, sigma, change, classes, fixed
             f"{worst_mean['mean'] * 1e12:.2f} ps against {worst_mean['predicted_mean'] * 1e12:.2f} ps, "
             f"{mean_share.max():.2f} of its bound.")
     if change.empty:
-        change_text = "No entry is gated, because every arc is left out (see Left out)."
+        change_text = "No entry is gated, because every arc is left out for this gate (see Left out)."
     else:
         change_share = ((change["predicted_change"] - change["measured_change"]).abs() / change["change_bound"])
         worst_change = change.loc[change_share.idxmax()]
@@ -581,14 +593,14 @@ def write_report(report_dir, tag, summary, direct, sigma, change, classes, fixed
             f"{float((change['paired_error'] / change['sigma']).median()) * 100:.2f} % of sigma and the median "
             f"measured change is {float((change['measured_change'] / change['centre_sigma']).abs().median()) * 100:.2f} "
             f"% of the centre node's sigma.")
-    left_rows = [[_short(row["arc"]), row["sigma_misses"], f"{row['sigma_share']:.2f}", row["change_misses"],
-                  f"{row['change_share']:.2f}", row["mean_misses"]] for row in left_out_rows]
+    left_rows = [[_short(row["arc"]), row["gate"], row["entries"], row["misses"], f"{row['worst_share']:.2f}"]
+                 for row in left_out_rows]
     left_text = ("No arc is left out." if not left_rows else
                  f"These arcs are left out of the written library with the default arc of their pin and sense, "
-                 f"because their sigma model missed at this point; they stand on `signoff/pending` by name with "
-                 f"their measured error. The statistical gates above do not judge them, and this run measured:\n\n"
-                 + _table(left_rows, ["arc", "sigma misses", "worst share of figure", "change misses",
-                                      "worst share of bound", "mean misses"]))
+                 f"because their sigma model missed a gate at this point; each stands on `signoff/pending` by name "
+                 f"and gate with its measured error. The gate named does not judge the arc, the other gates do, "
+                 f"and this run measured:\n\n"
+                 + _table(left_rows, ["arc", "gate", "entries", "misses", "worst share of bound"]))
     fixed_rows = [[row.node, row.entries, f"{row.median_pct:.2f}", f"{row.largest_pct:.2f}", row.largest_entry]
                   for row in fixed.itertuples()]
     misses = summary["misses"]

@@ -235,8 +235,9 @@ def run_stage(point_text, out_dir="build/lvf", build_dir="build", mode="lvf", lo
                "left_out_cells": left_out_cells,
                "seconds": round(time.time() - started, 1)}
     lib_path.with_suffix(".json").write_text(json.dumps(summary, indent=1) + "\n")
-    for arc, reason in sorted(left_out.items()):
-        log(f"predict: left out {arc}: {reason}")
+    for arc, gates in sorted(left_out.items()):
+        log(f"predict: left out {arc}, which missed its {' and '.join(gates)} gate: "
+            + "; ".join(gates.values()))
     for name in left_out_cells:
         log(f"predict: left out {name} whole, because an output lost every arc")
     log(f"predict: wrote {lib_path} ({mode}) in {summary['seconds']} s")

@@ -15,6 +15,7 @@ from .cells import read_cell_list
 INCLUDE_LINE = re.compile(r"^\s*\.(?:include|inc|lib)\s+(\"[^\"]+\"|'[^']+'|\S+)", re.IGNORECASE | re.MULTILINE)
 NGSPICE_TIMEOUT_S = 60
 LEFT_OUT_KEY = "left-out:"
+LEFT_OUT_GATES = ("sigma", "mean", "change")
 
 
 class StageError(Exception):
@@ -163,10 +164,11 @@ def subset_cells(available, cells_path, kit, source):
 
 
 def read_left_out(path):
-    """{arc name: reason} of the rows `left-out:<arc> <reason>` of a pending list.
+    """{arc name: {gate: reason}} of the rows `left-out:<arc>:<gate> <reason>` of a pending list.
 
-    Rows with other keys are left alone. A left-out row without an arc name or a
-    reason, or an arc named twice, stops the stage.
+    The gate is one of LEFT_OUT_GATES, the statistical gate that the arc missed. Rows with
+    other keys are left alone. A left-out row without an arc name, a known gate or a reason,
+    or an arc and gate named twice, stops the stage.
     """
     path = Path(path)
     if not path.is_file():
@@ -176,10 +178,11 @@ def read_left_out(path):
         if not line.startswith(LEFT_OUT_KEY):
             continue
         parts = line.split(None, 1)
-        arc = parts[0][len(LEFT_OUT_KEY):]
-        if not arc or len(parts) < 2 or not parts[1].strip():
-            raise StageError(f"{path} line {number}: a left-out row needs an arc name and its measured error")
-        if arc in left_out:
-            raise StageError(f"{path} line {number}: {arc} is left out twice")
-        left_out[arc] = parts[1].strip()
+        arc, _, gate = parts[0][len(LEFT_OUT_KEY):].rpartition(":")
+        if not arc or gate not in LEFT_OUT_GATES or len(parts) < 2 or not parts[1].strip():
+            raise StageError(f"{path} line {number}: a left-out row reads left-out:<arc>:<gate> and its measured "
+                             f"error, with the gate one of {', '.join(LEFT_OUT_GATES)}")
+        if gate in left_out.get(arc, {}):
+            raise StageError(f"{path} line {number}: {arc} is left out twice for its {gate} gate")
+        left_out.setdefault(arc, {})[gate] = parts[1].strip()
     return left_out

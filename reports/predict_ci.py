@@ -107,7 +107,7 @@ def main(argv=None):
     fit = json.loads((build / "fit" / "fit.json").read_text())
     residuals = pd.read_csv(build / "fit" / "residuals.csv", keep_default_na=False)
     statistics = pd.read_csv(build / "fit" / "node_stats.csv", keep_default_na=False)
-    lvf_path = build / "lvf" / f"observedsigma__{LIB}__dl+0.4_dw-0.7.lib"
+    lvf_path = build / "lvf" / "every_arc" / f"observedsigma__{LIB}__dl+0.4_dw-0.7.lib"
     nldm_path = build / "lvf" / f"observedsigma__{LIB}__dl+1_dw+1.lib"
     lvf, nldm = liberty.read_library(lvf_path), liberty.read_library(nldm_path)
     nominal = liberty.read_library(fit["nominal_library"])
@@ -124,7 +124,7 @@ def main(argv=None):
 
     text = f"""# Fit and prediction of the CI sample
 
-Made at commit {commit} by CI's own commands, run outside CI: `observedsigma fit`, then `observedsigma predict --at dl=0.4,dw=-0.7 --out build/lvf` and `observedsigma predict --at dl=1,dw=1 --tables nldm --out build/lvf`, after the DoE (`doe --dl 10% --dw 10% --grid 3x3 --dl-levels 0,1,2 --cells cells/ci.txt`) and Monte Carlo at the four nodes around the check point (`mc --samples 200 --seed 11 --stat-grid 2x2`). Written by `python reports/predict_ci.py`.
+Made at commit {commit} from a build made by CI's own commands: `observedsigma fit`, then `observedsigma predict --at dl=0.4,dw=-0.7 --out build/lvf/every_arc` (every arc, as the check judges it; on this sample `check` leaves out every arc of the library for use, see `signoff/pending`) and `observedsigma predict --at dl=1,dw=1 --tables nldm --out build/lvf`, after the DoE (`doe --dl 10% --dw 10% --grid 3x3 --dl-levels 0,1,2 --cells cells/ci.txt`) and Monte Carlo at the four nodes around the check point (`mc --samples 200 --seed 11 --stat-grid 3x3`). Written by `python reports/predict_ci.py`.
 
 ## Response surface
 

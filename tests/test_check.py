@@ -263,25 +263,40 @@ def two_arc_frames():
     return sigma, change, other
 
 
-def test_left_out_arc_is_measured_but_not_gated():
+def test_left_out_arc_is_measured_but_not_gated_for_its_gate():
     sigma, change, other = two_arc_frames()
     direct = pd.DataFrame(columns=["miss"], dtype=bool)
     assert len(check.gate_failures(direct, sigma, change)) == 1
-    marked_sigma, marked_change, rows = check.mark_left_out(sigma, change, {other: "sigma 2 of its figure"})
+    marked_sigma, marked_change, rows = check.mark_left_out(sigma, change, {other: {"sigma": "2 of its figure"}})
     print(rows)
     assert check.gate_failures(direct, marked_sigma, marked_change) == []
-    assert rows[0]["arc"] == other and rows[0]["sigma_misses"] == 1
-    assert rows[0]["sigma_share"] == pytest.approx(2e-12 / marked_sigma["sigma_figure"].iloc[1], rel=1e-9)
+    assert [(row["arc"], row["gate"], row["misses"]) for row in rows] == [(other, "sigma", 1)]
+    assert rows[0]["worst_share"] == pytest.approx(2e-12 / marked_sigma["sigma_figure"].iloc[1], rel=1e-9)
 
 
-def test_left_out_arc_that_passes_is_named():
+def test_left_out_arc_is_still_judged_by_its_other_gates():
+    # left out for its change gate, the arc's sigma miss still fails the run
     sigma, change, other = two_arc_frames()
-    _, _, rows = check.mark_left_out(sigma, change, {ARC: "sigma 2 of its figure"})
-    assert rows[0]["arc"] == ARC
-    assert rows[0]["sigma_misses"] == rows[0]["change_misses"] == rows[0]["mean_misses"] == 0
+    direct = pd.DataFrame(columns=["miss"], dtype=bool)
+    marked_sigma, marked_change, rows = check.mark_left_out(sigma, change, {other: {"change": "2 of its bound"}})
+    failures = check.gate_failures(direct, marked_sigma, marked_change)
+    print(failures)
+    assert len(failures) == 1 and failures[0].startswith(f"sigma: {other} cell_fall")
+    assert check.passed_left_out(rows, "dl+0.4_dw-0.7") == [
+        f"left-out: {other} meets its change gate at dl+0.4_dw-0.7, so its left-out row must go"]
+
+
+def test_left_out_arc_that_passes_fails_the_run():
+    sigma, change, other = two_arc_frames()
+    _, _, rows = check.mark_left_out(sigma, change, {ARC: {"sigma": "2 of its figure"},
+                                                     other: {"sigma": "2 of its figure"}})
+    assert [row["arc"] for row in rows] == sorted([ARC, other])
+    passed = check.passed_left_out(rows, "dl+0.4_dw-0.7")
+    print(passed)
+    assert passed == [f"left-out: {ARC} meets its sigma gate at dl+0.4_dw-0.7, so its left-out row must go"]
 
 
 def test_left_out_arc_that_was_not_compared_fails():
     sigma, change, _ = two_arc_frames()
     with pytest.raises(StageError, match="not among the arcs that this check compares"):
-        check.mark_left_out(sigma, change, {"inv_1__A__Y_nothing": "sigma 2 of its figure"})
+        check.mark_left_out(sigma, change, {"inv_1__A__Y_nothing": {"sigma": "2 of its figure"}})

@@ -407,7 +407,7 @@ def pending_list(tmp_path, rows):
 
 
 def test_predict_leaves_out_a_listed_arc_and_its_default_arc(fitted, tmp_path):
-    listed = pending_list(tmp_path, ["left-out:nand2_1__A__Y__B_1  sigma 3 of its figure at 1.5 ns, 0.5 fF\n"])
+    listed = pending_list(tmp_path, ["left-out:nand2_1__A__Y__B_1:sigma  3 of its figure at 1.5 ns, 0.5 fF\n"])
     whole = liberty.read_library(predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "whole", fitted))
     path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, left_out_path=listed)
     first = path.read_text().splitlines()[0]
@@ -424,16 +424,18 @@ def test_predict_leaves_out_a_listed_arc_and_its_default_arc(fitted, tmp_path):
 
 
 def test_predict_nldm_keeps_a_listed_arc(fitted, tmp_path):
-    listed = pending_list(tmp_path, ["left-out:nand2_1__A__Y__B_1  sigma 3 of its figure\n"])
+    listed = pending_list(tmp_path, ["left-out:nand2_1__A__Y__B_1:change  3 of its bound\n"])
     path = predict.run_stage("dl=1,dw=1", tmp_path / "nldm", fitted, mode="nldm", left_out_path=listed)
     assert len(liberty.read_library(path).cells[NAND].pin("Y").arcs) == 4
 
 
 @pytest.mark.parametrize("rows, message", [
-    (["left-out:  sigma 3 of its figure\n"], "needs an arc name"),
-    (["left-out:nand2_1__A__Y__B_1\n"], "needs an arc name and its measured error"),
-    (["left-out:nand2_1__A__Y__B_1  one\n", "left-out:nand2_1__A__Y__B_1  two\n"], "left out twice"),
-    (["left-out:nand2_1__A__Y__B_0  sigma 3 of its figure\n"], "no arc of"),
+    (["left-out::sigma  3 of its figure\n"], "reads left-out:<arc>:<gate>"),
+    (["left-out:nand2_1__A__Y__B_1  3 of its figure\n"], "reads left-out:<arc>:<gate>"),
+    (["left-out:nand2_1__A__Y__B_1:slew  3 of its figure\n"], "reads left-out:<arc>:<gate>"),
+    (["left-out:nand2_1__A__Y__B_1:sigma\n"], "reads left-out:<arc>:<gate>"),
+    (["left-out:nand2_1__A__Y__B_1:sigma  one\n", "left-out:nand2_1__A__Y__B_1:sigma  two\n"], "left out twice"),
+    (["left-out:nand2_1__A__Y__B_0:sigma  3 of its figure\n"], "no arc of"),
 ])
 def test_garbled_left_out_list_fails(fitted, tmp_path, rows, message):
     with pytest.raises(StageError, match=message):
@@ -446,7 +448,8 @@ def test_missing_left_out_list_fails(fitted, tmp_path):
 
 
 def test_predict_leaves_out_a_cell_whose_output_lost_every_arc(fitted, tmp_path):
-    listed = pending_list(tmp_path, ["left-out:inv_1__A__Y  sigma 2 of its figure\n"])
+    listed = pending_list(tmp_path, ["left-out:inv_1__A__Y:sigma  2 of its figure\n",
+                                     "left-out:inv_1__A__Y:change  2 of its bound\n"])
     path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, left_out_path=listed)
     library = liberty.read_library(path)
     assert INV not in library.cells and NAND in library.cells
@@ -454,7 +457,7 @@ def test_predict_leaves_out_a_cell_whose_output_lost_every_arc(fitted, tmp_path)
 
 
 def test_predict_with_every_cell_left_out_writes_nothing(fitted, tmp_path):
-    listed = pending_list(tmp_path, [f"left-out:{arc}  sigma 2 of its figure\n"
+    listed = pending_list(tmp_path, [f"left-out:{arc}:sigma  2 of its figure\n"
                                      for arc in ("inv_1__A__Y", "nand2_1__A__Y__B_1", "nand2_1__B__Y__A_1")])
     earlier = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted)
     with pytest.raises(StageError, match="every cell is left out"):

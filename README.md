@@ -15,7 +15,7 @@ This release builds the first five stages: the nominal library at the kit's typi
 | sky130_fd_sc_hd__inv_1 | 1 |
 | sky130_fd_sc_hd__nand2_1 | 2 |
 
-Each arc is one `timing` group with `when` and `sdf_cond` and both output edges. Each pin pair and sense also has a default `timing` group without `when`, whose every entry is the slowest of its side states, for tools that ignore `when`. The last stage, `check`, is built and runs outside CI. It misses some of its statistical gates on CI's sample, so CI does not run it yet, and it stands on `signoff/pending` with its measured misses.
+Each arc is one `timing` group with `when` and `sdf_cond` and both output edges. Each pin pair and sense also has a default `timing` group without `when`, whose every entry is the slowest of its side states, for tools that ignore `when`. The last stage, `check`, is built and CI runs it whole. On CI's sample every arc misses at least one of its statistical gates at the check point, so every arc of that sample is left out of the library written for use there and stands on `signoff/pending` by name with its measured error (see The check stage).
 
 ## Quick start
 
@@ -26,7 +26,7 @@ On a fresh machine with the tools below, two commands do all the set-up.
 | `make nominal` | creates `.venv`, installs the package, and writes `build/lib/nominal/observedsigma__tt_025C_1v80.lib` from the cells in `cells/core.txt` |
 | `make test` | creates `.venv` if needed, installs the package with its test extra, and runs the tests (`pytest`) |
 
-`make signoff` runs the nominal stage and then `signoff run signoff/observedsigma.toml`. CI runs `.ci/run`, which does all of this, runs the DoE on the CI sample (`doe --dl 10% --dw 10% --grid 3x3 --dl-levels 0,1,2 --cells cells/ci.txt`) and the Monte Carlo stage at the four nodes around the point dl = 0.4, dw = -0.7 (200 samples, seed 11, the 2 x 2 statistical grid), fits them, predicts a library with LVF at that point and one with NLDM tables alone at dl = +1, dw = +1, runs the check's direct runs at that point (`check --direct`), runs `signoff run signoff/predicted.toml` on the first, times paths and maps the adder on both, writes the reports to `build/reports/`, prints the time of each step and prints `signoff/pending`.
+`make signoff` runs the nominal stage and then `signoff run signoff/observedsigma.toml`. CI runs `.ci/run`, which does all of this, runs the DoE on the CI sample (`doe --dl 10% --dw 10% --grid 3x3 --dl-levels 0,1,2 --cells cells/ci.txt`) and the Monte Carlo stage at the four nodes around the point dl = 0.4, dw = -0.7 (200 samples, seed 11, the 3 x 3 statistical grid), fits them, predicts a library with LVF and every arc at that point (`build/lvf/every_arc/`) and one with NLDM tables alone at dl = +1, dw = +1, runs the whole check at that point with the left-out arcs of `signoff/pending` measured but not gated, runs `signoff run signoff/predicted.toml` on the first, times the path sigma of the first and the paths of the second, maps the adder on both, writes the reports to `build/reports/`, prints the time of each step and prints `signoff/pending`.
 
 ## Tools you need
 
@@ -178,7 +178,7 @@ A node whose DoE or Monte Carlo run is unfinished, whose entries differ from the
 ## The predict stage
 
 ```
-observedsigma predict --at dl=0.4,dw=-0.7 [--out build/lvf/] [--tables lvf|nldm] [--build build]
+observedsigma predict --at dl=0.4,dw=-0.7 [--out build/lvf/] [--tables lvf|nldm] [--build build] [--leave-out signoff/pending]
 ```
 
 The point is given in steps of the DoE. The library takes the nominal library's structure (cells, pins, functions, arcs with `when` and `sdf_cond`, indices, area and header) and replaces every number. Delay, transition and input capacitance are the response surface evaluated at the point. Sigma follows the generation step of the paper (Section IV): the sigma of each statistical entry is interpolated bilinearly over the Monte Carlo nodes that enclose the point, and then spread from the statistical grid to the full table grid by bilinear interpolation in slew and load, which are the coordinates that every reader interpolates the written table in. Sigma itself is interpolated and never its ratio to the delay, because the delay passes through zero at slow slew and light load on some arcs (a2111oi_1 D1 to Y falling at 0.5 fF is -36.8 ps at 1.5 ns and +23.2 ps at 0.65 ns), where the ratio changes sign. The default arcs are built again from the predicted arcs, and each sigma entry of a default arc is that of the side state with the largest delay or transition at that entry, the larger sigma on a tie.
@@ -187,12 +187,14 @@ The library is written to `--out` as `observedsigma__tt_025C_1v80__dl+0.4_dw-0.7
 
 A point outside the DoE's levels is refused, and so is a point whose enclosing nodes include a refused node. A point whose enclosing nodes lack Monte Carlo statistics is refused unless `--tables nldm` is given, which writes the delay, transition and capacitance tables alone and says so in the library's first comment. A point on a node or on a grid line takes only the nodes with a weight. `predict` also refuses to run when the nominal library has changed since the fit.
 
+With `--leave-out LIST` an LVF library leaves out each arc named by a row `left-out:<arc>:<gate>` of the list, which is `signoff/pending`, where each arc whose sigma missed a statistical gate (`sigma`, `mean` or `change`) at the check point stands with its measured error. The default arc of that arc's pin and sense goes too, because it is the slowest of all side states, and a cell with an output that has lost every arc is left out whole. The library's first comment and `build/lvf/*.json` name both. A row without an arc name, a known gate or a reason, an arc and gate named twice, or a name that is no arc of the fit's cells stops the stage, and so does a list that leaves out every cell, after removing the library of any earlier run. `--tables nldm` keeps every arc, because the check's direct runs judge delay, transition and capacitance on their own.
+
 `python -m observedsigma.paths LIB --sigma` times the first default chain of a library in OpenSTA with `sta_pocv_mode` set to normal (`sta/pocv_path.tcl`) and prints each stage's sigma and the path's. OpenSTA 3.1.0 prints stage sigmas under `report_checks -fields {variation}` but no path sigma, so the path sigma is their root sum of squares, and the arrival it reports is the mean plus three sigma (`sta::pocv_quantile`). `python -m observedsigma.paths LIB --netlist 'build/doe/node_+1_+1/netlists/{cell}.sp'` runs the timed paths on a node's shifted netlists instead of the kit's.
 
 ## The check stage
 
 ```
-observedsigma check --at dl=0.4,dw=-0.7 [--samples 200] [--seed 1000001] [--lib LIB] [--build build] [--report reports] [--workers N] [--keep-raw]
+observedsigma check --at dl=0.4,dw=-0.7 [--samples 200] [--seed 1000001] [--lib LIB] [--build build] [--report reports] [--workers N] [--keep-raw] [--direct] [--leave-out signoff/pending]
 ```
 
 The check validates the library that `predict` wrote for the point against runs that the fit never saw, as the off-grid validation of the paper (Section IV) does. The point must lie between nodes, and its enclosing nodes must hold Monte Carlo statistics with the build's seed and count. It makes three runs on netlists shifted to the point (`build/check/netlists/<cell>.sp`), each reused only when its manifest matches.
@@ -203,7 +205,11 @@ The check validates the library that `predict` wrote for the point against runs 
 | independent | `--samples` samples from `--seed`, far from the nodes' seeds, at the statistical grid and at one entry between its indices at slow slew and light load on each arc | each entry's predicted sigma within its own figure, and the predicted table within 5 % or 2 ps plus z x sigma/sqrt(n) of the sample mean |
 | paired | the nodes' seed and count at the statistical grid | the predicted change of sigma from the centre node against the measured paired change, within z paired standard errors |
 
-The figure of an entry is z x sqrt(2) x s x sigma, with sigma and s (the relative standard error of the sample sigma, from the entry's own excess kurtosis) from the independent run, and z = Φ⁻¹(1 − 0.025/M) over all M entries that the run compares in its statistical gates. The paired standard error comes from each sample's share in every sigma involved, because sample k draws the same standard normals at every node and at the point. A missed entry of any gate stops the stage with a non-zero status after the report is written, naming arc, table, entry, values and bound. `--direct` makes and compares the direct runs alone, which also write the netlists that `signoff/predicted.toml` simulates, and CI runs it so, because on CI's sample the Monte Carlo gates still miss (`signoff/pending`).
+The figure of an entry is z x sqrt(2) x s x sigma, with sigma and s (the relative standard error of the sample sigma, from the entry's own excess kurtosis) from the independent run, and z = Φ⁻¹(1 − 0.025/M) over all M entries that the run compares in its statistical gates. The paired standard error comes from each sample's share in every sigma involved, because sample k draws the same standard normals at every node and at the point. A missed entry of any gate stops the stage with a non-zero status after the report is written, naming arc, table, entry, values and bound. `--direct` makes and compares the direct runs alone, which also write the netlists that `signoff/predicted.toml` simulates.
+
+With `--leave-out LIST` an arc named by a row `left-out:<arc>:<gate>` of the list is still compared, but the gate named does not judge it; its other gates do. The log and the report's section "Left out" give each left-out arc and gate its misses and worst share of the bound as measured by this run, and z still counts their entries. A named arc that this run does not compare stops the stage, and a named arc that meets the gate it is left out for fails it, so that its row goes. The direct gate judges every arc. Each run's manifest writes the project's own path as `<root>`, so a copy of the project and its build elsewhere, as signoff makes for a planted fault, reuses the finished runs and reports zero transients run.
+
+On CI's sample, with the 3 x 3 statistical grid, every one of the 15 arcs misses at least one statistical gate (the 24 `left-out:` rows of `signoff/pending`, measured by `observedsigma check --at dl=0.4,dw=-0.7 --samples 200` on CI's sample, 2026-12-20, and by CI since). Sigma misses 20 of 600 entries, 19 of them at the point between statistical indices and mostly output transitions at 282 ps, 3.38 fF on xnor3_1, where sigma rises faster than linearly in slew (up to 2.86 times the figure). The sigma change misses 22 of 540 entries (up to 2.27 times its bound), mostly at 1.5 ns slew, because the paired standard error is about 0.5 % of sigma and bilinear interpolation between nodes 10 % apart does not hold sigma that closely. Delay, transition, capacitance and the mean miss nothing. So no library is written for use at the check point for this sample, and `predict --leave-out signoff/pending` says so.
 
 The stage writes `build/check/check.json` and one CSV a comparison, and the report `check_<point>.md` with a plot of predicted against direct sigma in `--report`. The report gives for every class (cell, table kind and edge) m, z, s and the class's figure as a share of sigma, the worst mean and sigma errors, the paired change, and the fixed-sigma error at every node (the error made where the centre node's sigma is used across the grid), which is reported and not gated.
 
@@ -211,13 +217,13 @@ The stage writes `build/check/check.json` and one CSV a comparison, and the repo
 
 `signoff/observedsigma.toml` judges the nominal library. It includes the locked `signoff/observedsigma.limits.toml`, which is an exact copy of the project's locked specification and must not be edited. signoff simulates the cells again and checks that OpenSTA and Yosys read the library, that the logic and senses are right, that each delay and slew table lies within 5 % or 2 ps of ngspice on and between grid points, and that the median error against the kit's tables is at most 25 % for these plain netlists. Only a last line of `SIGNOFF PASS` means signed off, and it speaks for the nominal library alone. The later stages are not judged until they are built, so no release is cut while `signoff/pending` holds a row.
 
-The configuration also lists the project's planted faults. Each is a patch under `tests/faults/` that signoff applies to a copy of the project, and each must turn a passing command into a failing one. `dw_nfet_only.patch` leaves the pfets of o22ai_4 at their drawn width in the shifted netlists, and the o22ai_4 comparison with drawn devices in `tests/test_shift.py` must fail on it. `dropped_mismatch_switch.patch` runs every odd Monte Carlo sample without mismatch, and a 20-sample run of inv_1 in `build/mc_fault` must refuse all ten of them. `flipped_dl_axis.patch` makes the interpolation between DoE nodes read dl with its sign flipped about the middle of the length levels, and `tests/test_interpolate.py`, which holds the node weights and the sigma between nodes to hand values, must fail on it. `signoff/predicted.toml` includes the locked `signoff/predicted.limits.toml` and judges the library predicted at the check point on the netlists shifted to that point (`build/check/netlists/{cell}.sp`), with the kit comparison set aside by its `unlike_kit` reason.
+The configuration also lists the project's planted faults. Each is a patch under `tests/faults/` that signoff applies to a copy of the project, and each must turn a passing command into a failing one. `dw_nfet_only.patch` leaves the pfets of o22ai_4 at their drawn width in the shifted netlists, and the o22ai_4 comparison with drawn devices in `tests/test_shift.py` must fail on it. `dropped_mismatch_switch.patch` runs every odd Monte Carlo sample without mismatch, and a 20-sample run of inv_1 in `build/mc_fault` must refuse all ten of them. `flipped_dl_axis.patch` makes the interpolation between DoE nodes read dl with its sign flipped about the middle of the length levels, and `tests/test_interpolate.py`, which holds the node weights and the sigma between nodes to hand values, must fail on it. `signoff/predicted.toml` includes the locked `signoff/predicted.limits.toml` and judges the library predicted with every arc at the check point (`build/lvf/every_arc/`) on the netlists shifted to that point (`build/check/netlists/{cell}.sp`), with the kit comparison set aside by its `unlike_kit` reason. Its fault `swapped_rise_fall_sigma.patch` swaps the rise and fall delay sigma of xnor3_1 C to X with A = 0, B = 0 in `predict`, whose rise and fall sigma differ by up to 2.47 times the larger figure (3.45 ps against 9.63 ps at 202 ps, 0.5 fF); that arc is left out for its sigma change gate alone, so its sigma gate still judges it, and `check` on the copied runs must fail on it. The fault's commands run `python -m observedsigma.cli`, so that the package is imported from the copy.
 
 `signoff/pending` lists every figure not met and every part of the specification not built yet, a row each with its reason.
 
 ## Timed paths and mapping
 
-Two checks use the written library as a timing engineer would. `python -m observedsigma.paths LIB` times chains of three to five library cells in OpenSTA, with the side inputs held by case analysis and the default arcs turned off (`sta_cond_default_arcs_enabled`), and runs the same chains at transistor level in ngspice. The OpenSTA path delay must lie within 10 % of ngspice for both input edges, at 0.05 ns and 0.5 ns input slew and a 5 fF load. `python -m observedsigma.mapping LIB` maps a 4-bit adder (`tests/cases/mapping/adder4.v`) onto the library with Yosys and ABC's classic mapper, proves the mapped netlist equal to the adder with a SAT miter in which each cell is its Liberty function, and fails if the proof fails or any cell of the mapped netlist is not a library cell. The classic mapper is used because ABC's newer `&nf`, Yosys's default, stops on a library without a buffer, such as CI's sample of xnor3_1, inv_1 and nand2_1. CI runs both on the nominal library, maps the adder onto both predicted libraries, and times the paths of the library predicted at dl = +1, dw = +1 on the shifted netlists of node_+1_+1, and fails when any of them misses.
+Two checks use the written library as a timing engineer would. `python -m observedsigma.paths LIB` times chains of three to five library cells in OpenSTA, with the side inputs held by case analysis and the default arcs turned off (`sta_cond_default_arcs_enabled`), and runs the same chains at transistor level in ngspice. The OpenSTA path delay must lie within 10 % of ngspice for both input edges, at 0.05 ns and 0.5 ns input slew and a 5 fF load. `python -m observedsigma.mapping LIB` maps a 4-bit adder (`tests/cases/mapping/adder4.v`) onto the library with Yosys and ABC's classic mapper, proves the mapped netlist equal to the adder with a SAT miter in which each cell is its Liberty function, and fails if the proof fails or any cell of the mapped netlist is not a library cell. The classic mapper is used because ABC's newer `&nf`, Yosys's default, stops on a library without a buffer, such as CI's sample of xnor3_1, inv_1 and nand2_1. CI runs both on the nominal library, maps the adder onto both predicted libraries (at the check point, the one with every arc), and times the paths of the library predicted at dl = +1, dw = +1 on the shifted netlists of node_+1_+1, and fails when any of them misses.
 
 ## Reports
 
@@ -231,12 +237,13 @@ Two checks use the written library as a timing engineer would. `python -m observ
 | `reports/mc_step.md` | the Monte Carlo time step study (`python reports/mc_step.py`) |
 | `reports/mc_grid.md`, `reports/mc_sensitivity.md`, `reports/mc_2000.md` | the statistical grid, the sensitivity sum and the 2,000-sample study of xnor3_1 at the centre node (`python reports/mc_studies.py`) |
 | `reports/predict_ci.md`, `reports/lvf_sample_inv_1.lib` | the fit and prediction of CI's sample: residuals, sigma at the check point against the centre node, input capacitance and timed paths at dl = +1, dw = +1, OpenSTA's path sigma, and the inv_1 cell group of the predicted library (`python reports/predict_ci.py`) |
+| `reports/check_dl+0.4_dw-0.7.md` and its plot | the check of CI's sample at the check point, from CI's own run: the direct comparison by cell and table, the class figures, the paired change, the left-out arcs with their measured misses and the fixed-sigma error at every node |
 
 ## Layout
 
 | path | content |
 |---|---|
-| `observedsigma/` | the package: `cli.py` dispatches from a table of stages, `stage.py` holds manifests and build folders, `arcs.py` arc decks and their parsing, `tables.py` tables and default arcs, `liberty.py` the one Liberty reader and writer, `nominal.py` refinement and the nominal library, `doe.py` the DoE, `mc.py` the Monte Carlo stage and `stats.py` its sample statistics, `fit.py` the response surface and node statistics, `interpolate.py` the polynomial and bilinear interpolation, `predict.py` the library at a point |
+| `observedsigma/` | the package: `cli.py` dispatches from a table of stages, `stage.py` holds manifests and build folders, `arcs.py` arc decks and their parsing, `tables.py` tables and default arcs, `liberty.py` the one Liberty reader and writer, `nominal.py` refinement and the nominal library, `doe.py` the DoE, `mc.py` the Monte Carlo stage and `stats.py` its sample statistics, `fit.py` the response surface and node statistics, `interpolate.py` the polynomial and bilinear interpolation, `predict.py` the library at a point, `check.py` the check at a point |
 | `templates/` | SPICE deck templates: `arc.sp` (one arc and input edge), `truth.sp` (logic), `sweep.sp` (the DoE's validity sweep), `sample.sp` (one Monte Carlo sample) |
 | `sta/` | Tcl for OpenSTA: `readback.tcl`, `chain.tcl` (a timed chain, shared by the next two), `path.tcl` (timed paths), `pocv_path.tcl` (path sigma), `map.tcl` (Yosys) |
 | `cells/core.txt` | the cell list |
