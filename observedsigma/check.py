@@ -401,7 +401,7 @@ def run_stage(point_text, count=200, seed=CHECK_SEED, lib_path=None, build_dir="
                    "sigma": int((sigma["sigma_miss"] & sigma["sigma_gated"]).sum()),
                    "mean": int((sigma["mean_miss"] & sigma["mean_gated"]).sum()),
                    "change": int((change["change_miss"] & change["change_gated"]).sum())},
-        "left_out": left_out_rows,
+        "left_out": left_out_rows, "left_out_list": str(left_out_path) if left_out_path else None,
         "seconds": round(time.time() - started, 1),
     }
     (out_dir / "check.json").write_text(json.dumps(summary, indent=1) + "\n")
@@ -609,7 +609,7 @@ def write_report(report_dir, tag, summary, direct, sigma, change, classes, fixed
 
     text = f"""# Check at {tag}
 
-Made at commit {source_commit()} by `observedsigma check --at dl={summary['point'][0]:g},dw={summary['point'][1]:g} --samples {summary['samples']} --seed {summary['seed']}` on the library `{Path(summary['library']).name}`, for {', '.join(_short(cell) for cell in summary['cells'])}, with {sum(summary['transients'].values())} transients run by this command ({summary['core_seconds']} core-s; runs found finished in `build/check` are reused and count zero). The point lies between the nodes {', '.join(f'{node} (weight {weight:.2f})' for node, weight in summary['weights'].items())}, which the fit used, and the check's own runs are new. Result: {verdict}.
+Made at commit {source_commit()} by `observedsigma check --at dl={summary['point'][0]:g},dw={summary['point'][1]:g} --samples {summary['samples']} --seed {summary['seed']}{' --leave-out ' + summary['left_out_list'] if summary.get('left_out_list') else ''}` on the library `{Path(summary['library']).name}`, for {', '.join(_short(cell) for cell in summary['cells'])}, with {sum(summary['transients'].values())} transients run by this command ({summary['core_seconds']} core-s; runs found finished in `build/check` are reused and count zero). The point lies between the nodes {', '.join(f'{node} (weight {weight:.2f})' for node, weight in summary['weights'].items())}, which the fit used, and the check's own runs are new. Result: {verdict}.
 
 ## Delay, transition and capacitance against direct runs
 

@@ -1,4 +1,4 @@
-/* The sky130_fd_sc_hd__inv_1 cell group of observedsigma__tt_025C_1v80__dl+0.4_dw-0.7.lib, written by observedsigma predict --at dl=0.4,dw=-0.7 at commit c0e113e on a build of CI's sample made by CI's commands, and cut out by reports/predict_ci.py */
+/* The sky130_fd_sc_hd__inv_1 cell group of observedsigma__tt_025C_1v80__dl+0.4_dw-0.7.lib, written by observedsigma predict --at dl=0.4,dw=-0.7 at commit 7afb091 on a build of CI's sample made by CI's commands, and cut out by reports/predict_ci.py. It is the prediction with every arc, which the check judges; its arc misses the check and is left out of the library for use (signoff/pending) */
   cell ("sky130_fd_sc_hd__inv_1") {
     area : 3.7536;
     pg_pin ("VGND") {
@@ -130,17 +130,17 @@
             "0.0005, 0.000917585, 0.00133517, 0.00189271, 0.00245025, 0.00356533, 0.0050541525, 0.006542975, 0.00952062, 0.01747191, 0.0254232, 0.04665575, 0.0678883, 0.12458615, 0.181284" \
           );
           values ( \
-            "0.0003322948289, 0.000412805441, 0.000493316053, 0.0006008100642, 0.0007083040753, 0.0009232920976, 0.001210337874, 0.001497383651, 0.002071475205, 0.003604488183, 0.005137501162, 0.009231148194, 0.01332479523, 0.02425617113, 0.03518754703", \
-            "0.0005227740009, 0.000602960464, 0.0006831469272, 0.0007902081498, 0.0008972693724, 0.001111391818, 0.001397281901, 0.001683171985, 0.002254952152, 0.003781792968, 0.005308633785, 0.009385799124, 0.01346296446, 0.02435032885, 0.03523769324", \
-            "0.0009618382275, 0.001041277511, 0.001120716794, 0.001226780417, 0.00133284404, 0.001544971286, 0.001828197437, 0.002111423589, 0.002677875891, 0.00419048956, 0.005703103229, 0.00974227742, 0.01378145161, 0.02456736722, 0.03535328283", \
-            "0.001973901681, 0.002051618681, 0.00212933568, 0.002233099789, 0.002336863898, 0.002544392117, 0.002821477781, 0.003098563445, 0.003652734772, 0.005132554203, 0.006612373635, 0.01056397647, 0.0145155793, 0.02506765074, 0.03561972219", \
-            "0.00314034688, 0.003216078875, 0.00329181087, 0.003392924694, 0.003494038519, 0.003696266168, 0.003966274664, 0.00423628316, 0.004776300153, 0.006218322863, 0.007660345573, 0.01151101877, 0.01536169197, 0.0256442483, 0.03592680463", \
-            "0.004306792078, 0.004380539069, 0.00445428606, 0.004552749599, 0.004651213139, 0.004848140218, 0.005111071547, 0.005374002876, 0.005899865534, 0.007304091523, 0.008708317512, 0.01245806108, 0.01620780464, 0.02622084586, 0.03623388707", \
-            "0.006995504562, 0.007064676023, 0.007133847483, 0.007226201988, 0.007318556493, 0.007503265502, 0.007749883619, 0.007996501736, 0.00848973797, 0.009806840691, 0.01112394341, 0.0146410393, 0.01815813519, 0.02754993106, 0.03694172692", \
-            "0.009684217047, 0.009748812976, 0.009813408906, 0.009899654376, 0.009985899847, 0.01015839079, 0.01038869569, 0.0106190006, 0.01107961041, 0.01230958986, 0.01353956931, 0.01682401753, 0.02010846574, 0.02887901626, 0.03764956677", \
-            "0.01278303569, 0.01284235819, 0.01290168068, 0.01298088532, 0.01306008995, 0.01321849921, 0.01343000267, 0.01364150613, 0.01406451304, 0.01519408042, 0.01632364779, 0.01933996286, 0.02235627792, 0.03041082526, 0.0384653726", \
-            "0.01588185433, 0.01593590339, 0.01598995246, 0.01606211626, 0.01613428005, 0.01627860763, 0.01647130965, 0.01666401166, 0.01704941568, 0.01807857098, 0.01910772628, 0.02185590819, 0.0246040901, 0.03194263426, 0.03928117843", \
-            "0.02207949161, 0.02212299381, 0.02216649602, 0.02222457814, 0.02228266025, 0.02239882448, 0.0225539236, 0.02270902271, 0.02301922095, 0.02384755209, 0.02467588324, 0.02688779885, 0.02909971446, 0.03500625227, 0.04091279008" \
+            "0.0003322948289, 0.0004164013542, 0.0005005078795, 0.0006128029861, 0.0007250980928, 0.0009496883061, 0.00124955465, 0.001549420994, 0.002122625814, 0.003653270923, 0.005183916031, 0.009271240075, 0.01335856412, 0.02427305557, 0.03518754703", \
+            "0.0004631327773, 0.0005439024001, 0.0006246720229, 0.0007325118532, 0.0008403516834, 0.001056031344, 0.001344000576, 0.001631969808, 0.002204626195, 0.003733806806, 0.005262987417, 0.009346400773, 0.01342981413, 0.02433386277, 0.03523791141", \
+            "0.0007647209352, 0.0008377988273, 0.0009108767194, 0.00100844691, 0.0011060171, 0.001301157481, 0.001561703262, 0.001822249044, 0.002393641263, 0.003919446133, 0.005445251003, 0.009519650023, 0.01359404904, 0.02447402646, 0.03535400388", \
+            "0.00145989566, 0.001515243755, 0.00157059185, 0.001644490044, 0.001718388237, 0.001866184623, 0.002063518075, 0.002260851527, 0.002829329783, 0.004347353412, 0.005865377041, 0.009918997599, 0.01397261816, 0.02479711029, 0.03562160242", \
+            "0.002261113426, 0.002296027193, 0.002330940961, 0.002377556193, 0.002424171426, 0.002517401891, 0.002641880506, 0.002766359121, 0.003331478912, 0.004840534338, 0.006349589763, 0.01037926228, 0.0144089348, 0.02516947782, 0.03593002085", \
+            "0.003062331192, 0.003076810631, 0.003091290071, 0.003110622343, 0.003129954614, 0.003168619158, 0.003220242936, 0.003271866714, 0.003833628041, 0.005333715263, 0.006833802486, 0.01083952696, 0.01484525143, 0.02554184536, 0.03623843929", \
+            "0.005939309815, 0.005891312556, 0.005843315297, 0.005779231597, 0.005715147897, 0.005586980498, 0.0054158551, 0.005244729703, 0.00578492288, 0.007227416062, 0.008669909244, 0.01252183876, 0.01637376827, 0.02665967937, 0.03694559046", \
+            "0.008816288438, 0.008705814481, 0.008595340523, 0.008447840852, 0.008300341181, 0.008005341838, 0.007611467265, 0.007217592692, 0.00773621772, 0.009121116861, 0.010506016, 0.01420415055, 0.0179022851, 0.02777751337, 0.03765274164", \
+            "0.01213208923, 0.01194960908, 0.01176712892, 0.01152348994, 0.01127985096, 0.01079257299, 0.01014197357, 0.009491374153, 0.009985141269, 0.01130366162, 0.01262218197, 0.01614306339, 0.01966394481, 0.02906584928, 0.03846775375", \
+            "0.01544789002, 0.01519340367, 0.01493891732, 0.01459913903, 0.01425936073, 0.01357980414, 0.01267247988, 0.01176515562, 0.01223406482, 0.01348620637, 0.01473834793, 0.01808197623, 0.02142560452, 0.03035418519, 0.03928276586", \
+            "0.02207949161, 0.02168099286, 0.02128249412, 0.02075043721, 0.02021838029, 0.01915426645, 0.01773349249, 0.01631271854, 0.01673191191, 0.01785129589, 0.01897067986, 0.0219598019, 0.02494892394, 0.03293085701, 0.04091279008" \
           );
         }
         ocv_sigma_cell_fall (delay_11x15) {
@@ -152,17 +152,17 @@
             "0.0005, 0.000917585, 0.00133517, 0.00189271, 0.00245025, 0.00356533, 0.0050541525, 0.006542975, 0.00952062, 0.01747191, 0.0254232, 0.04665575, 0.0678883, 0.12458615, 0.181284" \
           );
           values ( \
-            "0.0004388178839, 0.0005107876884, 0.000582757493, 0.0006788482166, 0.0007749389402, 0.0009671203875, 0.001223715486, 0.001480310585, 0.001993500783, 0.003363887141, 0.004734273499, 0.00839365416, 0.01205303482, 0.02182477754, 0.03159652026", \
-            "0.0007683021685, 0.0008399948765, 0.0009116875845, 0.001007408342, 0.001103129099, 0.001294570614, 0.001550177776, 0.001805784938, 0.002316999262, 0.003682109388, 0.005047219515, 0.00869251091, 0.0123378023, 0.02207192208, 0.03180604185", \
-            "0.001527780284, 0.00159883427, 0.001669888257, 0.001764756223, 0.001859624188, 0.00204936012, 0.002302690037, 0.002556019955, 0.003062679789, 0.004415627933, 0.005768576076, 0.009381390991, 0.01299420591, 0.02264160286, 0.03228899981", \
-            "0.003278412648, 0.003347994351, 0.003417576054, 0.003510478296, 0.003603380538, 0.003789185022, 0.004037265784, 0.004285346546, 0.00478150807, 0.006106422278, 0.007431336486, 0.0109692916, 0.01450724672, 0.02395474355, 0.03340224037", \
-            "0.005296089215, 0.00536397405, 0.005431858886, 0.005522495549, 0.005613132213, 0.00579440554, 0.006036436432, 0.006278467325, 0.00676252911, 0.008055133041, 0.009347736973, 0.01279941307, 0.01625108916, 0.02546819277, 0.03468529639", \
-            "0.007313765782, 0.00737995375, 0.007446141717, 0.007534512802, 0.007622883887, 0.007799626057, 0.00803560708, 0.008271588104, 0.00874355015, 0.0100038438, 0.01126413746, 0.01462953453, 0.01799493159, 0.026981642, 0.0359683524", \
-            "0.01196460766, 0.01202688426, 0.01208916087, 0.01217230969, 0.0122554585, 0.01242175614, 0.01264379192, 0.0128658277, 0.01330989927, 0.01449571617, 0.01568153308, 0.01884805283, 0.02201457257, 0.03047021551, 0.03892585846", \
-            "0.01661544953, 0.01667381478, 0.01673218002, 0.01681010657, 0.01688803312, 0.01704388622, 0.01725197676, 0.0174600673, 0.01787624838, 0.01898758854, 0.0200989287, 0.02306657113, 0.02603421355, 0.03395878903, 0.04188336451", \
-            "0.02197567885, 0.02202953614, 0.02208339343, 0.02215530116, 0.0222272089, 0.02237102437, 0.02256304262, 0.02275506087, 0.02313909736, 0.02416460093, 0.02519010449, 0.02792853507, 0.03066696565, 0.03797947057, 0.04529197548", \
-            "0.02733590818, 0.02738525751, 0.02743460684, 0.02750049576, 0.02756638468, 0.02769816252, 0.02787410848, 0.02805005443, 0.02840194634, 0.02934161331, 0.03028128028, 0.03279049901, 0.03529971775, 0.0420001521, 0.04870058646", \
-            "0.03805636682, 0.03809670023, 0.03813703365, 0.03819088494, 0.03824473624, 0.03835243882, 0.03849624019, 0.03864004156, 0.03892764431, 0.03969563808, 0.04046363185, 0.04251442689, 0.04456522194, 0.05004151517, 0.05551780841" \
+            "0.0004388178839, 0.0005149826344, 0.0005911473849, 0.0006928390046, 0.0007945306243, 0.0009979138637, 0.001269465271, 0.001541016678, 0.002053172423, 0.003420796455, 0.004788420486, 0.008440424831, 0.01209242918, 0.02184447472, 0.03159652026", \
+            "0.0008260347213, 0.0009019340356, 0.0009778333499, 0.001079170572, 0.001180507793, 0.001383182236, 0.001653787279, 0.001924392322, 0.002433417317, 0.003792681216, 0.005151945114, 0.008781625164, 0.01241130521, 0.02210373759, 0.03179616996", \
+            "0.001718589322, 0.001793876792, 0.001869164262, 0.001969684578, 0.002070204894, 0.002271245526, 0.002539669152, 0.002808092778, 0.003309901231, 0.004649894596, 0.00598988796, 0.009568109368, 0.01314633078, 0.02270135176, 0.03225637274", \
+            "0.00377596917, 0.003849846311, 0.003923723452, 0.004022360763, 0.004120998074, 0.004318272695, 0.004581668052, 0.004845063409, 0.005330237401, 0.006625811288, 0.007921385175, 0.01138099202, 0.01484059887, 0.02407888019, 0.03331716152", \
+            "0.006147184962, 0.00621943664, 0.006291688319, 0.006388155388, 0.006484622456, 0.006677556594, 0.006935156663, 0.007192756732, 0.007658758814, 0.008903137407, 0.010147516, 0.01347041464, 0.01679331327, 0.02566653898, 0.03453976468", \
+            "0.008518400754, 0.00858902697, 0.008659653186, 0.008753950013, 0.008848246839, 0.009036840493, 0.009288645273, 0.009540450054, 0.009987280227, 0.01118046353, 0.01237364683, 0.01555983725, 0.01874602768, 0.02725419776, 0.03576236785", \
+            "0.01298700149, 0.01312326296, 0.01325952444, 0.01344145441, 0.01362338437, 0.01398724431, 0.01447305954, 0.01495887478, 0.01536430109, 0.01644692249, 0.01752954389, 0.02042049781, 0.02331145173, 0.03103124383, 0.03875103592", \
+            "0.01745560222, 0.01765749896, 0.0178593957, 0.01812895881, 0.01839852191, 0.01893764812, 0.01965747381, 0.0203772995, 0.02074132196, 0.02171338145, 0.02268544095, 0.02528115837, 0.02787687578, 0.03480828989, 0.041739704", \
+            "0.02260579337, 0.02288333664, 0.02316087992, 0.02353144274, 0.02390200556, 0.02464313121, 0.02563266069, 0.02662219018, 0.02693849349, 0.02778312722, 0.02862776094, 0.03088320977, 0.0331386586, 0.03916144435, 0.0451842301", \
+            "0.02775598452, 0.02810917432, 0.02846236413, 0.02893392667, 0.02940548921, 0.0303486143, 0.03160784758, 0.03286708086, 0.03313566503, 0.03385287298, 0.03457008092, 0.03648526117, 0.03840044142, 0.04351459881, 0.0486287562", \
+            "0.03805636682, 0.03856084969, 0.03906533256, 0.03973889454, 0.04041245652, 0.04175958048, 0.04355822135, 0.04535686222, 0.04553000811, 0.0459923645, 0.04645472089, 0.04768936398, 0.04892400706, 0.05222090773, 0.05551780841" \
           );
         }
         ocv_sigma_rise_transition (delay_11x15) {
@@ -174,17 +174,17 @@
             "0.0005, 0.000917585, 0.00133517, 0.00189271, 0.00245025, 0.00356533, 0.0050541525, 0.006542975, 0.00952062, 0.01747191, 0.0254232, 0.04665575, 0.0678883, 0.12458615, 0.181284" \
           );
           values ( \
-            "0.0002283843455, 0.0003346655915, 0.0004409468374, 0.0005828485961, 0.0007247503547, 0.001008553872, 0.001387480103, 0.001766406335, 0.002524258797, 0.004547973749, 0.006571688702, 0.01197567081, 0.01737965292, 0.03181005186, 0.0462404508", \
-            "0.000264146344, 0.0003703420706, 0.0004765377973, 0.0006183253745, 0.0007601129517, 0.001043688106, 0.001422309434, 0.001800930762, 0.002558173418, 0.004580259985, 0.006602346553, 0.01200198034, 0.01740161413, 0.03182040163, 0.04623918914", \
-            "0.0003465795783, 0.0004525781785, 0.0005585767787, 0.0007001011619, 0.0008416255451, 0.001124674311, 0.001502592821, 0.001880511331, 0.002636348351, 0.004654681409, 0.006673014466, 0.01206262515, 0.01745223584, 0.03184425839, 0.04623628093", \
-            "0.0005365920156, 0.0006421362302, 0.0007476804448, 0.0008885981536, 0.001029515862, 0.00131135128, 0.001687649762, 0.002063948243, 0.002816545206, 0.004826226249, 0.006835907292, 0.01220241426, 0.01756892124, 0.03189924931, 0.04622957738", \
-            "0.0007555892476, 0.000860609764, 0.0009656302803, 0.001105848772, 0.001246067263, 0.001526504245, 0.001900935577, 0.002275366909, 0.003024229573, 0.005023938809, 0.007023648045, 0.01236352703, 0.01770340601, 0.03196262864, 0.04622185127", \
-            "0.0009745864797, 0.001079083298, 0.001183580116, 0.00132309939, 0.001462618663, 0.001741657211, 0.002114221393, 0.002486785575, 0.003231913939, 0.005221651368, 0.007211388797, 0.01252463979, 0.01783789078, 0.03202600796, 0.04621412515", \
-            "0.00147938567, 0.001582675338, 0.001685965007, 0.00182387255, 0.001961780094, 0.002237595181, 0.002605855493, 0.002974115804, 0.003710636427, 0.00567738836, 0.007644140294, 0.01289601248, 0.01814788466, 0.03217210037, 0.04619631608", \
-            "0.001984184861, 0.002086267379, 0.002188349898, 0.002324645711, 0.002460941525, 0.002733533152, 0.003097489593, 0.003461446033, 0.004189358915, 0.006133125353, 0.008076891791, 0.01326738517, 0.01845787854, 0.03231819278, 0.04617850701", \
-            "0.002565980478, 0.002666671722, 0.002767362965, 0.002901801214, 0.003036239462, 0.003305115958, 0.003664112064, 0.00402310817, 0.004741100382, 0.006658375373, 0.008575650365, 0.0136954029, 0.01881515543, 0.03248656848, 0.04615798154", \
-            "0.003147776096, 0.003247076065, 0.003346376033, 0.003478956716, 0.003611537399, 0.003876698765, 0.004230734536, 0.004584770307, 0.005292841848, 0.007183625394, 0.009074408939, 0.01412342063, 0.01917243232, 0.03265494419, 0.04613745607", \
-            "0.004311367332, 0.00440788475, 0.004504402169, 0.004633267721, 0.004762133273, 0.005019864377, 0.005363979479, 0.00570809458, 0.006396324782, 0.008234125434, 0.01007192609, 0.01497945609, 0.0198869861, 0.03299169561, 0.04609640513" \
+            "0.0002283843455, 0.0003346361044, 0.0004408878633, 0.0005827502522, 0.0007246126411, 0.001008337419, 0.00138715852, 0.00176597962, 0.002523839354, 0.004547573723, 0.006571308092, 0.01197534205, 0.01737937601, 0.03180991341, 0.0462404508", \
+            "0.0002609245152, 0.000360594515, 0.0004602645148, 0.0005933392462, 0.0007264139775, 0.0009925634402, 0.00134791849, 0.001703273539, 0.002462203063, 0.004488794123, 0.006515385183, 0.01192704744, 0.0173387097, 0.03178961716, 0.04624052461", \
+            "0.0003359312695, 0.0004204299782, 0.0005049286869, 0.0006177474184, 0.00073056615, 0.0009562036131, 0.001257468215, 0.001558732816, 0.002320128261, 0.00435330414, 0.006386480018, 0.0118157259, 0.01724497178, 0.03174283326, 0.04624069474", \
+            "0.0005088253252, 0.0005583535025, 0.0006078816797, 0.0006740093901, 0.0007401371005, 0.0008723925213, 0.001048976126, 0.001225559731, 0.001992639239, 0.00404099343, 0.006089347622, 0.01155912457, 0.01702890153, 0.03163499421, 0.04624108689", \
+            "0.0007080929109, 0.0007173160972, 0.0007265392834, 0.0007388536511, 0.0007511680189, 0.0007757967543, 0.0008086803282, 0.000841563902, 0.001615194527, 0.003681042356, 0.005746890184, 0.01126338088, 0.01677987157, 0.03151070522, 0.04624153887", \
+            "0.0009073604967, 0.0008762786919, 0.0008451968871, 0.0008036979121, 0.0007621989372, 0.0006792009873, 0.00056838453, 0.0004575680727, 0.001237749816, 0.003321091281, 0.005404432746, 0.01096763718, 0.01653084162, 0.03138641623, 0.04624199085", \
+            "0.001422329855, 0.001415216334, 0.001408102813, 0.001398605172, 0.00138910753, 0.001370112248, 0.001344750297, 0.001319388346, 0.002084509078, 0.004127632697, 0.006170756316, 0.01162656593, 0.01708237554, 0.03165117085, 0.04621996616", \
+            "0.001937299214, 0.001954153976, 0.001971008739, 0.001993512431, 0.002016016123, 0.002061023508, 0.002121116063, 0.002181208619, 0.00293126834, 0.004934174113, 0.006937079887, 0.01228549467, 0.01763390945, 0.03191592546, 0.04619794147", \
+            "0.002530816243, 0.002575295144, 0.002619774044, 0.002679160196, 0.002738546347, 0.002857318651, 0.003015899988, 0.003174481325, 0.003907182797, 0.005863736344, 0.007820289891, 0.01304492904, 0.01826956819, 0.03222106279, 0.04617255739", \
+            "0.003124333273, 0.003196436311, 0.003268539349, 0.00336480796, 0.003461076571, 0.003653613794, 0.003910683913, 0.004167754032, 0.004883097254, 0.006793298575, 0.008703499895, 0.01380436341, 0.01890522692, 0.03252620011, 0.0461471733", \
+            "0.004311367332, 0.004438718646, 0.00456606996, 0.00473610349, 0.00490613702, 0.005246204079, 0.005700251762, 0.006154299445, 0.006834926169, 0.008652423036, 0.0104699199, 0.01532323215, 0.02017654439, 0.03313647476, 0.04609640513" \
           );
         }
         ocv_sigma_fall_transition (delay_11x15) {
@@ -196,17 +196,17 @@
             "0.0005, 0.000917585, 0.00133517, 0.00189271, 0.00245025, 0.00356533, 0.0050541525, 0.006542975, 0.00952062, 0.01747191, 0.0254232, 0.04665575, 0.0678883, 0.12458615, 0.181284" \
           );
           values ( \
-            "0.0001899476231, 0.0002843939899, 0.0003788403567, 0.0005049407371, 0.0006310411176, 0.0008832418784, 0.001219973025, 0.001556704172, 0.002230166466, 0.004028531954, 0.005826897441, 0.01062912263, 0.01543134782, 0.02825485906, 0.04107837029", \
-            "0.0002028998585, 0.0002969665605, 0.0003910332625, 0.0005166267322, 0.0006422202019, 0.0008934071413, 0.001228784663, 0.001564162185, 0.002234917229, 0.004026053469, 0.00581718971, 0.01060011044, 0.01538303117, 0.0281549932, 0.04092695522", \
-            "0.0002327554231, 0.0003259469783, 0.0004191385335, 0.000543563548, 0.0006679885626, 0.0009168385917, 0.001249095939, 0.001581353286, 0.002245867979, 0.004020340437, 0.005794812894, 0.01053323586, 0.01527165883, 0.02792479728, 0.04057793573", \
-            "0.0003015738874, 0.0003927481886, 0.0004839224897, 0.0006056541608, 0.0007273858319, 0.0009708491741, 0.001295914373, 0.001620979571, 0.002271109969, 0.004007171631, 0.005743233293, 0.01037908685, 0.01501494041, 0.027394185, 0.03977342958", \
-            "0.0003808900281, 0.0004697393601, 0.0005585886921, 0.0006772161729, 0.0007958436537, 0.001033098615, 0.001349874564, 0.001666650513, 0.002300202411, 0.003991994034, 0.005683785658, 0.01020142371, 0.01471906175, 0.02678263228, 0.03884620281", \
-            "0.0004602061688, 0.0005467305317, 0.0006332548945, 0.0007487781851, 0.0008643014756, 0.001095348057, 0.001403834756, 0.001712321455, 0.002329294853, 0.003976816438, 0.005624338023, 0.01002376056, 0.0144231831, 0.02617107957, 0.03791897604", \
-            "0.0006430337016, 0.0007241988983, 0.0008053640951, 0.0009137320771, 0.001022100059, 0.001238836023, 0.001528215601, 0.00181759518, 0.002396354336, 0.003941831346, 0.005487308356, 0.009614238438, 0.01374116852, 0.02476142104, 0.03578167357", \
-            "0.0008258612343, 0.0009016672649, 0.0009774732956, 0.001078685969, 0.001179898643, 0.00138232399, 0.001652596447, 0.001922868905, 0.002463413819, 0.003906846254, 0.005350278689, 0.009204716314, 0.01305915394, 0.02335176252, 0.0336443711", \
-            "0.001036575236, 0.001106204673, 0.00117583411, 0.001268800085, 0.001361766059, 0.001547698008, 0.001795948957, 0.002044199907, 0.002540701806, 0.003866524927, 0.005192348047, 0.008732730262, 0.01227311248, 0.02172709044, 0.0311810684", \
-            "0.001247289237, 0.001310742081, 0.001374194925, 0.0014589142, 0.001543633475, 0.001713072026, 0.001939301467, 0.002165530909, 0.002617989793, 0.0038262036, 0.005034417406, 0.00826074421, 0.01148707101, 0.02010241835, 0.02871776569", \
-            "0.00166871724, 0.001719816897, 0.001770916554, 0.001839142431, 0.001907368307, 0.002043820061, 0.002226006488, 0.002408192914, 0.002772565768, 0.003745560945, 0.004718556123, 0.007316772105, 0.009914988088, 0.01685307419, 0.02379116029" \
+            "0.0001899476231, 0.0002856447411, 0.0003813418591, 0.0005091121842, 0.0006368825093, 0.0008924231594, 0.00123361363, 0.0015748041, 0.002247957965, 0.004045499846, 0.005843041728, 0.01064306762, 0.01544309351, 0.0282607319, 0.04107837029", \
+            "0.0002021541206, 0.0002932281673, 0.000384302214, 0.00050590003, 0.000627497846, 0.0008706934781, 0.001195401238, 0.001520108998, 0.002194195139, 0.003994226502, 0.005794257866, 0.01060093149, 0.01540760512, 0.02824299513, 0.04107838514", \
+            "0.0002302907213, 0.0003107083523, 0.0003911259833, 0.0004984958504, 0.0006058657176, 0.000820605452, 0.001107319722, 0.001394033992, 0.002070269076, 0.003876038823, 0.005681808571, 0.01050380556, 0.01532580255, 0.02820211096, 0.04107841937", \
+            "0.0002951468939, 0.0003510009912, 0.0004068550886, 0.0004814288723, 0.0005560026559, 0.0007051502232, 0.0009042877327, 0.001103425242, 0.00178461374, 0.003603610729, 0.005422607719, 0.01027992578, 0.01513724384, 0.02810787105, 0.04107849827", \
+            "0.0003698963286, 0.0003974399325, 0.0004249835363, 0.0004617584705, 0.0004985334047, 0.0005720832731, 0.0006702849258, 0.0007684865785, 0.001455384092, 0.003289626027, 0.005123867962, 0.01002189503, 0.01491992209, 0.02799925564, 0.0410785892", \
+            "0.0004446457634, 0.0004438788737, 0.0004431119841, 0.0004420880688, 0.0004410641535, 0.0004390163229, 0.0004362821189, 0.0004335479149, 0.001126154443, 0.002975641325, 0.004825128206, 0.00976386427, 0.01470260033, 0.02789064023, 0.04107868013", \
+            "0.0006298273255, 0.0006463413344, 0.0006628553433, 0.0006849040771, 0.000706952811, 0.0007510502786, 0.0008099279395, 0.0008688056003, 0.001509429395, 0.003220105305, 0.004930781214, 0.009498846495, 0.01406691178, 0.0262651395, 0.03846336723", \
+            "0.0008150088876, 0.000848803795, 0.0008825987025, 0.0009277200855, 0.0009728414684, 0.001063084234, 0.00118357376, 0.001304063286, 0.001892704346, 0.003464569284, 0.005036434223, 0.009233828721, 0.01343122322, 0.02463963877, 0.03584805432", \
+            "0.001028435976, 0.001082147617, 0.001135859258, 0.001207572534, 0.00127928581, 0.001422712363, 0.001614211339, 0.001805710315, 0.002334439775, 0.003746321068, 0.00515820236, 0.008928388096, 0.01269857383, 0.02276620232, 0.03283383081", \
+            "0.001241863064, 0.001315491439, 0.001389119814, 0.001487424983, 0.001585730152, 0.001782340491, 0.002044848917, 0.002307357343, 0.002776175204, 0.004028072851, 0.005279970498, 0.008622947472, 0.01196592445, 0.02089276588, 0.02981960731", \
+            "0.00166871724, 0.001782179082, 0.001895640925, 0.00204712988, 0.002198618836, 0.002501596747, 0.002906124074, 0.003310651401, 0.003659646062, 0.004591576418, 0.005523506773, 0.008012066223, 0.01050062567, 0.01714589298, 0.02379116029" \
           );
         }
       }

@@ -172,7 +172,7 @@ The cell group of {SAMPLE_CELL} in `{lvf_path.name}`, as written: `reports/lvf_s
 """
     (out / "predict_ci.md").write_text(text)
     sample = (f"/* The {SAMPLE_CELL} cell group of {lvf_path.name}, written by observedsigma predict "
-              f"--at dl=0.4,dw=-0.7 at commit {commit} on a build of CI's sample made by CI's commands, and cut out by reports/predict_ci.py */\n"
+              f"--at dl=0.4,dw=-0.7 at commit {commit} on a build of CI's sample made by CI's commands, and cut out by reports/predict_ci.py. It is the prediction with every arc, which the check judges; its arc misses the check and is left out of the library for use (signoff/pending) */\n"
               + sample_cell(lvf_path, SAMPLE_CELL) + "\n")
     (out / "lvf_sample_inv_1.lib").write_text(sample)
     print(f"wrote {out / 'predict_ci.md'} and {out / 'lvf_sample_inv_1.lib'}")

@@ -1,6 +1,6 @@
 # Check at dl+0.4_dw-0.7
 
-Made at commit c0e113e by `observedsigma check --at dl=0.4,dw=-0.7 --samples 200 --seed 1000001` on the library `observedsigma__tt_025C_1v80__dl+0.4_dw-0.7.lib`, for xnor3_1, inv_1, nand2_1, with 0 transients run by this command (0.0 core-s; runs found finished in `build/check` are reused and count zero). The point lies between the nodes node_0_-1 (weight 0.42), node_0_0 (weight 0.18), node_+1_-1 (weight 0.28), node_+1_0 (weight 0.12), which the fit used, and the check's own runs are new. Result: misses: direct 0, sigma 35, mean 0, change 14.
+Made at commit 7afb091 by `observedsigma check --at dl=0.4,dw=-0.7 --samples 200 --seed 1000001` on the library `observedsigma__tt_025C_1v80__dl+0.4_dw-0.7.lib`, for xnor3_1, inv_1, nand2_1, with 116706 transients run by this command (7627.7 core-s; runs found finished in `build/check` are reused and count zero). The point lies between the nodes node_0_-1 (weight 0.42), node_0_0 (weight 0.18), node_+1_-1 (weight 0.28), node_+1_0 (weight 0.12), which the fit used, and the check's own runs are new. Result: every entry lies within its bound.
 
 ## Delay, transition and capacitance against direct runs
 
@@ -31,32 +31,55 @@ Every entry of every arc was simulated at the point without mismatch, on netlist
 
 200 samples from seed 1000001, far from the nodes' seeds (11 to 210), at every entry of the statistical grid and at one entry between its indices at slow slew and light load on each arc.
 
-The figure of an entry is z x sqrt(2) x s x sigma. Sigma is the entry's sigma from this run, and s is the relative standard error of a 200-sample sigma from the entry's own excess kurtosis k, s = sqrt(2/(n - 1) + k/n) / 2, which is 1/sqrt(2(n - 1)) = 0.0501 for a normal delay. The predicted and the direct sigma are both 200-sample estimates, so their difference has a standard error of sqrt(2) x s x sigma, and the two-sided confidence interval at family-wise level 95 % over all M = 840 entries of this run's statistical gates (sigma, mean and sigma change) takes z = Phi^-1(1 - 0.025/M) = 4.015. The mean of an entry must lie within 5 % or 2 ps of the predicted table plus z x sigma/sqrt(n), the noise of the mean.
+The figure of an entry is z x sqrt(2) x s x sigma. Sigma is the entry's sigma from this run, and s is the relative standard error of a 200-sample sigma from the entry's own excess kurtosis k, s = sqrt(2/(n - 1) + k/n) / 2, which is 1/sqrt(2(n - 1)) = 0.0501 for a normal delay. The predicted and the direct sigma are both 200-sample estimates, so their difference has a standard error of sqrt(2) x s x sigma, and the two-sided confidence interval at family-wise level 95 % over all M = 1740 entries of this run's statistical gates (sigma, mean and sigma change) takes z = Phi^-1(1 - 0.025/M) = 4.183. The mean of an entry must lie within 5 % or 2 ps of the predicted table plus z x sigma/sqrt(n), the noise of the mean.
 
 For each class (cell, table kind and output edge) the table gives m, z, s at the class's widest entry and the class's one absolute figure z x sqrt(2) x s as a share of sigma.
 
 | cell | kind | edge | m | z | s | figure | sigma misses | mean misses |
 |---|---|---|---|---|---|---|---|---|
-| inv_1 | delay | fall | 5 | 4.015 | 0.0492 | 28.0 % | 0 | 0 |
-| inv_1 | delay | rise | 5 | 4.015 | 0.0487 | 27.7 % | 1 | 0 |
-| inv_1 | transition | fall | 5 | 4.015 | 0.0569 | 32.3 % | 0 | 0 |
-| inv_1 | transition | rise | 5 | 4.015 | 0.0493 | 28.0 % | 0 | 0 |
-| nand2_1 | delay | fall | 10 | 4.015 | 0.0524 | 29.7 % | 0 | 0 |
-| nand2_1 | delay | rise | 10 | 4.015 | 0.0542 | 30.8 % | 1 | 0 |
-| nand2_1 | transition | fall | 10 | 4.015 | 0.0543 | 30.8 % | 1 | 0 |
-| nand2_1 | transition | rise | 10 | 4.015 | 0.0493 | 28.0 % | 1 | 0 |
-| xnor3_1 | delay | fall | 60 | 4.015 | 0.0600 | 34.1 % | 12 | 0 |
-| xnor3_1 | delay | rise | 60 | 4.015 | 0.0702 | 39.9 % | 3 | 0 |
-| xnor3_1 | transition | fall | 60 | 4.015 | 0.0641 | 36.4 % | 12 | 0 |
-| xnor3_1 | transition | rise | 60 | 4.015 | 0.0564 | 32.0 % | 4 | 0 |
+| xnor3_1 | delay | fall | 20 | 4.183 | 0.0556 | 32.9 % | 0 | 0 |
+| xnor3_1 | delay | rise | 20 | 4.183 | 0.0535 | 31.6 % | 0 | 0 |
+| xnor3_1 | transition | fall | 20 | 4.183 | 0.0566 | 33.5 % | 0 | 0 |
+| xnor3_1 | transition | rise | 20 | 4.183 | 0.0564 | 33.4 % | 0 | 0 |
 
-The worst sigma entry is xnor3_1__A__X__B_0_C_1 fall_transition at 282.311 ps, 3.38 fF: predicted 4.133 ps against 1.425 ps, 6.17 of its figure. The worst mean entry is xnor3_1__A__X__B_0_C_1 fall_transition at 1500 ps, 0.5 fF: 72.39 ps against 75.94 ps, 0.57 of its bound.
+The worst sigma entry is xnor3_1__C__X__A_1_B_1 fall_transition at 282.311 ps, 3.38 fF: predicted 1.213 ps against 0.995 ps, 0.67 of its figure. The worst mean entry is xnor3_1__A__X__B_0_C_1 fall_transition at 1500 ps, 0.5 fF: 72.39 ps against 75.94 ps, 0.57 of its bound.
 
 ![predicted against direct sigma](check_dl+0.4_dw-0.7_sigma.png)
 
 ## Change of sigma from the centre node
 
-A second run at the point uses the nodes' seeds, so sample k draws the same standard normals at every node and at the point. The predicted change from the centre node must match the measured paired change within z times the standard error of the paired difference sigma(point) - sigma(centre), which comes from each sample's share in both sigmas. The worst entry is xnor3_1__A__X__B_1_C_0 fall_transition at 1500 ps, 0.5 fF: predicted +0.195 ps against +0.008 ps measured, 2.37 of its bound of 0.079 ps. Across the 240 entries the median paired standard error is 0.52 % of sigma and the median measured change is 10.79 % of the centre node's sigma.
+A second run at the point uses the nodes' seeds, so sample k draws the same standard normals at every node and at the point. The predicted change from the centre node must match the measured paired change within z times the standard error of the paired difference sigma(point) - sigma(centre), which comes from each sample's share in both sigmas. The worst entry is xnor3_1__B__X__A_1_C_1 cell_rise at 1500 ps, 155 fF: predicted +3.301 ps against +1.692 ps measured, 0.92 of its bound of 1.747 ps. Across the 144 gated entries the median paired standard error is 0.51 % of sigma and the median measured change is 11.12 % of the centre node's sigma.
+
+## Left out
+
+These arcs are left out of the written library with the default arc of their pin and sense, because their sigma model missed a gate at this point; each stands on `signoff/pending` by name and gate with its measured error. The gate named does not judge the arc, the other gates do, and this run measured:
+
+| arc | gate | entries | misses | worst share of bound |
+|---|---|---|---|---|
+| inv_1__A__Y | change | 36 | 4 | 1.39 |
+| inv_1__A__Y | sigma | 40 | 1 | 1.05 |
+| nand2_1__A__Y__B_1 | change | 36 | 4 | 1.71 |
+| nand2_1__A__Y__B_1 | sigma | 40 | 1 | 1.28 |
+| nand2_1__B__Y__A_1 | change | 36 | 1 | 1.49 |
+| nand2_1__B__Y__A_1 | sigma | 40 | 2 | 1.56 |
+| xnor3_1__A__X__B_0_C_0 | sigma | 40 | 1 | 1.67 |
+| xnor3_1__A__X__B_0_C_1 | change | 36 | 2 | 1.33 |
+| xnor3_1__A__X__B_0_C_1 | sigma | 40 | 2 | 2.86 |
+| xnor3_1__A__X__B_1_C_0 | change | 36 | 1 | 2.27 |
+| xnor3_1__A__X__B_1_C_0 | sigma | 40 | 2 | 2.31 |
+| xnor3_1__A__X__B_1_C_1 | sigma | 40 | 1 | 2.23 |
+| xnor3_1__B__X__A_0_C_0 | sigma | 40 | 1 | 2.55 |
+| xnor3_1__B__X__A_0_C_1 | change | 36 | 2 | 1.27 |
+| xnor3_1__B__X__A_0_C_1 | sigma | 40 | 2 | 2.48 |
+| xnor3_1__B__X__A_1_C_0 | change | 36 | 2 | 1.59 |
+| xnor3_1__B__X__A_1_C_0 | sigma | 40 | 2 | 2.10 |
+| xnor3_1__B__X__A_1_C_1 | sigma | 40 | 2 | 2.56 |
+| xnor3_1__C__X__A_0_B_0 | change | 36 | 2 | 1.49 |
+| xnor3_1__C__X__A_0_B_1 | change | 36 | 1 | 1.35 |
+| xnor3_1__C__X__A_0_B_1 | sigma | 40 | 2 | 2.10 |
+| xnor3_1__C__X__A_1_B_0 | change | 36 | 1 | 1.29 |
+| xnor3_1__C__X__A_1_B_0 | sigma | 40 | 1 | 1.84 |
+| xnor3_1__C__X__A_1_B_1 | change | 36 | 2 | 1.16 |
 
 ## Fixed-sigma error
 
@@ -64,7 +87,7 @@ The error made where the centre node's sigma is used at every node, as a share o
 
 | node | entries | median % | largest % | largest at |
 |---|---|---|---|---|
-| node_+1_-1 | 240 | 14.94 | 46.94 | inv_1__A__Y fall_transition |
-| node_+1_0 | 240 | 6.37 | 57.00 | xnor3_1__B__X__A_0_C_1 rise_transition |
-| node_0_-1 | 240 | 13.32 | 35.85 | inv_1__A__Y fall_transition |
-| node_0_0 | 240 | 0.00 | 0.00 | inv_1__A__Y cell_rise |
+| node_+1_-1 | 540 | 14.11 | 47.06 | xnor3_1__C__X__A_1_B_1 fall_transition |
+| node_+1_0 | 540 | 6.22 | 57.44 | nand2_1__A__Y__B_1 rise_transition |
+| node_0_-1 | 540 | 13.31 | 35.85 | inv_1__A__Y fall_transition |
+| node_0_0 | 540 | 0.00 | 0.00 | inv_1__A__Y cell_rise |

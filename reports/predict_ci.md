@@ -1,6 +1,6 @@
 # Fit and prediction of the CI sample
 
-Made at commit c0e113e by CI's own commands, run outside CI: `observedsigma fit`, then `observedsigma predict --at dl=0.4,dw=-0.7 --out build/lvf` and `observedsigma predict --at dl=1,dw=1 --tables nldm --out build/lvf`, after the DoE (`doe --dl 10% --dw 10% --grid 3x3 --dl-levels 0,1,2 --cells cells/ci.txt`) and Monte Carlo at the four nodes around the check point (`mc --samples 200 --seed 11 --stat-grid 2x2`). Written by `python reports/predict_ci.py`.
+Made at commit 7afb091 from a build made by CI's own commands: `observedsigma fit`, then `observedsigma predict --at dl=0.4,dw=-0.7 --out build/lvf/every_arc` (every arc, as the check judges it; on this sample `check` leaves out every arc of the library for use, see `signoff/pending`) and `observedsigma predict --at dl=1,dw=1 --tables nldm --out build/lvf`, after the DoE (`doe --dl 10% --dw 10% --grid 3x3 --dl-levels 0,1,2 --cells cells/ci.txt`) and Monte Carlo at the four nodes around the check point (`mc --samples 200 --seed 11 --stat-grid 3x3`). Written by `python reports/predict_ci.py`.
 
 ## Response surface
 
@@ -33,18 +33,18 @@ The predicted sigma at dl = 0.4, dw = -0.7 against the centre node's sigma at th
 
 | cell | table | entries | least % | median % | largest % |
 |---|---|---|---|---|---|
-| inv_1 | cell_fall | 4 | +5.11 | +8.95 | +17.51 |
-| inv_1 | cell_rise | 4 | +1.74 | +12.59 | +15.87 |
-| inv_1 | fall_transition | 4 | +17.06 | +31.94 | +42.06 |
-| inv_1 | rise_transition | 4 | +9.53 | +13.16 | +14.84 |
-| nand2_1 | cell_fall | 8 | +5.01 | +11.26 | +18.15 |
-| nand2_1 | cell_rise | 8 | +2.03 | +12.33 | +15.84 |
-| nand2_1 | fall_transition | 8 | +11.39 | +17.57 | +30.16 |
-| nand2_1 | rise_transition | 8 | +4.04 | +11.78 | +16.03 |
-| xnor3_1 | cell_fall | 48 | +3.13 | +10.53 | +16.51 |
-| xnor3_1 | cell_rise | 48 | +1.04 | +10.98 | +15.92 |
-| xnor3_1 | fall_transition | 48 | +1.43 | +14.91 | +17.50 |
-| xnor3_1 | rise_transition | 48 | -5.09 | +12.98 | +15.05 |
+| inv_1 | cell_fall | 9 | +5.10 | +7.33 | +17.51 |
+| inv_1 | cell_rise | 9 | +1.74 | +11.68 | +15.87 |
+| inv_1 | fall_transition | 9 | +9.70 | +17.06 | +42.06 |
+| inv_1 | rise_transition | 9 | -4.58 | +12.78 | +14.84 |
+| nand2_1 | cell_fall | 18 | +4.97 | +11.02 | +18.15 |
+| nand2_1 | cell_rise | 18 | +2.03 | +10.93 | +15.84 |
+| nand2_1 | fall_transition | 18 | +6.22 | +17.28 | +30.82 |
+| nand2_1 | rise_transition | 18 | -9.51 | +12.43 | +31.23 |
+| xnor3_1 | cell_fall | 108 | +2.89 | +10.30 | +16.51 |
+| xnor3_1 | cell_rise | 108 | +1.04 | +10.61 | +15.92 |
+| xnor3_1 | fall_transition | 108 | -8.85 | +16.72 | +43.23 |
+| xnor3_1 | rise_transition | 108 | -5.09 | +12.90 | +15.65 |
 
 ## Input capacitance at dl = +1, dw = +1
 
@@ -107,12 +107,12 @@ paths: every delay lies within 10 % of ngspice
 
 ## Path sigma at the check point
 
-`python -m observedsigma.paths build/lvf/observedsigma__tt_025C_1v80__dl+0.4_dw-0.7.lib --sigma`:
+`python -m observedsigma.paths build/lvf/every_arc/observedsigma__tt_025C_1v80__dl+0.4_dw-0.7.lib --sigma`:
 
 ```
 paths: forward: sky130_fd_sc_hd__xnor3_1 A->X (B=0, C=0), sky130_fd_sc_hd__inv_1 A->Y, sky130_fd_sc_hd__nand2_1 A->Y (B=1), 500 ps input slew, 5 fF load, sta_pocv_mode normal
-paths: input rise: mean delay 391.68 ps, sigma 20.087 ps (stages 19.940, 1.082, 2.170 ps), arrival 451.94 ps at 3 sigma
-paths: input fall: mean delay 471.04 ps, sigma 9.761 ps (stages 9.554, 1.396, 1.434 ps), arrival 500.33 ps at 3 sigma
+paths: input rise: mean delay 391.68 ps, sigma 18.368 ps (stages 18.208, 0.921, 2.235 ps), arrival 446.78 ps at 3 sigma
+paths: input fall: mean delay 471.04 ps, sigma 9.064 ps (stages 8.814, 1.535, 1.453 ps), arrival 498.23 ps at 3 sigma
 ```
 
 ## Sample of the predicted library
