@@ -31,9 +31,12 @@ def digest(*texts):
 
 
 def portable(text):
-    """A deck text or path with the working folder's own path written as <root>, so that a
-    copy of the project and its build elsewhere reuses the same finished runs."""
-    return str(text).replace(str(Path.cwd().resolve()) + "/", "<root>/")
+    """A deck text, path or file contents with the working folder's own path written as <root>,
+    so that a copy of the project and its build elsewhere reuses the same finished runs."""
+    root = str(Path.cwd().resolve()) + "/"
+    if isinstance(text, bytes):
+        return text.replace(root.encode(), b"<root>/")
+    return str(text).replace(root, "<root>/")
 
 
 def included_files(path):
@@ -59,8 +62,7 @@ def file_digests(paths):
     digests = {}
     for path in paths:
         for found in included_files(path):
-            root = (str(Path.cwd().resolve()) + "/").encode()
-            digests[portable(found)] = digest(found.read_bytes().replace(root, b"<root>/"))
+            digests[portable(found)] = digest(portable(found.read_bytes()))
     return dict(sorted(digests.items()))
 
 
