@@ -81,8 +81,9 @@ def predict_arguments(command):
                               "capacitance alone, where no Monte Carlo nodes enclose the point")
     command.add_argument("--build", default="build", help="build folder that holds the fit")
     command.add_argument("--leave-out", default=None, metavar="LIST",
-                         help="a pending list whose rows left-out:<arc> name arcs whose sigma missed the check; "
-                              "they are left out of an LVF library, with the default arc of their pin and sense")
+                         help="a pending list whose rows left-out:<arc>:<gate> name arcs whose sigma missed a gate "
+                              "of the check; they are left out of an LVF library, with the default arc of their pin "
+                              "and sense")
 
 
 def run_predict(arguments):
@@ -105,8 +106,8 @@ def check_arguments(command):
     command.add_argument("--direct", action="store_true",
                          help="run and compare the direct runs without mismatch alone, without Monte Carlo")
     command.add_argument("--leave-out", default=None, metavar="LIST",
-                         help="a pending list whose rows left-out:<arc> name arcs that the statistical gates "
-                              "do not judge; each is still measured, and one that meets every gate fails the run")
+                         help="a pending list whose rows left-out:<arc>:<gate> name arcs that the gate named does "
+                              "not judge; each is still measured, and one that meets that gate fails the run")
 
 
 def run_check(arguments):
