@@ -421,6 +421,21 @@ def run_stage(point_text, count=200, seed=CHECK_SEED, lib_path=None, build_dir="
     return summary
 
 
+def sigma_share(frame):
+    """Each entry's sigma error as a share of its figure."""
+    return frame["sigma_error"].abs() / frame["sigma_figure"]
+
+
+def mean_share(frame):
+    """Each entry's mean error as a share of its bound."""
+    return frame["mean_error"].abs() / frame["mean_bound"]
+
+
+def change_share(frame):
+    """Each entry's error of the predicted change as a share of its bound."""
+    return (frame["predicted_change"] - frame["measured_change"]).abs() / frame["change_bound"]
+
+
 def mark_left_out(sigma, change, left_out):
     """Mark which entries each statistical gate judges: every entry but those of an arc left
     out for that gate. Give each left-out arc and gate its misses and worst share as
@@ -440,10 +455,9 @@ def mark_left_out(sigma, change, left_out):
     sigma = sigma.assign(sigma_gated=~excused(sigma, "sigma"), mean_gated=~excused(sigma, "mean"))
     change = change.assign(change_gated=~excused(change, "change"))
     shares = {
-        "sigma": (sigma, "sigma_miss", sigma["sigma_error"].abs() / sigma["sigma_figure"]),
-        "mean": (sigma, "mean_miss", sigma["mean_error"].abs() / sigma["mean_bound"]),
-        "change": (change, "change_miss", (change["predicted_change"] - change["measured_change"]).abs()
-                   / change["change_bound"]),
+        "sigma": (sigma, "sigma_miss", sigma_share(sigma)),
+        "mean": (sigma, "mean_miss", mean_share(sigma)),
+        "change": (change, "change_miss", change_share(change)),
     }
     rows = []
     for arc in sorted(left_out):
@@ -567,28 +581,27 @@ def write_report(report_dir, tag, summary, direct, sigma, change, classes, fixed
     if sigma.empty or mean_frame.empty:
         worst_text = "No entry is gated by the sigma or the mean gate, because every arc is left out for it (see Left out)."
     else:
-        sigma_share = (sigma["sigma_error"].abs() / sigma["sigma_figure"])
-        worst_sigma = sigma.loc[sigma_share.idxmax()]
-        mean_share = (mean_frame["mean_error"].abs() / mean_frame["mean_bound"])
-        worst_mean = mean_frame.loc[mean_share.idxmax()]
+        sigma_shares, mean_shares = sigma_share(sigma), mean_share(mean_frame)
+        worst_sigma = sigma.loc[sigma_shares.idxmax()]
+        worst_mean = mean_frame.loc[mean_shares.idxmax()]
         worst_text = (
             f"The worst sigma entry is {_short(worst_sigma['arc'])} {worst_sigma['table']} at "
             f"{worst_sigma['slew'] * 1e12:g} ps, {worst_sigma['load'] * 1e15:.3g} fF: predicted "
             f"{worst_sigma['predicted_sigma'] * 1e12:.3f} ps against {worst_sigma['sigma'] * 1e12:.3f} ps, "
-            f"{sigma_share.max():.2f} of its figure. The worst mean entry is {_short(worst_mean['arc'])} "
+            f"{sigma_shares.max():.2f} of its figure. The worst mean entry is {_short(worst_mean['arc'])} "
             f"{worst_mean['table']} at {worst_mean['slew'] * 1e12:g} ps, {worst_mean['load'] * 1e15:.3g} fF: "
             f"{worst_mean['mean'] * 1e12:.2f} ps against {worst_mean['predicted_mean'] * 1e12:.2f} ps, "
-            f"{mean_share.max():.2f} of its bound.")
+            f"{mean_shares.max():.2f} of its bound.")
     if change.empty:
         change_text = "No entry is gated, because every arc is left out for this gate (see Left out)."
     else:
-        change_share = ((change["predicted_change"] - change["measured_change"]).abs() / change["change_bound"])
-        worst_change = change.loc[change_share.idxmax()]
+        change_shares = change_share(change)
+        worst_change = change.loc[change_shares.idxmax()]
         change_text = (
             f"The worst entry is {_short(worst_change['arc'])} {worst_change['table']} at "
             f"{worst_change['slew'] * 1e12:g} ps, {worst_change['load'] * 1e15:.3g} fF: predicted "
             f"{worst_change['predicted_change'] * 1e12:+.3f} ps against {worst_change['measured_change'] * 1e12:+.3f} "
-            f"ps measured, {change_share.max():.2f} of its bound of {worst_change['change_bound'] * 1e12:.3f} ps. "
+            f"ps measured, {change_shares.max():.2f} of its bound of {worst_change['change_bound'] * 1e12:.3f} ps. "
             f"Across the {len(change)} gated entries the median paired standard error is "
             f"{float((change['paired_error'] / change['sigma']).median()) * 100:.2f} % of sigma and the median "
             f"measured change is {float((change['measured_change'] / change['centre_sigma']).abs().median()) * 100:.2f} "
