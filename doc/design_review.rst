@@ -422,7 +422,8 @@ later stages, and each stands on ``signoff/pending`` under the key given.
        differ by up to 2.47 times the larger figure, 3.45 ps against
        9.63 ps at 202 ps and 0.5 fF) was chosen against that figure. It is
        left out for its sigma change gate alone, so its sigma gate still
-       judges it, and the fault fails that gate on 16 entries.
+       judges it, and the fault fails that gate on 16 entries (signoff's
+       fault run in CI of 7afb091 and of ebf3ca0, faults 1 of 1).
    * - 23
      - A 2 x 2 statistical grid may miss mid-table.
      - A model of sigma as a drive term and an input term puts the miss
@@ -496,7 +497,12 @@ between the middle and the last slew index, so a straight line between
 them overshoots. The arcs concerned are left out and stand on
 ``signoff/pending`` as ``left-out:`` rows, and the remedy of the house
 rule, statistical indices added where the bound between them needs them,
-is not built (``mission:stat-grid-points``).
+is not built (``mission:stat-grid-points``). A row names the gate that
+the arc missed, and the arc's other gates still judge it
+(``tests/test_check.py::test_left_out_arc_is_still_judged_by_its_other_gates``,
+``::test_left_out_arc_that_passes_fails_the_run``). ``predict --leave-out``
+drops the arc and the default arc of its pin and sense
+(``tests/test_fit.py::test_predict_leaves_out_a_listed_arc_and_its_default_arc``).
 
 The change of sigma between nodes
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
