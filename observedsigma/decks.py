@@ -68,13 +68,13 @@ def time_settings(point, drive_ohms, thresholds):
     return stop / STEPS_PER_RUN, stop
 
 
-def ramp_source(edge, vdd, slew, thresholds):
-    """PWL values of a straight ramp, with a vertex every tenth of the swing."""
+def ramp_source(edge, vdd, slew, thresholds, segments=RAMP_SEGMENTS):
+    """PWL values of a straight ramp, with a vertex at every segment end."""
     ramp = thresholds.ramp_time(slew, edge)
     low, high = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
     pairs = [(0.0, low)]
-    for step in range(RAMP_SEGMENTS + 1):
-        fraction = step / RAMP_SEGMENTS
+    for step in range(segments + 1):
+        fraction = step / segments
         pairs.append((EDGE_START_S + fraction * ramp, low + fraction * (high - low)))
     return " ".join(f"{time:.10g} {volts:.10g}" for time, volts in pairs)
 

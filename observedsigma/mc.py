@@ -10,8 +10,7 @@ import pandas as pd
 from . import arcs, decks, models, stage, stats
 from .cells import characterise_logic
 from .kit import Corner, Kit, KitLiberty
-from .sampling import (STEPS_PER_EDGE, STEPS_PER_RUN, run_samples, sample_decks, statistical_indices,
-                      statistical_runs)
+from .sampling import STEPS, run_samples, sample_decks, statistical_indices, statistical_runs
 from .stage import StageError
 
 NUMBER_MODULES = ("arcs", "cells", "decks", "kit", "mc", "measure", "models", "rawfile", "sampling")
@@ -36,9 +35,7 @@ def node_fields(node, shift, seed, samples, grid, cells, lib_name, deck_list, fi
         "node": list(node),
         "shift": list(shift),
         "stat_grid": grid,
-        "steps": {"steps_per_run": STEPS_PER_RUN, "steps_per_edge": STEPS_PER_EDGE,
-                  "ramp_segments": decks.RAMP_SEGMENTS,
-                  "edge_start_s": decks.EDGE_START_S, "edge_per_rc": arcs.EDGE_PER_RC},
+        "steps": {**STEPS.fields(), "edge_start_s": decks.EDGE_START_S, "edge_per_rc": arcs.EDGE_PER_RC},
         "indices": stage.digest(json.dumps(indices, sort_keys=True)),
     })
     return fields

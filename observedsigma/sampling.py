@@ -1,5 +1,5 @@
 # Monte Carlo sample decks
-from dataclasses import dataclass, field
+from dataclasses import asdict, dataclass, field, replace
 
 import pandas as pd
 
@@ -7,12 +7,35 @@ from . import arcs, decks, measure, rawfile, runner, stats
 from .cells import CellArc
 from .stage import StageError
 
-# Monte Carlo decks take a coarser largest step than the nominal stage, because a step
-# error is nearly the same in every sample, but never more than a tenth of the output
-# transition without mismatch, which a coarse step misses at slow slew and light load.
-# reports/mc_step.md measures both.
-STEPS_PER_RUN = 25
-STEPS_PER_EDGE = 10
+# Monte Carlo decks let ngspice's truncation control place the steps, with tolerances far
+# below its defaults: at the default chgtol of 1e-14 C the charge of an inner node of a
+# few femtofarads is never held, so a step that the output edge allows can skip an inner
+# edge. The largest step is then only a backstop, and the ramp has no inner vertices,
+# because each vertex is a breakpoint that cuts the step. reports/mc_step.md measures the
+# choice against a step four times finer.
+@dataclass(frozen=True)
+class Steps:
+    """Largest step as a share of the run and of the output transition, and truncation tolerances."""
+    per_run: float = 25
+    per_edge: float = 1
+    chgtol: float = 1e-17
+    trtol: float = 0.05
+    ramp_segments: int = 1
+
+    def finer(self, factor):
+        """The same settings with steps factor times shorter.
+
+        The trapezoidal rule picks a step in proportion to the square root of the
+        truncation tolerance, so the tolerances shrink by the square of the factor.
+        """
+        return replace(self, per_run=self.per_run * factor, per_edge=self.per_edge * factor,
+                       chgtol=self.chgtol / factor ** 2, trtol=self.trtol / factor ** 2)
+
+    def fields(self):
+        return asdict(self)
+
+
+STEPS = Steps()
 
 # a run lasts until the output edge could be over at one and a half times the delay
 # without mismatch, plus four of its transitions and 0.1 ns
@@ -41,24 +64,21 @@ def statistical_indices(values, grid):
     raise StageError(f"--stat-grid must be one of {', '.join(STAT_GRIDS)}, not {grid!r}")
 
 
-def sample_deck(info, runs, parameters, netlist, corner, thresholds, drives, seed, mismatch, name,
-                steps_per_run=None, edges=None, steps_per_edge=None):
+def sample_deck(info, runs, parameters, netlist, corner, thresholds, drives, seed, mismatch, name, edges=None,
+                steps=STEPS):
     """One deck that sets the inputs and load of each run with alter and runs one transient each.
 
     edges gives the delay and output transition of each run without mismatch,
     {(arc name, slew, load, input edge): (delay, transition)}. The run then stops
     once the latest output edge that mismatch can give is over, and the largest step
-    is held to 1/steps_per_edge of the transition, so that a fast output edge is
-    resolved however long the run.
+    is held to 1/steps.per_edge of the transition.
     """
     vdd = corner.voltage
-    steps_per_run = steps_per_run or STEPS_PER_RUN
-    steps_per_edge = steps_per_edge or STEPS_PER_EDGE
     lines = []
     for arc, point in runs:
         for pin in info.inputs:
             if pin == arc.input:
-                wave = decks.ramp_source(point.edge, vdd, point.slew, thresholds)
+                wave = decks.ramp_source(point.edge, vdd, point.slew, thresholds, steps.ramp_segments)
             else:
                 level = vdd if dict(arc.side)[pin] else 0.0
                 wave = f"0 {level:.10g} 1 {level:.10g}"
@@ -67,18 +87,19 @@ def sample_deck(info, runs, parameters, netlist, corner, thresholds, drives, see
             lines.append(f"alter @cload_{output.lower()}[capacitance] = "
                          f"{point.load if output == arc.output else 0.0:.10g}")
         _, stop = decks.time_settings(point, drives[arc.name], thresholds)
-        step = stop / steps_per_run
+        step = stop / steps.per_run
         if edges is not None:
             delay, transition = edges[(arc.name, point.slew, point.load, point.edge)]
             start, end = decks.edge_window(point, thresholds)
             stop = min(stop, (start + end) / 2 + LATE_DELAY * max(delay, 0.0)
                        + LATE_EDGES * transition * thresholds.slew_derate + LATE_S)
-            step = min(stop / steps_per_run, transition / steps_per_edge)
+            step = min(stop / steps.per_run, transition / steps.per_edge)
         lines += [f"tran {step:g} {stop:g} 0 {step:g}",
                   "write out.raw " + " ".join(f"v({pin})" for pin in info.inputs + info.outputs)]
     text = decks.render(
         "sample.sp", title=f"{info.name} {name} {corner.name}", parameters=parameters, netlist=netlist,
         mismatch=mismatch, seed=seed, temperature=f"{corner.temperature:g}", reltol="1e-3",
+        chgtol=f"{steps.chgtol:g}", trtol=f"{steps.trtol:g}",
         supplies=decks.supply_lines(info.supplies, vdd),
         inputs="\n".join(f"V{pin} {pin} 0 PWL(0 0 1 0)" for pin in info.inputs),
         loads="\n".join(f"Cload_{output} {output} 0 0" for output in info.outputs),
@@ -166,3 +187,59 @@ def run_samples(deck_list, run_dir, seed, workers=None, keep_raw=False):
         raise StageError(f"{len(refused)} of {count} samples equal the reference without "
                          f"mismatch within {SAME_RELATIVE:g}, so their mismatch was not applied: {listed}")
     return frame, reference
+
+
+# Step rule: a deck against the same deck at a finer step, under the same seeds
+STEP_MEAN_RELATIVE, STEP_MEAN_S, STEP_SIGMA_RELATIVE = 0.005, 0.1e-12, 0.005
+
+
+def step_comparison(candidate, finer):
+    """Mean and sigma of every entry at a candidate step against a finer step.
+
+    Both frames hold the same samples (seeds) and entries. A row holds when its mean
+    lies within STEP_MEAN_RELATIVE of the finer mean or STEP_MEAN_S, whichever is
+    larger, and its sigma within STEP_SIGMA_RELATIVE of the finer sigma.
+    """
+    keys = ["cell", "arc", "slew", "load", "edge", "sample"]
+    for name, frame in (("candidate", candidate), ("finer", finer)):
+        missing = [column for column in keys + list(stats.COLUMNS) if column not in frame.columns]
+        if missing:
+            raise StageError(f"the {name} run has no column {', '.join(missing)}")
+        if frame[list(stats.COLUMNS)].isna().any().any():
+            raise StageError(f"the {name} run holds an entry without a value")
+        if frame.duplicated(keys).any():
+            raise StageError(f"the {name} run holds an entry twice for one sample")
+    merged = candidate.merge(finer, on=keys, how="outer", suffixes=("", "_finer"), indicator=True)
+    unpaired = merged[merged["_merge"] != "both"]
+    if len(unpaired):
+        row = unpaired.iloc[0]
+        side = "finer" if row["_merge"] == "left_only" else "candidate"
+        raise StageError(f"the {side} run has no sample {row['sample']} of {row['arc']} at {row['slew']:g} s, "
+                         f"{row['load']:g} F, {row['edge']} input, so the runs are not paired")
+    rows = []
+    for entry, group in merged.groupby(keys[:-1]):
+        if len(group) < 2:
+            raise StageError(f"{entry[1]} at {entry[2]:g} s, {entry[3]:g} F has {len(group)} sample, and sigma "
+                             f"needs at least 2")
+        for column in stats.COLUMNS:
+            mean, mean_finer = group[column].mean(), group[f"{column}_finer"].mean()
+            sigma, sigma_finer = group[column].std(ddof=1), group[f"{column}_finer"].std(ddof=1)
+            if not sigma_finer > 0:
+                raise StageError(f"{entry[1]} {column} at {entry[2]:g} s, {entry[3]:g} F has no spread at the finer "
+                                 f"step, so its samples drew no mismatch")
+            mean_bound = max(STEP_MEAN_RELATIVE * abs(mean_finer), STEP_MEAN_S)
+            sigma_change = sigma / sigma_finer - 1
+            rows.append({**dict(zip(keys[:-1], entry)), "column": column, "samples": len(group),
+                         "mean": mean, "mean_finer": mean_finer, "mean_share": abs(mean - mean_finer) / mean_bound,
+                         "sigma": sigma, "sigma_finer": sigma_finer, "sigma_change": sigma_change,
+                         "sigma_share": abs(sigma_change) / STEP_SIGMA_RELATIVE})
+    frame = pd.DataFrame(rows)
+    frame["holds"] = (frame["mean_share"] <= 1) & (frame["sigma_share"] <= 1)
+    return frame
+
+
+def worst_step_rows(comparison):
+    """The row of the largest mean share and the row of the largest sigma share."""
+    if comparison.empty:
+        raise StageError("the step comparison holds no entry")
+    return (comparison.loc[comparison["mean_share"].idxmax()], comparison.loc[comparison["sigma_share"].idxmax()])

@@ -172,37 +172,115 @@ def test_node_outside_the_doe_is_refused(mc_build, tmp_path):
 
 # Time step
 
-def test_chosen_step_holds_sigma_within_two_percent(mc_build):
-    """inv_1 at the statistical grid, 30 samples, at the chosen step and the nominal one under the same seeds."""
-    from observedsigma import arcs, cells, decks, runner, stats
-    from observedsigma.kit import Corner, Kit, KitLiberty
+def step_frames(candidate_scale=1.0, finer_scale=1.0, offset=0.0, samples=4):
+    """Two paired runs of one made-up entry, the candidate's values scaled about the mean and shifted."""
+    rows = {"candidate": [], "finer": []}
+    for sample in range(samples):
+        deviation = (sample - (samples - 1) / 2) * 1e-12
+        for name, scale, shift in (("candidate", candidate_scale, offset), ("finer", finer_scale, 0.0)):
+            rows[name].append({"cell": "made_up", "arc": "made_up__A__Y", "slew": 1e-9, "load": 5e-16,
+                               "edge": "rise", "sample": sample, "delay": 100e-12 + scale * deviation + shift,
+                               "transition": 50e-12 + scale * deviation + shift})
+    return pd.DataFrame(rows["candidate"]), pd.DataFrame(rows["finer"])
 
-    kit = Kit.find()
+
+@pytest.mark.parametrize("scale, holds", [(1.0049, True), (1.0051, False), (0.9951, True), (0.9949, False)])
+def test_step_sigma_just_inside_and_past(scale, holds):
+    candidate, finer = step_frames(candidate_scale=scale)
+    comparison = sampling.step_comparison(candidate, finer)
+    print(comparison[["column", "sigma_change", "sigma_share"]])
+    assert comparison["holds"].all() == holds
+
+
+@pytest.mark.parametrize("offset, holds", [(0.49e-12, True), (0.51e-12, False), (-0.51e-12, False)])
+def test_step_mean_just_inside_and_past_its_share(offset, holds):
+    candidate, finer = step_frames(offset=offset)
+    comparison = sampling.step_comparison(candidate, finer).set_index("column")
+    print(comparison[["mean_share"]])
+    # 0.5 % of the 100 ps delay is 0.5 ps, past the 0.1 ps floor
+    assert (comparison.loc["delay", "mean_share"] <= 1) == holds
+
+
+@pytest.mark.parametrize("offset, holds", [(0.099e-12, True), (0.101e-12, False)])
+def test_step_mean_just_inside_and_past_its_floor(offset, holds):
+    candidate, finer = step_frames(offset=offset)
+    for frame in (candidate, finer):
+        frame["delay"] -= 99e-12
+    comparison = sampling.step_comparison(candidate, finer).set_index("column")
+    assert (comparison.loc["delay", "mean_share"] <= 1) == holds
+
+
+def test_step_worst_rows_in_both_orders():
+    first, finer = step_frames(candidate_scale=1.002)
+    second, _ = step_frames(candidate_scale=1.004)
+    second["arc"] = first["arc"] = "made_up__A__Y"
+    second["slew"] = 2e-9
+    finer_second = finer.assign(slew=2e-9)
+    for candidate, reference in ((pd.concat([first, second]), pd.concat([finer, finer_second])),
+                                 (pd.concat([second, first]), pd.concat([finer_second, finer]))):
+        _, worst = sampling.worst_step_rows(sampling.step_comparison(candidate, reference))
+        assert worst["slew"] == 2e-9 and worst["sigma_share"] == pytest.approx(0.8, rel=1e-6)
+
+
+def test_step_comparison_refuses_unpaired_or_garbled_runs():
+    candidate, finer = step_frames()
+    with pytest.raises(StageError, match="no sample 3"):
+        sampling.step_comparison(candidate[candidate["sample"] != 3], finer)
+    with pytest.raises(StageError, match="finer run has no column transition"):
+        sampling.step_comparison(candidate, finer.drop(columns="transition"))
+    with pytest.raises(StageError, match="without a value"):
+        sampling.step_comparison(candidate.assign(delay=float("nan")), finer)
+    with pytest.raises(StageError, match="twice"):
+        sampling.step_comparison(pd.concat([candidate, candidate.iloc[:1]]), finer)
+    flat = finer.assign(delay=100e-12)
+    with pytest.raises(StageError, match="no spread"):
+        sampling.step_comparison(candidate, flat)
+    with pytest.raises(StageError, match="no entry"):
+        sampling.worst_step_rows(pd.DataFrame())
+
+
+XNOR3 = "sky130_fd_sc_hd__xnor3_1"
+STEP_ARC = "xnor3_1__B__X__A_0_C_1"
+
+
+def test_chosen_step_holds_against_four_times_finer(kit, tmp_path):
+    """xnor3_1 B to X at the slowest slew with the heaviest and the lightest load, and the fastest slew at a
+    middle load, 20 samples at the chosen step and at four times finer, under the same seeds."""
+    from observedsigma import arcs, cells, decks, runner
+    from observedsigma.kit import Corner, KitLiberty
+
     corner = Corner.from_lib_name("tt_025C_1v80")
-    kit_lib = KitLiberty(kit, "tt_025C_1v80", [INV])
-    info = cells.characterise_logic(kit, [INV], "tt_025C_1v80", mc_build / "step", 4, kit_lib)[INV]
-    indices = json.loads((mc_build / "nominal" / "indices.json").read_text())
-    points = pd.read_csv(mc_build / "nominal" / "points.csv", keep_default_na=False)
-    edges = {(row.arc, row.slew, row.load, row.edge): (row.delay, row.transition) for row in points.itertuples()}
-    parameters, _ = models.write_parameters(kit, mc_build / "step")
-    netlist, _ = models.write_text(mc_build / "step" / "inv_1.sp", models.shifted_netlist(
-        info.subckt, INV, models.shifted_wrappers(models.read_fet_models(kit))))
-    runs = sampling.statistical_runs(info, indices, "3x3")
-    drives = {arc.name: arcs.drive_ohms(*indices[arc.name]) for arc in info.arcs}
+    kit_lib = KitLiberty(kit, "tt_025C_1v80", [XNOR3])
+    thresholds = kit_lib.header.thresholds
+    info = cells.characterise_logic(kit, [XNOR3], "tt_025C_1v80", tmp_path / "logic", 4, kit_lib)[XNOR3]
+    info.arcs = [arc for arc in info.arcs if arc.name == STEP_ARC]
+    arc = info.arcs[0]
+    slews, loads = (sorted(float(value) for value in values)
+                    for values in kit_lib.indices(XNOR3, arc.output, arc.input))
+    entries = [(slews[-1], loads[-1]), (slews[-1], loads[0]), (slews[0], loads[len(loads) // 2])]
+    runs = [(arc, decks.Point(slew, load, edge)) for slew, load in entries for edge in ("rise", "fall")]
+    parameters, _ = models.write_parameters(kit, tmp_path)
+    netlist, _ = models.write_text(tmp_path / "xnor3_1.sp", models.shifted_netlist(
+        info.subckt, XNOR3, models.shifted_wrappers(models.read_fet_models(kit))))
+    drives = {arc.name: arcs.drive_ohms(slews, loads)}
+    common = (info, runs, parameters.resolve(), netlist.resolve(), corner, thresholds, drives)
+
+    # the run without mismatch places each stop time
+    finest = sampling.STEPS.finer(4)
+    reference = sampling.sample_deck(*common, 11, 0, "reference", steps=finest)
+    rows = runner.run_decks([reference], tmp_path / "reference", sampling.parse_sample, workers=1)[reference.name]
+    edges = {(row["arc"], row["slew"], row["load"], row["edge"]): (row["delay"], row["transition"]) for row in rows}
+
     frames = {}
-    for steps, with_edges in ((decks.STEPS_PER_RUN, False), (sampling.STEPS_PER_RUN, True)):
-        deck_list = []
-        for number in range(30):
-            deck = sampling.sample_deck(info, runs, parameters.resolve(), netlist.resolve(), corner,
-                                  kit_lib.header.thresholds, drives, 11 + number, 1, f"s{number}_{steps}",
-                                  steps_per_run=steps, edges=edges if with_edges else None)
-            deck.sample = number
-            deck_list.append(deck)
-        results = runner.run_decks(deck_list, mc_build / "step" / f"runs_{steps}", sampling.parse_sample, workers=4)
-        frames[steps] = stats.node_statistics(pd.DataFrame(
-            [{"sample": deck.sample, **row} for deck in deck_list for row in results[deck.name]])
-        ).set_index(["table", "slew", "load"])["sigma"]
-    change = 100 * (frames[sampling.STEPS_PER_RUN] / frames[decks.STEPS_PER_RUN] - 1)
-    print(f"worst change of sigma at a {sampling.STEPS_PER_RUN}th of the run: {change.abs().max():.2f} % at "
-          f"{change.abs().idxmax()}")
-    assert change.abs().max() <= 2.0
+    for name, steps in (("chosen", sampling.STEPS), ("finer", finest)):
+        deck_list = [sampling.sample_deck(*common, 11 + number, 1, f"{name}{number}", edges=edges, steps=steps)
+                     for number in range(20)]
+        results = runner.run_decks(deck_list, tmp_path / name, sampling.parse_sample, workers=4)
+        frames[name] = pd.DataFrame([{"sample": number, **row} for number, deck in enumerate(deck_list)
+                                     for row in results[deck.name]])
+    comparison = sampling.step_comparison(frames["chosen"], frames["finer"])
+    print(comparison[["slew", "load", "edge", "column", "mean_share", "sigma_change"]].to_string())
+    worst_mean, worst_sigma = sampling.worst_step_rows(comparison)
+    print(f"worst mean share {worst_mean['mean_share']:.2f}, worst sigma change "
+          f"{worst_sigma['sigma_change'] * 100:+.2f} %")
+    assert comparison["holds"].all()
