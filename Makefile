@@ -3,6 +3,7 @@ PYTHON ?= python3
 VENV := .venv
 LIB := tt_025C_1v80
 WORKERS ?= $(shell nproc)
+TEST_WORKERS ?= $(shell nproc)
 
 .PHONY: nominal test signoff clean
 
@@ -16,7 +17,7 @@ nominal: $(VENV)/installed
 	$(VENV)/bin/observedsigma nominal --cells cells/core.txt --lib $(LIB) --workers $(WORKERS)
 
 test: $(VENV)/installed
-	$(VENV)/bin/python -m pytest -q
+	$(VENV)/bin/python -m pytest -q -n $(TEST_WORKERS) --dist loadscope
 
 signoff: nominal
 	signoff run signoff/observedsigma.toml

@@ -49,7 +49,7 @@ def measure_lines(arc, vdd, thresholds):
     return lines
 
 
-def arc_deck(info, arc, points, models_path, netlist_path, corner, thresholds, drive, step_scale=1.0,
+def arc_deck(info, arc, points, models_path, netlist_path, corner, thresholds, drive, steps=decks.ARC_STEPS,
              with_measure=False):
     vdd = corner.voltage
     source = f"v{arc.input.lower()}"
@@ -57,18 +57,19 @@ def arc_deck(info, arc, points, models_path, netlist_path, corner, thresholds, d
     inputs = []
     for pin in info.inputs:
         if pin == arc.input:
-            ramp = decks.ramp_source(points[0].edge, vdd, points[0].slew, thresholds)
+            ramp = decks.ramp_source(points[0].edge, vdd, points[0].slew, thresholds, steps.ramp_segments)
             inputs.append(f"V{pin} {pin} 0 PWL({ramp})")
         else:
             inputs.append(f"V{pin} {pin} 0 {vdd if side[pin] else 0.0:g}")
     saves = [f"v({arc.input})", f"v({arc.output})", f"i(v{arc.input})"]
     after_each = measure_lines(arc, vdd, thresholds) if with_measure else None
-    runs = decks.transient_runs(source, points, vdd, saves, drive, thresholds, step_scale, after_each)
+    runs = decks.transient_runs(source, points, vdd, saves, drive, thresholds, steps, after_each)
     text = decks.render(
         "arc.sp",
         title=f"{arc.name} {corner.name}",
         models=models_path, netlist=netlist_path, mismatch=0, seed=1,
         temperature=f"{corner.temperature:g}", reltol="1e-3",
+        chgtol=f"{steps.chgtol:g}", trtol=f"{steps.trtol:g}",
         supplies=decks.supply_lines(info.supplies, vdd),
         inputs="\n".join(inputs), output=arc.output, load0=f"{points[0].load:g}",
         ports=" ".join(info.ports), cell=info.name, runs=runs,

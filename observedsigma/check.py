@@ -233,7 +233,19 @@ def run_or_reuse(folder, fields, outputs, deck_list, run, log):
     for frame, name in zip(frames, outputs):
         frame.to_csv(folder / name, index=False)
     stage.write_manifest(folder / "manifest.json", fields)
-    return frames, sum(len(getattr(deck, "runs", None) or deck.points) for deck in deck_list)
+    return frames, deck_transients(deck_list)
+
+
+def deck_transients(deck_list):
+    """Transients that a deck list runs: its tran lines, which must match each deck's runs or points."""
+    total = 0
+    for deck in deck_list:
+        written = sum(1 for line in deck.text.splitlines() if line.split()[:1] == ["tran"])
+        listed = len(deck.runs) if getattr(deck, "runs", None) else len(getattr(deck, "points", None) or [])
+        if written != listed:
+            raise StageError(f"{deck.name} runs {written} transients but lists {listed}")
+        total += written
+    return total
 
 
 def read_node_samples(mc_dir, levels_list, record):
@@ -469,6 +481,20 @@ def mark_left_out(sigma, change, left_out):
     return sigma, change, rows
 
 
+def gate_arc_counts(sigma, change):
+    """Arcs that each statistical gate judged and arcs left out of it, from the marked frames."""
+    counts = {}
+    for gate, frame, column in (("sigma", sigma, "sigma_gated"), ("mean", sigma, "mean_gated"),
+                                ("change", change, "change_gated")):
+        if column not in frame:
+            raise StageError(f"the {gate} comparison has not been marked for left-out arcs")
+        judged = frame.groupby("arc")[column].all()
+        if (frame.groupby("arc")[column].any() != judged).any():
+            raise StageError(f"an arc of the {gate} comparison is judged at some entries and not at others")
+        counts[gate] = (int(judged.sum()), int((~judged).sum()))
+    return counts
+
+
 def passed_left_out(rows, tag):
     """One line a left-out arc and gate that this run meets, whose row must go."""
     return [f"left-out: {row['arc']} meets its {row['gate']} gate at {tag}, so its left-out row must go"
@@ -555,6 +581,7 @@ def source_commit():
 def write_report(report_dir, tag, summary, direct, sigma, change, classes, fixed):
     report_dir.mkdir(parents=True, exist_ok=True)
     path = report_dir / f"check_{tag}.md"
+    arc_counts = gate_arc_counts(sigma, change)
     plot = report_dir / f"check_{tag}_sigma.png"
     # the left-out arcs stand in their own section, out of the figures of the gated arcs
     left_out_rows = summary.get("left_out") or []
@@ -617,12 +644,16 @@ def write_report(report_dir, tag, summary, direct, sigma, change, classes, fixed
     fixed_rows = [[row.node, row.entries, f"{row.median_pct:.2f}", f"{row.largest_pct:.2f}", row.largest_entry]
                   for row in fixed.itertuples()]
     misses = summary["misses"]
-    verdict = "every entry lies within its bound" if not any(misses.values()) else \
-        f"misses: direct {misses['direct']}, sigma {misses['sigma']}, mean {misses['mean']}, change {misses['change']}"
+    judged = "; ".join(f"the {gate} gate judged {count} arc{'s' if count != 1 else ''} and left out {out}"
+                       for gate, (count, out) in arc_counts.items())
+    verdict = (f"{judged}. Among the judged arcs, every entry lies within its bound" if not any(misses.values())
+               else f"{judged}. Misses among the judged arcs: direct {misses['direct']}, sigma {misses['sigma']}, "
+                    f"mean {misses['mean']}, change {misses['change']}")
+    verdict = verdict[0].upper() + verdict[1:]
 
     text = f"""# Check at {tag}
 
-Made at commit {source_commit()} by `observedsigma check --at dl={summary['point'][0]:g},dw={summary['point'][1]:g} --samples {summary['samples']} --seed {summary['seed']}{' --leave-out ' + summary['left_out_list'] if summary.get('left_out_list') else ''}` on the library `{Path(summary['library']).name}`, for {', '.join(_short(cell) for cell in summary['cells'])}, with {sum(summary['transients'].values())} transients run by this command ({summary['core_seconds']} core-s; runs found finished in `build/check` are reused and count zero). The point lies between the nodes {', '.join(f'{node} (weight {weight:.2f})' for node, weight in summary['weights'].items())}, which the fit used, and the check's own runs are new. Result: {verdict}.
+Made at commit {source_commit()} by `observedsigma check --at dl={summary['point'][0]:g},dw={summary['point'][1]:g} --samples {summary['samples']} --seed {summary['seed']}{' --leave-out ' + summary['left_out_list'] if summary.get('left_out_list') else ''}` on the library `{Path(summary['library']).name}`, for {', '.join(_short(cell) for cell in summary['cells'])}, with {sum(summary['transients'].values())} transients run by this command ({summary['core_seconds']} core-s; runs found finished in `build/check` are reused and count zero). The point lies between the nodes {', '.join(f'{node} (weight {weight:.2f})' for node, weight in summary['weights'].items())}, which the fit used, and the check's own runs are new.\n\n{verdict}.
 
 ## Delay, transition and capacitance against direct runs
 

@@ -1,12 +1,11 @@
 # SPICE deck rendering
-from dataclasses import dataclass, field
+from dataclasses import asdict, dataclass, field, replace
 from pathlib import Path
 from string import Template
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 SUPPLY_LEVELS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "gnd", "VNB": "gnd"}
 EDGE_START_S = 50e-12
-STEPS_PER_RUN = 500
 RAMP_SEGMENTS = 10
 
 
@@ -20,6 +19,38 @@ class Deck:
     text: str
     raw: str = "out.raw"
     meta: dict = field(default_factory=dict)
+
+
+# ngspice's truncation control places the steps, with tolerances far below its defaults:
+# at the default chgtol of 1e-14 C the charge of an inner node of a few femtofarads is
+# never held, so a step that the output edge allows can skip an inner edge. The largest
+# step is then only a backstop, and a ramp has no inner vertices, because each vertex is
+# a breakpoint that cuts the step. Both hold against a step four times finer
+# (tests/test_nominal.py, reports/mc_step.md).
+@dataclass(frozen=True)
+class Steps:
+    """Largest step as a share of the run and of the output transition, and truncation tolerances."""
+    per_run: float
+    per_edge: float | None = None
+    chgtol: float = 1e-17
+    trtol: float = 0.05
+    ramp_segments: int = 1
+
+    def finer(self, factor):
+        """The same settings with steps factor times shorter.
+
+        The trapezoidal rule picks a step in proportion to the square root of the
+        truncation tolerance, so the tolerances shrink by the square of the factor.
+        """
+        return replace(self, per_run=self.per_run * factor,
+                       per_edge=None if self.per_edge is None else self.per_edge * factor,
+                       chgtol=self.chgtol / factor ** 2, trtol=self.trtol / factor ** 2)
+
+    def fields(self):
+        return asdict(self)
+
+
+ARC_STEPS = Steps(per_run=50)
 
 
 @dataclass(frozen=True)
@@ -54,18 +85,11 @@ def edge_window(point, thresholds):
     return EDGE_START_S, EDGE_START_S + thresholds.ramp_time(point.slew, point.edge)
 
 
-def time_settings(point, drive_ohms, thresholds):
-    """Largest step and stop time of one transient.
-
-    The stop time leaves ten time constants of the drive after the ramp, plus the
-    cell's own delay, and the step is a fixed share of the run. ngspice's own error
-    control refines the step through the edges, and the breakpoints of the
-    piecewise-linear source resolve the ramp.
-    """
+def stop_time(point, drive_ohms, thresholds):
+    """Stop time of one transient: ten time constants of the drive after the ramp, plus the cell's own delay."""
     _, ramp_end = edge_window(point, thresholds)
     time_constant = max(5e-12, drive_ohms * point.load)
-    stop = ramp_end + 0.5e-9 + 10 * time_constant
-    return stop / STEPS_PER_RUN, stop
+    return ramp_end + 0.5e-9 + 10 * time_constant
 
 
 def ramp_source(edge, vdd, slew, thresholds, segments=RAMP_SEGMENTS):
@@ -79,14 +103,14 @@ def ramp_source(edge, vdd, slew, thresholds, segments=RAMP_SEGMENTS):
     return " ".join(f"{time:.10g} {volts:.10g}" for time, volts in pairs)
 
 
-def transient_runs(source, points, vdd, saves, drive_ohms, thresholds, step_scale=1.0, after_each=None):
+def transient_runs(source, points, vdd, saves, drive_ohms, thresholds, steps=ARC_STEPS, after_each=None):
     """Control lines of one transient a point; after_each(index, point) adds lines after each."""
     lines = []
     for index, point in enumerate(points):
-        step, stop = time_settings(point, drive_ohms, thresholds)
-        step *= step_scale
+        stop = stop_time(point, drive_ohms, thresholds)
+        step = stop / steps.per_run
         lines += [
-            f"alter @{source}[pwl] = [ {ramp_source(point.edge, vdd, point.slew, thresholds)} ]",
+            f"alter @{source}[pwl] = [ {ramp_source(point.edge, vdd, point.slew, thresholds, steps.ramp_segments)} ]",
             f"alter @cload[capacitance] = {point.load:.10g}",
             f"tran {step:g} {stop:g} 0 {step:g}",
         ]

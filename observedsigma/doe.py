@@ -18,7 +18,7 @@ from .stage import StageError
 # DoE decks keep the nominal stage's largest step. A 200th and a 100th of the run both
 # put a transition of the fixed arc list more than a quarter of the arc bound from the
 # nominal step (reports/doe_step.md), and tests/test_doe.py holds the step chosen here.
-STEPS_PER_RUN = decks.STEPS_PER_RUN
+STEPS = decks.ARC_STEPS
 SWEEP_BIASES = (("saturation", 1.0, 1.0), ("linear", 1.0, 0.05))
 NUMBER_MODULES = ("arcs", "cells", "decks", "doe", "kit", "measure", "models", "rawfile")
 NODE_OUTPUTS = ("points.csv", "capacitance.csv")
@@ -191,8 +191,7 @@ def node_fields(node, dl_step, dw_step, cells, lib_name, deck_list, files, thres
     fields.update({
         "node": [node.dl, node.dw],
         "shift": list(node.shift(dl_step, dw_step)),
-        "steps": {"dl": dl_step, "dw": dw_step, "steps_per_run": STEPS_PER_RUN,
-                  "ramp_segments": decks.RAMP_SEGMENTS, "edge_start_s": decks.EDGE_START_S,
+        "steps": {"dl": dl_step, "dw": dw_step, **STEPS.fields(), "edge_start_s": decks.EDGE_START_S,
                   "edge_per_rc": arcs.EDGE_PER_RC, "points_per_deck": arcs.POINTS_PER_DECK},
         "indices": stage.digest(json.dumps(nominal_indices, sort_keys=True)),
     })
@@ -201,7 +200,6 @@ def node_fields(node, dl_step, dw_step, cells, lib_name, deck_list, files, thres
 
 def node_decks(node, infos, indices, parameters, netlists, corner, thresholds):
     deck_list = []
-    step_scale = decks.STEPS_PER_RUN / STEPS_PER_RUN
     for info in infos.values():
         for arc in info.arcs:
             slews, loads = indices[arc.name]
@@ -211,7 +209,7 @@ def node_decks(node, infos, indices, parameters, netlists, corner, thresholds):
                 for part, start in enumerate(range(0, len(points), arcs.POINTS_PER_DECK)):
                     deck = arcs.arc_deck(info, arc, points[start:start + arcs.POINTS_PER_DECK], parameters,
                                          netlists[info.name], corner, thresholds, arcs.drive_ohms(slews, loads),
-                                         step_scale=step_scale)
+                                         steps=STEPS)
                     deck.name = f"{node.name}__{arc.name}__{edge}_{part}"
                     deck_list.append(deck)
     return deck_list
@@ -334,7 +332,7 @@ def run_stage(dl="10%", dw="10%", grid="3x3", dl_levels=None, cells_path=None, b
     command += f" --cells {cells_path}" if cells_path is not None else ""
     summary = {
         "command": command, "dl_step": dl_step, "dw_step": dw_step, "levels": {"dl": levels[0], "dw": levels[1]},
-        "cells": cells, "lib": lib_name, "steps_per_run": STEPS_PER_RUN,
+        "cells": cells, "lib": lib_name, "steps": STEPS.fields(),
         "nodes": [node.name for node in valid], "refused": refused,
         "transients": transients, "core_seconds": round(core_seconds, 1),
         "seconds": round(time.time() - started, 1),

@@ -209,8 +209,7 @@ def manifest_fields(cells, lib_name, infos, kit_lib, models_path, netlists, corn
                               stage.file_digests([models_path, *netlists.values()]), NUMBER_MODULES, thresholds)
     fields.update({
         "bounds": {"arc_error_pct": ARC_ERROR_PCT, "arc_error_s": ARC_ERROR_S},
-        "steps": {"steps_per_run": decks.STEPS_PER_RUN, "ramp_segments": decks.RAMP_SEGMENTS,
-                  "edge_start_s": decks.EDGE_START_S, "edge_per_rc": arcs.EDGE_PER_RC,
+        "steps": {**decks.ARC_STEPS.fields(), "edge_start_s": decks.EDGE_START_S, "edge_per_rc": arcs.EDGE_PER_RC,
                   "points_per_deck": arcs.POINTS_PER_DECK},
         "refine_rounds": REFINE_ROUNDS,
     })

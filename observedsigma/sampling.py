@@ -1,5 +1,5 @@
 # Monte Carlo sample decks
-from dataclasses import asdict, dataclass, field, replace
+from dataclasses import dataclass, field
 
 import pandas as pd
 
@@ -7,35 +7,8 @@ from . import arcs, decks, measure, rawfile, runner, stats
 from .cells import CellArc
 from .stage import StageError
 
-# Monte Carlo decks let ngspice's truncation control place the steps, with tolerances far
-# below its defaults: at the default chgtol of 1e-14 C the charge of an inner node of a
-# few femtofarads is never held, so a step that the output edge allows can skip an inner
-# edge. The largest step is then only a backstop, and the ramp has no inner vertices,
-# because each vertex is a breakpoint that cuts the step. reports/mc_step.md measures the
-# choice against a step four times finer.
-@dataclass(frozen=True)
-class Steps:
-    """Largest step as a share of the run and of the output transition, and truncation tolerances."""
-    per_run: float = 25
-    per_edge: float = 1
-    chgtol: float = 1e-17
-    trtol: float = 0.05
-    ramp_segments: int = 1
-
-    def finer(self, factor):
-        """The same settings with steps factor times shorter.
-
-        The trapezoidal rule picks a step in proportion to the square root of the
-        truncation tolerance, so the tolerances shrink by the square of the factor.
-        """
-        return replace(self, per_run=self.per_run * factor, per_edge=self.per_edge * factor,
-                       chgtol=self.chgtol / factor ** 2, trtol=self.trtol / factor ** 2)
-
-    def fields(self):
-        return asdict(self)
-
-
-STEPS = Steps()
+# Monte Carlo decks also hold the largest step to the output transition without mismatch
+STEPS = decks.Steps(per_run=25, per_edge=1)
 
 # a run lasts until the output edge could be over at one and a half times the delay
 # without mismatch, plus four of its transitions and 0.1 ns
@@ -86,7 +59,7 @@ def sample_deck(info, runs, parameters, netlist, corner, thresholds, drives, see
         for output in info.outputs:
             lines.append(f"alter @cload_{output.lower()}[capacitance] = "
                          f"{point.load if output == arc.output else 0.0:.10g}")
-        _, stop = decks.time_settings(point, drives[arc.name], thresholds)
+        stop = decks.stop_time(point, drives[arc.name], thresholds)
         step = stop / steps.per_run
         if edges is not None:
             delay, transition = edges[(arc.name, point.slew, point.load, point.edge)]

@@ -1,24 +1,47 @@
-# DoE time step study
+# Time step study of the nominal and DoE decks
+import os
+import re
 import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
-from observedsigma import arcs, cells, decks, models, nominal, runner
+import numpy as np
+import pandas as pd
+
+from observedsigma import arcs, cells, decks, models, runner
 from observedsigma.kit import Corner, Kit, KitLiberty
 
 LIB = "tt_025C_1v80"
 FIXED_ARCS = {"sky130_fd_sc_hd__clkbuf_8": "A", "sky130_fd_sc_hd__a2111oi_1": "D1",
               "sky130_fd_sc_hd__o22ai_4": "A1", "sky130_fd_sc_hd__xnor3_1": "A", "sky130_fd_sc_hd__inv_1": "A"}
-NODE = (0.1, -0.1)
-CANDIDATES = (200, 100)
-WORKERS = 6
+NODES = {"zero shift": (0.0, 0.0), "dl = +10 %, dw = -10 %": (0.1, -0.1)}
+FACTOR = 4
+RELATIVE, FLOOR_S = 0.005, 0.1e-12
+CANDIDATES = {
+    "earlier deck": decks.Steps(per_run=500, chgtol=1e-14, trtol=7, ramp_segments=10),
+    "chosen": decks.ARC_STEPS,
+}
+WORKERS = int(os.environ.get("WORKERS", os.cpu_count() or 2))
 REPORT = Path(__file__).resolve().with_suffix(".md")
 COMMAND = "python reports/doe_step.py"
 
 
-def quarter_bound(value):
-    return max(nominal.ARC_ERROR_PCT / 100 * abs(value), nominal.ARC_ERROR_S) / 4
+def short(cell):
+    return cell.removeprefix("sky130_fd_sc_hd__")
+
+
+def parse(raw_path, deck):
+    rows = arcs.parse_arc(raw_path, deck)
+    log = (Path(raw_path).parent / "deck.log").read_text(errors="replace")
+    counted = {}
+    for name, label in (("analysis", r"Total analysis time \(seconds\)"), ("points", r"Transient timepoints"),
+                        ("iterations", r"Transient iterations")):
+        values = re.findall(rf"^{label}\s*=\s*(\S+)", log, re.M)
+        if not values:
+            raise RuntimeError(f"the ngspice log has no line '{label}'")
+        counted[name] = float(values[-1])
+    return rows, counted
 
 
 def main():
@@ -26,69 +49,95 @@ def main():
     corner = Corner.from_lib_name(LIB)
     kit_lib = KitLiberty(kit, LIB, list(FIXED_ARCS))
     thresholds = kit_lib.header.thresholds
+    frames, costs = {}, []
     with tempfile.TemporaryDirectory(prefix="doe_step_") as scratch:
         folder = Path(scratch)
         infos = cells.characterise_logic(kit, list(FIXED_ARCS), LIB, folder, WORKERS, kit_lib)
         parameters, _ = models.write_parameters(kit, folder)
-        wrappers = models.shifted_wrappers(models.read_fet_models(kit), *NODE)
+        fets = models.read_fet_models(kit)
 
-        # one deck an arc, edge and step, at the first, middle and last slew and load
+        # one deck an arc, edge, node and step, at the first, middle and last slew and load
         deck_list = []
-        for cell, pin in FIXED_ARCS.items():
-            info = infos[cell]
-            netlist, _ = models.write_text(folder / f"{cell}.sp", models.shifted_netlist(info.subckt, cell, wrappers))
-            arc = next(arc for arc in info.arcs if arc.input == pin)
-            slews, loads = kit_lib.indices(cell, arc.output, pin)
-            wanted = [(float(slew), float(load)) for slew in slews[[0, 3, -1]] for load in loads[[0, 3, -1]]]
-            for steps in (decks.STEPS_PER_RUN, *CANDIDATES):
-                for edge in ("rise", "fall"):
-                    points = [decks.Point(slew, load, edge) for slew, load in wanted]
-                    deck = arcs.arc_deck(info, arc, points, parameters, netlist.resolve(), corner, thresholds,
-                                         arcs.drive_ohms(slews, loads), step_scale=decks.STEPS_PER_RUN / steps)
-                    deck.name = f"{arc.name}__{edge}__{steps}"
-                    deck_list.append(deck)
-        print(f"doe step: {len(deck_list)} decks")
-        results = runner.run_decks(deck_list, folder / "runs", arcs.parse_arc, workers=WORKERS)
-
-    # worst entry of each candidate, as a share of a quarter of the arc bound
-    worst = {}
+        for node, shift in NODES.items():
+            wrappers = models.shifted_wrappers(fets, *shift)
+            for cell, pin in FIXED_ARCS.items():
+                info = infos[cell]
+                netlist, _ = models.write_text(folder / f"{cell}_{shift[0]:g}_{shift[1]:g}.sp",
+                                               models.shifted_netlist(info.subckt, cell, wrappers))
+                arc = next(arc for arc in info.arcs if arc.input == pin)
+                slews, loads = kit_lib.indices(cell, arc.output, pin)
+                wanted = [(float(slew), float(load)) for slew in slews[[0, 3, -1]] for load in loads[[0, 3, -1]]]
+                for label, steps in CANDIDATES.items():
+                    for kind, settings in (("candidate", steps), ("finer", steps.finer(FACTOR))):
+                        for edge in ("rise", "fall"):
+                            points = [decks.Point(slew, load, edge) for slew, load in wanted]
+                            deck = arcs.arc_deck(info, arc, points, parameters, netlist.resolve(), corner, thresholds,
+                                                 arcs.drive_ohms(slews, loads), steps=settings)
+                            deck.text = deck.text.replace("\n.endc", "\nrusage all\n.endc")
+                            deck.name = f"{len(deck_list)}"
+                            deck.meta = {"node": node, "label": label, "kind": kind}
+                            deck_list.append(deck)
+        print(f"doe step: {len(deck_list)} decks", flush=True)
+        results = runner.run_decks(deck_list, folder / "runs", parse, workers=WORKERS)
+    rows = []
     for deck in deck_list:
-        steps = int(deck.name.rsplit("__", 1)[1])
-        if steps == decks.STEPS_PER_RUN:
-            continue
-        reference = results[deck.name.rsplit("__", 1)[0] + f"__{decks.STEPS_PER_RUN}"]
-        for coarse, fine in zip(results[deck.name], reference):
-            for column in ("delay", "transition"):
-                share = abs(coarse[column] - fine[column]) / quarter_bound(fine[column])
-                if share > worst.get(steps, (0.0,))[0]:
-                    worst[steps] = (share, deck.arc.name, column, coarse["slew"], coarse["load"], coarse["edge"],
-                                    coarse[column] - fine[column])
+        measured, counted = results[deck.name]
+        costs.append({**deck.meta, "transients": len(deck.points), **counted})
+        for point, row in zip(deck.points, measured):
+            rows.append({**deck.meta, "arc": deck.arc.name, "slew": point.slew, "load": point.load, "edge": point.edge,
+                         "delay": row["delay"], "transition": row["transition"]})
+    frame = pd.DataFrame(rows)
+    costs = pd.DataFrame(costs).groupby(["node", "label", "kind"], sort=False).sum(numeric_only=True)
+    lines = report(frame, costs)
+    REPORT.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return 0
+
+
+def report(frame, costs):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    keys = ["node", "label", "arc", "slew", "load", "edge"]
+    merged = frame[frame["kind"] == "candidate"].merge(frame[frame["kind"] == "finer"], on=keys,
+                                                      suffixes=("", "_finer"))
     lines = [
         f"Generated by `{COMMAND}` at commit {commit or 'unknown'}.",
         "",
-        "# Time step of the DoE decks",
+        "# Time step of the nominal and DoE decks",
         "",
-        f"The fixed arcs ({', '.join(name.removeprefix('sky130_fd_sc_hd__') for name in FIXED_ARCS)}) ran on "
-        f"netlists shifted by dl = {NODE[0]:+.0%} and dw = {NODE[1]:+.0%}, at the first, middle and last slew "
-        f"and load index of the kit and both input edges, with the largest step at a {decks.STEPS_PER_RUN}th of "
-        f"the run (the nominal stage's) and at each coarser candidate. A candidate holds when every delay and "
-        f"transition lies within a quarter of the arc bound (5 % or 2 ps) of the nominal step's.",
+        f"The fixed arcs ({', '.join(short(cell) + ' ' + pin for cell, pin in FIXED_ARCS.items())}) "
+        f"ran without mismatch at the first, middle and last slew and load index of the kit and both input edges, "
+        f"with zero shift and on netlists shifted by dl = +10 % and dw = -10 %, at each candidate step and again "
+        f"with every step {FACTOR} times shorter (the largest step divided by {FACTOR}, the truncation tolerances by "
+        f"{FACTOR ** 2}). A step holds when every delay and transition lies within {RELATIVE * 100:g} % or "
+        f"{FLOOR_S * 1e12:g} ps of the finer run, whichever is larger. Cost is ngspice's own analysis time "
+        f"(`rusage all`), in core-seconds.",
         "",
-        "| largest step | worst share of a quarter bound | where | difference (ps) | holds |",
-        "|---|---|---|---|---|",
+        "| candidate | node | largest step | trtol | chgtol (C) | ramp vertices | worst share | where | "
+        "points a transient | core-s a transient | against the earlier deck | holds |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
-    for steps in CANDIDATES:
-        share, arc, column, slew, load, edge, difference = worst[steps]
-        lines.append(f"| a {steps}th of the run | {share:.2f} | {arc} {column}, {edge} input, {slew * 1e12:.4g} ps, "
-                     f"{load * 1e15:.4g} fF | {difference * 1e12:+.3f} | {'yes' if share <= 1 else 'no'} |")
-    held = [steps for steps in CANDIDATES if worst[steps][0] <= 1]
-    choice = min(held) if held else decks.STEPS_PER_RUN
-    lines += ["", f"The DoE decks take a {choice}th of the run, the coarsest step that holds"
-              + (", which is the nominal stage's own step." if choice == decks.STEPS_PER_RUN else "."), ""]
-    REPORT.write_text("\n".join(lines))
-    print("\n".join(lines))
-    return 0
+    for (node, label), group in merged.groupby(["node", "label"], sort=False):
+        steps = CANDIDATES[label]
+        shares = {}
+        for column in ("delay", "transition"):
+            bound = np.maximum(RELATIVE * group[f"{column}_finer"].abs(), FLOOR_S)
+            shares[column] = (group[column] - group[f"{column}_finer"]).abs() / bound
+        worst_column = max(shares, key=lambda column: shares[column].max())
+        worst = group.loc[shares[worst_column].idxmax()]
+        where = (f"{worst['arc'].split('__', 1)[0]} {worst_column}, {worst['edge']} input, "
+                 f"{worst['slew'] * 1e12:.4g} ps, {worst['load'] * 1e15:.4g} fF "
+                 f"({(worst[worst_column] - worst[f'{worst_column}_finer']) * 1e12:+.3f} ps)")
+        cost = costs.loc[(node, label, "candidate")]
+        earlier = costs.loc[(node, "earlier deck", "candidate")]
+        holds = all(share.max() <= 1 for share in shares.values())
+        lines.append(f"| {label} | {node} | run/{steps.per_run:g} | {steps.trtol:g} | {steps.chgtol:g} | "
+                     f"{steps.ramp_segments + 1} | {shares[worst_column].max():.2f} | {where} | "
+                     f"{cost['points'] / cost['transients']:.0f} | {cost['analysis'] / cost['transients']:.4f} | "
+                     f"{cost['analysis'] / earlier['analysis']:.2f} | {'yes' if holds else 'no'} |")
+    chosen_holds = all(row.endswith("| yes |") for row in lines if row.startswith("| chosen |"))
+    lines += ["", "The nominal and DoE decks take the chosen step, which holds at both nodes." if chosen_holds else
+              "The chosen step does not hold at every node, and the nominal and DoE decks must not take it.", ""]
+    return lines
 
 
 if __name__ == "__main__":

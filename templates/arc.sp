@@ -4,7 +4,7 @@
 .param MC_MM_SWITCH=$mismatch
 .option seed=$seed
 .temp $temperature
-.option reltol=$reltol
+.option reltol=$reltol chgtol=$chgtol trtol=$trtol
 
 * supplies
 $supplies

@@ -300,3 +300,53 @@ def test_left_out_arc_that_was_not_compared_fails():
     sigma, change, _ = two_arc_frames()
     with pytest.raises(StageError, match="not among the arcs that this check compares"):
         check.mark_left_out(sigma, change, {"inv_1__A__Y_nothing": {"sigma": "2 of its figure"}})
+
+
+def test_gate_arc_counts_name_judged_and_left_out_arcs():
+    sigma, change, other = two_arc_frames()
+    marked_sigma, marked_change, _ = check.mark_left_out(sigma, change, {other: {"sigma": "2 of its figure"},
+                                                                         ARC: {"change": "2 of its bound"}})
+    counts = check.gate_arc_counts(marked_sigma, marked_change)
+    print(counts)
+    assert counts == {"sigma": (1, 1), "mean": (2, 0), "change": (1, 1)}
+    with pytest.raises(StageError, match="has not been marked"):
+        check.gate_arc_counts(sigma, change)
+    split = pd.concat([marked_sigma, marked_sigma.iloc[:1].assign(slew=SLEWS[-1], mean_gated=False)],
+                      ignore_index=True)
+    with pytest.raises(StageError, match="judged at some entries and not at others"):
+        check.gate_arc_counts(split, marked_change)
+
+
+# Transients that a run reports
+
+def counted_decks():
+    from observedsigma import decks, sampling
+    from observedsigma.arcs import ArcDeck
+
+    point = decks.Point(1e-11, 5e-16, "rise")
+    sample = sampling.SampleDeck("sample", "* sample\n.control\ntran 1p 1n 0 1p\nwrite out.raw\ntran 1p 2n 0 1p\n"
+                                 "write out.raw\ntran 1p 3n 0 1p\n.endc\n", runs=[(None, point)] * 3)
+    arc = ArcDeck("arc", "* arc\n.control\ntran 1p 1n 0 1p\ntran 1p 1n 0 1p\n.endc\n", points=[point] * 2)
+    return sample, arc
+
+
+def test_reported_transients_are_the_decks_runs(tmp_path):
+    sample, arc = counted_decks()
+    assert check.deck_transients([sample]) == 3 and check.deck_transients([sample, arc]) == 5
+    fields = {"stage": "check test"}
+    frames, count = check.run_or_reuse(tmp_path / "run", fields, ("out.csv",), [sample, arc],
+                                       lambda: [pd.DataFrame({"value": [1]})], print)
+    assert count == 5
+    frames, count = check.run_or_reuse(tmp_path / "run", fields, ("out.csv",), [sample, arc],
+                                       lambda: pytest.fail("a finished run must be reused"), print)
+    assert count == 0 and frames[0]["value"].tolist() == [1]
+
+
+def test_deck_whose_runs_and_tran_lines_differ_fails():
+    sample, arc = counted_decks()
+    sample.runs = sample.runs[:2]
+    with pytest.raises(StageError, match="sample runs 3 transients but lists 2"):
+        check.deck_transients([sample])
+    arc.text = arc.text.replace("tran 1p 1n 0 1p\n", "", 1)
+    with pytest.raises(StageError, match="arc runs 1 transients but lists 2"):
+        check.deck_transients([arc])

@@ -196,7 +196,7 @@ def test_stage_needs_a_nominal_build(tmp_path):
 
 @pytest.fixture(scope="module")
 def step_runs(kit, tmp_path_factory):
-    """Fixed arcs at a shifted node, at the DoE step and at the nominal step."""
+    """Fixed arcs at a shifted node, at the DoE step and at four times finer."""
     folder = tmp_path_factory.mktemp("doe_step")
     corner = Corner.from_lib_name(LIB)
     kit_lib = KitLiberty(kit, LIB, list(STEP_ARCS))
@@ -211,11 +211,11 @@ def step_runs(kit, tmp_path_factory):
         arc = next(arc for arc in info.arcs if arc.input == pin)
         slews, loads = kit_lib.indices(cell, arc.output, pin)
         wanted = [(float(slew), float(load)) for slew in slews[[0, 3, -1]] for load in loads[[0, 3, -1]]]
-        for steps, tag in ((doe.STEPS_PER_RUN, "doe"), (decks.STEPS_PER_RUN, "nominal")):
+        for steps, tag in ((doe.STEPS, "doe"), (doe.STEPS.finer(4), "finer")):
             for edge in ("rise", "fall"):
                 points = [decks.Point(slew, load, edge) for slew, load in wanted]
                 deck = arcs.arc_deck(info, arc, points, parameters, netlist.resolve(), corner, thresholds,
-                                     arcs.drive_ohms(slews, loads), step_scale=decks.STEPS_PER_RUN / steps)
+                                     arcs.drive_ohms(slews, loads), steps=steps)
                 deck.name = f"{arc.name}__{edge}__{tag}"
                 deck_list.append(deck)
     print("running", len(deck_list), "decks at node dl = +10 %, dw = -10 %")
@@ -228,12 +228,16 @@ def test_doe_step_within_a_quarter_of_the_arc_bound(step_runs):
     for deck in deck_list:
         if not deck.name.endswith("__doe"):
             continue
-        for coarse, fine in zip(results[deck.name], results[deck.name.replace("__doe", "__nominal")]):
+        for coarse, fine in zip(results[deck.name], results[deck.name.replace("__doe", "__finer")]):
             for column in ("delay", "transition"):
                 allowed = max(QUARTER_PCT / 100 * abs(fine[column]), QUARTER_S)
                 worst = max(worst, abs(coarse[column] - fine[column]) / allowed)
                 assert abs(coarse[column] - fine[column]) <= allowed, (deck.name, column, coarse, fine)
-    print(f"worst DoE step ({doe.STEPS_PER_RUN} a run) against the nominal step: {worst:.3f} of a quarter bound")
+    print(f"worst DoE step against four times finer: {worst:.3f} of a quarter bound")
+
+
+def test_doe_takes_the_nominal_step():
+    assert doe.STEPS == decks.ARC_STEPS
 
 
 def test_quarter_bound_is_the_specification_limit():

@@ -86,11 +86,11 @@ def fixed_runs(setup):
         arc = next(arc for arc in info.arcs if arc.input == pin)
         slews, loads = setup["kit_lib"].indices(cell, arc.output, pin)
         wanted = [(float(slew), float(load)) for slew in slews[[0, 3, -1]] for load in loads[[0, 3, -1]]]
-        for scale, tag in ((1.0, "chosen"), (0.25, "fine")):
+        for steps, tag in ((decks.ARC_STEPS, "chosen"), (decks.ARC_STEPS.finer(4), "fine")):
             for edge in ("rise", "fall"):
                 points = [decks.Point(slew, load, edge) for slew, load in wanted]
                 deck = arcs.arc_deck(info, arc, points, setup["models"], setup["netlists"][cell], setup["corner"],
-                                     setup["thresholds"], arcs.drive_ohms(slews, loads), step_scale=scale,
+                                     setup["thresholds"], arcs.drive_ohms(slews, loads), steps=steps,
                                      with_measure=True)
                 deck.name = f"{arc.name}__{edge}__{tag}"
                 deck_list.append(deck)
@@ -100,24 +100,33 @@ def fixed_runs(setup):
 
 
 def test_crossings_agree_with_measure(fixed_runs):
-    """Delay at both steps and transition at the fine step, against ngspice's .measure.
+    """Delay and transition against ngspice's .measure at the fine step, and at the chosen step
+    wherever the two differ, the own crossing the closer of the two to the fine step's.
 
-    .measure interpolates linearly between samples. At the chosen step that puts its
-    transitions up to 0.44 ps from the own cubic crossings on the slowest edges, and
-    the own figure lies the closer of the two to the fine step's, so transitions are
-    compared where the samples are four times denser.
+    .measure interpolates linearly between samples. The chosen step leaves few samples on
+    a slow output edge, which puts .measure up to 0.4 ps from the own cubic crossings there,
+    so the two are held together where the samples are four times denser.
     """
     deck_list, results = fixed_runs
     worst = {"delay": 0.0, "transition": 0.0}
+    closer = 0
     for deck in deck_list:
+        if not deck.name.endswith("__chosen"):
+            continue
         rows, measured = results[deck.name]
-        columns = ("delay", "transition") if deck.name.endswith("__fine") else ("delay",)
-        for row, values in zip(rows, measured):
-            for column in columns:
+        fine_rows, fine_measured = results[deck.name.replace("__chosen", "__fine")]
+        for row, values, fine, fine_values in zip(rows, measured, fine_rows, fine_measured):
+            for column in ("delay", "transition"):
+                allowed = max(MEASURE_PCT / 100 * abs(fine_values[column]), MEASURE_S)
+                worst[column] = max(worst[column], abs(fine[column] - fine_values[column]) / allowed)
+                assert abs(fine[column] - fine_values[column]) <= allowed, (deck.name, column, fine, fine_values)
                 allowed = max(MEASURE_PCT / 100 * abs(values[column]), MEASURE_S)
-                worst[column] = max(worst[column], abs(row[column] - values[column]) / allowed)
-                assert abs(row[column] - values[column]) <= allowed, (deck.name, column, row, values)
-    print(f"worst own against .measure, as a share of the allowance: {worst}")
+                if abs(row[column] - values[column]) > allowed:
+                    closer += 1
+                    assert abs(row[column] - fine[column]) < abs(values[column] - fine[column]), \
+                        (deck.name, column, row, values, fine)
+    print(f"worst own against .measure at the fine step, as a share of the allowance: {worst}; "
+          f"{closer} entries at the chosen step differ by more, each with the own crossing the closer to the fine step")
 
 
 def test_input_charge_agrees_with_measure_integ(fixed_runs):

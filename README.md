@@ -24,7 +24,7 @@ On a fresh machine with the tools below, two commands do all the set-up.
 | command | what it does |
 |---|---|
 | `make nominal` | creates `.venv`, installs the package, and writes `build/lib/nominal/observedsigma__tt_025C_1v80.lib` from the cells in `cells/core.txt` |
-| `make test` | creates `.venv` if needed, installs the package with its test extra, and runs the tests (`pytest`) |
+| `make test` | creates `.venv` if needed, installs the package with its test extra, and runs the tests (`pytest`, on every core with `pytest-xdist`) |
 
 `make signoff` runs the nominal stage and then `signoff run signoff/observedsigma.toml`. CI runs `.ci/run`, which does all of this, runs the DoE on the CI sample (`doe --dl 10% --dw 10% --grid 3x3 --dl-levels 0,1,2 --cells cells/ci.txt`) and the Monte Carlo stage at the four nodes around the point dl = 0.4, dw = -0.7 (200 samples, seed 11, the 3 x 3 statistical grid), fits them, predicts a library with LVF and every arc at that point (`build/lvf/every_arc/`) and one with NLDM tables alone at dl = +1, dw = +1, runs the whole check at that point with the left-out arcs of `signoff/pending` measured but not gated, runs `signoff run signoff/predicted.toml` on the first, times the path sigma of the first and the paths of the second, maps the adder on both, writes the reports to `build/reports/`, prints the time of each step and prints `signoff/pending`.
 
@@ -65,7 +65,7 @@ Every number in the written library comes from these runs. The kit Liberty is re
 
 The device models come from a header that is generated in `build/models/` from the kit's `libs.tech/combined` files. It includes the kit's parameter and global files and holds only the two device wrappers that the cells use (`sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt`), so a deck loads in a fraction of a second instead of the 8 s of the kit's `.lib tt`. The tests hold the header to the kit's own `.lib tt` (drain currents at several biases, and one delay). `reports/deck_setup_time.md` gives the measured set-up times.
 
-A deck holds one arc and one input edge, and its `.control` block runs one transient per table point, changing the ramp and the load with `alter`. The input is a straight ramp whose 20 % to 80 % time equals the slew index (the kit's `slew_derate_from_library` is 1.0). It is written as a piecewise-linear source with a vertex every tenth of the swing, so that ngspice steps finely through a fast ramp. Each transient stops ten drive time constants after the ramp, plus 0.5 ns for the cell's own delay, and its largest step is a 500th of the run, within which ngspice's own error control sets the step. The drive is estimated from the kit's grid for the cell, because the kit sizes the largest load index to give about the largest slew index. The tests hold these settings to 0.5 % (or 0.1 ps) of a run with a four times finer step, on a fixed list of arcs.
+A deck holds one arc and one input edge, and its `.control` block runs one transient per table point, changing the ramp and the load with `alter`. The input is a straight ramp whose 20 % to 80 % time equals the slew index (the kit's `slew_derate_from_library` is 1.0), written as a piecewise-linear source with vertices at its two ends only. Each transient stops ten drive time constants after the ramp, plus 0.5 ns for the cell's own delay. The drive is estimated from the kit's grid for the cell, because the kit sizes the largest load index to give about the largest slew index. ngspice's own truncation control places the steps, with `chgtol=1e-17` and `trtol=0.05` in place of its defaults (1e-14 C and 7), and the largest step is a 50th of the run. At the default charge tolerance the charge of an inner node of a few femtofarads is never held, so a step that the output allows can skip an inner edge, and inner vertices on the ramp only cut the step at each breakpoint. The DoE decks take the same settings. `reports/doe_step.md` compares them with the earlier deck (a 500th of the run at the default tolerances, with a vertex every tenth of the swing), each against four times finer. The tests hold these settings to 0.5 % (or 0.1 ps) of a run with a four times finer step, on a fixed list of arcs. A step four times finer divides the largest step by 4 and the truncation tolerances by 16, because the trapezoidal rule takes a step in proportion to the square root of its tolerance.
 
 | measurement | definition |
 |---|---|
@@ -79,7 +79,7 @@ The window of the input charge runs from the start of the ramp until the input r
 
 Crossings are roots of a local cubic through the samples around each crossing, read from the binary raw file by the package's own reader. The raw file holds only the cell's input, output and input current, and is deleted once it is parsed. A missing vector, a garbled or short file, or a signal that never crosses fails that run, and the stage exits non-zero with the deck and log of each failed run under `build/nominal/runs/failed/`.
 
-The tests hold the reader's figures to ngspice's own `.measure` on a fixed list of arcs (clkbuf_8 A, a2111oi_1 D1, o22ai_4 A1 and inv_1 A, at three slews and three loads). Delays must agree within 0.2 % or 0.1 ps at the chosen step and at a four times finer one. Transitions are compared at the finer step, because `.measure` interpolates linearly between samples and at the chosen step lies up to 0.44 ps from the cubic crossings, which are the closer of the two to the finer step's figure. The input charge must agree with `.measure tran integ` over the same window within 1 % on inv_1 and clkbuf_8.
+The tests hold the reader's figures to ngspice's own `.measure` on a fixed list of arcs (clkbuf_8 A, a2111oi_1 D1, o22ai_4 A1 and inv_1 A, at three slews and three loads). Delays and transitions must agree within 0.2 % or 0.1 ps at a four times finer step. At the chosen step `.measure`, which interpolates linearly between samples, lies up to 0.4 ps from the cubic crossings on slow output edges, where the truncation control leaves few samples, and wherever the two differ by more than the allowance the cubic crossing must be the closer of the two to the finer step's figure. The input charge must agree with `.measure tran integ` over the same window within 1 % on inv_1 and clkbuf_8.
 
 ### Index refinement
 
@@ -155,7 +155,7 @@ The Monte Carlo stage samples the kit's mismatch at one node that the DoE charac
 
 Each run also runs every deck with mismatch off. A sample whose every delay and transition equals that reference within one part in a million did not get its mismatch, so the run fails and names each such sample. The first run of a build fixes the seed and the sample count, and a later run at any node with another seed or count is refused, because the nodes' paired comparison of sigma needs the same standard normals at every node. Under one seed two nodes draw the same normals: a device's threshold offset over its wrapper's sigma expression is equal at both, sample by sample.
 
-The decks take a largest step of a 25th of the run, but never more than a tenth of the output transition without mismatch, and each run ends once the latest output edge that mismatch could give is over (one and a half times the delay without mismatch, plus four transitions and 0.1 ns). A step tied to the run alone misses sigma at slow slew and light load by up to 391 % (`reports/mc_step.md`).
+The decks take the truncation tolerances of the nominal decks (`chgtol=1e-17`, `trtol=0.05`) and a straight ramp, with a largest step of a 25th of the run and never more than the output transition without mismatch. Each run ends once the latest output edge that mismatch could give is over (one and a half times the delay without mismatch, plus four transitions and 0.1 ns). A step is accepted only where, under the same seeds, the mean of every entry lies within 0.5 % or 0.1 ps and sigma within 0.5 % of sigma of a run four times finer, on every arc of xnor3_1 at the statistical grid and the check's point between its indices, at node_0_0 and node_+1_-1, with 20 samples. `reports/mc_step.md` holds that comparison, the cost of each candidate and the split of a transient's cost into a fixed part and a part per time point, and `tests/test_mc.py::test_chosen_step_holds_against_four_times_finer` holds the rule on three entries of one arc, the slowest slew with the heaviest load among them.
 
 ## The fit stage
 
