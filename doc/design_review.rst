@@ -452,9 +452,104 @@ later stages, and each stands on ``signoff/pending`` under the key given.
        step to a tenth of the output transition as well, which holds
        sigma within 2 % but costs about 0.04 to 0.06 core-seconds a
        transient against the planned 0.025.
-       ``tests/test_mc.py::test_chosen_step_holds_sigma_within_two_percent``
-       holds the chosen step on inv_1. Stands on ``signoff/pending`` as
-       ``review3:mc-step``.
+       Replaced by the step rule of finding 25: the Monte Carlo decks
+       now hold against a step four times finer, and
+       ``tests/test_mc.py::test_chosen_step_holds_against_four_times_finer``
+       holds the rule on three entries of xnor3_1. Stands on
+       ``signoff/pending`` as ``review3:mc-step`` where the rule misses.
+
+Review of the statistical stages as landed
+------------------------------------------
+
+The Monte Carlo, fit, predict and check stages were measured at the check
+point on CI's sample, and the revised plan was read against its budgets
+and limits. Rows 25 and 26 are covered by the Monte Carlo transient work,
+rows 27 to 29 by the later issues on the sigma spread and the six-cell run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 26 6 24 27
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 25
+     - The step rule and the cost target conflict.
+     - A straight line through the earlier step study's costs gave
+       0.024 core-s a transient fixed and 0.18 ms a time point, and a
+       probe of one sample deck 0.010 core-s and 0.15 ms, so a deck held
+       to 0.5 % of a finer step could not reach 0.025 core-s a transient.
+     - High
+     - Split the cost from ngspice's own statistics, cut the fixed part
+       and place the steps where the cell's nodes move.
+     - ``reports/mc_step.md`` (commit abe4798, 20 samples of every arc of
+       xnor3_1 at node_0_0 and node_+1_-1): the fixed part, measured
+       with every transient stopped after its operating point, is
+       0.0055 core-s a transient, and a time point costs 0.23 ms, so the
+       points set the cost. The earlier deck misses the step rule at 49
+       and 32 of 480 entries (sigma 6.4 % and delay 8.0 ps off at
+       1.5 ns, 155 fF). ngspice's truncation control with
+       ``chgtol=1e-17`` and ``trtol=0.05`` misses at 1 and 2 entries, by
+       up to 0.59 % against 0.5 % of sigma (``review3:mc-step``), and
+       takes 1.41 times the earlier deck's iterations. A straight ramp
+       at the default tolerances saves 13 % of the points and misses at
+       75 entries (same report). Two probes of this work, at ``trtol``
+       0.1 on 20 samples of node_0_0 and not committed, found no saving
+       in the other candidates: one transient for both input edges of an
+       entry took 220 points an edge against 223 and moved delays by up
+       to 0.65 ps against separate transients, because the first edge had
+       not settled, and a stop at 1.25 times the delay plus 1.5
+       transitions and 20 ps left two samples of 20 without an output
+       crossing. ``tests/test_mc.py::test_chosen_step_holds_against_four_times_finer``
+       holds the rule on three entries of xnor3_1 B to X.
+   * - 26
+     - CI's budget table still counts the 2 x 2 grid.
+     - CI runs 331,650 Monte Carlo transients on the 3 x 3 grid,
+       138 core-minutes at 0.025 core-s, about 121 minutes on two cores
+       with the other steps.
+     - High
+     - The budget is counts times measured costs. CI keeps every arc of
+       its sample, and the measured time stands on the list where it
+       misses.
+     - CI's own step times and core-seconds stand on ``signoff/pending``
+       as ``mission:budget``. The nominal and DoE decks now take half
+       the core-seconds of the earlier deck a transient
+       (``reports/doe_step.md``), and the tests run on every core.
+   * - 27
+     - Refusing a node for one cell stops every cell.
+     - ``fit`` requires every node to hold the same cells, so
+       node_+1_-1 without fa_1 refuses all six mission cells at the
+       check point, and fa_1 has five nodes for five terms.
+     - High
+     - Completeness, nodes and terms per cell, used by ``predict``,
+       ``check`` and the signoff cell list.
+     - Not built. Owed to the six-cell issue, and stands on
+       ``signoff/pending`` as ``doe:refused-nodes`` and
+       ``mission:six-cell-run``.
+   * - 28
+     - The study can tune to the check point.
+     - A candidate biased by 15 % holds every study entry against a
+       29.7 % figure, yet fails a check entry with probability 1.9 %,
+       69 % of builds over 60 between entries.
+     - High
+     - Score candidates by their pass probability under the check's own
+       noise, with study points fixed away from the check point before
+       any run.
+     - Not built. Owed to the issue on sigma between indices and nodes,
+       and stands on ``signoff/pending`` as ``mission:stat-grid-points``
+       and ``mission:change-gate``.
+   * - 29
+     - The mission run is undersized.
+     - 1.3 million transients at 0.056 to 0.065 core-s is 20 to 23
+       core-hours, plus 2.8 for the DoE.
+     - Medium
+     - Size the run from counts times measured costs, and run no Monte
+       Carlo for cells that no enclosing node set serves.
+     - Not built. Owed to the six-cell issue, and stands on
+       ``signoff/pending`` as ``mission:six-cell-run``.
 
 Findings of the fit, predict and check work
 -------------------------------------------

@@ -12,9 +12,9 @@ Extraction and Generation Technology Supporting DTCO* (Sections III and
 IV).
 
 ``doe``, ``mc``, ``fit``, ``predict`` and ``check`` are built, and the
-README describes them. ``check`` misses some of its statistical gates on
-CI's sample, so CI does not run it yet, and it stands on
-``signoff/pending`` with its measured misses. The command lines below are those that the
+README describes them. CI runs ``check`` on its sample, where every arc
+misses some statistical gate, and each such arc stands on
+``signoff/pending`` by name and gate with its measured misses. The command lines below are those that the
 stages will take. Each stage reads what the one before it left in
 ``build/`` and refuses to start when an input is missing or was made for
 other cells, another grid or another corner, naming the file. The CI time

@@ -66,7 +66,9 @@ def sample_deck(info, runs, parameters, netlist, corner, thresholds, drives, see
             start, end = decks.edge_window(point, thresholds)
             stop = min(stop, (start + end) / 2 + LATE_DELAY * max(delay, 0.0)
                        + LATE_EDGES * transition * thresholds.slew_derate + LATE_S)
-            step = min(stop / steps.per_run, transition / steps.per_edge)
+            step = stop / steps.per_run
+            if steps.per_edge is not None:
+                step = min(stop / steps.per_run, transition / steps.per_edge)
         lines += [f"tran {step:g} {stop:g} 0 {step:g}",
                   "write out.raw " + " ".join(f"v({pin})" for pin in info.inputs + info.outputs)]
     text = decks.render(

@@ -1,4 +1,4 @@
-/* The sky130_fd_sc_hd__inv_1 cell group of observedsigma__tt_025C_1v80__dl+0.4_dw-0.7.lib, written by observedsigma predict --at dl=0.4,dw=-0.7 at commit 7afb091 on a build of CI's sample made by CI's commands, and cut out by reports/predict_ci.py. It is the prediction with every arc, which the check judges; its arc misses the check and is left out of the library for use (signoff/pending) */
+/* The sky130_fd_sc_hd__inv_1 cell group of observedsigma__tt_025C_1v80__dl+0.4_dw-0.7.lib, written by observedsigma predict --at dl=0.4,dw=-0.7 at commit 0b5ce2b on a build of CI's sample made by CI's commands, and cut out by reports/predict_ci.py. It is the prediction with every arc, which the check judges; its arc misses the check and is left out of the library for use (signoff/pending) */
   cell ("sky130_fd_sc_hd__inv_1") {
     area : 3.7536;
     pg_pin ("VGND") {
@@ -23,9 +23,9 @@
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.001964986391;
-      rise_capacitance : 0.001964986391;
-      fall_capacitance : 0.001946792537;
+      capacitance : 0.001965325615;
+      rise_capacitance : 0.001965325615;
+      fall_capacitance : 0.00194723776;
     }
     pin ("Y") {
       direction : output;
@@ -45,17 +45,17 @@
             "0.0005, 0.000917585, 0.00133517, 0.00189271, 0.00245025, 0.00356533, 0.0050541525, 0.006542975, 0.00952062, 0.01747191, 0.0254232, 0.04665575, 0.0678883, 0.12458615, 0.181284" \
           );
           values ( \
-            "0.01808780825, 0.02201801809, 0.02580790605, 0.03072128444, 0.03552138304, 0.04491984138, 0.05724315846, 0.06943826338, 0.09365080466, 0.1579094924, 0.221998831, 0.3929489155, 0.5638233247, 1.020044935, 1.476238128", \
-            "0.02388170946, 0.02759151575, 0.03125097057, 0.03607581611, 0.04084550855, 0.05026430033, 0.06266877431, 0.07494871785, 0.09929813127, 0.1637679827, 0.2279599954, 0.3990332456, 0.5699623889, 1.026243045, 1.482463006", \
-            "0.03662081309, 0.04136382517, 0.04530400422, 0.04995625622, 0.0546037746, 0.06387351651, 0.07619333106, 0.0884570531, 0.1128542725, 0.1775121992, 0.2418440502, 0.4131005967, 0.5841199571, 1.040506646, 1.496769545", \
-            "0.05730526792, 0.06492849416, 0.07134887667, 0.07873803153, 0.08521329909, 0.09639607523, 0.1090020316, 0.1211104487, 0.1453440079, 0.2099201114, 0.2743127808, 0.4457664053, 0.6169068384, 1.073427827, 1.529768795", \
-            "0.07572854067, 0.08596689594, 0.09458608977, 0.1044827358, 0.1131249464, 0.1279538718, 0.1445292043, 0.1588063454, 0.1835511747, 0.2478877358, 0.3121983791, 0.4836558764, 0.6548512889, 1.11149992, 1.567861757", \
-            "0.09150686452, 0.1038833019, 0.1143397609, 0.1263624652, 0.1368606234, 0.1548470707, 0.1748833911, 0.1920573371, 0.2211716583, 0.2861662519, 0.3503631802, 0.5217258097, 0.6929234114, 1.149618958, 1.606040541", \
-            "0.1231108635, 0.1392840046, 0.1530932399, 0.16908445, 0.1831095515, 0.2071948408, 0.2340145091, 0.2569365084, 0.2955582724, 0.3743222132, 0.4388772455, 0.60991505, 0.7810030799, 1.237676151, 1.694134332", \
-            "0.1513603667, 0.1704032803, 0.1867953346, 0.2059089261, 0.2227654999, 0.2518534673, 0.2843569895, 0.3121645541, 0.3589697041, 0.4538888024, 0.527248822, 0.6984788415, 0.8693980245, 1.325928108, 1.782360635", \
-            "0.1817178443, 0.2034302615, 0.2222356617, 0.244293756, 0.2638530827, 0.2977947361, 0.3359207235, 0.3686328239, 0.4237574224, 0.5353308609, 0.6211046351, 0.8008241806, 0.9715385154, 1.427816774, 1.884177151", \
-            "0.2106057627, 0.2345637902, 0.2553992559, 0.2799407995, 0.3017923489, 0.3398938658, 0.3829127439, 0.4199514785, 0.4825106892, 0.6091927452, 0.706321655, 0.9033672483, 1.073872359, 1.529864303, 1.986111826", \
-            "0.2656380626, 0.2933043039, 0.3174903144, 0.346129406, 0.3717699374, 0.4167903541, 0.4680543999, 0.5124898351, 0.5879673666, 0.7414642926, 0.8590457658, 1.095797067, 1.279032745, 1.734317711, 2.190267557" \
+            "0.01808912965, 0.02202099325, 0.02581167357, 0.03072548283, 0.03552676638, 0.04492754826, 0.05725424417, 0.06945172389, 0.09366925664, 0.1579399306, 0.2220401019, 0.3930194842, 0.563926355, 1.020218943, 1.476484117", \
+            "0.02388371962, 0.02759423504, 0.03125430082, 0.03608046322, 0.04085169858, 0.05027247083, 0.06267875771, 0.07496145816, 0.09931955622, 0.1638044217, 0.2280072492, 0.3991083484, 0.5700618552, 1.026409406, 1.482704557", \
+            "0.03662843837, 0.04137170327, 0.04531180163, 0.04996069216, 0.05460851557, 0.06388033539, 0.07620234232, 0.08846820531, 0.1128716112, 0.1775484014, 0.2418925846, 0.4131940187, 0.5842473191, 1.040699239, 1.497026415", \
+            "0.05731347665, 0.06493884, 0.07136108543, 0.07875347745, 0.08523087936, 0.09641683774, 0.1090118913, 0.12112048, 0.1453590204, 0.2099489849, 0.2743555666, 0.4458565153, 0.6170387914, 1.073675745, 1.530086434", \
+            "0.07573949899, 0.08597817846, 0.09459818394, 0.1044967444, 0.1131417719, 0.1279760941, 0.1445550471, 0.1588389293, 0.1835674164, 0.2479139624, 0.312237289, 0.4837341072, 0.6549775182, 1.111736018, 1.568220877", \
+            "0.09151912091, 0.1038964892, 0.114355508, 0.1263780611, 0.1368756618, 0.1548696167, 0.1749093121, 0.1920869883, 0.2212101054, 0.2861880025, 0.350398709, 0.5217969811, 0.6930378706, 1.149861471, 1.606376036", \
+            "0.1231281146, 0.1393012822, 0.1531125218, 0.169103177, 0.1831293601, 0.2072148225, 0.2340420421, 0.2569690048, 0.2955978062, 0.3743793836, 0.4389018629, 0.6099729476, 0.7810986437, 1.237887633, 1.694459829", \
+            "0.1513807915, 0.1704260823, 0.1868198412, 0.2059338334, 0.2227930097, 0.2518830739, 0.2843861912, 0.3121951021, 0.3590136415, 0.4539482358, 0.5273333236, 0.6985409428, 0.8694860255, 1.32611481, 1.782654105", \
+            "0.1817427243, 0.2034592197, 0.2222644757, 0.2443244946, 0.2638862386, 0.2978294224, 0.3359546648, 0.368669243, 0.4238004433, 0.5353951437, 0.6211838446, 0.8008751304, 0.9716298965, 1.427985524, 1.884450332", \
+            "0.2106329916, 0.2345966446, 0.2554343664, 0.2799789832, 0.3018335714, 0.3399369526, 0.3829565407, 0.4199909482, 0.482561283, 0.6092598342, 0.7064014863, 0.9034816684, 1.07394443, 1.530016066, 1.986362544", \
+            "0.2656742353, 0.2933447407, 0.3175352473, 0.3461783282, 0.3718225409, 0.4168449112, 0.4681110888, 0.5125462423, 0.5880250809, 0.7415377692, 0.8591379139, 1.095944858, 1.279171636, 1.734469486, 2.190501061" \
           );
         }
         cell_fall (delay_11x15) {
@@ -66,17 +66,17 @@
             "0.0005, 0.000917585, 0.00133517, 0.00189271, 0.00245025, 0.00356533, 0.0050541525, 0.006542975, 0.00952062, 0.01747191, 0.0254232, 0.04665575, 0.0678883, 0.12458615, 0.181284" \
           );
           values ( \
-            "0.01069086192, 0.01242018727, 0.01406740685, 0.01619288524, 0.01826641326, 0.02233563407, 0.0276933845, 0.03301306979, 0.04360558558, 0.07179608196, 0.09994940557, 0.1750897323, 0.2502154947, 0.4508110537, 0.651400962", \
-            "0.0144480708, 0.01673961328, 0.01868395272, 0.02087171372, 0.02296714404, 0.02708248152, 0.03248736827, 0.03783939832, 0.04846990195, 0.07670582068, 0.1048783022, 0.1800394818, 0.2551732709, 0.4557771243, 0.6563701558", \
-            "0.01882555125, 0.02245342961, 0.02554002149, 0.02911043515, 0.03224783979, 0.03766497674, 0.04376473456, 0.04915443966, 0.05981342553, 0.08809714437, 0.116293298, 0.1914703061, 0.2666130517, 0.4672303045, 0.6678286455", \
-            "0.02251787118, 0.02829293112, 0.03320105297, 0.03888203052, 0.04387451234, 0.05249110356, 0.06216284996, 0.07049800827, 0.0846834186, 0.1146180381, 0.1427891755, 0.2179546926, 0.2930873985, 0.493666823, 0.694262518", \
-            "0.02271008185, 0.03037657836, 0.03688814825, 0.04442038477, 0.05103616589, 0.06244554832, 0.07523981079, 0.08625102887, 0.1049401407, 0.1434089315, 0.1736121544, 0.2486227198, 0.323708831, 0.5242515128, 0.7247936657", \
-            "0.02088779047, 0.03013388769, 0.03798802413, 0.04707277273, 0.05505135361, 0.06880647131, 0.08422183045, 0.09747842987, 0.1199541057, 0.1660710422, 0.2020323259, 0.2794341494, 0.3544346303, 0.5548859362, 0.7554041234", \
-            "0.01278830086, 0.02501854519, 0.03541551225, 0.047451492, 0.0580287981, 0.07627112566, 0.09671293713, 0.1142816905, 0.1440315615, 0.2048758781, 0.2520833146, 0.3486743133, 0.4256208748, 0.6257120326, 0.8260950403", \
-            "0.001723387813, 0.01639019264, 0.02887391987, 0.04334058961, 0.05606564767, 0.07803274955, 0.1026686102, 0.1238469196, 0.1597018947, 0.2329335077, 0.2896200724, 0.4051598496, 0.4949764814, 0.6968082779, 0.8969765469", \
-            "-0.01309482337, 0.003961379506, 0.0185028984, 0.03537603257, 0.05023390592, 0.07591205701, 0.1047437053, 0.1295484284, 0.1715566222, 0.2573189959, 0.3236101142, 0.4583758257, 0.5627823093, 0.779095678, 0.9788966258", \
-            "-0.02933538843, -0.01019579106, 0.006148132147, 0.02513845649, 0.0418773521, 0.07083886646, 0.1033953677, 0.1314289363, 0.1789369257, 0.2759476904, 0.3508833197, 0.5029724163, 0.6205279506, 0.8607648242, 1.061049285", \
-            "-0.06452973396, -0.04184484547, -0.0224081198, 0.0002288192821, 0.02022151822, 0.05488234651, 0.0939289552, 0.1276071049, 0.1847676011, 0.3016435177, 0.3919123911, 0.5747965513, 0.7157504053, 1.002609668, 1.225594144" \
+            "0.01069517088, 0.01242294786, 0.01407079596, 0.01619594197, 0.01827035863, 0.02234084521, 0.02769913944, 0.03302008147, 0.04361342708, 0.07180704321, 0.09996381391, 0.1751137325, 0.2502468383, 0.4508656932, 0.6514799223", \
+            "0.01444882563, 0.01674162643, 0.01868634977, 0.02087351156, 0.02296977046, 0.0270867473, 0.03249252519, 0.03784599891, 0.04848185399, 0.07672307002, 0.1048984996, 0.1800687164, 0.2552111665, 0.4558389256, 0.6564532424", \
+            "0.01882832726, 0.02245618256, 0.02554164438, 0.02911249302, 0.03224985236, 0.03766764409, 0.04376733802, 0.04915689008, 0.0598195644, 0.0881112165, 0.1163125464, 0.1915095912, 0.2666641766, 0.4672987908, 0.6679224728", \
+            "0.02252244745, 0.02829766454, 0.03320559735, 0.03888645476, 0.04387944809, 0.05249473427, 0.06216519358, 0.07049993807, 0.08468542532, 0.1146184989, 0.1427963995, 0.2179828697, 0.2931338212, 0.4937703826, 0.6943876018", \
+            "0.0227161787, 0.03038326326, 0.03689500159, 0.04442742318, 0.05104242309, 0.0624510532, 0.07524565349, 0.08625407355, 0.1049410951, 0.1434092693, 0.1736124396, 0.2486385112, 0.3237452808, 0.524337204, 0.7249365589", \
+            "0.02089555984, 0.03014226444, 0.03799638963, 0.04708058919, 0.05506005374, 0.06881529781, 0.08423017397, 0.09748508343, 0.1199567999, 0.1660706214, 0.2020320387, 0.279433519, 0.3544601526, 0.5549640697, 0.7555243625", \
+            "0.01280048745, 0.0250311345, 0.03542788511, 0.0474641414, 0.05804119909, 0.0762836977, 0.09672365328, 0.1142933709, 0.1440449438, 0.2048783047, 0.2520833298, 0.348672108, 0.4256168537, 0.6257726662, 0.826181969", \
+            "0.001738221713, 0.01640675385, 0.02889029167, 0.04335674237, 0.05608109974, 0.07804780388, 0.1026832076, 0.1238620872, 0.1597156066, 0.2329448808, 0.289619745, 0.4051568496, 0.4949751111, 0.6968210321, 0.8970687624", \
+            "-0.01307692955, 0.003981142809, 0.01852318862, 0.03539584501, 0.05025402849, 0.075931559, 0.1047623971, 0.1295676878, 0.1715753417, 0.2573418994, 0.3236224852, 0.4583720734, 0.5627768461, 0.7790890772, 0.97893543", \
+            "-0.02931304159, -0.01017280737, 0.006172890819, 0.0251622255, 0.04190119906, 0.07086267232, 0.1034171989, 0.1314516004, 0.1789600924, 0.2759672566, 0.3509066795, 0.5029706337, 0.6205186972, 0.8607733976, 1.06104652", \
+            "-0.06449937294, -0.04181338784, -0.02237610114, 0.0002608643478, 0.02025388287, 0.0549133379, 0.09395947174, 0.1276374614, 0.1847936654, 0.3016666759, 0.3919371852, 0.5748042053, 0.7157376653, 1.002597508, 1.225595855" \
           );
         }
         rise_transition (delay_11x15) {
@@ -87,17 +87,17 @@
             "0.0005, 0.000917585, 0.00133517, 0.00189271, 0.00245025, 0.00356533, 0.0050541525, 0.006542975, 0.00952062, 0.01747191, 0.0254232, 0.04665575, 0.0678883, 0.12458615, 0.181284" \
           );
           values ( \
-            "0.01187349225, 0.01664338978, 0.02140969389, 0.02777026397, 0.03412906742, 0.04684338304, 0.06381585353, 0.08078657073, 0.1147259229, 0.2053499128, 0.2959718367, 0.537956413, 0.779932147, 1.426088485, 2.072237633", \
-            "0.0119974262, 0.0166426483, 0.02140990263, 0.02777056863, 0.03412929043, 0.04684348851, 0.06381597978, 0.08078671354, 0.1147259744, 0.2053499369, 0.2959717731, 0.5379599434, 0.7799469893, 1.426130737, 2.072312815", \
-            "0.01772918252, 0.02069619819, 0.02423740342, 0.0294606767, 0.03505306907, 0.04695609307, 0.06381610608, 0.08078697733, 0.1147261571, 0.2053501696, 0.2959719802, 0.5379599128, 0.779946995, 1.426130839, 2.072314118", \
-            "0.02868472921, 0.03359672182, 0.03782856914, 0.04285261946, 0.04705767678, 0.0558629818, 0.06931027109, 0.08394938088, 0.1153874592, 0.2053506206, 0.2959723828, 0.5379603248, 0.7799473755, 1.426131096, 2.072314417", \
-            "0.03908758045, 0.04548385078, 0.05085972488, 0.05708814054, 0.06262066267, 0.07243298756, 0.08368911457, 0.09583626816, 0.1231063308, 0.2061375357, 0.2959662111, 0.5379608521, 0.7799478936, 1.426131462, 2.072314805", \
-            "0.04793426554, 0.05575696883, 0.0622525347, 0.06967874096, 0.07618468963, 0.08749950261, 0.1005330227, 0.1119938847, 0.1358139412, 0.2118247021, 0.296911945, 0.5379613147, 0.7799481352, 1.426131838, 2.072315102", \
-            "0.06479802836, 0.07546793784, 0.08433736397, 0.09438618095, 0.1030642282, 0.1178370877, 0.1343441335, 0.1486875461, 0.1737074203, 0.2374462475, 0.3122566138, 0.5385654559, 0.7799492405, 1.42613275, 2.072316013", \
-            "0.07895150032, 0.09187384725, 0.1027455394, 0.1151234793, 0.1258067611, 0.1438688288, 0.1637636489, 0.1807755743, 0.2098468655, 0.2729261754, 0.3391909791, 0.5482696142, 0.7804422664, 1.426133656, 2.072316823", \
-            "0.09349897846, 0.1084824287, 0.1212559966, 0.13593957, 0.1486818752, 0.1702469298, 0.1938685074, 0.2138669311, 0.2475434128, 0.3180304549, 0.3786939756, 0.5702719837, 0.7893147457, 1.426134728, 2.072317855", \
-            "0.1069246755, 0.1235757038, 0.1379274998, 0.1545725545, 0.1691188136, 0.1938563415, 0.2209744507, 0.2438404974, 0.2820069832, 0.3603050827, 0.42350742, 0.6002290911, 0.8072654934, 1.426079496, 2.072318935", \
-            "0.1318200032, 0.1510667348, 0.1679166187, 0.1877368785, 0.2052732406, 0.2354571944, 0.2688414278, 0.2970241623, 0.3437492361, 0.4373437977, 0.5105330417, 0.6759824547, 0.8617412266, 1.438875222, 2.072153036" \
+            "0.01187527657, 0.01664766166, 0.02141608273, 0.02778095224, 0.03414488444, 0.04686916526, 0.06385294002, 0.08083563009, 0.1148057233, 0.2054964228, 0.2961962012, 0.5383605527, 0.7805198792, 1.427147364, 2.073701166", \
+            "0.0119991186, 0.01664743956, 0.0214163769, 0.02778224366, 0.03414390964, 0.04686875084, 0.06385427442, 0.08083436957, 0.1148009759, 0.205493429, 0.2961979178, 0.538370956, 0.780519062, 1.427134542, 2.073738497", \
+            "0.01772386661, 0.02070360802, 0.02424373396, 0.02946852458, 0.03506736808, 0.04697842912, 0.06385269989, 0.0808382521, 0.1147999029, 0.2054946316, 0.2961939813, 0.5383514653, 0.7805216669, 1.427138783, 2.073720467", \
+            "0.02869855428, 0.03361844792, 0.03785479921, 0.04288133175, 0.04708755691, 0.0558941829, 0.06934346443, 0.08399837818, 0.1154591045, 0.2054910473, 0.2961794152, 0.5383557591, 0.7805403496, 1.427149153, 2.073778665", \
+            "0.03910998461, 0.0455175832, 0.0509014664, 0.05713456844, 0.06267502192, 0.07249184585, 0.08374741445, 0.09590245668, 0.1231792572, 0.2062786113, 0.2961743047, 0.538376924, 0.7805286733, 1.427166336, 2.073778872", \
+            "0.04796615789, 0.0557988188, 0.06230499148, 0.06974232365, 0.07626092751, 0.08757954331, 0.1006310052, 0.1120885849, 0.1359106873, 0.2119704022, 0.2971085691, 0.5383701841, 0.7805236073, 1.427179717, 2.073815807", \
+            "0.06484470197, 0.07553549528, 0.08440976302, 0.09447177356, 0.1031655478, 0.1179539526, 0.1344832831, 0.148839246, 0.1738805078, 0.2376152642, 0.3124644343, 0.5389511014, 0.7805431736, 1.427249777, 2.073825473", \
+            "0.07901193843, 0.09195448985, 0.1028426804, 0.1152320518, 0.1259253691, 0.1440147168, 0.1639320285, 0.1809579009, 0.2100612967, 0.2731588239, 0.3394536013, 0.5486840814, 0.7810355723, 1.427189443, 2.073841044", \
+            "0.09356699373, 0.1085740793, 0.1213657179, 0.136070682, 0.1488260104, 0.1704164667, 0.1940739642, 0.2140804613, 0.2477997225, 0.3183556285, 0.3789876206, 0.5707046049, 0.7899373392, 1.427240975, 2.073939056", \
+            "0.1070072144, 0.123681756, 0.1380550541, 0.1547176131, 0.1692800175, 0.1940425879, 0.2212025025, 0.2440969819, 0.2822935971, 0.3606869638, 0.4239450691, 0.6006656923, 0.8078618938, 1.42716907, 2.073941118", \
+            "0.131910801, 0.1511932517, 0.1680653105, 0.1879143967, 0.2054762222, 0.2356908661, 0.2691107884, 0.2973344094, 0.3441018195, 0.4377910173, 0.5110773743, 0.6765311178, 0.8623824424, 1.44001282, 2.073714109" \
           );
         }
         fall_transition (delay_11x15) {
@@ -108,17 +108,17 @@
             "0.0005, 0.000917585, 0.00133517, 0.00189271, 0.00245025, 0.00356533, 0.0050541525, 0.006542975, 0.00952062, 0.01747191, 0.0254232, 0.04665575, 0.0678883, 0.12458615, 0.181284" \
           );
           values ( \
-            "0.004776169162, 0.006717495294, 0.008658743508, 0.01125289242, 0.01384803495, 0.01903787443, 0.02596897548, 0.03289985461, 0.04676250581, 0.08378100121, 0.1207998922, 0.2196523879, 0.3185052345, 0.5824744105, 0.8464436693", \
-            "0.007061391392, 0.008478550793, 0.009921220225, 0.01204684641, 0.01432175097, 0.01913308817, 0.02596651592, 0.03290031207, 0.04676288434, 0.08378137316, 0.1208000818, 0.2196527035, 0.3185054754, 0.5824745829, 0.8464440501", \
-            "0.01173422995, 0.01399019771, 0.01595025478, 0.01825826098, 0.02035026152, 0.0240011407, 0.02927169616, 0.03504971391, 0.04751844312, 0.08378173832, 0.120800695, 0.2196532428, 0.3185059966, 0.5824751688, 0.8464445361", \
-            "0.02042270818, 0.02393172774, 0.02688210646, 0.03030342038, 0.03332943375, 0.03862965908, 0.04472987806, 0.05013174671, 0.05974551181, 0.08906508473, 0.1224519684, 0.2196545976, 0.3185072703, 0.5824764062, 0.8464456721", \
-            "0.02869952746, 0.03336765215, 0.03726009626, 0.04172362753, 0.04563400052, 0.05240913089, 0.06010048903, 0.06683724159, 0.07855319363, 0.1046115839, 0.1331708857, 0.2215688232, 0.3184805924, 0.5824777081, 0.8464470361", \
-            "0.03602833992, 0.04167662018, 0.04637409766, 0.05174155527, 0.05642409799, 0.06448285784, 0.07356625649, 0.08146281658, 0.09509399545, 0.1242209263, 0.1495258712, 0.2297903837, 0.3207614686, 0.5824791457, 0.846448361", \
-            "0.0509978843, 0.05850096152, 0.06474604062, 0.07186764806, 0.07806074441, 0.08866196061, 0.1005038274, 0.1107072931, 0.128141419, 0.1647448856, 0.1942206702, 0.2630171051, 0.3420787323, 0.5842843981, 0.8464478917", \
-            "0.0644173352, 0.07344539995, 0.08097604451, 0.08957068382, 0.09704257447, 0.1098111486, 0.1240259784, 0.1362238091, 0.1569462122, 0.2000081274, 0.2343101795, 0.3073697173, 0.3766850179, 0.5988942716, 0.8481373745", \
-            "0.07872058194, 0.08926367514, 0.09808190088, 0.1081594136, 0.1169244939, 0.1318979683, 0.1485397241, 0.1627860537, 0.1868995129, 0.2366249616, 0.2758970943, 0.3586897956, 0.4264215394, 0.628232506, 0.8621799911", \
-            "0.09218074507, 0.1040578335, 0.11402168, 0.1254251493, 0.1353501256, 0.1523090775, 0.1711471876, 0.1872527828, 0.214453933, 0.2702627068, 0.314072173, 0.4057575158, 0.4795797043, 0.6667209375, 0.8867589539", \
-            "0.1174440981, 0.1315992721, 0.1435541548, 0.1572844994, 0.1692581168, 0.1897376228, 0.2124868084, 0.2319177362, 0.2646591828, 0.3314316993, 0.3834234571, 0.4911212008, 0.5768759036, 0.7621842449, 0.9573552119" \
+            "0.004758324866, 0.00670350941, 0.008648508782, 0.01124669694, 0.01384497878, 0.01904028241, 0.02597795269, 0.03291538039, 0.04678522736, 0.08383247879, 0.1208728623, 0.2198078058, 0.3187111263, 0.5828640636, 0.8470273596", \
+            "0.007048932831, 0.008473197728, 0.009909741718, 0.01203875224, 0.01431580984, 0.01914524346, 0.02597324673, 0.03291376836, 0.04678838962, 0.08383378923, 0.1208773462, 0.2197968609, 0.3187235135, 0.582854066, 0.8469664283", \
+            "0.01172121248, 0.01398796789, 0.01594460633, 0.01826032646, 0.02034751961, 0.02400280363, 0.02927397785, 0.03505845568, 0.04754066678, 0.08382827327, 0.1208748249, 0.2197924546, 0.3187231731, 0.5828438479, 0.8469772669", \
+            "0.02042827678, 0.02393878175, 0.02689312764, 0.03031547994, 0.03334339797, 0.03864543301, 0.04475172911, 0.05015081841, 0.0597640038, 0.08910481813, 0.1225245343, 0.2197973527, 0.318723828, 0.5828861087, 0.8470035391", \
+            "0.02871211716, 0.03338257253, 0.03727926248, 0.04174541156, 0.04566250467, 0.05244289147, 0.06014158519, 0.06687645223, 0.07859557488, 0.1046529951, 0.1332275856, 0.221702604, 0.3186805035, 0.5828507991, 0.8470716313", \
+            "0.03604566626, 0.04169788949, 0.04640096446, 0.05177341278, 0.05645830401, 0.06452427474, 0.07361465927, 0.08151760973, 0.09515933903, 0.1242868763, 0.1495960432, 0.2299121954, 0.3209691105, 0.582857472, 0.84698475", \
+            "0.05102335182, 0.05853237759, 0.0647828758, 0.07191016036, 0.07811070078, 0.08872025842, 0.1005734126, 0.1107815354, 0.1282357618, 0.164855108, 0.1943351411, 0.2631378062, 0.3422564993, 0.584672294, 0.8469857302", \
+            "0.06445158836, 0.07348818005, 0.08102508198, 0.08962745024, 0.09710613949, 0.1098877599, 0.1241108049, 0.1363183684, 0.157064339, 0.2001546845, 0.2344617882, 0.3075272367, 0.3768591798, 0.5992256632, 0.8486809182", \
+            "0.0787650929, 0.08931728473, 0.09814428678, 0.1082321083, 0.1170047203, 0.1319919475, 0.1486466962, 0.1629019506, 0.1870318454, 0.2368133842, 0.2760993025, 0.3589072452, 0.4266148195, 0.6285225373, 0.862681034", \
+            "0.09223047286, 0.104121113, 0.1140941375, 0.1255075717, 0.1354440431, 0.1524181436, 0.1712732474, 0.1873873033, 0.2146109968, 0.2704796107, 0.3143224562, 0.4060290273, 0.4798500591, 0.6670320212, 0.8872194117", \
+            "0.1175019259, 0.1316769473, 0.1436478487, 0.1573906521, 0.1693774297, 0.1898759241, 0.2126424734, 0.2320868089, 0.2648568408, 0.3316817093, 0.3837224359, 0.491493727, 0.5772493397, 0.7625228711, 0.9578035736" \
           );
         }
         ocv_sigma_cell_rise (delay_11x15) {
@@ -130,17 +130,17 @@
             "0.0005, 0.000917585, 0.00133517, 0.00189271, 0.00245025, 0.00356533, 0.0050541525, 0.006542975, 0.00952062, 0.01747191, 0.0254232, 0.04665575, 0.0678883, 0.12458615, 0.181284" \
           );
           values ( \
-            "0.0003322948289, 0.0004164013542, 0.0005005078795, 0.0006128029861, 0.0007250980928, 0.0009496883061, 0.00124955465, 0.001549420994, 0.002122625814, 0.003653270923, 0.005183916031, 0.009271240075, 0.01335856412, 0.02427305557, 0.03518754703", \
-            "0.0004631327773, 0.0005439024001, 0.0006246720229, 0.0007325118532, 0.0008403516834, 0.001056031344, 0.001344000576, 0.001631969808, 0.002204626195, 0.003733806806, 0.005262987417, 0.009346400773, 0.01342981413, 0.02433386277, 0.03523791141", \
-            "0.0007647209352, 0.0008377988273, 0.0009108767194, 0.00100844691, 0.0011060171, 0.001301157481, 0.001561703262, 0.001822249044, 0.002393641263, 0.003919446133, 0.005445251003, 0.009519650023, 0.01359404904, 0.02447402646, 0.03535400388", \
-            "0.00145989566, 0.001515243755, 0.00157059185, 0.001644490044, 0.001718388237, 0.001866184623, 0.002063518075, 0.002260851527, 0.002829329783, 0.004347353412, 0.005865377041, 0.009918997599, 0.01397261816, 0.02479711029, 0.03562160242", \
-            "0.002261113426, 0.002296027193, 0.002330940961, 0.002377556193, 0.002424171426, 0.002517401891, 0.002641880506, 0.002766359121, 0.003331478912, 0.004840534338, 0.006349589763, 0.01037926228, 0.0144089348, 0.02516947782, 0.03593002085", \
-            "0.003062331192, 0.003076810631, 0.003091290071, 0.003110622343, 0.003129954614, 0.003168619158, 0.003220242936, 0.003271866714, 0.003833628041, 0.005333715263, 0.006833802486, 0.01083952696, 0.01484525143, 0.02554184536, 0.03623843929", \
-            "0.005939309815, 0.005891312556, 0.005843315297, 0.005779231597, 0.005715147897, 0.005586980498, 0.0054158551, 0.005244729703, 0.00578492288, 0.007227416062, 0.008669909244, 0.01252183876, 0.01637376827, 0.02665967937, 0.03694559046", \
-            "0.008816288438, 0.008705814481, 0.008595340523, 0.008447840852, 0.008300341181, 0.008005341838, 0.007611467265, 0.007217592692, 0.00773621772, 0.009121116861, 0.010506016, 0.01420415055, 0.0179022851, 0.02777751337, 0.03765274164", \
-            "0.01213208923, 0.01194960908, 0.01176712892, 0.01152348994, 0.01127985096, 0.01079257299, 0.01014197357, 0.009491374153, 0.009985141269, 0.01130366162, 0.01262218197, 0.01614306339, 0.01966394481, 0.02906584928, 0.03846775375", \
-            "0.01544789002, 0.01519340367, 0.01493891732, 0.01459913903, 0.01425936073, 0.01357980414, 0.01267247988, 0.01176515562, 0.01223406482, 0.01348620637, 0.01473834793, 0.01808197623, 0.02142560452, 0.03035418519, 0.03928276586", \
-            "0.02207949161, 0.02168099286, 0.02128249412, 0.02075043721, 0.02021838029, 0.01915426645, 0.01773349249, 0.01631271854, 0.01673191191, 0.01785129589, 0.01897067986, 0.0219598019, 0.02494892394, 0.03293085701, 0.04091279008" \
+            "0.0003322881851, 0.000416410614, 0.0005005330429, 0.0006128493834, 0.0007251657238, 0.0009497984046, 0.00124972145, 0.001549644495, 0.002122951022, 0.003653867721, 0.00518478442, 0.0092728337, 0.01336088298, 0.02427731105, 0.03519373912", \
+            "0.0004631176913, 0.0005439098834, 0.0006247020756, 0.0007325720394, 0.0008404420032, 0.001056181931, 0.00134423163, 0.001632281329, 0.002205038084, 0.003734486712, 0.00526393534, 0.009348064389, 0.01343219344, 0.02433815321, 0.03524411299", \
+            "0.0007646863895, 0.0008378022158, 0.0009109180421, 0.00100853888, 0.001106159719, 0.001301401396, 0.001562082424, 0.001822763453, 0.002394252956, 0.003920317606, 0.005446382256, 0.009521474974, 0.01359656769, 0.02447839751, 0.03536022732", \
+            "0.001459816259, 0.001515237705, 0.001570659151, 0.001644655279, 0.001718651406, 0.001866643662, 0.002064238633, 0.002261833604, 0.002830402033, 0.004348666455, 0.005866930878, 0.009921194433, 0.01397545799, 0.02480166713, 0.03562787627", \
+            "0.002260982327, 0.002296010264, 0.002331038202, 0.002377805869, 0.002424573535, 0.002518108869, 0.002642994536, 0.002767880204, 0.003333081973, 0.004842356309, 0.006351630645, 0.01038188772, 0.0144121448, 0.0251742488, 0.0359363528", \
+            "0.003062148395, 0.003076782824, 0.003091417252, 0.003110956458, 0.003130495664, 0.003169574077, 0.00322175044, 0.003273926803, 0.003835761914, 0.005336046163, 0.006836330413, 0.01084258101, 0.01484883162, 0.02554683048, 0.03624482933", \
+            "0.005939088026, 0.005891263128, 0.005843438231, 0.005779584661, 0.005715731091, 0.00558802395, 0.005417513077, 0.005247002204, 0.005787287336, 0.007230026066, 0.008672764797, 0.01252535, 0.01637793521, 0.02666559723, 0.03695325925", \
+            "0.008816027656, 0.008705743433, 0.00859545921, 0.008448212863, 0.008300966517, 0.008006473823, 0.007613275714, 0.007220077604, 0.007738812758, 0.009124005969, 0.01050919918, 0.014208119, 0.01790703881, 0.02778436399, 0.03766168917", \
+            "0.01213178351, 0.01194951311, 0.01176724271, 0.01152388379, 0.01128052486, 0.01079380701, 0.01014395544, 0.009494103876, 0.009988002059, 0.0113068724, 0.01262574274, 0.01614755876, 0.01966937478, 0.02907377493, 0.03847817507", \
+            "0.01544753936, 0.01519328279, 0.01493902622, 0.01459955472, 0.01426008321, 0.0135811402, 0.01267463518, 0.01176813015, 0.01223719136, 0.01348973883, 0.01474228631, 0.01808699853, 0.02143171075, 0.03036318586, 0.03929466097", \
+            "0.02207905106, 0.02168082215, 0.02128259323, 0.02075089657, 0.02021919991, 0.01915580659, 0.01773599464, 0.01631618269, 0.01673556996, 0.0178554717, 0.01897537343, 0.02196587806, 0.02495638269, 0.03294200773, 0.04092763278" \
           );
         }
         ocv_sigma_cell_fall (delay_11x15) {
@@ -152,17 +152,17 @@
             "0.0005, 0.000917585, 0.00133517, 0.00189271, 0.00245025, 0.00356533, 0.0050541525, 0.006542975, 0.00952062, 0.01747191, 0.0254232, 0.04665575, 0.0678883, 0.12458615, 0.181284" \
           );
           values ( \
-            "0.0004388178839, 0.0005149826344, 0.0005911473849, 0.0006928390046, 0.0007945306243, 0.0009979138637, 0.001269465271, 0.001541016678, 0.002053172423, 0.003420796455, 0.004788420486, 0.008440424831, 0.01209242918, 0.02184447472, 0.03159652026", \
-            "0.0008260347213, 0.0009019340356, 0.0009778333499, 0.001079170572, 0.001180507793, 0.001383182236, 0.001653787279, 0.001924392322, 0.002433417317, 0.003792681216, 0.005151945114, 0.008781625164, 0.01241130521, 0.02210373759, 0.03179616996", \
-            "0.001718589322, 0.001793876792, 0.001869164262, 0.001969684578, 0.002070204894, 0.002271245526, 0.002539669152, 0.002808092778, 0.003309901231, 0.004649894596, 0.00598988796, 0.009568109368, 0.01314633078, 0.02270135176, 0.03225637274", \
-            "0.00377596917, 0.003849846311, 0.003923723452, 0.004022360763, 0.004120998074, 0.004318272695, 0.004581668052, 0.004845063409, 0.005330237401, 0.006625811288, 0.007921385175, 0.01138099202, 0.01484059887, 0.02407888019, 0.03331716152", \
-            "0.006147184962, 0.00621943664, 0.006291688319, 0.006388155388, 0.006484622456, 0.006677556594, 0.006935156663, 0.007192756732, 0.007658758814, 0.008903137407, 0.010147516, 0.01347041464, 0.01679331327, 0.02566653898, 0.03453976468", \
-            "0.008518400754, 0.00858902697, 0.008659653186, 0.008753950013, 0.008848246839, 0.009036840493, 0.009288645273, 0.009540450054, 0.009987280227, 0.01118046353, 0.01237364683, 0.01555983725, 0.01874602768, 0.02725419776, 0.03576236785", \
-            "0.01298700149, 0.01312326296, 0.01325952444, 0.01344145441, 0.01362338437, 0.01398724431, 0.01447305954, 0.01495887478, 0.01536430109, 0.01644692249, 0.01752954389, 0.02042049781, 0.02331145173, 0.03103124383, 0.03875103592", \
-            "0.01745560222, 0.01765749896, 0.0178593957, 0.01812895881, 0.01839852191, 0.01893764812, 0.01965747381, 0.0203772995, 0.02074132196, 0.02171338145, 0.02268544095, 0.02528115837, 0.02787687578, 0.03480828989, 0.041739704", \
-            "0.02260579337, 0.02288333664, 0.02316087992, 0.02353144274, 0.02390200556, 0.02464313121, 0.02563266069, 0.02662219018, 0.02693849349, 0.02778312722, 0.02862776094, 0.03088320977, 0.0331386586, 0.03916144435, 0.0451842301", \
-            "0.02775598452, 0.02810917432, 0.02846236413, 0.02893392667, 0.02940548921, 0.0303486143, 0.03160784758, 0.03286708086, 0.03313566503, 0.03385287298, 0.03457008092, 0.03648526117, 0.03840044142, 0.04351459881, 0.0486287562", \
-            "0.03805636682, 0.03856084969, 0.03906533256, 0.03973889454, 0.04041245652, 0.04175958048, 0.04355822135, 0.04535686222, 0.04553000811, 0.0459923645, 0.04645472089, 0.04768936398, 0.04892400706, 0.05222090773, 0.05551780841" \
+            "0.0004389664439, 0.0005151361811, 0.0005913059183, 0.000693004196, 0.0007947024737, 0.000998099029, 0.001269668215, 0.001541237401, 0.002053381617, 0.00342097486, 0.004788568103, 0.008440490233, 0.01209241236, 0.02184423836, 0.03159606436", \
+            "0.0008261757642, 0.0009020799078, 0.0009779840514, 0.001079327721, 0.00118067139, 0.001383358729, 0.00165398099, 0.001924603251, 0.002433614716, 0.003792842485, 0.005152070254, 0.008781653827, 0.0124112374, 0.02210341215, 0.0317955869", \
+            "0.001718713037, 0.001794004974, 0.001869296911, 0.00196982319, 0.00207034947, 0.002271402029, 0.002539841579, 0.002808281129, 0.003310071442, 0.004650016366, 0.00598996129, 0.009568053348, 0.01314614541, 0.02270082097, 0.03225549654", \
+            "0.003776052945, 0.003849933716, 0.003923814488, 0.004022456645, 0.004121098803, 0.004318383118, 0.004581791418, 0.004845199718, 0.005330344942, 0.006625842012, 0.007921339081, 0.0113807408, 0.01484014252, 0.02407787609, 0.03331560965", \
+            "0.006147222704, 0.006219477049, 0.006291731394, 0.006388202022, 0.006484672651, 0.006677613908, 0.006935223483, 0.007192833059, 0.007658794126, 0.008903063196, 0.01014733227, 0.01346993844, 0.01679254461, 0.02566498935, 0.03453743408", \
+            "0.008518392463, 0.008589020381, 0.0086596483, 0.0087539474, 0.008848246499, 0.009036844699, 0.009288655549, 0.009540466399, 0.00998724331, 0.01118028438, 0.01237332545, 0.01555913608, 0.0187449467, 0.0272521026, 0.03575925851", \
+            "0.01298756223, 0.01312378392, 0.01326000562, 0.01344188246, 0.0136237593, 0.01398751299, 0.01447318638, 0.01495885976, 0.01536422704, 0.0164466908, 0.01752915455, 0.02041968751, 0.02331022047, 0.03102888846, 0.03874755645", \
+            "0.017456732, 0.01765854747, 0.01786036293, 0.01812981752, 0.01839927211, 0.01893818129, 0.01965771721, 0.02037725312, 0.02074121077, 0.02171309721, 0.02268498365, 0.02528023894, 0.02787549423, 0.03480567431, 0.04173585439", \
+            "0.02260757898, 0.02288499316, 0.02316240734, 0.02353279781, 0.02390318827, 0.0246439692, 0.02563303843, 0.02662210766, 0.02693833951, 0.02778278241, 0.02862722531, 0.03088216457, 0.03313710384, 0.03915852887, 0.04517995391", \
+            "0.02775842596, 0.02811143886, 0.02846445175, 0.02893577809, 0.02940710443, 0.03034975711, 0.03160835965, 0.03286696219, 0.03313546825, 0.03385246761, 0.03456946696, 0.0364840902, 0.03839871344, 0.04351138344, 0.04862405343", \
+            "0.03806011993, 0.03856433025, 0.03906854058, 0.03974173867, 0.04041493676, 0.04176133294, 0.0435590021, 0.04535667126, 0.04552972574, 0.045991838, 0.04645395027, 0.04768794146, 0.04892193265, 0.05221709256, 0.05551225247" \
           );
         }
         ocv_sigma_rise_transition (delay_11x15) {
@@ -174,17 +174,17 @@
             "0.0005, 0.000917585, 0.00133517, 0.00189271, 0.00245025, 0.00356533, 0.0050541525, 0.006542975, 0.00952062, 0.01747191, 0.0254232, 0.04665575, 0.0678883, 0.12458615, 0.181284" \
           );
           values ( \
-            "0.0002283843455, 0.0003346361044, 0.0004408878633, 0.0005827502522, 0.0007246126411, 0.001008337419, 0.00138715852, 0.00176597962, 0.002523839354, 0.004547573723, 0.006571308092, 0.01197534205, 0.01737937601, 0.03180991341, 0.0462404508", \
-            "0.0002609245152, 0.000360594515, 0.0004602645148, 0.0005933392462, 0.0007264139775, 0.0009925634402, 0.00134791849, 0.001703273539, 0.002462203063, 0.004488794123, 0.006515385183, 0.01192704744, 0.0173387097, 0.03178961716, 0.04624052461", \
-            "0.0003359312695, 0.0004204299782, 0.0005049286869, 0.0006177474184, 0.00073056615, 0.0009562036131, 0.001257468215, 0.001558732816, 0.002320128261, 0.00435330414, 0.006386480018, 0.0118157259, 0.01724497178, 0.03174283326, 0.04624069474", \
-            "0.0005088253252, 0.0005583535025, 0.0006078816797, 0.0006740093901, 0.0007401371005, 0.0008723925213, 0.001048976126, 0.001225559731, 0.001992639239, 0.00404099343, 0.006089347622, 0.01155912457, 0.01702890153, 0.03163499421, 0.04624108689", \
-            "0.0007080929109, 0.0007173160972, 0.0007265392834, 0.0007388536511, 0.0007511680189, 0.0007757967543, 0.0008086803282, 0.000841563902, 0.001615194527, 0.003681042356, 0.005746890184, 0.01126338088, 0.01677987157, 0.03151070522, 0.04624153887", \
-            "0.0009073604967, 0.0008762786919, 0.0008451968871, 0.0008036979121, 0.0007621989372, 0.0006792009873, 0.00056838453, 0.0004575680727, 0.001237749816, 0.003321091281, 0.005404432746, 0.01096763718, 0.01653084162, 0.03138641623, 0.04624199085", \
-            "0.001422329855, 0.001415216334, 0.001408102813, 0.001398605172, 0.00138910753, 0.001370112248, 0.001344750297, 0.001319388346, 0.002084509078, 0.004127632697, 0.006170756316, 0.01162656593, 0.01708237554, 0.03165117085, 0.04621996616", \
-            "0.001937299214, 0.001954153976, 0.001971008739, 0.001993512431, 0.002016016123, 0.002061023508, 0.002121116063, 0.002181208619, 0.00293126834, 0.004934174113, 0.006937079887, 0.01228549467, 0.01763390945, 0.03191592546, 0.04619794147", \
-            "0.002530816243, 0.002575295144, 0.002619774044, 0.002679160196, 0.002738546347, 0.002857318651, 0.003015899988, 0.003174481325, 0.003907182797, 0.005863736344, 0.007820289891, 0.01304492904, 0.01826956819, 0.03222106279, 0.04617255739", \
-            "0.003124333273, 0.003196436311, 0.003268539349, 0.00336480796, 0.003461076571, 0.003653613794, 0.003910683913, 0.004167754032, 0.004883097254, 0.006793298575, 0.008703499895, 0.01380436341, 0.01890522692, 0.03252620011, 0.0461471733", \
-            "0.004311367332, 0.004438718646, 0.00456606996, 0.00473610349, 0.00490613702, 0.005246204079, 0.005700251762, 0.006154299445, 0.006834926169, 0.008652423036, 0.0104699199, 0.01532323215, 0.02017654439, 0.03313647476, 0.04609640513" \
+            "0.0002284049245, 0.0003348081523, 0.00044121138, 0.000583276003, 0.000725340626, 0.001009469872, 0.001388831007, 0.001768192142, 0.002527021904, 0.004553346567, 0.00657967123, 0.01199062212, 0.01740157301, 0.03185058088, 0.04629958875", \
+            "0.0002610763493, 0.0003609024563, 0.0004607285633, 0.0005940117216, 0.00072729488, 0.0009938611967, 0.001349772817, 0.001705684438, 0.00246558208, 0.004494758333, 0.006523934586, 0.01194250016, 0.01736106573, 0.03183040728, 0.04629974883", \
+            "0.0003363856533, 0.0004210511607, 0.0005057166682, 0.0006187581017, 0.0007317995352, 0.0009578824023, 0.001259741694, 0.001561600986, 0.002323960146, 0.004359709459, 0.006395458772, 0.01183157657, 0.01726769437, 0.0317839061, 0.04630011783", \
+            "0.0005099770999, 0.0005596967207, 0.0006094163414, 0.0006757996583, 0.0007421829751, 0.0008749496087, 0.00105221577, 0.001229481932, 0.001997515004, 0.004048415527, 0.006099316051, 0.01157589254, 0.01705246904, 0.03167671872, 0.04630096839", \
+            "0.0007100484578, 0.0007194914915, 0.0007289345253, 0.0007415424232, 0.0007541503211, 0.0007793661169, 0.0008130335166, 0.0008467009164, 0.001621273409, 0.003689636332, 0.005757999254, 0.01128120608, 0.0168044129, 0.0315531808, 0.0463019487", \
+            "0.0009101198156, 0.0008792862624, 0.0008484527092, 0.0008072851881, 0.0007661176671, 0.000683782625, 0.000573851263, 0.000463919901, 0.001245031814, 0.003330857136, 0.005416682458, 0.01098651961, 0.01655635676, 0.03142964288, 0.04630292901", \
+            "0.001426055302, 0.001419270099, 0.001412484896, 0.00140342561, 0.001394366323, 0.001376247751, 0.001352056358, 0.001327864965, 0.002093918963, 0.004139534709, 0.006185150454, 0.01164761486, 0.01711007926, 0.03169664505, 0.04628321084", \
+            "0.001941990788, 0.001959253935, 0.001976517083, 0.001999566031, 0.00202261498, 0.002068712877, 0.002130261453, 0.002191810029, 0.002942806113, 0.004948212282, 0.006953618451, 0.01230871011, 0.01766380177, 0.03196364722, 0.04626349268", \
+            "0.002536621308, 0.002581600872, 0.002626580436, 0.002686635051, 0.002746689665, 0.002866798894, 0.003027165256, 0.003187531618, 0.003921173022, 0.005880236495, 0.007839299968, 0.01307064144, 0.01830198291, 0.03227137492, 0.04624076692", \
+            "0.003131251827, 0.003203947808, 0.003276643789, 0.00337370407, 0.003470764351, 0.003664884912, 0.00392406906, 0.004183253207, 0.00489953993, 0.006812260708, 0.008724981485, 0.01383257277, 0.01894016406, 0.03257910261, 0.04621804116", \
+            "0.004320512867, 0.004448641681, 0.004576770496, 0.004747842109, 0.004918913722, 0.005261056948, 0.005717876667, 0.006174696386, 0.006856273748, 0.008676309133, 0.01049634452, 0.01535643544, 0.02021652636, 0.033194558, 0.04617258965" \
           );
         }
         ocv_sigma_fall_transition (delay_11x15) {
@@ -196,17 +196,17 @@
             "0.0005, 0.000917585, 0.00133517, 0.00189271, 0.00245025, 0.00356533, 0.0050541525, 0.006542975, 0.00952062, 0.01747191, 0.0254232, 0.04665575, 0.0678883, 0.12458615, 0.181284" \
           );
           values ( \
-            "0.0001899476231, 0.0002856447411, 0.0003813418591, 0.0005091121842, 0.0006368825093, 0.0008924231594, 0.00123361363, 0.0015748041, 0.002247957965, 0.004045499846, 0.005843041728, 0.01064306762, 0.01544309351, 0.0282607319, 0.04107837029", \
-            "0.0002021541206, 0.0002932281673, 0.000384302214, 0.00050590003, 0.000627497846, 0.0008706934781, 0.001195401238, 0.001520108998, 0.002194195139, 0.003994226502, 0.005794257866, 0.01060093149, 0.01540760512, 0.02824299513, 0.04107838514", \
-            "0.0002302907213, 0.0003107083523, 0.0003911259833, 0.0004984958504, 0.0006058657176, 0.000820605452, 0.001107319722, 0.001394033992, 0.002070269076, 0.003876038823, 0.005681808571, 0.01050380556, 0.01532580255, 0.02820211096, 0.04107841937", \
-            "0.0002951468939, 0.0003510009912, 0.0004068550886, 0.0004814288723, 0.0005560026559, 0.0007051502232, 0.0009042877327, 0.001103425242, 0.00178461374, 0.003603610729, 0.005422607719, 0.01027992578, 0.01513724384, 0.02810787105, 0.04107849827", \
-            "0.0003698963286, 0.0003974399325, 0.0004249835363, 0.0004617584705, 0.0004985334047, 0.0005720832731, 0.0006702849258, 0.0007684865785, 0.001455384092, 0.003289626027, 0.005123867962, 0.01002189503, 0.01491992209, 0.02799925564, 0.0410785892", \
-            "0.0004446457634, 0.0004438788737, 0.0004431119841, 0.0004420880688, 0.0004410641535, 0.0004390163229, 0.0004362821189, 0.0004335479149, 0.001126154443, 0.002975641325, 0.004825128206, 0.00976386427, 0.01470260033, 0.02789064023, 0.04107868013", \
-            "0.0006298273255, 0.0006463413344, 0.0006628553433, 0.0006849040771, 0.000706952811, 0.0007510502786, 0.0008099279395, 0.0008688056003, 0.001509429395, 0.003220105305, 0.004930781214, 0.009498846495, 0.01406691178, 0.0262651395, 0.03846336723", \
-            "0.0008150088876, 0.000848803795, 0.0008825987025, 0.0009277200855, 0.0009728414684, 0.001063084234, 0.00118357376, 0.001304063286, 0.001892704346, 0.003464569284, 0.005036434223, 0.009233828721, 0.01343122322, 0.02463963877, 0.03584805432", \
-            "0.001028435976, 0.001082147617, 0.001135859258, 0.001207572534, 0.00127928581, 0.001422712363, 0.001614211339, 0.001805710315, 0.002334439775, 0.003746321068, 0.00515820236, 0.008928388096, 0.01269857383, 0.02276620232, 0.03283383081", \
-            "0.001241863064, 0.001315491439, 0.001389119814, 0.001487424983, 0.001585730152, 0.001782340491, 0.002044848917, 0.002307357343, 0.002776175204, 0.004028072851, 0.005279970498, 0.008622947472, 0.01196592445, 0.02089276588, 0.02981960731", \
-            "0.00166871724, 0.001782179082, 0.001895640925, 0.00204712988, 0.002198618836, 0.002501596747, 0.002906124074, 0.003310651401, 0.003659646062, 0.004591576418, 0.005523506773, 0.008012066223, 0.01050062567, 0.01714589298, 0.02379116029" \
+            "0.0001903603865, 0.0002862429588, 0.000382125531, 0.000510143466, 0.0006381614009, 0.0008941972707, 0.001236048944, 0.001577900617, 0.002252521832, 0.004053982018, 0.005855442204, 0.01066593125, 0.0154764203, 0.02832199874, 0.04116757719", \
+            "0.0002025059584, 0.0002937810289, 0.0003850560994, 0.000506922313, 0.0006287885267, 0.0008725209539, 0.001197945427, 0.0015233699, 0.002198917852, 0.00400285273, 0.005806787607, 0.01062388489, 0.01544098218, 0.02830420678, 0.04116743138", \
+            "0.0002305021223, 0.0003111566658, 0.0003918112093, 0.0004994973909, 0.0006071835726, 0.0008225559359, 0.001110114874, 0.001397673811, 0.002075357939, 0.003884997108, 0.005694636276, 0.01052696589, 0.0153592955, 0.02826319539, 0.04116709528", \
+            "0.0002950345817, 0.0003512083166, 0.0004073820515, 0.0004823826003, 0.000557383149, 0.0007073842465, 0.0009076613647, 0.001107938483, 0.001790546595, 0.00361333442, 0.005436122245, 0.01030356308, 0.01517100391, 0.02816866224, 0.04116632057", \
+            "0.0003694109236, 0.000397369509, 0.0004253280944, 0.0004626570926, 0.0004999860908, 0.0005746440872, 0.0006743252803, 0.0007740064735, 0.001462289682, 0.00330023188, 0.005138174078, 0.01004608205, 0.01495399003, 0.02805970886, 0.04116542768", \
+            "0.0004437872655, 0.0004435307014, 0.0004432741374, 0.000442931585, 0.0004425890326, 0.0004419039279, 0.000440989196, 0.000440074464, 0.00113403277, 0.002987129341, 0.004840225911, 0.009788601029, 0.01473697615, 0.02795075547, 0.04116453479", \
+            "0.000629507354, 0.0006464140913, 0.0006633208286, 0.000685893915, 0.0007084670015, 0.0007536131744, 0.000813891036, 0.0008741688977, 0.001516081074, 0.003230197388, 0.004944313701, 0.009521565988, 0.01409881827, 0.02632157831, 0.03854433834", \
+            "0.0008152274425, 0.0008492974812, 0.0008833675198, 0.000928856245, 0.0009743449703, 0.001065322421, 0.001186792876, 0.001308263331, 0.001898129379, 0.003473265435, 0.005048401491, 0.009254530946, 0.0134606604, 0.02469240114, 0.03592414189", \
+            "0.001029275198, 0.001083126436, 0.001136977674, 0.001208877334, 0.001280776993, 0.001424576312, 0.001616572996, 0.001808569679, 0.002338451062, 0.003753408366, 0.00516836567, 0.008946765364, 0.01272516506, 0.0228147275, 0.03290428995", \
+            "0.001243322953, 0.001316955391, 0.001390587829, 0.001488898422, 0.001587209016, 0.001783830204, 0.002046353115, 0.002308876026, 0.002778772745, 0.004033551297, 0.005288329848, 0.008638999782, 0.01198966972, 0.02093705386, 0.02988443801", \
+            "0.001671418464, 0.001784613301, 0.001897808138, 0.0020489406, 0.002200073062, 0.002502337987, 0.002905913354, 0.003309488721, 0.003659416112, 0.004593837158, 0.005528258205, 0.008023468617, 0.01051867903, 0.01718170658, 0.02384473413" \
           );
         }
       }

@@ -135,7 +135,7 @@ Each node keeps a manifest like the nominal run's, with the node's levels and sh
 
 ### Time step
 
-The DoE decks keep the nominal stage's largest step, a 500th of the run. A 200th and a 100th put the xnor3_1 transition at 1.5 ns and 0.5 fF 3.3 and 12 times a quarter of the arc bound away from it (`reports/doe_step.md`), so neither holds.
+The DoE decks take the nominal stage's steps. Against four times finer they lie within 0.21 of the 0.5 % or 0.1 ps bound on the fixed arcs at zero shift and at dl = +10 %, dw = -10 %, at 0.50 to 0.54 times the earlier deck's core-seconds a transient, while the earlier deck (a 500th of the run at ngspice's default tolerances) missed by 2.23 times on the xnor3_1 transition at 1.5 ns and 0.5 fF (`reports/doe_step.md`, commit 3141d37). `tests/test_doe.py::test_doe_step_within_a_quarter_of_the_arc_bound` holds the DoE step to a quarter of the arc bound of four times finer at dl = +10 %, dw = -10 %.
 
 ## The Monte Carlo stage
 
@@ -209,7 +209,7 @@ The figure of an entry is z x sqrt(2) x s x sigma, with sigma and s (the relativ
 
 With `--leave-out LIST` an arc named by a row `left-out:<arc>:<gate>` of the list is still compared, but the gate named does not judge it; its other gates do. The log and the report's section "Left out" give each left-out arc and gate its misses and worst share of the bound as measured by this run, and z still counts their entries. A named arc that this run does not compare stops the stage, and a named arc that meets the gate it is left out for fails it, so that its row goes. The direct gate judges every arc. Each run's manifest writes the project's own path as `<root>`, so a copy of the project and its build elsewhere, as signoff makes for a planted fault, reuses the finished runs and reports zero transients run.
 
-On CI's sample, with the 3 x 3 statistical grid, every one of the 15 arcs misses at least one statistical gate (the 24 `left-out:` rows of `signoff/pending`, measured by `observedsigma check --at dl=0.4,dw=-0.7 --samples 200` on CI's sample, 2026-12-20, and by CI since). Sigma misses 20 of 600 entries, 19 of them at the point between statistical indices and mostly output transitions at 282 ps, 3.38 fF on xnor3_1, where sigma rises faster than linearly in slew (up to 2.86 times the figure). The sigma change misses 22 of 540 entries (up to 2.27 times its bound), mostly at 1.5 ns slew, because the paired standard error is about 0.5 % of sigma and bilinear interpolation between nodes 10 % apart does not hold sigma that closely. Delay, transition, capacitance and the mean miss nothing. So no library is written for use at the check point for this sample, and `predict --leave-out signoff/pending` says so.
+On CI's sample, with the 3 x 3 statistical grid, every one of the 15 arcs misses at least one statistical gate (the 24 `left-out:` rows of `signoff/pending`, measured by CI's run of 0b5ce2b, whose Monte Carlo decks are held to a step four times finer). Sigma misses 20 of 600 entries, 19 of them at the point between statistical indices and mostly output transitions at 282 ps, 3.38 fF on xnor3_1, where sigma rises faster than linearly in slew (up to 2.89 times the figure). The sigma change misses 21 of 540 entries (up to 2.36 times its bound), 15 of them at 1.5 ns slew, because the paired standard error is about 0.5 % of sigma and bilinear interpolation between nodes 10 % apart does not hold sigma that closely. With the earlier, coarser decks it missed 22, and the two misses at 1.5 ns and 155 fF went with the step. Delay, transition, capacitance and the mean miss nothing. So no library is written for use at the check point for this sample, and `predict --leave-out signoff/pending` says so.
 
 The stage writes `build/check/check.json` and one CSV a comparison, and the report `check_<point>.md` with a plot of predicted against direct sigma in `--report`. The report gives for every class (cell, table kind and edge) m, z, s and the class's figure as a share of sigma, the worst mean and sigma errors, the paired change, and the fixed-sigma error at every node (the error made where the centre node's sigma is used across the grid), which is reported and not gated.
 
@@ -233,7 +233,7 @@ Two checks use the written library as a timing engineer would. `python -m observ
 | `reports/deck_setup_time.md` | set-up time of one deck with the kit's library and with the generated header |
 | `reports/doe_10pct.md` | the DoE of `cells/core.txt` at 10 % steps: validity sweep, refused nodes, and delay and input capacitance across the nodes, with a plot |
 | `reports/doe_10pct_ci.md` | the DoE of CI's sample (`--dl-levels 0,1,2 --cells cells/ci.txt`), with its transients and core-seconds |
-| `reports/doe_step.md` | the DoE time step study |
+| `reports/doe_step.md` | the time step study of the nominal and DoE decks (`python reports/doe_step.py`) |
 | `reports/mc_step.md` | the Monte Carlo time step study (`python reports/mc_step.py`) |
 | `reports/mc_grid.md`, `reports/mc_sensitivity.md`, `reports/mc_2000.md` | the statistical grid, the sensitivity sum and the 2,000-sample study of xnor3_1 at the centre node (`python reports/mc_studies.py`) |
 | `reports/predict_ci.md`, `reports/lvf_sample_inv_1.lib` | the fit and prediction of CI's sample: residuals, sigma at the check point against the centre node, input capacitance and timed paths at dl = +1, dw = +1, OpenSTA's path sigma, and the inv_1 cell group of the predicted library (`python reports/predict_ci.py`) |

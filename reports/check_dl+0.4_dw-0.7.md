@@ -1,6 +1,8 @@
 # Check at dl+0.4_dw-0.7
 
-Made at commit 8ad22bc by `observedsigma check --at dl=0.4,dw=-0.7 --samples 200 --seed 1000001 --leave-out signoff/pending` on the library `observedsigma__tt_025C_1v80__dl+0.4_dw-0.7.lib`, for xnor3_1, inv_1, nand2_1, with 0 transients run by this command (0.0 core-s; runs found finished in `build/check` are reused and count zero). The point lies between the nodes node_0_-1 (weight 0.42), node_0_0 (weight 0.18), node_+1_-1 (weight 0.28), node_+1_0 (weight 0.12), which the fit used, and the check's own runs are new. Result: every entry lies within its bound.
+Made at commit 0b5ce2b by `observedsigma check --at dl=0.4,dw=-0.7 --samples 200 --seed 1000001 --leave-out signoff/pending` on the library `observedsigma__tt_025C_1v80__dl+0.4_dw-0.7.lib`, for xnor3_1, inv_1, nand2_1, with 116706 transients run by this command (9033.4 core-s; runs found finished in `build/check` are reused and count zero). The point lies between the nodes node_0_-1 (weight 0.42), node_0_0 (weight 0.18), node_+1_-1 (weight 0.28), node_+1_0 (weight 0.12), which the fit used, and the check's own runs are new.
+
+The sigma gate judged 2 arcs and left out 13; the mean gate judged 15 arcs and left out 0; the change gate judged 4 arcs and left out 11. Among the judged arcs, every entry lies within its bound.
 
 ## Delay, transition and capacitance against direct runs
 
@@ -11,21 +13,21 @@ Every entry of every arc was simulated at the point without mismatch, on netlist
 | inv_1 | cell_fall | 165 | 0 | +1.68 % | 0.19 | inv_1__A__Y at 1500 ps, 1.34 fF |
 | inv_1 | cell_rise | 165 | 0 | +0.34 % | 0.07 | inv_1__A__Y at 10 ps, 181 fF |
 | inv_1 | fall_capacitance | 1 | 0 | -0.00 % | 0.00 | A |
-| inv_1 | fall_transition | 165 | 0 | +0.12 % | 0.02 | inv_1__A__Y at 650.743 ps, 181 fF |
+| inv_1 | fall_transition | 165 | 0 | +0.12 % | 0.02 | inv_1__A__Y at 202.392 ps, 181 fF |
 | inv_1 | rise_capacitance | 1 | 0 | -0.00 % | 0.00 | A |
-| inv_1 | rise_transition | 165 | 0 | +0.32 % | 0.06 | inv_1__A__Y at 53.1329 ps, 3.57 fF |
+| inv_1 | rise_transition | 165 | 0 | +0.30 % | 0.06 | inv_1__A__Y at 53.1329 ps, 3.57 fF |
 | nand2_1 | cell_fall | 287 | 0 | +1.54 % | 0.22 | nand2_1__A__Y__B_1 at 1500 ps, 0.5 fF |
-| nand2_1 | cell_rise | 287 | 0 | +0.34 % | 0.07 | nand2_1__A__Y__B_1 at 10 ps, 167 fF |
+| nand2_1 | cell_rise | 287 | 0 | +0.34 % | 0.07 | nand2_1__B__Y__A_1 at 10 ps, 167 fF |
 | nand2_1 | fall_capacitance | 2 | 0 | -0.03 % | 0.02 | B |
 | nand2_1 | fall_transition | 287 | 0 | +0.14 % | 0.03 | nand2_1__A__Y__B_1 at 1075.37 ps, 167 fF |
-| nand2_1 | rise_capacitance | 2 | 0 | -0.00 % | 0.00 | A |
-| nand2_1 | rise_transition | 287 | 0 | +0.35 % | 0.07 | nand2_1__B__Y__A_1 at 53.1329 ps, 2.39 fF |
+| nand2_1 | rise_capacitance | 2 | 0 | -0.00 % | 0.00 | B |
+| nand2_1 | rise_transition | 287 | 0 | +0.36 % | 0.07 | nand2_1__B__Y__A_1 at 53.1329 ps, 2.39 fF |
 | xnor3_1 | cell_fall | 616 | 0 | +0.73 % | 0.15 | xnor3_1__C__X__A_0_B_0 at 1500 ps, 0.5 fF |
 | xnor3_1 | cell_rise | 616 | 0 | +0.36 % | 0.07 | xnor3_1__C__X__A_0_B_1 at 1500 ps, 0.5 fF |
 | xnor3_1 | fall_capacitance | 3 | 0 | -0.04 % | 0.02 | B |
 | xnor3_1 | fall_transition | 616 | 0 | -0.41 % | 0.08 | xnor3_1__A__X__B_1_C_0 at 1500 ps, 0.5 fF |
 | xnor3_1 | rise_capacitance | 3 | 0 | +0.01 % | 0.00 | A |
-| xnor3_1 | rise_transition | 616 | 0 | +0.53 % | 0.06 | xnor3_1__B__X__A_0_C_0 at 1500 ps, 0.5 fF |
+| xnor3_1 | rise_transition | 616 | 0 | +0.26 % | 0.05 | xnor3_1__B__X__A_1_C_0 at 1500 ps, 155 fF |
 
 ## Sigma and mean against independent Monte Carlo
 
@@ -39,16 +41,16 @@ For each class (cell, table kind and output edge) the table gives m, z, s at the
 |---|---|---|---|---|---|---|---|---|
 | xnor3_1 | delay | fall | 20 | 4.183 | 0.0556 | 32.9 % | 0 | 0 |
 | xnor3_1 | delay | rise | 20 | 4.183 | 0.0535 | 31.6 % | 0 | 0 |
-| xnor3_1 | transition | fall | 20 | 4.183 | 0.0566 | 33.5 % | 0 | 0 |
-| xnor3_1 | transition | rise | 20 | 4.183 | 0.0564 | 33.4 % | 0 | 0 |
+| xnor3_1 | transition | fall | 20 | 4.183 | 0.0567 | 33.5 % | 0 | 0 |
+| xnor3_1 | transition | rise | 20 | 4.183 | 0.0564 | 33.3 % | 0 | 0 |
 
-The worst sigma entry is xnor3_1__C__X__A_1_B_1 fall_transition at 282.311 ps, 3.38 fF: predicted 1.213 ps against 0.995 ps, 0.67 of its figure. The worst mean entry is xnor3_1__A__X__B_0_C_1 fall_transition at 1500 ps, 0.5 fF: 72.39 ps against 75.94 ps, 0.57 of its bound.
+The worst sigma entry is xnor3_1__C__X__A_1_B_1 cell_rise at 282.311 ps, 3.38 fF: predicted 5.055 ps against 4.240 ps, 0.68 of its figure. The worst mean entry is xnor3_1__A__X__B_0_C_1 fall_transition at 1500 ps, 0.5 fF: 72.39 ps against 75.94 ps, 0.56 of its bound.
 
 ![predicted against direct sigma](check_dl+0.4_dw-0.7_sigma.png)
 
 ## Change of sigma from the centre node
 
-A second run at the point uses the nodes' seeds, so sample k draws the same standard normals at every node and at the point. The predicted change from the centre node must match the measured paired change within z times the standard error of the paired difference sigma(point) - sigma(centre), which comes from each sample's share in both sigmas. The worst entry is xnor3_1__B__X__A_1_C_1 cell_rise at 1500 ps, 155 fF: predicted +3.301 ps against +1.692 ps measured, 0.92 of its bound of 1.747 ps. Across the 144 gated entries the median paired standard error is 0.51 % of sigma and the median measured change is 11.12 % of the centre node's sigma.
+A second run at the point uses the nodes' seeds, so sample k draws the same standard normals at every node and at the point. The predicted change from the centre node must match the measured paired change within z times the standard error of the paired difference sigma(point) - sigma(centre), which comes from each sample's share in both sigmas. The worst entry is xnor3_1__B__X__A_1_C_1 cell_rise at 1500 ps, 0.5 fF: predicted +0.419 ps against +0.204 ps measured, 0.89 of its bound of 0.240 ps. Across the 144 gated entries the median paired standard error is 0.51 % of sigma and the median measured change is 11.36 % of the centre node's sigma.
 
 ## Left out
 
@@ -56,30 +58,30 @@ These arcs are left out of the written library with the default arc of their pin
 
 | arc | gate | entries | misses | worst share of bound |
 |---|---|---|---|---|
-| inv_1__A__Y | change | 36 | 4 | 1.39 |
-| inv_1__A__Y | sigma | 40 | 1 | 1.05 |
-| nand2_1__A__Y__B_1 | change | 36 | 4 | 1.71 |
-| nand2_1__A__Y__B_1 | sigma | 40 | 1 | 1.28 |
-| nand2_1__B__Y__A_1 | change | 36 | 1 | 1.49 |
-| nand2_1__B__Y__A_1 | sigma | 40 | 2 | 1.56 |
-| xnor3_1__A__X__B_0_C_0 | sigma | 40 | 1 | 1.67 |
-| xnor3_1__A__X__B_0_C_1 | change | 36 | 2 | 1.33 |
-| xnor3_1__A__X__B_0_C_1 | sigma | 40 | 2 | 2.86 |
-| xnor3_1__A__X__B_1_C_0 | change | 36 | 1 | 2.27 |
-| xnor3_1__A__X__B_1_C_0 | sigma | 40 | 2 | 2.31 |
-| xnor3_1__A__X__B_1_C_1 | sigma | 40 | 1 | 2.23 |
-| xnor3_1__B__X__A_0_C_0 | sigma | 40 | 1 | 2.55 |
+| inv_1__A__Y | change | 36 | 5 | 1.39 |
+| inv_1__A__Y | sigma | 40 | 1 | 1.03 |
+| nand2_1__A__Y__B_1 | change | 36 | 4 | 1.58 |
+| nand2_1__A__Y__B_1 | sigma | 40 | 1 | 1.29 |
+| nand2_1__B__Y__A_1 | change | 36 | 1 | 1.43 |
+| nand2_1__B__Y__A_1 | sigma | 40 | 2 | 1.55 |
+| xnor3_1__A__X__B_0_C_0 | sigma | 40 | 1 | 1.68 |
+| xnor3_1__A__X__B_0_C_1 | change | 36 | 2 | 1.31 |
+| xnor3_1__A__X__B_0_C_1 | sigma | 40 | 2 | 2.89 |
+| xnor3_1__A__X__B_1_C_0 | change | 36 | 1 | 2.36 |
+| xnor3_1__A__X__B_1_C_0 | sigma | 40 | 2 | 2.33 |
+| xnor3_1__A__X__B_1_C_1 | sigma | 40 | 1 | 2.24 |
+| xnor3_1__B__X__A_0_C_0 | sigma | 40 | 1 | 2.56 |
 | xnor3_1__B__X__A_0_C_1 | change | 36 | 2 | 1.27 |
-| xnor3_1__B__X__A_0_C_1 | sigma | 40 | 2 | 2.48 |
-| xnor3_1__B__X__A_1_C_0 | change | 36 | 2 | 1.59 |
-| xnor3_1__B__X__A_1_C_0 | sigma | 40 | 2 | 2.10 |
-| xnor3_1__B__X__A_1_C_1 | sigma | 40 | 2 | 2.56 |
-| xnor3_1__C__X__A_0_B_0 | change | 36 | 2 | 1.49 |
-| xnor3_1__C__X__A_0_B_1 | change | 36 | 1 | 1.35 |
-| xnor3_1__C__X__A_0_B_1 | sigma | 40 | 2 | 2.10 |
-| xnor3_1__C__X__A_1_B_0 | change | 36 | 1 | 1.29 |
+| xnor3_1__B__X__A_0_C_1 | sigma | 40 | 2 | 2.50 |
+| xnor3_1__B__X__A_1_C_0 | change | 36 | 2 | 1.61 |
+| xnor3_1__B__X__A_1_C_0 | sigma | 40 | 2 | 2.12 |
+| xnor3_1__B__X__A_1_C_1 | sigma | 40 | 2 | 2.57 |
+| xnor3_1__C__X__A_0_B_0 | change | 36 | 1 | 1.03 |
+| xnor3_1__C__X__A_0_B_1 | change | 36 | 1 | 1.38 |
+| xnor3_1__C__X__A_0_B_1 | sigma | 40 | 2 | 2.12 |
+| xnor3_1__C__X__A_1_B_0 | change | 36 | 1 | 1.26 |
 | xnor3_1__C__X__A_1_B_0 | sigma | 40 | 1 | 1.84 |
-| xnor3_1__C__X__A_1_B_1 | change | 36 | 2 | 1.16 |
+| xnor3_1__C__X__A_1_B_1 | change | 36 | 1 | 1.11 |
 
 ## Fixed-sigma error
 
@@ -87,7 +89,7 @@ The error made where the centre node's sigma is used at every node, as a share o
 
 | node | entries | median % | largest % | largest at |
 |---|---|---|---|---|
-| node_+1_-1 | 540 | 14.11 | 47.06 | xnor3_1__C__X__A_1_B_1 fall_transition |
-| node_+1_0 | 540 | 6.22 | 57.44 | nand2_1__A__Y__B_1 rise_transition |
-| node_0_-1 | 540 | 13.31 | 35.85 | inv_1__A__Y fall_transition |
+| node_+1_-1 | 540 | 14.18 | 47.10 | xnor3_1__C__X__A_1_B_1 fall_transition |
+| node_+1_0 | 540 | 6.16 | 57.87 | nand2_1__A__Y__B_1 rise_transition |
+| node_0_-1 | 540 | 13.31 | 35.89 | inv_1__A__Y fall_transition |
 | node_0_0 | 540 | 0.00 | 0.00 | inv_1__A__Y cell_rise |

@@ -1,10 +1,10 @@
 # Fit and prediction of the CI sample
 
-Made at commit 7afb091 from a build made by CI's own commands: `observedsigma fit`, then `observedsigma predict --at dl=0.4,dw=-0.7 --out build/lvf/every_arc` (every arc, as the check judges it; on this sample `check` leaves out every arc of the library for use, see `signoff/pending`) and `observedsigma predict --at dl=1,dw=1 --tables nldm --out build/lvf`, after the DoE (`doe --dl 10% --dw 10% --grid 3x3 --dl-levels 0,1,2 --cells cells/ci.txt`) and Monte Carlo at the four nodes around the check point (`mc --samples 200 --seed 11 --stat-grid 3x3`). Written by `python reports/predict_ci.py`.
+Made at commit 0b5ce2b from a build made by CI's own commands: `observedsigma fit`, then `observedsigma predict --at dl=0.4,dw=-0.7 --out build/lvf/every_arc` (every arc, as the check judges it; on this sample `check` leaves out every arc of the library for use, see `signoff/pending`) and `observedsigma predict --at dl=1,dw=1 --tables nldm --out build/lvf`, after the DoE (`doe --dl 10% --dw 10% --grid 3x3 --dl-levels 0,1,2 --cells cells/ci.txt`) and Monte Carlo at the four nodes around the check point (`mc --samples 200 --seed 11 --stat-grid 3x3`). Written by `python reports/predict_ci.py`.
 
 ## Response surface
 
-The surface is fitted with the terms 1, dl, dw, dl2, dl_dw, dw2 to the nodes node_0_-1, node_0_0, node_0_+1, node_+1_-1, node_+1_0, node_+1_+1, node_+2_-1, node_+2_0, node_+2_+1. 65 of 38556 residuals lie over a quarter of their bound (5 % or 2 ps for tables, 2 % for capacitance). The table gives the residual count of each cell and table, the count over a quarter of the bound, and the worst residual as a share of that quarter.
+The surface is fitted with the terms 1, dl, dw, dl2, dl_dw, dw2 to the nodes node_0_-1, node_0_0, node_0_+1, node_+1_-1, node_+1_0, node_+1_+1, node_+2_-1, node_+2_0, node_+2_+1. 66 of 38556 residuals lie over a quarter of their bound (5 % or 2 ps for tables, 2 % for capacitance). The table gives the residual count of each cell and table, the count over a quarter of the bound, and the worst residual as a share of that quarter.
 
 | cell | table | residuals | over | worst share | node | entry |
 |---|---|---|---|---|---|---|
@@ -13,8 +13,8 @@ The surface is fitted with the terms 1, dl, dw, dl2, dl_dw, dw2 to the nodes nod
 | inv_1 | fall_capacitance | 9 | 0 | 0.09 | node_0_0 |  |
 | inv_1 | fall_transition | 1485 | 0 | 0.14 | node_0_0 | 202.392 ps, 67.9 fF |
 | inv_1 | rise_capacitance | 9 | 0 | 0.08 | node_0_0 |  |
-| inv_1 | rise_transition | 1485 | 0 | 0.23 | node_+2_0 | 282.311 ps, 25.4 fF |
-| nand2_1 | cell_fall | 2583 | 38 | 1.91 | node_+2_0 | 1500 ps, 0.908 fF |
+| inv_1 | rise_transition | 1485 | 0 | 0.23 | node_+2_0 | 466.527 ps, 181 fF |
+| nand2_1 | cell_fall | 2583 | 39 | 1.91 | node_+2_0 | 1500 ps, 0.908 fF |
 | nand2_1 | cell_rise | 2583 | 0 | 0.57 | node_+2_0 | 1500 ps, 0.5 fF |
 | nand2_1 | fall_capacitance | 18 | 0 | 0.20 | node_+2_0 |  |
 | nand2_1 | fall_transition | 2583 | 0 | 0.15 | node_+1_+1 | 53.1329 ps, 1.32 fF |
@@ -33,18 +33,18 @@ The predicted sigma at dl = 0.4, dw = -0.7 against the centre node's sigma at th
 
 | cell | table | entries | least % | median % | largest % |
 |---|---|---|---|---|---|
-| inv_1 | cell_fall | 9 | +5.10 | +7.33 | +17.51 |
-| inv_1 | cell_rise | 9 | +1.74 | +11.68 | +15.87 |
-| inv_1 | fall_transition | 9 | +9.70 | +17.06 | +42.06 |
-| inv_1 | rise_transition | 9 | -4.58 | +12.78 | +14.84 |
-| nand2_1 | cell_fall | 18 | +4.97 | +11.02 | +18.15 |
-| nand2_1 | cell_rise | 18 | +2.03 | +10.93 | +15.84 |
-| nand2_1 | fall_transition | 18 | +6.22 | +17.28 | +30.82 |
-| nand2_1 | rise_transition | 18 | -9.51 | +12.43 | +31.23 |
-| xnor3_1 | cell_fall | 108 | +2.89 | +10.30 | +16.51 |
-| xnor3_1 | cell_rise | 108 | +1.04 | +10.61 | +15.92 |
-| xnor3_1 | fall_transition | 108 | -8.85 | +16.72 | +43.23 |
-| xnor3_1 | rise_transition | 108 | -5.09 | +12.90 | +15.65 |
+| inv_1 | cell_fall | 9 | +5.10 | +7.35 | +17.50 |
+| inv_1 | cell_rise | 9 | +1.73 | +11.61 | +15.87 |
+| inv_1 | fall_transition | 9 | +10.16 | +17.02 | +41.80 |
+| inv_1 | rise_transition | 9 | -4.62 | +12.75 | +14.73 |
+| nand2_1 | cell_fall | 18 | +4.96 | +10.97 | +18.16 |
+| nand2_1 | cell_rise | 18 | +2.04 | +10.98 | +15.84 |
+| nand2_1 | fall_transition | 18 | +6.21 | +17.29 | +30.99 |
+| nand2_1 | rise_transition | 18 | -9.73 | +12.42 | +31.23 |
+| xnor3_1 | cell_fall | 108 | +2.89 | +10.40 | +16.53 |
+| xnor3_1 | cell_rise | 108 | +1.04 | +10.73 | +15.82 |
+| xnor3_1 | fall_transition | 108 | -8.92 | +16.80 | +43.27 |
+| xnor3_1 | rise_transition | 108 | -5.05 | +12.89 | +15.67 |
 
 ## Input capacitance at dl = +1, dw = +1
 
@@ -52,12 +52,12 @@ The gate area there is 1.21 times nominal. The table gives the nominal and predi
 
 | cell | pin | rise nominal | rise at +1, +1 | ratio | fall nominal | fall at +1, +1 | ratio |
 |---|---|---|---|---|---|---|---|
-| xnor3_1 | A | 2.0250 | 2.3746 | 1.1726 | 1.8098 | 2.1069 | 1.1642 |
-| xnor3_1 | B | 4.6569 | 5.4936 | 1.1797 | 4.5111 | 5.2870 | 1.1720 |
-| xnor3_1 | C | 3.1179 | 3.6417 | 1.1680 | 2.8096 | 3.2614 | 1.1608 |
-| inv_1 | A | 2.0535 | 2.4146 | 1.1759 | 2.0372 | 2.3911 | 1.1737 |
-| nand2_1 | A | 2.0463 | 2.4051 | 1.1753 | 2.0310 | 2.3802 | 1.1719 |
-| nand2_1 | B | 2.0184 | 2.3753 | 1.1768 | 1.9364 | 2.2545 | 1.1642 |
+| xnor3_1 | A | 2.0255 | 2.3751 | 1.1726 | 1.8102 | 2.1075 | 1.1642 |
+| xnor3_1 | B | 4.6580 | 5.4948 | 1.1796 | 4.5122 | 5.2883 | 1.1720 |
+| xnor3_1 | C | 3.1186 | 3.6426 | 1.1680 | 2.8102 | 3.2622 | 1.1608 |
+| inv_1 | A | 2.0539 | 2.4151 | 1.1759 | 2.0377 | 2.3916 | 1.1737 |
+| nand2_1 | A | 2.0467 | 2.4057 | 1.1754 | 2.0314 | 2.3807 | 1.1719 |
+| nand2_1 | B | 2.0190 | 2.3757 | 1.1767 | 1.9369 | 2.2550 | 1.1642 |
 
 ## Timed paths at dl = +1, dw = +1
 
@@ -72,14 +72,14 @@ paths: OpenSTA on backward__50ps
 paths: OpenSTA on backward__500ps
 paths: ngspice on 4 runs
 path          slew ps edge     sta ps  spice ps  error %
-forward            50 rise     321.62    317.96    +1.15
-forward            50 fall     303.66    303.07    +0.19
-forward           500 rise     401.30    401.46    -0.04
+forward            50 rise     321.65    317.96    +1.16
+forward            50 fall     303.69    303.07    +0.21
+forward           500 rise     401.33    401.46    -0.03
 forward           500 fall     487.46    491.32    -0.79
-backward           50 rise     257.26    253.88    +1.33
-backward           50 fall     239.41    237.18    +0.94
-backward          500 rise     320.75    309.82    +3.53
-backward          500 fall     421.84    410.99    +2.64
+backward           50 rise     257.30    253.88    +1.35
+backward           50 fall     239.43    237.18    +0.95
+backward          500 rise     320.77    309.82    +3.54
+backward          500 fall     421.87    410.99    +2.65
 paths: every delay lies within 10 % of ngspice
 ```
 
@@ -94,14 +94,14 @@ paths: OpenSTA on backward__50ps
 paths: OpenSTA on backward__500ps
 paths: ngspice on 4 runs
 path          slew ps edge     sta ps  spice ps  error %
-forward            50 rise     297.59    317.96    -6.41
-forward            50 fall     282.39    303.07    -6.82
-forward           500 rise     374.15    401.46    -6.80
+forward            50 rise     297.63    317.96    -6.39
+forward            50 fall     282.43    303.07    -6.81
+forward           500 rise     374.18    401.46    -6.80
 forward           500 fall     448.35    491.32    -8.75
-backward           50 rise     237.80    253.88    -6.34
-backward           50 fall     221.81    237.18    -6.48
-backward          500 rise     299.67    309.82    -3.28
-backward          500 fall     382.85    410.99    -6.85
+backward           50 rise     237.83    253.88    -6.32
+backward           50 fall     221.83    237.18    -6.47
+backward          500 rise     299.69    309.82    -3.27
+backward          500 fall     382.89    410.99    -6.84
 paths: every delay lies within 10 % of ngspice
 ```
 
@@ -111,8 +111,8 @@ paths: every delay lies within 10 % of ngspice
 
 ```
 paths: forward: sky130_fd_sc_hd__xnor3_1 A->X (B=0, C=0), sky130_fd_sc_hd__inv_1 A->Y, sky130_fd_sc_hd__nand2_1 A->Y (B=1), 500 ps input slew, 5 fF load, sta_pocv_mode normal
-paths: input rise: mean delay 391.68 ps, sigma 18.368 ps (stages 18.208, 0.921, 2.235 ps), arrival 446.78 ps at 3 sigma
-paths: input fall: mean delay 471.04 ps, sigma 9.064 ps (stages 8.814, 1.535, 1.453 ps), arrival 498.23 ps at 3 sigma
+paths: input rise: mean delay 391.71 ps, sigma 18.366 ps (stages 18.206, 0.921, 2.236 ps), arrival 446.81 ps at 3 sigma
+paths: input fall: mean delay 471.04 ps, sigma 9.065 ps (stages 8.815, 1.536, 1.453 ps), arrival 498.24 ps at 3 sigma
 ```
 
 ## Sample of the predicted library
