@@ -25,8 +25,8 @@ class Deck:
 # at the default chgtol of 1e-14 C the charge of an inner node of a few femtofarads is
 # never held, so a step that the output edge allows can skip an inner edge. The largest
 # step is then only a backstop, and a ramp has no inner vertices, because each vertex is
-# a breakpoint that cuts the step. Both hold against a step four times finer
-# (tests/test_nominal.py, reports/mc_step.md).
+# a breakpoint that cuts the step. reports/doe_step.md and reports/mc_step.md measure
+# the settings against a step four times finer.
 @dataclass(frozen=True)
 class Steps:
     """Largest step as a share of the run and of the output transition, and truncation tolerances."""

@@ -68,7 +68,7 @@ def sample_deck(info, runs, parameters, netlist, corner, thresholds, drives, see
                        + LATE_EDGES * transition * thresholds.slew_derate + LATE_S)
             step = stop / steps.per_run
             if steps.per_edge is not None:
-                step = min(stop / steps.per_run, transition / steps.per_edge)
+                step = min(step, transition / steps.per_edge)
         lines += [f"tran {step:g} {stop:g} 0 {step:g}",
                   "write out.raw " + " ".join(f"v({pin})" for pin in info.inputs + info.outputs)]
     text = decks.render(
