@@ -490,13 +490,14 @@ rows 27 to 29 by the later issues on the sigma spread and the six-cell run.
        with every transient stopped after its operating point, is
        0.0055 core-s a transient, and a time point costs 0.23 ms, so the
        points set the cost. The earlier deck misses the step rule at 49
-       and 32 of 480 entries (sigma 6.4 % and delay 8.0 ps off at
+       and 32 of 480 figures, a delay and a transition at each of 240
+       entries (sigma 6.4 % and delay 8.0 ps off at
        1.5 ns, 155 fF). ngspice's truncation control with
-       ``chgtol=1e-17`` and ``trtol=0.05`` misses at 1 and 2 entries, by
+       ``chgtol=1e-17`` and ``trtol=0.05`` misses at 1 and 2 figures, by
        up to 0.59 % against 0.5 % of sigma (``review3:mc-step``), and
        takes 1.41 times the earlier deck's iterations. A straight ramp
        at the default tolerances saves 13 % of the points and misses at
-       75 entries (same report). Two probes of this work, at ``trtol``
+       75 figures (same report). Two probes of this work, at ``trtol``
        0.1 on 20 samples of node_0_0 and not committed, found no saving
        in the other candidates: one transient for both input edges of an
        entry took 220 points an edge against 223 and moved delays by up

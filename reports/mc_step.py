@@ -167,7 +167,7 @@ def report(costs, comparison):
         "## Accuracy against four times finer",
         "",
         "| candidate | node | largest step | trtol | chgtol (C) | ramp vertices | worst mean share | worst sigma "
-        "change (%) | where | entries that miss | holds |",
+        "change (%) | where | figures that miss (a delay and a transition an entry) | holds |",
         "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for (label, node), group in comparison.groupby(["label", "node"], sort=False):
