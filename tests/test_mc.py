@@ -211,15 +211,15 @@ def test_step_mean_just_inside_and_past_its_floor(offset, holds):
 
 
 def test_step_worst_rows_in_both_orders():
-    first, finer = step_frames(candidate_scale=1.002)
-    second, _ = step_frames(candidate_scale=1.004)
-    second["arc"] = first["arc"] = "made_up__A__Y"
+    first, finer = step_frames(candidate_scale=1.004, offset=0.1e-12)
+    second, _ = step_frames(candidate_scale=1.002, offset=0.3e-12)
     second["slew"] = 2e-9
     finer_second = finer.assign(slew=2e-9)
     for candidate, reference in ((pd.concat([first, second]), pd.concat([finer, finer_second])),
                                  (pd.concat([second, first]), pd.concat([finer_second, finer]))):
-        _, worst = sampling.worst_step_rows(sampling.step_comparison(candidate, reference))
-        assert worst["slew"] == 2e-9 and worst["sigma_share"] == pytest.approx(0.8, rel=1e-6)
+        worst_mean, worst_sigma = sampling.worst_step_rows(sampling.step_comparison(candidate, reference))
+        assert worst_sigma["slew"] == 1e-9 and worst_sigma["sigma_share"] == pytest.approx(0.8, rel=1e-6)
+        assert worst_mean["slew"] == 2e-9 and worst_mean["column"] == "transition"
 
 
 def test_step_comparison_refuses_unpaired_or_garbled_runs():
@@ -235,6 +235,8 @@ def test_step_comparison_refuses_unpaired_or_garbled_runs():
     flat = finer.assign(delay=100e-12)
     with pytest.raises(StageError, match="no spread"):
         sampling.step_comparison(candidate, flat)
+    with pytest.raises(StageError, match="has 1 sample"):
+        sampling.step_comparison(candidate.iloc[:1], finer.iloc[:1])
     with pytest.raises(StageError, match="no entry"):
         sampling.worst_step_rows(pd.DataFrame())
 
