@@ -4,6 +4,7 @@ import re
 import subprocess
 import sys
 import tempfile
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +12,7 @@ import pandas as pd
 
 from observedsigma import arcs, cells, check, models, runner, sampling, stage
 from observedsigma.kit import Corner, Kit, KitLiberty
-from observedsigma.sampling import Steps
+from observedsigma.decks import Steps
 
 CELL = "sky130_fd_sc_hd__xnor3_1"
 NODES = ((0, 0), (1, -1))
@@ -31,8 +32,8 @@ SHORT_STEP_S, SHORT_STOP_S = 1e-14, 1e-13
 CANDIDATES = {
     "earlier deck": (Steps(per_run=25, per_edge=10, chgtol=1e-14, trtol=7, ramp_segments=10), NODES),
     "straight ramp, default tolerances": (Steps(per_run=25, per_edge=10, chgtol=1e-14, trtol=7), NODES[:1]),
-    "trtol 0.2": (Steps(trtol=0.2), NODES[:1]),
-    "trtol 0.1": (Steps(trtol=0.1), NODES[:1]),
+    "trtol 0.2": (replace(sampling.STEPS, trtol=0.2), NODES[:1]),
+    "trtol 0.1": (replace(sampling.STEPS, trtol=0.1), NODES[:1]),
     "chosen, trtol 0.05": (sampling.STEPS, NODES),
 }
 STATISTICS = {
