@@ -1,17 +1,23 @@
 # Timed paths
 import argparse
 import math
+import numbers
 import os
 import re
+import shlex
 import shutil
 import subprocess
 import sys
 import tempfile
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cells, decks, liberty, measure, models, rawfile, runner
+import numpy as np
+
+from . import cells, decks, liberty, measure, models, rawfile, runner, sampling, stats
 from .kit import Corner, Kit, KitError
+from .stage import StageError, read_left_out
 
 PATH_SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "path.tcl"
 SIGMA_SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "pocv_path.tcl"
@@ -31,6 +37,13 @@ MIN_MAX_TOLERANCE = 1e-6
 
 # None asks check_paths for the chains that default_paths builds from the library
 DEFAULT_PATHS = None
+
+# The Monte Carlo's seeds lie far from the nodes' (11 on) and the check's (1,000,001 on),
+# so that it is independent of the prediction.
+MC_SAMPLES = 200
+MC_SEED = 2_000_001
+MC_STEPS = sampling.STEPS
+MC_RELTOL = 1e-3
 
 STA_LINE = re.compile(r"path (rise|fall) (max|min) (\S+)")
 SIGMA_STAGE_LINE = re.compile(r"stage (rise|fall) (\d+) sigma (\S+)")
@@ -360,7 +373,9 @@ def instance_line(index, stage, info, nets):
     return f"X{index} {' '.join(connections[port] for port in info.ports)} {stage.cell}"
 
 
-def path_deck(run, infos, senses, corner, models_path, netlist_path, sta_delays, thresholds):
+def path_deck(run, infos, senses, corner, models_path, netlist_path, sta_delays, thresholds, mismatch=0,
+              seed=None, steps=None):
+    """Both input edges of a chain in one deck; mismatch, a seed and steps make it a Monte Carlo sample."""
     stages = run.chain.stages
     vdd = corner.voltage
     nets = ["path_in"] + [f"n{index}" for index in range(1, len(stages))] + ["path_out"]
@@ -378,8 +393,10 @@ def path_deck(run, infos, senses, corner, models_path, netlist_path, sta_delays,
         f"* {run.name} {corner.name}",
         f'.include "{models_path}"',
         f'.include "{netlist_path}"',
-        ".param MC_MM_SWITCH=0",
+        f".param MC_MM_SWITCH={mismatch}",
+        *([f".option seed={seed}"] if seed is not None else []),
         f".temp {corner.temperature:g}",
+        *([f".option reltol={MC_RELTOL:g} chgtol={steps.chgtol:g} trtol={steps.trtol:g}"] if steps else []),
         "",
         "* supplies",
         decks.supply_lines(cells.SUPPLIES, vdd),
@@ -468,6 +485,42 @@ def shifted_netlists(pattern, infos):
     return "\n\n".join(parts) + "\n\n" + wrappers + "\n"
 
 
+def path_cells(library, names, work_dir, netlist=None):
+    """The kit's cell information, the models and one netlist of the named cells, with pins checked
+    against the library.
+
+    netlist names shifted netlists by a pattern with {cell}; without it the cells are
+    simulated on the kit's netlists.
+    """
+    work_dir = Path(work_dir)
+    try:
+        kit = Kit.find()
+        if netlist is None:
+            models_path, _ = models.write_header(kit, work_dir / "models", library.corner.process)
+        else:
+            models_path, _ = models.write_parameters(kit, work_dir / "models", library.corner.process)
+        infos = {}
+        for name in names:
+            if name not in infos:
+                infos[name] = cells.parse_cell(cells.read_subckt(kit, name), name)
+    except (KitError, cells.CellError) as error:
+        raise PathError(str(error)) from None
+    for name, info in infos.items():
+        cell = library.cells[name]
+        if sorted(info.inputs) != sorted(cell.inputs) or sorted(info.outputs) != sorted(cell.outputs):
+            raise PathError(f"{name}: the kit netlist has pins {info.inputs} to {info.outputs}, "
+                            f"but {library.path} has {cell.inputs} to {cell.outputs}")
+
+    # write the cells once for every deck
+    netlist_path = work_dir / "cells.sp"
+    if netlist is None:
+        netlist_path.write_text("* path cells as in the kit netlist\n"
+                                + "\n".join(info.subckt for info in infos.values()) + "\n")
+    else:
+        netlist_path.write_text(f"* path cells from {netlist}\n" + shifted_netlists(netlist, infos))
+    return infos, models_path.resolve(), netlist_path.resolve()
+
+
 def time_runs(library, runs, work_dir, workers=WORKERS, log=print, netlist=None):
     """OpenSTA and ngspice delays of every run, {run name: {edge: (sta_s, spice_s)}}.
 
@@ -491,30 +544,8 @@ def time_runs(library, runs, work_dir, workers=WORKERS, log=print, netlist=None)
                             for position, stage in enumerate(run.chain.stages, start=1)]
 
     # read the kit's netlists and check their pins against the library
-    try:
-        kit = Kit.find()
-        if netlist is None:
-            models_path, _ = models.write_header(kit, work_dir / "models", library.corner.process)
-        else:
-            models_path, _ = models.write_parameters(kit, work_dir / "models", library.corner.process)
-        infos = {}
-        for run in runs:
-            for stage in run.chain.stages:
-                if stage.cell not in infos:
-                    infos[stage.cell] = cells.parse_cell(cells.read_subckt(kit, stage.cell), stage.cell)
-    except (KitError, cells.CellError) as error:
-        raise PathError(str(error)) from None
-    for name, info in infos.items():
-        cell = library.cells[name]
-        if sorted(info.inputs) != sorted(cell.inputs) or sorted(info.outputs) != sorted(cell.outputs):
-            raise PathError(f"{name}: the kit netlist has pins {info.inputs} to {info.outputs}, "
-                            f"but {library.path} has {cell.inputs} to {cell.outputs}")
-    netlist_path = work_dir / "cells.sp"
-    if netlist is None:
-        netlist_path.write_text("* path cells as in the kit netlist\n"
-                                + "\n".join(info.subckt for info in infos.values()) + "\n")
-    else:
-        netlist_path.write_text(f"* path cells from {netlist}\n" + shifted_netlists(netlist, infos))
+    infos, models_path, netlist_path = path_cells(library, [stage.cell for run in runs for stage in run.chain.stages],
+                                                  work_dir, netlist)
 
     # time each run in OpenSTA, then build its deck
     sta_delays, deck_list = {}, []
@@ -524,8 +555,8 @@ def time_runs(library, runs, work_dir, workers=WORKERS, log=print, netlist=None)
         verilog.parent.mkdir(parents=True, exist_ok=True)
         cases = write_netlist(run.chain.stages, verilog)
         sta_delays[run.name] = run_sta(library.path, verilog, cases, run.slew, run.load)
-        deck_list.append(path_deck(run, infos, senses[run.name], library.corner, models_path.resolve(),
-                                   netlist_path.resolve(), sta_delays[run.name], library.thresholds))
+        deck_list.append(path_deck(run, infos, senses[run.name], library.corner, models_path, netlist_path,
+                                   sta_delays[run.name], library.thresholds))
 
     # simulate every run
     log(f"paths: ngspice on {len(deck_list)} runs")
@@ -588,6 +619,249 @@ def path_sigma(lib_path, work_dir, chain=None, slew=SLEWS[-1], load=LOAD):
     return chain, found
 
 
+# Path sigma against a transistor-level Monte Carlo
+
+@dataclass
+class MonteCarlo:
+    samples: dict[str, list[float]]
+    reference: dict[str, float]
+    seed: int
+    transients: int
+    seconds: float
+    core_seconds: float
+
+
+@dataclass
+class SigmaCheck:
+    library: Path
+    chain: Chain
+    slew: float
+    load: float
+    netlist: str | None
+    found: dict
+    monte_carlo: MonteCarlo
+    rows: list[dict]
+    left_out: dict[str, dict[str, str]]
+
+
+def mismatch_decks(run, infos, senses, corner, models_path, netlist_path, sizes, thresholds, samples, seed):
+    """The chain's reference deck without mismatch, then one deck a sample with seed + k."""
+    deck_list = []
+    for number in [None, *range(samples)]:
+        name = f"{run.name}__reference" if number is None else f"{run.name}__sample{number}"
+        deck = path_deck(PathRun(name, run.chain, run.slew, run.load), infos, senses, corner, models_path,
+                         netlist_path, sizes, thresholds, mismatch=0 if number is None else 1,
+                         seed=seed + (number or 0), steps=MC_STEPS)
+        deck.meta["sample"] = number
+        deck_list.append(deck)
+    return deck_list
+
+
+def refused_path_samples(samples, reference):
+    """Sample numbers whose delays at every input edge equal the reference within SAME_RELATIVE."""
+    refused = []
+    for number, delays in sorted(samples.items()):
+        if all(abs(delays[edge] - reference[edge]) <= sampling.SAME_RELATIVE * abs(reference[edge])
+               for edge in EDGES):
+            refused.append(number)
+    return refused
+
+
+def path_monte_carlo(library, chain, slew, load, work_dir, sizes, netlist=None, samples=MC_SAMPLES, seed=MC_SEED,
+                     workers=WORKERS, log=print):
+    """Path delays of a chain under mismatch in ngspice, by input edge, and of a reference run without it.
+
+    sizes gives a delay of each input edge, which only sets how long a run lasts.
+    """
+    work_dir = Path(work_dir)
+    work_dir.mkdir(parents=True, exist_ok=True)
+    if samples < stats.MIN_SAMPLES:
+        raise PathError(f"{samples} samples, and the kurtosis of a sigma needs at least {stats.MIN_SAMPLES}")
+    if not chain.stages:
+        raise PathError(f"{chain.name} has no stages")
+    if not (slew > 0 and load > 0):
+        raise PathError(f"{chain.name}: slew {slew!r} and load {load!r} must be positive")
+    senses = [stage_arc(library, stage, position).sense for position, stage in enumerate(chain.stages, start=1)]
+    infos, models_path, netlist_path = path_cells(library, [stage.cell for stage in chain.stages], work_dir, netlist)
+
+    # build the reference and sample decks
+    run = PathRun(chain.name, chain, float(slew), float(load))
+    deck_list = mismatch_decks(run, infos, senses, library.corner, models_path, netlist_path, sizes,
+                               library.thresholds, samples, seed)
+    transients = len(deck_list) * len(EDGES)
+    log(f"paths: Monte Carlo of {chain.name}, {samples} samples from seed {seed} and a reference without "
+        f"mismatch, {transients} transients on {min(workers, len(deck_list))} workers")
+
+    # run them, one ngspice thread a worker
+    tenth = max(1, len(deck_list) // 10)
+
+    def progress(done, total, name):
+        if done % tenth == 0 or done == total:
+            log(f"paths: {done} of {total} decks done")
+
+    started, before = time.time(), os.times()
+    try:
+        results = runner.run_decks(deck_list, work_dir / "monte_carlo", parse_path,
+                                   workers=min(workers, len(deck_list)), progress=progress)
+    except runner.RunError as error:
+        raise PathError(str(error)) from None
+    after = os.times()
+    core_seconds = (after.children_user + after.children_system) - (before.children_user + before.children_system)
+
+    # a sample that equals the run without mismatch did not get its mismatch
+    reference = results[deck_list[0].name]
+    by_sample = {deck.meta["sample"]: results[deck.name] for deck in deck_list[1:]}
+    refused = refused_path_samples(by_sample, reference)
+    if refused:
+        listed = ", ".join(f"sample {number} (seed {seed + number})" for number in refused)
+        raise PathError(f"{len(refused)} of {samples} samples equal the reference without mismatch within "
+                        f"{sampling.SAME_RELATIVE:g}, so their mismatch was not applied: {listed}")
+    return MonteCarlo({edge: [by_sample[number][edge] for number in range(samples)] for edge in EDGES},
+                      reference, seed, transients, round(time.time() - started, 1), round(core_seconds, 1))
+
+
+def sigma_comparison(sta_sigmas, samples):
+    """One row an input edge: OpenSTA's path sigma against the Monte Carlo's, within the figure of a sampled sigma.
+
+    Both inputs are keyed by input edge, and each edge meets only its own name. The
+    bound is z x sqrt(2) x s x sigma_MC, with s the relative standard error of sigma_MC
+    from its kurtosis and z for the comparisons of every input edge.
+    """
+    for what, given in (("OpenSTA", sta_sigmas), ("Monte Carlo", samples)):
+        if not isinstance(given, dict):
+            raise PathError(f"the {what} figures are not keyed by input edge")
+        unknown = sorted(str(edge) for edge in given if edge not in EDGES)
+        if unknown:
+            raise PathError(f"the {what} figures name the input edge {unknown[0]!r}, not rise or fall")
+        missing = [edge for edge in EDGES if edge not in given]
+        if missing:
+            raise PathError(f"the {what} figures have no input-{missing[0]} edge")
+
+    z = stats.family_z(len(EDGES))
+    rows = []
+    for edge in EDGES:
+        sta = sta_sigmas[edge]
+        if isinstance(sta, bool) or not isinstance(sta, numbers.Real) or not (math.isfinite(sta) and sta > 0):
+            raise PathError(f"input {edge}: the OpenSTA sigma {sta!r} is not positive and finite")
+        try:
+            values = np.asarray(samples[edge], dtype=float)
+        except (TypeError, ValueError):
+            raise PathError(f"input {edge}: a Monte Carlo delay is not a number") from None
+        if values.ndim != 1:
+            raise PathError(f"input {edge}: the Monte Carlo delays are not one list")
+        try:
+            figures = stats.moments(values, f"input {edge} Monte Carlo")
+            relative = stats.relative_sigma_error(figures["n"], figures["kurtosis"])
+        except StageError as error:
+            raise PathError(str(error)) from None
+        bound = stats.sigma_figure(figures["sigma"], relative, z)
+        difference = float(sta) - figures["sigma"]
+        rows.append({"edge": edge, "sta_sigma": float(sta), "mc_sigma": figures["sigma"], "mc_mean": figures["mean"],
+                     "samples": figures["n"], "kurtosis": figures["kurtosis"], "relative_error": relative, "z": z,
+                     "bound": bound, "difference": difference, "share": abs(difference) / bound,
+                     "passes": bool(abs(difference) <= bound)})
+    return rows
+
+
+def stage_arc_name(stage, inputs=None):
+    """The project's name of a stage's arc, such as xnor3_1__A__X__B_0_C_0, side pins in the cell's input order."""
+    order = [pin for pin in (inputs or stage.side) if pin in stage.side]
+    side = tuple((pin, stage.side[pin]) for pin in order)
+    return cells.CellArc(stage.cell, stage.input, stage.output, side, "").name
+
+
+def chain_left_out(chain, left_out, library=None):
+    """{arc name: {gate: reason}} of the chain's arcs that a pending list leaves out, for any gate."""
+    found = {}
+    for stage in chain.stages:
+        inputs = library.cells[stage.cell].inputs if library is not None else None
+        name = stage_arc_name(stage, inputs)
+        if name in left_out:
+            found[name] = left_out[name]
+    return found
+
+
+def read_pending(path):
+    """Left-out arcs of a pending list, as the check reads them."""
+    try:
+        return read_left_out(path)
+    except StageError as error:
+        raise PathError(str(error)) from None
+
+
+def sigma_verdict(rows, left_out):
+    """Exit status and closing line: a miss fails unless an arc of the chain is left out."""
+    if sorted(row["edge"] for row in rows) != sorted(EDGES):
+        return 1, f"the comparison holds the input edges {[row['edge'] for row in rows]}, not rise and fall"
+    missed = [row["edge"] for row in rows if row["passes"] is not True]
+    tally = (f"input {' and '.join(missed)} {'misses' if len(missed) == 1 else 'miss'} the bound"
+             if missed else "every input edge lies within its bound")
+    if left_out:
+        arcs = ", ".join(f"{name} ({', '.join(sorted(gates))})" for name, gates in left_out.items())
+        return 0, (f"{tally}; this comparison did not gate, because the chain's arcs {arcs} are left out of the "
+                   f"library for use")
+    if missed:
+        return 1, f"{tally}, so the predicted path sigma fails"
+    return 0, tally
+
+
+def compare_path_sigma(lib_path, work_dir, netlist=None, samples=MC_SAMPLES, seed=MC_SEED, left_out_path=None,
+                       chain=None, slew=SLEWS[-1], load=LOAD, workers=WORKERS, log=print):
+    """OpenSTA's POCV path sigma of a chain against a Monte Carlo of it in ngspice, by input edge."""
+    left_out = read_pending(left_out_path) if left_out_path else {}
+    library = read_library(lib_path)
+    chain, found = path_sigma(lib_path, work_dir, chain, slew, load)
+    log(f"paths: {chain.name}: " + ", ".join(stage.text() for stage in chain.stages))
+    for edge in EDGES:
+        log(f"paths: OpenSTA input {edge}: mean delay {found[edge]['delay'] * 1e12:.2f} ps, "
+            f"sigma {found[edge]['sigma'] * 1e12:.3f} ps")
+
+    # simulate the chain under mismatch and compare per edge
+    sizes = {edge: found[edge]["delay"] for edge in EDGES}
+    monte_carlo = path_monte_carlo(library, chain, slew, load, work_dir, sizes, netlist, samples, seed, workers, log)
+    rows = sigma_comparison({edge: found[edge]["sigma"] for edge in EDGES}, monte_carlo.samples)
+    return SigmaCheck(library.path, chain, float(slew), float(load), netlist, found, monte_carlo, rows,
+                      chain_left_out(chain, left_out, library))
+
+
+def format_sigma_rows(rows):
+    lines = [f"{'edge':<5} {'sta sigma ps':>12} {'mc sigma ps':>11} {'s':>6} {'z':>6} {'bound ps':>9} "
+             f"{'sta-mc ps':>10} {'verdict':>7}"]
+    for row in rows:
+        lines.append(f"{row['edge']:<5} {row['sta_sigma'] * 1e12:>12.3f} {row['mc_sigma'] * 1e12:>11.3f} "
+                     f"{row['relative_error']:>6.4f} {row['z']:>6.3f} {row['bound'] * 1e12:>9.3f} "
+                     f"{row['difference'] * 1e12:>+10.3f} {'pass' if row['passes'] else 'miss':>7}")
+    return "\n".join(lines)
+
+
+def sigma_report(check, command, verdict):
+    """A short markdown report of one path sigma comparison."""
+    monte_carlo = check.monte_carlo
+    stages = ", ".join(stage.text().removeprefix(f"{cells.LIBRARY}__") for stage in check.chain.stages)
+    netlists = f"the shifted netlists `{check.netlist}`" if check.netlist else "the kit's netlists"
+    last = monte_carlo.seed + len(monte_carlo.samples[EDGES[0]]) - 1
+    table = ["| input edge | OpenSTA mean ps | MC mean ps | OpenSTA sigma ps | MC sigma ps | s | z | bound ps "
+             "| difference ps | verdict |", "|---|---:|---:|---:|---:|---:|---:|---:|---:|---|"]
+    for row in check.rows:
+        table.append(f"| {row['edge']} | {check.found[row['edge']]['delay'] * 1e12:.2f} | {row['mc_mean'] * 1e12:.2f} "
+                     f"| {row['sta_sigma'] * 1e12:.3f} | {row['mc_sigma'] * 1e12:.3f} | {row['relative_error']:.4f} "
+                     f"| {row['z']:.3f} | {row['bound'] * 1e12:.3f} | {row['difference'] * 1e12:+.3f} "
+                     f"| {'pass' if row['passes'] else 'miss'} |")
+    gated = "" if check.left_out else " It gated: a miss at either input edge fails the command."
+    return f"""# Path sigma against a transistor-level Monte Carlo
+
+Made by `{command}` on the library `{check.library.name}`.
+
+The chain {check.chain.name} runs {stages} at {check.slew * 1e12:g} ps input slew and {check.load * 1e15:g} fF load. OpenSTA gives its sigma in sta_pocv_mode normal, the root sum of squares of the stage sigmas. ngspice runs the same chain on {netlists}, {len(monte_carlo.samples[EDGES[0]])} samples with seeds {monte_carlo.seed} to {last} and a reference run without mismatch, which every sample differs from; {monte_carlo.transients} transients, {monte_carlo.seconds:g} s, {monte_carlo.core_seconds:g} core-s.
+
+{chr(10).join(table)}
+
+The bound is z x sqrt(2) x s x sigma_MC, with s the relative standard error of the Monte Carlo sigma from its kurtosis and z for the {len(check.rows)} input edges compared.
+
+{verdict[0].upper() + verdict[1:]}.{gated}
+"""
+
+
 def format_rows(rows):
     lines = [f"{'path':<12} {'slew ps':>8} {'edge':<5} {'sta ps':>9} {'spice ps':>9} {'error %':>8}"]
     for row in rows:
@@ -597,6 +871,7 @@ def format_rows(rows):
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog="python -m observedsigma.paths",
                                      description="Compare OpenSTA path delays on a written library with ngspice.")
     parser.add_argument("lib", help="Liberty file to check")
@@ -605,9 +880,30 @@ def main(argv=None):
                                           "build/doe/node_+1_+1/netlists/{cell}.sp (default: the kit's)")
     parser.add_argument("--sigma", action="store_true",
                         help="print OpenSTA's path sigma from the LVF tables instead, without ngspice")
+    parser.add_argument("--monte-carlo", action="store_true",
+                        help="with --sigma, compare that sigma per input edge with a Monte Carlo of the chain in "
+                             "ngspice, and fail on a miss")
+    parser.add_argument("--samples", type=int, help=f"Monte Carlo samples (default {MC_SAMPLES})")
+    parser.add_argument("--seed", type=int, help=f"seed of sample 0; sample k takes seed + k (default {MC_SEED})")
+    parser.add_argument("--leave-out", metavar="LIST",
+                        help="pending list whose left-out:<arc>:<gate> rows name arcs left out of the library; "
+                             "when the chain uses one, a miss is reported but does not fail")
+    parser.add_argument("--report", metavar="FILE", help="write a markdown report of the Monte Carlo comparison")
+    parser.add_argument("--workers", type=int, default=WORKERS, help=f"ngspice runs at once (default {WORKERS})")
     arguments = parser.parse_args(argv)
+    if arguments.monte_carlo and not arguments.sigma:
+        parser.error("--monte-carlo compares the path sigma, so it needs --sigma")
+    alone = [option for option, value in (("--samples", arguments.samples), ("--seed", arguments.seed),
+                                          ("--leave-out", arguments.leave_out), ("--report", arguments.report))
+             if value is not None]
+    if alone and not arguments.monte_carlo:
+        parser.error(f"{alone[0]} belongs to the Monte Carlo comparison, so it needs --monte-carlo")
+    if arguments.workers < 1:
+        parser.error(f"--workers must be at least 1, not {arguments.workers}")
 
     with tempfile.TemporaryDirectory(prefix="paths_") as scratch:
+        if arguments.monte_carlo:
+            return sigma_main(arguments, arguments.work or scratch, "python -m observedsigma.paths " + shlex.join(argv))
         if arguments.sigma:
             try:
                 chain, found = path_sigma(arguments.lib, arguments.work or scratch)
@@ -635,6 +931,42 @@ def main(argv=None):
     print(format_rows(rows))
     print(f"paths: every delay lies within {LIMIT_PCT:g} % of ngspice")
     return 0
+
+
+def sigma_main(arguments, work_dir, command):
+    """The Monte Carlo comparison of the command line; returns its exit status."""
+    samples = MC_SAMPLES if arguments.samples is None else arguments.samples
+    seed = MC_SEED if arguments.seed is None else arguments.seed
+    try:
+        check = compare_path_sigma(arguments.lib, work_dir, arguments.netlist, samples, seed, arguments.leave_out,
+                                   workers=arguments.workers)
+    except PathError as error:
+        print(f"paths: {error}", file=sys.stderr)
+        if not arguments.work:
+            print("paths: the temporary folder is gone, so give --work DIR to keep decks and logs", file=sys.stderr)
+        return 1
+    status, verdict = sigma_verdict(check.rows, check.left_out)
+
+    # print the chain, the table and the verdict
+    print(f"paths: {check.chain.name}: " + ", ".join(stage.text() for stage in check.chain.stages)
+          + f", {check.slew * 1e12:g} ps input slew, {check.load * 1e15:g} fF load")
+    print(f"paths: OpenSTA sta_pocv_mode normal on {check.library}; ngspice on "
+          + (check.netlist or "the kit's netlists") + f", {samples} samples from seed {seed}, "
+          f"{check.monte_carlo.transients} transients, {check.monte_carlo.seconds:g} s, "
+          f"{check.monte_carlo.core_seconds:g} core-s")
+    print(format_sigma_rows(check.rows))
+    for row in check.rows:
+        print(f"paths: input {row['edge']}: mean delay {check.found[row['edge']]['delay'] * 1e12:.2f} ps in OpenSTA, "
+              f"{row['mc_mean'] * 1e12:.2f} ps in the Monte Carlo, "
+              f"{check.monte_carlo.reference[row['edge']] * 1e12:.2f} ps without mismatch; "
+              f"{row['share']:.2f} of the bound")
+    print(f"paths: {verdict}", file=sys.stderr if status else sys.stdout)
+    if arguments.report:
+        report = Path(arguments.report)
+        report.parent.mkdir(parents=True, exist_ok=True)
+        report.write_text(sigma_report(check, command, verdict))
+        print(f"paths: report {report}")
+    return status
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 # Timed paths: OpenSTA against ngspice
+import math
 from pathlib import Path
 
 import numpy as np
@@ -321,3 +322,259 @@ def test_path_sigma_without_lvf_raises(small_library, tmp_path):
 def test_garbled_sigma_output_raises(text, message):
     with pytest.raises(PathError, match=message):
         paths.parse_sigma_output(text, 1)
+
+
+# Path sigma against a transistor-level Monte Carlo
+
+XNOR3 = "sky130_fd_sc_hd__xnor3_1"
+CASES = Path(__file__).parent / "cases" / "paths"
+CHECK_CHAIN = Chain("forward", [Stage(XNOR3, "A", "X", {"B": 0, "C": 0}), Stage(INV, "A", "Y", {}),
+                                Stage(NAND2, "A", "Y", {"B": 1})])
+
+
+def delays_with_sigma(sigma, count=200, mean=400e-12, seed=7):
+    """Normal delays scaled to a sample sigma of exactly sigma."""
+    draws = np.random.default_rng(seed).normal(size=count)
+    return list(mean + sigma * (draws - draws.mean()) / draws.std(ddof=1))
+
+
+def test_sigma_bound_matches_a_hand_calculation():
+    samples = [value * 1e-12 for value in (1, 2, 3, 4, 5, 6, 7, 8)]
+
+    # work the bound by hand, in ps: mean 4.5, deviations +-0.5, 1.5, 2.5, 3.5
+    m2 = 2 * (0.5 ** 2 + 1.5 ** 2 + 2.5 ** 2 + 3.5 ** 2) / 8
+    m4 = 2 * (0.5 ** 4 + 1.5 ** 4 + 2.5 ** 4 + 3.5 ** 4) / 8
+    sigma = (m2 * 8 / 7) ** 0.5
+    relative = 0.5 * (2 / 7 + (m4 / m2 ** 2 - 3) / 8) ** 0.5
+    z = 2.241402727604947
+    bound = z * 2 ** 0.5 * relative * sigma
+    print(f"by hand: sigma {sigma:.6f} ps, s {relative:.6f}, z {z:.6f}, bound {bound:.6f} ps")
+    assert (m2, m4, sigma) == pytest.approx((5.25, 48.5625, 6 ** 0.5))
+
+    rows = paths.sigma_comparison({"rise": 2.5e-12, "fall": 2.5e-12}, {"rise": samples, "fall": samples})
+    print(paths.format_sigma_rows(rows))
+    for row in rows:
+        assert row["mc_sigma"] == pytest.approx(sigma * 1e-12, rel=1e-12)
+        assert row["relative_error"] == pytest.approx(relative, rel=1e-12)
+        assert row["z"] == pytest.approx(z, rel=1e-12)
+        assert row["bound"] == pytest.approx(bound * 1e-12, rel=1e-12)
+        assert row["bound"] == pytest.approx(1.404877e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("side, share, passes", [(+1, 0.999, True), (+1, 1.001, False), (-1, 0.999, True),
+                                                 (-1, 1.001, False)])
+def test_sigma_just_inside_and_past_the_bound(side, share, passes):
+    samples = {"rise": delays_with_sigma(18e-12), "fall": delays_with_sigma(9e-12, seed=8)}
+    bounds = {row["edge"]: row["bound"] for row in paths.sigma_comparison({"rise": 18e-12, "fall": 9e-12}, samples)}
+    sta = {edge: np.std(samples[edge], ddof=1) + side * share * bounds[edge] for edge in samples}
+    rows = paths.sigma_comparison(sta, samples)
+    print(f"OpenSTA at {side * share:+g} of the bound from the Monte Carlo sigma")
+    print(paths.format_sigma_rows(rows))
+    assert [row["passes"] for row in rows] == [passes, passes]
+    assert paths.sigma_verdict(rows, {})[0] == (0 if passes else 1)
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_sigma_off_by_a_factor_of_two_misses(factor):
+    samples = {"rise": delays_with_sigma(18e-12), "fall": delays_with_sigma(9e-12, seed=8)}
+    rows = paths.sigma_comparison({"rise": 18e-12 * factor, "fall": 9e-12 * factor}, samples)
+    print(f"OpenSTA sigma {factor:g} times the Monte Carlo's")
+    print(paths.format_sigma_rows(rows))
+    assert not any(row["passes"] for row in rows)
+    status, verdict = paths.sigma_verdict(rows, {})
+    print(verdict)
+    assert status == 1 and "rise and fall miss" in verdict
+
+
+@pytest.mark.parametrize("rise, fall", [(18e-12, 9e-12), (9e-12, 18e-12)])
+def test_swapped_input_edges_are_caught(rise, fall):
+    sta = {"rise": rise, "fall": fall}
+    samples = {"rise": delays_with_sigma(rise), "fall": delays_with_sigma(fall, seed=8)}
+    matched = paths.sigma_comparison(sta, samples)
+    print(paths.format_sigma_rows(matched))
+    assert all(row["passes"] for row in matched)
+
+    # the same figures in the other key order still meet by name
+    reordered = paths.sigma_comparison(dict(reversed(sta.items())), dict(reversed(samples.items())))
+    assert [row["difference"] for row in reordered] == [row["difference"] for row in matched]
+
+    # the Monte Carlo's fall compared with OpenSTA's rise
+    swapped = paths.sigma_comparison(sta, {"rise": samples["fall"], "fall": samples["rise"]})
+    print("swapped:")
+    print(paths.format_sigma_rows(swapped))
+    assert not any(row["passes"] for row in swapped)
+    assert paths.sigma_verdict(swapped, {})[0] == 1
+
+
+@pytest.mark.parametrize("sta, samples, message", [
+    ({"rise": 9e-12}, None, "OpenSTA figures have no input-fall edge"),
+    (None, {"fall": [1e-10] * 8}, "Monte Carlo figures have no input-rise edge"),
+    ({"rise": 9e-12, "fall": 9e-12, "rising": 9e-12}, None, "'rising', not rise or fall"),
+    ({"rise": float("nan"), "fall": 9e-12}, None, "OpenSTA sigma nan is not positive"),
+    ({"rise": "9e-12", "fall": 9e-12}, None, "OpenSTA sigma '9e-12' is not positive"),
+    ({"rise": 0.0, "fall": 9e-12}, None, "not positive"),
+    ({"rise": -9e-12, "fall": 9e-12}, None, "not positive"),
+    ({"rise": None, "fall": 9e-12}, None, "not positive"),
+    (None, {"rise": [1e-10, float("nan"), 2e-10, 3e-10, 4e-10], "fall": [1e-10, 2e-10, 3e-10, 4e-10]},
+     "not finite"),
+    (None, {"rise": [1e-10, "garbled", 2e-10, 3e-10], "fall": [1e-10, 2e-10, 3e-10, 4e-10]}, "not a number"),
+    (None, {"rise": [1e-10, 2e-10, 3e-10], "fall": [1e-10, 2e-10, 3e-10, 4e-10]}, "at least 4"),
+    (None, {"rise": [1e-10] * 8, "fall": [1e-10, 2e-10, 3e-10, 4e-10]}, "no spread"),
+    (None, {"rise": 1e-10, "fall": [1e-10, 2e-10, 3e-10, 4e-10]}, "not one list"),
+    (None, [[1e-10, 2e-10, 3e-10, 4e-10], [1e-10, 2e-10, 3e-10, 4e-10]], "not keyed by input edge"),
+])
+def test_missing_or_garbled_sigma_input_fails(sta, samples, message):
+    sta = {"rise": 9e-12, "fall": 9e-12} if sta is None else sta
+    samples = {"rise": [1e-10, 2e-10, 3e-10, 4e-10], "fall": [1e-10, 2e-10, 3e-10, 4e-10]} if samples is None \
+        else samples
+    print(f"expecting '{message}'")
+    with pytest.raises(PathError, match=message):
+        paths.sigma_comparison(sta, samples)
+
+
+def test_verdict_needs_both_edges():
+    rows = paths.sigma_comparison({"rise": 9e-12, "fall": 9e-12},
+                                  {"rise": delays_with_sigma(9e-12), "fall": delays_with_sigma(9e-12, seed=8)})
+    for kept in ([rows[0]], [rows[1]], [], [rows[0], rows[0]]):
+        status, verdict = paths.sigma_verdict(kept, {})
+        print(verdict)
+        assert status == 1
+
+
+@pytest.mark.parametrize("shift, refused", [(0.0, [0]), (0.9e-6, [0]), (1.1e-6, []), (-1.1e-6, [])])
+def test_sample_equal_to_the_reference_is_refused(shift, refused):
+    reference = {"rise": 400e-12, "fall": 500e-12}
+    samples = {0: {"rise": 400e-12 * (1 + shift), "fall": 500e-12 * (1 + shift)},
+               1: {"rise": 400e-12, "fall": 510e-12}}
+    print(f"sample 0 at {shift:+g} of the reference")
+    assert paths.refused_path_samples(samples, reference) == refused
+
+
+def test_sample_deck_carries_mismatch_seed_and_tolerances(kit):
+    from observedsigma import cells as cell_module, measure
+    chain = Chain("one", [Stage(INV, "A", "Y", {})])
+    infos = {INV: cell_module.parse_cell(cell_module.read_subckt(kit, INV), INV)}
+    thresholds = measure.Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
+    deck_list = paths.mismatch_decks(paths.PathRun("one", chain, 0.5e-9, 5e-15), infos, ["negative_unate"],
+                                     Corner.from_lib_name("tt_025C_1v80"), "models.spice", "cells.sp",
+                                     {"rise": 1e-10, "fall": 1e-10}, thresholds, 3, paths.MC_SEED)
+    print("decks:", [deck.name for deck in deck_list])
+    assert [deck.meta["sample"] for deck in deck_list] == [None, 0, 1, 2]
+    for deck in deck_list:
+        lines = deck.text.splitlines()
+        mismatch = 0 if deck.meta["sample"] is None else 1
+        assert f".param MC_MM_SWITCH={mismatch}" in lines
+        assert f".option seed={paths.MC_SEED + (deck.meta['sample'] or 0)}" in lines
+        assert ".option reltol=0.001 chgtol=1e-17 trtol=0.05" in lines
+        assert sum(line.startswith("tran 1e-12 ") and line.endswith(" 0 1e-12") for line in lines) == 2
+        assert "set num_threads=1" in lines
+
+
+# Left-out arcs of the chain
+
+def test_arc_names_follow_the_cell_input_order():
+    stage = Stage(XNOR3, "A", "X", {"C": 1, "B": 0})
+    assert paths.stage_arc_name(stage, ["A", "B", "C"]) == "xnor3_1__A__X__B_0_C_1"
+    assert paths.stage_arc_name(Stage(INV, "A", "Y", {})) == "inv_1__A__Y"
+    assert [paths.stage_arc_name(stage) for stage in CHECK_CHAIN.stages] == [
+        "xnor3_1__A__X__B_0_C_0", "inv_1__A__Y", "nand2_1__A__Y__B_1"]
+
+
+def test_left_out_chain_arc_reports_without_gating():
+    left_out = paths.read_pending(CASES / "pending")
+    chain = Chain("other", [Stage(XNOR3, "A", "X", {"B": 0, "C": 1}), *CHECK_CHAIN.stages[1:]])
+    found = paths.chain_left_out(chain, left_out)
+    print("left out of the chain:", found)
+    assert found == {"xnor3_1__A__X__B_0_C_1": left_out["xnor3_1__A__X__B_0_C_1"]}
+
+    rows = paths.sigma_comparison({"rise": 36e-12, "fall": 9e-12},
+                                  {"rise": delays_with_sigma(18e-12), "fall": delays_with_sigma(9e-12, seed=8)})
+    status, verdict = paths.sigma_verdict(rows, found)
+    print(verdict)
+    assert status == 0
+    assert "input rise misses" in verdict and "did not gate" in verdict
+    assert "xnor3_1__A__X__B_0_C_1 (change, sigma)" in verdict
+
+
+def test_no_left_out_chain_arc_gates():
+    left_out = paths.read_pending(CASES / "pending")
+    found = paths.chain_left_out(CHECK_CHAIN, left_out)
+    print("left out of the chain:", found)
+    assert found == {}
+    rows = paths.sigma_comparison({"rise": 36e-12, "fall": 9e-12},
+                                  {"rise": delays_with_sigma(18e-12), "fall": delays_with_sigma(9e-12, seed=8)})
+    status, verdict = paths.sigma_verdict(rows, found)
+    print(verdict)
+    assert status == 1 and "did not gate" not in verdict
+
+
+@pytest.mark.parametrize("name, message", [("pending_garbled", "left-out:<arc>:<gate>"), ("none", "is missing")])
+def test_garbled_or_missing_pending_list_fails(name, message):
+    with pytest.raises(PathError, match=message):
+        paths.read_pending(CASES / name)
+
+
+# Command line of the comparison
+
+def synthetic_check(rise_sigma, left_out):
+    samples = {"rise": delays_with_sigma(18e-12), "fall": delays_with_sigma(9e-12, seed=8)}
+    rows = paths.sigma_comparison({"rise": rise_sigma, "fall": 9e-12}, samples)
+    found = {edge: {"delay": 400e-12} for edge in paths.EDGES}
+    monte_carlo = paths.MonteCarlo(samples, {"rise": 399e-12, "fall": 401e-12}, paths.MC_SEED, 402, 100.0, 190.0)
+    return paths.SigmaCheck(Path("point.lib"), CHECK_CHAIN, 0.5e-9, 5e-15, "netlists/{cell}.sp", found,
+                            monte_carlo, rows, left_out)
+
+
+@pytest.mark.parametrize("rise_sigma, left_out, status, phrase", [
+    (18e-12, {}, 0, "It gated"),
+    (36e-12, {}, 1, "It gated"),
+    (36e-12, {"xnor3_1__A__X__B_0_C_0": {"sigma": "misses"}}, 0, "did not gate"),
+])
+def test_command_line_exit_and_report(monkeypatch, tmp_path, capsys, rise_sigma, left_out, status, phrase):
+    monkeypatch.setattr(paths, "compare_path_sigma", lambda *args, **kwargs: synthetic_check(rise_sigma, left_out))
+    report = tmp_path / "path_sigma.md"
+    argv = ["point.lib", "--sigma", "--monte-carlo", "--netlist", "netlists/{cell}.sp", "--report", str(report)]
+    assert paths.main(argv) == status
+    printed = capsys.readouterr()
+    print(printed.out + printed.err)
+    assert "xnor3_1 A->X (B=0, C=0)" in printed.out and "sta sigma ps" in printed.out
+    text = report.read_text()
+    assert phrase in text and "--monte-carlo" in text and "seeds 2000001 to 2000200" in text
+    assert "| rise |" in text and "| fall |" in text
+
+
+@pytest.mark.parametrize("argv", [["point.lib", "--monte-carlo"], ["point.lib", "--sigma", "--samples", "12"],
+                                  ["point.lib", "--leave-out", "signoff/pending"]])
+def test_monte_carlo_options_alone_are_refused(argv):
+    with pytest.raises(SystemExit) as caught:
+        paths.main(argv)
+    assert caught.value.code == 2
+
+
+def test_command_line_fails_on_a_missing_library(tmp_path, capsys):
+    status = paths.main([str(tmp_path / "none.lib"), "--sigma", "--monte-carlo", "--work", str(tmp_path)])
+    assert status == 1
+    assert "does not exist" in capsys.readouterr().err
+
+
+# Monte Carlo of a chain in ngspice
+
+def test_twelve_sample_monte_carlo_of_a_chain(small_library, tmp_path):
+    lib = with_sigma(small_library, tmp_path / "sigma.lib")
+    pattern = shifted_copies(tmp_path / "netlists", dl=0.04, dw=-0.07)
+    print(f"12 samples of {', '.join(stage.text() for stage in THREE_STAGES)} on {pattern}")
+    check = paths.compare_path_sigma(lib, tmp_path / "work", netlist=pattern, samples=12,
+                                     chain=Chain("three", THREE_STAGES), workers=2)
+    print(paths.format_sigma_rows(check.rows))
+    reference = check.monte_carlo.reference
+    for edge in paths.EDGES:
+        delays = check.monte_carlo.samples[edge]
+        print(f"input {edge}: reference {reference[edge] * 1e12:.3f} ps, samples "
+              f"{min(delays) * 1e12:.3f} to {max(delays) * 1e12:.3f} ps")
+        assert len(delays) == 12
+        assert all(abs(delay - reference[edge]) > 1e-6 * reference[edge] for delay in delays)
+    assert [row["edge"] for row in check.rows] == ["rise", "fall"]
+    for row in check.rows:
+        assert math.isfinite(row["mc_sigma"]) and row["mc_sigma"] > 0
+        assert math.isfinite(row["bound"]) and row["bound"] > 0
+    assert check.left_out == {}
