@@ -84,11 +84,17 @@ def predict_arguments(command):
                          help="a pending list whose rows left-out:<arc>:<gate> name arcs whose sigma missed a gate "
                               "of the check; they are left out of an LVF library, with the default arc of their pin "
                               "and sense")
+    command.add_argument("--between-nodes", choices=("ratio", "bilinear"), default="ratio",
+                         help="ratio (default) scales the point's own linear threshold sensitivity sum by the ratio "
+                              "of Monte Carlo sigma to it at the nodes; bilinear interpolates sigma itself")
+    command.add_argument("--workers", type=int, default=None,
+                         help="parallel ngspice runs of the linear sums (default: one a core)")
 
 
 def run_predict(arguments):
     from .predict import run_stage
-    run_stage(arguments.at, arguments.out, arguments.build, arguments.tables, left_out_path=arguments.leave_out)
+    run_stage(arguments.at, arguments.out, arguments.build, arguments.tables, left_out_path=arguments.leave_out,
+              between=arguments.between_nodes, workers=arguments.workers)
 
 
 def check_arguments(command):

@@ -99,6 +99,24 @@ def between_nodes(values, weights):
     return sum(weight * np.asarray(values[levels], dtype=float) for levels, weight in weights.items())
 
 
+def ratio_between_nodes(values, linears, weights, linear_at_point):
+    """Sigma at a point as its own linear sensitivity sum times the weighted ratio of sigma to
+    that sum at the enclosing nodes, {(dl, dw): value or array}."""
+    missing = [levels for levels in weights if levels not in linears]
+    if missing:
+        raise StageError(f"no linear sum at the enclosing node dl={missing[0][0]:+d}, dw={missing[0][1]:+d}")
+    ratios = {}
+    for levels in weights:
+        linear = np.asarray(linears[levels], dtype=float)
+        if not np.all(linear > 0):
+            raise StageError(f"a linear sum at dl={levels[0]:+d}, dw={levels[1]:+d} is not positive")
+        ratios[levels] = np.asarray(values[levels], dtype=float) / linear
+    point = np.asarray(linear_at_point, dtype=float)
+    if not np.all(point > 0):
+        raise StageError("a linear sum at the point is not positive")
+    return between_nodes(ratios, weights) * point
+
+
 # Bilinear interpolation over a table
 
 def bilinear(xs, ys, table, x, y):

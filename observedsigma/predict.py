@@ -1,17 +1,24 @@
 # Predict: Liberty with LVF sigma at a point of process space
 import json
+import os
 import time
 from pathlib import Path
 
 import numpy as np
 import pandas as pd
 
-from . import liberty, stage, tables
-from .cells import LIBRARY
-from .interpolate import design_matrix, node_name, node_weights, parse_point, point_tag, spread
+from . import arcs, liberty, models, sensitivity, stage, tables
+from .cells import LIBRARY, characterise_logic
+from .kit import Corner, Kit, KitLiberty
+from .sampling import statistical_runs
+from .interpolate import (between_nodes, design_matrix, node_name, node_weights, parse_point, point_tag,
+                          ratio_between_nodes, spread)
 from .stage import StageError, read_left_out
 
 MODES = ("lvf", "nldm")
+BETWEEN_NODES = ("ratio", "bilinear")
+LINEAR_MODULES = ("arcs", "cells", "decks", "kit", "measure", "models", "rawfile", "sampling", "sensitivity")
+LINEAR_OUTPUTS = ("moved.csv", "linear.csv")
 SIGMA_KEYS = ("cell", "arc", "table", "slew", "load")
 INDEX_MATCH = 1e-9
 
@@ -41,18 +48,39 @@ def surface_at(surface, terms, dl, dw):
     return frame
 
 
-def sigma_at(statistics, weights):
-    """Sigma of every statistical entry at the point, bilinear over the enclosing nodes."""
-    parts = []
-    for (dl_level, dw_level), weight in weights.items():
-        node = statistics[(statistics["dl"] == dl_level) & (statistics["dw"] == dw_level)]
+def sigma_at(statistics, weights, linear=None):
+    """Sigma of every statistical entry at the point.
+
+    Without linear sums, sigma is bilinear over the enclosing nodes. With them,
+    {(dl, dw) or "point": Series of linear sums by SIGMA_KEYS}, it is the point's own
+    linear sum times the bilinear ratio of sigma to the linear sum at the nodes.
+    """
+    parts = {}
+    for levels in weights:
+        node = statistics[(statistics["dl"] == levels[0]) & (statistics["dw"] == levels[1])]
         if node.empty:
-            raise StageError(f"{node_name((dl_level, dw_level))} has no Monte Carlo statistics")
-        parts.append(node.set_index(list(SIGMA_KEYS))["sigma"].astype(float) * weight)
+            raise StageError(f"{node_name(levels)} has no Monte Carlo statistics")
+        parts[levels] = node.set_index(list(SIGMA_KEYS))["sigma"].astype(float)
     combined = pd.concat(parts, axis=1)
     if combined.isna().any().any():
         raise StageError("the enclosing nodes do not hold the same statistical entries")
-    return combined.sum(axis=1)
+    if linear is None:
+        return pd.Series(between_nodes({levels: combined[levels] for levels in weights}, weights),
+                         index=combined.index)
+    sums = {}
+    for place in [*weights, "point"]:
+        found = linear.get(place)
+        where = "the point" if place == "point" else node_name(place)
+        if found is None:
+            raise StageError(f"{where} has no linear sensitivity sums")
+        aligned = found.reindex(combined.index)
+        if aligned.isna().any():
+            first = aligned[aligned.isna()].index[0]
+            raise StageError(f"{where} has no linear sum for {first[1]} {first[2]} at {first[3]:g} s, {first[4]:g} F")
+        sums[place] = aligned.to_numpy(dtype=float)
+    values = ratio_between_nodes({levels: combined[levels].to_numpy() for levels in weights},
+                                 {levels: sums[levels] for levels in weights}, weights, sums["point"])
+    return pd.Series(values, index=combined.index)
 
 
 def grid_tables(frame, column):
@@ -156,6 +184,71 @@ def read_fit(build_dir):
     return fit, surface, statistics
 
 
+def linear_sums_at(places, fit, build_dir, workers=None, log=print):
+    """Linear sensitivity sums of every statistical entry at each place {(dl, dw): Series by SIGMA_KEYS}.
+
+    Each place runs once, without mismatch, every device's threshold moved either way, and a
+    finished run with the same settings in build/predict/linear/<place> is reused.
+    """
+    build_dir = Path(build_dir)
+    _, indices, nominal_points = stage.read_nominal(build_dir)
+    lib_name, cells, grid = fit["lib"], fit["cells"], fit["statistics"]["stat_grid"]
+    kit = Kit.find()
+    corner = Corner.from_lib_name(lib_name)
+    kit_lib = KitLiberty(kit, lib_name, cells)
+    thresholds = kit_lib.header.thresholds
+    out_dir = build_dir / "predict" / "linear"
+    infos = characterise_logic(kit, cells, lib_name, out_dir / "logic", workers, kit_lib)
+    parameters, _ = models.write_parameters(kit, build_dir / "models", corner.process)
+    parameters = parameters.resolve()
+    fets, constants = models.read_fet_models(kit), models.mismatch_constants(kit)
+    missing = [column for column in ("arc", "slew", "load", "edge", "delay", "transition")
+               if column not in nominal_points.columns]
+    if missing:
+        raise StageError(f"the nominal run has no column {', '.join(missing)} in its points, which the linear "
+                         f"sums need for their stop time and step")
+    edges = {(row.arc, row.slew, row.load, row.edge): (row.delay, row.transition)
+             for row in nominal_points.itertuples()}
+    runs = {info.name: statistical_runs(info, indices, grid) for info in infos.values()}
+    for arc, point in (run for cell_runs in runs.values() for run in cell_runs):
+        if (arc.name, point.slew, point.load, point.edge) not in edges:
+            raise StageError(f"the nominal run has no {arc.name} at {point.slew:g} s, {point.load:g} F, "
+                             f"{point.edge} input, which the linear sums need for their stop time and step")
+    drives = {arc.name: arcs.drive_ohms(*indices[arc.name]) for info in infos.values() for arc in info.arcs}
+
+    found = {}
+    for levels in places:
+        shift = (levels[0] * fit["dl_step"], levels[1] * fit["dw_step"])
+        folder = out_dir / point_tag(*levels)
+        wrappers = models.shifted_wrappers(fets, *shift)
+        deck_list = sensitivity.moved_decks(infos, runs, parameters, wrappers, corner, thresholds, drives, edges,
+                                            folder / "netlists")
+        netlists = sorted((folder / "netlists").glob("*.sp"))
+        fields = stage.run_fields("predict linear", cells, lib_name, deck_list, stage.file_digests([parameters, *netlists]),
+                                  LINEAR_MODULES, thresholds)
+        fields.update({"shift": list(shift), "step_vth": sensitivity.STEP_VTH, "stat_grid": grid,
+                       "indices": stage.digest(json.dumps({arc: indices[arc] for arc in drives}, sort_keys=True))})
+        if stage.reusable(folder, fields, LINEAR_OUTPUTS):
+            log(f"predict: reusing the linear sums in {folder}")
+            linear = pd.read_csv(folder / "linear.csv", keep_default_na=False)
+        else:
+            stage.start_run(folder, LINEAR_OUTPUTS)
+            count = sum(len(deck.runs) for deck in deck_list)
+            log(f"predict: linear sums at {point_tag(*levels)}, {len(deck_list)} decks, {count} transients")
+            before = os.times()
+            moved = sensitivity.run_moved(deck_list, folder / "runs", workers)
+            linear = sensitivity.linear_sums(moved, constants, shift)
+            moved.to_csv(folder / "moved.csv", index=False)
+            linear.to_csv(folder / "linear.csv", index=False)
+            stage.write_manifest(folder / "manifest.json", fields)
+            after = os.times()
+            log(f"predict: linear sums at {point_tag(*levels)} took "
+                f"{after.children_user + after.children_system - before.children_user - before.children_system:.1f} "
+                f"core-s")
+        found[levels] = linear.set_index(list(SIGMA_KEYS))["linear"].astype(float)
+    return found
+
+
 def enclosing_nodes(fit, dl, dw, mode):
     """Weights of the nodes that enclose the point, refusing a point that they cannot serve."""
     weights = node_weights(fit["levels"]["dl"], fit["levels"]["dw"], dl, dw)
@@ -173,10 +266,13 @@ def enclosing_nodes(fit, dl, dw, mode):
     return weights
 
 
-def run_stage(point_text, out_dir="build/lvf", build_dir="build", mode="lvf", log=print, left_out_path=None):
+def run_stage(point_text, out_dir="build/lvf", build_dir="build", mode="lvf", log=print, left_out_path=None,
+              between="ratio", workers=None):
     started = time.time()
     if mode not in MODES:
         raise StageError(f"--tables must be one of {', '.join(MODES)}, not {mode!r}")
+    if between not in BETWEEN_NODES:
+        raise StageError(f"--between-nodes must be one of {', '.join(BETWEEN_NODES)}, not {between!r}")
     dl, dw = parse_point(point_text)
     out_dir = Path(out_dir)
     fit, surface, statistics = read_fit(build_dir)
@@ -200,7 +296,11 @@ def run_stage(point_text, out_dir="build/lvf", build_dir="build", mode="lvf", lo
     # sigma at the point, spread over each table
     sigmas = {}
     if mode == "lvf":
-        at_point = sigma_at(statistics, weights).rename("sigma").reset_index()
+        linear = None
+        if between == "ratio":
+            sums = linear_sums_at([*weights, (dl, dw)], fit, build_dir, workers, log)
+            linear = {levels: sums[levels] for levels in weights} | {"point": sums[(dl, dw)]}
+        at_point = sigma_at(statistics, weights, linear).rename("sigma").reset_index()
         for key, (stat_slews, stat_loads, sigma) in grid_tables(at_point, "sigma").items():
             if key not in values:
                 raise StageError(f"the node statistics hold {key[1]} {key[2]}, which the surface lacks")
@@ -220,7 +320,10 @@ def run_stage(point_text, out_dir="build/lvf", build_dir="build", mode="lvf", lo
     nodes = ", ".join(node_name(levels) for levels in sorted(weights))
     if mode == "lvf":
         comment = (f"observedsigma predict at {shift}: delay, transition and capacitance from the response "
-                   f"surface, LVF sigma interpolated from the Monte Carlo nodes {nodes}"
+                   f"surface, LVF sigma "
+                   + ("as the point's linear threshold sensitivity sum times the ratio of Monte Carlo sigma to "
+                      f"that sum interpolated from the nodes {nodes}" if between == "ratio" else
+                      f"interpolated bilinearly from the Monte Carlo nodes {nodes}")
                    + (f"; left out, with the default arc of their pin and sense, because their sigma missed "
                       f"the check: {', '.join(sorted(left_out))}" if left_out else "")
                    + (f"; left out whole, because an output lost every arc: {', '.join(left_out_cells)}"
@@ -230,6 +333,7 @@ def run_stage(point_text, out_dir="build/lvf", build_dir="build", mode="lvf", lo
                    f"without LVF sigma (--tables nldm)")
     liberty.write_library(lib_path, lib_name, nominal.header, cells, comment)
     summary = {"point": [dl, dw], "shift": [dl * fit["dl_step"], dw * fit["dw_step"]], "mode": mode,
+               "between_nodes": between if mode == "lvf" else None,
                "weights": {node_name(levels): weight for levels, weight in sorted(weights.items())},
                "cells": [cell.name for cell in cells], "library": str(lib_path), "left_out": left_out,
                "left_out_cells": left_out_cells,
