@@ -235,7 +235,11 @@ Findings
        missed 35 of 60 entries there; with the 3 x 3 statistical grid (``observedsigma check --at dl=0.4,dw=-0.7 --samples 200`` on CI's sample, 2026-12-20, ``reports/check_dl+0.4_dw-0.7.md``) it misses 19 of 60,
        up to 2.86 times the figure, so the arcs concerned are left out
        (``left-out:`` rows), and the indices that the bound between them
-       needs are not added yet (``mission:stat-grid-points``).
+       needs are not added yet (``mission:stat-grid-points``). The spread
+       study of ``reports/sigma_spread.md`` decides them from its own truth
+       (xnor3_1 at node_0_0 on the kit's 7 x 7 tables, 200 samples), never
+       from a check miss. That truth run had not finished when the study
+       report was written, so no spread candidate is scored yet.
    * - 12
      - A library without an inverter may not map.
      - Yosys's ABC needs an inverter to map a design.
@@ -435,8 +439,10 @@ later stages, and each stands on ``signoff/pending`` under the key given.
        misses. This replaces the fix of finding 11.
      - Built with ``mc``. ``reports/mc_grid.md``: the 2 x 2 spread misses
        75 of 240 middle entries of xnor3_1 by more than their figure, up
-       to 216 % of sigma, so CI takes the 3 x 3 grid. Its budget on two
-       cores is not measured yet (``mission:budget``).
+       to 216 % of sigma, so CI takes the 3 x 3 grid. The 3 x 3 spread
+       still misses between its indices (finding 11). A two-core CI run
+       measured 2,792 s for one Monte Carlo node of CI's sample
+       (``mission:budget``).
    * - 24
      - The Monte Carlo budget closes only at a coarser step.
      - At 0.1 core-s a transient, CI with the statistical chain needs
@@ -539,9 +545,18 @@ rows 27 to 29 by the later issues on the sigma spread and the six-cell run.
      - Score candidates by their pass probability under the check's own
        noise, with study points fixed away from the check point before
        any run.
-     - Not built. Owed to the issue on sigma between indices and nodes,
-       and stands on ``signoff/pending`` as ``mission:stat-grid-points``
-       and ``mission:change-gate``.
+     - Run and built across nodes. ``reports/sigma_spread.md`` scores
+       seven node candidates at three study points inside CI's four
+       nodes (dl = 0.2, dw = -0.2, dl = 0.8, dw = -0.4 and dl = 0.6,
+       dw = -0.9), fixed in ``reports/sigma_truth.py`` before any run, by
+       the probability that the check's change and sigma gates pass each
+       entry under their own noise. No candidate reaches 95 %. The
+       sensitivity ratio with a 20 mV threshold move scores highest
+       (9 change misses of 1,620 entries, against 358 for bilinear sigma)
+       and is built in ``predict``. The spread candidates are not scored
+       yet, because their truth run has not finished
+       (``mission:stat-grid-points``), and the node misses stand as
+       ``mission:change-gate``.
    * - 29
      - The mission run is undersized.
      - 1.3 million transients at 0.056 to 0.065 core-s is 20 to 23

@@ -199,8 +199,9 @@ def default_paths(library):
     more than one arc.
     """
     names = list(library.cells)
-    if len(names) < 2:
-        raise PathError(f"{library.path} holds {len(names)} cell, and a path needs at least two")
+    # a library for use may hold a single cell, whose chain repeats it
+    if not names:
+        raise PathError(f"{library.path} holds no cell, so it has no path")
     length = min(MAX_STAGES, max(MIN_STAGES, len(names)))
     chains = []
     for name, order, pick in (("forward", names, 0), ("backward", names[::-1], -1)):

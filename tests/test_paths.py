@@ -129,9 +129,13 @@ def test_default_chains_hold_three_to_five_stages(count, length):
     assert {stage.cell for chain in chains for stage in chain.stages} == set(fake_library(count).cells)
 
 
-def test_fewer_than_two_cells_raise():
-    with pytest.raises(PathError, match="at least two"):
-        paths.default_paths(fake_library(1))
+def test_one_cell_repeats_and_no_cell_raises():
+    chains = paths.default_paths(fake_library(1))
+    print("1 cell:", [[stage.text() for stage in chain.stages] for chain in chains])
+    assert [[stage.cell for stage in chain.stages] for chain in chains] == [["cell0"] * 3] * 2
+    assert chains[0].stages[0].input == "A" and chains[1].stages[0].input == "B"
+    with pytest.raises(PathError, match="holds no cell"):
+        paths.default_paths(fake_library(0))
 
 
 # Paths on the small library
@@ -181,10 +185,11 @@ def test_library_lacking_a_stage_cell_raises(small_library, tmp_path):
         paths.time_path(reduced, THREE_STAGES, SLEW, LOAD, tmp_path)
 
 
-def test_one_cell_library_raises(small_library, tmp_path):
+def test_one_cell_library_times_a_chain_of_that_cell(small_library, tmp_path):
     single = edited_copy(small_library, tmp_path / "single.lib", keep={INV})
-    with pytest.raises(PathError, match="at least two"):
-        paths.check_paths(single, tmp_path)
+    rows = paths.check_paths(single, tmp_path)
+    print(paths.format_rows(rows))
+    assert rows and {row["path"] for row in rows} == {"forward", "backward"}
 
 
 @pytest.mark.parametrize("stage, message", [

@@ -26,7 +26,7 @@ On a fresh machine with the tools below, two commands do all the set-up.
 | `make nominal` | creates `.venv`, installs the package, and writes `build/lib/nominal/observedsigma__tt_025C_1v80.lib` from the cells in `cells/core.txt` |
 | `make test` | creates `.venv` if needed, installs the package with its test extra, and runs the tests (`pytest`, on every core with `pytest-xdist`) |
 
-`make signoff` runs the nominal stage and then `signoff run signoff/observedsigma.toml`. CI runs `.ci/run`, which does all of this, runs the DoE on the CI sample (`doe --dl 10% --dw 10% --grid 3x3 --dl-levels 0,1,2 --cells cells/ci.txt`) and the Monte Carlo stage at the four nodes around the point dl = 0.4, dw = -0.7 (200 samples, seed 11, the 3 x 3 statistical grid), fits them, predicts a library with LVF and every arc at that point (`build/lvf/every_arc/`) and one with NLDM tables alone at dl = +1, dw = +1, runs the whole check at that point with the left-out arcs of `signoff/pending` measured but not gated, runs `signoff run signoff/predicted.toml` on the first, times the path sigma of the first and the paths of the second, maps the adder on both, writes the reports to `build/reports/`, prints the time of each step and prints `signoff/pending`.
+`make signoff` runs the nominal stage and then `signoff run signoff/observedsigma.toml`. CI runs `.ci/run`, which does all of this, runs the DoE on the CI sample (`doe --dl 10% --dw 10% --grid 3x3 --dl-levels 0,1,2 --cells cells/ci.txt`) and the Monte Carlo stage at the four nodes around the point dl = 0.4, dw = -0.7 (200 samples, seed 11, the 3 x 3 statistical grid), fits them, predicts a library with LVF and every arc at that point (`build/lvf/every_arc/`) and one with NLDM tables alone at dl = +1, dw = +1, runs the whole check at that point with the left-out arcs of `signoff/pending` measured but not gated, predicts the library for use at that point without those arcs (`build/lvf/for_use/`), runs `signoff run signoff/predicted.toml` on the first, compares the path sigma of the first and of the library for use with a Monte Carlo of the same chain, times the paths of the second, maps the adder on both and tries it on the library for use, writes the reports to `build/reports/`, prints the time of each step and prints `signoff/pending`.
 
 ## Tools you need
 
@@ -178,10 +178,14 @@ A node whose DoE or Monte Carlo run is unfinished, whose entries differ from the
 ## The predict stage
 
 ```
-observedsigma predict --at dl=0.4,dw=-0.7 [--out build/lvf/] [--tables lvf|nldm] [--build build] [--leave-out signoff/pending]
+observedsigma predict --at dl=0.4,dw=-0.7 [--out build/lvf/] [--tables lvf|nldm] [--build build] [--leave-out signoff/pending] [--between-nodes ratio|bilinear] [--workers N]
 ```
 
-The point is given in steps of the DoE. The library takes the nominal library's structure (cells, pins, functions, arcs with `when` and `sdf_cond`, indices, area and header) and replaces every number. Delay, transition and input capacitance are the response surface evaluated at the point. Sigma follows the generation step of the paper (Section IV): the sigma of each statistical entry is interpolated bilinearly over the Monte Carlo nodes that enclose the point, and then spread from the statistical grid to the full table grid by bilinear interpolation in slew and load, which are the coordinates that every reader interpolates the written table in. Sigma itself is interpolated and never its ratio to the delay, because the delay passes through zero at slow slew and light load on some arcs (a2111oi_1 D1 to Y falling at 0.5 fF is -36.8 ps at 1.5 ns and +23.2 ps at 0.65 ns), where the ratio changes sign. The default arcs are built again from the predicted arcs, and each sigma entry of a default arc is that of the side state with the largest delay or transition at that entry, the larger sigma on a tie.
+The point is given in steps of the DoE. The library takes the nominal library's structure (cells, pins, functions, arcs with `when` and `sdf_cond`, indices, area and header) and replaces every number. Delay, transition and input capacitance are the response surface evaluated at the point. Sigma follows the generation step of the paper (Section IV): the sigma of each statistical entry is carried from the Monte Carlo nodes that enclose the point to the point, and then spread from the statistical grid to the full table grid by bilinear interpolation in slew and load, which are the coordinates that every reader interpolates the written table in. Sigma itself is interpolated and never its ratio to the delay, because the delay passes through zero at slow slew and light load on some arcs (a2111oi_1 D1 to Y falling at 0.5 fF is -36.8 ps at 1.5 ns and +23.2 ps at 0.65 ns), where the ratio changes sign. The default arcs are built again from the predicted arcs, and each sigma entry of a default arc is that of the side state with the largest delay or transition at that entry, the larger sigma on a tie.
+
+Sigma is carried between nodes by its ratio to a linear sensitivity sum. At each enclosing node and at the point, every device of every cell runs once without mismatch with its threshold moved 20 mV either way through its wrapper's `dvth`, on the statistical grid. The linear sum of an entry is the root of the summed squares of each device's central-difference sensitivity times its threshold sigma, which is the wrapper's own mismatch expression at the shifted size. Sigma at the point is its own linear sum times the bilinear interpolation of Monte Carlo sigma over the linear sum at the nodes. The linear sum carries most of sigma's change across process space. Between node_0_0 and node_+1_-1 on CI's sample, sigma moves by a median of 16 % (quartiles 8 % and 21 %), while its ratio to the linear sum moves by a median of -0.005 % (quartiles -0.12 % and +0.13 %), with 46 % at the worst entry, a transition of a few tenths of a picosecond (study runs of `reports/sigma_truth.py`). The runs are kept in `build/predict/linear/<point>/` and reused by a later prediction with the same settings. On CI's sample a place costs 9,864 transients, so a prediction at a new point between four new nodes costs 49,320. `tests/test_sensitivity.py` holds the sum to a hand calculation, to a step four times finer within 0.5 % on inv_1, and to 200 Monte Carlo samples within the specification's 20 % at one entry. `--between-nodes bilinear` interpolates sigma itself bilinearly over the nodes and runs nothing.
+
+This method was chosen by the study in `reports/sigma_spread.md` (`python reports/sigma_truth.py nodes` and `sensitivity`, then `python reports/sigma_spread.py`). Three study points inside CI's four nodes were fixed before any run, away from the check point and the nodes: dl = 0.2, dw = -0.2, dl = 0.8, dw = -0.4 and dl = 0.6, dw = -0.9. At each of them CI's sample ran 200 samples with the nodes' seeds, and every candidate was scored by the probability that the check's change and sigma gates pass it there. The ratio with a 20 mV move missed the change gate on 9 of 1,620 entries. Bilinear sigma missed on 358, and bilinear log sigma after dividing out 1/sqrt(L W), the best candidate without runs of its own, missed on 65. No candidate reaches the 95 % that the study asks for (the ratio's probability over the three points is about 1e-58), so the one with the highest probability is built, and `mission:change-gate` stays on the list.
 
 The library is written to `--out` as `observedsigma__tt_025C_1v80__dl+0.4_dw-0.7.lib`, with a first comment that gives the point and the nodes, and OpenSTA reads it back before the stage ends. Each timing group carries `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` with `sigma_type : early_and_late` on the grid of its delay tables. Skewness, mean shift and the rise/fall correlation stay in `build/fit/node_stats.csv`, because at 200 samples they are smaller than their own noise.
 
@@ -211,7 +215,7 @@ The figure of an entry is z x sqrt(2) x s x sigma, with sigma and s (the relativ
 
 With `--leave-out LIST` an arc named by a row `left-out:<arc>:<gate>` of the list is still compared, but the gate named does not judge it; its other gates do. The log and the report's section "Left out" give each left-out arc and gate its misses and worst share of the bound as measured by this run, and z still counts their entries. A named arc that this run does not compare stops the stage, and a named arc that meets the gate it is left out for fails it, so that its row goes. The direct gate judges every arc. Each run's manifest writes the project's own path as `<root>`, so a copy of the project and its build elsewhere, as signoff makes for a planted fault, reuses the finished runs and reports zero transients run.
 
-On CI's sample, with the 3 x 3 statistical grid, every one of the 15 arcs misses at least one statistical gate (the 24 `left-out:` rows of `signoff/pending`, measured by CI's run of 0b5ce2b, whose Monte Carlo decks are held to a step four times finer). Sigma misses 20 of 600 entries, 19 of them at the point between statistical indices and mostly output transitions at 282 ps, 3.38 fF on xnor3_1, where sigma rises faster than linearly in slew (up to 2.89 times the figure). The sigma change misses 21 of 540 entries (up to 2.36 times its bound), 15 of them at 1.5 ns slew, because the paired standard error is about 0.5 % of sigma and bilinear interpolation between nodes 10 % apart does not hold sigma that closely. With the earlier, coarser decks it missed 22, and the two misses at 1.5 ns and 155 fF went with the step. Delay, transition, capacitance and the mean miss nothing. So no library is written for use at the check point for this sample, and `predict --leave-out signoff/pending` says so.
+On CI's sample, with the 3 x 3 statistical grid and sigma carried between nodes by the sensitivity ratio, 13 of the 15 arcs miss at least one statistical gate (the 16 `left-out:` rows of `signoff/pending`, from the check of CI's build of 59823bd with the prediction of 2c21ac6). Sigma misses 18 of 600 entries, all at the point between statistical indices and mostly output transitions at 282 ps, 3.38 fF on xnor3_1, where sigma rises faster than linearly in slew (up to 2.89 times the figure). The sigma change misses 4 of 540 entries, all transitions (up to 4.30 times its bound), where bilinear sigma between nodes missed 21. Delay, transition, capacitance and the mean miss nothing. The two arcs that pass every gate, xnor3_1 C to X with A = 0, B = 0 and with A = 1, B = 1, make the library for use, which holds xnor3_1 alone. Its path sigma is compared with a Monte Carlo of a chain of three xnor3_1 stages on those arcs, and Yosys cannot map the adder onto it for want of an inverter (`mission:for-use-mapping`).
 
 The stage writes `build/check/check.json` and one CSV a comparison, and the report `check_<point>.md` with a plot of predicted against direct sigma in `--report`. The report gives for every class (cell, table kind and edge) m, z, s and the class's figure as a share of sigma, the worst mean and sigma errors, the paired change, and the fixed-sigma error at every node (the error made where the centre node's sigma is used across the grid), which is reported and not gated.
 

@@ -1,8 +1,8 @@
 # Check at dl+0.4_dw-0.7
 
-Made at commit 0b5ce2b by `observedsigma check --at dl=0.4,dw=-0.7 --samples 200 --seed 1000001 --leave-out signoff/pending` on the library `observedsigma__tt_025C_1v80__dl+0.4_dw-0.7.lib`, for xnor3_1, inv_1, nand2_1, with 116706 transients run by this command (9033.4 core-s; runs found finished in `build/check` are reused and count zero). The point lies between the nodes node_0_-1 (weight 0.42), node_0_0 (weight 0.18), node_+1_-1 (weight 0.28), node_+1_0 (weight 0.12), which the fit used, and the check's own runs are new.
+Made at commit 2c21ac6 by `observedsigma check --at dl=0.4,dw=-0.7 --samples 200 --seed 1000001 --leave-out signoff/pending` on the library `observedsigma__tt_025C_1v80__dl+0.4_dw-0.7.lib`, for xnor3_1, inv_1, nand2_1, with 0 transients run by this command (0.0 core-s; runs found finished in `build/check` are reused and count zero). The point lies between the nodes node_0_-1 (weight 0.42), node_0_0 (weight 0.18), node_+1_-1 (weight 0.28), node_+1_0 (weight 0.12), which the fit used, and the check's own runs are new.
 
-The sigma gate judged 2 arcs and left out 13; the mean gate judged 15 arcs and left out 0; the change gate judged 4 arcs and left out 11. Among the judged arcs, every entry lies within its bound.
+The sigma gate judged 3 arcs and left out 12; the mean gate judged 15 arcs and left out 0; the change gate judged 11 arcs and left out 4. Among the judged arcs, every entry lies within its bound.
 
 ## Delay, transition and capacitance against direct runs
 
@@ -39,18 +39,22 @@ For each class (cell, table kind and output edge) the table gives m, z, s at the
 
 | cell | kind | edge | m | z | s | figure | sigma misses | mean misses |
 |---|---|---|---|---|---|---|---|---|
+| inv_1 | delay | fall | 10 | 4.183 | 0.0492 | 29.1 % | 0 | 0 |
+| inv_1 | delay | rise | 10 | 4.183 | 0.0487 | 28.8 % | 0 | 0 |
+| inv_1 | transition | fall | 10 | 4.183 | 0.0569 | 33.6 % | 0 | 0 |
+| inv_1 | transition | rise | 10 | 4.183 | 0.0494 | 29.2 % | 0 | 0 |
 | xnor3_1 | delay | fall | 20 | 4.183 | 0.0556 | 32.9 % | 0 | 0 |
 | xnor3_1 | delay | rise | 20 | 4.183 | 0.0535 | 31.6 % | 0 | 0 |
 | xnor3_1 | transition | fall | 20 | 4.183 | 0.0567 | 33.5 % | 0 | 0 |
 | xnor3_1 | transition | rise | 20 | 4.183 | 0.0564 | 33.3 % | 0 | 0 |
 
-The worst sigma entry is xnor3_1__C__X__A_1_B_1 cell_rise at 282.311 ps, 3.38 fF: predicted 5.055 ps against 4.240 ps, 0.68 of its figure. The worst mean entry is xnor3_1__A__X__B_0_C_1 fall_transition at 1500 ps, 0.5 fF: 72.39 ps against 75.94 ps, 0.56 of its bound.
+The worst sigma entry is inv_1__A__Y fall_transition at 863.057 ps, 2.45 fF: predicted 1.358 ps against 1.776 ps, 0.87 of its figure. The worst mean entry is xnor3_1__A__X__B_0_C_1 fall_transition at 1500 ps, 0.5 fF: 72.39 ps against 75.94 ps, 0.56 of its bound.
 
 ![predicted against direct sigma](check_dl+0.4_dw-0.7_sigma.png)
 
 ## Change of sigma from the centre node
 
-A second run at the point uses the nodes' seeds, so sample k draws the same standard normals at every node and at the point. The predicted change from the centre node must match the measured paired change within z times the standard error of the paired difference sigma(point) - sigma(centre), which comes from each sample's share in both sigmas. The worst entry is xnor3_1__B__X__A_1_C_1 cell_rise at 1500 ps, 0.5 fF: predicted +0.419 ps against +0.204 ps measured, 0.89 of its bound of 0.240 ps. Across the 144 gated entries the median paired standard error is 0.51 % of sigma and the median measured change is 11.36 % of the centre node's sigma.
+A second run at the point uses the nodes' seeds, so sample k draws the same standard normals at every node and at the point. The predicted change from the centre node must match the measured paired change within z times the standard error of the paired difference sigma(point) - sigma(centre), which comes from each sample's share in both sigmas. The worst entry is xnor3_1__C__X__A_1_B_1 fall_transition at 202.392 ps, 0.5 fF: predicted +0.176 ps against +0.145 ps measured, 0.85 of its bound of 0.037 ps. Across the 396 gated entries the median paired standard error is 0.51 % of sigma and the median measured change is 11.27 % of the centre node's sigma.
 
 ## Left out
 
@@ -58,30 +62,22 @@ These arcs are left out of the written library with the default arc of their pin
 
 | arc | gate | entries | misses | worst share of bound |
 |---|---|---|---|---|
-| inv_1__A__Y | change | 36 | 5 | 1.39 |
-| inv_1__A__Y | sigma | 40 | 1 | 1.03 |
-| nand2_1__A__Y__B_1 | change | 36 | 4 | 1.58 |
-| nand2_1__A__Y__B_1 | sigma | 40 | 1 | 1.29 |
-| nand2_1__B__Y__A_1 | change | 36 | 1 | 1.43 |
-| nand2_1__B__Y__A_1 | sigma | 40 | 2 | 1.55 |
-| xnor3_1__A__X__B_0_C_0 | sigma | 40 | 1 | 1.68 |
-| xnor3_1__A__X__B_0_C_1 | change | 36 | 2 | 1.31 |
+| inv_1__A__Y | change | 36 | 1 | 1.72 |
+| nand2_1__A__Y__B_1 | sigma | 40 | 1 | 1.18 |
+| nand2_1__B__Y__A_1 | sigma | 40 | 2 | 1.60 |
+| xnor3_1__A__X__B_0_C_0 | sigma | 40 | 1 | 1.70 |
 | xnor3_1__A__X__B_0_C_1 | sigma | 40 | 2 | 2.89 |
-| xnor3_1__A__X__B_1_C_0 | change | 36 | 1 | 2.36 |
-| xnor3_1__A__X__B_1_C_0 | sigma | 40 | 2 | 2.33 |
-| xnor3_1__A__X__B_1_C_1 | sigma | 40 | 1 | 2.24 |
+| xnor3_1__A__X__B_1_C_0 | change | 36 | 1 | 1.25 |
+| xnor3_1__A__X__B_1_C_0 | sigma | 40 | 2 | 2.30 |
+| xnor3_1__A__X__B_1_C_1 | sigma | 40 | 1 | 2.27 |
 | xnor3_1__B__X__A_0_C_0 | sigma | 40 | 1 | 2.56 |
-| xnor3_1__B__X__A_0_C_1 | change | 36 | 2 | 1.27 |
-| xnor3_1__B__X__A_0_C_1 | sigma | 40 | 2 | 2.50 |
-| xnor3_1__B__X__A_1_C_0 | change | 36 | 2 | 1.61 |
-| xnor3_1__B__X__A_1_C_0 | sigma | 40 | 2 | 2.12 |
-| xnor3_1__B__X__A_1_C_1 | sigma | 40 | 2 | 2.57 |
-| xnor3_1__C__X__A_0_B_0 | change | 36 | 1 | 1.03 |
-| xnor3_1__C__X__A_0_B_1 | change | 36 | 1 | 1.38 |
-| xnor3_1__C__X__A_0_B_1 | sigma | 40 | 2 | 2.12 |
-| xnor3_1__C__X__A_1_B_0 | change | 36 | 1 | 1.26 |
-| xnor3_1__C__X__A_1_B_0 | sigma | 40 | 1 | 1.84 |
-| xnor3_1__C__X__A_1_B_1 | change | 36 | 1 | 1.11 |
+| xnor3_1__B__X__A_0_C_1 | change | 36 | 1 | 1.05 |
+| xnor3_1__B__X__A_0_C_1 | sigma | 40 | 2 | 2.43 |
+| xnor3_1__B__X__A_1_C_0 | change | 36 | 1 | 4.30 |
+| xnor3_1__B__X__A_1_C_0 | sigma | 40 | 2 | 1.94 |
+| xnor3_1__B__X__A_1_C_1 | sigma | 40 | 2 | 2.59 |
+| xnor3_1__C__X__A_0_B_1 | sigma | 40 | 1 | 2.05 |
+| xnor3_1__C__X__A_1_B_0 | sigma | 40 | 1 | 1.79 |
 
 ## Fixed-sigma error
 
