@@ -473,7 +473,8 @@ def mark_left_out(sigma, change, left_out):
     }
     rows = []
     for arc in sorted(left_out):
-        for gate in sorted(left_out[arc]):
+        # a path row is the path sigma gate's, which the check does not make
+        for gate in sorted(gate for gate in left_out[arc] if gate in shares):
             frame, miss, share = shares[gate]
             own = frame["arc"] == arc
             rows.append({"arc": arc, "gate": gate, "reason": left_out[arc][gate], "entries": int(own.sum()),

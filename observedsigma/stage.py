@@ -15,7 +15,8 @@ from .cells import read_cell_list
 INCLUDE_LINE = re.compile(r"^\s*\.(?:include|inc|lib)\s+(\"[^\"]+\"|'[^']+'|\S+)", re.IGNORECASE | re.MULTILINE)
 NGSPICE_TIMEOUT_S = 60
 LEFT_OUT_KEY = "left-out:"
-LEFT_OUT_GATES = ("sigma", "mean", "change")
+# the statistical gates of the check, and the path sigma gate of a chain on the library for use
+LEFT_OUT_GATES = ("sigma", "mean", "change", "path")
 
 
 class StageError(Exception):
@@ -168,7 +169,7 @@ def subset_cells(available, cells_path, kit, source):
 def read_left_out(path):
     """{arc name: {gate: reason}} of the rows `left-out:<arc>:<gate> <reason>` of a pending list.
 
-    The gate is one of LEFT_OUT_GATES, the statistical gate that the arc missed. Rows with
+    The gate is one of LEFT_OUT_GATES, the gate that the arc missed. Rows with
     other keys are left alone. A left-out row without an arc name, a known gate or a reason,
     or an arc and gate named twice, stops the stage.
     """

@@ -286,6 +286,15 @@ def test_left_out_arc_is_still_judged_by_its_other_gates():
         f"left-out: {other} meets its change gate at dl+0.4_dw-0.7, so its left-out row must go"]
 
 
+def test_path_row_leaves_every_statistical_gate_judging():
+    # a row for the path sigma gate is the paths check's, so the check still judges the arc everywhere
+    sigma, change, other = two_arc_frames()
+    direct = pd.DataFrame(columns=["miss"], dtype=bool)
+    marked_sigma, marked_change, rows = check.mark_left_out(sigma, change, {other: {"path": "1.02 of its bound"}})
+    assert rows == [] and marked_sigma["sigma_gated"].all() and marked_change["change_gated"].all()
+    assert len(check.gate_failures(direct, marked_sigma, marked_change)) == 1
+
+
 def test_left_out_arc_that_passes_fails_the_run():
     sigma, change, other = two_arc_frames()
     _, _, rows = check.mark_left_out(sigma, change, {ARC: {"sigma": "2 of its figure"},

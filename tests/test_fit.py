@@ -437,6 +437,13 @@ def test_predict_leaves_out_a_listed_arc_and_its_default_arc(fitted, tmp_path):
     assert list(summary["left_out"]) == ["nand2_1__A__Y__B_1"]
 
 
+def test_predict_leaves_out_an_arc_listed_for_its_path_gate(fitted, tmp_path):
+    listed = pending_list(tmp_path, ["left-out:nand2_1__A__Y__B_1:path  1.02 of its bound on a chain\n"])
+    path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, left_out_path=listed, between="bilinear")
+    kept = [(arc.related_pin, arc.when) for arc in liberty.read_library(path).cells[NAND].pin("Y").arcs]
+    assert sorted(kept) == [("B", ""), ("B", "A")]
+
+
 def test_predict_nldm_keeps_a_listed_arc(fitted, tmp_path):
     listed = pending_list(tmp_path, ["left-out:nand2_1__A__Y__B_1:change  3 of its bound\n"])
     path = predict.run_stage("dl=1,dw=1", tmp_path / "nldm", fitted, mode="nldm", left_out_path=listed)

@@ -26,7 +26,7 @@ On a fresh machine with the tools below, two commands do all the set-up.
 | `make nominal` | creates `.venv`, installs the package, and writes `build/lib/nominal/observedsigma__tt_025C_1v80.lib` from the cells in `cells/core.txt` |
 | `make test` | creates `.venv` if needed, installs the package with its test extra, and runs the tests (`pytest`, on every core with `pytest-xdist`) |
 
-`make signoff` runs the nominal stage and then `signoff run signoff/observedsigma.toml`. CI runs `.ci/run`, which does all of this, runs the DoE on the CI sample (`doe --dl 10% --dw 10% --grid 3x3 --dl-levels 0,1,2 --cells cells/ci.txt`) and the Monte Carlo stage at the four nodes around the point dl = 0.4, dw = -0.7 (200 samples, seed 11, the 3 x 3 statistical grid), fits them, predicts a library with LVF and every arc at that point (`build/lvf/every_arc/`) and one with NLDM tables alone at dl = +1, dw = +1, runs the whole check at that point with the left-out arcs of `signoff/pending` measured but not gated, predicts the library for use at that point without those arcs (`build/lvf/for_use/`), runs `signoff run signoff/predicted.toml` on the first, compares the path sigma of the first and of the library for use with a Monte Carlo of the same chain, times the paths of the second, maps the adder on both and tries it on the library for use, writes the reports to `build/reports/`, prints the time of each step and prints `signoff/pending`.
+`make signoff` runs the nominal stage and then `signoff run signoff/observedsigma.toml`. CI runs `.ci/run`, which does all of this, runs the DoE on the CI sample (`doe --dl 10% --dw 10% --grid 3x3 --dl-levels 0,1,2 --cells cells/ci.txt`) and the Monte Carlo stage at the four nodes around the point dl = 0.4, dw = -0.7 (200 samples, seed 11, the 3 x 3 statistical grid), fits them, predicts a library with LVF and every arc at that point (`build/lvf/every_arc/`) and one with NLDM tables alone at dl = +1, dw = +1, runs the whole check at that point with the left-out arcs of `signoff/pending` measured but not gated, predicts the library for use at that point without those arcs (`build/lvf/for_use/`; on CI's sample it leaves out every cell, `mission:for-use-library`), runs `signoff run signoff/predicted.toml` on the first, compares the path sigma of the first, and of the library for use where one is written, with a Monte Carlo of the same chain, times the paths of the second, maps the adder on both and on the library for use where one is written, writes the reports to `build/reports/`, prints the time of each step and prints `signoff/pending`.
 
 ## Tools you need
 
@@ -191,7 +191,7 @@ The library is written to `--out` as `observedsigma__tt_025C_1v80__dl+0.4_dw-0.7
 
 A point outside the DoE's levels is refused, and so is a point whose enclosing nodes include a refused node. A point whose enclosing nodes lack Monte Carlo statistics is refused unless `--tables nldm` is given, which writes the delay, transition and capacitance tables alone and says so in the library's first comment. A point on a node or on a grid line takes only the nodes with a weight. `predict` also refuses to run when the nominal library has changed since the fit.
 
-With `--leave-out LIST` an LVF library leaves out each arc named by a row `left-out:<arc>:<gate>` of the list, which is `signoff/pending`, where each arc whose sigma missed a statistical gate (`sigma`, `mean` or `change`) at the check point stands with its measured error. The default arc of that arc's pin and sense goes too, because it is the slowest of all side states, and a cell with an output that has lost every arc is left out whole. The library's first comment and `build/lvf/*.json` name both. A row without an arc name, a known gate or a reason, an arc and gate named twice, or a name that is no arc of the fit's cells stops the stage, and so does a list that leaves out every cell, after removing the library of any earlier run. `--tables nldm` keeps every arc, because the check's direct runs judge delay, transition and capacitance on their own.
+With `--leave-out LIST` an LVF library leaves out each arc named by a row `left-out:<arc>:<gate>` of the list, which is `signoff/pending`, where each arc whose sigma missed a statistical gate (`sigma`, `mean` or `change`) at the check point, or whose chain missed the path sigma gate on the library for use (`path`), stands with its measured error. `check` does not judge a `path` row, so no run tells when such a row has gone stale. The default arc of that arc's pin and sense goes too, because it is the slowest of all side states, and a cell with an output that has lost every arc is left out whole. The library's first comment and `build/lvf/*.json` name both. A row without an arc name, a known gate or a reason, an arc and gate named twice, or a name that is no arc of the fit's cells stops the stage, and so does a list that leaves out every cell, after removing the library of any earlier run. `--tables nldm` keeps every arc, because the check's direct runs judge delay, transition and capacitance on their own.
 
 `python -m observedsigma.paths LIB --sigma` times the first default chain of a library in OpenSTA with `sta_pocv_mode` set to normal (`sta/pocv_path.tcl`) and prints each stage's sigma and the path's. OpenSTA 3.1.0 prints stage sigmas under `report_checks -fields {variation}` but no path sigma, so the path sigma is their root sum of squares, and the arrival it reports is the mean plus three sigma (`sta::pocv_quantile`). `python -m observedsigma.paths LIB --netlist 'build/doe/node_+1_+1/netlists/{cell}.sp'` runs the timed paths on a node's shifted netlists instead of the kit's.
 
@@ -215,7 +215,7 @@ The figure of an entry is z x sqrt(2) x s x sigma, with sigma and s (the relativ
 
 With `--leave-out LIST` an arc named by a row `left-out:<arc>:<gate>` of the list is still compared, but the gate named does not judge it; its other gates do. The log and the report's section "Left out" give each left-out arc and gate its misses and worst share of the bound as measured by this run, and z still counts their entries. A named arc that this run does not compare stops the stage, and a named arc that meets the gate it is left out for fails it, so that its row goes. The direct gate judges every arc. Each run's manifest writes the project's own path as `<root>`, so a copy of the project and its build elsewhere, as signoff makes for a planted fault, reuses the finished runs and reports zero transients run.
 
-On CI's sample, with the 3 x 3 statistical grid and sigma carried between nodes by the sensitivity ratio, 13 of the 15 arcs miss at least one statistical gate (the 16 `left-out:` rows of `signoff/pending`, from the check of CI's build of 59823bd with the prediction of 2c21ac6). Sigma misses 18 of 600 entries, all at the point between statistical indices and mostly output transitions at 282 ps, 3.38 fF on xnor3_1, where sigma rises faster than linearly in slew (up to 2.89 times the figure). The sigma change misses 4 of 540 entries, all transitions (up to 4.30 times its bound), where bilinear sigma between nodes missed 21. Delay, transition, capacitance and the mean miss nothing. The two arcs that pass every gate, xnor3_1 C to X with A = 0, B = 0 and with A = 1, B = 1, make the library for use, which holds xnor3_1 alone. Its path sigma is compared with a Monte Carlo of a chain of three xnor3_1 stages on those arcs, and Yosys cannot map the adder onto it for want of an inverter (`mission:for-use-mapping`).
+On CI's sample, with the 3 x 3 statistical grid and sigma carried between nodes by the sensitivity ratio, 13 of the 15 arcs miss at least one statistical gate (the 16 `left-out:` rows of `signoff/pending`, from the check of CI's build of 59823bd with the prediction of 2c21ac6). Sigma misses 18 of 600 entries, all at the point between statistical indices and mostly output transitions at 282 ps, 3.38 fF on xnor3_1, where sigma rises faster than linearly in slew (up to 2.89 times the figure). The sigma change misses 4 of 540 entries, all transitions (up to 4.30 times its bound), where bilinear sigma between nodes missed 21. Delay, transition, capacitance and the mean miss nothing. Two arcs pass every statistical gate, xnor3_1 C to X with A = 0, B = 0 and with A = 1, B = 1, so the library for use held xnor3_1 alone with those arcs. On it the path sigma of a chain of three such stages missed the Monte Carlo of the same chain for the input fall, 1.02 of the bound with A = 0, B = 0 (11.64 ps from OpenSTA against 10.17 ps) and, once that arc had gone, 1.13 with A = 1, B = 1 (12.08 ps against 10.37 ps), while the input rise passed at about half the bound. The stages of that chain run between statistical indices, where the spread is known to overstate sigma. Both arcs are left out for their path gate (`left-out:<arc>:path` rows), so no library for use is written at the check point for this sample (`mission:for-use-library`). Yosys could not map the adder onto xnor3_1 alone either, for want of an inverter.
 
 The stage writes `build/check/check.json` and one CSV a comparison, and the report `check_<point>.md` with a plot of predicted against direct sigma in `--report`. The report gives for every class (cell, table kind and edge) m, z, s and the class's figure as a share of sigma, the worst mean and sigma errors, the paired change, and the fixed-sigma error at every node (the error made where the centre node's sigma is used across the grid), which is reported and not gated.
 
