@@ -633,9 +633,17 @@ standard error taken from the prediction's own sample terms as well, which
 share the draws of the paired run, is 0.07 % of sigma at the median and
 would fail nearly every entry on interpolation error alone, so the gate
 keeps the paired difference that the architecture names. The arcs that
-miss are left out (``left-out:`` rows), and a denser node grid or a sigma
-surface over more nodes, which could hold sigma within about 2 % of
-itself between nodes, is not built (``mission:change-gate``).
+miss are left out (``left-out:`` rows).
+
+The study of ``reports/sigma_spread.md`` then chose how sigma crosses the
+nodes. At three study points fixed before its runs, bilinear sigma
+missed the change gate on 358 of 1,620 entries, and the point's own
+linear threshold sensitivity sum times the nodes' bilinear ratio of
+sigma to it (20 mV moves) missed on 9. No candidate reached the 95 %
+pass probability that the study asks for, and the ratio, which scored
+highest, is built in ``predict``. At the check point, which took no part
+in the choice, the change gate now misses 4 of 540 entries, all
+transitions, where bilinear sigma missed 21 (``mission:change-gate``).
 
 Zero shift
 ----------
@@ -709,8 +717,9 @@ is compared with direct Monte Carlo between statistical indices, with
 slow slew and light load among those points, and an index is added where
 it misses.
 
-``predict`` interpolates sigma itself, bilinearly between nodes and then
-in slew and load (``tests/test_interpolate.py::test_spread_to_the_full_grid``
+``predict`` carries sigma itself between nodes by its ratio to the
+linear sensitivity sum (``tests/test_sensitivity.py``), and then spreads
+it bilinearly in slew and load (``tests/test_interpolate.py::test_spread_to_the_full_grid``
 and ``tests/test_fit.py::test_predict_writes_lvf_at_the_check_point``
 hold both to hand values). ``check`` compares it with direct Monte
 Carlo between statistical indices in CI, where it misses on 19 of 60

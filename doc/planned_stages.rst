@@ -108,10 +108,11 @@ predict
 -------
 
 ``predict`` is built. It evaluates the response surface at the point for
-every entry of the nominal grid, interpolates the node statistics
-bilinearly over the nodes that enclose the point, as in the generation
-step of the paper (Section IV), and spreads sigma bilinearly in slew and
-load to the full table. It keeps these rules:
+every entry of the nominal grid, carries the node statistics to the
+point, as in the generation step of the paper (Section IV), by the
+point's own linear threshold sensitivity sum times the bilinear ratio of
+sigma to that sum at the nodes that enclose it, and spreads sigma
+bilinearly in slew and load to the full table. It keeps these rules:
 
 - Sigma itself is interpolated, and its ratio to the delay is not
   (case 2).
