@@ -359,6 +359,10 @@ def main():
     lines += _table(["candidate", "P(all three points)", "log10 P", "transients in CI beyond today's", "eligible"],
                     [[name, _p(value), f"{overall_log[name]:.1f}", cost.get(name, "none"),
                       "yes" if value >= WANTED else "no"] for name, value in overall.items()])
+    lines += ["", "The first four candidates and the ratio with 5 mV moves were set before the truth runs. The ratio "
+                  "with 20 mV moves and the mixed candidate were added after the 5 mV ratio's misses on small "
+                  "transitions were seen at these study points, so those two were formed with the study's results "
+                  "in view. The check point took no part in either step."]
     lines += ["", "Not scored:", ""] + [f"- {name}: {reason}." for name, reason in ACROSS_NOT_SCORED.items()]
     worst = frame.loc[frame.groupby("candidate", sort=False)["change_share"].idxmax()]
     lines += ["", "Worst entry of each candidate:", ""]
