@@ -185,7 +185,7 @@ The point is given in steps of the DoE. The library takes the nominal library's 
 
 Sigma is carried between nodes by its ratio to a linear sensitivity sum. At each enclosing node and at the point, every device of every cell runs once without mismatch with its threshold moved 20 mV either way through its wrapper's `dvth`, on the statistical grid. The linear sum of an entry is the root of the summed squares of each device's central-difference sensitivity times its threshold sigma, which is the wrapper's own mismatch expression at the shifted size. Sigma at the point is its own linear sum times the bilinear interpolation of Monte Carlo sigma over the linear sum at the nodes. The linear sum carries most of sigma's change across process space. Between node_0_0 and node_+1_-1 on CI's sample, sigma moves by a median of 16 % (quartiles 8 % and 21 %), while its ratio to the linear sum moves by a median of -0.005 % (quartiles -0.12 % and +0.13 %), with 46 % at the worst entry, a transition of a few tenths of a picosecond (study runs of `reports/sigma_truth.py`). The runs are kept in `build/predict/linear/<point>/` and reused by a later prediction with the same settings. On CI's sample a place costs 9,864 transients, so a prediction at a new point between four new nodes costs 49,320. `tests/test_sensitivity.py` holds the sum to a hand calculation, to a step four times finer within 0.5 % on inv_1, and to 200 Monte Carlo samples within the specification's 20 % at one entry. `--between-nodes bilinear` interpolates sigma itself bilinearly over the nodes and runs nothing.
 
-This method was chosen by the study in `reports/sigma_spread.md` (`python reports/sigma_truth.py nodes` and `sensitivity`, then `python reports/sigma_spread.py`). Three study points inside CI's four nodes were fixed before any run, away from the check point and the nodes: dl = 0.2, dw = -0.2, dl = 0.8, dw = -0.4 and dl = 0.6, dw = -0.9. At each of them CI's sample ran 200 samples with the nodes' seeds, and every candidate was scored by the probability that the check's change and sigma gates pass it there. The ratio with a 20 mV move missed the change gate on 9 of 1,620 entries. Bilinear sigma missed on 358, and bilinear log sigma after dividing out 1/sqrt(L W), the best candidate without runs of its own, missed on 65. No candidate reaches the 95 % that the study asks for (the ratio's probability over the three points is about 1e-58), so the one with the highest probability is built, and `mission:change-gate` stays on the list.
+This method was chosen by the study in `reports/sigma_spread.md` (`python reports/sigma_truth.py nodes` and `sensitivity`, then `python reports/sigma_spread.py`). Three study points inside CI's four nodes were fixed before any run, away from the check point and the nodes: dl = 0.2, dw = -0.2, dl = 0.8, dw = -0.4 and dl = 0.6, dw = -0.9. At each of them CI's sample ran 200 samples with the nodes' seeds, and every candidate was scored by the probability that the check's change and sigma gates pass it there. The ratio with a 20 mV move missed the change gate on 9 of 1,620 entries. Bilinear sigma missed on 358, and bilinear log sigma after dividing out 1/sqrt(L W), the best candidate without runs of its own, missed on 65. The 20 mV move was added to the candidates after the ratio with 5 mV moves missed on small transitions at the study points (44 and 12 misses of the fall and rise transitions), so it was formed with the study's results in view, and the check point took no part. No candidate reaches the 95 % that the study asks for (the ratio's probability over the three points is about 1e-58), so the one with the highest probability is built, and `mission:change-gate` stays on the list.
 
 The library is written to `--out` as `observedsigma__tt_025C_1v80__dl+0.4_dw-0.7.lib`, with a first comment that gives the point and the nodes, and OpenSTA reads it back before the stage ends. Each timing group carries `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` with `sigma_type : early_and_late` on the grid of its delay tables. Skewness, mean shift and the rise/fall correlation stay in `build/fit/node_stats.csv`, because at 200 samples they are smaller than their own noise.
 
