@@ -1,4 +1,4 @@
-/* The sky130_fd_sc_hd__inv_1 cell group of observedsigma__tt_025C_1v80__dl+0.4_dw-0.7.lib, written by observedsigma predict --at dl=0.4,dw=-0.7 at commit 0b5ce2b on a build of CI's sample made by CI's commands, and cut out by reports/predict_ci.py. It is the prediction with every arc, which the check judges; its arc misses the check and is left out of the library for use (signoff/pending) */
+/* The sky130_fd_sc_hd__inv_1 cell group of observedsigma__tt_025C_1v80__dl+0.4_dw-0.7.lib, written by observedsigma predict --at dl=0.4,dw=-0.7 at commit 22d0829 on a build of CI's sample made by CI's commands, and cut out by reports/predict_ci.py. It is the prediction with every arc, which the check judges; its arc misses the check's change gate and is left out of the library for use (signoff/pending) */
   cell ("sky130_fd_sc_hd__inv_1") {
     area : 3.7536;
     pg_pin ("VGND") {
@@ -130,17 +130,17 @@
             "0.0005, 0.000917585, 0.00133517, 0.00189271, 0.00245025, 0.00356533, 0.0050541525, 0.006542975, 0.00952062, 0.01747191, 0.0254232, 0.04665575, 0.0678883, 0.12458615, 0.181284" \
           );
           values ( \
-            "0.0003322881851, 0.000416410614, 0.0005005330429, 0.0006128493834, 0.0007251657238, 0.0009497984046, 0.00124972145, 0.001549644495, 0.002122951022, 0.003653867721, 0.00518478442, 0.0092728337, 0.01336088298, 0.02427731105, 0.03519373912", \
-            "0.0004631176913, 0.0005439098834, 0.0006247020756, 0.0007325720394, 0.0008404420032, 0.001056181931, 0.00134423163, 0.001632281329, 0.002205038084, 0.003734486712, 0.00526393534, 0.009348064389, 0.01343219344, 0.02433815321, 0.03524411299", \
-            "0.0007646863895, 0.0008378022158, 0.0009109180421, 0.00100853888, 0.001106159719, 0.001301401396, 0.001562082424, 0.001822763453, 0.002394252956, 0.003920317606, 0.005446382256, 0.009521474974, 0.01359656769, 0.02447839751, 0.03536022732", \
-            "0.001459816259, 0.001515237705, 0.001570659151, 0.001644655279, 0.001718651406, 0.001866643662, 0.002064238633, 0.002261833604, 0.002830402033, 0.004348666455, 0.005866930878, 0.009921194433, 0.01397545799, 0.02480166713, 0.03562787627", \
-            "0.002260982327, 0.002296010264, 0.002331038202, 0.002377805869, 0.002424573535, 0.002518108869, 0.002642994536, 0.002767880204, 0.003333081973, 0.004842356309, 0.006351630645, 0.01038188772, 0.0144121448, 0.0251742488, 0.0359363528", \
-            "0.003062148395, 0.003076782824, 0.003091417252, 0.003110956458, 0.003130495664, 0.003169574077, 0.00322175044, 0.003273926803, 0.003835761914, 0.005336046163, 0.006836330413, 0.01084258101, 0.01484883162, 0.02554683048, 0.03624482933", \
-            "0.005939088026, 0.005891263128, 0.005843438231, 0.005779584661, 0.005715731091, 0.00558802395, 0.005417513077, 0.005247002204, 0.005787287336, 0.007230026066, 0.008672764797, 0.01252535, 0.01637793521, 0.02666559723, 0.03695325925", \
-            "0.008816027656, 0.008705743433, 0.00859545921, 0.008448212863, 0.008300966517, 0.008006473823, 0.007613275714, 0.007220077604, 0.007738812758, 0.009124005969, 0.01050919918, 0.014208119, 0.01790703881, 0.02778436399, 0.03766168917", \
-            "0.01213178351, 0.01194951311, 0.01176724271, 0.01152388379, 0.01128052486, 0.01079380701, 0.01014395544, 0.009494103876, 0.009988002059, 0.0113068724, 0.01262574274, 0.01614755876, 0.01966937478, 0.02907377493, 0.03847817507", \
-            "0.01544753936, 0.01519328279, 0.01493902622, 0.01459955472, 0.01426008321, 0.0135811402, 0.01267463518, 0.01176813015, 0.01223719136, 0.01348973883, 0.01474228631, 0.01808699853, 0.02143171075, 0.03036318586, 0.03929466097", \
-            "0.02207905106, 0.02168082215, 0.02128259323, 0.02075089657, 0.02021919991, 0.01915580659, 0.01773599464, 0.01631618269, 0.01673556996, 0.0178554717, 0.01897537343, 0.02196587806, 0.02495638269, 0.03294200773, 0.04092763278" \
+            "0.0003339300726, 0.0004183182398, 0.0005027064069, 0.0006153775487, 0.0007280486904, 0.0009533909739, 0.00125426146, 0.001555131946, 0.002130187367, 0.003665774186, 0.005201361004, 0.009301881035, 0.01340240106, 0.02435213012, 0.03530185917", \
+            "0.0004642067702, 0.0005453151173, 0.0006264234644, 0.0007347155436, 0.0008430076227, 0.001059591781, 0.001348768672, 0.001637945564, 0.002212447836, 0.003746557569, 0.005280667301, 0.009377243027, 0.01347381875, 0.02441301522, 0.03535221169", \
+            "0.0007645012163, 0.0008380494107, 0.000911597605, 0.001009795721, 0.001107993837, 0.001304390069, 0.001566612626, 0.001828835183, 0.002402062422, 0.003932767395, 0.005463472369, 0.009550956272, 0.01363844017, 0.02455335851, 0.03546827684", \
+            "0.001456693875, 0.001512815566, 0.001568937256, 0.001643868318, 0.00171879938, 0.001868661503, 0.002068753067, 0.002268844631, 0.002839132857, 0.004361989703, 0.005884846548, 0.009951373377, 0.01401790021, 0.0248768563, 0.03573581239", \
+            "0.002254474686, 0.002290511607, 0.002326548528, 0.002374663342, 0.002422778157, 0.002519007786, 0.002647490798, 0.002775973809, 0.003342874702, 0.004856686253, 0.006370497804, 0.01041287073, 0.01445524366, 0.02524970095, 0.03604415823", \
+            "0.003052255498, 0.003068207649, 0.003084159799, 0.003105458367, 0.003126756934, 0.003169354068, 0.003226228528, 0.003283102987, 0.003846616546, 0.005351382803, 0.00685614906, 0.01087436809, 0.01489258712, 0.0256225456, 0.03635250408", \
+            "0.005887235109, 0.005843108062, 0.005798981015, 0.005740064643, 0.00568114827, 0.005563315524, 0.005405988657, 0.00524866179, 0.005790705664, 0.007238140815, 0.008685575966, 0.01255070216, 0.01641582834, 0.02673697888, 0.03705812942", \
+            "0.008722214719, 0.008618008475, 0.008513802231, 0.008374670918, 0.008235539605, 0.00795727698, 0.007585748786, 0.007214220592, 0.007734794783, 0.009124898828, 0.01051500287, 0.01422703622, 0.01793906957, 0.02785141217, 0.03776375477", \
+            "0.01198961044, 0.01181616119, 0.01164271194, 0.01141113059, 0.01117954925, 0.01071638656, 0.01009798517, 0.009479583769, 0.00997541353, 0.01129944182, 0.01262347011, 0.01615905955, 0.01969464898, 0.02913582865, 0.03857700832", \
+            "0.01525700616, 0.0150143139, 0.01477162164, 0.01444759027, 0.01412355889, 0.01347549615, 0.01261022155, 0.01174494695, 0.01221603228, 0.01347398482, 0.01473193736, 0.01809108288, 0.0214502284, 0.03042024514, 0.03939026187", \
+            "0.0217917976, 0.02141061933, 0.02102944105, 0.02052050962, 0.02001157818, 0.01899371531, 0.01763469431, 0.0162756733, 0.01669726977, 0.01782307081, 0.01894887184, 0.02195512954, 0.02496138723, 0.0329890781, 0.04101676898" \
           );
         }
         ocv_sigma_cell_fall (delay_11x15) {
@@ -152,17 +152,17 @@
             "0.0005, 0.000917585, 0.00133517, 0.00189271, 0.00245025, 0.00356533, 0.0050541525, 0.006542975, 0.00952062, 0.01747191, 0.0254232, 0.04665575, 0.0678883, 0.12458615, 0.181284" \
           );
           values ( \
-            "0.0004389664439, 0.0005151361811, 0.0005913059183, 0.000693004196, 0.0007947024737, 0.000998099029, 0.001269668215, 0.001541237401, 0.002053381617, 0.00342097486, 0.004788568103, 0.008440490233, 0.01209241236, 0.02184423836, 0.03159606436", \
-            "0.0008261757642, 0.0009020799078, 0.0009779840514, 0.001079327721, 0.00118067139, 0.001383358729, 0.00165398099, 0.001924603251, 0.002433614716, 0.003792842485, 0.005152070254, 0.008781653827, 0.0124112374, 0.02210341215, 0.0317955869", \
-            "0.001718713037, 0.001794004974, 0.001869296911, 0.00196982319, 0.00207034947, 0.002271402029, 0.002539841579, 0.002808281129, 0.003310071442, 0.004650016366, 0.00598996129, 0.009568053348, 0.01314614541, 0.02270082097, 0.03225549654", \
-            "0.003776052945, 0.003849933716, 0.003923814488, 0.004022456645, 0.004121098803, 0.004318383118, 0.004581791418, 0.004845199718, 0.005330344942, 0.006625842012, 0.007921339081, 0.0113807408, 0.01484014252, 0.02407787609, 0.03331560965", \
-            "0.006147222704, 0.006219477049, 0.006291731394, 0.006388202022, 0.006484672651, 0.006677613908, 0.006935223483, 0.007192833059, 0.007658794126, 0.008903063196, 0.01014733227, 0.01346993844, 0.01679254461, 0.02566498935, 0.03453743408", \
-            "0.008518392463, 0.008589020381, 0.0086596483, 0.0087539474, 0.008848246499, 0.009036844699, 0.009288655549, 0.009540466399, 0.00998724331, 0.01118028438, 0.01237332545, 0.01555913608, 0.0187449467, 0.0272521026, 0.03575925851", \
-            "0.01298756223, 0.01312378392, 0.01326000562, 0.01344188246, 0.0136237593, 0.01398751299, 0.01447318638, 0.01495885976, 0.01536422704, 0.0164466908, 0.01752915455, 0.02041968751, 0.02331022047, 0.03102888846, 0.03874755645", \
-            "0.017456732, 0.01765854747, 0.01786036293, 0.01812981752, 0.01839927211, 0.01893818129, 0.01965771721, 0.02037725312, 0.02074121077, 0.02171309721, 0.02268498365, 0.02528023894, 0.02787549423, 0.03480567431, 0.04173585439", \
-            "0.02260757898, 0.02288499316, 0.02316240734, 0.02353279781, 0.02390318827, 0.0246439692, 0.02563303843, 0.02662210766, 0.02693833951, 0.02778278241, 0.02862722531, 0.03088216457, 0.03313710384, 0.03915852887, 0.04517995391", \
-            "0.02775842596, 0.02811143886, 0.02846445175, 0.02893577809, 0.02940710443, 0.03034975711, 0.03160835965, 0.03286696219, 0.03313546825, 0.03385246761, 0.03456946696, 0.0364840902, 0.03839871344, 0.04351138344, 0.04862405343", \
-            "0.03806011993, 0.03856433025, 0.03906854058, 0.03974173867, 0.04041493676, 0.04176133294, 0.0435590021, 0.04535667126, 0.04552972574, 0.045991838, 0.04645395027, 0.04768794146, 0.04892193265, 0.05221709256, 0.05551225247" \
+            "0.0004357340309, 0.000510890609, 0.0005860471871, 0.0006863927421, 0.000786738297, 0.0009874294069, 0.001255386361, 0.001523343314, 0.002029144713, 0.003379800551, 0.004730456388, 0.008337150096, 0.0119438438, 0.02157489513, 0.03120594645", \
+            "0.0008202299412, 0.0008951358172, 0.0009700416932, 0.001070052522, 0.001170063352, 0.00137008501, 0.001637148132, 0.001904211253, 0.002406879295, 0.00374916804, 0.005091456785, 0.008675807614, 0.01226015844, 0.02183154698, 0.03140293551", \
+            "0.001706512665, 0.00178084066, 0.001855168655, 0.001954407925, 0.002053647194, 0.002252125732, 0.002517128525, 0.002782131318, 0.003277576811, 0.004600578981, 0.00592358115, 0.009456430501, 0.01298927985, 0.0224231426, 0.03185700535", \
+            "0.003749435547, 0.003822431499, 0.003895427451, 0.003992888239, 0.004090349027, 0.004285270603, 0.004545524242, 0.004805777881, 0.005284575064, 0.00656312078, 0.007841666496, 0.01125580255, 0.0146699386, 0.02378679802, 0.03290365745", \
+            "0.006103989085, 0.006175449802, 0.00624691052, 0.006342321534, 0.006437732548, 0.006628554576, 0.006883334618, 0.00713811466, 0.007597723975, 0.00882503178, 0.01005233958, 0.01332965362, 0.01660696766, 0.02535846758, 0.0341099675", \
+            "0.008458542623, 0.008528468106, 0.008598393588, 0.008691754829, 0.008785116069, 0.00897183855, 0.009221144995, 0.00947045144, 0.009910872885, 0.01108694278, 0.01226301267, 0.0154035047, 0.01854399672, 0.02693013713, 0.03531627755", \
+            "0.01289361948, 0.01302884158, 0.01316406369, 0.01334460593, 0.01352514818, 0.01388623266, 0.0143683422, 0.01485045174, 0.01524950059, 0.01631509205, 0.01738068351, 0.0202261619, 0.0230716403, 0.03066999788, 0.03826835547", \
+            "0.01732869633, 0.01752921506, 0.01772973379, 0.01799745704, 0.01826518028, 0.01880062677, 0.01951553941, 0.02023045205, 0.02058812829, 0.02154324131, 0.02249835434, 0.02504881911, 0.02759928388, 0.03440985864, 0.04122043339", \
+            "0.02244025025, 0.02271602522, 0.02299180018, 0.02336000205, 0.02372820391, 0.02446460764, 0.02544783256, 0.02643105748, 0.0267410506, 0.02756883405, 0.02839661749, 0.03060707055, 0.03281752362, 0.03872015595, 0.04462278829", \
+            "0.02755180416, 0.02790283537, 0.02825386658, 0.02872254706, 0.02919122755, 0.03012858851, 0.03138012571, 0.03263166291, 0.03289397291, 0.03359442678, 0.03429488064, 0.036165322, 0.03803576335, 0.04303045327, 0.04802514319", \
+            "0.037774912, 0.03827645568, 0.03877799937, 0.03944763709, 0.04011727481, 0.04145655025, 0.04324471201, 0.04503287377, 0.04519981754, 0.04564561224, 0.04609140694, 0.04728182488, 0.04847224282, 0.0516510479, 0.05482985299" \
           );
         }
         ocv_sigma_rise_transition (delay_11x15) {
@@ -174,17 +174,17 @@
             "0.0005, 0.000917585, 0.00133517, 0.00189271, 0.00245025, 0.00356533, 0.0050541525, 0.006542975, 0.00952062, 0.01747191, 0.0254232, 0.04665575, 0.0678883, 0.12458615, 0.181284" \
           );
           values ( \
-            "0.0002284049245, 0.0003348081523, 0.00044121138, 0.000583276003, 0.000725340626, 0.001009469872, 0.001388831007, 0.001768192142, 0.002527021904, 0.004553346567, 0.00657967123, 0.01199062212, 0.01740157301, 0.03185058088, 0.04629958875", \
-            "0.0002610763493, 0.0003609024563, 0.0004607285633, 0.0005940117216, 0.00072729488, 0.0009938611967, 0.001349772817, 0.001705684438, 0.00246558208, 0.004494758333, 0.006523934586, 0.01194250016, 0.01736106573, 0.03183040728, 0.04629974883", \
-            "0.0003363856533, 0.0004210511607, 0.0005057166682, 0.0006187581017, 0.0007317995352, 0.0009578824023, 0.001259741694, 0.001561600986, 0.002323960146, 0.004359709459, 0.006395458772, 0.01183157657, 0.01726769437, 0.0317839061, 0.04630011783", \
-            "0.0005099770999, 0.0005596967207, 0.0006094163414, 0.0006757996583, 0.0007421829751, 0.0008749496087, 0.00105221577, 0.001229481932, 0.001997515004, 0.004048415527, 0.006099316051, 0.01157589254, 0.01705246904, 0.03167671872, 0.04630096839", \
-            "0.0007100484578, 0.0007194914915, 0.0007289345253, 0.0007415424232, 0.0007541503211, 0.0007793661169, 0.0008130335166, 0.0008467009164, 0.001621273409, 0.003689636332, 0.005757999254, 0.01128120608, 0.0168044129, 0.0315531808, 0.0463019487", \
-            "0.0009101198156, 0.0008792862624, 0.0008484527092, 0.0008072851881, 0.0007661176671, 0.000683782625, 0.000573851263, 0.000463919901, 0.001245031814, 0.003330857136, 0.005416682458, 0.01098651961, 0.01655635676, 0.03142964288, 0.04630292901", \
-            "0.001426055302, 0.001419270099, 0.001412484896, 0.00140342561, 0.001394366323, 0.001376247751, 0.001352056358, 0.001327864965, 0.002093918963, 0.004139534709, 0.006185150454, 0.01164761486, 0.01711007926, 0.03169664505, 0.04628321084", \
-            "0.001941990788, 0.001959253935, 0.001976517083, 0.001999566031, 0.00202261498, 0.002068712877, 0.002130261453, 0.002191810029, 0.002942806113, 0.004948212282, 0.006953618451, 0.01230871011, 0.01766380177, 0.03196364722, 0.04626349268", \
-            "0.002536621308, 0.002581600872, 0.002626580436, 0.002686635051, 0.002746689665, 0.002866798894, 0.003027165256, 0.003187531618, 0.003921173022, 0.005880236495, 0.007839299968, 0.01307064144, 0.01830198291, 0.03227137492, 0.04624076692", \
-            "0.003131251827, 0.003203947808, 0.003276643789, 0.00337370407, 0.003470764351, 0.003664884912, 0.00392406906, 0.004183253207, 0.00489953993, 0.006812260708, 0.008724981485, 0.01383257277, 0.01894016406, 0.03257910261, 0.04621804116", \
-            "0.004320512867, 0.004448641681, 0.004576770496, 0.004747842109, 0.004918913722, 0.005261056948, 0.005717876667, 0.006174696386, 0.006856273748, 0.008676309133, 0.01049634452, 0.01535643544, 0.02021652636, 0.033194558, 0.04617258965" \
+            "0.0002292047595, 0.0003354687076, 0.0004417326556, 0.0005836113189, 0.0007254899822, 0.001009247309, 0.001388111868, 0.001766976427, 0.002525913801, 0.004552525823, 0.006579137845, 0.01199085608, 0.01740257432, 0.03185363124, 0.04630468817", \
+            "0.0002603911631, 0.0003600578014, 0.0004597244398, 0.0005927946831, 0.0007258649264, 0.000992005413, 0.001347348478, 0.001702691542, 0.002462722707, 0.004492255509, 0.006521788311, 0.01194130599, 0.01736082366, 0.03183270764, 0.04630459162", \
+            "0.0003322774172, 0.0004167369195, 0.0005011964217, 0.0006139628068, 0.0007267291918, 0.0009522619619, 0.00125338678, 0.001554511599, 0.002317064007, 0.004353329356, 0.006389594705, 0.01182709049, 0.01726458627, 0.03178447767, 0.04630436908", \
+            "0.0004979785749, 0.0005473849215, 0.0005967912682, 0.000662756316, 0.0007287213639, 0.0008606514596, 0.0010368007, 0.00121294994, 0.001981313931, 0.004033098114, 0.006084882297, 0.01156381845, 0.01704275461, 0.03167330535, 0.0463038561", \
+            "0.0006889560467, 0.0006979621744, 0.0007069683022, 0.0007189928636, 0.0007310174249, 0.0007550665477, 0.0007871762395, 0.0008192859312, 0.001594348012, 0.003664018296, 0.005733688581, 0.01126038649, 0.01678708439, 0.03154517463, 0.04630326487", \
+            "0.0008799335185, 0.0008485394273, 0.0008171453362, 0.0007752294111, 0.000733313486, 0.0006494816359, 0.000537551779, 0.0004256219222, 0.001207382094, 0.003294938479, 0.005382494865, 0.01095695452, 0.01653141418, 0.03141704391, 0.04630267364", \
+            "0.001408738964, 0.001399523282, 0.001390307601, 0.001378003252, 0.001365698904, 0.001341090208, 0.00130823339, 0.001275376572, 0.002042586488, 0.004091288914, 0.006139991339, 0.01161069819, 0.01708140504, 0.03168998086, 0.04629855668", \
+            "0.00193754441, 0.001950507137, 0.001963469865, 0.001980777094, 0.001998084323, 0.00203269878, 0.002078915001, 0.002125131222, 0.002877790883, 0.004887639348, 0.006897487814, 0.01226444186, 0.01763139591, 0.03196291781, 0.04629443972", \
+            "0.002547007928, 0.002585531912, 0.002624055896, 0.002675491321, 0.002726926746, 0.002829797595, 0.002967147773, 0.00310449795, 0.003840388022, 0.005805456179, 0.007770524336, 0.01301790028, 0.01826527623, 0.03227748552, 0.04628969481", \
+            "0.003156471447, 0.003220556687, 0.003284641927, 0.003370205548, 0.003455769169, 0.00362689641, 0.003855380544, 0.004083864678, 0.004802985162, 0.00672327301, 0.008643560858, 0.01377135871, 0.01889915655, 0.03259205322, 0.04628494989", \
+            "0.004375398484, 0.004490606237, 0.004605813989, 0.004759634002, 0.004913454014, 0.00522109404, 0.005631846087, 0.006042598134, 0.00672817944, 0.008558906671, 0.0103896339, 0.01527827555, 0.0201669172, 0.03322118863, 0.04627546007" \
           );
         }
         ocv_sigma_fall_transition (delay_11x15) {
@@ -196,17 +196,17 @@
             "0.0005, 0.000917585, 0.00133517, 0.00189271, 0.00245025, 0.00356533, 0.0050541525, 0.006542975, 0.00952062, 0.01747191, 0.0254232, 0.04665575, 0.0678883, 0.12458615, 0.181284" \
           );
           values ( \
-            "0.0001903603865, 0.0002862429588, 0.000382125531, 0.000510143466, 0.0006381614009, 0.0008941972707, 0.001236048944, 0.001577900617, 0.002252521832, 0.004053982018, 0.005855442204, 0.01066593125, 0.0154764203, 0.02832199874, 0.04116757719", \
-            "0.0002025059584, 0.0002937810289, 0.0003850560994, 0.000506922313, 0.0006287885267, 0.0008725209539, 0.001197945427, 0.0015233699, 0.002198917852, 0.00400285273, 0.005806787607, 0.01062388489, 0.01544098218, 0.02830420678, 0.04116743138", \
-            "0.0002305021223, 0.0003111566658, 0.0003918112093, 0.0004994973909, 0.0006071835726, 0.0008225559359, 0.001110114874, 0.001397673811, 0.002075357939, 0.003884997108, 0.005694636276, 0.01052696589, 0.0153592955, 0.02826319539, 0.04116709528", \
-            "0.0002950345817, 0.0003512083166, 0.0004073820515, 0.0004823826003, 0.000557383149, 0.0007073842465, 0.0009076613647, 0.001107938483, 0.001790546595, 0.00361333442, 0.005436122245, 0.01030356308, 0.01517100391, 0.02816866224, 0.04116632057", \
-            "0.0003694109236, 0.000397369509, 0.0004253280944, 0.0004626570926, 0.0004999860908, 0.0005746440872, 0.0006743252803, 0.0007740064735, 0.001462289682, 0.00330023188, 0.005138174078, 0.01004608205, 0.01495399003, 0.02805970886, 0.04116542768", \
-            "0.0004437872655, 0.0004435307014, 0.0004432741374, 0.000442931585, 0.0004425890326, 0.0004419039279, 0.000440989196, 0.000440074464, 0.00113403277, 0.002987129341, 0.004840225911, 0.009788601029, 0.01473697615, 0.02795075547, 0.04116453479", \
-            "0.000629507354, 0.0006464140913, 0.0006633208286, 0.000685893915, 0.0007084670015, 0.0007536131744, 0.000813891036, 0.0008741688977, 0.001516081074, 0.003230197388, 0.004944313701, 0.009521565988, 0.01409881827, 0.02632157831, 0.03854433834", \
-            "0.0008152274425, 0.0008492974812, 0.0008833675198, 0.000928856245, 0.0009743449703, 0.001065322421, 0.001186792876, 0.001308263331, 0.001898129379, 0.003473265435, 0.005048401491, 0.009254530946, 0.0134606604, 0.02469240114, 0.03592414189", \
-            "0.001029275198, 0.001083126436, 0.001136977674, 0.001208877334, 0.001280776993, 0.001424576312, 0.001616572996, 0.001808569679, 0.002338451062, 0.003753408366, 0.00516836567, 0.008946765364, 0.01272516506, 0.0228147275, 0.03290428995", \
-            "0.001243322953, 0.001316955391, 0.001390587829, 0.001488898422, 0.001587209016, 0.001783830204, 0.002046353115, 0.002308876026, 0.002778772745, 0.004033551297, 0.005288329848, 0.008638999782, 0.01198966972, 0.02093705386, 0.02988443801", \
-            "0.001671418464, 0.001784613301, 0.001897808138, 0.0020489406, 0.002200073062, 0.002502337987, 0.002905913354, 0.003309488721, 0.003659416112, 0.004593837158, 0.005528258205, 0.008023468617, 0.01051867903, 0.01718170658, 0.02384473413" \
+            "0.0002013919137, 0.0002948680603, 0.000388344207, 0.0005131491948, 0.0006379541826, 0.0008875641582, 0.001220836164, 0.001554108169, 0.002219526938, 0.003996413572, 0.005773300205, 0.01051816982, 0.01526303943, 0.02793339252, 0.04060374561", \
+            "0.0002136238062, 0.0003025571476, 0.0003914904891, 0.0005102301354, 0.0006289697816, 0.0008664490742, 0.001183524543, 0.001500600012, 0.002166936341, 0.003946273163, 0.005725609985, 0.0104770224, 0.01522843482, 0.02791625934, 0.04060408386", \
+            "0.0002418189437, 0.0003202808868, 0.00039874283, 0.0005035015541, 0.0006082602782, 0.0008177777265, 0.001097519351, 0.001377260976, 0.002045712329, 0.003830696959, 0.00561568159, 0.01038217551, 0.01514866942, 0.02787676647, 0.04060486353", \
+            "0.0003068100463, 0.0003611349297, 0.0004154598131, 0.0004879918616, 0.0005605239101, 0.0007055880072, 0.0008992733855, 0.001092958764, 0.001766285345, 0.003564288437, 0.005362291528, 0.010163549, 0.01496480647, 0.02778573359, 0.0406066607", \
+            "0.0003817149935, 0.0004082209122, 0.0004347268308, 0.0004701162962, 0.0005055057616, 0.0005762846924, 0.0006707866696, 0.0007652886468, 0.001444234132, 0.00325724154, 0.005070248949, 0.009911572867, 0.01475289678, 0.02768081441, 0.04060873203", \
+            "0.0004566199407, 0.0004553068946, 0.0004539938486, 0.0004522407309, 0.0004504876132, 0.0004469813777, 0.0004422999537, 0.0004376185297, 0.001122182918, 0.002950194644, 0.00477820637, 0.009659596733, 0.0145409871, 0.02757589522, 0.04061080335", \
+            "0.0006709663102, 0.0006854151136, 0.000699863917, 0.0007191552848, 0.0007384466527, 0.0007770293884, 0.000828543939, 0.0008800584895, 0.001512276923, 0.003200507758, 0.004888738594, 0.009396868171, 0.01390499775, 0.02594317755, 0.03798135735", \
+            "0.0008853126797, 0.0009155233325, 0.0009457339853, 0.0009860698388, 0.001026405692, 0.001107077399, 0.001214787924, 0.001322498449, 0.001902370927, 0.003450820872, 0.004999270817, 0.009134139609, 0.0132690084, 0.02431045988, 0.03535191135", \
+            "0.001132353049, 0.001180729688, 0.001229106326, 0.001293696556, 0.001358286786, 0.001487467245, 0.001659945251, 0.001832423256, 0.002351965512, 0.003739313952, 0.005126662391, 0.008831337369, 0.01253601235, 0.0224287057, 0.03232139905", \
+            "0.001379393418, 0.001445936043, 0.001512478667, 0.001601323273, 0.001690167879, 0.001867857091, 0.002105102577, 0.002342348063, 0.002801560097, 0.004027807031, 0.005254053965, 0.008528535129, 0.01180301629, 0.02054695152, 0.02929088674", \
+            "0.001873474157, 0.001976348753, 0.002079223349, 0.002216576708, 0.002353930066, 0.002628636783, 0.00299541723, 0.003362197677, 0.003700749267, 0.004604793189, 0.005508837112, 0.007922930648, 0.01033702418, 0.01678344316, 0.02322986213" \
           );
         }
       }

@@ -195,7 +195,7 @@ With `--leave-out LIST` an LVF library leaves out each arc named by a row `left-
 
 `python -m observedsigma.paths LIB --sigma` times the first default chain of a library in OpenSTA with `sta_pocv_mode` set to normal (`sta/pocv_path.tcl`) and prints each stage's sigma and the path's. OpenSTA 3.1.0 prints stage sigmas under `report_checks -fields {variation}` but no path sigma, so the path sigma is their root sum of squares, and the arrival it reports is the mean plus three sigma (`sta::pocv_quantile`). `python -m observedsigma.paths LIB --netlist 'build/doe/node_+1_+1/netlists/{cell}.sp'` runs the timed paths on a node's shifted netlists instead of the kit's.
 
-`python -m observedsigma.paths LIB --sigma --monte-carlo --netlist 'build/check/netlists/{cell}.sp' [--samples 200] [--seed 2000001] [--leave-out signoff/pending] [--report FILE]` also runs the same chain at transistor level on the point's shifted netlists: a reference without mismatch and one deck a sample, both input edges in each, at the same input slew and load, with the Monte Carlo decks' truncation tolerances and a 1 ps step cap. Its seeds lie far from the nodes' and the check's, so the two sigmas are independent estimates. For each input edge OpenSTA's path sigma must lie within z x sqrt(2) x s x sigma of the Monte Carlo sigma, with s from the Monte Carlo delays' own kurtosis and z for the two edges compared. This is a timed-path accuracy gate on the library for use, so it gates only while every arc of the chain is in that library. When the list leaves out an arc that the chain uses, the comparison still runs and is printed and reported, with those arcs named, and it does not fail. On CI's build of 59823bd at dl = 0.4, dw = -0.7 (xnor3_1 A to X with B = 0, C = 0, inv_1, nand2_1 with B = 1; 500 ps, 5 fF) OpenSTA gave 18.37 ps for the input rise against 16.68 ps from the Monte Carlo (bound 2.64 ps) and 9.07 ps for the fall against 8.51 ps (bound 1.37 ps), with every arc of the chain left out; 402 transients, 327 core-s.
+`python -m observedsigma.paths LIB --sigma --monte-carlo --netlist 'build/check/netlists/{cell}.sp' [--samples 200] [--seed 2000001] [--leave-out signoff/pending] [--report FILE]` also runs the same chain at transistor level on the point's shifted netlists: a reference without mismatch and one deck a sample, both input edges in each, at the same input slew and load, with the Monte Carlo decks' truncation tolerances and a 1 ps step cap. Its seeds lie far from the nodes' and the check's, so the two sigmas are independent estimates. For each input edge OpenSTA's path sigma must lie within z x sqrt(2) x s x sigma of the Monte Carlo sigma, with s from the Monte Carlo delays' own kurtosis and z for the two edges compared. This is a timed-path accuracy gate on the library for use, so it gates only while every arc of the chain is in that library. When the list leaves out an arc that the chain uses, the comparison still runs and is printed and reported, with those arcs named, and it does not fail. In CI's run of 22d0829 at dl = 0.4, dw = -0.7 (xnor3_1 A to X with B = 0, C = 0, inv_1, nand2_1 with B = 1; 500 ps, 5 fF) OpenSTA gave 18.26 ps for the input rise against 16.68 ps from the Monte Carlo (bound 2.64 ps) and 9.01 ps for the fall against 8.51 ps (bound 1.37 ps), with every arc of the chain left out, so it did not gate; 402 transients, 53 s on eight cores.
 
 ## The check stage
 

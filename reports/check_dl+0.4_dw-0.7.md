@@ -1,6 +1,6 @@
 # Check at dl+0.4_dw-0.7
 
-Made at commit 2c21ac6 by `observedsigma check --at dl=0.4,dw=-0.7 --samples 200 --seed 1000001 --leave-out signoff/pending` on the library `observedsigma__tt_025C_1v80__dl+0.4_dw-0.7.lib`, for xnor3_1, inv_1, nand2_1, with 0 transients run by this command (0.0 core-s; runs found finished in `build/check` are reused and count zero). The point lies between the nodes node_0_-1 (weight 0.42), node_0_0 (weight 0.18), node_+1_-1 (weight 0.28), node_+1_0 (weight 0.12), which the fit used, and the check's own runs are new.
+Made at commit 22d0829 by `observedsigma check --at dl=0.4,dw=-0.7 --samples 200 --seed 1000001 --leave-out signoff/pending` on the library `observedsigma__tt_025C_1v80__dl+0.4_dw-0.7.lib`, for xnor3_1, inv_1, nand2_1, with 116706 transients run by this command (10311.6 core-s; runs found finished in `build/check` are reused and count zero). The point lies between the nodes node_0_-1 (weight 0.42), node_0_0 (weight 0.18), node_+1_-1 (weight 0.28), node_+1_0 (weight 0.12), which the fit used, and the check's own runs are new.
 
 The sigma gate judged 3 arcs and left out 12; the mean gate judged 15 arcs and left out 0; the change gate judged 11 arcs and left out 4. Among the judged arcs, every entry lies within its bound.
 

@@ -1,6 +1,6 @@
 # Fit and prediction of the CI sample
 
-Made at commit 0b5ce2b from a build made by CI's own commands: `observedsigma fit`, then `observedsigma predict --at dl=0.4,dw=-0.7 --out build/lvf/every_arc` (every arc, as the check judges it; on this sample `check` leaves out every arc of the library for use, see `signoff/pending`) and `observedsigma predict --at dl=1,dw=1 --tables nldm --out build/lvf`, after the DoE (`doe --dl 10% --dw 10% --grid 3x3 --dl-levels 0,1,2 --cells cells/ci.txt`) and Monte Carlo at the four nodes around the check point (`mc --samples 200 --seed 11 --stat-grid 3x3`). Written by `python reports/predict_ci.py`.
+Made at commit 22d0829 from a build made by CI's own commands: `observedsigma fit`, then `observedsigma predict --at dl=0.4,dw=-0.7 --out build/lvf/every_arc` (every arc, as the check judges it; the library for use leaves out the arcs that `signoff/pending` lists) and `observedsigma predict --at dl=1,dw=1 --tables nldm --out build/lvf`, after the DoE (`doe --dl 10% --dw 10% --grid 3x3 --dl-levels 0,1,2 --cells cells/ci.txt`) and Monte Carlo at the four nodes around the check point (`mc --samples 200 --seed 11 --stat-grid 3x3`). Written by `python reports/predict_ci.py`.
 
 ## Response surface
 
@@ -33,18 +33,18 @@ The predicted sigma at dl = 0.4, dw = -0.7 against the centre node's sigma at th
 
 | cell | table | entries | least % | median % | largest % |
 |---|---|---|---|---|---|
-| inv_1 | cell_fall | 9 | +5.10 | +7.35 | +17.50 |
-| inv_1 | cell_rise | 9 | +1.73 | +11.61 | +15.87 |
-| inv_1 | fall_transition | 9 | +10.16 | +17.02 | +41.80 |
-| inv_1 | rise_transition | 9 | -4.62 | +12.75 | +14.73 |
-| nand2_1 | cell_fall | 18 | +4.96 | +10.97 | +18.16 |
-| nand2_1 | cell_rise | 18 | +2.04 | +10.98 | +15.84 |
-| nand2_1 | fall_transition | 18 | +6.21 | +17.29 | +30.99 |
-| nand2_1 | rise_transition | 18 | -9.73 | +12.42 | +31.23 |
-| xnor3_1 | cell_fall | 108 | +2.89 | +10.40 | +16.53 |
-| xnor3_1 | cell_rise | 108 | +1.04 | +10.73 | +15.82 |
-| xnor3_1 | fall_transition | 108 | -8.92 | +16.80 | +43.27 |
-| xnor3_1 | rise_transition | 108 | -5.05 | +12.89 | +15.67 |
+| inv_1 | cell_fall | 9 | +4.32 | +6.03 | +16.05 |
+| inv_1 | cell_rise | 9 | +0.41 | +12.16 | +16.23 |
+| inv_1 | fall_transition | 9 | +11.55 | +15.42 | +58.95 |
+| inv_1 | rise_transition | 9 | -7.78 | +12.67 | +14.98 |
+| nand2_1 | cell_fall | 18 | +4.23 | +9.85 | +16.56 |
+| nand2_1 | cell_rise | 18 | +0.85 | +11.47 | +16.22 |
+| nand2_1 | fall_transition | 18 | +6.38 | +15.48 | +40.55 |
+| nand2_1 | rise_transition | 18 | -14.19 | +12.44 | +30.25 |
+| xnor3_1 | cell_fall | 108 | +2.11 | +9.76 | +15.16 |
+| xnor3_1 | cell_rise | 108 | -0.17 | +9.85 | +16.21 |
+| xnor3_1 | fall_transition | 108 | -9.64 | +14.74 | +42.57 |
+| xnor3_1 | rise_transition | 108 | -9.12 | +12.88 | +15.52 |
 
 ## Input capacitance at dl = +1, dw = +1
 
@@ -111,8 +111,8 @@ paths: every delay lies within 10 % of ngspice
 
 ```
 paths: forward: sky130_fd_sc_hd__xnor3_1 A->X (B=0, C=0), sky130_fd_sc_hd__inv_1 A->Y, sky130_fd_sc_hd__nand2_1 A->Y (B=1), 500 ps input slew, 5 fF load, sta_pocv_mode normal
-paths: input rise: mean delay 391.71 ps, sigma 18.366 ps (stages 18.206, 0.921, 2.236 ps), arrival 446.81 ps at 3 sigma
-paths: input fall: mean delay 471.04 ps, sigma 9.065 ps (stages 8.815, 1.536, 1.453 ps), arrival 498.24 ps at 3 sigma
+paths: input rise: mean delay 391.71 ps, sigma 18.261 ps (stages 18.103, 0.923, 2.212 ps), arrival 446.49 ps at 3 sigma
+paths: input fall: mean delay 471.05 ps, sigma 9.005 ps (stages 8.755, 1.523, 1.458 ps), arrival 498.06 ps at 3 sigma
 ```
 
 ## Sample of the predicted library
