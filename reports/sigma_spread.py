@@ -97,27 +97,11 @@ ACROSS = {
 
 def sensitivity_sums(build, levels, step, kit_constants, folder="sensitivity", step_vth=0.005):
     """{entry key: linear sensitivity sum} at a node or point, from reports/sigma_truth.py sensitivity."""
-    from observedsigma import models
+    from observedsigma import sensitivity
     path = build / "study" / folder / f"dl{levels[0]:+g}_dw{levels[1]:+g}" / "moved.csv"
     moved = pd.read_csv(path, keep_default_na=False)
-    shift = (levels[0] * step[0], levels[1] * step[1])
-    sums = {}
-    for column in stats.COLUMNS:
-        for key, group in moved.groupby(["cell", "arc", "slew", "load", "edge"]):
-            out_edge = group["out_edge"].iloc[0]
-            table = ("cell_" if column == "delay" else "") + out_edge + ("_transition" if column == "transition"
-                                                                         else "")
-            total = 0.0
-            for device, rows in group.groupby("device"):
-                up, down = rows[rows["sign"] == 1], rows[rows["sign"] == -1]
-                if len(up) != 1 or len(down) != 1:
-                    raise SystemExit(f"{path}: {device} at {key} has {len(up)} and {len(down)} moved runs")
-                slope = (float(up[column].iloc[0]) - float(down[column].iloc[0])) / (2 * step_vth)
-                row = up.iloc[0]
-                sigma_vth = models.threshold_sigma(kit_constants, row["model"], row["width"], row["length"], *shift)
-                total += (slope * sigma_vth) ** 2
-            sums[(key[0], key[1], table, key[2], key[3])] = math.sqrt(total)
-    return sums
+    sums = sensitivity.linear_sums(moved, kit_constants, (levels[0] * step[0], levels[1] * step[1]), step_vth)
+    return {tuple(row[key] for key in KEYS): row["linear"] for _, row in sums.iterrows()}
 
 
 ACROSS_NOT_SCORED = {

@@ -20,7 +20,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from observedsigma import arcs, decks, models, sampling, stage
+from observedsigma import arcs, decks, models, sampling, sensitivity, stage
 from observedsigma.cells import characterise_logic
 from observedsigma.kit import Corner, Kit, KitLiberty
 from observedsigma.mc import node_name
@@ -64,23 +64,29 @@ def nominal_edges(nominal_points, runs):
     return found
 
 
-def run(name, cells, shift, runs_of, seed, folder):
-    started, before = time.time(), os.times()
+def setup(cells):
+    """The nominal run, the kit's corner and the cells' logic that every truth run starts from."""
     manifest, indices, nominal_points = stage.read_nominal(BUILD)
     lib_name = manifest["lib"]
     kit = Kit.find()
     corner = Corner.from_lib_name(lib_name)
     kit_lib = KitLiberty(kit, lib_name, cells)
-    thresholds = kit_lib.header.thresholds
     infos = characterise_logic(kit, cells, lib_name, OUT / "logic", WORKERS, kit_lib)
     parameters, _ = models.write_parameters(kit, BUILD / "models", corner.process)
+    return indices, nominal_points, kit, corner, kit_lib, infos, parameters.resolve()
+
+
+def run(name, cells, shift, runs_of, seed, folder):
+    started, before = time.time(), os.times()
+    indices, nominal_points, kit, corner, kit_lib, infos, parameters = setup(cells)
+    thresholds = kit_lib.header.thresholds
     wrappers = models.shifted_wrappers(models.read_fet_models(kit), *shift)
     netlists = models.write_shifted_netlists(infos, wrappers, folder / "netlists")
     runs = {info.name: runs_of(info, indices, kit_lib) for info in infos.values()}
     edges = {}
     for info in infos.values():
         edges.update(nominal_edges(nominal_points, runs[info.name]))
-    deck_list = sampling.sample_decks(infos, runs, parameters.resolve(), netlists, corner, thresholds, indices,
+    deck_list = sampling.sample_decks(infos, runs, parameters, netlists, corner, thresholds, indices,
                                       edges, seed, SAMPLES)
     transients = sum(len(deck.runs) for deck in deck_list)
     print(f"sigma truth: {name}, shift ({shift[0]:+.3g}, {shift[1]:+.3g}), {SAMPLES} samples from seed {seed}, "
@@ -105,17 +111,10 @@ SENSITIVITY_FOLDER = ("sensitivity" + ("" if STEP_VTH == 0.005 else f"_{STEP_VTH
 SENSITIVITY_NODES = ((0, -1), (0, 0), (1, -1), (1, 0))
 
 
-def sensitivity(fit, step):
+def linear_runs(fit, step):
     """Every device's threshold moved either way, at every node and study point, without mismatch."""
-    from observedsigma import runner
-    manifest, indices, nominal_points = stage.read_nominal(BUILD)
-    lib_name, cells = manifest["lib"], fit["cells"]
-    kit = Kit.find()
-    corner = Corner.from_lib_name(lib_name)
-    kit_lib = KitLiberty(kit, lib_name, cells)
+    indices, nominal_points, kit, corner, kit_lib, infos, parameters = setup(fit["cells"])
     thresholds = kit_lib.header.thresholds
-    infos = characterise_logic(kit, cells, lib_name, OUT / "logic", WORKERS, kit_lib)
-    parameters, _ = models.write_parameters(kit, BUILD / "models", corner.process)
     edges = {(row.arc, row.slew, row.load, row.edge): (row.delay, row.transition)
              for row in nominal_points.itertuples()}
     fets = models.read_fet_models(kit)
@@ -131,33 +130,15 @@ def sensitivity(fit, step):
             continue
         started, before = time.time(), os.times()
         wrappers = models.shifted_wrappers(fets, levels[0] * step[0], levels[1] * step[1])
-        deck_list = []
-        for info in infos.values():
-            runs = sampling.statistical_runs(info, indices, fit["statistics"]["stat_grid"])
-            drives = {arc.name: arcs.drive_ohms(*indices[arc.name]) for arc in info.arcs}
-            subckt = info.subckt.splitlines()
-            for device in info.devices:
-                pattern = f"{device.name} "
-                if sum(line.startswith(pattern) for line in subckt) != 1:
-                    raise SystemExit(f"{info.name} has no single device line {device.name}")
-                for sign in (1, -1):
-                    lines = [line + f" dvth={sign * STEP_VTH:g}" if line.startswith(pattern) else line
-                             for line in subckt]
-                    netlist, _ = models.write_text(
-                        folder / name / "netlists" / f"{info.name}__{device.name}_{sign:+d}.sp",
-                        models.shifted_netlist("\n".join(lines), info.name, wrappers))
-                    deck = sampling.sample_deck(info, runs, parameters.resolve(), netlist.resolve(), corner,
-                                                thresholds, drives, SEED, 0, f"{device.name}_{sign:+d}", edges=edges,
-                                                steps=steps)
-                    deck.meta.update(device=device.name, sign=sign, model=device.model, width=device.width_um,
-                                     length=device.length_um)
-                    deck_list.append(deck)
+        runs = {info.name: sampling.statistical_runs(info, indices, fit["statistics"]["stat_grid"])
+                for info in infos.values()}
+        drives = {arc.name: arcs.drive_ohms(*indices[arc.name]) for info in infos.values() for arc in info.arcs}
+        deck_list = sensitivity.moved_decks(infos, runs, parameters, wrappers, corner, thresholds, drives, edges,
+                                            folder / name / "netlists", STEP_VTH, steps)
         count = sum(len(deck.runs) for deck in deck_list)
         print(f"sigma truth: sensitivity at {name}, {len(deck_list)} decks, {count} transients", flush=True)
-        results = runner.run_decks(deck_list, folder / name / "runs", sampling.parse_sample, workers=WORKERS)
-        rows = [{**{key: deck.meta[key] for key in ("device", "sign", "model", "width", "length")}, **row}
-                for deck in deck_list for row in results[deck.name]]
-        pd.DataFrame(rows).to_csv(folder / name / "moved.csv", index=False)
+        sensitivity.run_moved(deck_list, folder / name / "runs", WORKERS).to_csv(folder / name / "moved.csv",
+                                                                                 index=False)
         after = os.times()
         summary = {"name": f"sensitivity at {name}", "transients": count,
                    "core_seconds": round(after.children_user + after.children_system
@@ -192,7 +173,7 @@ def main(what):
                 lambda info, indices, kit_lib: sampling.statistical_runs(info, indices, record["stat_grid"]),
                 SEED, folder)
     elif what == "sensitivity":
-        sensitivity(fit, step)
+        linear_runs(fit, step)
     else:
         raise SystemExit("usage: python reports/sigma_truth.py spread|nodes|sensitivity")
 
