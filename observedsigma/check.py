@@ -126,11 +126,18 @@ def sigma_comparison(statistics, library_by_arc, z):
     return frame
 
 
-def sample_values(frame, cell, arc, slew, load, edge, column, what):
-    """One entry's values of a samples frame, in sample order."""
-    rows = frame[(frame["cell"] == cell) & (frame["arc"] == arc) & (frame["slew"] == slew)
-                 & (frame["load"] == load) & (frame["edge"] == edge)].sort_values("sample")
-    if rows.empty:
+SAMPLE_KEYS = ["cell", "arc", "slew", "load", "edge"]
+
+
+def sample_index(frame):
+    """{(cell, arc, slew, load, input edge): that entry's rows in sample order} of a samples frame."""
+    return {key: group.sort_values("sample") for key, group in frame.groupby(SAMPLE_KEYS, sort=False)}
+
+
+def sample_values(index, cell, arc, slew, load, edge, column, what):
+    """One entry's values of a sample_index, in sample order."""
+    rows = index.get((cell, arc, slew, load, edge))
+    if rows is None or rows.empty:
         raise StageError(f"{what} has no samples of {arc} at {slew:g} s, {load:g} F, input {edge}")
     return rows[column].to_numpy(dtype=float), rows["sample"].tolist()
 
@@ -143,18 +150,20 @@ def change_comparison(paired, node_samples, weights, centre, library_by_arc, z):
     Each enclosing node must hold the same samples as the paired run.
     """
     statistics = stats.node_statistics(paired)
+    paired_index = sample_index(paired)
+    node_index = {levels: sample_index(frame) for levels, frame in node_samples.items()}
     rows = []
     for row in statistics.itertuples():
         column = "delay" if row.table.startswith("cell_") else "transition"
         what = f"{row.arc} {row.table}"
-        point, order = sample_values(paired, row.cell, row.arc, row.slew, row.load, row.input_edge, column,
+        point, order = sample_values(paired_index, row.cell, row.arc, row.slew, row.load, row.input_edge, column,
                                      "the run with the nodes' seeds")
         for levels in list(weights) + [centre]:
-            _, node_order = sample_values(node_samples[levels], row.cell, row.arc, row.slew, row.load,
+            _, node_order = sample_values(node_index[levels], row.cell, row.arc, row.slew, row.load,
                                           row.input_edge, column, node_name(levels))
             if node_order != order:
                 raise StageError(f"{what}: {node_name(levels)} and the run with the nodes' seeds hold other samples")
-        centre_values, _ = sample_values(node_samples[centre], row.cell, row.arc, row.slew, row.load,
+        centre_values, _ = sample_values(node_index[centre], row.cell, row.arc, row.slew, row.load,
                                          row.input_edge, column, node_name(centre))
         centre_sigma = float(np.std(centre_values, ddof=1))
         predicted = entry_value(library_by_arc[(row.cell, row.arc)], liberty.SIGMA_TABLES[row.table], row.slew,

@@ -23,16 +23,18 @@ class Deck:
 
 # ngspice's truncation control places the steps, with tolerances far below its defaults:
 # at the default chgtol of 1e-14 C the charge of an inner node of a few femtofarads is
-# never held, so a step that the output edge allows can skip an inner edge. The largest
-# step is then only a backstop, and a ramp has no inner vertices, because each vertex is
-# a breakpoint that cuts the step. reports/doe_step.md and reports/mc_step.md measure
-# the settings against a step four times finer.
+# never held, so a step that the output edge allows can skip an inner edge. 1e-16 C holds
+# it; 1e-17 C also holds the charge of the smallest device capacitances, which costs
+# about 45 % more time points and gains nothing against a step four times finer. The
+# largest step is then only a backstop, and a ramp has no inner vertices, because each
+# vertex is a breakpoint that cuts the step. reports/doe_step.md and reports/mc_step.md
+# measure the settings against a step four times finer.
 @dataclass(frozen=True)
 class Steps:
     """Largest step as a share of the run and of the output transition, and truncation tolerances."""
     per_run: float
     per_edge: float | None = None
-    chgtol: float = 1e-17
+    chgtol: float = 1e-16
     trtol: float = 0.05
     ramp_segments: int = 1
 

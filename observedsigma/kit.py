@@ -94,6 +94,43 @@ class Kit:
         return areas
 
 
+# the tokens that decide where a group ends: strings and comments, which may hold braces, braces,
+# and the head of a cell group
+_LIBERTY_TOKEN = re.compile(r'"(?:\\.|[^"\\])*"|/\*.*?\*/|[{}]|\bcell\s*\(\s*"?([^")\s]*)"?\s*\)', re.S)
+
+
+def wanted_cells_text(text, wanted):
+    """The Liberty text with every top-level cell group that wanted does not name cut out.
+
+    The parser then reads the header and the wanted cells only, where it would otherwise
+    tokenise every cell of the kit's file (about 100 s for sky130_fd_sc_hd).
+    """
+    kept, depth, start, cell = [], 0, 0, None
+    cut_from = None
+    for match in _LIBERTY_TOKEN.finditer(text):
+        token = match.group(0)
+        if token.startswith("cell"):
+            if depth == 1:
+                cell = plain(match.group(1))
+                cut_from = match.start() if cell not in wanted else None
+            continue
+        if token == "{":
+            depth += 1
+        elif token == "}":
+            depth -= 1
+            if depth < 0:
+                raise KitError("the Liberty text closes a group that it never opened")
+            if depth == 1 and cell is not None:
+                if cut_from is not None:
+                    kept.append(text[start:cut_from])
+                    start = match.end()
+                cell, cut_from = None, None
+    if depth != 0:
+        raise KitError(f"the Liberty text ends inside {depth} open group(s)")
+    kept.append(text[start:])
+    return "".join(kept)
+
+
 class KitLiberty:
     """The kit's Liberty for one corner: its header and the groups of some cells.
 
@@ -108,7 +145,7 @@ class KitLiberty:
         parser = LibertyParser()
         parser.set_cell_name_filter(lambda name: plain(name) in wanted)
         try:
-            library = parser.parse_liberty(self.path.read_text())
+            library = parser.parse_liberty(wanted_cells_text(self.path.read_text(), wanted))
         except Exception as error:
             raise KitError(f"cannot parse {self.path}: {error}") from error
         self.cells = {plain(group.args[0]): group for group in library.get_groups("cell")}

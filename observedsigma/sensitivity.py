@@ -1,5 +1,6 @@
 # Linear sensitivity sums of sigma
 import math
+from dataclasses import replace
 
 import pandas as pd
 
@@ -10,6 +11,11 @@ from .stage import StageError
 # step noise of a transition of a few tenths of a picosecond shows in its linear sum
 # (reports/sigma_spread.md).
 STEP_VTH = 0.02
+# A moved run holds the charge of the smallest device capacitances too (chgtol 1e-17 C, where
+# the Monte Carlo decks take 1e-16 C): at 1e-16 C the linear sum of inv_1's fall transition
+# at 10 ps and 0.5 fF, about 0.13 ps, lies 2 % off a step four times finer, and at 1e-17 C
+# within its 0.5 % (tests/test_sensitivity.py).
+STEPS = replace(sampling.STEPS, chgtol=1e-17)
 SIGMA_KEYS = ["cell", "arc", "table", "slew", "load"]
 
 
@@ -25,7 +31,7 @@ def moved_netlist(info, device, sign, wrappers, step_vth=STEP_VTH):
 
 
 def moved_decks(infos, runs, parameters, wrappers, corner, thresholds, drives, edges, folder, step_vth=STEP_VTH,
-                steps=sampling.STEPS):
+                steps=STEPS):
     """Decks without mismatch, one a cell, device and direction of its threshold move.
 
     runs maps each cell to its (arc, point) runs, and drives each arc to its drive.

@@ -20,7 +20,8 @@ FACTOR = 4
 RELATIVE, FLOOR_S = 0.005, 0.1e-12
 CANDIDATES = {
     "earlier deck": decks.Steps(per_run=500, chgtol=1e-14, trtol=7, ramp_segments=10),
-    "chosen": decks.ARC_STEPS,
+    "chgtol 1e-17": decks.Steps(per_run=50, chgtol=1e-17),
+    "chgtol 1e-16": decks.Steps(per_run=50, chgtol=1e-16),
 }
 WORKERS = int(os.environ.get("WORKERS", os.cpu_count() or 2))
 REPORT = Path(__file__).resolve().with_suffix(".md")
@@ -134,9 +135,13 @@ def report(frame, costs):
                      f"{steps.ramp_segments + 1} | {shares[worst_column].max():.2f} | {where} | "
                      f"{cost['points'] / cost['transients']:.0f} | {cost['analysis'] / cost['transients']:.4f} | "
                      f"{cost['analysis'] / earlier['analysis']:.2f} | {'yes' if holds else 'no'} |")
-    chosen_holds = all(row.endswith("| yes |") for row in lines if row.startswith("| chosen |"))
-    lines += ["", "The nominal and DoE decks take the chosen step, which holds at both nodes." if chosen_holds else
-              "The chosen step does not hold at every node, and the nominal and DoE decks must not take it.", ""]
+    chosen = [label for label, steps in CANDIDATES.items() if steps == decks.ARC_STEPS]
+    if len(chosen) != 1:
+        raise SystemExit("the decks' own step, decks.ARC_STEPS, is not among the candidates")
+    chosen_holds = all(row.endswith("| yes |") for row in lines if row.startswith(f"| {chosen[0]} |"))
+    lines += ["", f"The nominal and DoE decks take the step '{chosen[0]}', which holds at both nodes." if chosen_holds
+              else f"The decks' step '{chosen[0]}' does not hold at every node, and the nominal and DoE decks must "
+              f"not take it.", ""]
     return lines
 
 

@@ -29,12 +29,14 @@ SHORT_STEP_S, SHORT_STOP_S = 1e-14, 1e-13
 
 # the deck before this study, a straight ramp at ngspice's default tolerances, and the
 # truncation-controlled decks; only the chosen one and the earlier deck run at both nodes
+CHOSEN = "chosen, chgtol 1e-16, trtol 0.05"
 CANDIDATES = {
     "earlier deck": (Steps(per_run=25, per_edge=10, chgtol=1e-14, trtol=7, ramp_segments=10), NODES),
     "straight ramp, default tolerances": (Steps(per_run=25, per_edge=10, chgtol=1e-14, trtol=7), NODES[:1]),
-    "trtol 0.2": (replace(sampling.STEPS, trtol=0.2), NODES[:1]),
-    "trtol 0.1": (replace(sampling.STEPS, trtol=0.1), NODES[:1]),
-    "chosen, trtol 0.05": (sampling.STEPS, NODES),
+    "chgtol 1e-17, trtol 0.05": (replace(sampling.STEPS, chgtol=1e-17), NODES[:1]),
+    "chgtol 3e-16, trtol 0.05": (replace(sampling.STEPS, chgtol=3e-16), NODES[:1]),
+    "chgtol 1e-16, trtol 0.1": (replace(sampling.STEPS, trtol=0.1), NODES[:1]),
+    CHOSEN: (sampling.STEPS, NODES),
 }
 STATISTICS = {
     "loading": r"Netlist loading time",
@@ -141,7 +143,7 @@ def report(costs, comparison):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     per_transient, per_point, deck = cost_split(costs[costs["kind"] != "short"])
     short = costs[costs["kind"] == "short"].sum(numeric_only=True)
-    chosen = costs[(costs["kind"] == "candidate") & (costs["label"] == "chosen, trtol 0.05")
+    chosen = costs[(costs["kind"] == "candidate") & (costs["label"] == CHOSEN)
                    & (costs["node"] == str(NODES[0]))].sum(numeric_only=True)
     fixed = short["analysis"] / short["transients"]
     fixed_iterations = short["iterations"] / short["transients"]

@@ -4,6 +4,10 @@
 #                                          7 x 7 tables, 200 samples from seed 11
 #   python reports/sigma_truth.py nodes    CI's sample at each study point on the 3 x 3
 #                                          statistical grid, with the nodes' seeds (11 to 210)
+#   python reports/sigma_truth.py spread-sensitivity
+#                                          xnor3_1 without mismatch at node_0_0 on the kit's 7 x 7
+#                                          tables, each device's threshold moved by STEP_VTH either
+#                                          way, for the sensitivity-shaped spread
 #   python reports/sigma_truth.py sensitivity
 #                                          CI's sample without mismatch on the 3 x 3 grid at the
 #                                          four nodes and the study points, each device's threshold
@@ -119,7 +123,7 @@ def linear_runs(fit, step):
              for row in nominal_points.itertuples()}
     fets = models.read_fet_models(kit)
     folder = OUT / SENSITIVITY_FOLDER
-    steps = sampling.STEPS.finer(SENSITIVITY_FINER) if SENSITIVITY_FINER > 1 else sampling.STEPS
+    steps = sensitivity.STEPS.finer(SENSITIVITY_FINER) if SENSITIVITY_FINER > 1 else sensitivity.STEPS
     places = SENSITIVITY_NODES + STUDY_POINTS
     if os.environ.get("SENSITIVITY_AT"):
         places = tuple(tuple(float(v) for v in text.split(",")) for text in os.environ["SENSITIVITY_AT"].split(";"))
@@ -148,6 +152,35 @@ def linear_runs(fit, step):
         (folder / name / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
 
 
+def spread_linear_runs(fit, step):
+    """Every device of the spread cell moved either way at the spread node, on the kit's tables."""
+    indices, nominal_points, kit, corner, kit_lib, infos, parameters = setup([SPREAD_CELL])
+    thresholds = kit_lib.header.thresholds
+    folder = OUT / "spread" / node_name(*SPREAD_NODE) / f"sensitivity_{STEP_VTH * 1e3:g}mV"
+    if (folder / "moved.csv").is_file():
+        print(f"sigma truth: {folder} is done", flush=True)
+        return
+    started, before = time.time(), os.times()
+    wrappers = models.shifted_wrappers(models.read_fet_models(kit), SPREAD_NODE[0] * step[0],
+                                       SPREAD_NODE[1] * step[1])
+    runs = {info.name: kit_runs(info, kit_lib) for info in infos.values()}
+    edges = {}
+    for info in infos.values():
+        edges.update(nominal_edges(nominal_points, runs[info.name]))
+    drives = {arc.name: arcs.drive_ohms(*indices[arc.name]) for info in infos.values() for arc in info.arcs}
+    deck_list = sensitivity.moved_decks(infos, runs, parameters, wrappers, corner, thresholds, drives, edges,
+                                        folder / "netlists", STEP_VTH, sensitivity.STEPS)
+    count = sum(len(deck.runs) for deck in deck_list)
+    print(f"sigma truth: spread sensitivity, {len(deck_list)} decks, {count} transients", flush=True)
+    sensitivity.run_moved(deck_list, folder / "runs", WORKERS).to_csv(folder / "moved.csv", index=False)
+    after = os.times()
+    summary = {"name": "spread sensitivity", "transients": count,
+               "core_seconds": round(after.children_user + after.children_system
+                                     - before.children_user - before.children_system, 1),
+               "seconds": round(time.time() - started, 1), "workers": WORKERS, "step_vth": STEP_VTH}
+    (folder / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
+
+
 def main(what):
     fit = json.loads((BUILD / "fit" / "fit.json").read_text())
     step = (fit["dl_step"], fit["dw_step"])
@@ -174,8 +207,10 @@ def main(what):
                 SEED, folder)
     elif what == "sensitivity":
         linear_runs(fit, step)
+    elif what == "spread-sensitivity":
+        spread_linear_runs(fit, step)
     else:
-        raise SystemExit("usage: python reports/sigma_truth.py spread|nodes|sensitivity")
+        raise SystemExit("usage: python reports/sigma_truth.py spread|spread-sensitivity|nodes|sensitivity")
 
 
 if __name__ == "__main__":

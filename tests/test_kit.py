@@ -1,9 +1,15 @@
 # Kit access tests
 import math
+import re
 
 import pytest
 
-from observedsigma.kit import Corner, Kit, KitError, KitLiberty
+from pathlib import Path
+
+from liberty.parser import LibertyParser
+
+from observedsigma.kit import Corner, Kit, KitError, KitLiberty, wanted_cells_text
+from observedsigma.liberty import plain
 
 LIB_NAME = "tt_025C_1v80"
 A2111OI = "sky130_fd_sc_hd__a2111oi_1"
@@ -130,6 +136,40 @@ def test_garbled_liberty(kit, tmp_path):
     print("a Liberty without its closing brace")
     with pytest.raises(KitError, match="cannot parse"):
         KitLiberty(small, LIB_NAME, [A2111OI])
+
+
+SMALL = Path(__file__).parent / "cases" / "kit" / "three_cells.lib"
+
+
+@pytest.mark.parametrize("wanted", [{"a"}, {"b"}, {"c"}, {"a", "c"}, set()])
+def test_cut_text_parses_like_the_parser_filter(wanted):
+    """The cut keeps the header and the wanted cells as the parser's own cell filter reads them,
+    with braces inside strings and comments and a quoted and an unquoted cell name."""
+    text = SMALL.read_text()
+    parser = LibertyParser()
+    parser.set_cell_name_filter(lambda name: plain(name) in wanted)
+    filtered = parser.parse_liberty(text)
+    cut = LibertyParser().parse_liberty(wanted_cells_text(text, wanted))
+    print(f"wanted {sorted(wanted)}: cut text keeps {[plain(group.args[0]) for group in cut.get_groups('cell')]}")
+    assert sorted(plain(group.args[0]) for group in cut.get_groups("cell")) == sorted(wanted)
+    assert str(cut) == str(filtered)
+
+
+def test_cut_text_of_the_kit_keeps_only_the_wanted_cells(kit):
+    text = kit.liberty(LIB_NAME).read_text()
+    cut = wanted_cells_text(text, {A2111OI, O22AI})
+    heads = re.findall(r'\bcell\s*\(\s*"?([^")\s]*)"?\s*\)', cut)
+    print(f"{len(text)} characters cut to {len(cut)}, cell groups {heads}")
+    assert heads == [A2111OI, O22AI]
+    assert cut.startswith(text[:text.index("cell (")])
+
+
+@pytest.mark.parametrize("garbled, says", [("}\n}\n", "closes a group that it never opened"),
+                                           ("library (x) {\n cell (a) {\n", "ends inside 2 open")])
+def test_cut_text_refuses_unbalanced_groups(garbled, says):
+    print(f"garbled Liberty {garbled!r}")
+    with pytest.raises(KitError, match=says):
+        wanted_cells_text(garbled, {"a"})
 
 
 def test_missing_liberty(kit):

@@ -470,7 +470,7 @@ def test_sample_deck_carries_mismatch_seed_and_tolerances(kit):
         mismatch = 0 if deck.meta["sample"] is None else 1
         assert f".param MC_MM_SWITCH={mismatch}" in lines
         assert f".option seed={paths.MC_SEED + (deck.meta['sample'] or 0)}" in lines
-        assert ".option reltol=0.001 chgtol=1e-17 trtol=0.05" in lines
+        assert ".option reltol=0.001 chgtol=1e-16 trtol=0.05" in lines
         assert sum(line.startswith("tran 1e-12 ") and line.endswith(" 0 1e-12") for line in lines) == 2
         assert "set num_threads=1" in lines
 

@@ -226,12 +226,12 @@ def test_linear_sum_holds_against_four_times_finer(kit, tmp_path):
     netlist, _ = models.write_text(tmp_path / "inv_1.sp", models.shifted_netlist(info.subckt, INV, wrappers))
     drives = {arc.name: arcs.drive_ohms(slews, loads)}
     reference = sampling.sample_deck(info, runs, parameters, netlist.resolve(), corner, thresholds, drives, 0, 0,
-                                     "reference", steps=sampling.STEPS.finer(4))
+                                     "reference", steps=sensitivity.STEPS.finer(4))
     rows = runner.run_decks([reference], tmp_path / "reference", sampling.parse_sample, workers=1)[reference.name]
     edges = {(row["arc"], row["slew"], row["load"], row["edge"]): (row["delay"], row["transition"]) for row in rows}
 
     sums = {}
-    for name, steps in (("chosen", sampling.STEPS), ("finer", sampling.STEPS.finer(4))):
+    for name, steps in (("chosen", sensitivity.STEPS), ("finer", sensitivity.STEPS.finer(4))):
         deck_list = sensitivity.moved_decks({INV: info}, {INV: runs}, parameters, wrappers, corner, thresholds,
                                             drives, edges, tmp_path / name / "netlists", steps=steps)
         moved = sensitivity.run_moved(deck_list, tmp_path / name / "runs", 4)

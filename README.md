@@ -65,7 +65,7 @@ Every number in the written library comes from these runs. The kit Liberty is re
 
 The device models come from a header that is generated in `build/models/` from the kit's `libs.tech/combined` files. It includes the kit's parameter and global files and holds only the two device wrappers that the cells use (`sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt`), so a deck loads in a fraction of a second instead of the 8 s of the kit's `.lib tt`. The tests hold the header to the kit's own `.lib tt` (drain currents at several biases, and one delay). `reports/deck_setup_time.md` gives the measured set-up times.
 
-A deck holds one arc and one input edge, and its `.control` block runs one transient per table point, changing the ramp and the load with `alter`. The input is a straight ramp whose 20 % to 80 % time equals the slew index (the kit's `slew_derate_from_library` is 1.0), written as a piecewise-linear source with vertices at its two ends only. Each transient stops ten drive time constants after the ramp, plus 0.5 ns for the cell's own delay. The drive is estimated from the kit's grid for the cell, because the kit sizes the largest load index to give about the largest slew index. ngspice's own truncation control places the steps, with `chgtol=1e-17` and `trtol=0.05` in place of its defaults (1e-14 C and 7), and the largest step is a 50th of the run. At the default charge tolerance the charge of an inner node of a few femtofarads is never held, so a step that the output allows can skip an inner edge, and inner vertices on the ramp only cut the step at each breakpoint. The DoE decks take the same settings. `reports/doe_step.md` compares them with the earlier deck (a 500th of the run at the default tolerances, with a vertex every tenth of the swing), each against four times finer. The tests hold these settings to 0.5 % (or 0.1 ps) of a run with a four times finer step, on a fixed list of arcs. A step four times finer divides the largest step by 4 and the truncation tolerances by 16, because the trapezoidal rule takes a step in proportion to the square root of its tolerance.
+A deck holds one arc and one input edge, and its `.control` block runs one transient per table point, changing the ramp and the load with `alter`. The input is a straight ramp whose 20 % to 80 % time equals the slew index (the kit's `slew_derate_from_library` is 1.0), written as a piecewise-linear source with vertices at its two ends only. Each transient stops ten drive time constants after the ramp, plus 0.5 ns for the cell's own delay. The drive is estimated from the kit's grid for the cell, because the kit sizes the largest load index to give about the largest slew index. ngspice's own truncation control places the steps, with `chgtol=1e-16` and `trtol=0.05` in place of its defaults (1e-14 C and 7), and the largest step is a 50th of the run. At the default charge tolerance the charge of an inner node of a few femtofarads is never held, so a step that the output allows can skip an inner edge, and inner vertices on the ramp only cut the step at each breakpoint. A tolerance of 1e-17 C also holds, at about a third more time points a transient and no gain against a four times finer step. The DoE decks take the same settings. `reports/doe_step.md` compares them with the earlier deck (a 500th of the run at the default tolerances, with a vertex every tenth of the swing), each against four times finer. The tests hold these settings to 0.5 % (or 0.1 ps) of a run with a four times finer step, on a fixed list of arcs. A step four times finer divides the largest step by 4 and the truncation tolerances by 16, because the trapezoidal rule takes a step in proportion to the square root of its tolerance.
 
 | measurement | definition |
 |---|---|
@@ -155,7 +155,7 @@ The Monte Carlo stage samples the kit's mismatch at one node that the DoE charac
 
 Each run also runs every deck with mismatch off. A sample whose every delay and transition equals that reference within one part in a million did not get its mismatch, so the run fails and names each such sample. The first run of a build fixes the seed and the sample count, and a later run at any node with another seed or count is refused, because the nodes' paired comparison of sigma needs the same standard normals at every node. Under one seed two nodes draw the same normals: a device's threshold offset over its wrapper's sigma expression is equal at both, sample by sample.
 
-The decks take the truncation tolerances of the nominal decks (`chgtol=1e-17`, `trtol=0.05`) and a straight ramp, with a largest step of a 25th of the run and never more than the output transition without mismatch. Each run ends once the latest output edge that mismatch could give is over (one and a half times the delay without mismatch, plus four transitions and 0.1 ns). A step is accepted only where, under the same seeds, the mean of every entry lies within 0.5 % or 0.1 ps and sigma within 0.5 % of sigma of a run four times finer, on every arc of xnor3_1 at the statistical grid and the check's point between its indices, at node_0_0 and node_+1_-1, with 20 samples. `reports/mc_step.md` holds that comparison, the cost of each candidate and the split of a transient's cost into a fixed part and a part per time point, and `tests/test_mc.py::test_chosen_step_holds_against_four_times_finer` holds the rule on three entries of one arc, the slowest slew with the heaviest load among them.
+The decks take the truncation tolerances of the nominal decks (`chgtol=1e-16`, `trtol=0.05`) and a straight ramp, with a largest step of a 25th of the run and never more than the output transition without mismatch. Each run ends once the latest output edge that mismatch could give is over (one and a half times the delay without mismatch, plus four transitions and 0.1 ns). A step is accepted only where, under the same seeds, the mean of every entry lies within 0.5 % or 0.1 ps and sigma within 0.5 % of sigma of a run four times finer, on every arc of xnor3_1 at the statistical grid and the check's point between its indices, at node_0_0 and node_+1_-1, with 20 samples. `reports/mc_step.md` holds that comparison, the cost of each candidate and the split of a transient's cost into a fixed part and a part per time point, and `tests/test_mc.py::test_chosen_step_holds_against_four_times_finer` holds the rule on three entries of one arc, the slowest slew with the heaviest load among them.
 
 ## The fit stage
 
@@ -183,7 +183,7 @@ observedsigma predict --at dl=0.4,dw=-0.7 [--out build/lvf/] [--tables lvf|nldm]
 
 The point is given in steps of the DoE. The library takes the nominal library's structure (cells, pins, functions, arcs with `when` and `sdf_cond`, indices, area and header) and replaces every number. Delay, transition and input capacitance are the response surface evaluated at the point. Sigma follows the generation step of the paper (Section IV): the sigma of each statistical entry is carried from the Monte Carlo nodes that enclose the point to the point, and then spread from the statistical grid to the full table grid by bilinear interpolation in slew and load, which are the coordinates that every reader interpolates the written table in. Sigma itself is interpolated and never its ratio to the delay, because the delay passes through zero at slow slew and light load on some arcs (a2111oi_1 D1 to Y falling at 0.5 fF is -36.8 ps at 1.5 ns and +23.2 ps at 0.65 ns), where the ratio changes sign. The default arcs are built again from the predicted arcs, and each sigma entry of a default arc is that of the side state with the largest delay or transition at that entry, the larger sigma on a tie.
 
-Sigma is carried between nodes by its ratio to a linear sensitivity sum. At each enclosing node and at the point, every device of every cell runs once without mismatch with its threshold moved 20 mV either way through its wrapper's `dvth`, on the statistical grid. The linear sum of an entry is the root of the summed squares of each device's central-difference sensitivity times its threshold sigma, which is the wrapper's own mismatch expression at the shifted size. Sigma at the point is its own linear sum times the bilinear interpolation of Monte Carlo sigma over the linear sum at the nodes. The linear sum carries most of sigma's change across process space. Between node_0_0 and node_+1_-1 on CI's sample, sigma moves by a median of 16 % (quartiles 8 % and 21 %), while its ratio to the linear sum moves by a median of -0.005 % (quartiles -0.12 % and +0.13 %), with 46 % at the worst entry, a transition of a few tenths of a picosecond (study runs of `reports/sigma_truth.py`). The runs are kept in `build/predict/linear/<point>/` and reused by a later prediction with the same settings. On CI's sample a place costs 9,864 transients, so a prediction at a new point between four new nodes costs 49,320. `tests/test_sensitivity.py` holds the sum to a hand calculation, to a step four times finer within 0.5 % on inv_1, and to 200 Monte Carlo samples within the specification's 20 % at one entry. `--between-nodes bilinear` interpolates sigma itself bilinearly over the nodes and runs nothing.
+Sigma is carried between nodes by its ratio to a linear sensitivity sum. At each enclosing node and at the point, every device of every cell runs once without mismatch with its threshold moved 20 mV either way through its wrapper's `dvth`, on the statistical grid, with a charge tolerance of 1e-17 C where the Monte Carlo decks take 1e-16 C, because at 1e-16 C the sum of inv_1's fall transition at 10 ps and 0.5 fF (about 0.13 ps) lies 2 % off a step four times finer. The linear sum of an entry is the root of the summed squares of each device's central-difference sensitivity times its threshold sigma, which is the wrapper's own mismatch expression at the shifted size. Sigma at the point is its own linear sum times the bilinear interpolation of Monte Carlo sigma over the linear sum at the nodes. The linear sum carries most of sigma's change across process space. Between node_0_0 and node_+1_-1 on CI's sample, sigma moves by a median of 16 % (quartiles 8 % and 21 %), while its ratio to the linear sum moves by a median of -0.005 % (quartiles -0.12 % and +0.13 %), with 46 % at the worst entry, a transition of a few tenths of a picosecond (study runs of `reports/sigma_truth.py`). The runs are kept in `build/predict/linear/<point>/` and reused by a later prediction with the same settings. On CI's sample a place costs 9,864 transients, so a prediction at a new point between four new nodes costs 49,320. `tests/test_sensitivity.py` holds the sum to a hand calculation, to a step four times finer within 0.5 % on inv_1, and to 200 Monte Carlo samples within the specification's 20 % at one entry. `--between-nodes bilinear` interpolates sigma itself bilinearly over the nodes and runs nothing.
 
 This method was chosen by the study in `reports/sigma_spread.md` (`python reports/sigma_truth.py nodes` and `sensitivity`, then `python reports/sigma_spread.py`). Three study points inside CI's four nodes were fixed before any run, away from the check point and the nodes: dl = 0.2, dw = -0.2, dl = 0.8, dw = -0.4 and dl = 0.6, dw = -0.9. At each of them CI's sample ran 200 samples with the nodes' seeds, and every candidate was scored by the probability that the check's change and sigma gates pass it there. The ratio with a 20 mV move missed the change gate on 9 of 1,620 entries. Bilinear sigma missed on 358, and bilinear log sigma after dividing out 1/sqrt(L W), the best candidate without runs of its own, missed on 65. The 20 mV move was added to the candidates after the ratio with 5 mV moves missed on small transitions at the study points (44 and 12 misses of the fall and rise transitions), so it was formed with the study's results in view, and the check point took no part. No candidate reaches the 95 % that the study asks for (the ratio's probability over the three points is about 1e-58), so the one with the highest probability is built, and `mission:change-gate` stays on the list.
 
