@@ -461,8 +461,10 @@ later stages, and each stands on ``signoff/pending`` under the key given.
        Replaced by the step rule of finding 25: the Monte Carlo decks
        now hold against a step four times finer, and
        ``tests/test_mc.py::test_chosen_step_holds_against_four_times_finer``
-       holds the rule on three entries of xnor3_1. Stands on
-       ``signoff/pending`` as ``review3:mc-step`` where the rule misses.
+       holds the rule on three entries of xnor3_1. With a charge
+       tolerance of 1e-16 C the rule holds at every figure at both nodes
+       (``reports/mc_step.md``, run at commit 5106964), so
+       ``review3:mc-step`` has left ``signoff/pending``.
 
 Review of the statistical stages as landed
 ------------------------------------------
@@ -499,9 +501,21 @@ rows 27 to 29 by the later issues on the sigma spread and the six-cell run.
        and 32 of 480 figures, a delay and a transition at each of 240
        entries (sigma 6.4 % and delay 8.0 ps off at
        1.5 ns, 155 fF). ngspice's truncation control with
-       ``chgtol=1e-17`` and ``trtol=0.05`` misses at 1 and 2 figures, by
-       up to 0.59 % against 0.5 % of sigma (``review3:mc-step``), and
-       takes 1.41 times the earlier deck's iterations. A straight ramp
+       ``chgtol=1e-17`` and ``trtol=0.05`` missed at 1 and 2 figures, by
+       up to 0.59 % against 0.5 % of sigma, and took 1.41 times the
+       earlier deck's iterations. With ``chgtol=1e-16`` it holds at
+       every figure at both nodes (worst sigma change 0.44 % and 0.42 %,
+       worst mean 0.22 and 0.23 of its bound) with 236 points and 690
+       iterations a transient against 346 and 994 at 1e-17 C: that
+       tolerance held the charge of the smallest device capacitances,
+       which sets steps and gains nothing against four times finer, while
+       3e-16 C misses at 3 figures and ``trtol=0.1`` at 10
+       (``reports/mc_step.md`` at commit 5106964). The nominal and DoE
+       decks take the same tolerance, which holds their rule at 211
+       points a transient against 282 (``reports/doe_step.md``). The
+       moved runs of the linear sums keep 1e-17 C, because at 1e-16 C
+       the sum of inv_1's fall transition at 10 ps, 0.5 fF lies 2 % off
+       four times finer (``tests/test_sensitivity.py``). A straight ramp
        at the default tolerances saves 13 % of the points and misses at
        75 figures (same report). Two probes of this work, at ``trtol``
        0.1 on 20 samples of node_0_0 and not committed, found no saving

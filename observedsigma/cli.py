@@ -87,6 +87,10 @@ def predict_arguments(command):
     command.add_argument("--between-nodes", choices=("ratio", "bilinear"), default="ratio",
                          help="ratio (default) scales the point's own linear threshold sensitivity sum by the ratio "
                               "of Monte Carlo sigma to it at the nodes; bilinear interpolates sigma itself")
+    command.add_argument("--between-indices", choices=("sensitivity", "bilinear"), default="sensitivity",
+                         help="sensitivity (default) takes the point's linear threshold sensitivity sum at every "
+                              "entry of the tables times the ratio of sigma to it, spread bilinearly from the "
+                              "statistical grid; bilinear spreads sigma itself")
     command.add_argument("--workers", type=int, default=None,
                          help="parallel ngspice runs of the linear sums (default: one a core)")
 
@@ -94,7 +98,8 @@ def predict_arguments(command):
 def run_predict(arguments):
     from .predict import run_stage
     run_stage(arguments.at, arguments.out, arguments.build, arguments.tables, left_out_path=arguments.leave_out,
-              between=arguments.between_nodes, workers=arguments.workers)
+              between=arguments.between_nodes, workers=arguments.workers,
+              between_indices=arguments.between_indices)
 
 
 def check_arguments(command):

@@ -145,6 +145,23 @@ def spread(stat_slews, stat_loads, sigma, slews, loads):
     return np.array([[bilinear(stat_slews, stat_loads, sigma, slew, load) for load in loads] for slew in slews])
 
 
+def sensitivity_spread(stat_slews, stat_loads, sigma, stat_linear, slews, loads, linear):
+    """Sigma on the full grid: the linear sensitivity sum there times the ratio of sigma to the
+    linear sum on the statistical grid, spread bilinearly in slew and load.
+
+    sigma and stat_linear are tables on the statistical grid, linear a table on the full grid.
+    """
+    sigma, stat_linear, linear = (np.asarray(table, dtype=float) for table in (sigma, stat_linear, linear))
+    if stat_linear.shape != sigma.shape or linear.shape != (len(slews), len(loads)):
+        raise StageError(f"the linear sums are {stat_linear.shape} on the statistical grid and {linear.shape} on "
+                         f"the full grid, against sigma {sigma.shape} and a full grid of {len(slews)} x {len(loads)}")
+    for table, where in ((stat_linear, "statistical"), (linear, "full")):
+        if not np.all(np.isfinite(table)) or np.any(table <= 0):
+            raise StageError(f"a linear sum on the {where} grid is not a positive number, so sigma cannot be "
+                             f"shaped by it")
+    return linear * spread(stat_slews, stat_loads, sigma / stat_linear, slews, loads)
+
+
 # Points of process space
 
 def parse_point(text):

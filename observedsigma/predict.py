@@ -3,6 +3,7 @@ import json
 import os
 import time
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pandas as pd
@@ -12,11 +13,12 @@ from .cells import LIBRARY, characterise_logic
 from .kit import Corner, Kit, KitLiberty
 from .sampling import statistical_runs
 from .interpolate import (between_nodes, design_matrix, node_name, node_weights, parse_point, point_tag,
-                          ratio_between_nodes, spread)
+                          ratio_between_nodes, sensitivity_spread, spread)
 from .stage import StageError, read_left_out
 
 MODES = ("lvf", "nldm")
 BETWEEN_NODES = ("ratio", "bilinear")
+BETWEEN_INDICES = ("sensitivity", "bilinear")
 LINEAR_MODULES = ("arcs", "cells", "decks", "kit", "measure", "models", "rawfile", "sampling", "sensitivity")
 LINEAR_OUTPUTS = ("moved.csv", "linear.csv")
 SIGMA_KEYS = ("cell", "arc", "table", "slew", "load")
@@ -184,8 +186,21 @@ def read_fit(build_dir):
     return fit, surface, statistics
 
 
-def linear_sums_at(places, fit, build_dir, workers=None, log=print):
-    """Linear sensitivity sums of every statistical entry at each place {(dl, dw): Series by SIGMA_KEYS}.
+def full_runs(info, indices):
+    """Every entry of every arc's nominal table, both input edges."""
+    runs = []
+    for arc in info.arcs:
+        slews, loads = indices[arc.name]
+        for slew in slews:
+            for load in loads:
+                for edge in ("rise", "fall"):
+                    runs.append((arc, decks.Point(float(slew), float(load), edge)))
+    return runs
+
+
+def linear_sums_at(places, fit, build_dir, workers=None, log=print, full=()):
+    """Linear sensitivity sums at each place {(dl, dw): Series by SIGMA_KEYS}: of every statistical
+    entry, and of every entry of the nominal tables at the places that full names.
 
     Each place runs once, without mismatch, every device's threshold moved either way, and a
     finished run with the same settings in build/predict/linear/<place> is reused.
@@ -209,8 +224,9 @@ def linear_sums_at(places, fit, build_dir, workers=None, log=print):
                          f"sums need for their stop time and step")
     edges = {(row.arc, row.slew, row.load, row.edge): (row.delay, row.transition)
              for row in nominal_points.itertuples()}
-    runs = {info.name: statistical_runs(info, indices, grid) for info in infos.values()}
-    for arc, point in (run for cell_runs in runs.values() for run in cell_runs):
+    stat_runs = {info.name: statistical_runs(info, indices, grid) for info in infos.values()}
+    every_run = {info.name: full_runs(info, indices) for info in infos.values()}
+    for arc, point in (run for cell_runs in every_run.values() for run in cell_runs):
         if (arc.name, point.slew, point.load, point.edge) not in edges:
             raise StageError(f"the nominal run has no {arc.name} at {point.slew:g} s, {point.load:g} F, "
                              f"{point.edge} input, which the linear sums need for their stop time and step")
@@ -219,14 +235,16 @@ def linear_sums_at(places, fit, build_dir, workers=None, log=print):
     found = {}
     for levels in places:
         shift = (levels[0] * fit["dl_step"], levels[1] * fit["dw_step"])
-        folder = out_dir / point_tag(*levels)
+        runs = every_run if levels in full else stat_runs
+        folder = out_dir / (point_tag(*levels) + ("_full" if levels in full else ""))
         wrappers = models.shifted_wrappers(fets, *shift)
         deck_list = sensitivity.moved_decks(infos, runs, parameters, wrappers, corner, thresholds, drives, edges,
                                             folder / "netlists")
         netlists = sorted((folder / "netlists").glob("*.sp"))
         fields = stage.run_fields("predict linear", cells, lib_name, deck_list, stage.file_digests([parameters, *netlists]),
                                   LINEAR_MODULES, thresholds)
-        fields.update({"shift": list(shift), "step_vth": sensitivity.STEP_VTH, "stat_grid": grid,
+        fields.update({"shift": list(shift), "step_vth": sensitivity.STEP_VTH,
+                       "stat_grid": "every entry" if levels in full else grid,
                        "indices": stage.digest(json.dumps({arc: indices[arc] for arc in drives}, sort_keys=True))})
         if stage.reusable(folder, fields, LINEAR_OUTPUTS):
             log(f"predict: reusing the linear sums in {folder}")
@@ -267,12 +285,15 @@ def enclosing_nodes(fit, dl, dw, mode):
 
 
 def run_stage(point_text, out_dir="build/lvf", build_dir="build", mode="lvf", log=print, left_out_path=None,
-              between="ratio", workers=None):
+              between="ratio", workers=None, between_indices="sensitivity"):
     started = time.time()
     if mode not in MODES:
         raise StageError(f"--tables must be one of {', '.join(MODES)}, not {mode!r}")
     if between not in BETWEEN_NODES:
         raise StageError(f"--between-nodes must be one of {', '.join(BETWEEN_NODES)}, not {between!r}")
+    if between_indices not in BETWEEN_INDICES:
+        raise StageError(f"--between-indices must be one of {', '.join(BETWEEN_INDICES)}, not "
+                         f"{between_indices!r}")
     dl, dw = parse_point(point_text)
     out_dir = Path(out_dir)
     fit, surface, statistics = read_fit(build_dir)
@@ -296,16 +317,38 @@ def run_stage(point_text, out_dir="build/lvf", build_dir="build", mode="lvf", lo
     # sigma at the point, spread over each table
     sigmas = {}
     if mode == "lvf":
-        linear = None
+        linear, shaped = None, between_indices == "sensitivity"
+        places = [*weights, (dl, dw)] if between == "ratio" else [(dl, dw)] if shaped else []
+        sums = linear_sums_at(places, fit, build_dir, workers, log, full=[(dl, dw)] if shaped else []) if places \
+            else {}
         if between == "ratio":
-            sums = linear_sums_at([*weights, (dl, dw)], fit, build_dir, workers, log)
             linear = {levels: sums[levels] for levels in weights} | {"point": sums[(dl, dw)]}
         at_point = sigma_at(statistics, weights, linear).rename("sigma").reset_index()
-        for key, (stat_slews, stat_loads, sigma) in grid_tables(at_point, "sigma").items():
+        stat_tables = grid_tables(at_point, "sigma")
+        full_linear = {}
+        if shaped:
+            point_sums = sums[(dl, dw)].rename("linear").reset_index()
+            full_linear = grid_tables(point_sums, "linear")
+        for key, (stat_slews, stat_loads, sigma) in stat_tables.items():
             if key not in values:
                 raise StageError(f"the node statistics hold {key[1]} {key[2]}, which the surface lacks")
             slews, loads, _ = values[key]
-            sigmas[key] = (slews, loads, spread(stat_slews, stat_loads, sigma, slews, loads))
+            if not shaped:
+                sigmas[key] = (slews, loads, spread(stat_slews, stat_loads, sigma, slews, loads))
+                continue
+            if key not in full_linear:
+                raise StageError(f"the point has no linear sums of {key[1]} {key[2]}")
+            sum_slews, sum_loads, linear_table = full_linear[key]
+            table = on_grid((sum_slews, sum_loads, linear_table), SimpleNamespace(index_1=slews, index_2=loads),
+                            f"{key[1]} linear sums of {key[2]}")
+            rows = [int(np.argmin(np.abs(sum_slews - slew))) for slew in stat_slews]
+            columns = [int(np.argmin(np.abs(sum_loads - load))) for load in stat_loads]
+            stat_linear = table[np.ix_(rows, columns)]
+            if not (np.allclose(sum_slews[rows], stat_slews, rtol=INDEX_MATCH, atol=0)
+                    and np.allclose(sum_loads[columns], stat_loads, rtol=INDEX_MATCH, atol=0)):
+                raise StageError(f"{key[1]} {key[2]}: the statistical grid is not part of the nominal grid")
+            sigmas[key] = (slews, loads, sensitivity_spread(stat_slews, stat_loads, sigma, stat_linear, slews, loads,
+                                                            table))
 
     # the library, read back by OpenSTA
     lib_name = f"observedsigma__{fit['lib']}__{point_tag(dl, dw)}"
@@ -324,6 +367,9 @@ def run_stage(point_text, out_dir="build/lvf", build_dir="build", mode="lvf", lo
                    + ("as the point's linear threshold sensitivity sum times the ratio of Monte Carlo sigma to "
                       f"that sum interpolated from the nodes {nodes}" if between == "ratio" else
                       f"interpolated bilinearly from the Monte Carlo nodes {nodes}")
+                   + ("; between the statistical indices, the point's linear sum at every entry times the ratio "
+                      "of sigma to it, bilinear in slew and load" if between_indices == "sensitivity" else
+                      "; between the statistical indices, bilinear in slew and load")
                    + (f"; left out, with the default arc of their pin and sense, because their sigma missed "
                       f"the check: {', '.join(sorted(left_out))}" if left_out else "")
                    + (f"; left out whole, because an output lost every arc: {', '.join(left_out_cells)}"
@@ -334,6 +380,7 @@ def run_stage(point_text, out_dir="build/lvf", build_dir="build", mode="lvf", lo
     liberty.write_library(lib_path, lib_name, nominal.header, cells, comment)
     summary = {"point": [dl, dw], "shift": [dl * fit["dl_step"], dw * fit["dw_step"]], "mode": mode,
                "between_nodes": between if mode == "lvf" else None,
+               "between_indices": between_indices if mode == "lvf" else None,
                "weights": {node_name(levels): weight for levels, weight in sorted(weights.items())},
                "cells": [cell.name for cell in cells], "library": str(lib_path), "left_out": left_out,
                "left_out_cells": left_out_cells,

@@ -118,24 +118,148 @@ def ratio_name(folder):
     return f"sensitivity ratio ({SENSITIVITY_RUNS[folder] * 1e3:g} mV)"
 
 
-# Candidates between indices: each maps (stat slews, stat loads, table, slew, load) to sigma
-def spread_bilinear(xs, ys, table, x, y):
+# Candidates between indices: each maps (stat slews, stat loads, sigma table, slew, load, context)
+# to sigma, where the context holds the entry's transition without mismatch (T) and linear sums
+# (L) at every index. Every candidate here was written down before its truth had been run.
+def _lagrange(xs, x):
+    weights = []
+    for i, xi in enumerate(xs):
+        weight = 1.0
+        for j, xj in enumerate(xs):
+            if j != i:
+                weight *= (x - xj) / (xi - xj)
+        weights.append(weight)
+    return np.array(weights)
+
+
+def _least_squares(xs, ys, table, x, y, row):
+    """Least squares of table over the grid on the terms row(slew, load), evaluated at (x, y)."""
+    matrix = np.array([row(xi, yj) for xi in xs for yj in ys], dtype=float)
+    scale = np.abs(matrix).max(axis=0)
+    coefficients, *_ = np.linalg.lstsq(matrix / scale, np.asarray(table, dtype=float).ravel(), rcond=None)
+    return float((np.asarray(row(x, y), dtype=float) / scale) @ coefficients)
+
+
+def spread_bilinear(xs, ys, table, x, y, context=None):
     return bilinear(xs, ys, table, x, y)
 
 
-def spread_log(xs, ys, table, x, y):
+def spread_log(xs, ys, table, x, y, context=None):
     return math.exp(bilinear(np.log(xs), np.log(ys), np.log(table), math.log(x), math.log(y)))
 
 
+def spread_variance(xs, ys, table, x, y, context=None):
+    return math.sqrt(max(bilinear(xs, ys, np.asarray(table) ** 2, x, y), 0.0))
+
+
+def spread_log_axes(xs, ys, table, x, y, context=None):
+    return bilinear(np.log(xs), np.log(ys), table, math.log(x), math.log(y))
+
+
+def spread_lagrange(xs, ys, table, x, y, context=None):
+    return float(_lagrange(xs, x) @ np.asarray(table) @ _lagrange(ys, y))
+
+
+def spread_lagrange_variance(xs, ys, table, x, y, context=None):
+    return math.sqrt(max(float(_lagrange(xs, x) @ (np.asarray(table) ** 2) @ _lagrange(ys, y)), 0.0))
+
+
+def spread_quadratic_variance(xs, ys, table, x, y, context=None):
+    return math.sqrt(max(_least_squares(xs, ys, np.asarray(table) ** 2, x, y,
+                                        lambda s, l: [1, s, l, s * s, s * l, l * l]), 0.0))
+
+
+def spread_shape_variance(xs, ys, table, x, y, context):
+    transition = context["T"]
+    return math.sqrt(max(_least_squares(xs, ys, np.asarray(table) ** 2, x, y,
+                                        lambda s, l: [1, s * s, transition[(s, l)] ** 2]), 0.0))
+
+
+def spread_shape_linear(xs, ys, table, x, y, context):
+    transition = context["T"]
+    return _least_squares(xs, ys, table, x, y, lambda s, l: [1, s, transition[(s, l)]])
+
+
+def _ratios(xs, ys, table, context):
+    return np.asarray(table) / np.array([[context["L"][(xi, yj)] for yj in ys] for xi in xs])
+
+
+def spread_sensitivity(xs, ys, table, x, y, context):
+    return context["L"][(x, y)] * bilinear(xs, ys, _ratios(xs, ys, table, context), x, y)
+
+
+def spread_sensitivity_log_axes(xs, ys, table, x, y, context):
+    return context["L"][(x, y)] * bilinear(np.log(xs), np.log(ys), _ratios(xs, ys, table, context), math.log(x),
+                                           math.log(y))
+
+
+def spread_sensitivity_mean(xs, ys, table, x, y, context):
+    return context["L"][(x, y)] * float(_ratios(xs, ys, table, context).mean())
+
+
+def spread_linear_alone(xs, ys, table, x, y, context):
+    return context["L"][(x, y)]
+
+
+SENSITIVITY_SHAPED = "sensitivity-shaped: linear sum times the bilinear ratio of sigma to it (built)"
+# (function, least grid size per axis, needs the linear sums on every index)
 SPREAD = {
-    "bilinear in slew and load (today)": spread_bilinear,
-    "bilinear in log slew, log load and log sigma": spread_log,
+    "bilinear in slew and load (the earlier method)": (spread_bilinear, 2, False),
+    "bilinear in log slew, log load and log sigma": (spread_log, 2, False),
+    "bilinear in sigma squared": (spread_variance, 2, False),
+    "bilinear in log slew and log load": (spread_log_axes, 2, False),
+    "quadratic Lagrange in slew and load": (spread_lagrange, 3, False),
+    "quadratic Lagrange in sigma squared": (spread_lagrange_variance, 3, False),
+    "least-squares quadratic of sigma squared": (spread_quadratic_variance, 3, False),
+    "sigma squared as a + b slew^2 + c T^2, least squares": (spread_shape_variance, 2, False),
+    "sigma as a + b slew + c T, least squares": (spread_shape_linear, 2, False),
+    SENSITIVITY_SHAPED: (spread_sensitivity, 2, True),
+    "linear sum times the ratio, bilinear in log slew and log load": (spread_sensitivity_log_axes, 2, True),
+    "linear sum times the grid's mean ratio": (spread_sensitivity_mean, 1, True),
+    "linear sum alone, without Monte Carlo": (spread_linear_alone, 1, True),
 }
-SPREAD_NOT_SCORED = {
-    "sensitivity-shaped spread":
-        "needs a linear sensitivity run on the full grid with its own step check for small sigma; this study did "
-        "not run it",
-}
+SPREAD_GRIDS = {"3 x 3 (CI's)": ((0, 3, 6), (0, 3, 6)), "2 x 2": ((0, 6), (0, 6)), "1 x 1, middle": ((3,), (3,)),
+                "4 x 4": ((0, 2, 4, 6), (0, 2, 4, 6))}
+SPREAD_FOLDER = ("study", "spread", "node_0_0")
+SPREAD_LINEAR = "sensitivity_20mV"
+
+
+def spread_context(build, cell, arc, table, slews, loads):
+    """The entry's transition without mismatch and its linear sums at every kit index."""
+    folder = build.joinpath(*SPREAD_FOLDER)
+    context = {}
+    reference = _spread_reference(folder)
+    out_edge = "rise" if "rise" in table else "fall"
+    rows = reference[(reference["arc"] == arc) & (reference["out_edge"] == out_edge)]
+    context["T"] = {(row.slew, row.load): row.transition for row in rows.itertuples()}
+    sums = _spread_sums(folder)
+    context["L"] = {(x, y): sums[(cell, arc, table, x, y)] for x in slews for y in loads
+                    if (cell, arc, table, x, y) in sums}
+    return context
+
+
+_CACHE = {}
+
+
+def _spread_reference(folder):
+    if "reference" not in _CACHE:
+        _CACHE["reference"] = pd.read_csv(folder / "reference.csv", keep_default_na=False)
+    return _CACHE["reference"]
+
+
+def _spread_sums(folder):
+    if "sums" not in _CACHE:
+        from observedsigma import models, sensitivity
+        from observedsigma.kit import Kit
+        path = folder / SPREAD_LINEAR / "moved.csv"
+        if not path.is_file():
+            _CACHE["sums"] = {}
+        else:
+            step_vth = json.loads((folder / SPREAD_LINEAR / "summary.json").read_text())["step_vth"]
+            moved = pd.read_csv(path, keep_default_na=False)
+            frame = sensitivity.linear_sums(moved, models.mismatch_constants(Kit.find()), (0.0, 0.0), step_vth)
+            _CACHE["sums"] = {tuple(row[key] for key in KEYS): row["linear"] for _, row in frame.iterrows()}
+    return _CACHE["sums"]
 
 
 def node_study(build, step, z):
@@ -184,16 +308,20 @@ def node_study(build, step, z):
     return pd.DataFrame(rows)
 
 
-def spread_study(build, z, grids):
+def spread_study(build, z, grids, candidates=None):
     """Every spread candidate from each statistical grid to every other entry of the kit's 7 x 7 tables."""
-    folder = build / "study" / "spread" / node_name(*sigma_truth.SPREAD_NODE)
-    truth = sample_matrix(pd.read_csv(folder / "samples.csv", keep_default_na=False))
+    folder = build.joinpath(*SPREAD_FOLDER)
+    if "truth" not in _CACHE:
+        _CACHE["truth"] = sample_matrix(pd.read_csv(folder / "samples.csv", keep_default_na=False))
+    truth = _CACHE["truth"]
     frame = pd.DataFrame([{**dict(zip(KEYS, key)), "values": values} for key, values in truth.items()])
+    chosen = {name: SPREAD[name] for name in (candidates or SPREAD)}
     rows = []
     for (cell, arc, table), group in frame.groupby(["cell", "arc", "table"]):
         slews, loads = sorted(group["slew"].unique()), sorted(group["load"].unique())
         sigma = {(row.slew, row.load): float(np.std(row.values, ddof=1)) for row in group.itertuples()}
         moments = {(row.slew, row.load): stats.moments(row.values, arc) for row in group.itertuples()}
+        context = spread_context(build, cell, arc, table, slews, loads)
         for grid_name, (slew_positions, load_positions) in grids.items():
             xs = [slews[i] for i in slew_positions]
             ys = [loads[j] for j in load_positions]
@@ -204,8 +332,12 @@ def spread_study(build, z, grids):
                         continue
                     m = moments[(x, y)]
                     error = math.sqrt(2) * stats.relative_sigma_error(m["n"], m["kurtosis"]) * sigma[(x, y)]
-                    for name, candidate in SPREAD.items():
-                        predicted = candidate(xs, ys, on_grid, x, y)
+                    for name, (candidate, least, linear) in chosen.items():
+                        if min(len(xs), len(ys)) < least or (linear and len(context["L"]) < len(slews) * len(loads)):
+                            continue
+                        if least > 1 and min(len(xs), len(ys)) < 2:
+                            continue
+                        predicted = candidate(xs, ys, on_grid, x, y, context)
                         bias = predicted - sigma[(x, y)]
                         rows.append({"grid": grid_name, "candidate": name, "cell": cell, "arc": arc,
                                      "table": table, "slew": x, "load": y, "sigma": sigma[(x, y)],
@@ -215,7 +347,8 @@ def spread_study(build, z, grids):
     return pd.DataFrame(rows)
 
 
-def grow_grid(build, z, base=((0, 3, 6), (0, 3, 6)), size=7, candidate="bilinear in slew and load (today)"):
+def grow_grid(build, z, base=((0, 3, 6), (0, 3, 6)), size=7,
+              candidate="bilinear in slew and load (the earlier method)"):
     """Add one kit index at a time, slew or load, shared by every arc, where the spread misses most.
 
     Each step keeps the index whose addition gives the highest whole pass probability of
@@ -226,8 +359,8 @@ def grow_grid(build, z, base=((0, 3, 6), (0, 3, 6)), size=7, candidate="bilinear
     path = []
     while True:
         name = f"{len(current[0])} x {len(current[1])}: slews {list(current[0])}, loads {list(current[1])}"
-        frame = spread_study(build, z, {name: current})
-        chosen = frame[frame["candidate"] == candidate]
+        frame = spread_study(build, z, {name: current}, [candidate])
+        chosen = frame[frame["candidate"] == candidate] if len(frame) else frame
         p = whole_pass(chosen["p"]) if len(chosen) else 1.0
         path.append((name, current, p))
         grids[name] = current
@@ -241,11 +374,19 @@ def grow_grid(build, z, base=((0, 3, 6), (0, 3, 6)), size=7, candidate="bilinear
                 trial = list(current)
                 trial[axis] = tuple(sorted(current[axis] + (position,)))
                 trial = tuple(trial)
-                test = spread_study(build, z, {"trial": trial})
-                test = test[test["candidate"] == candidate]
+                test = spread_study(build, z, {"trial": trial}, [candidate])
+                # a trial that holds every index leaves no entry between them, so nothing can miss
+                test = test[test["candidate"] == candidate] if len(test) else test
                 options.append((whole_pass(test["p"]) if len(test) else 1.0, -axis, position, trial))
         options.sort(key=lambda item: (item[0], item[1], -item[2]))
         current = options[-1][3]
+
+
+def point_linear_transients(build, cells):
+    """Moved runs of the point's linear sums on every entry of the nominal tables of the cells."""
+    indices, _, _, _, _, infos, _ = sigma_truth.setup(cells)
+    return sum(2 * len(info.devices) * 2 * len(indices[arc.name][0]) * len(indices[arc.name][1])
+               for info in infos.values() for arc in info.arcs)
 
 
 def transients(slews, loads, arcs, runs=1, samples=200):
@@ -387,36 +528,41 @@ def main():
                       f"choice."]
 
     # between indices
-    spread_ready = (BUILD / "study" / "spread" / node_name(*sigma_truth.SPREAD_NODE) / "samples.csv").is_file()
-    spread_lines, spread_best = [], None
+    spread_ready = (BUILD.joinpath(*SPREAD_FOLDER) / "samples.csv").is_file()
+    spread_lines, spread_rows = [], None
     if spread_ready:
         path = grow_grid(BUILD, z)
-        grids = {name: grid for name, grid, _ in path}
-        frame = spread_study(BUILD, z, grids)
-        rows = []
+        grown = {f"grown, {name}": grid for name, grid, _ in path[1:]}
+        frame = pd.concat([spread_study(BUILD, z, SPREAD_GRIDS),
+                           spread_study(BUILD, z, grown, ["bilinear in slew and load (the earlier method)"])])
+        grids = SPREAD_GRIDS | grown
+        rows, spread_rows = [], []
         for (grid, candidate), group in frame.groupby(["grid", "candidate"], sort=False):
             slews, loads = grids[grid]
             p = whole_pass(group["p"])
+            spread_rows.append((candidate, grid, log_pass(group["p"]), len(slews) * len(loads)))
             rows.append([candidate, grid, f"{int((group['share'] > 1).sum())} of {len(group)}",
-                         f"{group['share'].max():.2f}", _p(p),
+                         f"{group['share'].max():.2f}", f"{log_pass(group['p']):.1f}", _p(p),
                          f"{transients(len(slews), len(loads), 15, runs=6):,}",
-                         f"{transients(len(slews), len(loads), 60, runs=6):,}",
+                         "every entry at the point" if SPREAD[candidate][2] else "none",
                          "yes" if p >= WANTED else "no"])
-            if p >= WANTED and (spread_best is None or len(slews) * len(loads) < spread_best[1]):
-                spread_best = (f"{candidate}, {grid}", len(slews) * len(loads))
         spread_lines += ["## Between table indices", "",
                          "xnor3_1 at node_0_0, every arc, from the statistical grid (positions in the kit's 7 x 7 "
-                         "indices) to every other entry of the kit's tables. Grids beyond 3 x 3 add, one at a time, "
-                         "the kit index whose addition raises the pass probability of bilinear spread most. "
-                         "Transients count CI's four nodes and its two runs at the point (six runs of 200 samples and "
-                         "a reference) for CI's 15 arcs, and the same for the mission's 60 arcs.", ""]
-        spread_lines += _table(["candidate", "grid", "misses", "worst share", "P(sigma gate)",
-                                "transients in CI", "transients, six cells", "eligible"], rows)
+                         "indices) to every other entry of the kit's tables, judged by the check's sigma gate. T is "
+                         "the entry's output transition without mismatch, and the linear sum is the one of `predict` "
+                         "(20 mV moves) on every index. Every candidate and grid here was written down before the "
+                         "truth of the spread had finished. The grown grids add, one at a time, the kit index whose "
+                         "addition raises the pass probability of bilinear spread most. Monte Carlo transients count "
+                         "CI's four nodes and its two runs at the point (six runs of 200 samples and a reference) for "
+                         "CI's 15 arcs; the sensitivity-shaped candidates add the point's linear sums on every entry of "
+                         f"the tables ({point_linear_transients(BUILD, fit['cells']):,} transients for CI's sample, counted from "
+                         "its nominal grids).", ""]
+        spread_lines += _table(["candidate", "grid", "misses", "worst share", "log10 P", "P(sigma gate)",
+                                "Monte Carlo transients in CI", "linear-sum runs", "eligible"], rows)
     else:
         spread_lines += ["## Between table indices", "",
                          "Not scored: the spread truth (xnor3_1 at node_0_0 on the kit's 7 x 7 tables) has not "
                          "finished, so no spread candidate has a figure here.", ""]
-    spread_lines += ["", "Not scored:", ""] + [f"- {name}: {reason}." for name, reason in SPREAD_NOT_SCORED.items()]
     lines += [""] + spread_lines
 
     # decision
@@ -429,8 +575,25 @@ def main():
         lines.append(f"Across nodes, no scored candidate is eligible. The one with the highest pass probability is "
                      f"built: {best} (log10 P = {overall_log[best]:.1f} over the three points).")
     if spread_ready:
-        lines.append(f"Between indices, the cheapest eligible candidate is {spread_best[0]}." if spread_best else
-                     "Between indices, no scored candidate is eligible.")
+        eligible = sorted((size, name, grid) for name, grid, log_p, size in spread_rows
+                          if 10 ** log_p >= WANTED)
+        best = max(spread_rows, key=lambda row: row[2])
+        on_ci = max((row for row in spread_rows if row[1] == "3 x 3 (CI's)"), key=lambda row: row[2])
+        built = next(row for row in spread_rows if row[0] == SENSITIVITY_SHAPED and row[1] == "3 x 3 (CI's)")
+        if eligible:
+            lines.append(f"Between indices, the cheapest eligible candidate is {eligible[0][1]}, {eligible[0][2]}.")
+        else:
+            lines.append(
+                f"Between indices, no scored candidate is eligible. The highest pass probability is {best[0]} on the "
+                f"{best[1]} grid (log10 P = {best[2]:.1f}), which takes {best[3]} statistical entries a table against "
+                f"CI's 9, and so {best[3] / 9:.2f} times CI's Monte Carlo, which the two-core budget cannot carry "
+                f"(mission:budget); it is not built, and mission:stat-grid-points says so. On CI's 3 x 3 grid the "
+                f"highest is {on_ci[0]} (log10 P = {on_ci[2]:.1f}); it scores only between the indices, and on them "
+                f"it would put the grid's mean ratio in place of each entry's own, so the candidate built is "
+                f"{built[0].split(' (built)')[0]} on CI's grid (log10 P = {built[2]:.1f}, against "
+                + next(f"{row[2]:.1f}" for row in spread_rows
+                       if row[0] == "bilinear in slew and load (the earlier method)" and row[1] == "3 x 3 (CI's)")
+                + " for the earlier bilinear spread).")
     REPORT.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 

@@ -303,7 +303,7 @@ def test_residual_just_past_and_inside_the_quarter_bound(scale, over):
 # predict
 
 def test_predict_writes_lvf_at_the_check_point(fitted, tmp_path):
-    path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, between="bilinear")
+    path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, between="bilinear", between_indices="bilinear")
     text = path.read_text()
     print(text.splitlines()[0])
     assert text.startswith("/* observedsigma predict at dl = 0.4, dw = -0.7")
@@ -344,7 +344,7 @@ def test_predict_writes_lvf_at_the_check_point(fitted, tmp_path):
 
 
 def test_predicted_sigma_differs_from_the_centre_node(fitted, tmp_path):
-    path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, between="bilinear")
+    path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, between="bilinear", between_indices="bilinear")
     arc = liberty.read_library(path).cells[INV].pin("Y").arcs[0]
     centre = sigma_value(0, "cell_rise", SLEWS[0], LOADS[0], 0, 0)
     print(f"sigma {arc.tables['ocv_sigma_cell_rise'][0, 0]:.6g} at the point, {centre:.6g} at the centre")
@@ -363,16 +363,28 @@ def test_predict_refuses_an_unknown_way_between_nodes(fitted, tmp_path):
         predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, between="quadratic")
 
 
+def test_predict_refuses_an_unknown_way_between_indices(fitted, tmp_path):
+    with pytest.raises(StageError, match="--between-indices must be one of sensitivity, bilinear"):
+        predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, between_indices="log")
+
+
+def test_predict_by_sensitivity_spread_refuses_a_nominal_run_without_the_entries(fitted, tmp_path):
+    # sigma between nodes is bilinear, but the spread still needs the point's linear sums on the full grid
+    with pytest.raises(StageError, match="the nominal run has no column slew, .* which the linear sums need"):
+        predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, between="bilinear")
+    assert not list((tmp_path / "lvf").glob("*.lib"))
+
+
 @pytest.mark.parametrize("point", ["dl=2.5,dw=0", "dl=-0.1,dw=0", "dl=1,dw=1.2"])
 def test_predict_refuses_a_point_outside_the_nodes(fitted, tmp_path, point):
     with pytest.raises(StageError, match="outside the characterised levels"):
-        predict.run_stage(point, tmp_path / "lvf", fitted, between="bilinear")
+        predict.run_stage(point, tmp_path / "lvf", fitted, between="bilinear", between_indices="bilinear")
     assert not list((tmp_path / "lvf").glob("*.lib")) if (tmp_path / "lvf").exists() else True
 
 
 def test_predict_refuses_lvf_where_no_statistics_enclose(fitted, tmp_path):
     with pytest.raises(StageError, match=r"node_0_\+1, node_\+1_\+1 have no Monte Carlo statistics"):
-        predict.run_stage("dl=0.5,dw=0.5", tmp_path / "lvf", fitted, between="bilinear")
+        predict.run_stage("dl=0.5,dw=0.5", tmp_path / "lvf", fitted, between="bilinear", between_indices="bilinear")
 
 
 def test_predict_nldm_at_a_node_without_statistics(fitted, tmp_path):
@@ -395,7 +407,7 @@ def test_predict_refuses_a_changed_nominal_library(made_build, tmp_path):
     path = build / "lib" / "nominal" / f"observedsigma__{LIB}.lib"
     path.write_text(path.read_text() + "\n")
     with pytest.raises(StageError, match="not the nominal library that the fit was made with"):
-        predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", build, between="bilinear")
+        predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", build, between="bilinear", between_indices="bilinear")
 
 
 def test_predict_refuses_a_point_beside_a_refused_node(made_build, tmp_path):
@@ -421,9 +433,9 @@ def pending_list(tmp_path, rows):
 def test_predict_leaves_out_a_listed_arc_and_its_default_arc(fitted, tmp_path):
     listed = pending_list(tmp_path, ["left-out:nand2_1__A__Y__B_1:sigma  3 of its figure at 1.5 ns, 0.5 fF\n"])
     whole = liberty.read_library(predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "whole", fitted,
-                                                   between="bilinear"))
+                                                   between="bilinear", between_indices="bilinear"))
     path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, left_out_path=listed,
-                             between="bilinear")
+                             between="bilinear", between_indices="bilinear")
     first = path.read_text().splitlines()[0]
     print(first)
     assert "left out, with the default arc of their pin and sense" in first and "nand2_1__A__Y__B_1" in first
@@ -439,7 +451,7 @@ def test_predict_leaves_out_a_listed_arc_and_its_default_arc(fitted, tmp_path):
 
 def test_predict_leaves_out_an_arc_listed_for_its_path_gate(fitted, tmp_path):
     listed = pending_list(tmp_path, ["left-out:nand2_1__A__Y__B_1:path  1.02 of its bound on a chain\n"])
-    path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, left_out_path=listed, between="bilinear")
+    path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, left_out_path=listed, between="bilinear", between_indices="bilinear")
     kept = [(arc.related_pin, arc.when) for arc in liberty.read_library(path).cells[NAND].pin("Y").arcs]
     assert sorted(kept) == [("B", ""), ("B", "A")]
 
@@ -461,19 +473,19 @@ def test_predict_nldm_keeps_a_listed_arc(fitted, tmp_path):
 def test_garbled_left_out_list_fails(fitted, tmp_path, rows, message):
     with pytest.raises(StageError, match=message):
         predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, left_out_path=pending_list(tmp_path, rows),
-                          between="bilinear")
+                          between="bilinear", between_indices="bilinear")
 
 
 def test_missing_left_out_list_fails(fitted, tmp_path):
     with pytest.raises(StageError, match="is missing"):
         predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, left_out_path=tmp_path / "nothing",
-                          between="bilinear")
+                          between="bilinear", between_indices="bilinear")
 
 
 def test_predict_leaves_out_a_cell_whose_output_lost_every_arc(fitted, tmp_path):
     listed = pending_list(tmp_path, ["left-out:inv_1__A__Y:sigma  2 of its figure\n",
                                      "left-out:inv_1__A__Y:change  2 of its bound\n"])
-    path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, left_out_path=listed, between="bilinear")
+    path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, left_out_path=listed, between="bilinear", between_indices="bilinear")
     library = liberty.read_library(path)
     assert INV not in library.cells and NAND in library.cells
     assert "left out whole, because an output lost every arc: sky130_fd_sc_hd__inv_1" in path.read_text()
@@ -482,7 +494,7 @@ def test_predict_leaves_out_a_cell_whose_output_lost_every_arc(fitted, tmp_path)
 def test_predict_with_every_cell_left_out_writes_nothing(fitted, tmp_path):
     listed = pending_list(tmp_path, [f"left-out:{arc}:sigma  2 of its figure\n"
                                      for arc in ("inv_1__A__Y", "nand2_1__A__Y__B_1", "nand2_1__B__Y__A_1")])
-    earlier = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, between="bilinear")
+    earlier = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, between="bilinear", between_indices="bilinear")
     with pytest.raises(StageError, match="every cell is left out"):
-        predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, left_out_path=listed, between="bilinear")
+        predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, left_out_path=listed, between="bilinear", between_indices="bilinear")
     assert not earlier.exists() and not earlier.with_suffix(".json").exists()

@@ -198,6 +198,56 @@ def test_spread_to_the_full_grid():
     assert table[1, 1] == pytest.approx(hand, abs=1e-12)
 
 
+def test_sensitivity_spread_by_hand():
+    """The ratio of sigma to the linear sum, spread over a 3 x 3 statistical grid whose ratios all
+    differ, times the linear sum of the full grid: off the grid in both axes, in the first and the
+    last interval of each, and on the grid itself."""
+    stat_slews, stat_loads = [1.0, 2.0, 4.0], [10.0, 20.0, 40.0]
+    ratios = np.array([[1.00, 1.10, 1.30], [0.90, 1.05, 1.20], [0.80, 0.95, 1.50]])
+    stat_linear = np.array([[2.0, 3.0, 5.0], [4.0, 6.0, 7.0], [8.0, 9.0, 11.0]])
+    sigma = ratios * stat_linear
+    slews, loads = [1.0, 1.5, 3.0, 4.0], [10.0, 15.0, 30.0, 40.0]
+    linear = np.arange(1.0, 17.0).reshape(4, 4)
+    table = interpolate.sensitivity_spread(stat_slews, stat_loads, sigma, stat_linear, slews, loads, linear)
+    print(f"sensitivity-shaped spread:\n{table}")
+
+    def hand(i, j, t, u):
+        """Bilinear ratio in cell (i, j) at fractions t of slew and u of load, by hand."""
+        return ((1 - t) * (1 - u) * ratios[i, j] + t * (1 - u) * ratios[i + 1, j] + (1 - t) * u * ratios[i, j + 1]
+                + t * u * ratios[i + 1, j + 1])
+
+    # slew 1.5 is halfway through the first interval, 3.0 halfway through the last; loads likewise
+    assert table[1, 1] == pytest.approx(linear[1, 1] * hand(0, 0, 0.5, 0.5), rel=1e-12)
+    assert table[2, 2] == pytest.approx(linear[2, 2] * hand(1, 1, 0.5, 0.5), rel=1e-12)
+    assert table[1, 2] == pytest.approx(linear[1, 2] * hand(0, 1, 0.5, 0.5), rel=1e-12)
+    assert table[2, 1] == pytest.approx(linear[2, 1] * hand(1, 0, 0.5, 0.5), rel=1e-12)
+    # on the statistical grid the ratio is its own, scaled by the full grid's linear sum there
+    assert table[0, 0] == pytest.approx(linear[0, 0] * 1.00, rel=1e-12)
+    assert table[3, 3] == pytest.approx(linear[3, 3] * 1.50, rel=1e-12)
+    assert table[3, 0] == pytest.approx(linear[3, 0] * 0.80, rel=1e-12)
+    assert table[0, 3] == pytest.approx(linear[0, 3] * 1.30, rel=1e-12)
+    # swapping two ratios of the grid changes the entries beside them, so the axes are not crossed
+    swapped = interpolate.sensitivity_spread(stat_slews, stat_loads, sigma.T, stat_linear.T, slews, loads, linear)
+    assert swapped[2, 1] != pytest.approx(table[2, 1], rel=1e-6)
+
+
+@pytest.mark.parametrize("where, value", [("statistical", 0.0), ("statistical", float("nan")), ("full", -1.0)])
+def test_sensitivity_spread_refuses_a_linear_sum_that_is_not_positive(where, value):
+    stat_linear = np.array([[2.0, 3.0], [4.0, 6.0]])
+    linear = np.ones((3, 3))
+    (stat_linear if where == "statistical" else linear)[1, 1] = value
+    print(f"a linear sum of {value} on the {where} grid")
+    with pytest.raises(StageError, match=f"a linear sum on the {where} grid is not a positive number"):
+        interpolate.sensitivity_spread([1.0, 2.0], [1.0, 2.0], np.ones((2, 2)), stat_linear, [1.0, 1.5, 2.0],
+                                       [1.0, 1.5, 2.0], linear)
+
+
+def test_sensitivity_spread_refuses_tables_of_other_shapes():
+    with pytest.raises(StageError, match="the linear sums are"):
+        interpolate.sensitivity_spread([1.0, 2.0], [1.0, 2.0], np.ones((2, 2)), np.ones((2, 3)), [1.0, 2.0],
+                                       [1.0, 2.0], np.ones((2, 2)))
+
+
 # Points
 
 def test_points_read_and_name():

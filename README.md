@@ -178,14 +178,16 @@ A node whose DoE or Monte Carlo run is unfinished, whose entries differ from the
 ## The predict stage
 
 ```
-observedsigma predict --at dl=0.4,dw=-0.7 [--out build/lvf/] [--tables lvf|nldm] [--build build] [--leave-out signoff/pending] [--between-nodes ratio|bilinear] [--workers N]
+observedsigma predict --at dl=0.4,dw=-0.7 [--out build/lvf/] [--tables lvf|nldm] [--build build] [--leave-out signoff/pending] [--between-nodes ratio|bilinear] [--between-indices sensitivity|bilinear] [--workers N]
 ```
 
-The point is given in steps of the DoE. The library takes the nominal library's structure (cells, pins, functions, arcs with `when` and `sdf_cond`, indices, area and header) and replaces every number. Delay, transition and input capacitance are the response surface evaluated at the point. Sigma follows the generation step of the paper (Section IV): the sigma of each statistical entry is carried from the Monte Carlo nodes that enclose the point to the point, and then spread from the statistical grid to the full table grid by bilinear interpolation in slew and load, which are the coordinates that every reader interpolates the written table in. Sigma itself is interpolated and never its ratio to the delay, because the delay passes through zero at slow slew and light load on some arcs (a2111oi_1 D1 to Y falling at 0.5 fF is -36.8 ps at 1.5 ns and +23.2 ps at 0.65 ns), where the ratio changes sign. The default arcs are built again from the predicted arcs, and each sigma entry of a default arc is that of the side state with the largest delay or transition at that entry, the larger sigma on a tie.
+The point is given in steps of the DoE. The library takes the nominal library's structure (cells, pins, functions, arcs with `when` and `sdf_cond`, indices, area and header) and replaces every number. Delay, transition and input capacitance are the response surface evaluated at the point. Sigma follows the generation step of the paper (Section IV): the sigma of each statistical entry is carried from the Monte Carlo nodes that enclose the point to the point, and then spread from the statistical grid to the full table grid. The spread is shaped by the linear sensitivity sum (below): the point's linear sum runs on every entry of the tables, and sigma at an entry is that sum times the ratio of sigma to the linear sum, interpolated bilinearly in slew and load from the statistical grid, which are the coordinates that every reader interpolates the written table in. `--between-indices bilinear` spreads sigma itself bilinearly and runs no linear sums on the full grid. Sigma itself is interpolated and never its ratio to the delay, because the delay passes through zero at slow slew and light load on some arcs (a2111oi_1 D1 to Y falling at 0.5 fF is -36.8 ps at 1.5 ns and +23.2 ps at 0.65 ns), where the ratio changes sign. The default arcs are built again from the predicted arcs, and each sigma entry of a default arc is that of the side state with the largest delay or transition at that entry, the larger sigma on a tie.
 
 Sigma is carried between nodes by its ratio to a linear sensitivity sum. At each enclosing node and at the point, every device of every cell runs once without mismatch with its threshold moved 20 mV either way through its wrapper's `dvth`, on the statistical grid, with a charge tolerance of 1e-17 C where the Monte Carlo decks take 1e-16 C, because at 1e-16 C the sum of inv_1's fall transition at 10 ps and 0.5 fF (about 0.13 ps) lies 2 % off a step four times finer. The linear sum of an entry is the root of the summed squares of each device's central-difference sensitivity times its threshold sigma, which is the wrapper's own mismatch expression at the shifted size. Sigma at the point is its own linear sum times the bilinear interpolation of Monte Carlo sigma over the linear sum at the nodes. The linear sum carries most of sigma's change across process space. Between node_0_0 and node_+1_-1 on CI's sample, sigma moves by a median of 16 % (quartiles 8 % and 21 %), while its ratio to the linear sum moves by a median of -0.005 % (quartiles -0.12 % and +0.13 %), with 46 % at the worst entry, a transition of a few tenths of a picosecond (study runs of `reports/sigma_truth.py`). The runs are kept in `build/predict/linear/<point>/` and reused by a later prediction with the same settings. On CI's sample a place costs 9,864 transients, so a prediction at a new point between four new nodes costs 49,320. `tests/test_sensitivity.py` holds the sum to a hand calculation, to a step four times finer within 0.5 % on inv_1, and to 200 Monte Carlo samples within the specification's 20 % at one entry. `--between-nodes bilinear` interpolates sigma itself bilinearly over the nodes and runs nothing.
 
 This method was chosen by the study in `reports/sigma_spread.md` (`python reports/sigma_truth.py nodes` and `sensitivity`, then `python reports/sigma_spread.py`). Three study points inside CI's four nodes were fixed before any run, away from the check point and the nodes: dl = 0.2, dw = -0.2, dl = 0.8, dw = -0.4 and dl = 0.6, dw = -0.9. At each of them CI's sample ran 200 samples with the nodes' seeds, and every candidate was scored by the probability that the check's change and sigma gates pass it there. The ratio with a 20 mV move missed the change gate on 9 of 1,620 entries. Bilinear sigma missed on 358, and bilinear log sigma after dividing out 1/sqrt(L W), the best candidate without runs of its own, missed on 65. The 20 mV move was added to the candidates after the ratio with 5 mV moves missed on small transitions at the study points (44 and 12 misses of the fall and rise transitions), so it was formed with the study's results in view, and the check point took no part. No candidate reaches the 95 % that the study asks for (the ratio's probability over the three points is about 1e-58), so the one with the highest probability is built, and `mission:change-gate` stays on the list.
+
+The spread between indices was chosen by the same study, on one Monte Carlo run of xnor3_1 at node_0_0 on every index of the kit's 7 x 7 tables (200 samples from seed 11, 236,376 transients, `python reports/sigma_truth.py spread`) and the linear sums on the same indices (`spread-sensitivity`, 51,744 transients). Every candidate and grid was written down before that truth had finished. From CI's 3 x 3 grid, the bilinear spread of sigma misses the check's sigma gate on 127 of 1,920 entries between the indices, and the sensitivity-shaped spread on 6, all output transitions at slow slews and light loads, where a transition does not move linearly with the thresholds. No candidate reaches the 95 % that the study asks for, and the one with the highest probability takes a 4 x 4 grid, 16/9 of CI's Monte Carlo, so `mission:stat-grid-points` stays on the list. On CI's sample the point's linear sums on the full grid cost 60,120 transients where the statistical grid alone cost 9,864.
 
 The library is written to `--out` as `observedsigma__tt_025C_1v80__dl+0.4_dw-0.7.lib`, with a first comment that gives the point and the nodes, and OpenSTA reads it back before the stage ends. Each timing group carries `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` with `sigma_type : early_and_late` on the grid of its delay tables. Skewness, mean shift and the rise/fall correlation stay in `build/fit/node_stats.csv`, because at 200 samples they are smaller than their own noise.
 
