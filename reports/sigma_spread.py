@@ -448,7 +448,9 @@ def main():
                 "check point dl=0.4, dw=-0.7 and from every node.", ""]
     for path in sorted((BUILD / "study").glob("**/summary.json")):
         lines.append(f"- {_run_line(path)}")
-    lines.append("")
+    lines += ["", "Every truth run took the decks of its day, with a charge tolerance of 1e-17 C; the spread truth and "
+              "its linear sums ran at commit 9c8678b. The Monte Carlo decks now take 1e-16 C, which holds the same "
+              "step rule (reports/mc_step.md), and the moved runs of the linear sums keep 1e-17 C.", ""]
 
     # scoring
     lines += ["## Scoring", "",
