@@ -497,7 +497,8 @@ rows 27 to 29 by the later issues on the sigma spread and the six-cell run.
        xnor3_1 at node_0_0 and node_+1_-1): the fixed part, measured
        with every transient stopped after its operating point, is
        0.0055 core-s a transient, and a time point costs 0.23 ms, so the
-       points set the cost. The earlier deck misses the step rule at 49
+       points set the cost (the same measurement at commit 5106964, on a
+       machine shared with CI's run, gives 0.0079 core-s and 0.26 ms). The earlier deck misses the step rule at 49
        and 32 of 480 figures, a delay and a transition at each of 240
        entries (sigma 6.4 % and delay 8.0 ps off at
        1.5 ns, 155 fF). ngspice's truncation control with

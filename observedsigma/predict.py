@@ -8,7 +8,7 @@ from types import SimpleNamespace
 import numpy as np
 import pandas as pd
 
-from . import arcs, liberty, models, sensitivity, stage, tables
+from . import arcs, decks, liberty, models, sensitivity, stage, tables
 from .cells import LIBRARY, characterise_logic
 from .kit import Corner, Kit, KitLiberty
 from .sampling import statistical_runs

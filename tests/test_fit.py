@@ -1,6 +1,7 @@
 # Fit and predict on a small made-up build
 import json
 import shutil
+from types import SimpleNamespace
 
 import numpy as np
 import pandas as pd
@@ -498,3 +499,14 @@ def test_predict_with_every_cell_left_out_writes_nothing(fitted, tmp_path):
     with pytest.raises(StageError, match="every cell is left out"):
         predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, left_out_path=listed, between="bilinear", between_indices="bilinear")
     assert not earlier.exists() and not earlier.with_suffix(".json").exists()
+
+
+def test_full_runs_take_every_entry_of_every_arc_and_both_edges():
+    arc = SimpleNamespace(name="inv_1__A__Y")
+    info = SimpleNamespace(arcs=[arc])
+    runs = predict.full_runs(info, {"inv_1__A__Y": ([1e-11, 2e-11, 4e-11], [5e-16, 1e-15])})
+    print(f"{len(runs)} runs: {[(point.slew, point.load, point.edge) for _, point in runs][:4]} ...")
+    assert len(runs) == 3 * 2 * 2
+    assert {(point.slew, point.load, point.edge) for _, point in runs} == {
+        (slew, load, edge) for slew in (1e-11, 2e-11, 4e-11) for load in (5e-16, 1e-15) for edge in ("rise", "fall")}
+    assert all(run_arc is arc for run_arc, _ in runs)
