@@ -80,6 +80,16 @@ def setup(cells):
     return indices, nominal_points, kit, corner, kit_lib, infos, parameters.resolve()
 
 
+def write_summary(folder, started, before, fields):
+    """summary.json of a truth run: its fields with the core-seconds and seconds it took."""
+    after = os.times()
+    summary = {**fields, "core_seconds": round(after.children_user + after.children_system
+                                               - before.children_user - before.children_system, 1),
+               "seconds": round(time.time() - started, 1), "workers": WORKERS}
+    (folder / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
+    return summary
+
+
 def run(name, cells, shift, runs_of, seed, folder):
     started, before = time.time(), os.times()
     indices, nominal_points, kit, corner, kit_lib, infos, parameters = setup(cells)
@@ -98,13 +108,8 @@ def run(name, cells, shift, runs_of, seed, folder):
     frame, reference = sampling.run_samples(deck_list, folder / "runs", seed, WORKERS)
     frame.to_csv(folder / "samples.csv", index=False)
     reference.to_csv(folder / "reference.csv", index=False)
-    after = os.times()
-    summary = {"name": name, "cells": cells, "shift": list(shift), "seed": seed, "samples": SAMPLES,
-               "transients": transients,
-               "core_seconds": round(after.children_user + after.children_system
-                                     - before.children_user - before.children_system, 1),
-               "seconds": round(time.time() - started, 1), "workers": WORKERS}
-    (folder / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
+    summary = write_summary(folder, started, before, {"name": name, "cells": cells, "shift": list(shift), "seed": seed,
+                                                      "samples": SAMPLES, "transients": transients})
     print(f"sigma truth: {name} done, {summary['core_seconds']} core-s, {summary['seconds']} s", flush=True)
 
 
@@ -143,13 +148,8 @@ def linear_runs(fit, step):
         print(f"sigma truth: sensitivity at {name}, {len(deck_list)} decks, {count} transients", flush=True)
         sensitivity.run_moved(deck_list, folder / name / "runs", WORKERS).to_csv(folder / name / "moved.csv",
                                                                                  index=False)
-        after = os.times()
-        summary = {"name": f"sensitivity at {name}", "transients": count,
-                   "core_seconds": round(after.children_user + after.children_system
-                                         - before.children_user - before.children_system, 1),
-                   "seconds": round(time.time() - started, 1), "workers": WORKERS, "step_vth": STEP_VTH,
-                   "finer": SENSITIVITY_FINER}
-        (folder / name / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
+        write_summary(folder / name, started, before, {"name": f"sensitivity at {name}", "transients": count,
+                                                       "step_vth": STEP_VTH, "finer": SENSITIVITY_FINER})
 
 
 def spread_linear_runs(fit, step):
@@ -173,12 +173,7 @@ def spread_linear_runs(fit, step):
     count = sum(len(deck.runs) for deck in deck_list)
     print(f"sigma truth: spread sensitivity, {len(deck_list)} decks, {count} transients", flush=True)
     sensitivity.run_moved(deck_list, folder / "runs", WORKERS).to_csv(folder / "moved.csv", index=False)
-    after = os.times()
-    summary = {"name": "spread sensitivity", "transients": count,
-               "core_seconds": round(after.children_user + after.children_system
-                                     - before.children_user - before.children_system, 1),
-               "seconds": round(time.time() - started, 1), "workers": WORKERS, "step_vth": STEP_VTH}
-    (folder / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
+    write_summary(folder, started, before, {"name": "spread sensitivity", "transients": count, "step_vth": STEP_VTH})
 
 
 def main(what):
