@@ -568,10 +568,16 @@ rows 27 to 29 by the later issues on the sigma spread and the six-cell run.
        entry under their own noise. No candidate reaches 95 %. The
        sensitivity ratio with a 20 mV threshold move scores highest
        (9 change misses of 1,620 entries, against 358 for bilinear sigma)
-       and is built in ``predict``. The spread candidates are not scored
-       yet, because their truth run has not finished
-       (``mission:stat-grid-points``), and the node misses stand as
-       ``mission:change-gate``.
+       and is built in ``predict``. The spread candidates are scored in
+       the same report on xnor3_1 at node_0_0 on the kit's 7 x 7 tables
+       (200 samples, 236,376 transients, and its linear sums): none
+       reaches 95 %; the sensitivity-shaped spread from CI's 3 x 3 grid
+       misses 6 of 1,920 entries against 127 for the bilinear spread and
+       is built (``tests/test_interpolate.py::test_sensitivity_spread_by_hand``).
+       At the check point the sigma gate then misses 0 of 600 entries and
+       the change gate 4 of 540 (the second CI pass of this work, at
+       57df119). The remaining misses stand as ``mission:stat-grid-points``
+       and ``mission:change-gate``.
    * - 29
      - The mission run is undersized.
      - 1.3 million transients at 0.056 to 0.065 core-s is 20 to 23
