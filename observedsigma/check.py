@@ -274,8 +274,17 @@ def read_node_samples(mc_dir, levels_list, record):
     return found
 
 
+def listed_points(runs, listed):
+    """The sample runs of each cell on the listed arcs (every run when listed is None), without
+    a cell that has no listed arc."""
+    if listed is None:
+        return runs
+    kept = {cell: [run for run in cell_runs if run[0].name in listed] for cell, cell_runs in runs.items()}
+    return {cell: cell_runs for cell, cell_runs in kept.items() if cell_runs}
+
+
 def run_stage(point_text, count=200, seed=CHECK_SEED, lib_path=None, build_dir="build", report_dir="reports",
-              workers=None, log=print, keep_raw=False, direct_only=False, left_out_path=None):
+              workers=None, log=print, keep_raw=False, direct_only=False, left_out_path=None, arcs_path=None):
     started = time.time()
     build_dir = Path(build_dir)
     out_dir = build_dir / "check"
@@ -312,7 +321,18 @@ def run_stage(point_text, count=200, seed=CHECK_SEED, lib_path=None, build_dir="
         raise StageError(f"{lib_path} was predicted at {made.get('point')} with {made.get('mode')} tables, not with "
                          f"LVF at dl={dl:g}, dw={dw:g}")
     library = liberty.read_library(lib_path)
-    cells = fit["cells"]
+    arc_list = stage.build_arc_list(build_dir, fit, arcs_path, "check")
+    listed = set(arc_list) if arc_list is not None else None
+    if made.get("arc_list", arc_list) != arc_list:
+        raise StageError(f"{lib_path} was predicted on another arc list than the build's; run `observedsigma "
+                         f"predict` again")
+
+    # a cell that an enclosing node was refused for is not in the library, and is named
+    unserved = {cell: reason for cell, reason in
+                stage.served_cells(fit, [node_name(levels) for levels in sorted(weights)]).items() if reason}
+    for cell, reason in unserved.items():
+        log(f"check: {cell} is not checked at {tag}, because {reason}")
+    cells = [cell for cell in fit["cells"] if cell not in unserved]
     library_by_arc = library_arcs(library, cells)
 
     # cells, models and netlists at the point
@@ -377,9 +397,11 @@ def run_stage(point_text, count=200, seed=CHECK_SEED, lib_path=None, build_dir="
     frames = {}
     for name, run_seed, run_count, between in (("independent", seed, count, True),
                                                ("paired", record["seed"], record["samples"], False)):
-        runs = {info.name: sample_points(info, indices, grid, between) for info in infos.values()}
-        deck_list = sampling.sample_decks(infos, runs, parameters, netlists, corner, thresholds, indices, edges,
-                                         run_seed, run_count)
+        runs = listed_points({info.name: sample_points(info, indices, grid, between) for info in infos.values()},
+                             listed)
+        deck_list = sampling.sample_decks({name: info for name, info in infos.items() if name in runs}, runs,
+                                          parameters, netlists, corner, thresholds, indices, edges, run_seed,
+                                          run_count)
         fields = run_fields(name, cells, lib_name, deck_list, files, thresholds, shift, run_seed, run_count)
 
         def run_samples(deck_list=deck_list, name=name, run_seed=run_seed, run_count=run_count):
@@ -413,6 +435,7 @@ def run_stage(point_text, count=200, seed=CHECK_SEED, lib_path=None, build_dir="
         frame.to_csv(out_dir / f"{name}.csv", index=False)
     summary = {
         "point": [dl, dw], "shift": list(shift), "library": str(lib_path), "cells": cells,
+        "unserved_cells": unserved, "arc_list": arc_list, "arc_list_file": str(arcs_path) if arcs_path else None,
         "seed": seed, "samples": count, "node_seed": record["seed"], "node_samples": record["samples"],
         "weights": {node_name(levels): weight for levels, weight in sorted(weights.items())},
         "entries": entries, "z": z, "transients": transients,

@@ -38,12 +38,14 @@ def doe_arguments(command):
     command.add_argument("--build", default="build", help="build folder that holds the nominal run")
     command.add_argument("--workers", type=int, default=None, help="parallel ngspice runs (default: one a core)")
     command.add_argument("--keep-raw", action="store_true", help="keep each run's raw file in build/doe/runs")
+    command.add_argument("--arcs", default=None, metavar="FILE",
+                         help="statistical arc list, one arc name a line (default: every arc of the cells); fixed for the build")
 
 
 def run_doe(arguments):
     from .doe import run_stage
     run_stage(arguments.dl, arguments.dw, arguments.grid, arguments.dl_levels, arguments.cells, arguments.build,
-              arguments.workers, keep_raw=arguments.keep_raw)
+              arguments.workers, keep_raw=arguments.keep_raw, arcs_path=arguments.arcs)
 
 
 def mc_arguments(command):
@@ -56,12 +58,14 @@ def mc_arguments(command):
     command.add_argument("--out", default=None, help="folder for the Monte Carlo runs (default: BUILD/mc)")
     command.add_argument("--workers", type=int, default=None, help="parallel ngspice runs (default: one a core)")
     command.add_argument("--keep-raw", action="store_true", help="keep each run's raw file")
+    command.add_argument("--arcs", default=None, metavar="FILE",
+                         help="statistical arc list, one arc name a line (default: every arc of the cells); must equal the build's")
 
 
 def run_mc(arguments):
     from .mc import run_stage
     run_stage(arguments.node, arguments.samples, arguments.seed, arguments.stat_grid, arguments.cells,
-              arguments.build, arguments.out, arguments.workers, keep_raw=arguments.keep_raw)
+              arguments.build, arguments.out, arguments.workers, keep_raw=arguments.keep_raw, arcs_path=arguments.arcs)
 
 
 def fit_arguments(command):
@@ -93,13 +97,15 @@ def predict_arguments(command):
                               "statistical grid; bilinear spreads sigma itself")
     command.add_argument("--workers", type=int, default=None,
                          help="parallel ngspice runs of the linear sums (default: one a core)")
+    command.add_argument("--arcs", default=None, metavar="FILE",
+                         help="statistical arc list, one arc name a line (default: every arc of the cells); must equal the build's, and LVF is written on it")
 
 
 def run_predict(arguments):
     from .predict import run_stage
     run_stage(arguments.at, arguments.out, arguments.build, arguments.tables, left_out_path=arguments.leave_out,
               between=arguments.between_nodes, workers=arguments.workers,
-              between_indices=arguments.between_indices)
+              between_indices=arguments.between_indices, arcs_path=arguments.arcs)
 
 
 def check_arguments(command):
@@ -119,13 +125,15 @@ def check_arguments(command):
     command.add_argument("--leave-out", default=None, metavar="LIST",
                          help="a pending list whose rows left-out:<arc>:<gate> name arcs that the gate named does "
                               "not judge; each is still measured, and one that meets that gate fails the run")
+    command.add_argument("--arcs", default=None, metavar="FILE",
+                         help="statistical arc list, one arc name a line (default: every arc of the cells); must equal the build's, and the Monte Carlo runs take it")
 
 
 def run_check(arguments):
     from .check import run_stage
     run_stage(arguments.at, arguments.samples, arguments.seed, arguments.lib, arguments.build, arguments.report,
               arguments.workers, keep_raw=arguments.keep_raw, direct_only=arguments.direct,
-              left_out_path=arguments.leave_out)
+              left_out_path=arguments.leave_out, arcs_path=arguments.arcs)
 
 
 STAGES = {

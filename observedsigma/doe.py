@@ -226,7 +226,7 @@ def capacitance_frame(frame, infos, vdd):
 
 
 def run_stage(dl="10%", dw="10%", grid="3x3", dl_levels=None, cells_path=None, build_dir="build", workers=None,
-              log=print, keep_raw=False):
+              log=print, keep_raw=False, arcs_path=None):
     started = time.time()
     build_dir = Path(build_dir)
     out_dir = build_dir / "doe"
@@ -249,6 +249,12 @@ def run_stage(dl="10%", dw="10%", grid="3x3", dl_levels=None, cells_path=None, b
             if arc.name not in nominal_indices:
                 raise StageError(f"the nominal build has no indices for {arc.name}")
             indices[arc.name] = nominal_indices[arc.name]
+
+    # the build's statistical arc list, every arc unless a list names them
+    every_arc = [arc.name for info in infos.values() for arc in info.arcs]
+    arc_list = stage.read_arc_list(arcs_path, every_arc) if arcs_path is not None else None
+    log(f"doe: the statistical arcs are " + (f"the {len(arc_list)} of {arcs_path}" if arc_list is not None
+                                               else f"every arc of the cells, {len(every_arc)}"))
 
     # generated models
     parameters, _ = models.write_parameters(kit, build_dir / "models", corner.process)
@@ -330,9 +336,12 @@ def run_stage(dl="10%", dw="10%", grid="3x3", dl_levels=None, cells_path=None, b
     command = f"observedsigma doe --dl {dl} --dw {dw} --grid {grid}"
     command += f" --dl-levels {dl_levels}" if dl_levels is not None else ""
     command += f" --cells {cells_path}" if cells_path is not None else ""
+    command += f" --arcs {arcs_path}" if arcs_path is not None else ""
     summary = {
         "command": command, "dl_step": dl_step, "dw_step": dw_step, "levels": {"dl": levels[0], "dw": levels[1]},
         "cells": cells, "lib": lib_name, "steps": STEPS.fields(),
+        "arc_list": arc_list, "arc_list_file": str(arcs_path) if arcs_path is not None else None,
+        "every_arc": every_arc,
         "nodes": [node.name for node in valid], "refused": refused,
         "transients": transients, "core_seconds": round(core_seconds, 1),
         "seconds": round(time.time() - started, 1),

@@ -6,8 +6,9 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from . import stage, tables
+from . import liberty, stage, tables
 from .interpolate import fit_surface, supported_terms
+from .sampling import statistical_indices
 from .stage import StageError
 
 ENTRY_KEYS = ("cell", "arc", "pin", "table", "slew", "load")
@@ -131,12 +132,31 @@ def surface_frames(matrix, nodes):
 
 # Node statistics
 
-def node_statistics(mc_dir, doe_nodes, nominal_indices):
-    """Statistics of every Monte Carlo node, refusing a node that is unfinished or differs.
+def expected_entries(arcs, nominal_indices, grid):
+    """The statistical entries (arc, table, slew, load) that a node must hold for these arcs."""
+    entries = set()
+    for arc in arcs:
+        slews, loads = nominal_indices[arc]
+        for slew in statistical_indices(slews, grid):
+            for load in statistical_indices(loads, grid):
+                entries.update((arc, table, _key(slew), _key(load)) for table in liberty.TABLES)
+    return entries
 
-    Every node must have finished, hold every entry of its statistical grid for the
-    same cells and arcs, and share the seed, sample count and statistical grid that
-    the build's first run fixed, because the paired comparison of sigma needs them.
+
+def _key(value):
+    """An index value rounded to twelve digits, so that values read from CSV and JSON compare equal."""
+    return float(f"{float(value):.12g}")
+
+
+def node_statistics(mc_dir, doe_nodes, nominal_indices, cells=None, every_arc=None, arc_list=None, log=print):
+    """Statistics of every Monte Carlo node, refusing a node that is unfinished or differs, and
+    a node for a cell whose listed arcs it does not hold in full.
+
+    Every node must have finished and share the seed, sample count and statistical grid
+    that the build's first run fixed, because the paired comparison of sigma needs them.
+    A cell's listed arcs (every arc of every_arc without a list) must each hold the whole
+    statistical grid at a node, or the node is refused for that cell alone. Entries of
+    arcs off the list are not used.
     """
     mc_dir = Path(mc_dir)
     folders = sorted(folder for folder in mc_dir.glob("node_*") if folder.is_dir())
@@ -147,7 +167,7 @@ def node_statistics(mc_dir, doe_nodes, nominal_indices):
         raise StageError(f"{record_path} is missing, so the seed and count of {mc_dir} are not known")
     record = json.loads(record_path.read_text())
 
-    frames, settings = [], {}
+    frames, grids = [], {}
     for folder in folders:
         node = folder.name
         paths = {name: folder / name for name in ("manifest.json", "summary.json", "stats.csv")}
@@ -162,14 +182,18 @@ def node_statistics(mc_dir, doe_nodes, nominal_indices):
                 raise StageError(f"{node} is refused: its {key} is {manifest.get(key)}, but the build's Monte "
                                  f"Carlo runs use {record.get(key)} ({record_path}), and nodes must share seeds "
                                  f"and counts for the paired comparison of sigma")
-        settings[node] = {"stat_grid": manifest.get("stat_grid"), "cells": manifest.get("cells")}
+        grids[node] = manifest.get("stat_grid")
         frame = pd.read_csv(paths["stats.csv"], keep_default_na=False)
         short = frame[frame["n"] != record["samples"]]
         if len(short):
             first = short.iloc[0]
             raise StageError(f"{node} is refused: {first['arc']} {first['table']} at {first['slew']:g} s, "
                              f"{first['load']:g} F has {first['n']} of {record['samples']} samples")
-        arcs = sorted(frame["arc"].unique())
+        # a node's indices are judged on the arcs that it ran, and its missing arcs below, per cell
+        arcs = sorted(manifest["arcs"]) if "arcs" in manifest else sorted(frame["arc"].unique())
+        strangers = sorted(set(frame["arc"]) - set(arcs))
+        if strangers:
+            raise StageError(f"{node} is refused: its samples hold {strangers[0]}, which its manifest does not run")
         unknown = [arc for arc in arcs if arc not in nominal_indices]
         if unknown:
             raise StageError(f"{node} is refused: the nominal build has no arc {unknown[0]}")
@@ -182,24 +206,49 @@ def node_statistics(mc_dir, doe_nodes, nominal_indices):
         frame.insert(2, "dw", node_levels(node)[1])
         frames.append(frame)
 
-    # every node must hold the same cells, grid and entries
+    # every node must take the same statistical grid
     first = folders[0].name
-    keys = {frame["node"].iloc[0]: set(map(tuple, frame[list(STATS_KEYS)].to_numpy().tolist())) for frame in frames}
-    every = set().union(*keys.values())
-    for node in keys:
-        if settings[node] != settings[first]:
-            raise StageError(f"{node} is refused: its cells or statistical grid ({settings[node]}) differ from "
-                             f"{first}'s ({settings[first]})")
-        missing = every - keys[node]
-        if missing:
-            cell, arc, table, slew, load = sorted(missing)[0]
-            holder = next(other for other in keys if (cell, arc, table, slew, load) in keys[other])
-            raise StageError(f"{node} is refused: it lacks {len(missing)} entries, the first {arc} {table} at "
-                             f"{slew:g} s, {load:g} F, which {holder} holds")
+    for node, grid in grids.items():
+        if grid != grids[first]:
+            raise StageError(f"{node} is refused: its statistical grid ({grid}) differs from {first}'s "
+                             f"({grids[first]})")
+    grid = grids[first]
+
+    # the listed arcs of each cell, which a node must hold in full to serve that cell
     table = pd.concat(frames, ignore_index=True)
+    if cells is None:
+        cells = sorted(table["cell"].unique())
+    if every_arc is None:
+        every_arc = sorted(table["arc"].unique())
+    listed = list(arc_list) if arc_list is not None else list(every_arc)
+    off_list = table[~table["arc"].isin(listed)]
+    if len(off_list):
+        log(f"fit: {off_list['arc'].nunique()} arcs of the Monte Carlo nodes are not on the build's arc list "
+            f"and are not used, the first {off_list['arc'].iloc[0]}")
+        table = table[table["arc"].isin(listed)]
+    served, refused, kept = {}, {}, []
+    for cell in cells:
+        cell_arcs = [arc for arc in listed if stage.arc_cell(arc) == cell]
+        wanted = expected_entries(cell_arcs, nominal_indices, grid)
+        served[cell] = []
+        for folder in folders:
+            node = folder.name
+            rows = table[(table["node"] == node) & (table["cell"] == cell)]
+            held = set(zip(rows["arc"], rows["table"], map(_key, rows["slew"]), map(_key, rows["load"])))
+            missing = sorted(wanted - held)
+            if missing:
+                arc, kind, slew, load = missing[0]
+                reason = (f"its samples lack {len(missing)} of {len(wanted)} listed entries of this cell, the first "
+                          f"{arc} {kind} at {slew:g} s, {load:g} F")
+                refused.setdefault(node, {})[cell] = reason
+                log(f"fit: {node} is refused for {cell}: {reason}")
+                continue
+            served[cell].append(node)
+            kept.append(rows)
+    table = pd.concat(kept, ignore_index=True) if kept else table.iloc[0:0]
     table["seed"], table["samples"] = record["seed"], record["samples"]
-    return table, {"seed": record["seed"], "samples": record["samples"], "nodes": sorted(keys),
-                   **settings[first]}
+    return table, {"seed": record["seed"], "samples": record["samples"], "nodes": [folder.name for folder in folders],
+                   "stat_grid": grid, "cells": served, "refused": refused, "arc_list": arc_list}
 
 
 # Stage
@@ -225,6 +274,11 @@ def run_stage(build_dir="build", log=print):
     for node, reasons in doe.get("refused", {}).items():
         log(f"fit: {node} is refused by the DoE and left out: {reasons[0]}")
 
+    # remove an earlier fit first, so that a fit that stops never leaves one behind
+    out_dir.mkdir(parents=True, exist_ok=True)
+    for name in (*OUTPUTS, "residuals_over.csv"):
+        (out_dir / name).unlink(missing_ok=True)
+
     # nodes of the DoE, checked against the DoE's own record
     nodes = list(doe["nodes"])
     for node in nodes:
@@ -241,9 +295,6 @@ def run_stage(build_dir="build", log=print):
     for term, reason in dropped.items():
         log(f"fit: the term {term} is dropped, because {reason}")
     over = residuals[residuals["over"]]
-    out_dir.mkdir(parents=True, exist_ok=True)
-    for name in OUTPUTS:
-        (out_dir / name).unlink(missing_ok=True)
     surface.to_csv(out_dir / "surface.csv", index=False)
     residuals.to_csv(out_dir / "residuals.csv", index=False)
     over.to_csv(out_dir / "residuals_over.csv", index=False)
@@ -254,7 +305,8 @@ def run_stage(build_dir="build", log=print):
             f"{row.table} at {row.slew:g} s, {row.load:g} F")
 
     # node statistics
-    statistics, record = node_statistics(build_dir / "mc", set(nodes), indices)
+    statistics, record = node_statistics(build_dir / "mc", set(nodes), indices, doe["cells"], doe.get("every_arc"),
+                                         doe.get("arc_list"), log)
     statistics.to_csv(out_dir / "node_stats.csv", index=False)
     if record:
         log(f"fit: statistics of {len(record['nodes'])} nodes ({', '.join(record['nodes'])}), seed {record['seed']}, "
@@ -266,7 +318,7 @@ def run_stage(build_dir="build", log=print):
         "lib": doe["lib"], "cells": doe["cells"], "dl_step": doe["dl_step"], "dw_step": doe["dw_step"],
         "levels": doe["levels"], "nodes": nodes, "refused": doe.get("refused", {}),
         "terms": terms, "dropped": dropped, "entries": len(surface),
-        "residuals_over": int(len(over)), "statistics": record,
+        "residuals_over": int(len(over)), "statistics": record, "arc_list": doe.get("arc_list"),
         "nominal_library": str(library), "nominal_library_digest": stage.digest(library.read_bytes()),
         "seconds": round(time.time() - started, 1),
     }

@@ -29,9 +29,12 @@ def node_name(dl, dw):
     return "node_" + "_".join("0" if level == 0 else f"{level:+d}" for level in (dl, dw))
 
 
-def node_fields(node, shift, seed, samples, grid, cells, lib_name, deck_list, files, thresholds, indices):
+def node_fields(node, shift, seed, samples, grid, cells, lib_name, deck_list, files, thresholds, indices,
+                arc_list=None):
     fields = stage.run_fields("mc", cells, lib_name, deck_list, files, NUMBER_MODULES, thresholds, seed, samples)
     fields.update({
+        "arc_list": arc_list,
+        "arcs": sorted(indices),
         "node": list(node),
         "shift": list(shift),
         "stat_grid": grid,
@@ -56,8 +59,18 @@ def fix_seed(out_dir, node, seed, samples):
     record.write_text(json.dumps({"seed": seed, "samples": samples}, indent=1) + "\n")
 
 
+def listed_runs(runs, arc_list):
+    """The (arc, point) runs of each cell whose arc is on the list (every run without one),
+    leaving out a cell that has no listed arc."""
+    if arc_list is None:
+        return runs
+    listed = set(arc_list)
+    kept = {cell: [run for run in cell_runs if run[0].name in listed] for cell, cell_runs in runs.items()}
+    return {cell: cell_runs for cell, cell_runs in kept.items() if cell_runs}
+
+
 def run_stage(node_text, samples=200, seed=11, grid="3x3", cells_path=None, build_dir="build", out_dir=None,
-              workers=None, log=print, keep_raw=False):
+              workers=None, log=print, keep_raw=False, arcs_path=None):
     started = time.time()
     build_dir = Path(build_dir)
     out_dir = Path(out_dir) if out_dir else build_dir / "mc"
@@ -78,6 +91,7 @@ def run_stage(node_text, samples=200, seed=11, grid="3x3", cells_path=None, buil
                          + (f": the DoE refused it ({refused[0]})" if refused else
                             f" (its nodes are {', '.join(doe_summary['nodes'])})"))
     shift = (levels[0] * doe_summary["dl_step"], levels[1] * doe_summary["dw_step"])
+    arc_list = stage.held_arc_list(doe_summary, summary_path, arcs_path, f"mc at {node}")
     fix_seed(out_dir, node, seed, samples)
     nominal_manifest, indices, nominal_points = stage.read_nominal(build_dir)
     edges = {(row.arc, row.slew, row.load, row.edge): (row.delay, row.transition)
@@ -96,13 +110,20 @@ def run_stage(node_text, samples=200, seed=11, grid="3x3", cells_path=None, buil
     parameters = parameters.resolve()
     wrappers = models.shifted_wrappers(models.read_fet_models(kit), *shift)
     netlists = models.write_shifted_netlists(infos, wrappers, folder / "netlists")
-    runs = {info.name: statistical_runs(info, indices, grid) for info in infos.values()}
-    deck_list = sample_decks(infos, runs, parameters, netlists, corner, thresholds, indices, edges, seed, samples)
+    runs = listed_runs({info.name: statistical_runs(info, indices, grid) for info in infos.values()}, arc_list)
+    if not runs:
+        raise StageError(f"{node}: no arc of {', '.join(cells)} is on the build's arc list")
+    for name in infos:
+        if name not in runs:
+            log(f"mc: {name} has no arc on the build's arc list, so it runs no sample")
+    deck_list = sample_decks({name: info for name, info in infos.items() if name in runs}, runs, parameters,
+                             netlists, corner, thresholds, indices, edges, seed, samples)
 
     # reuse a finished run with the same settings
     files = stage.file_digests([parameters, *netlists.values()])
     fields = node_fields(levels, shift, seed, samples, grid, cells, lib_name, deck_list, files, thresholds,
-                         {arc.name: indices[arc.name] for info in infos.values() for arc in info.arcs})
+                         {arc.name: indices[arc.name] for cell_runs in runs.values() for arc, _ in cell_runs},
+                         arc_list)
     transients, before = 0, os.times()
     if stage.reusable(folder, fields, NODE_OUTPUTS):
         log(f"mc: reusing the finished run in {folder}")
@@ -123,7 +144,7 @@ def run_stage(node_text, samples=200, seed=11, grid="3x3", cells_path=None, buil
     table = stats.node_statistics(frame)
     table.to_csv(folder / "stats.csv", index=False)
     summary = {"node": node, "shift": list(shift), "seed": seed, "samples": samples, "stat_grid": grid,
-               "cells": cells, "transients": transients,
+               "cells": cells, "arc_list": arc_list, "transients": transients,
                "core_seconds": round((after.children_user + after.children_system)
                                      - (before.children_user + before.children_system), 1),
                "seconds": round(time.time() - started, 1)}

@@ -81,6 +81,7 @@ class LibraryArc:
     output: str
     side: dict[str, int]
     sense: str
+    sigma: bool = False
 
 
 @dataclass
@@ -158,7 +159,8 @@ def read_library(lib_path):
                 if not arc.when and len(cell.inputs) > 1:
                     continue
                 where = f"{library.path}: {name} arc to {pin.name}"
-                arcs.append(LibraryArc(arc.related_pin, pin.name, when_levels(arc.when, where), arc.timing_sense))
+                arcs.append(LibraryArc(arc.related_pin, pin.name, when_levels(arc.when, where), arc.timing_sense,
+                                       all(table in arc.tables for table in liberty.SIGMA_TABLES.values())))
         library_cells[name] = LibraryCell(name, cell.inputs, cell.outputs, arcs)
     return Library(library.path, corner, library_cells, thresholds)
 
@@ -191,12 +193,13 @@ def stage_arc(library, stage, position):
     return matches[0]
 
 
-def default_paths(library):
+def default_paths(library, sigma=False):
     """Two chains of three to five stages, through the library's cells forwards and backwards.
 
     The forward chain enters each cell at its first arc and the backward chain at its
     last, so that the two chains use different inputs and side levels where a cell has
-    more than one arc.
+    more than one arc. With sigma, each cell is entered only at arcs that carry sigma
+    tables, because an arc without them adds no sigma to the path.
     """
     names = list(library.cells)
     # a library for use may hold a single cell, whose chain repeats it
@@ -208,9 +211,11 @@ def default_paths(library):
         stages = []
         for position in range(length):
             cell = library.cells[order[position % len(order)]]
-            if not cell.arcs:
-                raise PathError(f"{library.path}: {cell.name} has no timing arc")
-            arc = cell.arcs[pick]
+            usable = [arc for arc in cell.arcs if arc.sigma] if sigma else cell.arcs
+            if not usable:
+                raise PathError(f"{library.path}: {cell.name} has no timing arc"
+                                + (" with sigma tables" if sigma else ""))
+            arc = usable[pick]
             stages.append(Stage(cell.name, arc.input, arc.output, dict(arc.side)))
         chains.append(Chain(name, stages))
     return chains
@@ -609,7 +614,7 @@ def check_paths(lib_path, work_dir, paths=DEFAULT_PATHS, slews=SLEWS, load=LOAD,
 def path_sigma(lib_path, work_dir, chain=None, slew=SLEWS[-1], load=LOAD):
     """OpenSTA's delay and sigma of one chain in its normal POCV mode, by input edge."""
     library = read_library(lib_path)
-    chain = chain or default_paths(library)[0]
+    chain = chain or default_paths(library, sigma=True)[0]
     for position, stage in enumerate(chain.stages, start=1):
         stage_arc(library, stage, position)
     verilog = Path(work_dir) / "sigma" / f"{chain.name}.v"

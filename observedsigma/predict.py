@@ -109,16 +109,20 @@ def on_grid(found, arc, what):
     return table
 
 
-def predicted_cells(nominal, cells, values, capacitances, sigmas, left_out=None):
+def predicted_cells(nominal, cells, values, capacitances, sigmas, left_out=None, listed=None, without_sigma=None):
     """Liberty cells with the nominal library's structure and the predicted tables.
 
     values maps (cell, arc, table) to (slews, loads, table) at the point, capacitances
     maps (cell, pin, table) to a value and sigmas (cell, arc, table) to (slews, loads,
-    sigma), empty for NLDM tables alone. The default arcs are built again from the
-    predicted arcs. The arcs named in left_out, and the default arcs built with them,
-    are left out; a name that is no arc of these cells stops the stage.
+    sigma), empty for NLDM tables alone. With sigmas, the arcs named in listed (every arc
+    when listed is None) carry sigma and the others do not. The default arcs are built
+    again from the predicted arcs, with sigma only where each of their arcs has it. The
+    arcs named in left_out, and the default arcs built with them, are left out; a name
+    that is no arc of these cells stops the stage. without_sigma, a list, gains the arcs
+    and default groups written without sigma.
     """
     left_out = left_out or {}
+    without_sigma = without_sigma if without_sigma is not None else []
     found = set()
     written = []
     for name in cells:
@@ -146,7 +150,7 @@ def predicted_cells(nominal, cells, values, capacitances, sigmas, left_out=None)
                     if (name, arc_name, table) not in values:
                         raise StageError(f"the surface has no {table} of {arc_name}")
                     arc_tables[table] = on_grid(values[(name, arc_name, table)], arc, f"{arc_name} {table}")
-                    if sigmas:
+                    if sigmas and (listed is None or arc_name in listed):
                         if (name, arc_name, table) not in sigmas:
                             raise StageError(f"the node statistics have no {table} of {arc_name}")
                         arc_tables[liberty.SIGMA_TABLES[table]] = on_grid(sigmas[(name, arc_name, table)], arc,
@@ -154,8 +158,17 @@ def predicted_cells(nominal, cells, values, capacitances, sigmas, left_out=None)
                 arcs.append(liberty.Arc(arc.related_pin, arc.timing_sense, arc.when, arc.sdf_cond,
                                         arc.index_1.copy(), arc.index_2.copy(), arc_tables))
             found.update(names)
+            every = tables.with_default_arcs(arcs)
+            kept = leave_out(every, names, left_out)
+            if sigmas:
+                for arc in kept:
+                    if liberty.SIGMA_TABLES["cell_rise"] in arc.tables:
+                        continue
+                    number = next(index for index, candidate in enumerate(every) if candidate is arc)
+                    without_sigma.append(names[number] if number < len(names) else
+                                         f"{short} {arc.related_pin} to {pin.name} {arc.timing_sense} default")
             pins.append(liberty.Pin(pin.name, "output", function=pin.function, max_capacitance=pin.max_capacitance,
-                                    arcs=leave_out(tables.with_default_arcs(arcs), names, left_out)))
+                                    arcs=kept))
         # a cell with an output that has lost every arc is left out whole
         if any(pin.direction == "output" and not pin.arcs for pin in pins):
             continue
@@ -198,16 +211,22 @@ def full_runs(info, indices):
     return runs
 
 
-def linear_sums_at(places, fit, build_dir, workers=None, log=print, full=()):
+def linear_sums_at(places, fit, build_dir, workers=None, log=print, full=(), cells=None, arc_list=None):
     """Linear sensitivity sums at each place {(dl, dw): Series by SIGMA_KEYS}: of every statistical
-    entry, and of every entry of the nominal tables at the places that full names.
+    entry, and of every entry of the nominal tables at the places that full names, on the listed
+    arcs of the cells (every arc of the fit's cells by default).
 
     Each place runs once, without mismatch, every device's threshold moved either way, and a
     finished run with the same settings in build/predict/linear/<place> is reused.
     """
     build_dir = Path(build_dir)
     _, indices, nominal_points = stage.read_nominal(build_dir)
-    lib_name, cells, grid = fit["lib"], fit["cells"], fit["statistics"]["stat_grid"]
+    lib_name, grid = fit["lib"], fit["statistics"]["stat_grid"]
+    cells = list(fit["cells"]) if cells is None else list(cells)
+    if arc_list is not None:
+        cells = [cell for cell in cells if any(stage.arc_cell(arc) == cell for arc in arc_list)]
+    if not cells:
+        raise StageError("no cell has an arc on the build's arc list, so no linear sum can run")
     kit = Kit.find()
     corner = Corner.from_lib_name(lib_name)
     kit_lib = KitLiberty(kit, lib_name, cells)
@@ -224,13 +243,17 @@ def linear_sums_at(places, fit, build_dir, workers=None, log=print, full=()):
                          f"sums need for their stop time and step")
     edges = {(row.arc, row.slew, row.load, row.edge): (row.delay, row.transition)
              for row in nominal_points.itertuples()}
-    stat_runs = {info.name: statistical_runs(info, indices, grid) for info in infos.values()}
-    every_run = {info.name: full_runs(info, indices) for info in infos.values()}
+    listed = set(arc_list) if arc_list is not None else None
+    stat_runs = {info.name: [run for run in statistical_runs(info, indices, grid)
+                             if listed is None or run[0].name in listed] for info in infos.values()}
+    every_run = {info.name: [run for run in full_runs(info, indices) if listed is None or run[0].name in listed]
+                 for info in infos.values()}
     for arc, point in (run for cell_runs in every_run.values() for run in cell_runs):
         if (arc.name, point.slew, point.load, point.edge) not in edges:
             raise StageError(f"the nominal run has no {arc.name} at {point.slew:g} s, {point.load:g} F, "
                              f"{point.edge} input, which the linear sums need for their stop time and step")
-    drives = {arc.name: arcs.drive_ohms(*indices[arc.name]) for info in infos.values() for arc in info.arcs}
+    drives = {arc.name: arcs.drive_ohms(*indices[arc.name]) for info in infos.values() for arc in info.arcs
+              if listed is None or arc.name in listed}
 
     found = {}
     for levels in places:
@@ -267,6 +290,12 @@ def linear_sums_at(places, fit, build_dir, workers=None, log=print, full=()):
     return found
 
 
+def fit_arcs(surface, cell):
+    """The arc names of one cell in the surface, in their first order."""
+    rows = surface[(surface["cell"] == cell) & (surface["arc"] != "")]
+    return list(dict.fromkeys(rows["arc"]))
+
+
 def enclosing_nodes(fit, dl, dw, mode):
     """Weights of the nodes that enclose the point, refusing a point that they cannot serve."""
     weights = node_weights(fit["levels"]["dl"], fit["levels"]["dw"], dl, dw)
@@ -285,7 +314,7 @@ def enclosing_nodes(fit, dl, dw, mode):
 
 
 def run_stage(point_text, out_dir="build/lvf", build_dir="build", mode="lvf", log=print, left_out_path=None,
-              between="ratio", workers=None, between_indices="sensitivity"):
+              between="ratio", workers=None, between_indices="sensitivity", arcs_path=None):
     started = time.time()
     if mode not in MODES:
         raise StageError(f"--tables must be one of {', '.join(MODES)}, not {mode!r}")
@@ -305,6 +334,23 @@ def run_stage(point_text, out_dir="build/lvf", build_dir="build", mode="lvf", lo
     weights = enclosing_nodes(fit, dl, dw, mode)
     # a sigma model that missed is left out of libraries with sigma alone
     left_out = read_left_out(left_out_path) if left_out_path and mode == "lvf" else {}
+    arc_list = stage.build_arc_list(build_dir, fit, arcs_path, "predict") if mode == "lvf" else None
+    listed = set(arc_list) if arc_list is not None else None
+
+    # a cell that an enclosing node was refused for is left out of an LVF library
+    serving = stage.served_cells(fit, [node_name(levels) for levels in sorted(weights)]) if mode == "lvf" else {cell: None for cell in fit["cells"]}
+    unserved = {cell: reason for cell, reason in serving.items() if reason}
+    written_cells = [cell for cell in fit["cells"] if cell not in unserved]
+    for cell, reason in unserved.items():
+        log(f"predict: {cell} is left out, because {reason}")
+    if not written_cells:
+        raise StageError(f"no cell is served at dl={dl:g}, dw={dw:g}: "
+                         + "; ".join(f"{cell}: {reason}" for cell, reason in unserved.items()))
+
+    # with a list of left-out arcs, an arc off the arc list goes too, because no gate judged its sigma
+    off_list = []
+    if left_out_path and listed is not None:
+        off_list = [name for cell in written_cells for name in fit_arcs(surface, cell) if name not in listed]
     for levels, weight in sorted(weights.items()):
         log(f"predict: {node_name(levels)} takes weight {weight:.4f}")
 
@@ -319,10 +365,13 @@ def run_stage(point_text, out_dir="build/lvf", build_dir="build", mode="lvf", lo
     if mode == "lvf":
         linear, shaped = None, between_indices == "sensitivity"
         places = [*weights, (dl, dw)] if between == "ratio" else [(dl, dw)] if shaped else []
-        sums = linear_sums_at(places, fit, build_dir, workers, log, full=[(dl, dw)] if shaped else []) if places \
-            else {}
+        sums = linear_sums_at(places, fit, build_dir, workers, log, full=[(dl, dw)] if shaped else [],
+                              cells=written_cells, arc_list=arc_list) if places else {}
         if between == "ratio":
             linear = {levels: sums[levels] for levels in weights} | {"point": sums[(dl, dw)]}
+        statistics = statistics[statistics["cell"].isin(written_cells)] if len(statistics) else statistics
+        if listed is not None and len(statistics):
+            statistics = statistics[statistics["arc"].isin(listed)]
         at_point = sigma_at(statistics, weights, linear).rename("sigma").reset_index()
         stat_tables = grid_tables(at_point, "sigma")
         full_linear = {}
@@ -356,8 +405,10 @@ def run_stage(point_text, out_dir="build/lvf", build_dir="build", mode="lvf", lo
     lib_path = out_dir / f"{lib_name}.lib"
     lib_path.unlink(missing_ok=True)
     lib_path.with_suffix(".json").unlink(missing_ok=True)
-    cells = predicted_cells(nominal, fit["cells"], values, capacitances, sigmas, left_out)
-    left_out_cells = [name for name in fit["cells"] if name not in {cell.name for cell in cells}]
+    without_sigma = []
+    excluded = {**left_out, **{name: {"list": "not on the build's arc list"} for name in off_list}}
+    cells = predicted_cells(nominal, written_cells, values, capacitances, sigmas, excluded, listed, without_sigma)
+    left_out_cells = [name for name in written_cells if name not in {cell.name for cell in cells}]
     shift = (f"dl = {dl:g}, dw = {dw:g} steps ({dl * fit['dl_step'] * 100:+.4g} % length, "
              f"{dw * fit['dw_step'] * 100:+.4g} % width)")
     nodes = ", ".join(node_name(levels) for levels in sorted(weights))
@@ -370,10 +421,16 @@ def run_stage(point_text, out_dir="build/lvf", build_dir="build", mode="lvf", lo
                    + ("; between the statistical indices, the point's linear sum at every entry times the ratio "
                       "of sigma to it, bilinear in slew and load" if between_indices == "sensitivity" else
                       "; between the statistical indices, bilinear in slew and load")
+                   + (f"; statistical arcs from the list {arcs_path or 'of the build'}, and written without "
+                      f"sigma, because they or a side state of their default group are not on it: "
+                      f"{', '.join(without_sigma)}" if without_sigma else "")
                    + (f"; left out, with the default arc of their pin and sense, because their sigma missed "
                       f"the check: {', '.join(sorted(left_out))}" if left_out else "")
+                   + (f"; left out, with the default arc of their pin and sense, because they are not on the "
+                      f"arc list, so no gate judged their sigma: {', '.join(off_list)}" if off_list else "")
                    + (f"; left out whole, because an output lost every arc: {', '.join(left_out_cells)}"
-                      if left_out_cells else ""))
+                      if left_out_cells else "")
+                   + "".join(f"; left out whole, because {reason}: {cell}" for cell, reason in unserved.items()))
     else:
         comment = (f"observedsigma predict at {shift}: delay, transition and capacitance tables alone, "
                    f"without LVF sigma (--tables nldm)")
@@ -383,7 +440,8 @@ def run_stage(point_text, out_dir="build/lvf", build_dir="build", mode="lvf", lo
                "between_indices": between_indices if mode == "lvf" else None,
                "weights": {node_name(levels): weight for levels, weight in sorted(weights.items())},
                "cells": [cell.name for cell in cells], "library": str(lib_path), "left_out": left_out,
-               "left_out_cells": left_out_cells,
+               "left_out_cells": left_out_cells, "unserved_cells": unserved, "arc_list": arc_list,
+               "without_sigma": without_sigma, "off_list": off_list,
                "seconds": round(time.time() - started, 1)}
     lib_path.with_suffix(".json").write_text(json.dumps(summary, indent=1) + "\n")
     for arc, gates in sorted(left_out.items()):
@@ -391,5 +449,9 @@ def run_stage(point_text, out_dir="build/lvf", build_dir="build", mode="lvf", lo
             + "; ".join(gates.values()))
     for name in left_out_cells:
         log(f"predict: left out {name} whole, because an output lost every arc")
+    if off_list:
+        log(f"predict: left out {len(off_list)} arcs off the arc list, with their default arcs: {', '.join(off_list)}")
+    if without_sigma:
+        log(f"predict: written without sigma, off the arc list: {', '.join(without_sigma)}")
     log(f"predict: wrote {lib_path} ({mode}) in {summary['seconds']} s")
     return lib_path

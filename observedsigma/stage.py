@@ -11,6 +11,7 @@ from pathlib import Path
 import pandas as pd
 
 from .cells import read_cell_list
+from .kit import LIBRARY
 
 INCLUDE_LINE = re.compile(r"^\s*\.(?:include|inc|lib)\s+(\"[^\"]+\"|'[^']+'|\S+)", re.IGNORECASE | re.MULTILINE)
 NGSPICE_TIMEOUT_S = 60
@@ -189,3 +190,99 @@ def read_left_out(path):
             raise StageError(f"{path} line {number}: {arc} is left out twice for its {gate} gate")
         left_out.setdefault(arc, {})[gate] = parts[1].strip()
     return left_out
+
+
+# Statistical arc lists
+
+def read_arc_list(path, available):
+    """Arc names of a list file, one a line with # starting a comment, in the file's order.
+
+    A missing file, a name that is no arc of available, a name given twice or a list
+    without any name stops the stage, naming the file, line and name.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise StageError(f"the arc list {path} is missing")
+    known, found = set(available), {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        name = line.split("#", 1)[0].strip()
+        if not name:
+            continue
+        if len(name.split()) != 1:
+            raise StageError(f"{path} line {number}: {name!r} is not one arc name")
+        if name not in known:
+            raise StageError(f"{path} line {number}: {name} is no arc of the build's cells")
+        if name in found:
+            raise StageError(f"{path} line {number}: {name} is listed twice (first on line {found[name]})")
+        found[name] = number
+    if not found:
+        raise StageError(f"the arc list {path} names no arc")
+    return list(found)
+
+
+def _list_text(names, limit=8):
+    shown = ", ".join(names[:limit])
+    return shown + (f" and {len(names) - limit} more" if len(names) > limit else "")
+
+
+def held_arc_list(doe_summary, summary_path, arcs_path, stage_name):
+    """The build's arc list, once the stage's own list (every arc without arcs_path) equals it.
+
+    doe fixes the list in doe.json as arc_list (None for every arc of its cells) beside
+    every_arc. Returns the list, or None where the build takes every arc.
+    """
+    fixed = doe_summary.get("arc_list")
+    every = doe_summary.get("every_arc")
+    if arcs_path is None and fixed is None:
+        return None
+    if every is None:
+        raise StageError(f"{summary_path} holds no record of the build's arcs; run `observedsigma doe` again, "
+                         f"which reuses its finished nodes")
+    given = read_arc_list(arcs_path, every) if arcs_path is not None else list(every)
+    fixed_names = list(fixed) if fixed is not None else list(every)
+    extra = [name for name in given if name not in set(fixed_names)]
+    lacking = [name for name in fixed_names if name not in set(given)]
+    if extra or lacking:
+        ours = f"--arcs {arcs_path}" if arcs_path is not None else "every arc (no --arcs)"
+        theirs = f"the list of {len(fixed)} arcs" if fixed is not None else "every arc"
+        raise StageError(f"{stage_name}: {ours} is refused, because the build's statistical arcs are {theirs}, "
+                         f"fixed by doe in {summary_path}"
+                         + (f"; it adds {_list_text(extra)}" if extra else "")
+                         + (f"; it lacks {_list_text(lacking)}" if lacking else ""))
+    return fixed_names if fixed is not None else None
+
+
+def arc_cell(arc_name):
+    """The full cell name of a project arc name such as xnor3_1__C__X__A_0_B_0."""
+    return f"{LIBRARY}__{arc_name.split('__', 1)[0]}"
+
+
+def build_arc_list(build_dir, fit, arcs_path, stage_name):
+    """The build's statistical arc list (None for every arc), once the stage's own and the fit's equal it."""
+    summary_path = Path(build_dir) / "doe" / "doe.json"
+    if not summary_path.is_file():
+        raise StageError(f"{summary_path} is missing; run `observedsigma doe` first")
+    arc_list = held_arc_list(json.loads(summary_path.read_text()), summary_path, arcs_path, stage_name)
+    if fit.get("arc_list") != arc_list:
+        raise StageError(f"{stage_name}: the fit was made on another arc list than the build's ({summary_path}); "
+                         f"run `observedsigma fit` again")
+    return arc_list
+
+
+def served_cells(fit, nodes):
+    """{cell: None} for each fit cell whose every enclosing node (by name) holds its samples, else
+    {cell: reason}."""
+    record = fit.get("statistics") or {}
+    holders = record.get("cells")
+    found = {}
+    for cell in fit["cells"]:
+        if holders is None:
+            found[cell] = None
+            continue
+        lacking = [node for node in nodes if node not in holders.get(cell, [])]
+        found[cell] = None if not lacking else (
+            f"its enclosing {'node' if len(lacking) == 1 else 'nodes'} {', '.join(lacking)} "
+            f"{'holds' if len(lacking) == 1 else 'hold'} no complete Monte Carlo samples of it"
+            + "".join(f" ({record.get('refused', {}).get(node, {}).get(cell)})" for node in lacking
+                      if record.get("refused", {}).get(node, {}).get(cell)))
+    return found

@@ -86,7 +86,9 @@ def slowest_arc(arcs):
     """A timing group without when whose every entry is the largest of the arcs' at that entry.
 
     Sigma tables take, at each entry, the sigma of the arc whose delay or transition
-    is the largest there, so that mean and sigma come from the same side state.
+    is the largest there, so that mean and sigma come from the same side state. Where
+    an arc has no sigma table, the group has none, because the slowest state at an
+    entry may be the one without sigma.
     """
     if not arcs:
         raise StageError("no arcs to take the slowest of")
@@ -94,7 +96,8 @@ def slowest_arc(arcs):
     for arc in arcs[1:]:
         same = (arc.related_pin == first.related_pin and arc.timing_sense == first.timing_sense
                 and np.array_equal(arc.index_1, first.index_1) and np.array_equal(arc.index_2, first.index_2)
-                and sorted(arc.tables) == sorted(first.tables))
+                and sorted(set(arc.tables) - set(liberty.SIGMA_TABLES.values()))
+                == sorted(set(first.tables) - set(liberty.SIGMA_TABLES.values())))
         if not same:
             raise StageError(f"arc from {arc.related_pin} ({arc.when}) differs from the arc from "
                              f"{first.related_pin} ({first.when}) in pin, sense, indices or tables")
@@ -103,11 +106,11 @@ def slowest_arc(arcs):
 
     # an entry's sigma is that of the arc with the largest value there, the larger sigma on a tie
     for name, sigma_name in liberty.SIGMA_TABLES.items():
-        if sigma_name in first.tables:
+        if all(sigma_name in arc.tables for arc in arcs):
             values = np.array([arc.tables[name] for arc in arcs])
             sigmas = np.array([arc.tables[sigma_name] for arc in arcs])
             tables[sigma_name] = np.max(np.where(values == values.max(axis=0), sigmas, -np.inf), axis=0)
-    unknown = sorted(set(first.tables) - set(tables))
+    unknown = sorted(set(first.tables) - set(tables) - set(liberty.SIGMA_TABLES.values()))
     if unknown:
         raise StageError(f"no rule takes the slowest of {', '.join(unknown)}")
     return liberty.Arc(first.related_pin, first.timing_sense, "", "", first.index_1.copy(),

@@ -252,13 +252,19 @@ def test_mc_node_without_a_manifest_is_refused(made_build, tmp_path):
         fit.run_stage(build)
 
 
-def test_mc_node_without_an_entry_is_refused(made_build, tmp_path):
+def test_mc_node_without_an_entry_is_refused_for_that_cell_alone(made_build, tmp_path):
     build = copy_build(made_build, tmp_path)
     path = build / "mc" / "node_+1_-1" / "stats.csv"
     frame = pd.read_csv(path, keep_default_na=False)
+    assert frame.iloc[0]["cell"] == INV
     frame.iloc[1:].to_csv(path, index=False)
-    with pytest.raises(StageError, match=r"node_\+1_-1 is refused: it lacks 1 entries"):
-        fit.run_stage(build)
+    lines = []
+    summary = fit.run_stage(build, log=lines.append)
+    print("\n".join(lines))
+    record = summary["statistics"]
+    assert list(record["refused"]) == ["node_+1_-1"] and list(record["refused"]["node_+1_-1"]) == [INV]
+    assert "node_+1_-1" not in record["cells"][INV] and "node_+1_-1" in record["cells"][NAND]
+    assert any("node_+1_-1 is refused for sky130_fd_sc_hd__inv_1: its samples lack 1 of" in line for line in lines)
 
 
 def test_mc_node_on_other_indices_is_refused(made_build, tmp_path):
@@ -269,6 +275,45 @@ def test_mc_node_on_other_indices_is_refused(made_build, tmp_path):
     path.write_text(json.dumps(manifest))
     with pytest.raises(StageError, match="node_0_0 is refused: .*other table indices"):
         fit.run_stage(build)
+
+
+@pytest.mark.parametrize("earlier", [False, True])
+def test_fit_that_fails_later_leaves_no_earlier_statistics_or_summary(made_build, tmp_path, monkeypatch, earlier):
+    build = copy_build(made_build, tmp_path)
+    out_dir = build / "fit"
+    shutil.rmtree(out_dir, ignore_errors=True)
+    if earlier:
+        out_dir.mkdir()
+        for name in fit.OUTPUTS:
+            (out_dir / name).write_text("earlier run\n")
+
+    # refuse in the node statistics, after the surface is written
+    def refuse(*args, **kwargs):
+        raise StageError("node_0_0 is refused: a made-up reason")
+
+    monkeypatch.setattr(fit, "node_statistics", refuse)
+    with pytest.raises(StageError, match="a made-up reason"):
+        fit.run_stage(build)
+    left = sorted(path.name for path in out_dir.iterdir())
+    print(f"{'an earlier' if earlier else 'no earlier'} run; left in {out_dir}: {left}")
+    assert not (out_dir / "node_stats.csv").exists() and not (out_dir / "fit.json").exists()
+    for name in ("surface.csv", "residuals.csv"):
+        assert (out_dir / name).read_text() != "earlier run\n"
+
+
+def test_fit_that_stops_before_its_surface_leaves_no_earlier_output(made_build, tmp_path):
+    build = copy_build(made_build, tmp_path)
+    out_dir = build / "fit"
+    shutil.rmtree(out_dir, ignore_errors=True)
+    out_dir.mkdir()
+    for name in (*fit.OUTPUTS, "residuals_over.csv"):
+        (out_dir / name).write_text("earlier run\n")
+    (build / "doe" / "node_+2_+1" / "points.csv").unlink()
+    with pytest.raises(StageError, match=r"node_\+2_\+1: .*points.csv is missing"):
+        fit.run_stage(build)
+    left = sorted(path.name for path in out_dir.iterdir())
+    print(f"left in {out_dir}: {left}")
+    assert left == []
 
 
 # residual bound
