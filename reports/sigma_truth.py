@@ -171,9 +171,13 @@ def spread_linear_runs(fit, step):
     deck_list = sensitivity.moved_decks(infos, runs, parameters, wrappers, corner, thresholds, drives, edges,
                                         folder / "netlists", STEP_VTH, sensitivity.STEPS)
     count = sum(len(deck.runs) for deck in deck_list)
-    print(f"sigma truth: spread sensitivity, {len(deck_list)} decks, {count} transients", flush=True)
+    print(f"sigma truth: spread sensitivity, {STEP_VTH * 1e3:g} mV either way, {len(deck_list)} decks, "
+          f"{count} transients, {WORKERS} workers", flush=True)
     sensitivity.run_moved(deck_list, folder / "runs", WORKERS).to_csv(folder / "moved.csv", index=False)
-    write_summary(folder, started, before, {"name": "spread sensitivity", "transients": count, "step_vth": STEP_VTH})
+    summary = write_summary(folder, started, before, {"name": "spread sensitivity", "transients": count,
+                                                      "step_vth": STEP_VTH})
+    print(f"sigma truth: spread sensitivity done, summary {folder / 'summary.json'}, "
+          f"{summary['core_seconds']} core-s, {summary['seconds']} s", flush=True)
 
 
 def main(what):

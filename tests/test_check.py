@@ -326,6 +326,44 @@ def test_gate_arc_counts_name_judged_and_left_out_arcs():
         check.gate_arc_counts(split, marked_change)
 
 
+# Report
+
+def report_inputs(node_seed, node_samples):
+    """A made-up summary and frames of a check run on one entry, as write_report takes them."""
+    arc = made_arc()
+    points = pd.DataFrame([{"cell": CELL, "arc": ARC, "slew": SLEWS[0], "load": LOADS[0], "out_edge": "fall",
+                            "delay": 50e-12, "transition": 50e-12}])
+    capacitance = pd.DataFrame(columns=["cell", "pin", "rise_capacitance", "fall_capacitance"])
+    direct = check.direct_comparison(points, capacitance, {(CELL, ARC): arc}, None, [CELL])
+    sigma = check.sigma_comparison(pd.DataFrame([statistics_row()]), {(CELL, ARC): arc}, 3.9)
+    change = pd.DataFrame([{"cell": CELL, "arc": ARC, "table": "cell_fall", "slew": SLEWS[0], "load": LOADS[0],
+                            "sigma": 2e-12, "centre_sigma": 2e-12, "predicted_sigma": 2e-12,
+                            "predicted_change": 0.0, "measured_change": 0.0, "paired_error": 0.02e-12,
+                            "change_bound": 0.078e-12, "change_miss": False}])
+    sigma, change, left_out = check.mark_left_out(sigma, change, {})
+    classes = check.class_figures(sigma, 3.9)
+    fixed = check.fixed_sigma_errors(pd.DataFrame([{"node": "node_0_0", "cell": CELL, "arc": ARC,
+                                                    "table": "cell_fall", "slew": SLEWS[0], "load": LOADS[0],
+                                                    "sigma": 2e-12}]))
+    summary = {"point": [0.4, -0.7], "shift": [0.04, -0.07], "library": "point.lib", "cells": [CELL],
+               "seed": check.CHECK_SEED, "samples": 200, "node_seed": node_seed, "node_samples": node_samples,
+               "weights": {"node_0_-1": 0.42, "node_0_0": 0.18, "node_+1_-1": 0.28, "node_+1_0": 0.12},
+               "entries": 1, "z": 3.9, "transients": {"direct": 2, "samples": 201, "paired": 201},
+               "core_seconds": 12.0, "misses": {"direct": 0, "sigma": 0, "mean": 0, "change": 0},
+               "left_out": left_out, "left_out_list": None}
+    return summary, (direct, sigma, change, classes, fixed)
+
+
+@pytest.mark.parametrize("node_seed, node_samples, seeds", [(11, 200, "11 to 210"), (5, 4, "5 to 8")])
+def test_report_gives_the_nodes_seed_range(monkeypatch, tmp_path, node_seed, node_samples, seeds):
+    monkeypatch.setattr(check, "sigma_plot", lambda *args, **kwargs: None)
+    summary, frames = report_inputs(node_seed, node_samples)
+    path = check.write_report(tmp_path, "dl+0.4_dw-0.7", summary, *frames)
+    line = next(line for line in path.read_text().splitlines() if "far from the nodes' seeds" in line)
+    print(line[:120])
+    assert f"far from the nodes' seeds ({seeds})," in line
+
+
 # Transients that a run reports
 
 def counted_decks():

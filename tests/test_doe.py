@@ -1,4 +1,5 @@
 # DoE stage: grid, validity sweep, node runs and time step
+import inspect
 import json
 import math
 import shutil
@@ -185,6 +186,11 @@ def test_stage_refuses_cells_outside_the_nominal_build(doe_build, tmp_path):
     other.write_text("sky130_fd_sc_hd__clkbuf_8\n")
     with pytest.raises(StageError, match="clkbuf_8 of .* is not in the nominal build"):
         doe.run_stage(cells_path=other, build_dir=build, grid="3x1", dl_levels="0,1,2")
+
+
+def test_stage_drops_raw_files_by_default():
+    # a run of the stage takes minutes, so its default is read from the signature
+    assert inspect.signature(doe.run_stage).parameters["keep_raw"].default is False
 
 
 def test_stage_needs_a_nominal_build(tmp_path):

@@ -210,6 +210,46 @@ def test_step_mean_just_inside_and_past_its_floor(offset, holds):
     assert (comparison.loc["delay", "mean_share"] <= 1) == holds
 
 
+# Whole multiples of 2^-41 s keep every sum, mean and square exact, so that a share of exactly 1
+# can be reached. 0.5 % of 400 units rounds to exactly 2 units.
+EXACT_UNIT = 2.0 ** -41
+EXACT_MEAN = 400 * EXACT_UNIT
+
+
+def exact_step_frames(offset=0.0, scale=1.0):
+    """Five paired samples of one entry whose sample sigma is EXACT_UNIT, the candidate scaled and shifted."""
+    rows = {"candidate": [], "finer": []}
+    for sample, steps in enumerate((-1, -1, 0, 1, 1)):
+        for name, value in (("candidate", EXACT_MEAN + scale * steps * EXACT_UNIT + offset),
+                            ("finer", EXACT_MEAN + steps * EXACT_UNIT)):
+            rows[name].append({"cell": "made_up", "arc": "made_up__A__Y", "slew": 1e-9, "load": 5e-16,
+                               "edge": "rise", "sample": sample, "delay": value, "transition": value})
+    return pd.DataFrame(rows["candidate"]), pd.DataFrame(rows["finer"])
+
+
+@pytest.mark.parametrize("offset, holds", [(2 * EXACT_UNIT, True), (2 * EXACT_UNIT + 2.0 ** -50, False),
+                                           (-2 * EXACT_UNIT, True), (-2 * EXACT_UNIT - 2.0 ** -50, False)])
+def test_step_mean_exactly_at_its_limit_holds(offset, holds):
+    candidate, finer = exact_step_frames(offset=offset)
+    comparison = sampling.step_comparison(candidate, finer)
+    print(comparison[["column", "mean", "mean_finer", "mean_share", "sigma_share"]].to_string())
+    assert (comparison["mean_share"] == 1.0).all() == holds
+    assert comparison["holds"].tolist() == [holds, holds]
+
+
+@pytest.mark.parametrize("scale, holds", [(1 + 2.0 ** -7, True), (1 + 2.0 ** -7 + 2.0 ** -20, False),
+                                          (1 - 2.0 ** -7, True), (1 - 2.0 ** -7 - 2.0 ** -20, False)])
+def test_step_sigma_exactly_at_its_limit_holds(monkeypatch, scale, holds):
+    # No float ratio of sigmas lies exactly 0.5 % from 1, so the limit is set to 2^-7 here
+    # to reach a share of exactly 1.
+    monkeypatch.setattr(sampling, "STEP_SIGMA_RELATIVE", 2.0 ** -7)
+    candidate, finer = exact_step_frames(scale=scale)
+    comparison = sampling.step_comparison(candidate, finer)
+    print(comparison[["column", "sigma", "sigma_finer", "sigma_share", "mean_share"]].to_string())
+    assert (comparison["sigma_share"] == 1.0).all() == holds
+    assert comparison["holds"].tolist() == [holds, holds]
+
+
 def test_step_worst_rows_in_both_orders():
     first, finer = step_frames(candidate_scale=1.004, offset=0.1e-12)
     second, _ = step_frames(candidate_scale=1.002, offset=0.3e-12)

@@ -548,6 +548,13 @@ def test_command_line_exit_and_report(monkeypatch, tmp_path, capsys, rise_sigma,
     assert "| rise |" in text and "| fall |" in text
 
 
+def test_report_gives_the_slew_in_picoseconds_and_the_load_in_femtofarads():
+    check = synthetic_check(18e-12, {})
+    text = paths.sigma_report(check, "python -m observedsigma.paths point.lib", "every edge lies within its bound")
+    print(text.splitlines()[4])
+    assert "at 500 ps input slew and 5 fF load" in text
+
+
 @pytest.mark.parametrize("argv", [["point.lib", "--monte-carlo"], ["point.lib", "--sigma", "--samples", "12"],
                                   ["point.lib", "--leave-out", "signoff/pending"]])
 def test_monte_carlo_options_alone_are_refused(argv):
@@ -563,6 +570,20 @@ def test_command_line_fails_on_a_missing_library(tmp_path, capsys):
 
 
 # Monte Carlo of a chain in ngspice
+
+@pytest.mark.parametrize("slew, load", [(0.0, LOAD), (SLEW, 0.0), (-SLEW, LOAD), (SLEW, -LOAD),
+                                        (float("nan"), LOAD), (SLEW, float("nan"))])
+def test_monte_carlo_refuses_a_bad_slew_or_load_before_any_run(monkeypatch, tmp_path, slew, load):
+    def no_run(*args, **kwargs):
+        pytest.fail("the chain went on to its netlists and ngspice")
+
+    monkeypatch.setattr(paths, "path_cells", no_run)
+    monkeypatch.setattr(paths.runner, "run_decks", no_run)
+    chain = Chain("one", [Stage("cell0", "A", "Y", {"B": 1})])
+    print(f"slew {slew:g} s, load {load:g} F")
+    with pytest.raises(PathError, match="must be positive"):
+        paths.path_monte_carlo(fake_library(1), chain, slew, load, tmp_path, {"rise": 1e-10, "fall": 1e-10})
+
 
 def test_twelve_sample_monte_carlo_of_a_chain(small_library, tmp_path):
     lib = with_sigma(small_library, tmp_path / "sigma.lib")

@@ -2,13 +2,14 @@
 import math
 import os
 import shutil
+from concurrent.futures import Future
 
 import numpy as np
 import pytest
 
-from observedsigma import rawfile
+from observedsigma import rawfile, runner
 from observedsigma.decks import Deck
-from observedsigma.runner import RunError, run_deck, run_decks
+from observedsigma.runner import RunError, run_deck, run_decks, run_decks_allowing_failures
 from observedsigma.stage import digest, manifest_matches, write_manifest
 
 CAPACITANCE = 1e-12
@@ -94,6 +95,47 @@ def test_keep_raw(tmp_path):
     assert kept == [f"{name}.raw" for name in sorted(RESISTANCES)]
     for name in RESISTANCES:
         assert half_time(run_dir / f"{name}.raw", Deck(name, "")) > 0
+
+
+def test_raw_files_go_by_default(tmp_path):
+    deck_list = rc_decks()
+    run_deck(deck_list[0], tmp_path / "deck", half_time)
+    run_decks(deck_list[1:2], tmp_path / "decks", half_time, workers=1)
+    results, failures = run_decks_allowing_failures(deck_list[2:], tmp_path / "allowing", half_time, workers=1)
+    assert list(results) == [deck_list[2].name] and failures == {}
+    left = sorted(path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*.raw"))
+    print(f"raw files left after runs with the default keep_raw: {left}")
+    assert left == []
+
+
+def test_default_workers_take_every_core_of_the_affinity(monkeypatch, tmp_path):
+    print(f"{runner.default_workers()} workers on {len(os.sched_getaffinity(0))} cores of this process")
+    assert runner.default_workers() == len(os.sched_getaffinity(0))
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: set(range(6)))
+    assert runner.default_workers() == 6
+
+    # record the pool size and run each deck here, at once
+    sizes = []
+
+    class RecordingExecutor:
+        def __init__(self, max_workers=None, **options):
+            sizes.append(max_workers)
+
+        def submit(self, function, *args):
+            future = Future()
+            try:
+                future.set_result(function(*args))
+            except RunError as error:
+                future.set_exception(error)
+            return future
+
+        def shutdown(self):
+            pass
+
+    monkeypatch.setattr(runner, "ProcessPoolExecutor", RecordingExecutor)
+    results = run_decks(rc_decks()[:1], tmp_path / "run", half_time)
+    print(f"pool sizes asked for: {sizes}")
+    assert sizes == [6] and list(results) == ["rc_1k"]
 
 
 def test_progress(tmp_path):
