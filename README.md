@@ -2,7 +2,7 @@
 
 observedsigma characterises sky130_fd_sc_hd cells with ngspice and writes Liberty for OpenSTA and Yosys. Its aim is Liberty whose LVF sigma follows the position of a wafer in process space, by the hierarchical method of *FinFET Centric Variability-Aware Compact Model Extraction and Generation Technology Supporting DTCO* (Sections III and IV): a nominal library, a response surface over a grid of global length and width shifts, mismatch statistics at every grid node, interpolation to any point, and a direct Monte Carlo run at an unseen point to validate it.
 
-This release builds the first five stages: the nominal library at the kit's typical corner (tt, 1.8 V, 25 C) for the cells of `cells/core.txt`, the DoE, which characterises the same cells at every node of a grid of global length and width shifts, the Monte Carlo stage, which samples the kit's own mismatch at a DoE node, the fit, which fits a response surface to every table entry across the nodes and gathers the node statistics, and the prediction, which writes Liberty with LVF sigma at any point inside the grid.
+Every stage is built. `nominal` writes the library at the kit's typical corner (tt, 1.8 V, 25 C) for the cells of `cells/core.txt`. `doe` characterises the same cells, or a subset of them, without mismatch at every node of a grid of global length and width shifts. `mc` samples the kit's own mismatch at a DoE node, and `fit` fits a response surface to every table entry across the nodes and gathers the node statistics. `predict` writes Liberty with LVF sigma at any point inside the grid, and `check` compares that library with direct runs at a point that the fit never saw.
 
 | cell | arcs |
 |---|---|
@@ -15,18 +15,33 @@ This release builds the first five stages: the nominal library at the kit's typi
 | sky130_fd_sc_hd__inv_1 | 1 |
 | sky130_fd_sc_hd__nand2_1 | 2 |
 
-Each arc is one `timing` group with `when` and `sdf_cond` and both output edges. Each pin pair and sense also has a default `timing` group without `when`, whose every entry is the slowest of its side states, for tools that ignore `when`. The last stage, `check`, is built and CI runs it whole. On CI's sample every arc misses at least one of its statistical gates at the check point, so every arc of that sample is left out of the library written for use there and stands on `signoff/pending` by name with its measured error (see The check stage).
+Each arc is one `timing` group with `when` and `sdf_cond` and both output edges. Each pin pair and sense also has a default `timing` group without `when`, whose every entry is the slowest of its side states, for tools that ignore `when`.
+
+CI runs the nominal stage on these eight cells and the later stages on three of them (`cells/ci.txt`), with the statistical chain on a list of seven of their arcs (`cells/ci_arcs.txt`, see Arc lists). An arc whose sigma misses a statistical gate at the check point is left out of the library written for use there and stands on `signoff/pending` by name with its measured error (see The check stage).
 
 ## Quick start
 
-On a fresh machine with the tools below, two commands do all the set-up.
+On a fresh machine with the tools below, you need two commands for all the set-up.
 
 | command | what it does |
 |---|---|
 | `make nominal` | creates `.venv`, installs the package, and writes `build/lib/nominal/observedsigma__tt_025C_1v80.lib` from the cells in `cells/core.txt` |
 | `make test` | creates `.venv` if needed, installs the package with its test extra, and runs the tests (`pytest`, on every core with `pytest-xdist`) |
 
-`make signoff` runs the nominal stage and then `signoff run signoff/observedsigma.toml`. CI runs `.ci/run`, which does all of this, runs the DoE on the CI sample (`doe --dl 10% --dw 10% --grid 3x3 --dl-levels 0,1,2 --cells cells/ci.txt`) and the Monte Carlo stage at the four nodes around the point dl = 0.4, dw = -0.7 (200 samples, seed 11, the 3 x 3 statistical grid), fits them, predicts a library with LVF and every arc at that point (`build/lvf/every_arc/`) and one with NLDM tables alone at dl = +1, dw = +1, runs the whole check at that point with the left-out arcs of `signoff/pending` measured but not gated, predicts the library for use at that point without those arcs (`build/lvf/for_use/`; on CI's sample it leaves out every cell, `mission:for-use-library`), runs `signoff run signoff/predicted.toml` on the first, compares the path sigma of the first, and of the library for use where one is written, with a Monte Carlo of the same chain, times the paths of the second, maps the adder on both and on the library for use where one is written, writes the reports to `build/reports/`, prints the time of each step and prints `signoff/pending`.
+`make signoff` runs the nominal stage and then `signoff run signoff/observedsigma.toml`.
+
+CI runs `.ci/run`. After the tests and the nominal library it runs the statistical chain on CI's sample at the check point dl = 0.4, dw = -0.7. Every step of that chain but the NLDM prediction takes the arc list `cells/ci_arcs.txt`.
+
+| step | command |
+|---|---|
+| DoE | `doe --dl 10% --dw 10% --grid 3x3 --dl-levels 0,1,2 --cells cells/ci.txt --arcs cells/ci_arcs.txt` |
+| Monte Carlo | `mc --node N --samples 200 --seed 11 --stat-grid 3x3 --arcs cells/ci_arcs.txt` at node_0_-1, node_0_0, node_+1_-1 and node_+1_0 |
+| fit | `fit` |
+| prediction | `predict --at dl=0.4,dw=-0.7 --out build/lvf/every_arc --arcs cells/ci_arcs.txt`, which keeps every arc and writes sigma on the listed ones, and `predict --at dl=1,dw=1 --tables nldm --out build/lvf` |
+| check | `check --at dl=0.4,dw=-0.7 --samples 200 --leave-out signoff/pending --arcs cells/ci_arcs.txt`, which judges a left-out arc by every gate but the one that its row names |
+| library for use | `predict --at dl=0.4,dw=-0.7 --out build/lvf/for_use --leave-out signoff/pending --arcs cells/ci_arcs.txt` |
+
+CI then runs `signoff run` on `signoff/observedsigma.toml` and on `signoff/predicted.toml`, which judges the library with every arc, and writes the kit comparison and DoE reports to `build/reports/`. It times the paths of the nominal library and of the NLDM library (on the netlists of node_+1_+1), maps the adder onto the nominal library and both predicted libraries, and compares OpenSTA's path sigma on the library with every arc, and on the library for use where one is written, with a Monte Carlo of the same chain. The mapping onto the library for use is a listed miss (`mission:for-use-library`), because inv_1 is left out of it by its change row and Yosys has no inverter. CI fails when that mapping passes, or fails for another cause, while the row stands. Last, CI prints the time of each step and `signoff/pending`.
 
 ## Tools you need
 
@@ -105,10 +120,10 @@ Modules that only read the points, such as the Liberty writer, are not digested,
 ## The DoE stage
 
 ```
-observedsigma doe --dl 10% --dw 10% --grid 3x3 [--dl-levels 0,1,2] [--cells FILE] [--build build] [--workers N] [--keep-raw]
+observedsigma doe --dl 10% --dw 10% --grid 3x3 [--dl-levels 0,1,2] [--cells FILE] [--arcs FILE] [--build build] [--workers N] [--keep-raw]
 ```
 
-The DoE reads the finished nominal run in `build/nominal/` and characterises its cells, or the subset that `--cells` lists, without mismatch at every node of the grid. A node is named by its levels in steps, so with `--dl 10%` the node `node_+1_-1` has every channel 10 % longer and 10 % narrower than drawn. The n and p devices always move together. `--grid 3x3` gives the levels -1, 0 and +1 on each axis, and `--dl-levels 0,1,2` puts the length levels on the long side instead. Each node runs every arc on the nominal run's refined indices with the nominal stage's arc decks, step and measurements, input capacitance included, and the centre node is the nominal run itself.
+The DoE reads the finished nominal run in `build/nominal/` and characterises its cells, or the subset that `--cells` lists, without mismatch at every node of the grid. A node is named by its levels in steps, so with `--dl 10%` the node `node_+1_-1` has every channel 10 % longer and 10 % narrower than drawn. The n and p devices always move together. `--grid 3x3` gives the levels -1, 0 and +1 on each axis, and `--dl-levels 0,1,2` puts the length levels on the long side instead. Each node runs every arc on the nominal run's refined indices with the nominal stage's arc decks, step and measurements, input capacitance included (second review case 1 of the design review), and the centre node is the nominal run itself. `--arcs` fixes the build's arc list for the statistical stages and does not change what the DoE simulates (see Arc lists).
 
 | file | content |
 |---|---|
@@ -117,21 +132,21 @@ The DoE reads the finished nominal run in `build/nominal/` and characterises its
 | `build/doe/node_<l>_<w>/points.csv` | delay, transition and input charge of every arc, table point and input edge |
 | `build/doe/node_<l>_<w>/capacitance.csv` | `rise_capacitance` and `fall_capacitance` of every input |
 | `build/doe/node_<l>_<w>/manifest.json` | what sets the node's numbers, as for the nominal run, with the node's shift and the nominal indices |
-| `build/doe/doe.json` | the command, steps, levels, nodes, refused nodes, transients and core-seconds |
+| `build/doe/doe.json` | the command, steps, levels, nodes, refused nodes, transients, core-seconds and the build's arc list |
 
 ### Shifted devices
 
-The kit's `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt` wrappers are copied as `observedsigma__nfet_01v8` and `observedsigma__pfet_01v8_hvt`, which take the drawn size as `ld` and `wd` and the shift as instance parameters `dl` and `dw` (fractions of the drawn size, defaulting to the node's). Inside a wrapper `l` and `w` are the size of the model card, because ngspice in HSPICE mode (`set ngbehavior=hsa`, the kit's own setting and signoff's) picks the card by the wrapper's `l` and `w`. With the drawn size in `l` and `w`, every shifted pfet_01v8_hvt narrower than drawn stopped there with "could not find a valid modelname", while the project's own runs, without that mode, were unaffected. The tests compare shifted and drawn devices in both modes. Every size-dependent expression of a wrapper (drain and source squares, sheet resistance, threshold offsets with their mismatch term and area) takes the shifted size. The device takes the model card that the kit gives a device drawn at the shifted size, and where the shifted size lies below every card (shorter than 0.15 um or narrower than 0.42 um) it takes the smallest card, and the rest of the shift reaches the card through the BSIM4 offsets `XL` and `XW` in metres. Each transform must find the expected number of places in the kit's text, or the generator stops and names it.
+The kit's `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt` wrappers are copied as `observedsigma__nfet_01v8` and `observedsigma__pfet_01v8_hvt`, which take the drawn size as `ld` and `wd` and the shift as instance parameters `dl` and `dw` (fractions of the drawn size, defaulting to the node's). Inside a wrapper `l` and `w` are the size of the model card, because ngspice in HSPICE mode (`set ngbehavior=hsa`, the kit's own setting and signoff's) picks the card by the wrapper's `l` and `w`. With the drawn size in `l` and `w`, every shifted pfet_01v8_hvt narrower than drawn stopped there with "could not find a valid modelname", while the project's own runs, without that mode, were unaffected. The tests compare shifted and drawn devices in both modes (design review finding 3). Every size-dependent expression of a wrapper (drain and source squares, sheet resistance, threshold offsets with their mismatch term and area) takes the shifted size. The device takes the model card that the kit gives a device drawn at the shifted size, and where the shifted size lies below every card (shorter than 0.15 um or narrower than 0.42 um) it takes the smallest card, and the rest of the shift reaches the card through the BSIM4 offsets `XL` and `XW` in metres. Each transform must find the expected number of places in the kit's text, or the generator stops and names it.
 
 The card follows the shifted size because the kit's bins are continuous at their edges but kink there. With the drawn card kept and the whole shift in `XW`, a 1.0 um nfet at +10 % width missed a drawn 1.1 um device by 0.15 % in saturation current, 1.0 % in the linear region and 9.6 % at a 0.6 V gate, and the o22ai_4 delay moved by 0.53 % (probe of the DoE work). The tests hold a shifted device to a device drawn at the shifted size within 1e-6 in drain current, for both kinds and both axes, within one bin and across the width bin edge at 1 um and the length bin edge at 0.18 um, and o22ai_4 at +10 % width to the kit netlist drawn 10 % wider within 0.1 % in delay and transition. At zero shift the wrappers equal the kit's `.lib tt`.
 
 ### Validity sweep
 
-The kit's models do not hold below the drawn length. Before any cell runs, every drawn size of the cells is simulated at every node, at full bias and in the linear region (|VDS| = VDD/20). A node is refused where a current is not finite, where ngspice fails, or where a current does not move the right way against the node one step nearer the drawn size on each shifted axis (more current for a shorter or wider channel, less for a longer or narrower one). A node beyond a refused node is refused too. With `--dl 10% --dw 10% --grid 3x3` every dl = -1 node is refused, because a 1.0 um pfet_01v8_hvt carries 110.5 uA at -10 % length against 133.7 uA drawn, and so is dl = +1, dw = -1, where a 0.42 um pfet_01v8_hvt made narrower than the kit's smallest card carries 49.65 uA at the longer length against 49.41 uA. The refused nodes are logged, written in `doe.json` and in the DoE report, and the other nodes run. The stage stops only if the centre node is refused.
+The kit's models do not hold below the drawn length. Before any cell runs, every drawn size of the cells is simulated at every node, at full bias and in the linear region (|VDS| = VDD/20). A node is refused where a current is not finite, where ngspice fails, or where a current does not move the right way against the node one step nearer the drawn size on each shifted axis (more current for a shorter or wider channel, less for a longer or narrower one). A node beyond a refused node is refused too (design review finding 1). In the DoE of the eight cells at commit 8952d89 (`--dl 10% --dw 10% --grid 3x3`, `reports/doe_10pct.md`) every dl = -1 node is refused, because a 1.0 um pfet_01v8_hvt carries 110.5 uA at -10 % length against 133.7 uA drawn, and so is dl = +1, dw = -1, where a 0.42 um pfet_01v8_hvt made narrower than the kit's smallest card carries 49.65 uA at the longer length against 49.41 uA. The refused nodes are logged, written in `doe.json` and in the DoE report, and the other nodes run. The stage stops only if the centre node is refused.
 
 ### Reuse and mixing
 
-Each node keeps a manifest like the nominal run's, with the node's levels and shift, the steps, the cell list, the corner and a digest of the nominal indices. A node is reused only when every field matches and is run again otherwise, so `--dl 20%` after `--dl 10%` runs every shifted node again. Node folders that the new grid does not hold are removed, so the runs of two grids are never mixed.
+Each node keeps a manifest like the nominal run's, with the node's levels and shift, the steps, the cell list, the corner and a digest of the nominal indices. A node is reused only when every field matches and is run again otherwise, so `--dl 20%` after `--dl 10%` runs every shifted node again (design review finding 7). Node folders that the new grid does not hold are removed, so the runs of two grids are never mixed.
 
 ### Time step
 
@@ -140,10 +155,10 @@ The DoE decks take the nominal stage's steps. Against four times finer they lie 
 ## The Monte Carlo stage
 
 ```
-observedsigma mc --node dl=+1,dw=-1 [--samples 200] [--seed 11] [--stat-grid 3x3|2x2] [--cells FILE] [--build build] [--out DIR] [--workers N] [--keep-raw]
+observedsigma mc --node dl=+1,dw=-1 [--samples 200] [--seed 11] [--stat-grid 3x3|2x2] [--cells FILE] [--arcs FILE] [--build build] [--out DIR] [--workers N] [--keep-raw]
 ```
 
-The Monte Carlo stage samples the kit's mismatch at one node that the DoE characterised, and refuses a node that the DoE refused or never ran. It switches mismatch on as the kit's `tt_mm` section does (`.param MC_MM_SWITCH=1`), and the shifted wrappers carry the kit's mismatch terms bound to the shifted size. Sample k of a run with `--seed S` is one deck with `.option seed=S+k` for each cell. The deck carries every arc, both input edges and every point of the statistical grid, and its `.control` block sets the inputs and the load of each run with `alter`, so every arc of a sample sees the same devices. `--stat-grid 3x3` takes the first, middle and last slew and load index of the nominal run, and `2x2` the first and last.
+The Monte Carlo stage samples the kit's mismatch at one node that the DoE characterised, and refuses a node that the DoE refused or never ran. It switches mismatch on as the kit's `tt_mm` section does (`.param MC_MM_SWITCH=1`), and the shifted wrappers carry the kit's mismatch terms bound to the shifted size. Sample k of a run with `--seed S` is one deck with `.option seed=S+k` for each cell. The deck carries every listed arc of the cell, both input edges and every point of the statistical grid, and its `.control` block sets the inputs and the load of each run with `alter`, so every arc of a sample sees the same devices. `--stat-grid 3x3` takes the first, middle and last slew and load index of the nominal run, and `2x2` the first and last. CI takes the 3 x 3 grid, because the 2 x 2 spread misses the middle entries (`reports/mc_grid.md`, design review finding 23).
 
 | file | content |
 |---|---|
@@ -151,11 +166,11 @@ The Monte Carlo stage samples the kit's mismatch at one node that the DoE charac
 | `build/mc/node_<l>_<w>/samples.csv` | delay and transition of every sample, arc, statistical point and input edge |
 | `build/mc/node_<l>_<w>/reference.csv` | the same decks without mismatch |
 | `build/mc/node_<l>_<w>/stats.csv` | for each cell, arc, table and entry: mean, sigma (n - 1), its standard error from the kurtosis, the bias-corrected skewness and its standard error, and the correlation of the rise and fall input runs |
-| `build/mc/node_<l>_<w>/manifest.json`, `summary.json` | what sets the run's numbers, and its transients and core-seconds |
+| `build/mc/node_<l>_<w>/manifest.json`, `summary.json` | what sets the run's numbers, the arc list among them, and its transients and core-seconds |
 
-Each run also runs every deck with mismatch off. A sample whose every delay and transition equals that reference within one part in a million did not get its mismatch, so the run fails and names each such sample. The first run of a build fixes the seed and the sample count, and a later run at any node with another seed or count is refused, because the nodes' paired comparison of sigma needs the same standard normals at every node. Under one seed two nodes draw the same normals: a device's threshold offset over its wrapper's sigma expression is equal at both, sample by sample.
+Each run also runs every deck with mismatch off. A sample whose every delay and transition equals that reference within one part in a million did not get its mismatch, so the run fails and names each such sample (design review finding 6). The first run of a build fixes the seed and the sample count, and a later run at any node with another seed or count is refused, because the nodes' paired comparison of sigma needs the same standard normals at every node (design review finding 21). A run with another arc list than the build's is refused in the same way (see Arc lists). Under one seed two nodes draw the same normals: a device's threshold offset over its wrapper's sigma expression is equal at both, sample by sample.
 
-The decks take the truncation tolerances of the nominal decks (`chgtol=1e-16`, `trtol=0.05`) and a straight ramp, with a largest step of a 25th of the run and never more than the output transition without mismatch. Each run ends once the latest output edge that mismatch could give is over (one and a half times the delay without mismatch, plus four transitions and 0.1 ns). A step is accepted only where, under the same seeds, the mean of every entry lies within 0.5 % or 0.1 ps and sigma within 0.5 % of sigma of a run four times finer, on every arc of xnor3_1 at the statistical grid and the check's point between its indices, at node_0_0 and node_+1_-1, with 20 samples. `reports/mc_step.md` holds that comparison, the cost of each candidate and the split of a transient's cost into a fixed part and a part per time point, and `tests/test_mc.py::test_chosen_step_holds_against_four_times_finer` holds the rule on three entries of one arc, the slowest slew with the heaviest load among them.
+The decks take the truncation tolerances of the nominal decks (`chgtol=1e-16`, `trtol=0.05`) and a straight ramp, with a largest step of a 25th of the run and never more than the output transition without mismatch. Each run ends once the latest output edge that mismatch could give is over (one and a half times the delay without mismatch, plus four transitions and 0.1 ns). A step is accepted only where, under the same seeds, the mean of every entry lies within 0.5 % or 0.1 ps and sigma within 0.5 % of sigma of a run four times finer, on every arc of xnor3_1 at the statistical grid and the check's point between its indices, at node_0_0 and node_+1_-1, with 20 samples (design review finding 25). `reports/mc_step.md` holds that comparison, the cost of each candidate and the split of a transient's cost into a fixed part and a part per time point, and `tests/test_mc.py::test_chosen_step_holds_against_four_times_finer` holds the rule on three entries of one arc, the slowest slew with the heaviest load among them.
 
 ## The fit stage
 
@@ -171,67 +186,81 @@ The fit reads the DoE in `build/doe/` and the Monte Carlo nodes in `build/mc/`. 
 | `build/fit/residuals.csv` | the residual of every entry at every node, with a quarter of its bound (the arc bound, or 2 % for capacitance) |
 | `build/fit/residuals_over.csv` | the residuals over that quarter, which the log also names, largest first |
 | `build/fit/node_stats.csv` | the statistics of every Monte Carlo node, with its levels, seed and sample count |
-| `build/fit/fit.json` | the nodes, terms, refused nodes, residual count, statistics nodes and the digest of the nominal library |
+| `build/fit/fit.json` | the nodes, terms, refused nodes, residual count, statistics nodes with the cells that each serves or is refused for, and the digest of the nominal library |
 
-A node whose DoE or Monte Carlo run is unfinished, whose entries differ from the others', whose seed or sample count differs from the build's record in `build/mc/mc.json`, or whose runs were made on other table indices than the nominal run's is refused, and the stage stops naming it. Without any Monte Carlo node the fit still writes the surface, and `predict` can then write NLDM tables alone.
+A DoE node whose run is unfinished or whose entries differ from the centre node's is refused, and the stage stops naming it. So is a Monte Carlo node whose run is unfinished, whose entries hold fewer samples than the build's count, whose seed or sample count differs from the build's record in `build/mc/mc.json` (design review finding 21), or whose runs were made on other table indices than the nominal run's. A Monte Carlo node whose samples lack a listed arc of a cell is refused for that cell alone and still serves the other cells (see Arc lists). Without any Monte Carlo node the fit still writes the surface, and `predict` can then write NLDM tables alone.
 
 ## The predict stage
 
 ```
-observedsigma predict --at dl=0.4,dw=-0.7 [--out build/lvf/] [--tables lvf|nldm] [--build build] [--leave-out signoff/pending] [--between-nodes ratio|bilinear] [--between-indices sensitivity|bilinear] [--workers N]
+observedsigma predict --at dl=0.4,dw=-0.7 [--out build/lvf/] [--tables lvf|nldm] [--build build] [--leave-out signoff/pending] [--arcs FILE] [--between-nodes ratio|bilinear] [--between-indices sensitivity|bilinear] [--workers N]
 ```
 
-The point is given in steps of the DoE. The library takes the nominal library's structure (cells, pins, functions, arcs with `when` and `sdf_cond`, indices, area and header) and replaces every number. Delay, transition and input capacitance are the response surface evaluated at the point. Sigma follows the generation step of the paper (Section IV): the sigma of each statistical entry is carried from the Monte Carlo nodes that enclose the point to the point, and then spread from the statistical grid to the full table grid. The spread is shaped by the linear sensitivity sum (below): the point's linear sum runs on every entry of the tables, and sigma at an entry is that sum times the ratio of sigma to the linear sum, interpolated bilinearly in slew and load from the statistical grid, which are the coordinates that every reader interpolates the written table in. `--between-indices bilinear` spreads sigma itself bilinearly and runs no linear sums on the full grid. Sigma itself is interpolated and never its ratio to the delay, because the delay passes through zero at slow slew and light load on some arcs (a2111oi_1 D1 to Y falling at 0.5 fF is -36.8 ps at 1.5 ns and +23.2 ps at 0.65 ns), where the ratio changes sign. The default arcs are built again from the predicted arcs, and each sigma entry of a default arc is that of the side state with the largest delay or transition at that entry, the larger sigma on a tie.
+The point is given in steps of the DoE. The library takes the nominal library's structure (cells, pins, functions, arcs with `when` and `sdf_cond`, indices, area and header) and replaces every number. Delay, transition and input capacitance are the response surface evaluated at the point. Sigma follows the generation step of the paper (Section IV): the sigma of each statistical entry is carried from the Monte Carlo nodes that enclose the point to the point, and then spread from the statistical grid to the full table grid. The spread is shaped by the linear sensitivity sum (below): the point's linear sum runs on every entry of the tables, and sigma at an entry is that sum times the ratio of sigma to the linear sum, interpolated bilinearly in slew and load from the statistical grid, which are the coordinates that every reader interpolates the written table in. `--between-indices bilinear` spreads sigma itself bilinearly and runs no linear sums on the full grid. Sigma itself is interpolated and never its ratio to the delay (second review case 2 of the design review), because the delay passes through zero at slow slew and light load on some arcs (a2111oi_1 D1 to Y falling at 0.5 fF is -36.8 ps at 1.5 ns and +23.2 ps at 0.65 ns), where the ratio changes sign. The default arcs are built again from the predicted arcs, and each sigma entry of a default arc is that of the side state with the largest delay or transition at that entry, the larger sigma on a tie.
 
-Sigma is carried between nodes by its ratio to a linear sensitivity sum. At each enclosing node and at the point, every device of every cell runs once without mismatch with its threshold moved 20 mV either way through its wrapper's `dvth`, on the statistical grid, with a charge tolerance of 1e-17 C where the Monte Carlo decks take 1e-16 C, because at 1e-16 C the sum of inv_1's fall transition at 10 ps and 0.5 fF (about 0.13 ps) lies 2 % off a step four times finer. The linear sum of an entry is the root of the summed squares of each device's central-difference sensitivity times its threshold sigma, which is the wrapper's own mismatch expression at the shifted size. Sigma at the point is its own linear sum times the bilinear interpolation of Monte Carlo sigma over the linear sum at the nodes. The linear sum carries most of sigma's change across process space. Between node_0_0 and node_+1_-1 on CI's sample, sigma moves by a median of 16 % (quartiles 8 % and 21 %), while its ratio to the linear sum moves by a median of -0.005 % (quartiles -0.12 % and +0.13 %), with 46 % at the worst entry, a transition of a few tenths of a picosecond (study runs of `reports/sigma_truth.py`). The runs are kept in `build/predict/linear/<point>/` and reused by a later prediction with the same settings. On CI's sample a place costs 9,864 transients, so a prediction at a new point between four new nodes costs 49,320. `tests/test_sensitivity.py` holds the sum to a hand calculation, to a step four times finer within 0.5 % on inv_1, and to 200 Monte Carlo samples within the specification's 20 % at one entry. `--between-nodes bilinear` interpolates sigma itself bilinearly over the nodes and runs nothing.
+Sigma is carried between nodes by its ratio to a linear sensitivity sum. At each enclosing node and at the point, every device of every cell runs once without mismatch with its threshold moved 20 mV either way through its wrapper's `dvth`, on the statistical grid, with a charge tolerance of 1e-17 C where the Monte Carlo decks take 1e-16 C, because at 1e-16 C the sum of inv_1's fall transition at 10 ps and 0.5 fF (about 0.13 ps) lies 2 % off a step four times finer. The linear sum of an entry is the root of the summed squares of each device's central-difference sensitivity times its threshold sigma, which is the wrapper's own mismatch expression at the shifted size. Sigma at the point is its own linear sum times the bilinear interpolation of Monte Carlo sigma over the linear sum at the nodes. The linear sum carries most of sigma's change across process space. Between node_0_0 and node_+1_-1 on CI's sample, sigma moves by a median of 16 % (quartiles 8 % and 21 %), while its ratio to the linear sum moves by a median of -0.005 % (quartiles -0.12 % and +0.13 %), with 46 % at the worst entry, a transition of a few tenths of a picosecond (study runs of `reports/sigma_truth.py`). The runs are kept in `build/predict/linear/<point>/` and reused by a later prediction with the same settings. On CI's fifteen arcs a place cost 9,864 transients (CI's run of 4aea0a5 with 57df119), so a prediction at a new point between four new nodes cost 49,320. `tests/test_sensitivity.py` holds the sum to a hand calculation, to a step four times finer within 0.5 % on inv_1, and to 200 Monte Carlo samples within the specification's 20 % at one entry. `--between-nodes bilinear` interpolates sigma itself bilinearly over the nodes and runs nothing.
 
 This method was chosen by the study in `reports/sigma_spread.md` (`python reports/sigma_truth.py nodes` and `sensitivity`, then `python reports/sigma_spread.py`). Three study points inside CI's four nodes were fixed before any run, away from the check point and the nodes: dl = 0.2, dw = -0.2, dl = 0.8, dw = -0.4 and dl = 0.6, dw = -0.9. At each of them CI's sample ran 200 samples with the nodes' seeds, and every candidate was scored by the probability that the check's change and sigma gates pass it there. The ratio with a 20 mV move missed the change gate on 9 of 1,620 entries. Bilinear sigma missed on 358, and bilinear log sigma after dividing out 1/sqrt(L W), the best candidate without runs of its own, missed on 65. The 20 mV move was added to the candidates after the ratio with 5 mV moves missed on small transitions at the study points (44 and 12 misses of the fall and rise transitions), so it was formed with the study's results in view, and the check point took no part. No candidate reaches the 95 % that the study asks for (the ratio's probability over the three points is about 1e-58), so the one with the highest probability is built, and `mission:change-gate` stays on the list.
 
-The spread between indices was chosen by the same study, on one Monte Carlo run of xnor3_1 at node_0_0 on every index of the kit's 7 x 7 tables (200 samples from seed 11, 236,376 transients, `python reports/sigma_truth.py spread`) and the linear sums on the same indices (`spread-sensitivity`, 51,744 transients). Every candidate and grid was written down before that truth had finished. From CI's 3 x 3 grid, the bilinear spread of sigma misses the check's sigma gate on 127 of 1,920 entries between the indices, and the sensitivity-shaped spread on 6, all output transitions at slow slews and light loads, where a transition does not move linearly with the thresholds. No candidate reaches the 95 % that the study asks for, and the one with the highest probability takes a 4 x 4 grid, 16/9 of CI's Monte Carlo, so `mission:stat-grid-points` stays on the list. On CI's sample the point's linear sums on the full grid cost 60,120 transients where the statistical grid alone cost 9,864.
+The spread between indices was chosen by the same study, on one Monte Carlo run of xnor3_1 at node_0_0 on every index of the kit's 7 x 7 tables (200 samples from seed 11, 236,376 transients, `python reports/sigma_truth.py spread`) and the linear sums on the same indices (`spread-sensitivity`, 51,744 transients). Every candidate and grid was written down before that truth had finished. From CI's 3 x 3 grid, the bilinear spread of sigma misses the check's sigma gate on 127 of 1,920 entries between the indices, and the sensitivity-shaped spread on 6, all output transitions at slow slews and light loads, where a transition does not move linearly with the thresholds. No candidate reaches the 95 % that the study asks for (`reports/sigma_spread.md` at commit f0f8bf9, on the Monte Carlo nodes of CI's build of 59823bd). The highest probability, 0.948, takes bilinear spread on a grown 7 x 6 grid, 4.67 times CI's Monte Carlo, which the budget cannot carry, so the grid gains no index and `mission:stat-grid-points` stays on the list. On CI's fifteen arcs the point's linear sums on the full grid cost 60,120 transients where the statistical grid alone cost 9,864 (CI's run of 4aea0a5 with 57df119).
 
-The library is written to `--out` as `observedsigma__tt_025C_1v80__dl+0.4_dw-0.7.lib`, with a first comment that gives the point and the nodes, and OpenSTA reads it back before the stage ends. Each timing group carries `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` with `sigma_type : early_and_late` on the grid of its delay tables. Skewness, mean shift and the rise/fall correlation stay in `build/fit/node_stats.csv`, because at 200 samples they are smaller than their own noise.
+The library is written to `--out` as `observedsigma__tt_025C_1v80__dl+0.4_dw-0.7.lib`, with a first comment that gives the point and the nodes, and OpenSTA reads it back before the stage ends (design review finding 12). Each timing group of a listed arc carries `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` with `sigma_type : early_and_late` on the grid of its delay tables, and so does each default group whose side states are all listed (see Arc lists). Skewness, mean shift and the rise/fall correlation stay in `build/fit/node_stats.csv`, because at 200 samples they are smaller than their own noise (design review finding 8).
 
 A point outside the DoE's levels is refused, and so is a point whose enclosing nodes include a refused node. A point whose enclosing nodes lack Monte Carlo statistics is refused unless `--tables nldm` is given, which writes the delay, transition and capacitance tables alone and says so in the library's first comment. A point on a node or on a grid line takes only the nodes with a weight. `predict` also refuses to run when the nominal library has changed since the fit.
 
 With `--leave-out LIST` an LVF library leaves out each arc named by a row `left-out:<arc>:<gate>` of the list, which is `signoff/pending`, where each arc whose sigma missed a statistical gate (`sigma`, `mean` or `change`) at the check point, or whose chain missed the path sigma gate on the library for use (`path`), stands with its measured error. `check` does not judge a `path` row, so no run tells when such a row has gone stale. The default arc of that arc's pin and sense goes too, because it is the slowest of all side states, and a cell with an output that has lost every arc is left out whole. The library's first comment and `build/lvf/*.json` name both. A row without an arc name, a known gate or a reason, an arc and gate named twice, or a name that is no arc of the fit's cells stops the stage, and so does a list that leaves out every cell, after removing the library of any earlier run. `--tables nldm` keeps every arc, because the check's direct runs judge delay, transition and capacitance on their own.
 
-`python -m observedsigma.paths LIB --sigma` times the first default chain of a library in OpenSTA with `sta_pocv_mode` set to normal (`sta/pocv_path.tcl`) and prints each stage's sigma and the path's. OpenSTA 3.1.0 prints stage sigmas under `report_checks -fields {variation}` but no path sigma, so the path sigma is their root sum of squares, and the arrival it reports is the mean plus three sigma (`sta::pocv_quantile`). `python -m observedsigma.paths LIB --netlist 'build/doe/node_+1_+1/netlists/{cell}.sp'` runs the timed paths on a node's shifted netlists instead of the kit's.
+`python -m observedsigma.paths LIB --sigma` times the first default chain of a library, which enters each cell at the first arc that carries sigma tables, in OpenSTA with `sta_pocv_mode` set to normal (`sta/pocv_path.tcl`) and prints each stage's sigma and the path's. OpenSTA 3.1.0 prints stage sigmas under `report_checks -fields {variation}` but no path sigma, so the path sigma is their root sum of squares, and the arrival it reports is the mean plus three sigma (`sta::pocv_quantile`). `python -m observedsigma.paths LIB --netlist 'build/doe/node_+1_+1/netlists/{cell}.sp'` runs the timed paths on a node's shifted netlists instead of the kit's.
 
-`python -m observedsigma.paths LIB --sigma --monte-carlo --netlist 'build/check/netlists/{cell}.sp' [--samples 200] [--seed 2000001] [--leave-out signoff/pending] [--report FILE]` also runs the same chain at transistor level on the point's shifted netlists: a reference without mismatch and one deck a sample, both input edges in each, at the same input slew and load, with the Monte Carlo decks' truncation tolerances and a 1 ps step cap. Its seeds lie far from the nodes' and the check's, so the two sigmas are independent estimates. For each input edge OpenSTA's path sigma must lie within z x sqrt(2) x s x sigma of the Monte Carlo sigma, with s from the Monte Carlo delays' own kurtosis and z for the two edges compared. This is a timed-path accuracy gate on the library for use, so it gates only while every arc of the chain is in that library. When the list leaves out an arc that the chain uses, the comparison still runs and is printed and reported, with those arcs named, and it does not fail. In CI's run of 22d0829 at dl = 0.4, dw = -0.7 (xnor3_1 A to X with B = 0, C = 0, inv_1, nand2_1 with B = 1; 500 ps, 5 fF) OpenSTA gave 18.26 ps for the input rise against 16.68 ps from the Monte Carlo (bound 2.64 ps) and 9.01 ps for the fall against 8.51 ps (bound 1.37 ps), with every arc of the chain left out, so it did not gate; 402 transients, 53 s on eight cores.
+`python -m observedsigma.paths LIB --sigma --monte-carlo --netlist 'build/check/netlists/{cell}.sp' [--samples 200] [--seed 2000001] [--leave-out signoff/pending] [--report FILE]` also runs the same chain at transistor level on the point's shifted netlists: a reference without mismatch and one deck a sample, both input edges in each, at the same input slew and load, with the Monte Carlo decks' truncation tolerances and a 1 ps step cap. Its seeds lie far from the nodes' and the check's, so the two sigmas are independent estimates. For each input edge OpenSTA's path sigma must lie within z x sqrt(2) x s x sigma of the Monte Carlo sigma, with s from the Monte Carlo delays' own kurtosis and z for the two edges compared. This is a timed-path accuracy gate on the library for use, so it gates only while every arc of the chain is in that library. When the pending list leaves out an arc that the chain uses, the comparison still runs and is printed and reported, with those arcs named, and it does not fail. In CI's run of 4aea0a5 with 57df119 the gate passed on the library for use at the check point, on a chain of three xnor3_1 stages. OpenSTA gave 19.06 ps for the input rise against 18.57 ps from 200 Monte Carlo samples (bound 2.55 ps), and 9.80 ps for the fall against 9.92 ps (bound 1.71 ps).
 
 ## The check stage
 
 ```
-observedsigma check --at dl=0.4,dw=-0.7 [--samples 200] [--seed 1000001] [--lib LIB] [--build build] [--report reports] [--workers N] [--keep-raw] [--direct] [--leave-out signoff/pending]
+observedsigma check --at dl=0.4,dw=-0.7 [--samples 200] [--seed 1000001] [--lib LIB] [--build build] [--report reports] [--workers N] [--keep-raw] [--direct] [--leave-out signoff/pending] [--arcs FILE]
 ```
 
-The check validates the library that `predict` wrote for the point against runs that the fit never saw, as the off-grid validation of the paper (Section IV) does. The point must lie between nodes, and its enclosing nodes must hold Monte Carlo statistics with the build's seed and count. It makes three runs on netlists shifted to the point (`build/check/netlists/<cell>.sp`), each reused only when its manifest matches.
+The check validates the library that `predict` wrote for the point against runs that the fit never saw, as the off-grid validation of the paper (Section IV) does. The point must lie between nodes, and its enclosing nodes must hold Monte Carlo statistics with the build's seed, count and arc list. It makes three runs on netlists shifted to the point (`build/check/netlists/<cell>.sp`), each reused only when its manifest matches.
 
 | run | what it simulates | compared with |
 |---|---|---|
 | direct | every arc at every entry of its nominal grid, both input edges, and input capacitance, without mismatch | the predicted delay and transition within 5 % or 2 ps, capacitance within 2 % |
-| independent | `--samples` samples from `--seed`, far from the nodes' seeds, at the statistical grid and at one entry between its indices at slow slew and light load on each arc | each entry's predicted sigma within its own figure, and the predicted table within 5 % or 2 ps plus z x sigma/sqrt(n) of the sample mean |
-| paired | the nodes' seed and count at the statistical grid | the predicted change of sigma from the centre node against the measured paired change, within z paired standard errors |
+| independent | `--samples` samples from `--seed`, far from the nodes' seeds, at the statistical grid and at one entry between its indices at slow slew and light load on each listed arc | each entry's predicted sigma within its own figure, and the predicted table within 5 % or 2 ps plus z x sigma/sqrt(n) of the sample mean |
+| paired | the nodes' seed and count at the statistical grid of each listed arc | the predicted change of sigma from the centre node against the measured paired change, within z paired standard errors |
 
-The figure of an entry is z x sqrt(2) x s x sigma, with sigma and s (the relative standard error of the sample sigma, from the entry's own excess kurtosis) from the independent run, and z = Φ⁻¹(1 − 0.025/M) over all M entries that the run compares in its statistical gates. The paired standard error comes from each sample's share in every sigma involved, because sample k draws the same standard normals at every node and at the point. A missed entry of any gate stops the stage with a non-zero status after the report is written, naming arc, table, entry, values and bound. `--direct` makes and compares the direct runs alone, which also write the netlists that `signoff/predicted.toml` simulates.
+The figure of an entry is z x sqrt(2) x s x sigma, with sigma and s (the relative standard error of the sample sigma, from the entry's own excess kurtosis) from the independent run, and z = Φ⁻¹(1 − 0.025/M) over all M entries that the run compares in its statistical gates (second review case 3 and design review finding 22). The mean's bound adds z x sigma/sqrt(n) for the noise of the mean (design review finding 18). The paired run is what fails a library with the centre node's sigma everywhere (second review case 4). The paired standard error comes from each sample's share in every sigma involved, because sample k draws the same standard normals at every node and at the point. A missed entry of any gate stops the stage with a non-zero status after the report is written, naming arc, table, entry, values and bound. `--direct` makes and compares the direct runs alone, which also write the netlists that `signoff/predicted.toml` simulates.
 
 With `--leave-out LIST` an arc named by a row `left-out:<arc>:<gate>` of the list is still compared, but the gate named does not judge it; its other gates do. The log and the report's section "Left out" give each left-out arc and gate its misses and worst share of the bound as measured by this run, and z still counts their entries. A named arc that this run does not compare stops the stage, and a named arc that meets the gate it is left out for fails it, so that its row goes. The direct gate judges every arc. Each run's manifest writes the project's own path as `<root>`, so a copy of the project and its build elsewhere, as signoff makes for a planted fault, reuses the finished runs and reports zero transients run.
 
-On CI's sample, with the 3 x 3 statistical grid and sigma carried between nodes by the sensitivity ratio, 13 of the 15 arcs miss at least one statistical gate (the 16 `left-out:` rows of `signoff/pending`, from the check of CI's build of 59823bd with the prediction of 2c21ac6). Sigma misses 18 of 600 entries, all at the point between statistical indices and mostly output transitions at 282 ps, 3.38 fF on xnor3_1, where sigma rises faster than linearly in slew (up to 2.89 times the figure). The sigma change misses 4 of 540 entries, all transitions (up to 4.30 times its bound), where bilinear sigma between nodes missed 21. Delay, transition, capacitance and the mean miss nothing. Two arcs pass every statistical gate, xnor3_1 C to X with A = 0, B = 0 and with A = 1, B = 1, so the library for use held xnor3_1 alone with those arcs. On it the path sigma of a chain of three such stages missed the Monte Carlo of the same chain for the input fall, 1.02 of the bound with A = 0, B = 0 (11.64 ps from OpenSTA against 10.17 ps) and, once that arc had gone, 1.13 with A = 1, B = 1 (12.08 ps against 10.37 ps), while the input rise passed at about half the bound. The stages of that chain run between statistical indices, where the spread is known to overstate sigma. Both arcs are left out for their path gate (`left-out:<arc>:path` rows), so no library for use is written at the check point for this sample (`mission:for-use-library`). Yosys could not map the adder onto xnor3_1 alone either, for want of an inverter.
+The measured results of CI's check are in `reports/check_dl+0.4_dw-0.7.md`, and the arcs that it leaves out are on `signoff/pending`.
 
 The stage writes `build/check/check.json` and one CSV a comparison, and the report `check_<point>.md` with a plot of predicted against direct sigma in `--report`. The report gives for every class (cell, table kind and edge) m, z, s and the class's figure as a share of sigma, the worst mean and sigma errors, the paired change, and the fixed-sigma error at every node (the error made where the centre node's sigma is used across the grid), which is reported and not gated.
 
+## Arc lists
+
+The statistical stages can run on a list of arcs instead of every arc of their cells. `doe`, `mc`, `predict` and `check` accept `--arcs FILE`, which holds one arc name a line. An arc name is the cell without its library prefix, the input, the output, and the side pins with their levels (`xnor3_1__C__X__A_0_B_0`). A `#` starts a comment, and blank lines are ignored. Without `--arcs` the list is every arc of the cells, so the specification's commands run as typed. A missing file, a name that is no arc of the build's cells (a misspelt name) and a name given twice are each refused with the name.
+
+`doe` fixes the build's list and keeps it in `build/doe/doe.json`. If you run `doe` again with another list, the record is replaced and every finished node run is reused, because the DoE tables are whole. `mc`, `predict` and `check` compare their own list (every arc when `--arcs` is not given) with the build's and refuse a difference, naming the arcs that one holds and the other lacks, just as `mc` refuses another seed or sample count. `predict --tables nldm` writes no sigma, so it takes no list.
+
+`mc` runs the listed arcs of its cells and keeps the list in its manifest. `fit` judges the completeness of each Monte Carlo node per cell against the list. A node whose samples lack a listed arc of a cell is refused for that cell alone and named in the log and in `build/fit/fit.json`, and the node still serves the other cells.
+
+`predict` writes LVF sigma on the listed arcs. A default timing group (without `when`) gets sigma only where every side state that it takes the slowest of is listed. The library's first comment names the arcs and default groups written without sigma. The delay, transition and capacitance tables stay whole. A cell that one of the enclosing nodes was refused for is left out of an LVF library by name. With `--leave-out` (the library for use), the arcs that are not on the list are left out as well, with their default groups, because no gate has judged their sigma, and the first comment names them apart from the arcs left out for a missed gate.
+
+`check` runs its independent and paired Monte Carlo on the listed arcs only, so the list sets its entry count M (and so z), its class figures and its paired reads. Its direct runs without mismatch still cover every arc. The default chain of `python -m observedsigma.paths LIB --sigma` enters each cell at the first arc that carries sigma tables (see The predict stage), so on a library with a list it uses listed arcs.
+
+CI's list is `cells/ci_arcs.txt`, which holds seven arcs: inv_1 A to Y, both arcs of nand2_1, and four arcs of xnor3_1 (C to X with A = 0, B = 0, A to X with B = 1, C = 0, B to X with A = 0, C = 1, and B to X with A = 1, C = 0). Every step of CI's statistical chain (`doe`, `mc` at the four nodes, `predict` and `check`) takes it. The list is there for CI's time, which must stay within the specification's 60 minutes and is sized to 50 minutes on eight cores (*observedsigma architecture*, section "CI and budgets"). The other eight arcs of xnor3_1 passed every statistical gate in the last CI that ran them (4aea0a5 with 57df119), and the mission's run of its six cells judges them again.
+
 ## Sign-off
 
-`signoff/observedsigma.toml` judges the nominal library. It includes the locked `signoff/observedsigma.limits.toml`, which is an exact copy of the project's locked specification and must not be edited. signoff simulates the cells again and checks that OpenSTA and Yosys read the library, that the logic and senses are right, that each delay and slew table lies within 5 % or 2 ps of ngspice on and between grid points, and that the median error against the kit's tables is at most 25 % for these plain netlists. Only a last line of `SIGNOFF PASS` means signed off, and it speaks for the nominal library alone. The later stages are not judged until they are built, so no release is cut while `signoff/pending` holds a row.
+`signoff/observedsigma.toml` judges the nominal library. It includes the locked `signoff/observedsigma.limits.toml`, which is an exact copy of the project's locked specification and must not be edited. signoff simulates the cells again and checks that OpenSTA and Yosys read the library, that the logic and senses are right, that each delay and slew table lies within 5 % or 2 ps of ngspice on and between grid points, and that the median error against the kit's tables is at most 25 % for these plain netlists. Only a last line of `SIGNOFF PASS` means signed off, and it speaks for the nominal library alone. No release is cut while `signoff/pending` holds a row.
 
-The configuration also lists the project's planted faults. Each is a patch under `tests/faults/` that signoff applies to a copy of the project, and each must turn a passing command into a failing one. `dw_nfet_only.patch` leaves the pfets of o22ai_4 at their drawn width in the shifted netlists, and the o22ai_4 comparison with drawn devices in `tests/test_shift.py` must fail on it. `dropped_mismatch_switch.patch` runs every odd Monte Carlo sample without mismatch, and a 20-sample run of inv_1 in `build/mc_fault` must refuse all ten of them. `flipped_dl_axis.patch` makes the interpolation between DoE nodes read dl with its sign flipped about the middle of the length levels, and `tests/test_interpolate.py`, which holds the node weights and the sigma between nodes to hand values, must fail on it. `signoff/predicted.toml` includes the locked `signoff/predicted.limits.toml` and judges the library predicted with every arc at the check point (`build/lvf/every_arc/`) on the netlists shifted to that point (`build/check/netlists/{cell}.sp`), with the kit comparison set aside by its `unlike_kit` reason. Its fault `swapped_rise_fall_sigma.patch` swaps the rise and fall delay sigma of xnor3_1 C to X with A = 0, B = 0 in `predict`, whose rise and fall sigma differ by up to 2.47 times the larger figure (3.45 ps against 9.63 ps at 202 ps, 0.5 fF); that arc is left out for its sigma change gate alone, so its sigma gate still judges it, and `check` on the copied runs must fail on it. The fault's commands run `python -m observedsigma.cli`, so that the package is imported from the copy.
+The configuration also lists the project's planted faults. Each is a patch under `tests/faults/` that signoff applies to a copy of the project, and each must turn a passing command into a failing one. `dw_nfet_only.patch` leaves the pfets of o22ai_4 at their drawn width in the shifted netlists, and the o22ai_4 comparison with drawn devices in `tests/test_shift.py` must fail on it. `dropped_mismatch_switch.patch` runs every odd Monte Carlo sample without mismatch, and a 20-sample run of inv_1 in `build/mc_fault` must refuse all ten of them (design review finding 6). `flipped_dl_axis.patch` makes the interpolation between DoE nodes read dl with its sign flipped about the middle of the length levels, and `tests/test_interpolate.py`, which holds the node weights and the sigma between nodes to hand values, must fail on it (design review finding 10). `signoff/predicted.toml` includes the locked `signoff/predicted.limits.toml` and judges the library predicted with every arc at the check point (`build/lvf/every_arc/`) on the netlists shifted to that point (`build/check/netlists/{cell}.sp`), with the kit comparison set aside by its `unlike_kit` reason. Its fault `swapped_rise_fall_sigma.patch` swaps the rise and fall delay sigma of xnor3_1 C to X with A = 0, B = 0 in `predict`, whose rise and fall sigma differ by up to 2.47 times the larger figure (3.45 ps against 9.63 ps at 202 ps, 0.5 fF); that arc is on CI's arc list and on no `left-out:` row, so every gate of `check` judges it, and `check` on the copied runs must fail on it. The fault's commands run `python -m observedsigma.cli`, so that the package is imported from the copy.
 
 `signoff/pending` lists every figure not met and every part of the specification not built yet, a row each with its reason.
 
 ## Timed paths and mapping
 
-Two checks use the written library as a timing engineer would. `python -m observedsigma.paths LIB` times chains of three to five library cells in OpenSTA, with the side inputs held by case analysis and the default arcs turned off (`sta_cond_default_arcs_enabled`), and runs the same chains at transistor level in ngspice. The OpenSTA path delay must lie within 10 % of ngspice for both input edges, at 0.05 ns and 0.5 ns input slew and a 5 fF load. `python -m observedsigma.mapping LIB` maps a 4-bit adder (`tests/cases/mapping/adder4.v`) onto the library with Yosys and ABC's classic mapper, proves the mapped netlist equal to the adder with a SAT miter in which each cell is its Liberty function, and fails if the proof fails or any cell of the mapped netlist is not a library cell. The classic mapper is used because ABC's newer `&nf`, Yosys's default, stops on a library without a buffer, such as CI's sample of xnor3_1, inv_1 and nand2_1. CI runs both on the nominal library, maps the adder onto both predicted libraries (at the check point, the one with every arc), and times the paths of the library predicted at dl = +1, dw = +1 on the shifted netlists of node_+1_+1, and fails when any of them misses.
+Two checks use the written library as a timing engineer would. `python -m observedsigma.paths LIB` times chains of three to five library cells in OpenSTA, with the side inputs held by case analysis and the default arcs turned off (`sta_cond_default_arcs_enabled`), and runs the same chains at transistor level in ngspice. The OpenSTA path delay must lie within 10 % of ngspice for both input edges, at 0.05 ns and 0.5 ns input slew and a 5 fF load. `python -m observedsigma.mapping LIB` maps a 4-bit adder (`tests/cases/mapping/adder4.v`) onto the library with Yosys and ABC's classic mapper, proves the mapped netlist equal to the adder with a SAT miter in which each cell is its Liberty function, and fails if the proof fails or any cell of the mapped netlist is not a library cell. The classic mapper is used because ABC's newer `&nf`, Yosys's default, stops on a library without a buffer, such as CI's sample of xnor3_1, inv_1 and nand2_1. CI runs both on the nominal library, maps the adder onto both predicted libraries (at the check point, the one with every arc), and times the paths of the library predicted at dl = +1, dw = +1 on the shifted netlists of node_+1_+1 (second review case 1), and fails when any of them misses. The mapping onto the library for use must miss for want of an inverter while `mission:for-use-library` stands (see Quick start and design review finding 12).
 
 ## Reports
 
@@ -256,6 +285,7 @@ Two checks use the written library as a timing engineer would. `python -m observ
 | `sta/` | Tcl for OpenSTA: `readback.tcl`, `chain.tcl` (a timed chain, shared by the next two), `path.tcl` (timed paths), `pocv_path.tcl` (path sigma), `map.tcl` (Yosys) |
 | `cells/core.txt` | the cell list |
 | `cells/ci.txt` | the CI sample of the DoE and later stages (xnor3_1, inv_1, nand2_1) |
+| `cells/ci_arcs.txt` | CI's arc list of the statistical stages, seven arcs of that sample (see Arc lists) |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | tests; `tests/cases/` holds inputs that the project wrote, `tests/faults/` the planted faults |
 | `doc/design_review.rst` | the design review findings and the test or run that covers each |
