@@ -148,8 +148,11 @@ def linear_runs(fit, step):
         print(f"sigma truth: sensitivity at {name}, {len(deck_list)} decks, {count} transients", flush=True)
         sensitivity.run_moved(deck_list, folder / name / "runs", WORKERS).to_csv(folder / name / "moved.csv",
                                                                                  index=False)
-        write_summary(folder / name, started, before, {"name": f"sensitivity at {name}", "transients": count,
-                                                       "step_vth": STEP_VTH, "finer": SENSITIVITY_FINER})
+        summary = write_summary(folder / name, started, before, {"name": f"sensitivity at {name}",
+                                                                 "transients": count, "step_vth": STEP_VTH,
+                                                                 "finer": SENSITIVITY_FINER})
+        print(f"sigma truth: sensitivity at {name} done, {summary['core_seconds']} core-s, {summary['seconds']} s",
+              flush=True)
 
 
 def spread_linear_runs(fit, step):
