@@ -9,11 +9,13 @@ stage was built. The design review gave twelve findings, each with a case
 that fails, and the architecture was changed for every one of them.
 
 The table lists each finding with the change in the architecture and the
-test or run that holds the build to it. Only the nominal stage is built
-today, so most findings wait for a later stage. Such a finding stands on
-``signoff/pending`` under the key given in the last column, and CI prints
-that list on every run. The review of the first landing, further down,
-added findings 13 to 24.
+test or run that holds the build to it. Every stage is built. A finding
+whose test or run is not met yet stands on ``signoff/pending`` under the
+key given in the last column, and CI prints that list on every run. The
+review of the first landing, further down, added findings 13 to 24, and
+the later reviews findings 25 to 34. Findings 35 to 39, on the two forms
+of ``predict``, are owed to the issue on a prediction from the fits alone
+and have no row here yet.
 
 Findings
 --------
@@ -471,8 +473,10 @@ Review of the statistical stages as landed
 
 The Monte Carlo, fit, predict and check stages were measured at the check
 point on CI's sample, and the revised plan was read against its budgets
-and limits. Rows 25 and 26 are covered by the Monte Carlo transient work,
-rows 27 to 29 by the later issues on the sigma spread and the six-cell run.
+and limits. Row 25 is covered by the Monte Carlo transient work, row 26 by
+CI's measured times on the seven-arc list, row 27 in part by the arc list
+and in part by the six-cell issue, row 28 by the spread study, and row 29
+by the six-cell run.
 
 .. list-table::
    :header-rows: 1
@@ -536,10 +540,14 @@ rows 27 to 29 by the later issues on the sigma spread and the six-cell run.
      - The budget is counts times measured costs. CI keeps every arc of
        its sample, and the measured time stands on the list where it
        misses.
-     - CI's own step times and core-seconds stand on ``signoff/pending``
-       as ``mission:budget``. The nominal and DoE decks now take half
-       the core-seconds of the earlier deck a transient
-       (``reports/doe_step.md``), and the tests run on every core.
+     - Measured, on the seven arcs of ``cells/ci_arcs.txt``. A fresh
+       clone of 85710fb with an empty HOME ran ``.ci/run`` whole in
+       789 s on eight cores. Each of the four Monte Carlo nodes ran
+       25,326 transients in 54 to 59 s, at 0.016 to 0.017 core-s a
+       transient by the stage's own count, raw files' parse included.
+       The step times stand on ``signoff/pending`` as
+       ``mission:budget``, which also says whether a two-core figure
+       was measured.
    * - 27
      - Refusing a node for one cell stops every cell.
      - ``fit`` requires every node to hold the same cells, so
@@ -548,9 +556,18 @@ rows 27 to 29 by the later issues on the sigma spread and the six-cell run.
      - High
      - Completeness, nodes and terms per cell, used by ``predict``,
        ``check`` and the signoff cell list.
-     - Not built. Owed to the six-cell issue, and stands on
-       ``signoff/pending`` as ``doe:refused-nodes`` and
-       ``mission:six-cell-run``.
+     - Built in ``fit``, ``predict`` and ``check``. ``fit`` judges
+       each Monte Carlo node per cell against the build's arc list and
+       refuses a node for a cell whose listed arcs it lacks, and only
+       for that cell (``tests/test_arc_list.py::test_node_lacking_a_listed_arc_is_refused_for_that_cell_alone``
+       and ``tests/test_fit.py::test_mc_node_without_an_entry_is_refused_for_that_cell_alone``).
+       ``predict`` leaves such a cell out of an LVF library by name at a
+       point that the node encloses, and ``check`` leaves it out of its
+       runs and of M. Not built: the refusal per cell in ``doe``, the
+       level swap, ``mc`` running only the cells that a node serves,
+       and terms per cell in the surface. They are owed to the six-cell
+       issue and stand on ``signoff/pending`` as ``doe:refused-nodes``
+       and ``mission:six-cell-run``.
    * - 28
      - The study can tune to the check point.
      - A candidate biased by 15 % holds every study entry against a
@@ -585,8 +602,111 @@ rows 27 to 29 by the later issues on the sigma spread and the six-cell run.
      - Medium
      - Size the run from counts times measured costs, and run no Monte
        Carlo for cells that no enclosing node set serves.
-     - Not built. Owed to the six-cell issue, and stands on
-       ``signoff/pending`` as ``mission:six-cell-run``.
+     - Not run. Owed to the six-cell run, and stands on
+       ``signoff/pending`` as ``mission:six-cell-run``. The Monte Carlo
+       cost that it is sized from was measured again on CI's seven-arc
+       run of 85710fb at 0.016 to 0.017 core-s a transient (see row 26).
+
+Review of the prediction without simulation and of CI's seven-arc sample
+------------------------------------------------------------------------
+
+At the fourth review ``predict`` was found to simulate the linear sums at
+the point, and CI took 6,010 s on eight cores for a fresh clone of
+f209299. The plan gave CI's statistical chain a fixed list of seven arcs
+and added a prediction from the fits alone. Rows 30 and 33 are covered by
+the arc list and CI's measured times, rows 31, 32 and 34 by the issue on
+a prediction from the fits alone, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 26 6 24 27
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 30
+     - The budget still counts five places of linear sums.
+     - With the sums at every accepted DoE node, about 3,500 transients
+       and 350 to 530 core-s a place for seven arcs, the budget table
+       becomes 18,700 to 19,700 core-s, 46 to 49 minutes on eight
+       cores.
+     - High
+     - Count six places and measure. The sums on every entry run once,
+       at the centre node. A two-core time stands on the list while it
+       exceeds the specification's 60 minutes.
+     - Measured for the form that is built, the point's own sums. On
+       CI's seven arcs a place of linear sums runs 3,528 transients in
+       104 to 112 core-s, and the point's sums on every entry 23,776
+       transients in 629 core-s (CI's run of 85710fb). ``.ci/run``
+       took 789 s on eight cores there, with every step's time on
+       ``signoff/pending`` as ``mission:budget``. The sums at the DoE
+       nodes belong to ``--sums fit``, which is not built.
+   * - 31
+     - A fallback to simulated sums puts simulation back into
+       ``predict``.
+     - One entry where the surface or the carried shape misses would
+       make ``predict`` run the point's sums on every entry again,
+       22,000 transients for seven arcs, with no budget row.
+     - High
+     - ``predict`` never changes form by itself. ``--sums fit`` runs no
+       simulation and ``--sums point`` runs the point's sums.
+     - Not built. Owed to the issue on a prediction from the fits
+       alone. ``predict`` has one form today, the point's sums.
+   * - 32
+     - Fixed tolerances on the replaced sums are not scored against the
+       change gate.
+     - With M = 840, z is about 4.0 and the change bound about 2.65 %
+       of sigma, so a carried shape 2 % off fails about 16 % of correct
+       builds, and every study point lies at dw < 0.
+     - High
+     - Score the surface and the carried shape by the study's pass
+       probability, at the three study points and at dl = 0.7,
+       dw = 0.8.
+     - Not built. Owed to the issue on a prediction from the fits
+       alone.
+   * - 33
+     - Seven arcs leave xnor3_1 incomplete.
+     - Nodes with four of xnor3_1's twelve arcs are refused for it, the
+       sigma fault has no arc, and two default groups take a state that
+       is not sampled.
+     - High
+     - The build's arc list is fixed with the seed and count and sets
+       completeness, M and the signoff cell list. LVF goes on listed
+       arcs and on default groups whose states are all listed, and the
+       library's first comment names the rest.
+     - Built. ``doe --arcs`` fixes the list in ``build/doe/doe.json``,
+       and ``mc``, ``predict`` and ``check`` refuse another
+       (``tests/test_arc_list.py``: a missing, a misspelt and a
+       duplicated name, another list both ways, and ``mc`` refusing
+       before it fixes its seed). A node is complete when it holds the
+       listed arcs of a cell
+       (``::test_node_lacking_a_listed_arc_is_refused_for_that_cell_alone``,
+       ``::test_node_lacking_an_arc_off_the_list_serves_every_cell``).
+       ``::test_lvf_goes_on_listed_arcs_and_the_comment_names_the_rest``
+       and ``::test_default_group_with_one_unlisted_state_takes_no_sigma``
+       hold the LVF groups and the first comment, and
+       ``::test_library_for_use_leaves_out_arcs_off_the_list`` the
+       library for use. In CI's run of 85710fb, M is 812 and z 4.007,
+       and the swapped-sigma fault on the listed arc xnor3_1 C to X
+       with A = 0, B = 0 fails the sigma gate at 16 entries and the
+       change gate at 18. The signoff cell list of
+       ``signoff/predicted.toml`` is written by hand and names the three
+       cells, which CI's build serves. No code takes a cell left out at
+       the point off that list, so such a cell would fail signoff's
+       liberty check rather than pass unseen.
+   * - 34
+     - fa_1's linear sums are paid though fa_1 is never predicted.
+     - With five nodes for five terms fa_1 is left out at every point,
+       yet its sums at the DoE nodes and on every entry cost about
+       160,000 transients.
+     - Medium
+     - ``doe`` runs no sums for a cell without a residual degree of
+       freedom, and names it.
+     - Not built. ``doe`` runs no sums today. Owed to the issue on a
+       prediction from the fits alone, and the six-cell run's counts.
 
 Findings of the fit, predict and check work
 -------------------------------------------

@@ -274,15 +274,6 @@ def read_node_samples(mc_dir, levels_list, record):
     return found
 
 
-def listed_points(runs, listed):
-    """The sample runs of each cell on the listed arcs (every run when listed is None), without
-    a cell that has no listed arc."""
-    if listed is None:
-        return runs
-    kept = {cell: [run for run in cell_runs if run[0].name in listed] for cell, cell_runs in runs.items()}
-    return {cell: cell_runs for cell, cell_runs in kept.items() if cell_runs}
-
-
 def run_stage(point_text, count=200, seed=CHECK_SEED, lib_path=None, build_dir="build", report_dir="reports",
               workers=None, log=print, keep_raw=False, direct_only=False, left_out_path=None, arcs_path=None):
     started = time.time()
@@ -397,8 +388,8 @@ def run_stage(point_text, count=200, seed=CHECK_SEED, lib_path=None, build_dir="
     frames = {}
     for name, run_seed, run_count, between in (("independent", seed, count, True),
                                                ("paired", record["seed"], record["samples"], False)):
-        runs = listed_points({info.name: sample_points(info, indices, grid, between) for info in infos.values()},
-                             listed)
+        runs = sampling.listed_runs({info.name: sample_points(info, indices, grid, between)
+                                     for info in infos.values()}, listed)
         deck_list = sampling.sample_decks({name: info for name, info in infos.items() if name in runs}, runs,
                                           parameters, netlists, corner, thresholds, indices, edges, run_seed,
                                           run_count)

@@ -10,7 +10,7 @@ import pandas as pd
 from . import arcs, decks, models, stage, stats
 from .cells import characterise_logic
 from .kit import Corner, Kit, KitLiberty
-from .sampling import STEPS, run_samples, sample_decks, statistical_indices, statistical_runs
+from .sampling import STEPS, listed_runs, run_samples, sample_decks, statistical_indices, statistical_runs
 from .stage import StageError
 
 NUMBER_MODULES = ("arcs", "cells", "decks", "kit", "mc", "measure", "models", "rawfile", "sampling")
@@ -57,16 +57,6 @@ def fix_seed(out_dir, node, seed, samples):
         return
     record.parent.mkdir(parents=True, exist_ok=True)
     record.write_text(json.dumps({"seed": seed, "samples": samples}, indent=1) + "\n")
-
-
-def listed_runs(runs, arc_list):
-    """The (arc, point) runs of each cell whose arc is on the list (every run without one),
-    leaving out a cell that has no listed arc."""
-    if arc_list is None:
-        return runs
-    listed = set(arc_list)
-    kept = {cell: [run for run in cell_runs if run[0].name in listed] for cell, cell_runs in runs.items()}
-    return {cell: cell_runs for cell, cell_runs in kept.items() if cell_runs}
 
 
 def run_stage(node_text, samples=200, seed=11, grid="3x3", cells_path=None, build_dir="build", out_dir=None,

@@ -11,7 +11,7 @@ import pandas as pd
 from . import arcs, decks, liberty, models, sensitivity, stage, tables
 from .cells import LIBRARY, characterise_logic
 from .kit import Corner, Kit, KitLiberty
-from .sampling import statistical_runs
+from .sampling import listed_runs, statistical_runs
 from .interpolate import (between_nodes, design_matrix, node_name, node_weights, parse_point, point_tag,
                           ratio_between_nodes, sensitivity_spread, spread)
 from .stage import StageError, read_left_out
@@ -244,10 +244,8 @@ def linear_sums_at(places, fit, build_dir, workers=None, log=print, full=(), cel
     edges = {(row.arc, row.slew, row.load, row.edge): (row.delay, row.transition)
              for row in nominal_points.itertuples()}
     listed = set(arc_list) if arc_list is not None else None
-    stat_runs = {info.name: [run for run in statistical_runs(info, indices, grid)
-                             if listed is None or run[0].name in listed] for info in infos.values()}
-    every_run = {info.name: [run for run in full_runs(info, indices) if listed is None or run[0].name in listed]
-                 for info in infos.values()}
+    stat_runs = listed_runs({info.name: statistical_runs(info, indices, grid) for info in infos.values()}, listed)
+    every_run = listed_runs({info.name: full_runs(info, indices) for info in infos.values()}, listed)
     for arc, point in (run for cell_runs in every_run.values() for run in cell_runs):
         if (arc.name, point.slew, point.load, point.edge) not in edges:
             raise StageError(f"the nominal run has no {arc.name} at {point.slew:g} s, {point.load:g} F, "

@@ -108,6 +108,16 @@ def statistical_runs(info, indices, grid):
     return runs
 
 
+def listed_runs(runs, arc_list):
+    """The (arc, point) runs of each cell whose arc is on the list (every run without one),
+    leaving out a cell that has no listed arc."""
+    if arc_list is None:
+        return runs
+    listed = set(arc_list)
+    kept = {cell: [run for run in cell_runs if run[0].name in listed] for cell, cell_runs in runs.items()}
+    return {cell: cell_runs for cell, cell_runs in kept.items() if cell_runs}
+
+
 def refused_samples(samples, reference):
     """Samples whose every entry equals the reference without mismatch within SAME_RELATIVE."""
     keys = ["cell", "arc", "slew", "load", "edge"]

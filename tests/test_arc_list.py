@@ -8,7 +8,7 @@ import pandas as pd
 import pytest
 
 import test_fit as made
-from observedsigma import check, fit, liberty, mc, paths, predict, stage, tables
+from observedsigma import fit, liberty, mc, paths, predict, sampling, stage, tables
 from observedsigma.cells import CellArc
 from observedsigma.decks import Point
 from observedsigma.kit import Corner, Kit, KitLiberty
@@ -118,15 +118,15 @@ def made_arcs():
     return inv, nand_a, nand_b
 
 
-def test_mc_and_check_keep_only_the_listed_runs_and_drop_a_cell_without_one():
+def test_runs_keep_only_the_listed_arcs_and_drop_a_cell_without_one():
     inv, nand_a, nand_b = made_arcs()
     point = Point(1e-11, 5e-16, "rise")
     runs = {made.INV: [(inv, point)], made.NAND: [(nand_a, point), (nand_b, point)]}
-    for keep in (mc.listed_runs, check.listed_points):
-        assert keep(runs, None) == runs
-        assert keep(runs, ["nand2_1__B__Y__A_1"]) == {made.NAND: [(nand_b, point)]}
-        assert keep(runs, {"inv_1__A__Y", "nand2_1__A__Y__B_1"}) == {made.INV: [(inv, point)],
-                                                                     made.NAND: [(nand_a, point)]}
+    keep = sampling.listed_runs
+    assert keep(runs, None) == runs
+    assert keep(runs, ["nand2_1__B__Y__A_1"]) == {made.NAND: [(nand_b, point)]}
+    assert keep(runs, {"inv_1__A__Y", "nand2_1__A__Y__B_1"}) == {made.INV: [(inv, point)],
+                                                                 made.NAND: [(nand_a, point)]}
 
 
 # a made-up build with a list
@@ -310,3 +310,34 @@ def test_sigma_chain_enters_each_cell_at_its_first_arc_with_sigma():
     cells["cell1"].arcs[1].sigma = False
     with pytest.raises(paths.PathError, match="cell1 has no timing arc with sigma tables"):
         paths.default_paths(library, sigma=True)
+
+
+def test_predicted_default_group_with_one_listed_state_is_written_without_sigma_and_named():
+    xnor = "sky130_fd_sc_hd__xnor3_1"
+    slews, loads = np.array(made.SLEWS), np.array(made.LOADS)
+    states = [("!A&!B", "negative_unate"), ("A&B", "negative_unate"), ("!A&B", "positive_unate"),
+              ("A&!B", "positive_unate")]
+    arcs = [side_arc(when, sense, 50e-12) for when, sense in states]
+    nominal_cell = liberty.Cell(xnor, 18.77, [
+        *(liberty.Pin(pin, "input", capacitance=2e-15, rise_capacitance=2e-15, fall_capacitance=2e-15)
+          for pin in "ABC"),
+        liberty.Pin("X", "output", function="!(A^B^C)", max_capacitance=made.LOADS[-1],
+                    arcs=tables.with_default_arcs(arcs))], dict(made.SUPPLIES))
+    nominal = type("Nominal", (), {"cells": {xnor: nominal_cell}, "path": Path("made_up.lib")})()
+    names = ["xnor3_1__C__X__A_0_B_0", "xnor3_1__C__X__A_1_B_1", "xnor3_1__C__X__A_0_B_1", "xnor3_1__C__X__A_1_B_0"]
+
+    # every arc gets tables, the listed one alone gets sigma, and the slower unlisted state sets the default
+    values = {(xnor, name, table): (slews, loads, np.full((3, 3), 50e-12 + 5e-12 * number))
+              for number, name in enumerate(names) for table in liberty.TABLES}
+    sigmas = {(xnor, names[0], table): (slews, loads, np.full((3, 3), 2e-12)) for table in liberty.TABLES}
+    capacitances = {(xnor, pin, table): 2e-15 for pin in "ABC" for table in ("rise_capacitance", "fall_capacitance")}
+    without = []
+    written = predict.predicted_cells(nominal, [xnor], values, capacitances, sigmas, listed={names[0]},
+                                      without_sigma=without)
+    print("written without sigma:", without)
+    sigma = liberty.SIGMA_TABLES["cell_rise"]
+    found = {(arc.when, arc.timing_sense): arc for arc in written[0].pin("X").arcs}
+    assert sigma in found[("!A&!B", "negative_unate")].tables
+    assert sigma not in found[("", "negative_unate")].tables and sigma not in found[("", "positive_unate")].tables
+    assert without == names[1:] + ["xnor3_1 C to X negative_unate default", "xnor3_1 C to X positive_unate default"]
+    assert found[("", "negative_unate")].tables["cell_rise"] == pytest.approx(np.full((3, 3), 55e-12), rel=1e-12)

@@ -198,7 +198,7 @@ observedsigma predict --at dl=0.4,dw=-0.7 [--out build/lvf/] [--tables lvf|nldm]
 
 The point is given in steps of the DoE. The library takes the nominal library's structure (cells, pins, functions, arcs with `when` and `sdf_cond`, indices, area and header) and replaces every number. Delay, transition and input capacitance are the response surface evaluated at the point. Sigma follows the generation step of the paper (Section IV): the sigma of each statistical entry is carried from the Monte Carlo nodes that enclose the point to the point, and then spread from the statistical grid to the full table grid. The spread is shaped by the linear sensitivity sum (below): the point's linear sum runs on every entry of the tables, and sigma at an entry is that sum times the ratio of sigma to the linear sum, interpolated bilinearly in slew and load from the statistical grid, which are the coordinates that every reader interpolates the written table in. `--between-indices bilinear` spreads sigma itself bilinearly and runs no linear sums on the full grid. Sigma itself is interpolated and never its ratio to the delay (second review case 2 of the design review), because the delay passes through zero at slow slew and light load on some arcs (a2111oi_1 D1 to Y falling at 0.5 fF is -36.8 ps at 1.5 ns and +23.2 ps at 0.65 ns), where the ratio changes sign. The default arcs are built again from the predicted arcs, and each sigma entry of a default arc is that of the side state with the largest delay or transition at that entry, the larger sigma on a tie.
 
-Sigma is carried between nodes by its ratio to a linear sensitivity sum. At each enclosing node and at the point, every device of every cell runs once without mismatch with its threshold moved 20 mV either way through its wrapper's `dvth`, on the statistical grid, with a charge tolerance of 1e-17 C where the Monte Carlo decks take 1e-16 C, because at 1e-16 C the sum of inv_1's fall transition at 10 ps and 0.5 fF (about 0.13 ps) lies 2 % off a step four times finer. The linear sum of an entry is the root of the summed squares of each device's central-difference sensitivity times its threshold sigma, which is the wrapper's own mismatch expression at the shifted size. Sigma at the point is its own linear sum times the bilinear interpolation of Monte Carlo sigma over the linear sum at the nodes. The linear sum carries most of sigma's change across process space. Between node_0_0 and node_+1_-1 on CI's sample, sigma moves by a median of 16 % (quartiles 8 % and 21 %), while its ratio to the linear sum moves by a median of -0.005 % (quartiles -0.12 % and +0.13 %), with 46 % at the worst entry, a transition of a few tenths of a picosecond (study runs of `reports/sigma_truth.py`). The runs are kept in `build/predict/linear/<point>/` and reused by a later prediction with the same settings. On CI's fifteen arcs a place cost 9,864 transients (CI's run of 4aea0a5 with 57df119), so a prediction at a new point between four new nodes cost 49,320. `tests/test_sensitivity.py` holds the sum to a hand calculation, to a step four times finer within 0.5 % on inv_1, and to 200 Monte Carlo samples within the specification's 20 % at one entry. `--between-nodes bilinear` interpolates sigma itself bilinearly over the nodes and runs nothing.
+Sigma is carried between nodes by its ratio to a linear sensitivity sum. At each enclosing node and at the point, every device of every cell with a listed arc runs once without mismatch with its threshold moved 20 mV either way through its wrapper's `dvth`, on the statistical grid of the listed arcs, with a charge tolerance of 1e-17 C where the Monte Carlo decks take 1e-16 C, because at 1e-16 C the sum of inv_1's fall transition at 10 ps and 0.5 fF (about 0.13 ps) lies 2 % off a step four times finer. The linear sum of an entry is the root of the summed squares of each device's central-difference sensitivity times its threshold sigma, which is the wrapper's own mismatch expression at the shifted size. Sigma at the point is its own linear sum times the bilinear interpolation of Monte Carlo sigma over the linear sum at the nodes. The linear sum carries most of sigma's change across process space. Between node_0_0 and node_+1_-1 on CI's sample, sigma moves by a median of 16 % (quartiles 8 % and 21 %), while its ratio to the linear sum moves by a median of -0.005 % (quartiles -0.12 % and +0.13 %), with 46 % at the worst entry, a transition of a few tenths of a picosecond (study runs of `reports/sigma_truth.py`). The runs are kept in `build/predict/linear/<point>/` and reused by a later prediction with the same settings. On CI's fifteen arcs a place cost 9,864 transients (CI's run of 4aea0a5 with 57df119), so a prediction at a new point between four new nodes cost 49,320. `tests/test_sensitivity.py` holds the sum to a hand calculation, to a step four times finer within 0.5 % on inv_1, and to 200 Monte Carlo samples within the specification's 20 % at one entry. `--between-nodes bilinear` interpolates sigma itself bilinearly over the nodes and runs nothing.
 
 This method was chosen by the study in `reports/sigma_spread.md` (`python reports/sigma_truth.py nodes` and `sensitivity`, then `python reports/sigma_spread.py`). Three study points inside CI's four nodes were fixed before any run, away from the check point and the nodes: dl = 0.2, dw = -0.2, dl = 0.8, dw = -0.4 and dl = 0.6, dw = -0.9. At each of them CI's sample ran 200 samples with the nodes' seeds, and every candidate was scored by the probability that the check's change and sigma gates pass it there. The ratio with a 20 mV move missed the change gate on 9 of 1,620 entries. Bilinear sigma missed on 358, and bilinear log sigma after dividing out 1/sqrt(L W), the best candidate without runs of its own, missed on 65. The 20 mV move was added to the candidates after the ratio with 5 mV moves missed on small transitions at the study points (44 and 12 misses of the fall and rise transitions), so it was formed with the study's results in view, and the check point took no part. No candidate reaches the 95 % that the study asks for (the ratio's probability over the three points is about 1e-58), so the one with the highest probability is built, and `mission:change-gate` stays on the list.
 
@@ -232,7 +232,7 @@ The figure of an entry is z x sqrt(2) x s x sigma, with sigma and s (the relativ
 
 With `--leave-out LIST` an arc named by a row `left-out:<arc>:<gate>` of the list is still compared, but the gate named does not judge it; its other gates do. The log and the report's section "Left out" give each left-out arc and gate its misses and worst share of the bound as measured by this run, and z still counts their entries. A named arc that this run does not compare stops the stage, and a named arc that meets the gate it is left out for fails it, so that its row goes. The direct gate judges every arc. Each run's manifest writes the project's own path as `<root>`, so a copy of the project and its build elsewhere, as signoff makes for a planted fault, reuses the finished runs and reports zero transients run.
 
-The measured results of CI's check are in `reports/check_dl+0.4_dw-0.7.md`, and the arcs that it leaves out are on `signoff/pending`.
+On CI's seven arcs the check compares M = 812 entries in its statistical gates, so z = 4.007 (CI's run of a fresh clone of 85710fb, `reports/check_dl+0.4_dw-0.7.md`). Delay, transition, capacitance, sigma and the mean miss nothing there, and the sigma gate's worst entry lies at 0.58 of its figure. The change gate misses on four arcs, one fall transition each at the lightest load: inv_1 A to Y at 10 ps (1.79 of the bound) and xnor3_1 A to X with B = 1, C = 0, B to X with A = 0, C = 1 and B to X with A = 1, C = 0 at 1.5 ns (1.30, 1.10 and 4.49). Those four stand on `signoff/pending` as `left-out:` rows, so the library for use at the point holds nand2_1 and xnor3_1 C to X with A = 0, B = 0. The path sigma of a chain of those arcs passes against 200 Monte Carlo samples of the same chain (24.92 ps from OpenSTA against 26.12 ps for the input rise, bound 3.62 ps, and 8.14 ps against 8.76 ps for the fall, bound 1.27 ps, same run).
 
 The stage writes `build/check/check.json` and one CSV a comparison, and the report `check_<point>.md` with a plot of predicted against direct sigma in `--report`. The report gives for every class (cell, table kind and edge) m, z, s and the class's figure as a share of sigma, the worst mean and sigma errors, the paired change, and the fixed-sigma error at every node (the error made where the centre node's sigma is used across the grid), which is reported and not gated.
 
