@@ -419,8 +419,8 @@ def run_stage(point_text, out_dir="build/lvf", build_dir="build", mode="lvf", lo
                    + ("; between the statistical indices, the point's linear sum at every entry times the ratio "
                       "of sigma to it, bilinear in slew and load" if between_indices == "sensitivity" else
                       "; between the statistical indices, bilinear in slew and load")
-                   + (f"; statistical arcs from the list {arcs_path or 'of the build'}, and written without "
-                      f"sigma, because they or a side state of their default group are not on it: "
+                   + (f"; sigma on the arcs of the list {arcs_path or 'that the build fixed'}, and none on these, "
+                      f"because they or a side state of their default group are off it: "
                       f"{', '.join(without_sigma)}" if without_sigma else "")
                    + (f"; left out, with the default arc of their pin and sense, because their sigma missed "
                       f"the check: {', '.join(sorted(left_out))}" if left_out else "")

@@ -227,7 +227,7 @@ def test_lvf_goes_on_listed_arcs_and_the_comment_names_the_rest(listed_build, tm
     assert sigma in arcs[("A", "B")].tables and sigma in arcs[("A", "")].tables
     assert sigma not in arcs[("B", "A")].tables and sigma not in arcs[("B", "")].tables
     assert sigma in library.cells[made.INV].pin("Y").arcs[0].tables
-    assert "written without sigma, because they or a side state of their default group are not on it: " \
+    assert "and none on these, because they or a side state of their default group are off it: " \
            "nand2_1__B__Y__A_1, nand2_1 B to Y negative_unate default" in comment
     for table in liberty.TABLES:
         assert arcs[("B", "A")].tables[table].shape == (3, 3)
