@@ -40,12 +40,19 @@ def doe_arguments(command):
     command.add_argument("--keep-raw", action="store_true", help="keep each run's raw file in build/doe/runs")
     command.add_argument("--arcs", default=None, metavar="FILE",
                          help="statistical arc list, one arc name a line (default: every arc of the cells); fixed for the build")
+    command.add_argument("--sums", choices=("point", "fit"), default="point",
+                         help="form of the linear sensitivity sums, fixed for the build: point (default) leaves them "
+                              "to predict at each point; fit runs them here at every accepted node, for a prediction "
+                              "from the fits alone")
+    command.add_argument("--stat-grid", default="3x3",
+                         help="statistical grid of the sums with --sums fit, which mc must then take (default 3x3)")
 
 
 def run_doe(arguments):
     from .doe import run_stage
     run_stage(arguments.dl, arguments.dw, arguments.grid, arguments.dl_levels, arguments.cells, arguments.build,
-              arguments.workers, keep_raw=arguments.keep_raw, arcs_path=arguments.arcs)
+              arguments.workers, keep_raw=arguments.keep_raw, arcs_path=arguments.arcs, sums=arguments.sums,
+              stat_grid=arguments.stat_grid)
 
 
 def mc_arguments(command):
@@ -99,13 +106,16 @@ def predict_arguments(command):
                          help="parallel ngspice runs of the linear sums (default: one a core)")
     command.add_argument("--arcs", default=None, metavar="FILE",
                          help="statistical arc list, one arc name a line (default: every arc of the cells); must equal the build's, and LVF is written on it")
+    command.add_argument("--sums", choices=("point", "fit"), default=None,
+                         help="form of the linear sums, which must be the build's (default: the build's): point runs "
+                              "the point's own sums, fit takes them from their surface and runs no simulation")
 
 
 def run_predict(arguments):
     from .predict import run_stage
     run_stage(arguments.at, arguments.out, arguments.build, arguments.tables, left_out_path=arguments.leave_out,
               between=arguments.between_nodes, workers=arguments.workers,
-              between_indices=arguments.between_indices, arcs_path=arguments.arcs)
+              between_indices=arguments.between_indices, arcs_path=arguments.arcs, sums=arguments.sums)
 
 
 def check_arguments(command):

@@ -10,8 +10,9 @@ from pathlib import Path
 
 import pandas as pd
 
-from . import arcs, decks, models, rawfile, runner, stage, tables
+from . import arcs, decks, models, rawfile, runner, sampling, sensitivity, stage, tables
 from .cells import characterise_logic
+from .interpolate import supported_terms
 from .kit import Corner, Kit, KitLiberty
 from .stage import StageError
 
@@ -22,6 +23,9 @@ STEPS = decks.ARC_STEPS
 SWEEP_BIASES = (("saturation", 1.0, 1.0), ("linear", 1.0, 0.05))
 NUMBER_MODULES = ("arcs", "cells", "decks", "doe", "kit", "measure", "models", "rawfile")
 NODE_OUTPUTS = ("points.csv", "capacitance.csv")
+# forms of the linear sums: fit runs them here, at every accepted node, for a prediction from the
+# fits alone, and point leaves them to predict at each point
+SUMS = ("point", "fit")
 WRAPPER_NAMES = {"sky130_fd_pr__nfet_01v8": ("n", "observedsigma__nfet_01v8"),
                  "sky130_fd_pr__pfet_01v8_hvt": ("p", "observedsigma__pfet_01v8_hvt")}
 
@@ -225,12 +229,27 @@ def capacitance_frame(frame, infos, vdd):
     return pd.DataFrame(rows)
 
 
+def sums_cells(cells, nodes):
+    """The cells whose surface keeps a residual degree of freedom over the accepted nodes, and a
+    reason for every other cell; nodes are Node objects."""
+    levels = [(node.dl, node.dw) for node in nodes]
+    terms, _ = supported_terms(levels)
+    if len(levels) > len(terms):
+        return list(cells), {}
+    reason = (f"its {len(levels)} accepted nodes leave no residual degree of freedom for the {len(terms)} "
+              f"terms {', '.join(terms)}")
+    return [], {cell: reason for cell in cells}
+
+
 def run_stage(dl="10%", dw="10%", grid="3x3", dl_levels=None, cells_path=None, build_dir="build", workers=None,
-              log=print, keep_raw=False, arcs_path=None):
+              log=print, keep_raw=False, arcs_path=None, sums="point", stat_grid="3x3"):
     started = time.time()
     build_dir = Path(build_dir)
     out_dir = build_dir / "doe"
     dl_step, dw_step = parse_step(dl, "dl"), parse_step(dw, "dw")
+    if sums not in SUMS:
+        raise StageError(f"--sums must be one of {', '.join(SUMS)}, not {sums!r}")
+    sampling.statistical_indices([0.0, 1.0], stat_grid)
     levels = parse_levels(grid, dl_levels)
     nodes = grid_nodes(levels)
     nominal_manifest, nominal_indices, nominal_points = stage.read_nominal(build_dir)
@@ -253,8 +272,8 @@ def run_stage(dl="10%", dw="10%", grid="3x3", dl_levels=None, cells_path=None, b
     # the build's statistical arc list, every arc unless a list names them
     every_arc = [arc.name for info in infos.values() for arc in info.arcs]
     arc_list = stage.read_arc_list(arcs_path, every_arc) if arcs_path is not None else None
-    log(f"doe: the statistical arcs are " + (f"the {len(arc_list)} of {arcs_path}" if arc_list is not None
-                                               else f"every arc of the cells, {len(every_arc)}"))
+    log("doe: the statistical arcs are " + (f"the {len(arc_list)} of {arcs_path}" if arc_list is not None
+                                              else f"every arc of the cells, {len(every_arc)}"))
 
     # generated models
     parameters, _ = models.write_parameters(kit, build_dir / "models", corner.process)
@@ -322,6 +341,25 @@ def run_stage(dl="10%", dw="10%", grid="3x3", dl_levels=None, cells_path=None, b
     after = os.times()
     core_seconds = (after.children_user + after.children_system) - (before.children_user + before.children_system)
 
+    # with --sums fit, the linear sums at every accepted node on the statistical grid, and at the
+    # centre on every entry, for a surface of the sums that predict needs no simulation for
+    linear = {"form": sums}
+    if sums == "fit":
+        summed, skipped = sums_cells(cells, valid)
+        for cell, reason in skipped.items():
+            log(f"doe: no linear sums for {cell}, because {reason}")
+        linear["skipped"] = skipped
+        if summed:
+            before_sums = os.times()
+            found = sensitivity.sums_at(build_dir, out_dir / "linear", "doe", lib_name, summed, stat_grid,
+                                        (dl_step, dw_step), [(node.dl, node.dw) for node in valid], [(0, 0)],
+                                        workers, log, arc_list)
+            after_sums = os.times()
+            linear.update({"cells": summed, "places": [node.name for node in valid], "full": [Node(0, 0).name],
+                           "entries": {node.name: len(found[(node.dl, node.dw)]) for node in valid},
+                           "core_seconds": round(after_sums.children_user + after_sums.children_system
+                                                 - before_sums.children_user - before_sums.children_system, 1)})
+
     # the centre node is the nominal run
     centre = out_dir / Node(0, 0).name
     centre.mkdir(parents=True, exist_ok=True)
@@ -337,11 +375,12 @@ def run_stage(dl="10%", dw="10%", grid="3x3", dl_levels=None, cells_path=None, b
     command += f" --dl-levels {dl_levels}" if dl_levels is not None else ""
     command += f" --cells {cells_path}" if cells_path is not None else ""
     command += f" --arcs {arcs_path}" if arcs_path is not None else ""
+    command += f" --sums {sums}" + (f" --stat-grid {stat_grid}" if sums == "fit" else "")
     summary = {
         "command": command, "dl_step": dl_step, "dw_step": dw_step, "levels": {"dl": levels[0], "dw": levels[1]},
         "cells": cells, "lib": lib_name, "steps": STEPS.fields(),
         "arc_list": arc_list, "arc_list_file": str(arcs_path) if arcs_path is not None else None,
-        "every_arc": every_arc,
+        "every_arc": every_arc, "sums": sums, "stat_grid": stat_grid if sums == "fit" else None, "linear": linear,
         "nodes": [node.name for node in valid], "refused": refused,
         "transients": transients, "core_seconds": round(core_seconds, 1),
         "seconds": round(time.time() - started, 1),

@@ -7,9 +7,10 @@ import numpy as np
 import pandas as pd
 
 from . import liberty, stage, tables
-from .interpolate import fit_surface, supported_terms
+from .interpolate import fit_surface, point_tag, supported_terms
 from .sampling import statistical_indices
 from .stage import StageError
+from .stats import COLUMNS, family_z, paired_error
 
 ENTRY_KEYS = ("cell", "arc", "pin", "table", "slew", "load")
 CAPACITANCE_TABLES = ("rise_capacitance", "fall_capacitance")
@@ -251,6 +252,111 @@ def node_statistics(mc_dir, doe_nodes, nominal_indices, cells=None, every_arc=No
                    "stat_grid": grid, "cells": served, "refused": refused, "arc_list": arc_list}
 
 
+# Surface of the linear sums
+
+LINEAR_OUTPUTS = ("linear_surface.csv", "linear_residuals.csv")
+
+
+def node_sums(doe_dir, doe):
+    """Linear sums (rows by STATS_KEYS) by node (columns) that doe ran with --sums fit, the centre's
+    taken from its run on every entry, refusing a node that lacks an entry of another."""
+    linear = doe.get("linear") or {}
+    frames = {}
+    for node in linear.get("places", []):
+        levels = node_levels(node)
+        folder = doe_dir / "linear" / (point_tag(*levels) + ("_full" if node in linear.get("full", []) else ""))
+        path = folder / "linear.csv"
+        if not path.is_file():
+            raise StageError(f"{node}: {path} is missing, so the DoE's linear sums are not finished")
+        frame = pd.read_csv(path, keep_default_na=False)
+        frames[node] = frame.set_index(list(STATS_KEYS))["linear"].astype(float)
+    if not frames:
+        return None
+    stat = [frames[node].index for node in frames if node not in linear.get("full", [])]
+    common = stat[0] if stat else next(iter(frames.values())).index
+    for node, values in frames.items():
+        missing = common.difference(values.index)
+        if len(missing):
+            cell, arc, table, slew, load = missing[0]
+            raise StageError(f"{node}: the DoE's linear sums lack {arc} {table} at {slew:g} s, {load:g} F")
+        if node not in linear.get("full", []) and len(values.index.difference(common)):
+            cell, arc, table, slew, load = values.index.difference(common)[0]
+            raise StageError(f"{node}: the DoE's linear sums hold {arc} {table} at {slew:g} s, {load:g} F, which "
+                             f"the other nodes lack")
+    return pd.concat({node: frames[node].reindex(common) for node in frames}, axis=1)
+
+
+def change_bounds(mc_dir, nodes, record, entries):
+    """{node: Series by STATS_KEYS} of the change gate's bound at each Monte Carlo node other than the
+    centre, z times the paired standard error of sigma(node) - sigma(centre), with z over the M
+    entries that a check of these arcs compares."""
+    if not record or "node_0_0" not in record.get("nodes", []):
+        return {}
+    arcs = entries.get_level_values("arc").unique()
+    statistical = len(entries)
+    z = family_z(2 * (statistical + len(liberty.TABLES) * len(arcs)) + statistical)
+
+    def samples(node):
+        path = Path(mc_dir) / node / "samples.csv"
+        if not path.is_file():
+            raise StageError(f"{node} is refused: {path} is missing, so the change gate's bound there is not known")
+        frame = pd.read_csv(path, keep_default_na=False)
+        found = {}
+        for (cell, arc, slew, load, edge), group in frame.groupby(["cell", "arc", "slew", "load", "edge"]):
+            ordered = group.sort_values("sample")
+            for column in COLUMNS:
+                table = tables.table_name(column, ordered["out_edge"].iloc[0])
+                found[(cell, arc, table, slew, load)] = ordered[column].to_numpy(dtype=float)
+        return found
+
+    centre = samples("node_0_0")
+    bounds = {}
+    for node in nodes:
+        if node == "node_0_0" or node not in record.get("nodes", []):
+            continue
+        values = samples(node)
+        bounds[node] = pd.Series({key: z * paired_error([(1.0, values[key]), (-1.0, centre[key])])
+                                  for key in entries if key in values and key in centre}, dtype=float)
+    return bounds
+
+
+def sums_surface(matrix, statistics, bounds):
+    """The surface of the linear sums, and the residual at every node, relative to the sum and, at a
+    Monte Carlo node, as a share of the change gate's bound on sigma (sigma = R L moves by the same
+    share as L)."""
+    nodes = list(matrix.columns)
+    levels = [node_levels(node) for node in nodes]
+    terms, dropped = supported_terms(levels)
+    values = matrix.to_numpy(dtype=float).T
+    coefficients, residuals = fit_surface(levels, values, terms)
+    surface = matrix.index.to_frame(index=False)
+    for number, term in enumerate(terms):
+        surface[f"c_{term}"] = coefficients[number]
+    surface["dropped"] = " ".join(sorted(dropped))
+    sigma = {}
+    if len(statistics):
+        for node, group in statistics.groupby("node"):
+            sigma[node] = group.set_index(list(STATS_KEYS))["sigma"].astype(float)
+    rows = []
+    keys = matrix.index.to_frame(index=False)
+    for number, node in enumerate(nodes):
+        frame = keys.copy()
+        frame["node"] = node
+        frame["linear"] = values[number]
+        frame["residual"] = residuals[number]
+        frame["relative"] = residuals[number] / values[number]
+        frame["bound"] = np.nan
+        if node in bounds and node in sigma:
+            node_sigma = sigma[node].reindex(matrix.index).to_numpy(dtype=float)
+            frame["bound"] = bounds[node].reindex(matrix.index).to_numpy(dtype=float)
+            frame["share"] = np.abs(frame["relative"]) * node_sigma / frame["bound"]
+        rows.append(frame)
+    residual_frame = pd.concat(rows, ignore_index=True)
+    if "share" not in residual_frame:
+        residual_frame["share"] = np.nan
+    return surface, residual_frame, terms, dropped
+
+
 # Stage
 
 def nominal_library(build_dir, lib_name):
@@ -276,7 +382,7 @@ def run_stage(build_dir="build", log=print):
 
     # remove an earlier fit first, so that a fit that stops never leaves one behind
     out_dir.mkdir(parents=True, exist_ok=True)
-    for name in (*OUTPUTS, "residuals_over.csv"):
+    for name in (*OUTPUTS, "residuals_over.csv", *LINEAR_OUTPUTS):
         (out_dir / name).unlink(missing_ok=True)
 
     # nodes of the DoE, checked against the DoE's own record
@@ -314,8 +420,35 @@ def run_stage(build_dir="build", log=print):
     else:
         log(f"fit: {build_dir / 'mc'} holds no Monte Carlo node, so predict can write NLDM tables only")
 
+    # the surface of the linear sums, where the DoE ran them
+    linear = {"form": doe.get("sums", "point")}
+    matrix = node_sums(doe_dir, doe) if linear["form"] == "fit" else None
+    if linear["form"] == "fit" and matrix is None:
+        skipped = (doe.get("linear") or {}).get("skipped", {})
+        log("fit: the DoE ran no linear sums, so predict --sums fit has none"
+            + "".join(f"; {cell}: {reason}" for cell, reason in skipped.items()))
+    if matrix is not None:
+        bounds = change_bounds(build_dir / "mc", list(matrix.columns), record, matrix.index)
+        linear_surface, linear_residuals, linear_terms, linear_dropped = sums_surface(matrix, statistics, bounds)
+        linear_surface.to_csv(out_dir / "linear_surface.csv", index=False)
+        linear_residuals.to_csv(out_dir / "linear_residuals.csv", index=False)
+        over = linear_residuals[linear_residuals["share"] > 1]
+        worst = linear_residuals.loc[linear_residuals["relative"].abs().idxmax()]
+        linear.update({"terms": linear_terms, "dropped": linear_dropped, "nodes": list(matrix.columns),
+                       "entries": len(linear_surface), "over_change_bound": int(len(over)),
+                       "worst_relative": float(worst["relative"]),
+                       "worst_share": None if linear_residuals["share"].isna().all()
+                       else float(linear_residuals["share"].max())})
+        log(f"fit: linear sums of {len(linear_surface)} entries on {len(matrix.columns)} nodes with the terms "
+            f"{', '.join(linear_terms)}; worst residual {worst['relative'] * 100:+.3f} % of the sum at {worst['node']} "
+            f"({worst['arc']} {worst['table']} at {worst['slew']:g} s, {worst['load']:g} F); {len(over)} residuals lie "
+            f"over the change gate's bound at the Monte Carlo nodes (linear_residuals.csv)")
+        for term, reason in linear_dropped.items():
+            log(f"fit: the term {term} of the linear sums is dropped, because {reason}")
+
     summary = {
         "lib": doe["lib"], "cells": doe["cells"], "dl_step": doe["dl_step"], "dw_step": doe["dw_step"],
+        "sums": linear,
         "levels": doe["levels"], "nodes": nodes, "refused": doe.get("refused", {}),
         "terms": terms, "dropped": dropped, "entries": len(surface),
         "residuals_over": int(len(over)), "statistics": record, "arc_list": doe.get("arc_list"),

@@ -162,6 +162,22 @@ def sensitivity_spread(stat_slews, stat_loads, sigma, stat_linear, slews, loads,
     return linear * spread(stat_slews, stat_loads, sigma / stat_linear, slews, loads)
 
 
+def carried_shape(stat_slews, stat_loads, point_stat, centre_stat, slews, loads, centre_full):
+    """A table on the full grid at a point: the centre's table there times the ratio of the point's
+    to the centre's values on the statistical grid, spread bilinearly in slew and load, so that the
+    statistical entries take the point's own values."""
+    point_stat, centre_stat, centre_full = (np.asarray(table, dtype=float)
+                                            for table in (point_stat, centre_stat, centre_full))
+    if point_stat.shape != centre_stat.shape or centre_full.shape != (len(slews), len(loads)):
+        raise StageError(f"the tables to carry are {point_stat.shape} and {centre_stat.shape} on the statistical "
+                         f"grid and {centre_full.shape} on a full grid of {len(slews)} x {len(loads)}")
+    for table, where in ((point_stat, "point's statistical"), (centre_stat, "centre's statistical"),
+                         (centre_full, "centre's full")):
+        if not np.all(np.isfinite(table)) or np.any(table <= 0):
+            raise StageError(f"a value of the {where} grid is not a positive number, so no shape can be carried")
+    return centre_full * spread(stat_slews, stat_loads, point_stat / centre_stat, slews, loads)
+
+
 # Points of process space
 
 def parse_point(text):

@@ -82,6 +82,9 @@ def run_stage(node_text, samples=200, seed=11, grid="3x3", cells_path=None, buil
                             f" (its nodes are {', '.join(doe_summary['nodes'])})"))
     shift = (levels[0] * doe_summary["dl_step"], levels[1] * doe_summary["dw_step"])
     arc_list = stage.held_arc_list(doe_summary, summary_path, arcs_path, f"mc at {node}")
+    if doe_summary.get("sums") == "fit" and doe_summary.get("stat_grid") != grid:
+        raise StageError(f"{node}: --stat-grid {grid} is refused, because the DoE ran its linear sums on the "
+                         f"{doe_summary.get('stat_grid')} grid (--sums fit, {summary_path})")
     fix_seed(out_dir, node, seed, samples)
     nominal_manifest, indices, nominal_points = stage.read_nominal(build_dir)
     edges = {(row.arc, row.slew, row.load, row.edge): (row.delay, row.transition)

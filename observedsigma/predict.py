@@ -1,6 +1,5 @@
 # Predict: Liberty with LVF sigma at a point of process space
 import json
-import os
 import time
 from pathlib import Path
 from types import SimpleNamespace
@@ -8,19 +7,16 @@ from types import SimpleNamespace
 import numpy as np
 import pandas as pd
 
-from . import arcs, decks, liberty, models, sensitivity, stage, tables
-from .cells import LIBRARY, characterise_logic
-from .kit import Corner, Kit, KitLiberty
-from .sampling import listed_runs, statistical_runs
-from .interpolate import (between_nodes, design_matrix, node_name, node_weights, parse_point, point_tag,
-                          ratio_between_nodes, sensitivity_spread, spread)
+from . import liberty, sensitivity, stage, tables
+from .cells import LIBRARY
+from .interpolate import (between_nodes, carried_shape, design_matrix, node_name, node_weights, parse_point,
+                          point_tag, ratio_between_nodes, sensitivity_spread, spread)
 from .stage import StageError, read_left_out
 
 MODES = ("lvf", "nldm")
+SUMS = ("point", "fit")
 BETWEEN_NODES = ("ratio", "bilinear")
 BETWEEN_INDICES = ("sensitivity", "bilinear")
-LINEAR_MODULES = ("arcs", "cells", "decks", "kit", "measure", "models", "rawfile", "sampling", "sensitivity")
-LINEAR_OUTPUTS = ("moved.csv", "linear.csv")
 SIGMA_KEYS = ("cell", "arc", "table", "slew", "load")
 INDEX_MATCH = 1e-9
 
@@ -199,93 +195,12 @@ def read_fit(build_dir):
     return fit, surface, statistics
 
 
-def full_runs(info, indices):
-    """Every entry of every arc's nominal table, both input edges."""
-    runs = []
-    for arc in info.arcs:
-        slews, loads = indices[arc.name]
-        for slew in slews:
-            for load in loads:
-                for edge in ("rise", "fall"):
-                    runs.append((arc, decks.Point(float(slew), float(load), edge)))
-    return runs
-
-
 def linear_sums_at(places, fit, build_dir, workers=None, log=print, full=(), cells=None, arc_list=None):
-    """Linear sensitivity sums at each place {(dl, dw): Series by SIGMA_KEYS}: of every statistical
-    entry, and of every entry of the nominal tables at the places that full names, on the listed
-    arcs of the cells (every arc of the fit's cells by default).
-
-    Each place runs once, without mismatch, every device's threshold moved either way, and a
-    finished run with the same settings in build/predict/linear/<place> is reused.
-    """
-    build_dir = Path(build_dir)
-    _, indices, nominal_points = stage.read_nominal(build_dir)
-    lib_name, grid = fit["lib"], fit["statistics"]["stat_grid"]
-    cells = list(fit["cells"]) if cells is None else list(cells)
-    if arc_list is not None:
-        cells = [cell for cell in cells if any(stage.arc_cell(arc) == cell for arc in arc_list)]
-    if not cells:
-        raise StageError("no cell has an arc on the build's arc list, so no linear sum can run")
-    kit = Kit.find()
-    corner = Corner.from_lib_name(lib_name)
-    kit_lib = KitLiberty(kit, lib_name, cells)
-    thresholds = kit_lib.header.thresholds
-    out_dir = build_dir / "predict" / "linear"
-    infos = characterise_logic(kit, cells, lib_name, out_dir / "logic", workers, kit_lib)
-    parameters, _ = models.write_parameters(kit, build_dir / "models", corner.process)
-    parameters = parameters.resolve()
-    fets, constants = models.read_fet_models(kit), models.mismatch_constants(kit)
-    missing = [column for column in ("arc", "slew", "load", "edge", "delay", "transition")
-               if column not in nominal_points.columns]
-    if missing:
-        raise StageError(f"the nominal run has no column {', '.join(missing)} in its points, which the linear "
-                         f"sums need for their stop time and step")
-    edges = {(row.arc, row.slew, row.load, row.edge): (row.delay, row.transition)
-             for row in nominal_points.itertuples()}
-    listed = set(arc_list) if arc_list is not None else None
-    stat_runs = listed_runs({info.name: statistical_runs(info, indices, grid) for info in infos.values()}, listed)
-    every_run = listed_runs({info.name: full_runs(info, indices) for info in infos.values()}, listed)
-    for arc, point in (run for cell_runs in every_run.values() for run in cell_runs):
-        if (arc.name, point.slew, point.load, point.edge) not in edges:
-            raise StageError(f"the nominal run has no {arc.name} at {point.slew:g} s, {point.load:g} F, "
-                             f"{point.edge} input, which the linear sums need for their stop time and step")
-    drives = {arc.name: arcs.drive_ohms(*indices[arc.name]) for info in infos.values() for arc in info.arcs
-              if listed is None or arc.name in listed}
-
-    found = {}
-    for levels in places:
-        shift = (levels[0] * fit["dl_step"], levels[1] * fit["dw_step"])
-        runs = every_run if levels in full else stat_runs
-        folder = out_dir / (point_tag(*levels) + ("_full" if levels in full else ""))
-        wrappers = models.shifted_wrappers(fets, *shift)
-        deck_list = sensitivity.moved_decks(infos, runs, parameters, wrappers, corner, thresholds, drives, edges,
-                                            folder / "netlists")
-        netlists = sorted((folder / "netlists").glob("*.sp"))
-        fields = stage.run_fields("predict linear", cells, lib_name, deck_list, stage.file_digests([parameters, *netlists]),
-                                  LINEAR_MODULES, thresholds)
-        fields.update({"shift": list(shift), "step_vth": sensitivity.STEP_VTH,
-                       "stat_grid": "every entry" if levels in full else grid,
-                       "indices": stage.digest(json.dumps({arc: indices[arc] for arc in drives}, sort_keys=True))})
-        if stage.reusable(folder, fields, LINEAR_OUTPUTS):
-            log(f"predict: reusing the linear sums in {folder}")
-            linear = pd.read_csv(folder / "linear.csv", keep_default_na=False)
-        else:
-            stage.start_run(folder, LINEAR_OUTPUTS)
-            count = sum(len(deck.runs) for deck in deck_list)
-            log(f"predict: linear sums at {point_tag(*levels)}, {len(deck_list)} decks, {count} transients")
-            before = os.times()
-            moved = sensitivity.run_moved(deck_list, folder / "runs", workers)
-            linear = sensitivity.linear_sums(moved, constants, shift)
-            moved.to_csv(folder / "moved.csv", index=False)
-            linear.to_csv(folder / "linear.csv", index=False)
-            stage.write_manifest(folder / "manifest.json", fields)
-            after = os.times()
-            log(f"predict: linear sums at {point_tag(*levels)} took "
-                f"{after.children_user + after.children_system - before.children_user - before.children_system:.1f} "
-                f"core-s")
-        found[levels] = linear.set_index(list(SIGMA_KEYS))["linear"].astype(float)
-    return found
+    """Linear sensitivity sums at each place {(dl, dw): Series by SIGMA_KEYS}, run in
+    build/predict/linear/<place> (sensitivity.sums_at)."""
+    return sensitivity.sums_at(build_dir, Path(build_dir) / "predict" / "linear", "predict", fit["lib"],
+                               fit["cells"] if cells is None else cells, fit["statistics"]["stat_grid"],
+                               (fit["dl_step"], fit["dw_step"]), places, full, workers, log, arc_list)
 
 
 def fit_arcs(surface, cell):
@@ -311,8 +226,77 @@ def enclosing_nodes(fit, dl, dw, mode):
     return weights
 
 
+def sums_form(fit, requested):
+    """The build's form of the linear sums, once a requested form (None for the build's) equals it."""
+    form = (fit.get("sums") or {}).get("form", "point")
+    if requested is not None and requested not in SUMS:
+        raise StageError(f"--sums must be one of {', '.join(SUMS)}, not {requested!r}")
+    if requested is not None and requested != form:
+        raise StageError(f"--sums {requested} is refused, because this build's DoE fixed the form {form} "
+                         + ("and ran no linear sums at its nodes; run `observedsigma doe --sums fit`, then `fit`"
+                            if requested == "fit" else "; a build takes one form"))
+    return form
+
+
+def surface_sums(build_dir, fit, cells, places, point):
+    """Linear sums from their surface, {(dl, dw): Series by SIGMA_KEYS}: on the statistical grid at
+    each place, and at the point on every entry, where the centre's sums on every entry carry their
+    shape by the ratio of the point's sums to the centre's on the statistical grid. No simulation
+    runs, and a cell whose surface dropped a term is refused."""
+    linear = fit.get("sums") or {}
+    path = Path(build_dir) / "fit" / "linear_surface.csv"
+    if not path.is_file() or "terms" not in linear:
+        raise StageError(f"{path} is missing or the fit holds no surface of the linear sums; run `observedsigma "
+                         f"fit` on a DoE made with --sums fit")
+    if linear.get("dropped"):
+        term, reason = next(iter(linear["dropped"].items()))
+        raise StageError(f"--sums fit refuses {', '.join(cells)}: the surface of their linear sums dropped the "
+                         f"term {term}, because {reason}")
+    surface = pd.read_csv(path, keep_default_na=False)
+    surface = surface[surface["cell"].isin(cells)]
+    missing = [cell for cell in cells if cell not in set(surface["cell"])]
+    if missing:
+        raise StageError(f"--sums fit refuses {', '.join(missing)}: the DoE ran no linear sums of it "
+                         f"({(fit.get('sums') or {}).get('skipped', {}).get(missing[0], 'not in the surface')})")
+    terms = linear["terms"]
+    coefficients = surface[[f"c_{term}" for term in terms]].to_numpy(dtype=float)
+    index = pd.MultiIndex.from_frame(surface[list(SIGMA_KEYS)])
+    found = {levels: pd.Series(coefficients @ design_matrix([list(levels)], terms)[0], index=index)
+             for levels in [*places, point]}
+
+    # the centre's sums on every entry carry their shape to the point
+    centre_path = Path(build_dir) / "doe" / "linear" / f"{point_tag(0, 0)}_full" / "linear.csv"
+    if not centre_path.is_file():
+        raise StageError(f"{centre_path} is missing, so the centre's linear sums on every entry are not known")
+    centre = pd.read_csv(centre_path, keep_default_na=False)
+    centre = centre[centre["cell"].isin(cells)]
+    centre_tables = grid_tables(centre[list(SIGMA_KEYS) + ["linear"]], "linear")
+    point_tables = grid_tables(found[point].rename("linear").reset_index(), "linear")
+    rows = []
+    for key, (stat_slews, stat_loads, point_stat) in point_tables.items():
+        if key not in centre_tables:
+            raise StageError(f"the centre's linear sums on every entry lack {key[1]} {key[2]}")
+        slews, loads, centre_full = centre_tables[key]
+        centre_stat = stat_part(slews, loads, centre_full, stat_slews, stat_loads, f"{key[1]} {key[2]}")
+        table = carried_shape(stat_slews, stat_loads, point_stat, centre_stat, slews, loads, centre_full)
+        rows += [(*key, slew, load, table[i, j]) for i, slew in enumerate(slews) for j, load in enumerate(loads)]
+    full = pd.DataFrame(rows, columns=[*SIGMA_KEYS[:3], "slew", "load", "linear"])
+    found[point] = full.set_index(list(SIGMA_KEYS))["linear"]
+    return found
+
+
+def stat_part(slews, loads, table, stat_slews, stat_loads, what):
+    """The entries of a full table at the statistical indices, which must be among its own."""
+    rows = [int(np.argmin(np.abs(slews - slew))) for slew in stat_slews]
+    columns = [int(np.argmin(np.abs(loads - load))) for load in stat_loads]
+    if not (np.allclose(slews[rows], stat_slews, rtol=INDEX_MATCH, atol=0)
+            and np.allclose(loads[columns], stat_loads, rtol=INDEX_MATCH, atol=0)):
+        raise StageError(f"{what}: the statistical grid is not part of the nominal grid")
+    return table[np.ix_(rows, columns)]
+
+
 def run_stage(point_text, out_dir="build/lvf", build_dir="build", mode="lvf", log=print, left_out_path=None,
-              between="ratio", workers=None, between_indices="sensitivity", arcs_path=None):
+              between="ratio", workers=None, between_indices="sensitivity", arcs_path=None, sums=None):
     started = time.time()
     if mode not in MODES:
         raise StageError(f"--tables must be one of {', '.join(MODES)}, not {mode!r}")
@@ -329,10 +313,16 @@ def run_stage(point_text, out_dir="build/lvf", build_dir="build", mode="lvf", lo
         raise StageError(f"{library_path} is not the nominal library that the fit was made with; "
                          f"run `observedsigma fit` again")
     nominal = liberty.read_library(library_path)
-    weights = enclosing_nodes(fit, dl, dw, mode)
+    try:
+        weights = enclosing_nodes(fit, dl, dw, mode)
+    except StageError as error:
+        unwritten = [name for cell in fit["cells"] for name in fit_arcs(surface, cell)]
+        raise StageError(f"{error}; no library is written, so every arc is left unwritten: "
+                         f"{', '.join(unwritten)}") from None
     # a sigma model that missed is left out of libraries with sigma alone
     left_out = read_left_out(left_out_path) if left_out_path and mode == "lvf" else {}
     arc_list = stage.build_arc_list(build_dir, fit, arcs_path, "predict") if mode == "lvf" else None
+    form = sums_form(fit, sums) if mode == "lvf" else None
     listed = set(arc_list) if arc_list is not None else None
 
     # a cell that an enclosing node was refused for is left out of an LVF library
@@ -363,8 +353,12 @@ def run_stage(point_text, out_dir="build/lvf", build_dir="build", mode="lvf", lo
     if mode == "lvf":
         linear, shaped = None, between_indices == "sensitivity"
         places = [*weights, (dl, dw)] if between == "ratio" else [(dl, dw)] if shaped else []
-        sums = linear_sums_at(places, fit, build_dir, workers, log, full=[(dl, dw)] if shaped else [],
-                              cells=written_cells, arc_list=arc_list) if places else {}
+        if form == "fit" and places:
+            sums = surface_sums(build_dir, fit, [cell for cell in written_cells if cell in set(statistics["cell"])],
+                                list(weights), (dl, dw))
+        else:
+            sums = linear_sums_at(places, fit, build_dir, workers, log, full=[(dl, dw)] if shaped else [],
+                                  cells=written_cells, arc_list=arc_list) if places else {}
         if between == "ratio":
             linear = {levels: sums[levels] for levels in weights} | {"point": sums[(dl, dw)]}
         statistics = statistics[statistics["cell"].isin(written_cells)] if len(statistics) else statistics
@@ -388,12 +382,7 @@ def run_stage(point_text, out_dir="build/lvf", build_dir="build", mode="lvf", lo
             sum_slews, sum_loads, linear_table = full_linear[key]
             table = on_grid((sum_slews, sum_loads, linear_table), SimpleNamespace(index_1=slews, index_2=loads),
                             f"{key[1]} linear sums of {key[2]}")
-            rows = [int(np.argmin(np.abs(sum_slews - slew))) for slew in stat_slews]
-            columns = [int(np.argmin(np.abs(sum_loads - load))) for load in stat_loads]
-            stat_linear = table[np.ix_(rows, columns)]
-            if not (np.allclose(sum_slews[rows], stat_slews, rtol=INDEX_MATCH, atol=0)
-                    and np.allclose(sum_loads[columns], stat_loads, rtol=INDEX_MATCH, atol=0)):
-                raise StageError(f"{key[1]} {key[2]}: the statistical grid is not part of the nominal grid")
+            stat_linear = stat_part(sum_slews, sum_loads, table, stat_slews, stat_loads, f"{key[1]} {key[2]}")
             sigmas[key] = (slews, loads, sensitivity_spread(stat_slews, stat_loads, sigma, stat_linear, slews, loads,
                                                             table))
 
@@ -412,7 +401,10 @@ def run_stage(point_text, out_dir="build/lvf", build_dir="build", mode="lvf", lo
     nodes = ", ".join(node_name(levels) for levels in sorted(weights))
     if mode == "lvf":
         comment = (f"observedsigma predict at {shift}: delay, transition and capacitance from the response "
-                   f"surface, LVF sigma "
+                   f"surface, linear sums "
+                   + ("from their own response surface, with no simulation at the point (--sums fit)"
+                      if form == "fit" else "simulated at the point (--sums point)")
+                   + ", LVF sigma "
                    + ("as the point's linear threshold sensitivity sum times the ratio of Monte Carlo sigma to "
                       f"that sum interpolated from the nodes {nodes}" if between == "ratio" else
                       f"interpolated bilinearly from the Monte Carlo nodes {nodes}")
@@ -433,7 +425,7 @@ def run_stage(point_text, out_dir="build/lvf", build_dir="build", mode="lvf", lo
         comment = (f"observedsigma predict at {shift}: delay, transition and capacitance tables alone, "
                    f"without LVF sigma (--tables nldm)")
     liberty.write_library(lib_path, lib_name, nominal.header, cells, comment)
-    summary = {"point": [dl, dw], "shift": [dl * fit["dl_step"], dw * fit["dw_step"]], "mode": mode,
+    summary = {"point": [dl, dw], "shift": [dl * fit["dl_step"], dw * fit["dw_step"]], "mode": mode, "sums": form,
                "between_nodes": between if mode == "lvf" else None,
                "between_indices": between_indices if mode == "lvf" else None,
                "weights": {node_name(levels): weight for levels, weight in sorted(weights.items())},

@@ -118,6 +118,18 @@ def listed_runs(runs, arc_list):
     return {cell: cell_runs for cell, cell_runs in kept.items() if cell_runs}
 
 
+def full_runs(info, indices):
+    """Every entry of every arc's nominal table, both input edges."""
+    runs = []
+    for arc in info.arcs:
+        slews, loads = indices[arc.name]
+        for slew in slews:
+            for load in loads:
+                for edge in ("rise", "fall"):
+                    runs.append((arc, decks.Point(float(slew), float(load), edge)))
+    return runs
+
+
 def refused_samples(samples, reference):
     """Samples whose every entry equals the reference without mismatch within SAME_RELATIVE."""
     keys = ["cell", "arc", "slew", "load", "edge"]

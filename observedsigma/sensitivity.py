@@ -1,10 +1,17 @@
 # Linear sensitivity sums of sigma
+import json
 import math
+import os
 from dataclasses import replace
+from pathlib import Path
 
 import pandas as pd
 
-from . import models, runner, sampling, stats
+from . import arcs, models, runner, sampling, stage, stats
+from .cells import characterise_logic
+from .kit import Corner, Kit, KitLiberty
+from .interpolate import point_tag
+from .sampling import full_runs, listed_runs, statistical_runs
 from .stage import StageError
 
 # A device's threshold moves this far either way through its wrapper's dvth. At 5 mV the
@@ -17,6 +24,8 @@ STEP_VTH = 0.02
 # within its 0.5 % (tests/test_sensitivity.py).
 STEPS = replace(sampling.STEPS, chgtol=1e-17)
 SIGMA_KEYS = ["cell", "arc", "table", "slew", "load"]
+LINEAR_MODULES = ("arcs", "cells", "decks", "kit", "measure", "models", "rawfile", "sampling", "sensitivity")
+LINEAR_OUTPUTS = ("moved.csv", "linear.csv")
 
 
 def moved_netlist(info, device, sign, wrappers, step_vth=STEP_VTH):
@@ -97,3 +106,81 @@ def linear_sums(moved, constants, shift, step_vth=STEP_VTH):
         raise StageError(f"{first['arc']} {first['table']} at {first['slew']:g} s, {first['load']:g} F has no "
                          f"threshold sensitivity, so its sigma has nothing to scale with")
     return frame
+
+
+# Sums at places of process space
+
+def sums_at(build_dir, out_dir, stage_name, lib_name, cells, grid, steps, places, full=(), workers=None, log=print,
+            arc_list=None):
+    """Linear sensitivity sums at each place {(dl, dw) in steps: Series by SIGMA_KEYS}: of every
+    statistical entry, and of every entry of the nominal tables at the places that full names, on
+    the listed arcs of the cells (every arc without a list).
+
+    Each place runs once in out_dir/<place>, without mismatch, every device's threshold moved
+    either way, and a finished run with the same settings there is reused.
+    """
+    build_dir, out_dir = Path(build_dir), Path(out_dir)
+    _, indices, nominal_points = stage.read_nominal(build_dir)
+    cells = list(cells)
+    if arc_list is not None:
+        cells = [cell for cell in cells if any(stage.arc_cell(arc) == cell for arc in arc_list)]
+    if not cells:
+        raise StageError("no cell has an arc on the build's arc list, so no linear sum can run")
+    kit = Kit.find()
+    corner = Corner.from_lib_name(lib_name)
+    kit_lib = KitLiberty(kit, lib_name, cells)
+    thresholds = kit_lib.header.thresholds
+    infos = characterise_logic(kit, cells, lib_name, out_dir / "logic", workers, kit_lib)
+    parameters, _ = models.write_parameters(kit, build_dir / "models", corner.process)
+    parameters = parameters.resolve()
+    fets, constants = models.read_fet_models(kit), models.mismatch_constants(kit)
+    missing = [column for column in ("arc", "slew", "load", "edge", "delay", "transition")
+               if column not in nominal_points.columns]
+    if missing:
+        raise StageError(f"the nominal run has no column {', '.join(missing)} in its points, which the linear "
+                         f"sums need for their stop time and step")
+    edges = {(row.arc, row.slew, row.load, row.edge): (row.delay, row.transition)
+             for row in nominal_points.itertuples()}
+    listed = set(arc_list) if arc_list is not None else None
+    stat_runs = listed_runs({info.name: statistical_runs(info, indices, grid) for info in infos.values()}, listed)
+    every_run = listed_runs({info.name: full_runs(info, indices) for info in infos.values()}, listed)
+    for arc, point in (run for cell_runs in every_run.values() for run in cell_runs):
+        if (arc.name, point.slew, point.load, point.edge) not in edges:
+            raise StageError(f"the nominal run has no {arc.name} at {point.slew:g} s, {point.load:g} F, "
+                             f"{point.edge} input, which the linear sums need for their stop time and step")
+    drives = {arc.name: arcs.drive_ohms(*indices[arc.name]) for info in infos.values() for arc in info.arcs
+              if listed is None or arc.name in listed}
+
+    found = {}
+    for levels in places:
+        shift = (levels[0] * steps[0], levels[1] * steps[1])
+        runs = every_run if levels in full else stat_runs
+        folder = out_dir / (point_tag(*levels) + ("_full" if levels in full else ""))
+        wrappers = models.shifted_wrappers(fets, *shift)
+        deck_list = moved_decks(infos, runs, parameters, wrappers, corner, thresholds, drives, edges,
+                                folder / "netlists")
+        netlists = sorted((folder / "netlists").glob("*.sp"))
+        fields = stage.run_fields(f"{stage_name} linear", cells, lib_name, deck_list,
+                                  stage.file_digests([parameters, *netlists]), LINEAR_MODULES, thresholds)
+        fields.update({"shift": list(shift), "step_vth": STEP_VTH,
+                       "stat_grid": "every entry" if levels in full else grid,
+                       "indices": stage.digest(json.dumps({arc: indices[arc] for arc in drives}, sort_keys=True))})
+        if stage.reusable(folder, fields, LINEAR_OUTPUTS):
+            log(f"{stage_name}: reusing the linear sums in {folder}")
+            linear = pd.read_csv(folder / "linear.csv", keep_default_na=False)
+        else:
+            stage.start_run(folder, LINEAR_OUTPUTS)
+            count = sum(len(deck.runs) for deck in deck_list)
+            log(f"{stage_name}: linear sums at {point_tag(*levels)}, {len(deck_list)} decks, {count} transients")
+            before = os.times()
+            moved = run_moved(deck_list, folder / "runs", workers)
+            linear = linear_sums(moved, constants, shift)
+            moved.to_csv(folder / "moved.csv", index=False)
+            linear.to_csv(folder / "linear.csv", index=False)
+            stage.write_manifest(folder / "manifest.json", fields)
+            after = os.times()
+            log(f"{stage_name}: linear sums at {point_tag(*levels)} took "
+                f"{after.children_user + after.children_system - before.children_user - before.children_system:.1f} "
+                f"core-s")
+        found[levels] = linear.set_index(list(SIGMA_KEYS))["linear"].astype(float)
+    return found

@@ -8,7 +8,7 @@ import pandas as pd
 import pytest
 from liberty.parser import parse_liberty
 
-from observedsigma import fit, interpolate, liberty, predict, stage
+from observedsigma import fit, interpolate, liberty, predict, sampling, stage
 from observedsigma.kit import Kit, KitLiberty
 from observedsigma.stage import StageError
 
@@ -549,7 +549,7 @@ def test_predict_with_every_cell_left_out_writes_nothing(fitted, tmp_path):
 def test_full_runs_take_every_entry_of_every_arc_and_both_edges():
     arc = SimpleNamespace(name="inv_1__A__Y")
     info = SimpleNamespace(arcs=[arc])
-    runs = predict.full_runs(info, {"inv_1__A__Y": ([1e-11, 2e-11, 4e-11], [5e-16, 1e-15])})
+    runs = sampling.full_runs(info, {"inv_1__A__Y": ([1e-11, 2e-11, 4e-11], [5e-16, 1e-15])})
     print(f"{len(runs)} runs: {[(point.slew, point.load, point.edge) for _, point in runs][:4]} ...")
     assert len(runs) == 3 * 2 * 2
     assert {(point.slew, point.load, point.edge) for _, point in runs} == {
