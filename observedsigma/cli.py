@@ -39,7 +39,8 @@ def doe_arguments(command):
     command.add_argument("--workers", type=int, default=None, help="parallel ngspice runs (default: one a core)")
     command.add_argument("--keep-raw", action="store_true", help="keep each run's raw file in build/doe/runs")
     command.add_argument("--arcs", default=None, metavar="FILE",
-                         help="statistical arc list, one arc name a line (default: every arc of the cells); fixed for the build")
+                         help="statistical arc list, one arc name a line (default: every arc of the cells); "
+                              "fixed for the build")
     command.add_argument("--sums", choices=("point", "fit"), default="point",
                          help="form of the linear sensitivity sums, fixed for the build: point (default) leaves them "
                               "to predict at each point; fit runs them here at every accepted node, for a prediction "
@@ -66,7 +67,8 @@ def mc_arguments(command):
     command.add_argument("--workers", type=int, default=None, help="parallel ngspice runs (default: one a core)")
     command.add_argument("--keep-raw", action="store_true", help="keep each run's raw file")
     command.add_argument("--arcs", default=None, metavar="FILE",
-                         help="statistical arc list, one arc name a line (default: every arc of the cells); must equal the build's")
+                         help="statistical arc list, one arc name a line (default: every arc of the cells); "
+                              "must equal the build's")
 
 
 def run_mc(arguments):
@@ -105,7 +107,8 @@ def predict_arguments(command):
     command.add_argument("--workers", type=int, default=None,
                          help="parallel ngspice runs of the linear sums (default: one a core)")
     command.add_argument("--arcs", default=None, metavar="FILE",
-                         help="statistical arc list, one arc name a line (default: every arc of the cells); must equal the build's, and LVF is written on it")
+                         help="statistical arc list, one arc name a line (default: every arc of the cells); "
+                              "must equal the build's, and LVF is written on it")
     command.add_argument("--sums", choices=("point", "fit"), default=None,
                          help="form of the linear sums, which must be the build's (default: the build's): point runs "
                               "the point's own sums, fit takes them from their surface and runs no simulation")
@@ -136,7 +139,8 @@ def check_arguments(command):
                          help="a pending list whose rows left-out:<arc>:<gate> name arcs that the gate named does "
                               "not judge; each is still measured, and one that meets that gate fails the run")
     command.add_argument("--arcs", default=None, metavar="FILE",
-                         help="statistical arc list, one arc name a line (default: every arc of the cells); must equal the build's, and the Monte Carlo runs take it")
+                         help="statistical arc list, one arc name a line (default: every arc of the cells); "
+                              "must equal the build's, and the Monte Carlo runs take it")
 
 
 def run_check(arguments):

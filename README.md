@@ -120,7 +120,7 @@ Modules that only read the points, such as the Liberty writer, are not digested,
 ## The DoE stage
 
 ```
-observedsigma doe --dl 10% --dw 10% --grid 3x3 [--dl-levels 0,1,2] [--cells FILE] [--arcs FILE] [--build build] [--workers N] [--keep-raw]
+observedsigma doe --dl 10% --dw 10% --grid 3x3 [--dl-levels 0,1,2] [--cells FILE] [--arcs FILE] [--sums point|fit] [--stat-grid 3x3|2x2] [--build build] [--workers N] [--keep-raw]
 ```
 
 The DoE reads the finished nominal run in `build/nominal/` and characterises its cells, or the subset that `--cells` lists, without mismatch at every node of the grid. A node is named by its levels in steps, so with `--dl 10%` the node `node_+1_-1` has every channel 10 % longer and 10 % narrower than drawn. The n and p devices always move together. `--grid 3x3` gives the levels -1, 0 and +1 on each axis, and `--dl-levels 0,1,2` puts the length levels on the long side instead. Each node runs every arc on the nominal run's refined indices with the nominal stage's arc decks, step and measurements, input capacitance included (second review case 1 of the design review), and the centre node is the nominal run itself. `--arcs` fixes the build's arc list for the statistical stages and does not change what the DoE simulates (see Arc lists).
@@ -193,7 +193,7 @@ A DoE node whose run is unfinished or whose entries differ from the centre node'
 ## The predict stage
 
 ```
-observedsigma predict --at dl=0.4,dw=-0.7 [--out build/lvf/] [--tables lvf|nldm] [--build build] [--leave-out signoff/pending] [--arcs FILE] [--between-nodes ratio|bilinear] [--between-indices sensitivity|bilinear] [--workers N]
+observedsigma predict --at dl=0.4,dw=-0.7 [--out build/lvf/] [--tables lvf|nldm] [--build build] [--leave-out signoff/pending] [--arcs FILE] [--sums point|fit] [--between-nodes ratio|bilinear] [--between-indices sensitivity|bilinear] [--workers N]
 ```
 
 The point is given in steps of the DoE. The library takes the nominal library's structure (cells, pins, functions, arcs with `when` and `sdf_cond`, indices, area and header) and replaces every number. Delay, transition and input capacitance are the response surface evaluated at the point. Sigma follows the generation step of the paper (Section IV): the sigma of each statistical entry is carried from the Monte Carlo nodes that enclose the point to the point, and then spread from the statistical grid to the full table grid. The spread is shaped by the linear sensitivity sum (below): the point's linear sum runs on every entry of the tables, and sigma at an entry is that sum times the ratio of sigma to the linear sum, interpolated bilinearly in slew and load from the statistical grid, which are the coordinates that every reader interpolates the written table in. `--between-indices bilinear` spreads sigma itself bilinearly and runs no linear sums on the full grid. Sigma itself is interpolated and never its ratio to the delay (second review case 2 of the design review), because the delay passes through zero at slow slew and light load on some arcs (a2111oi_1 D1 to Y falling at 0.5 fF is -36.8 ps at 1.5 ns and +23.2 ps at 0.65 ns), where the ratio changes sign. The default arcs are built again from the predicted arcs, and each sigma entry of a default arc is that of the side state with the largest delay or transition at that entry, the larger sigma on a tie.
@@ -249,6 +249,19 @@ The statistical stages can run on a list of arcs instead of every arc of their c
 `check` runs its independent and paired Monte Carlo on the listed arcs only, so the list sets its entry count M (and so z), its class figures and its paired reads. Its direct runs without mismatch still cover every arc. The default chain of `python -m observedsigma.paths LIB --sigma` enters each cell at the first arc that carries sigma tables (see The predict stage), so on a library with a list it uses listed arcs.
 
 CI's list is `cells/ci_arcs.txt`, which holds seven arcs: inv_1 A to Y, both arcs of nand2_1, and four arcs of xnor3_1 (C to X with A = 0, B = 0, A to X with B = 1, C = 0, B to X with A = 0, C = 1, and B to X with A = 1, C = 0). Every step of CI's statistical chain (`doe`, `mc` at the four nodes, `predict` and `check`) takes it. The list is there for CI's time, which must stay within the specification's 60 minutes and is sized to 50 minutes on eight cores (*observedsigma architecture*, section "CI and budgets"). The other eight arcs of xnor3_1 passed every statistical gate in the last CI that ran them (4aea0a5 with 57df119), and the mission's run of its six cells judges them again.
+
+## Two forms of the linear sums
+
+Sigma is carried to a point by the linear sensitivity sums (see The predict stage), and you choose where they come from when you run `doe`. The form is fixed for the build in `build/doe/doe.json`, and `predict --sums` must name the same form (without `--sums` it takes the build's). `predict` never changes form by itself.
+
+| form | `doe` | `predict` at a point |
+|---|---|---|
+| `--sums point` (default) | runs no sums | simulates the sums at the enclosing nodes and at the point, on the statistical grid and on every entry (37,888 transients for CI's seven arcs in CI's run of 85710fb, 23,776 of them the point's sums on every entry) |
+| `--sums fit` | runs the sums at every accepted node on the statistical grid of the listed arcs, and at the centre node on every entry, with the tables and under the same manifests | runs no simulation |
+
+With `--sums fit`, `doe` also takes the statistical grid (`--stat-grid`, default 3x3), and `mc` then refuses another. `fit` gives the sums a response surface over the DoE nodes with the terms of the table surface (a full quadratic on CI's nine nodes) and writes it to `build/fit/linear_surface.csv`. `build/fit/linear_residuals.csv` holds the residual of every sum at every node as a share of the sum and, at each Monte Carlo node, as a share of the change gate's bound there, z times the paired standard error of sigma(node) - sigma(centre) with z for the M entries of a check of the build's arcs. `predict --sums fit` takes the sums at the enclosing nodes and at the point from the surface, so that the ratio of sigma to the sum at a node uses the surface's own sum and a prediction at a node returns that node's sigma. On every entry the point's sums are the centre node's times the ratio of the point's to the centre's sums on the statistical grid, spread bilinearly in slew and load. A cell whose accepted nodes leave its surface no residual degree of freedom gets no sums from `doe`, which names it, and `predict --sums fit` refuses a cell without sums or whose surface dropped a term, naming it and the term. The library's first comment names the form.
+
+The fits-alone form is scored against the point form in `reports/sums_forms.md` (`python reports/sums_forms.py run`, then `report`). CI runs the default form, and its check judges it.
 
 ## Sign-off
 
