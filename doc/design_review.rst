@@ -13,9 +13,8 @@ test or run that holds the build to it. Every stage is built. A finding
 whose test or run is not met yet stands on ``signoff/pending`` under the
 key given in the last column, and CI prints that list on every run. The
 review of the first landing, further down, added findings 13 to 24, and
-the later reviews findings 25 to 34. Findings 35 to 39, on the two forms
-of ``predict``, are owed to the issue on a prediction from the fits alone
-and have no row here yet.
+the later reviews findings 25 to 39. Finding 37 has no row yet, because
+the level swap it asks for belongs to the six-cell issue.
 
 Findings
 --------
@@ -135,10 +134,9 @@ Findings
        ``tests/test_nominal.py::test_step_within_half_percent_of_four_times_finer``
        holds the step to 0.5 % (or 0.1 ps) of a run with a four times
        finer step. CI's own time on two cores is given in each closing
-       note, and ``.ci/run`` prints the time of each step. The budgets of
-       the later stages, with the coarser Monte Carlo step of finding 24,
-       are not measured yet and stand on ``signoff/pending`` as
-       ``mission:budget``.
+       note, and ``.ci/run`` prints the time and core-seconds of each
+       step. With the later stages on CI's seven arcs, ``.ci/run`` took
+       561 s on eight cores and 2,033 s on two (row 26).
    * - 6
      - The dropped-switch fault is caught by chance.
      - A 20-sample sensitivity comparison puts a clean sigma outside
@@ -442,9 +440,9 @@ later stages, and each stands on ``signoff/pending`` under the key given.
      - Built with ``mc``. ``reports/mc_grid.md``: the 2 x 2 spread misses
        75 of 240 middle entries of xnor3_1 by more than their figure, up
        to 216 % of sigma, so CI takes the 3 x 3 grid. The 3 x 3 spread
-       still misses between its indices (finding 11). A two-core CI run
-       measured 2,792 s for one Monte Carlo node of CI's sample
-       (``mission:budget``).
+       still misses between its indices (finding 11). On CI's seven
+       arcs a two-core CI run took 161 to 170 s a Monte Carlo node on the
+       3 x 3 grid (fresh clone of 8add1f8).
    * - 24
      - The Monte Carlo budget closes only at a coarser step.
      - At 0.1 core-s a transient, CI with the statistical chain needs
@@ -540,14 +538,17 @@ by the six-cell run.
      - The budget is counts times measured costs. CI keeps every arc of
        its sample, and the measured time stands on the list where it
        misses.
-     - Measured, on the seven arcs of ``cells/ci_arcs.txt``. A fresh
-       clone of 85710fb with an empty HOME ran ``.ci/run`` whole in
-       789 s on eight cores. Each of the four Monte Carlo nodes ran
-       25,326 transients in 54 to 59 s, at 0.016 to 0.017 core-s a
-       transient by the stage's own count, raw files' parse included.
-       The step times stand on ``signoff/pending`` as
-       ``mission:budget``, which also says whether a two-core figure
-       was measured.
+     - Measured, on the seven arcs of ``cells/ci_arcs.txt``, with an
+       empty HOME on fresh clones. On eight cores ``.ci/run`` took 561 s
+       and about 3,700 core-s (99d886a). Each of the four Monte Carlo
+       nodes ran 25,326 transients in 38 to 41 s and 290 to 305 core-s,
+       0.011 to 0.012 core-s a transient, raw files' parse included;
+       ``predict`` took 117 s and 793 core-s, ``check`` 84 s and 624
+       core-s. On two cores (``taskset -c 0,1``, 8add1f8, with short test
+       runs on the other six cores at the same time) it took 2,033 s,
+       measured, not computed. Both lie inside the specification's
+       60 minutes and the 50 that CI is sized to, so ``mission:budget``
+       has left ``signoff/pending``.
    * - 27
      - Refusing a node for one cell stops every cell.
      - ``fit`` requires every node to hold the same cells, so
@@ -614,8 +615,9 @@ At the fourth review ``predict`` was found to simulate the linear sums at
 the point, and CI took 6,010 s on eight cores for a fresh clone of
 f209299. The plan gave CI's statistical chain a fixed list of seven arcs
 and added a prediction from the fits alone. Rows 30 and 33 are covered by
-the arc list and CI's measured times, rows 31, 32 and 34 by the issue on
-a prediction from the fits alone, which is not built yet.
+the arc list and CI's measured times, rows 31, 32 and 34 to 39 by the
+two forms of the linear sums and their study. Row 37, the level swap of
+a refused axis level, is owed to the six-cell issue.
 
 .. list-table::
    :header-rows: 1
@@ -637,13 +639,13 @@ a prediction from the fits alone, which is not built yet.
      - Count six places and measure. The sums on every entry run once,
        at the centre node. A two-core time stands on the list while it
        exceeds the specification's 60 minutes.
-     - Measured for the form that is built, the point's own sums. On
-       CI's seven arcs a place of linear sums runs 3,528 transients in
-       104 to 112 core-s, and the point's sums on every entry 23,776
-       transients in 629 core-s (CI's run of 85710fb). ``.ci/run``
-       took 789 s on eight cores there, with every step's time on
-       ``signoff/pending`` as ``mission:budget``. The sums at the DoE
-       nodes belong to ``--sums fit``, which is not built.
+     - Measured for the default form, the point's own sums. On CI's
+       seven arcs a place of linear sums runs 3,528 transients in 104 to
+       112 core-s, and the point's sums on every entry 23,776 transients
+       in 629 core-s (CI's run of 85710fb). ``.ci/run`` took 561 s on
+       eight cores and 2,033 s on two (see row 26). CI runs the default
+       form alone, so the sums at the DoE nodes of ``--sums fit`` are
+       not in its budget.
    * - 31
      - A fallback to simulated sums puts simulation back into
        ``predict``.
@@ -653,8 +655,12 @@ a prediction from the fits alone, which is not built yet.
      - High
      - ``predict`` never changes form by itself. ``--sums fit`` runs no
        simulation and ``--sums point`` runs the point's sums.
-     - Not built. Owed to the issue on a prediction from the fits
-       alone. ``predict`` has one form today, the point's sums.
+     - Built. A build's form is fixed by ``doe --sums`` and
+       ``predict --sums`` must name the same one
+       (``tests/test_sums.py::test_a_build_takes_one_form``).
+       ``--sums fit`` writes its library with every simulation refused
+       (``::test_predict_from_the_fits_alone_runs_no_simulation_and_matches_hand_values``),
+       and ``--sums point`` is the form that CI runs.
    * - 32
      - Fixed tolerances on the replaced sums are not scored against the
        change gate.
@@ -665,8 +671,18 @@ a prediction from the fits alone, which is not built yet.
      - Score the surface and the carried shape by the study's pass
        probability, at the three study points and at dl = 0.7,
        dw = 0.8.
-     - Not built. Owed to the issue on a prediction from the fits
-       alone.
+     - Run. ``reports/sums_forms.md`` scores the fits-alone form against
+       the point form at the three study points and at dl = 0.7,
+       dw = 0.8, by the change gate's bound and noise with z for CI's
+       M = 812, and gives each form's own misses against 200 paired
+       samples at every scored point. The fits-alone form passes the
+       point form's gate with probability 10^-421, 0.003, 8e-23 and 0.618
+       at the four points, so ``--sums point`` stays the default and
+       ``mission:sums-fit`` stands on ``signoff/pending``. Against the
+       truth it misses the change gate at 20, 0, 1 and 0 of 252 entries,
+       and the point form at 5, 1, 1 and 0. Near the centre node
+       (dl = 0.2, dw = -0.2) the paired standard error is a few
+       hundredths of a percent of sigma, and both forms miss there.
    * - 33
      - Seven arcs leave xnor3_1 incomplete.
      - Nodes with four of xnor3_1's twelve arcs are refused for it, the
@@ -705,8 +721,62 @@ a prediction from the fits alone, which is not built yet.
      - Medium
      - ``doe`` runs no sums for a cell without a residual degree of
        freedom, and names it.
-     - Not built. ``doe`` runs no sums today. Owed to the issue on a
-       prediction from the fits alone, and the six-cell run's counts.
+     - Built in ``doe --sums fit``, which runs no sums for a cell whose
+       accepted nodes leave no residual degree of freedom and names it
+       in its log and in ``doe.json``
+       (``tests/test_sums.py::test_sums_need_a_residual_degree_of_freedom``).
+       ``predict --sums fit`` refuses such a cell. The six-cell run's
+       counts are owed to the mission run.
+   * - 35
+     - ``doe`` pays for the sums of both forms.
+     - With the sums at every accepted node and on every entry at the
+       centre run before ``mc`` picks its nodes, CI with the point form
+       as its default pays both sets, 55 to 63 minutes on eight cores.
+     - High
+     - The form is fixed by ``doe`` and kept in ``doe.json``, and
+       ``doe`` runs the sums only for ``--sums fit``.
+     - Built. CI runs ``doe`` in the default form, which runs no sums,
+       and took 561 s whole on eight cores (fresh clone of 99d886a).
+       The fits-alone form's sums at CI's nine nodes cost 8 x 3,528 and
+       23,776 transients in the study build (``reports/sums_forms.md``).
+   * - 36
+     - The score at dw > 0 rewards a wrong sum.
+     - With R taken as 1 at dl = 0.7, dw = 0.8, a surface that
+       overshoots L scores above the exact sums.
+     - High
+     - Score the fits-alone form against the point form by the
+       difference of their sigmas at every entry of the four scored
+       points, with the change gate's bound and noise.
+     - Run in ``reports/sums_forms.md``, with Monte Carlo at the six
+       nodes of dl levels 0 and 1 so that dl = 0.7, dw = 0.8 has its own
+       enclosing nodes and R, and 200 paired samples there.
+   * - 38
+     - The flipped dL fault cannot reach ``check``.
+     - With every node at dl >= 0, the flipped reading of dl = 0.4 has
+       no Monte Carlo nodes, so ``predict`` refuses and ``check`` never
+       sees it.
+     - Medium
+     - The fault is caught by the interpolation tests against hand
+       values and by ``predict``'s refusal, which names every arc that
+       it leaves unwritten.
+     - Built. The fault's command runs ``tests/test_interpolate.py`` and
+       ``tests/test_sums.py``, whose hand values of the fits-alone form
+       write the node weights out, and
+       ``tests/test_sums.py::test_a_refused_point_names_every_arc_left_unwritten``
+       holds the refusal in both forms at dl = 1.6, where the flipped
+       reading puts the check point.
+   * - 39
+     - The fits-alone form misses a node's own sigma.
+     - Sigma written as R times the surface's L, with R formed from the
+       simulated L, misses a node's sigma by the surface's residual.
+     - Medium
+     - R is formed from the surface's own L at each node, and L's
+       residual is reported against the change gate's bound.
+     - Built.
+       ``tests/test_sums.py::test_predict_from_the_fits_alone_at_a_node_returns_its_own_sigma``
+       holds every statistical entry at node_+1_0 to its node sigma, and
+       ``::test_residual_share_against_the_change_bound_by_hand`` the
+       residual report.
 
 Findings of the fit, predict and check work
 -------------------------------------------

@@ -1,6 +1,7 @@
 # Study of the linear sums' two forms: from their surface (--sums fit) against simulated at the point.
 #
 #   BUILD=build/study python reports/sums_forms.py run       simulates what is missing, and resumes
+#   BUILD=build/study python reports/sums_forms.py check     judges the fits-alone form at the check point once
 #   BUILD=build/study python reports/sums_forms.py report    no simulation; writes reports/sums_forms.md
 #
 # The build is CI's sample made with `doe --sums fit --arcs cells/ci_arcs.txt`. The scored points are
@@ -106,6 +107,45 @@ def run():
     sums_runs(fit, arc_list, OUT / "sums_point", SCORED, "the point form's sums at the scored points")
     sums_runs(fit, arc_list, OUT / "sums_nodes", [levels for levels in MC_NODES if levels != (0, 0)],
               "the sums on every entry at the other Monte Carlo nodes")
+
+
+def check_point():
+    """The fits-alone form's library at the check point, judged once by the check, which CI does not run."""
+    library = BUILD / "lvf" / "fit_form" / "observedsigma__tt_025C_1v80__dl+0.4_dw-0.7.lib"
+    observedsigma("predict", "--at", "dl=0.4,dw=-0.7", "--sums", "fit", "--arcs", str(ARCS), "--out",
+                  str(library.parent))
+    command = [str(ROOT / ".venv" / "bin" / "observedsigma"), "check", "--at", "dl=0.4,dw=-0.7", "--samples",
+               str(SAMPLES), "--lib", str(library), "--arcs", str(ARCS), "--report", str(OUT / "check_fit_form"),
+               "--workers", str(WORKERS), "--build", str(BUILD)]
+    print("sums forms: " + " ".join(command[1:]), flush=True)
+    result = subprocess.run(command)
+    print(f"sums forms: the check of the fits-alone form exited {result.returncode}", flush=True)
+
+
+def check_lines():
+    """The check's misses of the fits-alone form at the check point, by gate and arc."""
+    path = BUILD / "check" / "check.json"
+    if not path.is_file():
+        raise SystemExit(f"{path} is missing; run `python reports/sums_forms.py check`")
+    summary = json.loads(path.read_text())
+    if not str(summary["library"]).endswith("fit_form/observedsigma__tt_025C_1v80__dl+0.4_dw-0.7.lib"):
+        raise SystemExit(f"{path} checked {summary['library']}, not the fits-alone form's library")
+    sigma = pd.read_csv(BUILD / "check" / "sigma_comparison.csv", keep_default_na=False)
+    change = pd.read_csv(BUILD / "check" / "change_comparison.csv", keep_default_na=False)
+    change["share"] = (change["predicted_change"] - change["measured_change"]).abs() / change["change_bound"]
+    sigma["share"] = sigma["sigma_error"].abs() / sigma["sigma_figure"]
+    rows = []
+    for arc in sorted(set(sigma["arc"])):
+        own_sigma, own_change = sigma[sigma["arc"] == arc], change[change["arc"] == arc]
+        rows.append([arc, int((own_sigma["share"] > 1).sum()), f"{own_sigma['share'].max():.2f}",
+                     int((own_change["share"] > 1).sum()), f"{own_change['share'].max():.2f}"])
+    misses = summary["misses"]
+    lines = [f"`check --at dl=0.4,dw=-0.7 --samples 200 --arcs cells/ci_arcs.txt` on the fits-alone form's library, "
+             f"with M = {summary['entries']} and z = {summary['z']:.3f}, missed {misses['direct']} direct, "
+             f"{misses['sigma']} sigma, {misses['mean']} mean and {misses['change']} change entries.", ""]
+    lines += sigma_spread._table(["arc", "sigma misses", "worst sigma share", "change misses", "worst change share"],
+                                 rows)
+    return lines
 
 
 # Scores
@@ -321,7 +361,11 @@ def report():
                  if default_fit else
                  "That is short of 95 % at one or more scored points, so `--sums point` stays the default, and "
                  "`mission:sums-fit` on `signoff/pending` gives the fits-alone form's distance and the point's cost."),
-              "", "## Runs", ""]
+              "", "## The fits-alone form at the check point", "",
+              "The check point took no part in the scores above. The fits-alone form's library there was judged "
+              "once by CI's check, which CI itself does not run on this form:", ""]
+    lines += check_lines()
+    lines += ["", "## Runs", ""]
     lines += run_lines()
     REPORT.write_text("\n".join(lines) + "\n")
     print(f"sums forms: wrote {REPORT}", flush=True)
@@ -331,7 +375,9 @@ if __name__ == "__main__":
     what = sys.argv[1] if len(sys.argv) > 1 else ""
     if what == "run":
         run()
+    elif what == "check":
+        check_point()
     elif what == "report":
         report()
     else:
-        raise SystemExit("usage: BUILD=build/study python reports/sums_forms.py run|report")
+        raise SystemExit("usage: BUILD=build/study python reports/sums_forms.py run|check|report")

@@ -296,3 +296,12 @@ def test_fit_refuses_a_monte_carlo_node_without_its_samples(fit_build, tmp_path)
     (build / "mc" / "node_+1_0" / "samples.csv").unlink()
     with pytest.raises(StageError, match=r"node_\+1_0 is refused: .*samples.csv is missing"):
         fit.run_stage(build, log=lambda line: None)
+
+
+@pytest.mark.parametrize("form", ["fit", None])
+def test_a_refused_point_names_every_arc_left_unwritten(fit_build, made_point_build, tmp_path, form):
+    # dl = 1.6 is where the flipped dl reading puts the check point, between nodes without Monte Carlo
+    build = fit_build if form == "fit" else made_point_build
+    with pytest.raises(StageError, match="have no Monte Carlo statistics.*no library is written, so every arc is left "
+                                         "unwritten: inv_1__A__Y, nand2_1__A__Y__B_1, nand2_1__B__Y__A_1"):
+        predict.run_stage("dl=1.6,dw=-0.7", tmp_path / "lvf", build, sums=form)

@@ -196,13 +196,13 @@ A DoE node whose run is unfinished or whose entries differ from the centre node'
 observedsigma predict --at dl=0.4,dw=-0.7 [--out build/lvf/] [--tables lvf|nldm] [--build build] [--leave-out signoff/pending] [--arcs FILE] [--sums point|fit] [--between-nodes ratio|bilinear] [--between-indices sensitivity|bilinear] [--workers N]
 ```
 
-The point is given in steps of the DoE. The library takes the nominal library's structure (cells, pins, functions, arcs with `when` and `sdf_cond`, indices, area and header) and replaces every number. Delay, transition and input capacitance are the response surface evaluated at the point. Sigma follows the generation step of the paper (Section IV): the sigma of each statistical entry is carried from the Monte Carlo nodes that enclose the point to the point, and then spread from the statistical grid to the full table grid. The spread is shaped by the linear sensitivity sum (below): the point's linear sum runs on every entry of the tables, and sigma at an entry is that sum times the ratio of sigma to the linear sum, interpolated bilinearly in slew and load from the statistical grid, which are the coordinates that every reader interpolates the written table in. `--between-indices bilinear` spreads sigma itself bilinearly and runs no linear sums on the full grid. Sigma itself is interpolated and never its ratio to the delay (second review case 2 of the design review), because the delay passes through zero at slow slew and light load on some arcs (a2111oi_1 D1 to Y falling at 0.5 fF is -36.8 ps at 1.5 ns and +23.2 ps at 0.65 ns), where the ratio changes sign. The default arcs are built again from the predicted arcs, and each sigma entry of a default arc is that of the side state with the largest delay or transition at that entry, the larger sigma on a tie.
+The point is given in steps of the DoE. The library takes the nominal library's structure (cells, pins, functions, arcs with `when` and `sdf_cond`, indices, area and header) and replaces every number. Delay, transition and input capacitance are the response surface evaluated at the point. Sigma follows the generation step of the paper (Section IV): the sigma of each statistical entry is carried from the Monte Carlo nodes that enclose the point to the point, and then spread from the statistical grid to the full table grid. The spread is shaped by the linear sensitivity sum (below): the point's linear sum on every entry of the tables (simulated at the point, or carried from the centre node in the fits-alone form, see Two forms of the linear sums), and sigma at an entry is that sum times the ratio of sigma to the linear sum, interpolated bilinearly in slew and load from the statistical grid, which are the coordinates that every reader interpolates the written table in. `--between-indices bilinear` spreads sigma itself bilinearly and runs no linear sums on the full grid. Sigma itself is interpolated and never its ratio to the delay (second review case 2 of the design review), because the delay passes through zero at slow slew and light load on some arcs (a2111oi_1 D1 to Y falling at 0.5 fF is -36.8 ps at 1.5 ns and +23.2 ps at 0.65 ns), where the ratio changes sign. The default arcs are built again from the predicted arcs, and each sigma entry of a default arc is that of the side state with the largest delay or transition at that entry, the larger sigma on a tie.
 
-Sigma is carried between nodes by its ratio to a linear sensitivity sum. At each enclosing node and at the point, every device of every cell with a listed arc runs once without mismatch with its threshold moved 20 mV either way through its wrapper's `dvth`, on the statistical grid of the listed arcs, with a charge tolerance of 1e-17 C where the Monte Carlo decks take 1e-16 C, because at 1e-16 C the sum of inv_1's fall transition at 10 ps and 0.5 fF (about 0.13 ps) lies 2 % off a step four times finer. The linear sum of an entry is the root of the summed squares of each device's central-difference sensitivity times its threshold sigma, which is the wrapper's own mismatch expression at the shifted size. Sigma at the point is its own linear sum times the bilinear interpolation of Monte Carlo sigma over the linear sum at the nodes. The linear sum carries most of sigma's change across process space. Between node_0_0 and node_+1_-1 on CI's sample, sigma moves by a median of 16 % (quartiles 8 % and 21 %), while its ratio to the linear sum moves by a median of -0.005 % (quartiles -0.12 % and +0.13 %), with 46 % at the worst entry, a transition of a few tenths of a picosecond (study runs of `reports/sigma_truth.py`). The runs are kept in `build/predict/linear/<point>/` and reused by a later prediction with the same settings. On CI's fifteen arcs a place cost 9,864 transients (CI's run of 4aea0a5 with 57df119), so a prediction at a new point between four new nodes cost 49,320. `tests/test_sensitivity.py` holds the sum to a hand calculation, to a step four times finer within 0.5 % on inv_1, and to 200 Monte Carlo samples within the specification's 20 % at one entry. `--between-nodes bilinear` interpolates sigma itself bilinearly over the nodes and runs nothing.
+Sigma is carried between nodes by its ratio to a linear sensitivity sum. In the default form (`--sums point`), at each enclosing node and at the point, every device of every cell with a listed arc runs once without mismatch with its threshold moved 20 mV either way through its wrapper's `dvth`, on the statistical grid of the listed arcs, with a charge tolerance of 1e-17 C where the Monte Carlo decks take 1e-16 C, because at 1e-16 C the sum of inv_1's fall transition at 10 ps and 0.5 fF (about 0.13 ps) lies 2 % off a step four times finer. The linear sum of an entry is the root of the summed squares of each device's central-difference sensitivity times its threshold sigma, which is the wrapper's own mismatch expression at the shifted size. Sigma at the point is its own linear sum times the bilinear interpolation of Monte Carlo sigma over the linear sum at the nodes. The linear sum carries most of sigma's change across process space. Between node_0_0 and node_+1_-1 on CI's sample, sigma moves by a median of 16 % (quartiles 8 % and 21 %), while its ratio to the linear sum moves by a median of -0.005 % (quartiles -0.12 % and +0.13 %), with 46 % at the worst entry, a transition of a few tenths of a picosecond (study runs of `reports/sigma_truth.py`). The runs are kept in `build/predict/linear/<point>/` and reused by a later prediction with the same settings. On CI's fifteen arcs a place cost 9,864 transients (CI's run of 4aea0a5 with 57df119), so a prediction at a new point between four new nodes cost 49,320. `tests/test_sensitivity.py` holds the sum to a hand calculation, to a step four times finer within 0.5 % on inv_1, and to 200 Monte Carlo samples within the specification's 20 % at one entry. `--between-nodes bilinear` interpolates sigma itself bilinearly over the nodes and runs nothing.
 
 This method was chosen by the study in `reports/sigma_spread.md` (`python reports/sigma_truth.py nodes` and `sensitivity`, then `python reports/sigma_spread.py`). Three study points inside CI's four nodes were fixed before any run, away from the check point and the nodes: dl = 0.2, dw = -0.2, dl = 0.8, dw = -0.4 and dl = 0.6, dw = -0.9. At each of them CI's sample ran 200 samples with the nodes' seeds, and every candidate was scored by the probability that the check's change and sigma gates pass it there. The ratio with a 20 mV move missed the change gate on 9 of 1,620 entries. Bilinear sigma missed on 358, and bilinear log sigma after dividing out 1/sqrt(L W), the best candidate without runs of its own, missed on 65. The 20 mV move was added to the candidates after the ratio with 5 mV moves missed on small transitions at the study points (44 and 12 misses of the fall and rise transitions), so it was formed with the study's results in view, and the check point took no part. No candidate reaches the 95 % that the study asks for (the ratio's probability over the three points is about 1e-58), so the one with the highest probability is built, and `mission:change-gate` stays on the list.
 
-The spread between indices was chosen by the same study, on one Monte Carlo run of xnor3_1 at node_0_0 on every index of the kit's 7 x 7 tables (200 samples from seed 11, 236,376 transients, `python reports/sigma_truth.py spread`) and the linear sums on the same indices (`spread-sensitivity`, 51,744 transients). Every candidate and grid was written down before that truth had finished. From CI's 3 x 3 grid, the bilinear spread of sigma misses the check's sigma gate on 127 of 1,920 entries between the indices, and the sensitivity-shaped spread on 6, all output transitions at slow slews and light loads, where a transition does not move linearly with the thresholds. No candidate reaches the 95 % that the study asks for (`reports/sigma_spread.md` at commit f0f8bf9, on the Monte Carlo nodes of CI's build of 59823bd). The highest probability, 0.948, takes bilinear spread on a grown 7 x 6 grid, 4.67 times CI's Monte Carlo, which the budget cannot carry, so the grid gains no index and `mission:stat-grid-points` stays on the list. On CI's fifteen arcs the point's linear sums on the full grid cost 60,120 transients where the statistical grid alone cost 9,864 (CI's run of 4aea0a5 with 57df119).
+The spread between indices was chosen by the same study, on one Monte Carlo run of xnor3_1 at node_0_0 on every index of the kit's 7 x 7 tables (200 samples from seed 11, 236,376 transients, `python reports/sigma_truth.py spread`) and the linear sums on the same indices (`spread-sensitivity`, 51,744 transients). Every candidate and grid was written down before that truth had finished. From CI's 3 x 3 grid, the bilinear spread of sigma misses the check's sigma gate on 127 of 1,920 entries between the indices, and the sensitivity-shaped spread on 6, all output transitions at slow slews and light loads, where a transition does not move linearly with the thresholds. No candidate reaches the 95 % that the study asks for (`reports/sigma_spread.md` at commit f0f8bf9, on the Monte Carlo nodes of CI's build of 59823bd). The highest probability, 0.948, takes bilinear spread on a grown 7 x 6 grid, 4.67 times CI's Monte Carlo at the nodes and in the check, which would take the two-core CI from its measured 2,033 s to about 5,600 s (computed from that run's core-seconds by step), past the specification's 60 minutes, so the grid gains no index and `mission:stat-grid-points` stays on the list. On CI's fifteen arcs the point's linear sums on the full grid cost 60,120 transients where the statistical grid alone cost 9,864 (CI's run of 4aea0a5 with 57df119).
 
 The library is written to `--out` as `observedsigma__tt_025C_1v80__dl+0.4_dw-0.7.lib`, with a first comment that gives the point and the nodes, and OpenSTA reads it back before the stage ends (design review finding 12). Each timing group of a listed arc carries `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` with `sigma_type : early_and_late` on the grid of its delay tables, and so does each default group whose side states are all listed (see Arc lists). Skewness, mean shift and the rise/fall correlation stay in `build/fit/node_stats.csv`, because at 200 samples they are smaller than their own noise (design review finding 8).
 
@@ -248,7 +248,7 @@ The statistical stages can run on a list of arcs instead of every arc of their c
 
 `check` runs its independent and paired Monte Carlo on the listed arcs only, so the list sets its entry count M (and so z), its class figures and its paired reads. Its direct runs without mismatch still cover every arc. The default chain of `python -m observedsigma.paths LIB --sigma` enters each cell at the first arc that carries sigma tables (see The predict stage), so on a library with a list it uses listed arcs.
 
-CI's list is `cells/ci_arcs.txt`, which holds seven arcs: inv_1 A to Y, both arcs of nand2_1, and four arcs of xnor3_1 (C to X with A = 0, B = 0, A to X with B = 1, C = 0, B to X with A = 0, C = 1, and B to X with A = 1, C = 0). Every step of CI's statistical chain (`doe`, `mc` at the four nodes, `predict` and `check`) takes it. The list is there for CI's time, which must stay within the specification's 60 minutes and is sized to 50 minutes on eight cores (*observedsigma architecture*, section "CI and budgets"). The other eight arcs of xnor3_1 passed every statistical gate in the last CI that ran them (4aea0a5 with 57df119), and the mission's run of its six cells judges them again.
+CI's list is `cells/ci_arcs.txt`, which holds seven arcs: inv_1 A to Y, both arcs of nand2_1, and four arcs of xnor3_1 (C to X with A = 0, B = 0, A to X with B = 1, C = 0, B to X with A = 0, C = 1, and B to X with A = 1, C = 0). Every step of CI's statistical chain (`doe`, `mc` at the four nodes, `predict` and `check`) takes it. The list is there for CI's time, which must stay within the specification's 60 minutes and is sized to 50 minutes on eight cores (*observedsigma architecture*, section "CI and budgets"). With it, `.ci/run` took 561 s and about 3,700 core-s on eight cores (fresh clone of 99d886a, empty HOME) and 2,033 s on two (`taskset -c 0,1`, fresh clone of 8add1f8), and it prints the time and core-seconds of every step. The other eight arcs of xnor3_1 passed every statistical gate in the last CI that ran them (4aea0a5 with 57df119), and the mission's run of its six cells judges them again.
 
 ## Two forms of the linear sums
 
@@ -261,7 +261,7 @@ Sigma is carried to a point by the linear sensitivity sums (see The predict stag
 
 With `--sums fit`, `doe` also takes the statistical grid (`--stat-grid`, default 3x3), and `mc` then refuses another. `fit` gives the sums a response surface over the DoE nodes with the terms of the table surface (a full quadratic on CI's nine nodes) and writes it to `build/fit/linear_surface.csv`. `build/fit/linear_residuals.csv` holds the residual of every sum at every node as a share of the sum and, at each Monte Carlo node, as a share of the change gate's bound there, z times the paired standard error of sigma(node) - sigma(centre) with z for the M entries of a check of the build's arcs. `predict --sums fit` takes the sums at the enclosing nodes and at the point from the surface, so that the ratio of sigma to the sum at a node uses the surface's own sum and a prediction at a node returns that node's sigma. On every entry the point's sums are the centre node's times the ratio of the point's to the centre's sums on the statistical grid, spread bilinearly in slew and load. A cell whose accepted nodes leave its surface no residual degree of freedom gets no sums from `doe`, which names it, and `predict --sums fit` refuses a cell without sums or whose surface dropped a term, naming it and the term. The library's first comment names the form.
 
-The fits-alone form is scored against the point form in `reports/sums_forms.md` (`python reports/sums_forms.py run`, then `report`). CI runs the default form, and its check judges it.
+The fits-alone form is scored against the point form in `reports/sums_forms.md` (`python reports/sums_forms.py run`, `check` and `report` on a build of CI's sample made with `--sums fit`). At the four scored points, fixed away from the check point before any run, it passes the point form's change gate with probability 10^-421, 0.003, 8e-23 and 0.618. That is short of the 95 % at every point that would make it the default, so `--sums point` stays the default and `mission:sums-fit` stands on `signoff/pending`. The surface misses most where a slow, lightly loaded output transition does not move smoothly across the nodes (a residual of -32.8 % of the sum for xnor3_1 B to X with A = 0, C = 1 at 1.5 ns, 0.5 fF). At the check point, judged once and outside CI, the fits-alone form missed one change entry where the point form misses four. CI runs the default form, and its check judges it.
 
 ## Sign-off
 
@@ -287,6 +287,7 @@ Two checks use the written library as a timing engineer would. `python -m observ
 | `reports/mc_step.md` | the Monte Carlo time step study (`python reports/mc_step.py`) |
 | `reports/mc_grid.md`, `reports/mc_sensitivity.md`, `reports/mc_2000.md` | the statistical grid, the sensitivity sum and the 2,000-sample study of xnor3_1 at the centre node (`python reports/mc_studies.py`) |
 | `reports/predict_ci.md`, `reports/lvf_sample_inv_1.lib` | the fit and prediction of CI's sample: residuals, sigma at the check point against the centre node, input capacitance and timed paths at dl = +1, dw = +1, OpenSTA's path sigma, and the inv_1 cell group of the predicted library (`python reports/predict_ci.py`) |
+| `reports/sums_forms.md` | the fits-alone form of the linear sums scored against the point form at four fixed points, each form's misses against 200 paired samples there, and the fits-alone form at the check point (`python reports/sums_forms.py run`, `check` and `report`) |
 | `reports/check_dl+0.4_dw-0.7.md` and its plot | the check of CI's sample at the check point, from CI's own run: the direct comparison by cell and table, the class figures, the paired change, the left-out arcs with their measured misses and the fixed-sigma error at every node |
 
 ## Layout
