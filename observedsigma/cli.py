@@ -16,6 +16,11 @@ class Stage:
     not_built: str = ""
 
 
+def arcs_argument(command, role):
+    command.add_argument("--arcs", default=None, metavar="FILE",
+                         help=f"statistical arc list, one arc name a line (default: every arc of the cells); {role}")
+
+
 def nominal_arguments(command):
     command.add_argument("--cells", required=True, help="cell list, one name a line")
     command.add_argument("--lib", required=True, help="kit corner, e.g. tt_025C_1v80")
@@ -38,9 +43,7 @@ def doe_arguments(command):
     command.add_argument("--build", default="build", help="build folder that holds the nominal run")
     command.add_argument("--workers", type=int, default=None, help="parallel ngspice runs (default: one a core)")
     command.add_argument("--keep-raw", action="store_true", help="keep each run's raw file in build/doe/runs")
-    command.add_argument("--arcs", default=None, metavar="FILE",
-                         help="statistical arc list, one arc name a line (default: every arc of the cells); "
-                              "fixed for the build")
+    arcs_argument(command, "fixed for the build")
     command.add_argument("--sums", choices=("point", "fit"), default="point",
                          help="form of the linear sensitivity sums, fixed for the build: point (default) leaves them "
                               "to predict at each point; fit runs them here at every accepted node, for a prediction "
@@ -66,9 +69,7 @@ def mc_arguments(command):
     command.add_argument("--out", default=None, help="folder for the Monte Carlo runs (default: BUILD/mc)")
     command.add_argument("--workers", type=int, default=None, help="parallel ngspice runs (default: one a core)")
     command.add_argument("--keep-raw", action="store_true", help="keep each run's raw file")
-    command.add_argument("--arcs", default=None, metavar="FILE",
-                         help="statistical arc list, one arc name a line (default: every arc of the cells); "
-                              "must equal the build's")
+    arcs_argument(command, "must equal the build's")
 
 
 def run_mc(arguments):
@@ -106,9 +107,7 @@ def predict_arguments(command):
                               "statistical grid; bilinear spreads sigma itself")
     command.add_argument("--workers", type=int, default=None,
                          help="parallel ngspice runs of the linear sums (default: one a core)")
-    command.add_argument("--arcs", default=None, metavar="FILE",
-                         help="statistical arc list, one arc name a line (default: every arc of the cells); "
-                              "must equal the build's, and LVF is written on it")
+    arcs_argument(command, "must equal the build's, and LVF is written on it")
     command.add_argument("--sums", choices=("point", "fit"), default=None,
                          help="form of the linear sums, which must be the build's (default: the build's): point runs "
                               "the point's own sums, fit takes them from their surface and runs no simulation")
@@ -138,9 +137,7 @@ def check_arguments(command):
     command.add_argument("--leave-out", default=None, metavar="LIST",
                          help="a pending list whose rows left-out:<arc>:<gate> name arcs that the gate named does "
                               "not judge; each is still measured, and one that meets that gate fails the run")
-    command.add_argument("--arcs", default=None, metavar="FILE",
-                         help="statistical arc list, one arc name a line (default: every arc of the cells); "
-                              "must equal the build's, and the Monte Carlo runs take it")
+    arcs_argument(command, "must equal the build's, and the Monte Carlo runs take it")
 
 
 def run_check(arguments):

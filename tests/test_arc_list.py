@@ -134,30 +134,10 @@ def test_runs_keep_only_the_listed_arcs_and_drop_a_cell_without_one():
 @pytest.fixture(scope="module")
 def listed_build(tmp_path_factory):
     """The made-up build of the fit tests, with the list inv_1 A to Y and nand2_1 A to Y."""
-    build = tmp_path_factory.mktemp("listed_build") / "build"
-    nominal = build / "nominal"
-    nominal.mkdir(parents=True)
-    (nominal / "manifest.json").write_text(json.dumps({"stage": "nominal", "lib": made.LIB,
-                                                       "cells": [made.INV, made.NAND]}))
-    (nominal / "indices.json").write_text(json.dumps(made.indices()))
-    pd.DataFrame([{"cell": made.INV, "arc": made.ARCS[0][0]}]).to_csv(nominal / "points.csv", index=False)
-    header = KitLiberty(Kit.find(), made.LIB, [made.INV]).header
-    liberty.write_library(build / "lib" / "nominal" / f"observedsigma__{made.LIB}.lib", f"observedsigma__{made.LIB}",
-                          header, made.nominal_cells())
-    for dl, dw in made.NODES:
-        made.write_doe_node(build / "doe" / predict.node_name((dl, dw)), dl, dw)
-    summary = {"dl_step": 0.1, "dw_step": 0.1, "levels": {"dl": list(made.DL_LEVELS), "dw": list(made.DW_LEVELS)},
-               "cells": [made.INV, made.NAND], "lib": made.LIB, "nodes": [predict.node_name(n) for n in made.NODES],
-               "refused": {}, "every_arc": EVERY_ARC, "arc_list": ["inv_1__A__Y", "nand2_1__A__Y__B_1"]}
-    (build / "doe" / "doe.json").write_text(json.dumps(summary))
-    (build / "mc").mkdir()
-    (build / "mc" / "mc.json").write_text(json.dumps({"seed": 11, "samples": 200}))
-    for dl, dw in made.MC_NODES:
-        folder = build / "mc" / predict.node_name((dl, dw))
-        made.write_mc_node(folder, dl, dw)
-        manifest = json.loads((folder / "manifest.json").read_text())
-        manifest["arcs"] = sorted(EVERY_ARC)
-        (folder / "manifest.json").write_text(json.dumps(manifest))
+    build = made.write_build(tmp_path_factory.mktemp("listed_build") / "build",
+                             KitLiberty(Kit.find(), made.LIB, [made.INV]).header,
+                             {"every_arc": EVERY_ARC, "arc_list": ["inv_1__A__Y", "nand2_1__A__Y__B_1"]},
+                             {"arcs": sorted(EVERY_ARC)})
     write_list(build / "arcs.txt", ["inv_1__A__Y", "nand2_1__A__Y__B_1"])
     return build
 

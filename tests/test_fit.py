@@ -122,10 +122,9 @@ def header():
     return KitLiberty(Kit.find(), LIB, [INV]).header
 
 
-@pytest.fixture(scope="module")
-def made_build(tmp_path_factory, header):
-    """A build with a nominal run, a 3 x 3 DoE and Monte Carlo at four nodes."""
-    build = tmp_path_factory.mktemp("fit_build") / "build"
+def write_build(build, header, doe_fields=None, mc_fields=None):
+    """A made-up build: a nominal run, a 3 x 3 DoE whose doe.json takes doe_fields, and Monte Carlo at
+    four nodes whose manifests take mc_fields."""
     print(f"\nwriting a made-up build in {build}")
     nominal = build / "nominal"
     nominal.mkdir(parents=True)
@@ -138,13 +137,23 @@ def made_build(tmp_path_factory, header):
         write_doe_node(build / "doe" / predict.node_name((dl, dw)), dl, dw)
     summary = {"dl_step": 0.1, "dw_step": 0.1, "levels": {"dl": list(DL_LEVELS), "dw": list(DW_LEVELS)},
                "cells": [INV, NAND], "lib": LIB, "nodes": [predict.node_name(node) for node in NODES],
-               "refused": {}}
+               "refused": {}, **(doe_fields or {})}
     (build / "doe" / "doe.json").write_text(json.dumps(summary))
     (build / "mc").mkdir()
     (build / "mc" / "mc.json").write_text(json.dumps({"seed": 11, "samples": 200}))
     for dl, dw in MC_NODES:
-        write_mc_node(build / "mc" / predict.node_name((dl, dw)), dl, dw)
+        folder = build / "mc" / predict.node_name((dl, dw))
+        write_mc_node(folder, dl, dw)
+        if mc_fields:
+            manifest = json.loads((folder / "manifest.json").read_text())
+            (folder / "manifest.json").write_text(json.dumps({**manifest, **mc_fields}))
     return build
+
+
+@pytest.fixture(scope="module")
+def made_build(tmp_path_factory, header):
+    """A build with a nominal run, a 3 x 3 DoE and Monte Carlo at four nodes."""
+    return write_build(tmp_path_factory.mktemp("fit_build") / "build", header)
 
 
 def copy_build(made_build, tmp_path):

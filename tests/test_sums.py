@@ -56,34 +56,19 @@ def write_samples(folder, dl, dw, count=30):
 @pytest.fixture(scope="module")
 def fit_build(tmp_path_factory):
     """The made-up build of the fit tests, with linear sums at every DoE node (--sums fit)."""
-    build = tmp_path_factory.mktemp("sums_build") / "build"
-    nominal = build / "nominal"
-    nominal.mkdir(parents=True)
-    (nominal / "manifest.json").write_text(json.dumps({"stage": "nominal", "lib": made.LIB,
-                                                       "cells": [made.INV, made.NAND]}))
-    (nominal / "indices.json").write_text(json.dumps(made.indices()))
-    pd.DataFrame([{"cell": made.INV, "arc": made.ARCS[0][0]}]).to_csv(nominal / "points.csv", index=False)
-    header = KitLiberty(Kit.find(), made.LIB, [made.INV]).header
-    liberty.write_library(build / "lib" / "nominal" / f"observedsigma__{made.LIB}.lib", f"observedsigma__{made.LIB}",
-                          header, made.nominal_cells())
     places = [predict.node_name(node) for node in made.NODES]
+    build = made.write_build(tmp_path_factory.mktemp("sums_build") / "build",
+                             KitLiberty(Kit.find(), made.LIB, [made.INV]).header,
+                             {"sums": "fit", "stat_grid": "2x2",
+                              "linear": {"form": "fit", "skipped": {}, "cells": [made.INV, made.NAND],
+                                         "places": places, "full": ["node_0_0"]}})
     for dl, dw in made.NODES:
-        made.write_doe_node(build / "doe" / predict.node_name((dl, dw)), dl, dw)
         full = (dl, dw) == (0, 0)
         folder = build / "doe" / "linear" / (point_tag(dl, dw) + ("_full" if full else ""))
         folder.mkdir(parents=True)
         frame = sums_frame(dl, dw, made.SLEWS if full else made.STAT_SLEWS, made.LOADS if full else made.STAT_LOADS)
         frame.to_csv(folder / "linear.csv", index=False)
-    summary = {"dl_step": 0.1, "dw_step": 0.1, "levels": {"dl": list(made.DL_LEVELS), "dw": list(made.DW_LEVELS)},
-               "cells": [made.INV, made.NAND], "lib": made.LIB, "nodes": places, "refused": {},
-               "sums": "fit", "stat_grid": "2x2",
-               "linear": {"form": "fit", "skipped": {}, "cells": [made.INV, made.NAND], "places": places,
-                          "full": ["node_0_0"]}}
-    (build / "doe" / "doe.json").write_text(json.dumps(summary))
-    (build / "mc").mkdir()
-    (build / "mc" / "mc.json").write_text(json.dumps({"seed": 11, "samples": 200}))
     for dl, dw in made.MC_NODES:
-        made.write_mc_node(build / "mc" / predict.node_name((dl, dw)), dl, dw)
         write_samples(build / "mc" / predict.node_name((dl, dw)), dl, dw)
     lines = []
     fit.run_stage(build, log=lines.append)
@@ -224,26 +209,8 @@ def test_a_surface_without_a_term_is_refused_naming_it(fit_build, tmp_path):
 @pytest.fixture
 def made_point_build(tmp_path):
     """The made-up build of the fit tests, whose DoE fixed the point form."""
-    build = tmp_path / "made" / "build"
-    nominal = build / "nominal"
-    nominal.mkdir(parents=True)
-    (nominal / "manifest.json").write_text(json.dumps({"stage": "nominal", "lib": made.LIB,
-                                                       "cells": [made.INV, made.NAND]}))
-    (nominal / "indices.json").write_text(json.dumps(made.indices()))
-    pd.DataFrame([{"cell": made.INV, "arc": made.ARCS[0][0]}]).to_csv(nominal / "points.csv", index=False)
-    header = KitLiberty(Kit.find(), made.LIB, [made.INV]).header
-    liberty.write_library(build / "lib" / "nominal" / f"observedsigma__{made.LIB}.lib", f"observedsigma__{made.LIB}",
-                          header, made.nominal_cells())
-    for dl, dw in made.NODES:
-        made.write_doe_node(build / "doe" / predict.node_name((dl, dw)), dl, dw)
-    summary = {"dl_step": 0.1, "dw_step": 0.1, "levels": {"dl": list(made.DL_LEVELS), "dw": list(made.DW_LEVELS)},
-               "cells": [made.INV, made.NAND], "lib": made.LIB, "nodes": [predict.node_name(n) for n in made.NODES],
-               "refused": {}, "sums": "point"}
-    (build / "doe" / "doe.json").write_text(json.dumps(summary))
-    (build / "mc").mkdir()
-    (build / "mc" / "mc.json").write_text(json.dumps({"seed": 11, "samples": 200}))
-    for dl, dw in made.MC_NODES:
-        made.write_mc_node(build / "mc" / predict.node_name((dl, dw)), dl, dw)
+    build = made.write_build(tmp_path / "made" / "build", KitLiberty(Kit.find(), made.LIB, [made.INV]).header,
+                             {"sums": "point"})
     fit.run_stage(build, log=lambda line: None)
     return build
 
