@@ -76,16 +76,40 @@ def sums_runs(fit, arc_list, folder, places, label):
     print(f"sums forms: {label} done, {core_seconds:.0f} core-s, {time.time() - started:.0f} s", flush=True)
 
 
+# measured costs a transient on eight cores, CI's run of 99d886a: a Monte Carlo transient of CI's seven arcs
+# (1,183 core-s over 4 x 25,326), and a moved run of the sums (629 core-s over 23,776)
+MC_CORE_S, MOVED_CORE_S = 0.0117, 0.0265
+
+
+def size(doe, arc_list):
+    """The study's runs, counted and costed before any starts."""
+    listed = set(arc_list)
+    indices, _, _, _, _, infos, _ = sigma_truth.setup(doe["cells"])
+    grid = doe["stat_grid"]
+    statistical = sum(len([run for run in sampling.statistical_runs(info, indices, grid) if run[0].name in listed])
+                      for info in infos.values())
+    every = sum(2 * len(info.devices) * len([run for run in sampling.full_runs(info, indices)
+                                             if run[0].name in listed]) for info in infos.values()
+                if any(arc.name in listed for arc in info.arcs))
+    monte_carlo = statistical * (SAMPLES + 1) * (len(MC_NODES) + len(SCORED))
+    moved = every * (len(SCORED) + len(MC_NODES) - 1)
+    print(f"sums forms: at most {monte_carlo:,} Monte Carlo transients (six nodes and the paired truth at "
+          f"{len(SCORED)} points) and {moved:,} moved runs of the sums on every entry, about "
+          f"{(monte_carlo * MC_CORE_S + moved * MOVED_CORE_S) / 3600:.1f} core-hours at CI's measured costs; "
+          f"finished runs are reused", flush=True)
+
+
 def run():
     doe = json.loads((BUILD / "doe" / "doe.json").read_text())
     if doe.get("sums") != "fit":
         raise SystemExit(f"{BUILD} was not made with doe --sums fit")
+    arc_list = stage.held_arc_list(doe, BUILD / "doe" / "doe.json", ARCS, "the study")
+    size(doe, arc_list)
     for levels in MC_NODES:
         observedsigma("mc", "--node", f"dl={levels[0]:+d},dw={levels[1]:+d}", "--samples", str(SAMPLES), "--seed",
                       str(SEED), "--stat-grid", doe["stat_grid"], "--arcs", str(ARCS), "--workers", str(WORKERS))
     observedsigma("fit")
     fit = json.loads((BUILD / "fit" / "fit.json").read_text())
-    arc_list = stage.held_arc_list(doe, BUILD / "doe" / "doe.json", ARCS, "the study")
     truth_runs(fit, arc_list)
     sums_runs(fit, arc_list, OUT / "sums_point", SCORED, "the point form's sums at the scored points")
     sums_runs(fit, arc_list, OUT / "sums_nodes", [levels for levels in MC_NODES if levels != (0, 0)],
@@ -338,6 +362,11 @@ def report():
                      f"{group['sum_error'].abs().max() * 100:.2f} %"])
     lines += sigma_spread._table(["candidate", "point", "entries", "misses against the point form", "worst share",
                                   "log10 P", "largest sum error"], rows)
+    every = len(pd.read_csv(BUILD / "doe" / "linear" / f"{point_tag(0, 0)}_full" / "moved.csv", usecols=["device"]))
+    lines += ["", f"The built form runs the sums on every entry once a build, at the centre node ({every:,} "
+                  f"transients for CI's seven arcs). The candidate that interpolates them across the enclosing "
+                  f"nodes needs them at every Monte Carlo node, {every:,} transients a node, four times that for "
+                  f"one set of enclosing nodes."]
     lines += ["", "## Decision", ""]
     lines += [f"The fits-alone form passes the point form's change gate with probability "
               + ", ".join(f"{sigma_spread._p(value)} at {point}" for point, value in verdicts.items()) + ". "
