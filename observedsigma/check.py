@@ -275,7 +275,8 @@ def read_node_samples(mc_dir, levels_list, record):
 
 
 def run_stage(point_text, count=200, seed=CHECK_SEED, lib_path=None, build_dir="build", report_dir="reports",
-              workers=None, log=print, keep_raw=False, direct_only=False, left_out_path=None, arcs_path=None):
+              workers=None, log=print, keep_raw=False, direct_only=False, left_out_path=None, arcs_path=None,
+              dask=None):
     started = time.time()
     build_dir = Path(build_dir)
     out_dir = build_dir / "check"
@@ -344,13 +345,15 @@ def run_stage(point_text, count=200, seed=CHECK_SEED, lib_path=None, build_dir="
              for row in nominal_points.itertuples()}
     before, transients = os.times(), {}
 
-    # direct runs without mismatch at every entry
+    # direct runs without mismatch at every entry, on a Dask cluster where one is named
+    executor, client = runner.dask_executor(dask) if dask else (None, None)
     deck_list = direct_decks(infos, indices, parameters, netlists, corner, thresholds)
     fields = run_fields("direct", cells, lib_name, deck_list, files, thresholds, shift)
 
     def run_direct():
         log(f"check: direct runs at {tag}, {len(deck_list)} decks, {sum(len(d.points) for d in deck_list)} transients")
-        results = runner.run_decks(deck_list, out_dir / "runs", arcs.parse_arc, workers=workers, keep_raw=keep_raw)
+        results = runner.run_decks(deck_list, out_dir / "runs", arcs.parse_arc, workers=workers, keep_raw=keep_raw,
+                                   executor=executor, done=runner.done_folder(out_dir / "runs", fields), log=log)
         points = arcs.rows_frame(deck_list, results)
         rows = []
         for info in infos.values():
@@ -366,6 +369,8 @@ def run_stage(point_text, count=200, seed=CHECK_SEED, lib_path=None, build_dir="
 
     # with --direct, the delay, transition and capacitance gate alone
     if direct_only:
+        if client is not None:
+            client.close()
         direct = direct_comparison(points, capacitance, library_by_arc, library, cells)
         direct.to_csv(out_dir / "direct_comparison.csv", index=False)
         for (cell, table), group in direct.groupby(["cell", "table"]):
@@ -395,14 +400,17 @@ def run_stage(point_text, count=200, seed=CHECK_SEED, lib_path=None, build_dir="
                                           run_count)
         fields = run_fields(name, cells, lib_name, deck_list, files, thresholds, shift, run_seed, run_count)
 
-        def run_samples(deck_list=deck_list, name=name, run_seed=run_seed, run_count=run_count):
+        def run_samples(deck_list=deck_list, name=name, run_seed=run_seed, run_count=run_count, fields=fields):
             log(f"check: {name} Monte Carlo at {tag}, {run_count} samples from seed {run_seed}, "
                 f"{sum(len(deck.runs) for deck in deck_list)} transients")
-            return list(sampling.run_samples(deck_list, out_dir / "runs", run_seed, workers, keep_raw))
+            return list(sampling.run_samples(deck_list, out_dir / "runs", run_seed, workers, keep_raw,
+                                             runner.done_folder(out_dir / "runs", fields), executor, log))
 
         (frame, _), transients[name] = run_or_reuse(out_dir / name, fields, SAMPLE_OUTPUTS, deck_list, run_samples,
                                                     log)
         frames[name] = frame
+    if client is not None:
+        client.close()
     after = os.times()
 
     # comparisons, with z over every entry of the statistical gates
@@ -430,8 +438,10 @@ def run_stage(point_text, count=200, seed=CHECK_SEED, lib_path=None, build_dir="
         "seed": seed, "samples": count, "node_seed": record["seed"], "node_samples": record["samples"],
         "weights": {node_name(levels): weight for levels, weight in sorted(weights.items())},
         "entries": entries, "z": z, "transients": transients,
-        "core_seconds": round((after.children_user + after.children_system)
-                              - (before.children_user + before.children_system), 1),
+        # decks that ran on Dask workers are not children of this process, so they count no core-s
+        "core_seconds": None if dask else round((after.children_user + after.children_system)
+                                                - (before.children_user + before.children_system), 1),
+        "dask": dask,
         "misses": {"direct": int(direct["miss"].sum()),
                    "sigma": int((sigma["sigma_miss"] & sigma["sigma_gated"]).sum()),
                    "mean": int((sigma["mean_miss"] & sigma["mean_gated"]).sum()),
@@ -444,7 +454,8 @@ def run_stage(point_text, count=200, seed=CHECK_SEED, lib_path=None, build_dir="
     ran = sum(transients.values())
     log(f"check: {entries} entries in the statistical gates, z = {z:.3f}; misses: direct {summary['misses']['direct']}, "
         f"sigma {summary['misses']['sigma']}, mean {summary['misses']['mean']}, change {summary['misses']['change']}; "
-        f"{ran} transients, {summary['core_seconds']} core-s; report {report}")
+        f"{ran} transients, {summary['core_seconds'] if summary['core_seconds'] is not None else 'Dask, not counted'} "
+        f"core-s; report {report}")
     for row in left_out_rows:
         log(f"check: left out {row['arc']} for its {row['gate']} gate: {row['misses']} of {row['entries']} entries "
             f"miss, worst {row['worst_share']:.2f} of the bound")
@@ -677,7 +688,7 @@ def write_report(report_dir, tag, summary, direct, sigma, change, classes, fixed
 
     text = f"""# Check at {tag}
 
-Made at commit {source_commit()} by `observedsigma check --at dl={summary['point'][0]:g},dw={summary['point'][1]:g} --samples {summary['samples']} --seed {summary['seed']}{' --leave-out ' + summary['left_out_list'] if summary.get('left_out_list') else ''}` on the library `{Path(summary['library']).name}`, for {', '.join(_short(cell) for cell in summary['cells'])}, with {sum(summary['transients'].values())} transients run by this command ({summary['core_seconds']} core-s; runs found finished in `build/check` are reused and count zero). The point lies between the nodes {', '.join(f'{node} (weight {weight:.2f})' for node, weight in summary['weights'].items())}, which the fit used, and the check's own runs are new.\n\n{verdict}.
+Made at commit {source_commit()} by `observedsigma check --at dl={summary['point'][0]:g},dw={summary['point'][1]:g} --samples {summary['samples']} --seed {summary['seed']}{' --leave-out ' + summary['left_out_list'] if summary.get('left_out_list') else ''}` on the library `{Path(summary['library']).name}`, for {', '.join(_short(cell) for cell in summary['cells'])}, with {sum(summary['transients'].values())} transients run by this command ({summary['core_seconds'] if summary['core_seconds'] is not None else 'on Dask workers, not counted'} core-s; runs found finished in `build/check` are reused and count zero). The point lies between the nodes {', '.join(f'{node} (weight {weight:.2f})' for node, weight in summary['weights'].items())}, which the fit used, and the check's own runs are new.\n\n{verdict}.
 
 ## Delay, transition and capacitance against direct runs
 

@@ -50,13 +50,16 @@ def doe_arguments(command):
                               "from the fits alone")
     command.add_argument("--stat-grid", default="3x3",
                          help="statistical grid of the sums with --sums fit, which mc must then take (default 3x3)")
+    command.add_argument("--dask", default=None, metavar="ADDRESS",
+                         help="hand the decks to the Dask distributed scheduler at ADDRESS (e.g. tcp://host:8786) "
+                              "instead of the local pool; start its workers with --nthreads 1")
 
 
 def run_doe(arguments):
     from .doe import run_stage
     run_stage(arguments.dl, arguments.dw, arguments.grid, arguments.dl_levels, arguments.cells, arguments.build,
               arguments.workers, keep_raw=arguments.keep_raw, arcs_path=arguments.arcs, sums=arguments.sums,
-              stat_grid=arguments.stat_grid)
+              stat_grid=arguments.stat_grid, dask=arguments.dask)
 
 
 def mc_arguments(command):
@@ -70,12 +73,16 @@ def mc_arguments(command):
     command.add_argument("--workers", type=int, default=None, help="parallel ngspice runs (default: one a core)")
     command.add_argument("--keep-raw", action="store_true", help="keep each run's raw file")
     arcs_argument(command, "must equal the build's")
+    command.add_argument("--dask", default=None, metavar="ADDRESS",
+                         help="hand the decks to the Dask distributed scheduler at ADDRESS (e.g. tcp://host:8786) "
+                              "instead of the local pool; start its workers with --nthreads 1")
 
 
 def run_mc(arguments):
     from .mc import run_stage
     run_stage(arguments.node, arguments.samples, arguments.seed, arguments.stat_grid, arguments.cells,
-              arguments.build, arguments.out, arguments.workers, keep_raw=arguments.keep_raw, arcs_path=arguments.arcs)
+              arguments.build, arguments.out, arguments.workers, keep_raw=arguments.keep_raw, arcs_path=arguments.arcs,
+              dask=arguments.dask)
 
 
 def fit_arguments(command):
@@ -138,13 +145,16 @@ def check_arguments(command):
                          help="a pending list whose rows left-out:<arc>:<gate> name arcs that the gate named does "
                               "not judge; each is still measured, and one that meets that gate fails the run")
     arcs_argument(command, "must equal the build's, and the Monte Carlo runs take it")
+    command.add_argument("--dask", default=None, metavar="ADDRESS",
+                         help="hand the decks to the Dask distributed scheduler at ADDRESS (e.g. tcp://host:8786) "
+                              "instead of the local pool; start its workers with --nthreads 1")
 
 
 def run_check(arguments):
     from .check import run_stage
     run_stage(arguments.at, arguments.samples, arguments.seed, arguments.lib, arguments.build, arguments.report,
               arguments.workers, keep_raw=arguments.keep_raw, direct_only=arguments.direct,
-              left_out_path=arguments.leave_out, arcs_path=arguments.arcs)
+              left_out_path=arguments.leave_out, arcs_path=arguments.arcs, dask=arguments.dask)
 
 
 STAGES = {

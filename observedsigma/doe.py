@@ -242,7 +242,7 @@ def sums_cells(cells, nodes):
 
 
 def run_stage(dl="10%", dw="10%", grid="3x3", dl_levels=None, cells_path=None, build_dir="build", workers=None,
-              log=print, keep_raw=False, arcs_path=None, sums="point", stat_grid="3x3"):
+              log=print, keep_raw=False, arcs_path=None, sums="point", stat_grid="3x3", dask=None):
     started = time.time()
     build_dir = Path(build_dir)
     out_dir = build_dir / "doe"
@@ -331,7 +331,15 @@ def run_stage(dl="10%", dw="10%", grid="3x3", dl_levels=None, cells_path=None, b
     if pending:
         every_deck = [deck for deck_list in pending.values() for deck in deck_list]
         log(f"doe: {len(pending)} nodes, {len(every_deck)} decks, {transients} transients")
-        results = runner.run_decks(every_deck, out_dir / "runs", arcs.parse_arc, workers=workers, keep_raw=keep_raw)
+        executor, client = runner.dask_executor(dask) if dask else (None, None)
+        try:
+            results = runner.run_decks(every_deck, out_dir / "runs", arcs.parse_arc, workers=workers,
+                                       executor=executor, keep_raw=keep_raw, log=log,
+                                       done=runner.done_folder(out_dir / "runs", {node.name: node_files[node.name]
+                                                                                  for node in pending}))
+        finally:
+            if client is not None:
+                client.close()
         for node, deck_list in pending.items():
             folder = out_dir / node.name
             frame = arcs.rows_frame(deck_list, results)
@@ -382,10 +390,11 @@ def run_stage(dl="10%", dw="10%", grid="3x3", dl_levels=None, cells_path=None, b
         "arc_list": arc_list, "arc_list_file": str(arcs_path) if arcs_path is not None else None,
         "every_arc": every_arc, "sums": sums, "stat_grid": stat_grid if sums == "fit" else None, "linear": linear,
         "nodes": [node.name for node in valid], "refused": refused,
-        "transients": transients, "core_seconds": round(core_seconds, 1),
+        "transients": transients, "core_seconds": None if dask else round(core_seconds, 1), "dask": dask,
         "seconds": round(time.time() - started, 1),
     }
     (out_dir / "doe.json").write_text(json.dumps(summary, indent=1) + "\n")
     log(f"doe: {len(valid)} nodes, {len(refused)} refused, {transients} transients, "
-        f"{summary['core_seconds']} core-s, {summary['seconds']} s")
+        f"{summary['core_seconds'] if summary['core_seconds'] is not None else 'Dask, not counted'} core-s, "
+        f"{summary['seconds']} s")
     return summary

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from . import arcs, decks, models, stage, stats
+from . import arcs, decks, models, runner, stage, stats
 from .cells import characterise_logic
 from .kit import Corner, Kit, KitLiberty
 from .sampling import STEPS, listed_runs, run_samples, sample_decks, statistical_indices, statistical_runs
@@ -60,7 +60,7 @@ def fix_seed(out_dir, node, seed, samples):
 
 
 def run_stage(node_text, samples=200, seed=11, grid="3x3", cells_path=None, build_dir="build", out_dir=None,
-              workers=None, log=print, keep_raw=False, arcs_path=None):
+              workers=None, log=print, keep_raw=False, arcs_path=None, dask=None):
     started = time.time()
     build_dir = Path(build_dir)
     out_dir = Path(out_dir) if out_dir else build_dir / "mc"
@@ -127,7 +127,13 @@ def run_stage(node_text, samples=200, seed=11, grid="3x3", cells_path=None, buil
         transients = sum(len(deck.runs) for deck in deck_list)
         log(f"mc: {node} ({shift[0]:+.3g}, {shift[1]:+.3g}), {samples} samples from seed {seed}, "
             f"{len(deck_list)} decks, {transients} transients")
-        frame, reference = run_samples(deck_list, out_dir / "runs", seed, workers, keep_raw)
+        executor, client = runner.dask_executor(dask) if dask else (None, None)
+        try:
+            frame, reference = run_samples(deck_list, out_dir / "runs", seed, workers, keep_raw,
+                                           runner.done_folder(out_dir / "runs", fields), executor, log)
+        finally:
+            if client is not None:
+                client.close()
         frame.to_csv(folder / "samples.csv", index=False)
         reference.to_csv(folder / "reference.csv", index=False)
         stage.write_manifest(folder / "manifest.json", fields)
@@ -138,11 +144,15 @@ def run_stage(node_text, samples=200, seed=11, grid="3x3", cells_path=None, buil
     table.to_csv(folder / "stats.csv", index=False)
     summary = {"node": node, "shift": list(shift), "seed": seed, "samples": samples, "stat_grid": grid,
                "cells": cells, "arc_list": arc_list, "transients": transients,
-               "core_seconds": round((after.children_user + after.children_system)
-                                     - (before.children_user + before.children_system), 1),
+               # decks that ran on Dask workers are not children of this process, so they count no core-s
+               "core_seconds": None if dask else round((after.children_user + after.children_system)
+                                                       - (before.children_user + before.children_system), 1),
+               "dask": dask,
                "seconds": round(time.time() - started, 1)}
     (folder / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     worst = table.loc[table["sigma"].idxmax()]
     log(f"mc: {node}: {len(table)} entries, largest sigma {worst['sigma'] * 1e12:.3f} ps ({worst['arc']} "
-        f"{worst['table']}), {transients} transients, {summary['core_seconds']} core-s, {summary['seconds']} s")
+        f"{worst['table']}), {transients} transients, "
+        + (f"{summary['core_seconds']} core-s" if summary["core_seconds"] is not None else
+           f"core-s not counted (Dask workers at {dask})") + f", {summary['seconds']} s")
     return summary

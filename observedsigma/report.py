@@ -188,7 +188,9 @@ def write_doe_report(doe_dir, out_dir, command, report_name=None):
         "",
         f"The run characterised {len(summary['cells'])} cells ({', '.join(cell.removeprefix('sky130_fd_sc_hd__') for cell in summary['cells'])}) "
         f"at {len(nodes)} nodes. The centre node is the nominal run, and the other nodes took "
-        f"{summary['transients']} transients and {summary['core_seconds']:.0f} core-seconds.",
+        f"{summary['transients']} transients and "
+        + (f"{summary['core_seconds']:.0f} core-seconds." if summary.get("core_seconds") is not None else
+           f"core-seconds that were not counted, because they ran on Dask workers ({summary.get('dask')})."),
         "",
         "## Validity sweep",
         "",

@@ -164,9 +164,10 @@ def sample_decks(infos, runs, parameters, netlists, corner, thresholds, indices,
     return deck_list
 
 
-def run_samples(deck_list, run_dir, seed, workers=None, keep_raw=False):
+def run_samples(deck_list, run_dir, seed, workers=None, keep_raw=False, done=None, executor=None, log=None):
     """Samples and reference frames of a deck list, refusing samples that did not get their mismatch."""
-    results = runner.run_decks(deck_list, run_dir, parse_sample, workers=workers, keep_raw=keep_raw)
+    results = runner.run_decks(deck_list, run_dir, parse_sample, workers=workers, keep_raw=keep_raw, done=done,
+                               executor=executor, log=log)
     rows, reference_rows = [], []
     for deck in deck_list:
         if deck.sample is None:

@@ -59,9 +59,10 @@ def moved_decks(infos, runs, parameters, wrappers, corner, thresholds, drives, e
     return deck_list
 
 
-def run_moved(deck_list, run_dir, workers=None, keep_raw=False):
+def run_moved(deck_list, run_dir, workers=None, keep_raw=False, done=None, log=None):
     """Delay and transition of every moved run, one row a run, with its device and direction."""
-    results = runner.run_decks(deck_list, run_dir, sampling.parse_sample, workers=workers, keep_raw=keep_raw)
+    results = runner.run_decks(deck_list, run_dir, sampling.parse_sample, workers=workers, keep_raw=keep_raw,
+                               done=done, log=log)
     return pd.DataFrame([{key: deck.meta[key] for key in ("device", "sign", "model", "width", "length")} | row
                          for deck in deck_list for row in results[deck.name]])
 
@@ -173,7 +174,8 @@ def sums_at(build_dir, out_dir, stage_name, lib_name, cells, grid, steps, places
             count = sum(len(deck.runs) for deck in deck_list)
             log(f"{stage_name}: linear sums at {point_tag(*levels)}, {len(deck_list)} decks, {count} transients")
             before = os.times()
-            moved = run_moved(deck_list, folder / "runs", workers)
+            moved = run_moved(deck_list, folder / "runs", workers, done=runner.done_folder(folder / "runs", fields),
+                              log=log)
             linear = linear_sums(moved, constants, shift)
             moved.to_csv(folder / "moved.csv", index=False)
             linear.to_csv(folder / "linear.csv", index=False)

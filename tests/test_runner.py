@@ -2,7 +2,7 @@
 import math
 import os
 import shutil
-from concurrent.futures import Future
+from concurrent.futures import Future, ThreadPoolExecutor
 
 import numpy as np
 import pytest
@@ -251,3 +251,66 @@ def test_digest_boundaries():
     assert digest("ab", "c") == digest("ab", "c")
     assert digest("ab", "c") == digest(b"ab", b"c")
     assert digest("abc") != digest("ab", "c")
+
+
+# runs that resume
+
+def stop_after(count):
+    """A parse that fails every deck past the first count, as a run that stopped part way."""
+    seen = []
+
+    def parse(raw_path, deck):
+        seen.append(deck.name)
+        if len(seen) > count:
+            raise ValueError("the run stopped here")
+        return half_time(raw_path, deck)
+
+    return parse
+
+
+def test_a_stopped_run_resumes_with_only_the_rest(tmp_path):
+    decks = [rc_deck(f"rc_{ohms}", ohms) for ohms in (1e3, 1.5e3, 2e3, 2.5e3, 3e3)]
+    done = tmp_path / "done"
+
+    # stop after two decks, in one thread so that the order is known and the parse need not be pickled
+    with ThreadPoolExecutor(max_workers=1) as executor, pytest.raises(RunError, match="3 of 5 runs failed"):
+        run_decks(decks, tmp_path / "first", stop_after(2), executor=executor, done=done)
+    kept = sorted(path.stem for path in done.glob("*.pickle"))
+    print("kept after the stop:", kept)
+    assert len(kept) == 2
+
+    # the rest runs, and no more
+    ran, lines = [], []
+
+    def counted(raw_path, deck):
+        ran.append(deck.name)
+        return half_time(raw_path, deck)
+
+    with ThreadPoolExecutor(max_workers=1) as executor:
+        resumed = run_decks(decks, tmp_path / "second", counted, executor=executor, done=done, log=lines.append)
+    print("\n".join(lines), "\nran again:", sorted(ran))
+    assert sorted(ran) == sorted(deck.name for deck in decks if deck.name not in kept)
+    assert "2 of 5 decks finished in an earlier run" in lines[0]
+    whole = run_decks(decks, tmp_path / "whole", half_time, workers=2)
+    assert resumed == whole
+
+
+def test_a_kept_result_of_other_deck_text_or_a_garbled_one_is_run_again(tmp_path):
+    done = tmp_path / "done"
+    first = rc_deck("rc", 1e3)
+    run_decks([first], tmp_path / "runs", half_time, workers=1, done=done)
+    changed = rc_deck("rc", 2e3)
+    assert runner.finished_result(done, first)["result"] == pytest.approx(math.log(2) * 1e3 * CAPACITANCE,
+                                                                          rel=0.05, abs=RAMP_END)
+    assert runner.finished_result(done, changed) is None
+    (done / "rc.pickle").write_bytes(b"garbled")
+    assert runner.finished_result(done, first) is None
+
+
+def test_done_folder_follows_every_manifest_field(tmp_path):
+    folder = runner.done_folder(tmp_path, FIELDS)
+    assert folder.parent == tmp_path / "done"
+    for key in FIELDS:
+        changed = dict(FIELDS, **{key: "other"})
+        assert runner.done_folder(tmp_path, changed) != folder, key
+    assert runner.done_folder(tmp_path, dict(reversed(list(FIELDS.items())))) == folder

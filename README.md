@@ -120,7 +120,7 @@ Modules that only read the points, such as the Liberty writer, are not digested,
 ## The DoE stage
 
 ```
-observedsigma doe --dl 10% --dw 10% --grid 3x3 [--dl-levels 0,1,2] [--cells FILE] [--arcs FILE] [--sums point|fit] [--stat-grid 3x3|2x2] [--build build] [--workers N] [--keep-raw]
+observedsigma doe --dl 10% --dw 10% --grid 3x3 [--dl-levels 0,1,2] [--cells FILE] [--arcs FILE] [--sums point|fit] [--stat-grid 3x3|2x2] [--build build] [--workers N | --dask ADDRESS] [--keep-raw]
 ```
 
 The DoE reads the finished nominal run in `build/nominal/` and characterises its cells, or the subset that `--cells` lists, without mismatch at every node of the grid. A node is named by its levels in steps, so with `--dl 10%` the node `node_+1_-1` has every channel 10 % longer and 10 % narrower than drawn. The n and p devices always move together. `--grid 3x3` gives the levels -1, 0 and +1 on each axis, and `--dl-levels 0,1,2` puts the length levels on the long side instead. Each node runs every arc on the nominal run's refined indices with the nominal stage's arc decks, step and measurements, input capacitance included (second review case 1 of the design review), and the centre node is the nominal run itself. `--arcs` fixes the build's arc list for the statistical stages and does not change what the DoE simulates (see Arc lists).
@@ -155,7 +155,7 @@ The DoE decks take the nominal stage's steps. Against four times finer they lie 
 ## The Monte Carlo stage
 
 ```
-observedsigma mc --node dl=+1,dw=-1 [--samples 200] [--seed 11] [--stat-grid 3x3|2x2] [--cells FILE] [--arcs FILE] [--build build] [--out DIR] [--workers N] [--keep-raw]
+observedsigma mc --node dl=+1,dw=-1 [--samples 200] [--seed 11] [--stat-grid 3x3|2x2] [--cells FILE] [--arcs FILE] [--build build] [--out DIR] [--workers N | --dask ADDRESS] [--keep-raw]
 ```
 
 The Monte Carlo stage samples the kit's mismatch at one node that the DoE characterised, and refuses a node that the DoE refused or never ran. It switches mismatch on as the kit's `tt_mm` section does (`.param MC_MM_SWITCH=1`), and the shifted wrappers carry the kit's mismatch terms bound to the shifted size. Sample k of a run with `--seed S` is one deck with `.option seed=S+k` for each cell. The deck carries every listed arc of the cell, both input edges and every point of the statistical grid, and its `.control` block sets the inputs and the load of each run with `alter`, so every arc of a sample sees the same devices. `--stat-grid 3x3` takes the first, middle and last slew and load index of the nominal run, and `2x2` the first and last. CI takes the 3 x 3 grid, because the 2 x 2 spread misses the middle entries (`reports/mc_grid.md`, design review finding 23).
@@ -217,7 +217,7 @@ With `--leave-out LIST` an LVF library leaves out each arc named by a row `left-
 ## The check stage
 
 ```
-observedsigma check --at dl=0.4,dw=-0.7 [--samples 200] [--seed 1000001] [--lib LIB] [--build build] [--report reports] [--workers N] [--keep-raw] [--direct] [--leave-out signoff/pending] [--arcs FILE]
+observedsigma check --at dl=0.4,dw=-0.7 [--samples 200] [--seed 1000001] [--lib LIB] [--build build] [--report reports] [--workers N | --dask ADDRESS] [--keep-raw] [--direct] [--leave-out signoff/pending] [--arcs FILE]
 ```
 
 The check validates the library that `predict` wrote for the point against runs that the fit never saw, as the off-grid validation of the paper (Section IV) does. The point must lie between nodes, and its enclosing nodes must hold Monte Carlo statistics with the build's seed, count and arc list. It makes three runs on netlists shifted to the point (`build/check/netlists/<cell>.sp`), each reused only when its manifest matches.
@@ -262,6 +262,20 @@ Sigma is carried to a point by the linear sensitivity sums (see The predict stag
 With `--sums fit`, `doe` also takes the statistical grid (`--stat-grid`, default 3x3), and `mc` then refuses another. `fit` gives the sums a response surface over the DoE nodes with the terms of the table surface (a full quadratic on CI's nine nodes) and writes it to `build/fit/linear_surface.csv`. `build/fit/linear_residuals.csv` holds the residual of every sum at every node as a share of the sum and, at each Monte Carlo node, as a share of the change gate's bound there, z times the paired standard error of sigma(node) - sigma(centre) with z for the M entries of a check of the build's arcs. `predict --sums fit` takes the sums at the enclosing nodes and at the point from the surface, so that the ratio of sigma to the sum at a node uses the surface's own sum and a prediction at a node returns that node's sigma. On every entry the point's sums are the centre node's times the ratio of the point's to the centre's sums on the statistical grid, spread bilinearly in slew and load. A cell whose accepted nodes leave its surface no residual degree of freedom gets no sums from `doe`, which names it, and `predict --sums fit` refuses a cell without sums or whose surface dropped a term, naming it and the term. The library's first comment names the form.
 
 The fits-alone form is scored against the point form in `reports/sums_forms.md` (`python reports/sums_forms.py run`, `check` and `report` on a build of CI's sample made with `--sums fit`). At the four scored points, fixed away from the check point before any run, it passes the point form's change gate with probability 10^-421, 0.003, 8e-23 and 0.618. That is short of the 95 % at every point that would make it the default, so `--sums point` stays the default and `mission:sums-fit` stands on `signoff/pending`. The surface misses most where a slow, lightly loaded output transition does not move smoothly across the nodes (a residual of -32.8 % of the sum for xnor3_1 B to X with A = 0, C = 1 at 1.5 ns, 0.5 fF). At the check point, judged once and outside CI, the fits-alone form missed one change entry where the point form misses four. CI runs the default form, and its check judges it.
+
+## Long runs
+
+A stage that stops part way, for a crash, a time-out or a machine that was shut down, loses nothing that it finished. `doe`, `mc`, `check` and the linear sums keep the parsed result of each deck as it finishes, under `runs/done/<key>/` of their run folder, where the key is a digest of everything that sets the run's numbers (the stage's manifest fields). When you run the same command again, every deck whose result is kept under the same key and whose text is the same is reused, and only the rest runs. The numbers are those of an unbroken run (`tests/test_scale.py`). A kept result of other settings is never reused, because its key differs. `--build` may name a folder outside the work tree, so that a long run can go on later on the same machine.
+
+`doe`, `mc` and `check` can hand their decks to a Dask distributed cluster instead of the local pool, with `--dask ADDRESS`. Install the extra first (`pip install ".[dask]"`, which `make test` also installs), then start a scheduler and its workers. Give each worker one thread, because each deck runs one ngspice process with one thread:
+
+```
+dask scheduler --port 8786
+dask worker tcp://SCHEDULER:8786 --nworkers 8 --nthreads 1     # on each machine
+observedsigma mc --node dl=+1,dw=-1 --samples 200 --seed 11 --dask tcp://SCHEDULER:8786
+```
+
+Every worker must reach the project, its build folder and the kit at the same paths as the machine that runs the command, and have ngspice on its PATH. Each worker runs its decks in a folder of its own (`runs/worker_<host>_<pid>`). The numbers do not depend on where a deck ran: a local cluster of two workers gives a 20-sample node of inv_1 exactly as the local pool does (`tests/test_scale.py`). A scheduler that does not answer stops the stage with its address.
 
 ## Sign-off
 
