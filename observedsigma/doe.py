@@ -138,19 +138,22 @@ def sweep_frame(nodes, sizes, results, failures, dl_step, dw_step):
     return pd.DataFrame(rows)
 
 
-def refused_nodes(frame):
+def refused_nodes(frame, sizes=None):
     """{node: reasons} of nodes where a current is not finite or does not move the right way.
 
     Each node is compared with its neighbour one step towards the drawn size on each
     axis that it is shifted on: a longer channel must carry less current and a wider
-    one more. A node beyond a refused node on either axis is refused too.
+    one more. A node beyond a refused node on either axis is refused too. With sizes,
+    (model, width, length) of one cell's devices, only those devices are judged.
     """
     nodes = sorted({(row.dl_level, row.dw_level) for row in frame.itertuples()},
                    key=lambda levels: (abs(levels[0]) + abs(levels[1]), levels))
     current = {(row.dl_level, row.dw_level, row.model, row.width_um, row.length_um, row.bias): row.current
                for row in frame.itertuples()}
     failures = {(row.dl_level, row.dw_level): row.failure for row in frame.itertuples() if row.failure}
-    devices = sorted({(row.model, row.width_um, row.length_um, row.bias) for row in frame.itertuples()})
+    wanted = None if sizes is None else set(sizes)
+    devices = sorted({(row.model, row.width_um, row.length_um, row.bias) for row in frame.itertuples()
+                      if wanted is None or (row.model, row.width_um, row.length_um) in wanted})
     refused = {}
     for dl, dw in nodes:
         reasons = []
@@ -182,6 +185,36 @@ def refused_nodes(frame):
         if reasons:
             refused[Node(dl, dw).name] = reasons
     return refused
+
+
+def cell_sizes(infos):
+    """{cell: [(model, width, length)]} of every drawn device of each cell, in um."""
+    return {info.name: sorted({(device.model, device.width_um, device.length_um) for device in info.devices})
+            for info in infos.values()}
+
+
+def refused_by_cell(frame, sizes_of):
+    """{cell: {node: reasons}}: each cell's nodes refused for its own devices."""
+    return {cell: refused_nodes(frame, sizes) for cell, sizes in sizes_of.items()}
+
+
+def swapped_levels(levels, by_cell):
+    """Levels where the kit refuses a level of a three-level axis for every cell: that level gives way
+    to the next level on the other side (-1 to +2, +1 to -2), so that three levels remain. Returns
+    the levels and a message for each swap."""
+    levels = [list(axis) for axis in levels]
+    messages = []
+    for axis, name in ((0, "dl"), (1, "dw")):
+        if levels[axis] != [-1, 0, 1]:
+            continue
+        for level, other in ((-1, 2), (1, -2)):
+            nodes = [Node(level, dw) for dw in levels[1]] if axis == 0 else [Node(dl, level) for dl in levels[0]]
+            if all(all(node.name in refused for node in nodes) for refused in by_cell.values()):
+                levels[axis] = sorted([value for value in levels[axis] if value != level] + [other])
+                messages.append(f"the kit refuses {name} = {level:+d} for every cell, so the {name} levels are "
+                                f"{', '.join(str(value) for value in levels[axis])}")
+                break
+    return levels, messages
 
 
 def _sign(value):
@@ -280,23 +313,47 @@ def run_stage(dl="10%", dw="10%", grid="3x3", dl_levels=None, cells_path=None, b
     parameters = parameters.resolve()
     fets = models.read_fet_models(kit)
 
-    # validity sweep of every drawn size over the grid
+    # validity sweep of every drawn size over the grid, judged for each cell's own devices; where
+    # a level is refused for every cell, the axis takes the next level on the other side
     sizes = device_sizes(infos)
+    sizes_of = cell_sizes(infos)
     sweep_dir = out_dir / "sweep"
     wrappers, _ = models.write_text(sweep_dir / "wrappers.sp", models.shifted_wrappers(fets))
-    sweep_decks = [sweep_deck(node, sizes, dl_step, dw_step, parameters, wrappers.resolve(), corner)
-                   for node in nodes]
-    log(f"doe: validity sweep of {len(sizes)} drawn sizes at {len(nodes)} nodes")
-    results, failures = runner.run_decks_allowing_failures(sweep_decks, sweep_dir / "runs", parse_sweep,
-                                                           workers=workers)
-    sweep = sweep_frame(nodes, sizes, results, failures, dl_step, dw_step)
+    swaps = []
+    for attempt in range(3):
+        sweep_decks = [sweep_deck(node, sizes, dl_step, dw_step, parameters, wrappers.resolve(), corner)
+                       for node in nodes]
+        log(f"doe: validity sweep of {len(sizes)} drawn sizes at {len(nodes)} nodes")
+        results, failures = runner.run_decks_allowing_failures(sweep_decks, sweep_dir / "runs", parse_sweep,
+                                                               workers=workers)
+        sweep = sweep_frame(nodes, sizes, results, failures, dl_step, dw_step)
+        by_cell = refused_by_cell(sweep, sizes_of)
+        new_levels, messages = swapped_levels(levels, by_cell) if dl_levels is None else (levels, [])
+        if not messages:
+            break
+        for message in messages:
+            log(f"doe: {message}")
+        swaps += messages
+        levels, nodes = new_levels, grid_nodes(new_levels)
     sweep.to_csv(sweep_dir / "currents.csv", index=False)
-    refused = refused_nodes(sweep)
+    refused, refused_cells, node_cells = {}, {}, {}
+    for node in nodes:
+        kept = [cell for cell in cells if node.name not in by_cell[cell]]
+        lost = {cell: by_cell[cell][node.name] for cell in cells if node.name in by_cell[cell]}
+        if not kept:
+            refused[node.name] = sorted({reason for reasons in lost.values() for reason in reasons})
+        else:
+            node_cells[node.name] = kept
+            if lost:
+                refused_cells[node.name] = {cell: reasons[:3] for cell, reasons in lost.items()}
     for name, reasons in refused.items():
-        log(f"doe: {name} refused: " + "; ".join(reasons[:3]) + (f" (and {len(reasons) - 3} more)"
-                                                                 if len(reasons) > 3 else ""))
+        log(f"doe: {name} refused for every cell: " + "; ".join(reasons[:3])
+            + (f" (and {len(reasons) - 3} more)" if len(reasons) > 3 else ""))
+    for name, lost in refused_cells.items():
+        for cell, reasons in lost.items():
+            log(f"doe: {name} refused for {cell}: " + "; ".join(reasons))
     valid = [node for node in nodes if node.name not in refused]
-    if Node(0, 0) not in valid:
+    if Node(0, 0) not in valid or Node(0, 0).name in refused_cells:
         raise StageError("the centre node is refused, so the grid has no drawn size to build on")
 
     # drop node folders that this grid does not hold, so that runs are never mixed
@@ -314,10 +371,12 @@ def run_stage(dl="10%", dw="10%", grid="3x3", dl_levels=None, cells_path=None, b
             continue
         node_dl, node_dw = node.shift(dl_step, dw_step)
         node_wrappers = models.shifted_wrappers(fets, node_dl, node_dw)
-        netlists = models.write_shifted_netlists(infos, node_wrappers, folder / "netlists")
-        deck_list = node_decks(node, infos, indices, parameters, netlists, corner, thresholds)
+        served = {name: info for name, info in infos.items() if name in node_cells[node.name]}
+        netlists = models.write_shifted_netlists(served, node_wrappers, folder / "netlists")
+        deck_list = node_decks(node, served, indices, parameters, netlists, corner, thresholds)
         files = stage.file_digests([parameters, *netlists.values()])
-        fields = node_fields(node, dl_step, dw_step, cells, lib_name, deck_list, files, thresholds, indices)
+        fields = node_fields(node, dl_step, dw_step, list(served), lib_name, deck_list, files, thresholds,
+                             {arc.name: indices[arc.name] for info in served.values() for arc in info.arcs})
         node_files[node.name] = fields
         if stage.reusable(folder, fields, NODE_OUTPUTS):
             log(f"doe: reusing the finished run in {folder}")
@@ -344,7 +403,8 @@ def run_stage(dl="10%", dw="10%", grid="3x3", dl_levels=None, cells_path=None, b
             folder = out_dir / node.name
             frame = arcs.rows_frame(deck_list, results)
             frame.to_csv(folder / "points.csv", index=False)
-            capacitance_frame(frame, infos, corner.voltage).to_csv(folder / "capacitance.csv", index=False)
+            served = {name: info for name, info in infos.items() if name in node_cells[node.name]}
+            capacitance_frame(frame, served, corner.voltage).to_csv(folder / "capacitance.csv", index=False)
             stage.write_manifest(folder / "manifest.json", node_files[node.name])
     after = os.times()
     core_seconds = (after.children_user + after.children_system) - (before.children_user + before.children_system)
@@ -353,18 +413,26 @@ def run_stage(dl="10%", dw="10%", grid="3x3", dl_levels=None, cells_path=None, b
     # centre on every entry, for a surface of the sums that predict needs no simulation for
     linear = {"form": sums}
     if sums == "fit":
-        summed, skipped = sums_cells(cells, valid)
+        # a cell's sums run at each of its own accepted nodes, where it has a residual degree of freedom
+        summed, skipped = [], {}
+        for cell in cells:
+            kept, lost = sums_cells([cell], [node for node in valid if cell in node_cells[node.name]])
+            summed += kept
+            skipped.update(lost)
+        places = [node for node in valid if any(cell in node_cells[node.name] for cell in summed)]
+        before_sums = os.times()
+        for node in places:
+            sensitivity.sums_at(build_dir, out_dir / "linear", "doe", lib_name,
+                                [cell for cell in summed if cell in node_cells[node.name]], stat_grid,
+                                (dl_step, dw_step), [(node.dl, node.dw)], [(0, 0)] if node == Node(0, 0) else [],
+                                workers, log, arc_list)
+        after_sums = os.times()
         for cell, reason in skipped.items():
             log(f"doe: no linear sums for {cell}, because {reason}")
         linear["skipped"] = skipped
         if summed:
-            before_sums = os.times()
-            found = sensitivity.sums_at(build_dir, out_dir / "linear", "doe", lib_name, summed, stat_grid,
-                                        (dl_step, dw_step), [(node.dl, node.dw) for node in valid], [(0, 0)],
-                                        workers, log, arc_list)
-            after_sums = os.times()
-            linear.update({"cells": summed, "places": [node.name for node in valid], "full": [Node(0, 0).name],
-                           "entries": {node.name: len(found[(node.dl, node.dw)]) for node in valid},
+            linear.update({"cells": summed, "places": [node.name for node in places],
+                           "full": [Node(0, 0).name],
                            "core_seconds": round(after_sums.children_user + after_sums.children_system
                                                  - before_sums.children_user - before_sums.children_system, 1)})
 
@@ -389,7 +457,8 @@ def run_stage(dl="10%", dw="10%", grid="3x3", dl_levels=None, cells_path=None, b
         "cells": cells, "lib": lib_name, "steps": STEPS.fields(),
         "arc_list": arc_list, "arc_list_file": str(arcs_path) if arcs_path is not None else None,
         "every_arc": every_arc, "sums": sums, "stat_grid": stat_grid if sums == "fit" else None, "linear": linear,
-        "nodes": [node.name for node in valid], "refused": refused,
+        "nodes": [node.name for node in valid], "refused": refused, "refused_cells": refused_cells,
+        "node_cells": node_cells, "level_swaps": swaps,
         "transients": transients, "core_seconds": None if dask else round(core_seconds, 1), "dask": dask,
         "seconds": round(time.time() - started, 1),
     }

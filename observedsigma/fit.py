@@ -7,7 +7,7 @@ import numpy as np
 import pandas as pd
 
 from . import liberty, stage, tables
-from .interpolate import fit_surface, point_tag, supported_terms
+from .interpolate import TERMS, fit_surface, point_tag, supported_terms
 from .sampling import statistical_indices
 from .stage import StageError
 from .stats import COLUMNS, family_z, paired_error
@@ -259,7 +259,8 @@ LINEAR_OUTPUTS = ("linear_surface.csv", "linear_residuals.csv")
 
 def node_sums(doe_dir, doe):
     """Linear sums (rows by STATS_KEYS) by node (columns) that doe ran with --sums fit, the centre's
-    taken from its run on every entry, refusing a node that lacks an entry of another."""
+    taken from its run on every entry, refusing a node that lacks an entry of another. Each cell's
+    sums are kept at its own nodes, and a node that does not serve a cell holds no value of it."""
     linear = doe.get("linear") or {}
     frames = {}
     for node in linear.get("places", []):
@@ -272,17 +273,17 @@ def node_sums(doe_dir, doe):
         frames[node] = frame.set_index(list(STATS_KEYS))["linear"].astype(float)
     if not frames:
         return None
+    node_cells = doe.get("node_cells") or {node: list(doe["cells"]) for node in frames}
     stat = [frames[node].index for node in frames if node not in linear.get("full", [])]
     common = stat[0] if stat else next(iter(frames.values())).index
+    for other in stat[1:]:
+        common = common.union(other)
     for node, values in frames.items():
-        missing = common.difference(values.index)
+        wanted = common[common.get_level_values("cell").isin(node_cells.get(node, []))]
+        missing = wanted.difference(values.index)
         if len(missing):
             cell, arc, table, slew, load = missing[0]
             raise StageError(f"{node}: the DoE's linear sums lack {arc} {table} at {slew:g} s, {load:g} F")
-        if node not in linear.get("full", []) and len(values.index.difference(common)):
-            cell, arc, table, slew, load = values.index.difference(common)[0]
-            raise StageError(f"{node}: the DoE's linear sums hold {arc} {table} at {slew:g} s, {load:g} F, which "
-                             f"the other nodes lack")
     return pd.concat({node: frames[node].reindex(common) for node in frames}, axis=1)
 
 
@@ -385,26 +386,54 @@ def run_stage(build_dir="build", log=print):
     for name in (*OUTPUTS, "residuals_over.csv", *LINEAR_OUTPUTS):
         (out_dir / name).unlink(missing_ok=True)
 
-    # nodes of the DoE, checked against the DoE's own record
+    # nodes of the DoE, checked against the DoE's own record, and the nodes that serve each cell
     nodes = list(doe["nodes"])
+    node_cells = doe.get("node_cells") or {node: list(doe["cells"]) for node in nodes}
     for node in nodes:
         manifest_path = doe_dir / node / "manifest.json"
         if not manifest_path.is_file():
             raise StageError(f"{node} is missing: {manifest_path} does not exist, so the DoE run is not finished")
         manifest = json.loads(manifest_path.read_text())
-        if node != "node_0_0" and (manifest.get("cells") != doe["cells"] or manifest.get("lib") != doe["lib"]):
+        served = [cell for cell in doe["cells"] if cell in node_cells.get(node, [])]
+        if node != "node_0_0" and (manifest.get("cells") != served or manifest.get("lib") != doe["lib"]):
             raise StageError(f"{node} was run for other cells or another corner than {summary_path} names")
+    for node, lost in doe.get("refused_cells", {}).items():
+        for cell, reasons in lost.items():
+            log(f"fit: {node} is refused by the DoE for {cell} and left out of its surface: {reasons[0]}")
+    cell_nodes = {cell: [node for node in nodes if cell in node_cells.get(node, [])] for cell in doe["cells"]}
 
-    # response surface
-    matrix = node_matrix(doe_dir, nodes, doe["cells"])
-    surface, residuals, terms, dropped = surface_frames(matrix, nodes)
+    # response surface, one for each set of nodes that serves the same cells
+    groups = {}
+    for cell in doe["cells"]:
+        groups.setdefault(tuple(cell_nodes[cell]), []).append(cell)
+    surfaces, residual_frames, cell_terms, cell_dropped, no_freedom = [], [], {}, {}, {}
+    for group_nodes, group_cells in groups.items():
+        matrix = node_matrix(doe_dir, list(group_nodes), group_cells)
+        group_surface, group_residuals, group_terms, group_dropped = surface_frames(matrix, list(group_nodes))
+        surfaces.append(group_surface)
+        residual_frames.append(group_residuals)
+        for cell in group_cells:
+            cell_terms[cell], cell_dropped[cell] = group_terms, group_dropped
+            if len(group_nodes) <= len(group_terms):
+                no_freedom[cell] = (f"its {len(group_nodes)} nodes leave no residual degree of freedom for the "
+                                    f"{len(group_terms)} terms {', '.join(group_terms)}")
+                log(f"fit: {cell} has no residual degree of freedom: {no_freedom[cell]}")
+    terms = [term for term in TERMS if any(term in found for found in cell_terms.values())]
+    surface = pd.concat(surfaces, ignore_index=True)
+    for term in terms:
+        surface[f"c_{term}"] = surface[f"c_{term}"].fillna(0.0) if f"c_{term}" in surface else 0.0
+    surface = surface[[*ENTRY_KEYS, *(f"c_{term}" for term in terms), "dropped"]]
+    residuals = pd.concat(residual_frames, ignore_index=True)
+    dropped = {term: reason for found in cell_dropped.values() for term, reason in found.items()}
     for term, reason in dropped.items():
-        log(f"fit: the term {term} is dropped, because {reason}")
+        log(f"fit: the term {term} is dropped for "
+            f"{', '.join(cell for cell, found in cell_dropped.items() if term in found)}, because {reason}")
     over = residuals[residuals["over"]]
     surface.to_csv(out_dir / "surface.csv", index=False)
     residuals.to_csv(out_dir / "residuals.csv", index=False)
     over.to_csv(out_dir / "residuals_over.csv", index=False)
-    log(f"fit: {len(surface)} entries on {len(nodes)} nodes with the terms {', '.join(terms)}; "
+    log(f"fit: {len(surface)} entries on {len(nodes)} nodes in {len(groups)} node "
+        f"{'set' if len(groups) == 1 else 'sets'} with the terms {', '.join(terms)}; "
         f"{len(over)} residuals of {len(residuals)} lie over a quarter of the bound (residuals_over.csv)")
     for row in over.reindex(over["residual"].abs().sort_values(ascending=False).index).head(10).itertuples():
         log(f"fit: residual {row.residual:+.4g} against {row.bound:.4g} at {row.node}: {row.arc or row.pin} "
@@ -429,7 +458,22 @@ def run_stage(build_dir="build", log=print):
             + "".join(f"; {cell}: {reason}" for cell, reason in skipped.items()))
     if matrix is not None:
         bounds = change_bounds(build_dir / "mc", list(matrix.columns), record, matrix.index)
-        linear_surface, linear_residuals, linear_terms, linear_dropped = sums_surface(matrix, statistics, bounds)
+        parts, linear_terms, linear_dropped = [], [], {}
+        cells_of = matrix.index.get_level_values("cell")
+        sets = {}
+        for cell in dict.fromkeys(cells_of):
+            held = tuple(node for node in matrix.columns if matrix[node][cells_of == cell].notna().all())
+            sets.setdefault(held, []).append(cell)
+        for held, group_cells in sets.items():
+            part = matrix[cells_of.isin(group_cells)][list(held)]
+            parts.append(sums_surface(part, statistics, bounds))
+            linear_terms = [term for term in TERMS if term in linear_terms or term in parts[-1][2]]
+            linear_dropped.update(parts[-1][3])
+        linear_surface = pd.concat([part[0] for part in parts], ignore_index=True)
+        for term in linear_terms:
+            column = f"c_{term}"
+            linear_surface[column] = linear_surface[column].fillna(0.0) if column in linear_surface else 0.0
+        linear_residuals = pd.concat([part[1] for part in parts], ignore_index=True)
         linear_surface.to_csv(out_dir / "linear_surface.csv", index=False)
         linear_residuals.to_csv(out_dir / "linear_residuals.csv", index=False)
         over = linear_residuals[linear_residuals["share"] > 1]
@@ -451,6 +495,7 @@ def run_stage(build_dir="build", log=print):
         "sums": linear,
         "levels": doe["levels"], "nodes": nodes, "refused": doe.get("refused", {}),
         "terms": terms, "dropped": dropped, "entries": len(surface),
+        "cell_nodes": cell_nodes, "cell_terms": cell_terms, "cell_dropped": cell_dropped, "no_freedom": no_freedom,
         "residuals_over": int(len(over)), "statistics": record, "arc_list": doe.get("arc_list"),
         "nominal_library": str(library), "nominal_library_digest": stage.digest(library.read_bytes()),
         "seconds": round(time.time() - started, 1),

@@ -93,6 +93,17 @@ def run_stage(node_text, samples=200, seed=11, grid="3x3", cells_path=None, buil
     kit = Kit.find()
     corner = Corner.from_lib_name(lib_name)
     cells = stage.subset_cells(doe_summary["cells"], cells_path, kit, f"the DoE run ({summary_path})")
+
+    # the node serves the cells that the DoE kept there, and names the others
+    served = (doe_summary.get("node_cells") or {}).get(node, doe_summary["cells"])
+    for cell in cells:
+        if cell not in served:
+            reasons = doe_summary.get("refused_cells", {}).get(node, {}).get(cell, ["no reason recorded"])
+            log(f"mc: {node} does not serve {cell}, which the DoE refused there ({reasons[0]}), so it runs no "
+                f"sample of it")
+    cells = [cell for cell in cells if cell in served]
+    if not cells:
+        raise StageError(f"{node} serves none of the cells asked for")
     kit_lib = KitLiberty(kit, lib_name, cells)
     thresholds = kit_lib.header.thresholds
     folder = out_dir / node

@@ -325,8 +325,8 @@ def run_stage(point_text, out_dir="build/lvf", build_dir="build", mode="lvf", lo
     form = sums_form(fit, sums) if mode == "lvf" else None
     listed = set(arc_list) if arc_list is not None else None
 
-    # a cell that an enclosing node was refused for is left out of an LVF library
-    serving = stage.served_cells(fit, [node_name(levels) for levels in sorted(weights)]) if mode == "lvf" else {cell: None for cell in fit["cells"]}
+    # a cell that an enclosing node was refused for, or without a residual degree of freedom, is left out
+    serving = stage.served_cells(fit, [node_name(levels) for levels in sorted(weights)], mode == "lvf")
     unserved = {cell: reason for cell, reason in serving.items() if reason}
     written_cells = [cell for cell in fit["cells"] if cell not in unserved]
     for cell, reason in unserved.items():
@@ -423,7 +423,8 @@ def run_stage(point_text, out_dir="build/lvf", build_dir="build", mode="lvf", lo
                    + "".join(f"; left out whole, because {reason}: {cell}" for cell, reason in unserved.items()))
     else:
         comment = (f"observedsigma predict at {shift}: delay, transition and capacitance tables alone, "
-                   f"without LVF sigma (--tables nldm)")
+                   f"without LVF sigma (--tables nldm)"
+                   + "".join(f"; left out whole, because {reason}: {cell}" for cell, reason in unserved.items()))
     liberty.write_library(lib_path, lib_name, nominal.header, cells, comment)
     summary = {"point": [dl, dw], "shift": [dl * fit["dl_step"], dw * fit["dw_step"]], "mode": mode, "sums": form,
                "between_nodes": between if mode == "lvf" else None,

@@ -269,14 +269,26 @@ def build_arc_list(build_dir, fit, arcs_path, stage_name):
     return arc_list
 
 
-def served_cells(fit, nodes):
-    """{cell: None} for each fit cell whose every enclosing node (by name) holds its samples, else
-    {cell: reason}."""
+def served_cells(fit, nodes, statistics=True):
+    """{cell: None} for each fit cell that the enclosing nodes (by name) serve, else {cell: reason}.
+
+    A cell is served where its surface keeps a residual degree of freedom, the DoE ran it at
+    every enclosing node and, with statistics, every enclosing node holds its complete samples.
+    """
     record = fit.get("statistics") or {}
     holders = record.get("cells")
+    doe_nodes = fit.get("cell_nodes") or {}
     found = {}
     for cell in fit["cells"]:
-        if holders is None:
+        if cell in (fit.get("no_freedom") or {}):
+            found[cell] = fit["no_freedom"][cell]
+            continue
+        refused = [node for node in nodes if node not in doe_nodes.get(cell, fit.get("nodes", nodes))]
+        if refused:
+            found[cell] = (f"the DoE refused its enclosing {'node' if len(refused) == 1 else 'nodes'} "
+                           f"{', '.join(refused)} for it")
+            continue
+        if not statistics or holders is None:
             found[cell] = None
             continue
         lacking = [node for node in nodes if node not in holders.get(cell, [])]
