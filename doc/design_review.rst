@@ -13,8 +13,7 @@ test or run that holds the build to it. Every stage is built. A finding
 whose test or run is not met yet stands on ``signoff/pending`` under the
 key given in the last column, and CI prints that list on every run. The
 review of the first landing, further down, added findings 13 to 24, and
-the later reviews findings 25 to 39. Finding 37 has no row yet, because
-the level swap it asks for belongs to the six-cell issue.
+the later reviews findings 25 to 39.
 
 Findings
 --------
@@ -557,18 +556,22 @@ by the six-cell run.
      - High
      - Completeness, nodes and terms per cell, used by ``predict``,
        ``check`` and the signoff cell list.
-     - Built in ``fit``, ``predict`` and ``check``. ``fit`` judges
-       each Monte Carlo node per cell against the build's arc list and
-       refuses a node for a cell whose listed arcs it lacks, and only
-       for that cell (``tests/test_arc_list.py::test_node_lacking_a_listed_arc_is_refused_for_that_cell_alone``
-       and ``tests/test_fit.py::test_mc_node_without_an_entry_is_refused_for_that_cell_alone``).
-       ``predict`` leaves such a cell out of an LVF library by name at a
-       point that the node encloses, and ``check`` leaves it out of its
-       runs and of M. Not built: the refusal per cell in ``doe``, the
-       level swap, ``mc`` running only the cells that a node serves,
-       and terms per cell in the surface. They are owed to the six-cell
-       issue and stand on ``signoff/pending`` as ``doe:refused-nodes``
-       and ``mission:six-cell-run``.
+     - Built. ``doe`` judges every node for each cell on that cell's
+       own devices and refuses it for those cells alone
+       (``tests/test_refusal.py::test_a_node_is_refused_for_the_cell_whose_device_fails_there_and_kept_for_the_other``),
+       and ``mc`` runs the cells that a node serves and names the
+       others. ``fit`` fits each cell on its own nodes with the terms
+       they support (``::test_each_cell_takes_the_surface_of_its_own_nodes``)
+       and names a cell with as many nodes as terms
+       (``::test_a_cell_with_as_many_nodes_as_terms_is_named_and_left_out``).
+       It also refuses a Monte Carlo node for a cell whose listed arcs
+       it lacks, and only for that cell
+       (``tests/test_arc_list.py::test_node_lacking_a_listed_arc_is_refused_for_that_cell_alone``).
+       ``predict`` and ``check`` leave such a cell out by name at a point
+       that the node encloses. The commands as typed on
+       ``cells/core.txt`` refuse node_+1_-1 and node_+2_-1 for fa_1
+       alone, and run the other seven cells there
+       (``reports/mission_short.md``, commit 0cff8ca).
    * - 28
      - The study can tune to the check point.
      - A candidate biased by 15 % holds every study entry against a
@@ -603,10 +606,14 @@ by the six-cell run.
      - Medium
      - Size the run from counts times measured costs, and run no Monte
        Carlo for cells that no enclosing node set serves.
-     - Not run. Owed to the six-cell run, and stands on
-       ``signoff/pending`` as ``mission:six-cell-run``. The Monte Carlo
-       cost that it is sized from was measured again on CI's seven-arc
-       run of 85710fb at 0.016 to 0.017 core-s a transient (see row 26).
+     - Sized, not run. The short run of the commands as typed at 20
+       samples (``reports/mission_short.md``, commit 0cff8ca) measured
+       0.0205 core-s a Monte Carlo transient on the mission's cells and
+       runs no fa_1 sample at node_+1_-1, which does not serve it. From
+       its counts the 200-sample run is about 1.7 million transients and
+       at least 29,000 core-s before the point's linear sums on every
+       entry, whose cost that run had not finished measuring. It stands
+       on ``signoff/pending`` as ``mission:six-cell-run``.
 
 Review of the prediction without simulation and of CI's seven-arc sample
 ------------------------------------------------------------------------
@@ -615,9 +622,9 @@ At the fourth review ``predict`` was found to simulate the linear sums at
 the point, and CI took 6,010 s on eight cores for a fresh clone of
 f209299. The plan gave CI's statistical chain a fixed list of seven arcs
 and added a prediction from the fits alone. Rows 30 and 33 are covered by
-the arc list and CI's measured times, rows 31, 32 and 34 to 39 by the
-two forms of the linear sums and their study. Row 37, the level swap of
-a refused axis level, is owed to the six-cell issue.
+the arc list and CI's measured times, rows 31, 32, 34 to 36, 38 and 39
+by the two forms of the linear sums and their study, and row 37 by the
+refusal of nodes per cell.
 
 .. list-table::
    :header-rows: 1
@@ -750,6 +757,23 @@ a refused axis level, is owed to the six-cell issue.
      - Run in ``reports/sums_forms.md``, with Monte Carlo at the six
        nodes of dl levels 0 and 1 so that dl = 0.7, dw = 0.8 has its own
        enclosing nodes and R, and 200 paired samples there.
+   * - 37
+     - The mission's surface drops dl squared.
+     - ``doe --grid 3x3`` as typed refuses every dl = -1 node, leaving dl
+       levels 0 and 1, so the sums' surface is a straight line in
+       length.
+     - High
+     - Where the kit refuses a level of a three-level axis for every
+       cell, ``doe`` takes the next level on the other side and names
+       the swap. ``predict --sums fit`` refuses a cell whose surface
+       dropped a term.
+     - Built. ``tests/test_refusal.py::test_a_level_refused_for_every_cell_gives_way_to_the_next_on_the_other_side``
+       swaps dl = -1 for +2, and ``::test_levels_stay_where_no_level_is_refused_for_every_cell``
+       keeps the levels where no level or only one cell's is refused.
+       The commands as typed on ``cells/core.txt`` log "the kit refuses
+       dl = -1 for every cell, so the dl levels are 0, 1, 2". The
+       refusal of a dropped term is
+       ``tests/test_sums.py::test_a_surface_without_a_term_is_refused_naming_it``.
    * - 38
      - The flipped dL fault cannot reach ``check``.
      - With every node at dl >= 0, the flipped reading of dl = 0.4 has

@@ -144,6 +144,8 @@ The card follows the shifted size because the kit's bins are continuous at their
 
 The kit's models do not hold below the drawn length. Before any cell runs, every drawn size of the cells is simulated at every node, at full bias and in the linear region (|VDS| = VDD/20). A node is refused where a current is not finite, where ngspice fails, or where a current does not move the right way against the node one step nearer the drawn size on each shifted axis (more current for a shorter or wider channel, less for a longer or narrower one). A node beyond a refused node is refused too (design review finding 1). In the DoE of the eight cells at commit 8952d89 (`--dl 10% --dw 10% --grid 3x3`, `reports/doe_10pct.md`) every dl = -1 node is refused, because a 1.0 um pfet_01v8_hvt carries 110.5 uA at -10 % length against 133.7 uA drawn, and so is dl = +1, dw = -1, where a 0.42 um pfet_01v8_hvt made narrower than the kit's smallest card carries 49.65 uA at the longer length against 49.41 uA. The refused nodes are logged, written in `doe.json` and in the DoE report, and the other nodes run. The stage stops only if the centre node is refused.
 
+A node is judged for each cell on that cell's own devices, so it is refused only for the cells whose devices fail there (design review finding 27). The other cells keep it and run there, and `doe.json` names the cells that each node serves (`node_cells`) and the cells it was refused for (`refused_cells`). Where the kit refuses a level of a three-level axis for every cell, the DoE takes the next level on the other side, so that three levels remain and the surface keeps its square term (finding 37). With the commands as typed on `cells/core.txt` (`doe --dl 10% --dw 10% --grid 3x3`) the kit refuses dl = -1 for every cell, so the DoE says so and takes dl levels 0, 1 and 2, and node_+1_-1 and node_+2_-1 are refused for fa_1 alone, whose 0.42 um pfet_01v8_hvt is the only device that fails there (`reports/mission_short.md`, commit 0cff8ca). `--dl-levels` sets the length levels explicitly, and then no level is swapped.
+
 ### Reuse and mixing
 
 Each node keeps a manifest like the nominal run's, with the node's levels and shift, the steps, the cell list, the corner and a digest of the nominal indices. A node is reused only when every field matches and is run again otherwise, so `--dl 20%` after `--dl 10%` runs every shifted node again (design review finding 7). Node folders that the new grid does not hold are removed, so the runs of two grids are never mixed.
@@ -158,7 +160,7 @@ The DoE decks take the nominal stage's steps. Against four times finer they lie 
 observedsigma mc --node dl=+1,dw=-1 [--samples 200] [--seed 11] [--stat-grid 3x3|2x2] [--cells FILE] [--arcs FILE] [--build build] [--out DIR] [--workers N | --dask ADDRESS] [--keep-raw]
 ```
 
-The Monte Carlo stage samples the kit's mismatch at one node that the DoE characterised, and refuses a node that the DoE refused or never ran. It switches mismatch on as the kit's `tt_mm` section does (`.param MC_MM_SWITCH=1`), and the shifted wrappers carry the kit's mismatch terms bound to the shifted size. Sample k of a run with `--seed S` is one deck with `.option seed=S+k` for each cell. The deck carries every listed arc of the cell, both input edges and every point of the statistical grid, and its `.control` block sets the inputs and the load of each run with `alter`, so every arc of a sample sees the same devices. `--stat-grid 3x3` takes the first, middle and last slew and load index of the nominal run, and `2x2` the first and last. CI takes the 3 x 3 grid, because the 2 x 2 spread misses the middle entries (`reports/mc_grid.md`, design review finding 23).
+The Monte Carlo stage samples the kit's mismatch at one node that the DoE characterised, and refuses a node that the DoE refused for every cell or never ran. It runs the cells that the node serves, and names each cell that the DoE refused there. It switches mismatch on as the kit's `tt_mm` section does (`.param MC_MM_SWITCH=1`), and the shifted wrappers carry the kit's mismatch terms bound to the shifted size. Sample k of a run with `--seed S` is one deck with `.option seed=S+k` for each cell. The deck carries every listed arc of the cell, both input edges and every point of the statistical grid, and its `.control` block sets the inputs and the load of each run with `alter`, so every arc of a sample sees the same devices. `--stat-grid 3x3` takes the first, middle and last slew and load index of the nominal run, and `2x2` the first and last. CI takes the 3 x 3 grid, because the 2 x 2 spread misses the middle entries (`reports/mc_grid.md`, design review finding 23).
 
 | file | content |
 |---|---|
@@ -188,7 +190,7 @@ The fit reads the DoE in `build/doe/` and the Monte Carlo nodes in `build/mc/`. 
 | `build/fit/node_stats.csv` | the statistics of every Monte Carlo node, with its levels, seed and sample count |
 | `build/fit/fit.json` | the nodes, terms, refused nodes, residual count, statistics nodes with the cells that each serves or is refused for, and the digest of the nominal library |
 
-A DoE node whose run is unfinished or whose entries differ from the centre node's is refused, and the stage stops naming it. So is a Monte Carlo node whose run is unfinished, whose entries hold fewer samples than the build's count, whose seed or sample count differs from the build's record in `build/mc/mc.json` (design review finding 21), or whose runs were made on other table indices than the nominal run's. A Monte Carlo node whose samples lack a listed arc of a cell is refused for that cell alone and still serves the other cells (see Arc lists). Without any Monte Carlo node the fit still writes the surface, and `predict` can then write NLDM tables alone.
+A DoE node whose run is unfinished or whose entries differ from the centre node's is refused, and the stage stops naming it. So is a Monte Carlo node whose run is unfinished, whose entries hold fewer samples than the build's count, whose seed or sample count differs from the build's record in `build/mc/mc.json` (design review finding 21), or whose runs were made on other table indices than the nominal run's. A Monte Carlo node whose samples lack a listed arc of a cell is refused for that cell alone and still serves the other cells (see Arc lists). Without any Monte Carlo node the fit still writes the surface, and `predict` can then write NLDM tables alone. Each cell takes the surface of its own nodes, the nodes that the DoE ran it at, with the terms that those nodes support, and `fit.json` gives each cell's nodes and terms (`cell_nodes`, `cell_terms`). A cell whose nodes leave its surface no residual degree of freedom (as many nodes as terms) is named in the log and in `fit.json` (`no_freedom`), and `predict` and `check` leave it out by name. `predict` and `check` also leave out, by name, a cell that the DoE refused at one of the point's enclosing nodes.
 
 ## The predict stage
 
@@ -301,6 +303,7 @@ Two checks use the written library as a timing engineer would. `python -m observ
 | `reports/mc_step.md` | the Monte Carlo time step study (`python reports/mc_step.py`) |
 | `reports/mc_grid.md`, `reports/mc_sensitivity.md`, `reports/mc_2000.md` | the statistical grid, the sensitivity sum and the 2,000-sample study of xnor3_1 at the centre node (`python reports/mc_studies.py`) |
 | `reports/predict_ci.md`, `reports/lvf_sample_inv_1.lib` | the fit and prediction of CI's sample: residuals, sigma at the check point against the centre node, input capacitance and timed paths at dl = +1, dw = +1, OpenSTA's path sigma, and the inv_1 cell group of the predicted library (`python reports/predict_ci.py`) |
+| `reports/mission_short.md` | the specification's commands as typed on `cells/core.txt` at 20 samples: each step's transients and core-seconds, the refusals of the DoE and the size of the 200-sample run |
 | `reports/sums_forms.md` | the fits-alone form of the linear sums scored against the point form at four fixed points, each form's misses against 200 paired samples there, and the fits-alone form at the check point (`python reports/sums_forms.py run`, `check` and `report`) |
 | `reports/check_dl+0.4_dw-0.7.md` and its plot | the check of CI's sample at the check point, from CI's own run: the direct comparison by cell and table, the class figures, the paired change, the left-out arcs with their measured misses and the fixed-sigma error at every node |
 
