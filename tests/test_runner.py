@@ -314,3 +314,13 @@ def test_done_folder_follows_every_manifest_field(tmp_path):
         changed = dict(FIELDS, **{key: "other"})
         assert runner.done_folder(tmp_path, changed) != folder, key
     assert runner.done_folder(tmp_path, dict(reversed(list(FIELDS.items())))) == folder
+
+
+@pytest.mark.parametrize("module, function", [("mc", "run_stage"), ("check", "run_stage"), ("nominal", "run_stage"),
+                                              ("sampling", "run_samples"), ("sensitivity", "run_moved")])
+def test_every_stage_drops_raw_files_by_default(module, function):
+    # a stage's run takes minutes, so its default is read from the signature
+    import importlib
+    import inspect
+    found = getattr(importlib.import_module(f"observedsigma.{module}"), function)
+    assert inspect.signature(found).parameters["keep_raw"].default is False
