@@ -346,71 +346,69 @@ def run_stage(point_text, count=200, seed=CHECK_SEED, lib_path=None, build_dir="
     before, transients = os.times(), {}
 
     # direct runs without mismatch at every entry, on a Dask cluster where one is named
-    executor, client = runner.dask_executor(dask) if dask else (None, None)
-    deck_list = direct_decks(infos, indices, parameters, netlists, corner, thresholds)
-    fields = run_fields("direct", cells, lib_name, deck_list, files, thresholds, shift)
+    with runner.dask_pool(dask) as executor:
+        deck_list = direct_decks(infos, indices, parameters, netlists, corner, thresholds)
+        fields = run_fields("direct", cells, lib_name, deck_list, files, thresholds, shift)
 
-    def run_direct():
-        log(f"check: direct runs at {tag}, {len(deck_list)} decks, {sum(len(d.points) for d in deck_list)} transients")
-        results = runner.run_decks(deck_list, out_dir / "runs", arcs.parse_arc, workers=workers, keep_raw=keep_raw,
-                                   executor=executor, done=runner.done_folder(out_dir / "runs", fields), log=log)
-        points = arcs.rows_frame(deck_list, results)
-        rows = []
-        for info in infos.values():
-            cell_rows = points[points["cell"] == info.name]
-            for pin in info.inputs:
-                rise, fall = tables.input_capacitance(cell_rows[cell_rows["input"] == pin], corner.voltage,
-                                                      f"{info.name}/{pin}")
-                rows.append({"cell": info.name, "pin": pin, "rise_capacitance": rise, "fall_capacitance": fall})
-        return [points, pd.DataFrame(rows)]
+        def run_direct():
+            log(f"check: direct runs at {tag}, {len(deck_list)} decks, "
+                f"{sum(len(d.points) for d in deck_list)} transients")
+            results = runner.run_decks(deck_list, out_dir / "runs", arcs.parse_arc, workers=workers, keep_raw=keep_raw,
+                                       executor=executor, done=runner.done_folder(out_dir / "runs", fields), log=log)
+            points = arcs.rows_frame(deck_list, results)
+            rows = []
+            for info in infos.values():
+                cell_rows = points[points["cell"] == info.name]
+                for pin in info.inputs:
+                    rise, fall = tables.input_capacitance(cell_rows[cell_rows["input"] == pin], corner.voltage,
+                                                          f"{info.name}/{pin}")
+                    rows.append({"cell": info.name, "pin": pin, "rise_capacitance": rise, "fall_capacitance": fall})
+            return [points, pd.DataFrame(rows)]
 
-    (points, capacitance), transients["direct"] = run_or_reuse(out_dir / "direct", fields, DIRECT_OUTPUTS, deck_list,
-                                                               run_direct, log)
+        (points, capacitance), transients["direct"] = run_or_reuse(out_dir / "direct", fields, DIRECT_OUTPUTS,
+                                                                   deck_list, run_direct, log)
 
-    # with --direct, the delay, transition and capacitance gate alone
-    if direct_only:
-        if client is not None:
-            client.close()
-        direct = direct_comparison(points, capacitance, library_by_arc, library, cells)
-        direct.to_csv(out_dir / "direct_comparison.csv", index=False)
-        for (cell, table), group in direct.groupby(["cell", "table"]):
-            worst = group.loc[group["share"].idxmax()]
-            log(f"check: {_short(cell)} {table}: {len(group)} entries, worst {worst['error'] / abs(worst['direct']) * 100:+.2f} % "
-                f"({worst['share']:.2f} of its bound) at {_short(worst['arc'])}"
-                + (f", {worst['slew'] * 1e12:g} ps, {worst['load'] * 1e15:.3g} fF" if worst["slew"] else ""))
-        failures = gate_failures(direct)
-        (out_dir / "check.json").write_text(json.dumps(
-            {"point": [dl, dw], "library": str(lib_path), "cells": cells, "direct_only": True,
-             "transients": transients, "misses": {"direct": int(direct["miss"].sum())},
-             "seconds": round(time.time() - started, 1)}, indent=1) + "\n")
-        if failures:
-            raise StageError(f"{len(failures)} entries miss at {tag}:\n" + "\n".join(failures[:40]))
-        log(f"check: every delay, transition and capacitance of {len(direct)} entries lies within its bound at {tag}")
-        return direct
+        # with --direct, the delay, transition and capacitance gate alone
+        if direct_only:
+            direct = direct_comparison(points, capacitance, library_by_arc, library, cells)
+            direct.to_csv(out_dir / "direct_comparison.csv", index=False)
+            for (cell, table), group in direct.groupby(["cell", "table"]):
+                worst = group.loc[group["share"].idxmax()]
+                log(f"check: {_short(cell)} {table}: {len(group)} entries, worst {worst['error'] / abs(worst['direct']) * 100:+.2f} % "
+                    f"({worst['share']:.2f} of its bound) at {_short(worst['arc'])}"
+                    + (f", {worst['slew'] * 1e12:g} ps, {worst['load'] * 1e15:.3g} fF" if worst["slew"] else ""))
+            failures = gate_failures(direct)
+            (out_dir / "check.json").write_text(json.dumps(
+                {"point": [dl, dw], "library": str(lib_path), "cells": cells, "direct_only": True,
+                 "transients": transients, "misses": {"direct": int(direct["miss"].sum())},
+                 "seconds": round(time.time() - started, 1)}, indent=1) + "\n")
+            if failures:
+                raise StageError(f"{len(failures)} entries miss at {tag}:\n" + "\n".join(failures[:40]))
+            log(f"check: every delay, transition and capacitance of {len(direct)} entries lies within its bound "
+                f"at {tag}")
+            return direct
 
-    # independent Monte Carlo on the statistical grid and one point between, and a run with the nodes' seeds
-    grid = record["stat_grid"]
-    frames = {}
-    for name, run_seed, run_count, between in (("independent", seed, count, True),
-                                               ("paired", record["seed"], record["samples"], False)):
-        runs = sampling.listed_runs({info.name: sample_points(info, indices, grid, between)
-                                     for info in infos.values()}, listed)
-        deck_list = sampling.sample_decks({name: info for name, info in infos.items() if name in runs}, runs,
-                                          parameters, netlists, corner, thresholds, indices, edges, run_seed,
-                                          run_count)
-        fields = run_fields(name, cells, lib_name, deck_list, files, thresholds, shift, run_seed, run_count)
+        # independent Monte Carlo on the statistical grid and one point between, and a run with the nodes' seeds
+        grid = record["stat_grid"]
+        frames = {}
+        for name, run_seed, run_count, between in (("independent", seed, count, True),
+                                                   ("paired", record["seed"], record["samples"], False)):
+            runs = sampling.listed_runs({info.name: sample_points(info, indices, grid, between)
+                                         for info in infos.values()}, listed)
+            deck_list = sampling.sample_decks({name: info for name, info in infos.items() if name in runs}, runs,
+                                              parameters, netlists, corner, thresholds, indices, edges, run_seed,
+                                              run_count)
+            fields = run_fields(name, cells, lib_name, deck_list, files, thresholds, shift, run_seed, run_count)
 
-        def run_samples(deck_list=deck_list, name=name, run_seed=run_seed, run_count=run_count, fields=fields):
-            log(f"check: {name} Monte Carlo at {tag}, {run_count} samples from seed {run_seed}, "
-                f"{sum(len(deck.runs) for deck in deck_list)} transients")
-            return list(sampling.run_samples(deck_list, out_dir / "runs", run_seed, workers, keep_raw,
-                                             runner.done_folder(out_dir / "runs", fields), executor, log))
+            def run_samples(deck_list=deck_list, name=name, run_seed=run_seed, run_count=run_count, fields=fields):
+                log(f"check: {name} Monte Carlo at {tag}, {run_count} samples from seed {run_seed}, "
+                    f"{sum(len(deck.runs) for deck in deck_list)} transients")
+                return list(sampling.run_samples(deck_list, out_dir / "runs", run_seed, workers, keep_raw,
+                                                 runner.done_folder(out_dir / "runs", fields), executor, log))
 
-        (frame, _), transients[name] = run_or_reuse(out_dir / name, fields, SAMPLE_OUTPUTS, deck_list, run_samples,
-                                                    log)
-        frames[name] = frame
-    if client is not None:
-        client.close()
+            (frame, _), transients[name] = run_or_reuse(out_dir / name, fields, SAMPLE_OUTPUTS, deck_list, run_samples,
+                                                        log)
+            frames[name] = frame
     after = os.times()
 
     # comparisons, with z over every entry of the statistical gates

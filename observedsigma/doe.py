@@ -320,7 +320,7 @@ def run_stage(dl="10%", dw="10%", grid="3x3", dl_levels=None, cells_path=None, b
     sweep_dir = out_dir / "sweep"
     wrappers, _ = models.write_text(sweep_dir / "wrappers.sp", models.shifted_wrappers(fets))
     swaps = []
-    for attempt in range(3):
+    for _ in range(3):
         sweep_decks = [sweep_deck(node, sizes, dl_step, dw_step, parameters, wrappers.resolve(), corner)
                        for node in nodes]
         log(f"doe: validity sweep of {len(sizes)} drawn sizes at {len(nodes)} nodes")
@@ -390,15 +390,11 @@ def run_stage(dl="10%", dw="10%", grid="3x3", dl_levels=None, cells_path=None, b
     if pending:
         every_deck = [deck for deck_list in pending.values() for deck in deck_list]
         log(f"doe: {len(pending)} nodes, {len(every_deck)} decks, {transients} transients")
-        executor, client = runner.dask_executor(dask) if dask else (None, None)
-        try:
+        with runner.dask_pool(dask) as executor:
             results = runner.run_decks(every_deck, out_dir / "runs", arcs.parse_arc, workers=workers,
                                        executor=executor, keep_raw=keep_raw, log=log,
                                        done=runner.done_folder(out_dir / "runs", {node.name: node_files[node.name]
                                                                                   for node in pending}))
-        finally:
-            if client is not None:
-                client.close()
         for node, deck_list in pending.items():
             folder = out_dir / node.name
             frame = arcs.rows_frame(deck_list, results)

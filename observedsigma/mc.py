@@ -138,13 +138,9 @@ def run_stage(node_text, samples=200, seed=11, grid="3x3", cells_path=None, buil
         transients = sum(len(deck.runs) for deck in deck_list)
         log(f"mc: {node} ({shift[0]:+.3g}, {shift[1]:+.3g}), {samples} samples from seed {seed}, "
             f"{len(deck_list)} decks, {transients} transients")
-        executor, client = runner.dask_executor(dask) if dask else (None, None)
-        try:
+        with runner.dask_pool(dask) as executor:
             frame, reference = run_samples(deck_list, out_dir / "runs", seed, workers, keep_raw,
                                            runner.done_folder(out_dir / "runs", fields), executor, log)
-        finally:
-            if client is not None:
-                client.close()
         frame.to_csv(folder / "samples.csv", index=False)
         reference.to_csv(folder / "reference.csv", index=False)
         stage.write_manifest(folder / "manifest.json", fields)

@@ -1,4 +1,5 @@
 # Deck runner
+import contextlib
 import hashlib
 import json
 import multiprocessing
@@ -194,3 +195,16 @@ def dask_executor(address, timeout=30):
     except (OSError, TimeoutError) as error:
         raise RunError(f"no Dask scheduler answers at {address}: {error}") from None
     return client.get_executor(), client
+
+
+@contextlib.contextmanager
+def dask_pool(address):
+    """The executor of the Dask scheduler at address for the block, or None without an address."""
+    if not address:
+        yield None
+        return
+    executor, client = dask_executor(address)
+    try:
+        yield executor
+    finally:
+        client.close()
