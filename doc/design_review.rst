@@ -568,10 +568,14 @@ by the six-cell run.
        it lacks, and only for that cell
        (``tests/test_arc_list.py::test_node_lacking_a_listed_arc_is_refused_for_that_cell_alone``).
        ``predict`` and ``check`` leave such a cell out by name at a point
-       that the node encloses. The commands as typed on
-       ``cells/core.txt`` refuse node_+1_-1 and node_+2_-1 for fa_1
-       alone, and run the other seven cells there
-       (``reports/mission_short.md``, commit 0cff8ca).
+       that the node encloses (the same test for ``predict``, and
+       ``tests/test_stage.py::test_a_cell_is_served_only_where_every_enclosing_node_holds_it``
+       for the judgement that both share).
+       The commands as typed on ``cells/core.txt`` refuse node_+1_-1 and
+       node_+2_-1 for fa_1 alone, run the other seven cells there, and
+       ``predict`` and ``check`` name fa_1 at the check point
+       (``reports/mission_short.md``, nominal to fit at commit 0cff8ca,
+       ``predict`` and ``check`` at 57e7b4b).
    * - 28
      - The study can tune to the check point.
      - A candidate biased by 15 % holds every study entry against a
@@ -606,14 +610,18 @@ by the six-cell run.
      - Medium
      - Size the run from counts times measured costs, and run no Monte
        Carlo for cells that no enclosing node set serves.
-     - Sized, not run. The short run of the commands as typed at 20
-       samples (``reports/mission_short.md``, commit 0cff8ca) measured
-       0.0205 core-s a Monte Carlo transient on the mission's cells and
-       runs no fa_1 sample at node_+1_-1, which does not serve it. From
-       its counts the 200-sample run is about 1.7 million transients and
-       at least 29,000 core-s before the point's linear sums on every
-       entry, whose cost that run had not finished measuring. It stands
-       on ``signoff/pending`` as ``mission:six-cell-run``.
+     - Sized and run short. The short run of the commands as typed at
+       20 samples (``reports/mission_short.md``, nominal to fit at commit
+       0cff8ca, ``predict`` and ``check`` at 57e7b4b) ran every step. It
+       measured 0.0205 core-s a Monte Carlo transient at the nodes and
+       0.0135 in the check, runs no fa_1 sample at node_+1_-1, which does
+       not serve it, and found the point's linear sums on every entry the
+       costliest step (315,864 moved runs, about 31,000 core-s, 29,000 of
+       them o22ai_4's). From its counts the 200-sample run is about 1.75
+       million transients and 58,000 core-s, of which only the Monte
+       Carlo at the nodes and the check, about 22,300 core-s, depend on
+       the sample count. It stands on ``signoff/pending`` as
+       ``mission:six-cell-run``.
 
 Review of the prediction without simulation and of CI's seven-arc sample
 ------------------------------------------------------------------------

@@ -208,3 +208,41 @@ def test_subset_cells(kit, tmp_path):
     chosen.write_text("sky130_fd_sc_hd__nand2_1\nsky130_fd_sc_hd__buf_1\n")
     with pytest.raises(stage.StageError, match="buf_1 of .* is not in a made-up run"):
         stage.subset_cells(available, chosen, kit, "a made-up run")
+
+
+# cells that a point's enclosing nodes serve
+
+SERVED_FIT = {
+    "cells": ["a2111oi_1", "fa_1", "xnor3_1"],
+    "nodes": ["node_0_-1", "node_0_0", "node_+1_-1", "node_+1_0"],
+    "cell_nodes": {"a2111oi_1": ["node_0_-1", "node_0_0", "node_+1_-1", "node_+1_0"],
+                   "fa_1": ["node_0_-1", "node_0_0", "node_+1_0"],
+                   "xnor3_1": ["node_0_-1", "node_0_0", "node_+1_-1", "node_+1_0"]},
+    "no_freedom": {},
+    "statistics": {"cells": {"a2111oi_1": ["node_0_-1", "node_0_0", "node_+1_-1", "node_+1_0"],
+                             "fa_1": ["node_0_-1", "node_0_0", "node_+1_0"],
+                             "xnor3_1": ["node_0_-1", "node_0_0", "node_+1_0"]},
+                   "refused": {"node_+1_-1": {"xnor3_1": "2 of 20 samples missing"}}},
+}
+
+
+def test_a_cell_is_served_only_where_every_enclosing_node_holds_it():
+    enclosing = ["node_0_-1", "node_0_0", "node_+1_-1", "node_+1_0"]
+    found = stage.served_cells(SERVED_FIT, enclosing)
+    print(found)
+    assert found["a2111oi_1"] is None
+    assert found["fa_1"] == "the DoE refused its enclosing node node_+1_-1 for it"
+    assert found["xnor3_1"].startswith("its enclosing node node_+1_-1 holds no complete Monte Carlo samples")
+    assert "2 of 20 samples missing" in found["xnor3_1"]
+
+    # NLDM alone needs the DoE's nodes, not the samples
+    tables_only = stage.served_cells(SERVED_FIT, enclosing, statistics=False)
+    assert tables_only["xnor3_1"] is None and tables_only["fa_1"] is not None
+
+    # a point on the line dl = 0 takes two nodes, both of which hold fa_1
+    assert stage.served_cells(SERVED_FIT, ["node_0_-1", "node_0_0"])["fa_1"] is None
+
+
+def test_a_cell_without_a_residual_degree_of_freedom_is_never_served():
+    fit = dict(SERVED_FIT, no_freedom={"a2111oi_1": "6 nodes for 6 terms"})
+    assert stage.served_cells(fit, ["node_0_0"])["a2111oi_1"] == "6 nodes for 6 terms"
