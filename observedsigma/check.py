@@ -276,7 +276,7 @@ def read_node_samples(mc_dir, levels_list, record):
 
 def run_stage(point_text, count=200, seed=CHECK_SEED, lib_path=None, build_dir="build", report_dir="reports",
               workers=None, log=print, keep_raw=False, direct_only=False, left_out_path=None, arcs_path=None,
-              dask=None):
+              dask=None, left_out_key=stage.LEFT_OUT_KEY):
     started = time.time()
     build_dir = Path(build_dir)
     out_dir = build_dir / "check"
@@ -420,7 +420,7 @@ def run_stage(point_text, count=200, seed=CHECK_SEED, lib_path=None, build_dir="
     sigma = sigma_comparison(independent, library_by_arc, z)
     node_samples = read_node_samples(build_dir / "mc", list(weights) + [(0, 0)], record)
     change = change_comparison(frames["paired"], node_samples, weights, (0, 0), library_by_arc, z)
-    left_out = read_left_out(left_out_path) if left_out_path else {}
+    left_out = read_left_out(left_out_path, left_out_key) if left_out_path else {}
     sigma, change, left_out_rows = mark_left_out(sigma, change, left_out)
     classes = class_figures(sigma[sigma["sigma_gated"]], z)
     node_stats = pd.read_csv(build_dir / "fit" / "node_stats.csv", keep_default_na=False)
@@ -445,6 +445,7 @@ def run_stage(point_text, count=200, seed=CHECK_SEED, lib_path=None, build_dir="
                    "mean": int((sigma["mean_miss"] & sigma["mean_gated"]).sum()),
                    "change": int((change["change_miss"] & change["change_gated"]).sum())},
         "left_out": left_out_rows, "left_out_list": str(left_out_path) if left_out_path else None,
+        "left_out_key": left_out_key,
         "seconds": round(time.time() - started, 1),
     }
     (out_dir / "check.json").write_text(json.dumps(summary, indent=1) + "\n")
@@ -457,7 +458,7 @@ def run_stage(point_text, count=200, seed=CHECK_SEED, lib_path=None, build_dir="
     for row in left_out_rows:
         log(f"check: left out {row['arc']} for its {row['gate']} gate: {row['misses']} of {row['entries']} entries "
             f"miss, worst {row['worst_share']:.2f} of the bound")
-    failures = gate_failures(direct, sigma, change) + passed_left_out(left_out_rows, tag)
+    failures = gate_failures(direct, sigma, change) + passed_left_out(left_out_rows, tag, left_out_key)
     if failures:
         raise StageError(f"{len(failures)} entries miss at {tag}, with {ran} transients run by this command:\n"
                          + "\n".join(failures[:40])
@@ -528,10 +529,10 @@ def gate_arc_counts(sigma, change):
     return counts
 
 
-def passed_left_out(rows, tag):
+def passed_left_out(rows, tag, key=stage.LEFT_OUT_KEY):
     """One line a left-out arc and gate that this run meets, whose row must go."""
-    return [f"left-out: {row['arc']} meets its {row['gate']} gate at {tag}, so its left-out row must go"
-            for row in rows if not row["misses"]]
+    return [f"{key}: {row['arc']} meets its {row['gate']} gate at {tag}, so its row {key}:{row['arc']}:{row['gate']} "
+            f"must go" for row in rows if not row["misses"]]
 
 
 def gate_failures(direct, sigma=None, change=None):
@@ -686,7 +687,7 @@ def write_report(report_dir, tag, summary, direct, sigma, change, classes, fixed
 
     text = f"""# Check at {tag}
 
-Made at commit {source_commit()} by `observedsigma check --at dl={summary['point'][0]:g},dw={summary['point'][1]:g} --samples {summary['samples']} --seed {summary['seed']}{' --leave-out ' + summary['left_out_list'] if summary.get('left_out_list') else ''}` on the library `{Path(summary['library']).name}`, for {', '.join(_short(cell) for cell in summary['cells'])}, with {sum(summary['transients'].values())} transients run by this command ({summary['core_seconds'] if summary['core_seconds'] is not None else 'on Dask workers, not counted'} core-s; runs found finished in `build/check` are reused and count zero). The point lies between the nodes {', '.join(f'{node} (weight {weight:.2f})' for node, weight in summary['weights'].items())}, which the fit used, and the check's own runs are new.\n\n{verdict}.
+Made at commit {source_commit()} by `observedsigma check --at dl={summary['point'][0]:g},dw={summary['point'][1]:g} --samples {summary['samples']} --seed {summary['seed']}{' --leave-out ' + summary['left_out_list'] if summary.get('left_out_list') else ''}{' --left-out-key ' + summary['left_out_key'] if summary.get('left_out_list') and summary.get('left_out_key', stage.LEFT_OUT_KEY) != stage.LEFT_OUT_KEY else ''}` on the library `{Path(summary['library']).name}`, for {', '.join(_short(cell) for cell in summary['cells'])}, with {sum(summary['transients'].values())} transients run by this command ({summary['core_seconds'] if summary['core_seconds'] is not None else 'on Dask workers, not counted'} core-s; runs found finished in `build/check` are reused and count zero). The point lies between the nodes {', '.join(f'{node} (weight {weight:.2f})' for node, weight in summary['weights'].items())}, which the fit used, and the check's own runs are new.\n\n{verdict}.
 
 ## Delay, transition and capacitance against direct runs
 

@@ -105,6 +105,9 @@ def predict_arguments(command):
                          help="a pending list whose rows left-out:<arc>:<gate> name arcs whose sigma missed a gate "
                               "of the check; they are left out of an LVF library, with the default arc of their pin "
                               "and sense")
+    command.add_argument("--left-out-key", default="left-out", metavar="KEY",
+                         help="with --leave-out, read the rows KEY:<arc>:<gate> (default left-out), so that "
+                              "a build of other cells keeps its own rows on the same list")
     command.add_argument("--between-nodes", choices=("ratio", "bilinear"), default="ratio",
                          help="ratio (default) scales the point's own linear threshold sensitivity sum by the ratio "
                               "of Monte Carlo sigma to it at the nodes; bilinear interpolates sigma itself")
@@ -124,7 +127,8 @@ def run_predict(arguments):
     from .predict import run_stage
     run_stage(arguments.at, arguments.out, arguments.build, arguments.tables, left_out_path=arguments.leave_out,
               between=arguments.between_nodes, workers=arguments.workers,
-              between_indices=arguments.between_indices, arcs_path=arguments.arcs, sums=arguments.sums)
+              between_indices=arguments.between_indices, arcs_path=arguments.arcs, sums=arguments.sums,
+              left_out_key=arguments.left_out_key)
 
 
 def check_arguments(command):
@@ -144,6 +148,9 @@ def check_arguments(command):
     command.add_argument("--leave-out", default=None, metavar="LIST",
                          help="a pending list whose rows left-out:<arc>:<gate> name arcs that the gate named does "
                               "not judge; each is still measured, and one that meets that gate fails the run")
+    command.add_argument("--left-out-key", default="left-out", metavar="KEY",
+                         help="with --leave-out, read the rows KEY:<arc>:<gate> (default left-out), so that "
+                              "a build of other cells keeps its own rows on the same list")
     arcs_argument(command, "must equal the build's, and the Monte Carlo runs take it")
     command.add_argument("--dask", default=None, metavar="ADDRESS",
                          help="hand the decks to the Dask distributed scheduler at ADDRESS (e.g. tcp://host:8786) "
@@ -154,7 +161,8 @@ def run_check(arguments):
     from .check import run_stage
     run_stage(arguments.at, arguments.samples, arguments.seed, arguments.lib, arguments.build, arguments.report,
               arguments.workers, keep_raw=arguments.keep_raw, direct_only=arguments.direct,
-              left_out_path=arguments.leave_out, arcs_path=arguments.arcs, dask=arguments.dask)
+              left_out_path=arguments.leave_out, arcs_path=arguments.arcs, dask=arguments.dask,
+              left_out_key=arguments.left_out_key)
 
 
 STAGES = {

@@ -17,7 +17,7 @@ import numpy as np
 
 from . import cells, decks, liberty, measure, models, rawfile, runner, sampling, stats
 from .kit import Corner, Kit, KitError
-from .stage import StageError, read_left_out
+from .stage import LEFT_OUT_KEY, StageError, read_left_out
 
 PATH_SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "path.tcl"
 SIGMA_SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "pocv_path.tcl"
@@ -787,10 +787,10 @@ def chain_left_out(chain, left_out, library=None):
     return found
 
 
-def read_pending(path):
+def read_pending(path, key=LEFT_OUT_KEY):
     """Left-out arcs of a pending list, as the check reads them."""
     try:
-        return read_left_out(path)
+        return read_left_out(path, key)
     except StageError as error:
         raise PathError(str(error)) from None
 
@@ -812,9 +812,9 @@ def sigma_verdict(rows, left_out):
 
 
 def compare_path_sigma(lib_path, work_dir, netlist=None, samples=MC_SAMPLES, seed=MC_SEED, left_out_path=None,
-                       chain=None, slew=SLEWS[-1], load=LOAD, workers=WORKERS, log=print):
+                       chain=None, slew=SLEWS[-1], load=LOAD, workers=WORKERS, log=print, left_out_key=LEFT_OUT_KEY):
     """OpenSTA's POCV path sigma of a chain against a Monte Carlo of it in ngspice, by input edge."""
-    left_out = read_pending(left_out_path) if left_out_path else {}
+    left_out = read_pending(left_out_path, left_out_key) if left_out_path else {}
     library = read_library(lib_path)
     chain, found = path_sigma(lib_path, work_dir, chain, slew, load)
     log(f"paths: {chain.name}: " + ", ".join(stage.text() for stage in chain.stages))
@@ -894,6 +894,9 @@ def main(argv=None):
     parser.add_argument("--leave-out", metavar="LIST",
                         help="pending list whose left-out:<arc>:<gate> rows name arcs left out of the library; "
                              "when the chain uses one, a miss is reported but does not fail")
+    parser.add_argument("--left-out-key", default=LEFT_OUT_KEY, metavar="KEY",
+                        help=f"with --leave-out, read the rows KEY:<arc>:<gate> (default {LEFT_OUT_KEY}), so that a "
+                             f"build of other cells keeps its own rows")
     parser.add_argument("--report", metavar="FILE", help="write a markdown report of the Monte Carlo comparison")
     parser.add_argument("--workers", type=int, default=WORKERS, help=f"ngspice runs at once (default {WORKERS})")
     arguments = parser.parse_args(argv)
@@ -945,7 +948,7 @@ def sigma_main(arguments, work_dir, command):
     seed = MC_SEED if arguments.seed is None else arguments.seed
     try:
         check = compare_path_sigma(arguments.lib, work_dir, arguments.netlist, samples, seed, arguments.leave_out,
-                                   workers=arguments.workers)
+                                   workers=arguments.workers, left_out_key=arguments.left_out_key)
     except PathError as error:
         print(f"paths: {error}", file=sys.stderr)
         if not arguments.work:

@@ -296,7 +296,8 @@ def stat_part(slews, loads, table, stat_slews, stat_loads, what):
 
 
 def run_stage(point_text, out_dir="build/lvf", build_dir="build", mode="lvf", log=print, left_out_path=None,
-              between="ratio", workers=None, between_indices="sensitivity", arcs_path=None, sums=None):
+              between="ratio", workers=None, between_indices="sensitivity", arcs_path=None, sums=None,
+              left_out_key=stage.LEFT_OUT_KEY):
     started = time.time()
     if mode not in MODES:
         raise StageError(f"--tables must be one of {', '.join(MODES)}, not {mode!r}")
@@ -320,7 +321,7 @@ def run_stage(point_text, out_dir="build/lvf", build_dir="build", mode="lvf", lo
         raise StageError(f"{error}; no library is written, so every arc is left unwritten: "
                          f"{', '.join(unwritten)}") from None
     # a sigma model that missed is left out of libraries with sigma alone
-    left_out = read_left_out(left_out_path) if left_out_path and mode == "lvf" else {}
+    left_out = read_left_out(left_out_path, left_out_key) if left_out_path and mode == "lvf" else {}
     arc_list = stage.build_arc_list(build_dir, fit, arcs_path, "predict") if mode == "lvf" else None
     form = sums_form(fit, sums) if mode == "lvf" else None
     listed = set(arc_list) if arc_list is not None else None

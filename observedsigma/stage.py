@@ -15,7 +15,7 @@ from .kit import LIBRARY
 
 INCLUDE_LINE = re.compile(r"^\s*\.(?:include|inc|lib)\s+(\"[^\"]+\"|'[^']+'|\S+)", re.IGNORECASE | re.MULTILINE)
 NGSPICE_TIMEOUT_S = 60
-LEFT_OUT_KEY = "left-out:"
+LEFT_OUT_KEY = "left-out"
 # the statistical gates of the check, and the path sigma gate of a chain on the library for use
 LEFT_OUT_GATES = ("sigma", "mean", "change", "path")
 
@@ -167,24 +167,28 @@ def subset_cells(available, cells_path, kit, source):
     return chosen
 
 
-def read_left_out(path):
-    """{arc name: {gate: reason}} of the rows `left-out:<arc>:<gate> <reason>` of a pending list.
+def read_left_out(path, key=LEFT_OUT_KEY):
+    """{arc name: {gate: reason}} of the rows `<key>:<arc>:<gate> <reason>` of a pending list.
 
     The gate is one of LEFT_OUT_GATES, the gate that the arc missed. Rows with
-    other keys are left alone. A left-out row without an arc name, a known gate or a reason,
+    other keys are left alone, so that builds of other cell sets keep their own rows
+    under their own key. A row of the key without an arc name, a known gate or a reason,
     or an arc and gate named twice, stops the stage.
     """
     path = Path(path)
+    if not re.fullmatch(r"[a-z][a-z0-9-]*", key or ""):
+        raise StageError(f"a left-out key is lower-case letters, digits and dashes, not {key!r}")
     if not path.is_file():
         raise StageError(f"the list of left-out arcs {path} is missing")
+    prefix = f"{key}:"
     left_out = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.startswith(LEFT_OUT_KEY):
+        if not line.startswith(prefix):
             continue
         parts = line.split(None, 1)
-        arc, _, gate = parts[0][len(LEFT_OUT_KEY):].rpartition(":")
+        arc, _, gate = parts[0][len(prefix):].rpartition(":")
         if not arc or gate not in LEFT_OUT_GATES or len(parts) < 2 or not parts[1].strip():
-            raise StageError(f"{path} line {number}: a left-out row reads left-out:<arc>:<gate> and its measured "
+            raise StageError(f"{path} line {number}: a left-out row reads {key}:<arc>:<gate> and its measured "
                              f"error, with the gate one of {', '.join(LEFT_OUT_GATES)}")
         if gate in left_out.get(arc, {}):
             raise StageError(f"{path} line {number}: {arc} is left out twice for its {gate} gate")

@@ -283,7 +283,7 @@ def test_left_out_arc_is_still_judged_by_its_other_gates():
     print(failures)
     assert len(failures) == 1 and failures[0].startswith(f"sigma: {other} cell_fall")
     assert check.passed_left_out(rows, "dl+0.4_dw-0.7") == [
-        f"left-out: {other} meets its change gate at dl+0.4_dw-0.7, so its left-out row must go"]
+        f"left-out: {other} meets its change gate at dl+0.4_dw-0.7, so its row left-out:{other}:change must go"]
 
 
 def test_path_row_leaves_every_statistical_gate_judging():
@@ -302,7 +302,10 @@ def test_left_out_arc_that_passes_fails_the_run():
     assert [row["arc"] for row in rows] == sorted([ARC, other])
     passed = check.passed_left_out(rows, "dl+0.4_dw-0.7")
     print(passed)
-    assert passed == [f"left-out: {ARC} meets its sigma gate at dl+0.4_dw-0.7, so its left-out row must go"]
+    assert passed == [f"left-out: {ARC} meets its sigma gate at dl+0.4_dw-0.7, so its row left-out:{ARC}:sigma must go"]
+    assert check.passed_left_out(rows, "dl+0.4_dw-0.7", "mission-left-out") == [
+        f"mission-left-out: {ARC} meets its sigma gate at dl+0.4_dw-0.7, so its row mission-left-out:{ARC}:sigma "
+        f"must go"]
 
 
 def test_left_out_arc_that_was_not_compared_fails():

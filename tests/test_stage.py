@@ -246,3 +246,40 @@ def test_a_cell_is_served_only_where_every_enclosing_node_holds_it():
 def test_a_cell_without_a_residual_degree_of_freedom_is_never_served():
     fit = dict(SERVED_FIT, no_freedom={"a2111oi_1": "6 nodes for 6 terms"})
     assert stage.served_cells(fit, ["node_0_0"])["a2111oi_1"] == "6 nodes for 6 terms"
+
+
+# left-out rows under their own key
+
+def test_each_build_reads_the_left_out_rows_of_its_own_key(tmp_path):
+    listed = tmp_path / "pending"
+    listed.write_text("left-out:inv_1__A__Y:change        misses 1 of 36 entries\n"
+                      "mission-left-out:inv_1__A__Y:sigma  misses 2 of 40 entries\n"
+                      "mission-left-out:a2111oi_1__A1__Y__A2_1_B1_0_C1_0_D1_0:change  misses 1 of 36 entries\n"
+                      "mission:six-cell-run  not run\n")
+    assert stage.read_left_out(listed) == {"inv_1__A__Y": {"change": "misses 1 of 36 entries"}}
+    scoped = stage.read_left_out(listed, "mission-left-out")
+    print(scoped)
+    assert scoped == {"inv_1__A__Y": {"sigma": "misses 2 of 40 entries"},
+                      "a2111oi_1__A1__Y__A2_1_B1_0_C1_0_D1_0": {"change": "misses 1 of 36 entries"}}
+
+
+@pytest.mark.parametrize("key", ["", "Left-out", "left out", "left-out:", "-left"])
+def test_a_garbled_left_out_key_is_refused(tmp_path, key):
+    listed = tmp_path / "pending"
+    listed.write_text("left-out:inv_1__A__Y:change  misses 1 of 36 entries\n")
+    with pytest.raises(stage.StageError, match="left-out key"):
+        stage.read_left_out(listed, key)
+
+
+def test_a_row_of_the_key_without_its_gate_is_refused(tmp_path):
+    listed = tmp_path / "pending"
+    listed.write_text("mission-left-out:inv_1__A__Y  misses 1 of 36 entries\n")
+    with pytest.raises(stage.StageError, match="line 1: a left-out row reads mission-left-out:<arc>:<gate>"):
+        stage.read_left_out(listed, "mission-left-out")
+
+
+def test_the_command_line_default_key_is_the_stages():
+    from observedsigma import cli
+    parser = cli.parser()
+    for command in (["predict", "--at", "dl=0,dw=0"], ["check", "--at", "dl=0,dw=0"]):
+        assert parser.parse_args(command).left_out_key == stage.LEFT_OUT_KEY

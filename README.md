@@ -195,7 +195,7 @@ A DoE node whose run is unfinished or whose entries differ from the centre node'
 ## The predict stage
 
 ```
-observedsigma predict --at dl=0.4,dw=-0.7 [--out build/lvf/] [--tables lvf|nldm] [--build build] [--leave-out signoff/pending] [--arcs FILE] [--sums point|fit] [--between-nodes ratio|bilinear] [--between-indices sensitivity|bilinear] [--workers N]
+observedsigma predict --at dl=0.4,dw=-0.7 [--out build/lvf/] [--tables lvf|nldm] [--build build] [--leave-out signoff/pending [--left-out-key KEY]] [--arcs FILE] [--sums point|fit] [--between-nodes ratio|bilinear] [--between-indices sensitivity|bilinear] [--workers N]
 ```
 
 The point is given in steps of the DoE. The library takes the nominal library's structure (cells, pins, functions, arcs with `when` and `sdf_cond`, indices, area and header) and replaces every number. Delay, transition and input capacitance are the response surface evaluated at the point. Sigma follows the generation step of the paper (Section IV): the sigma of each statistical entry is carried from the Monte Carlo nodes that enclose the point to the point, and then spread from the statistical grid to the full table grid. The spread is shaped by the linear sensitivity sum (below): the point's linear sum on every entry of the tables (simulated at the point, or carried from the centre node in the fits-alone form, see Two forms of the linear sums), and sigma at an entry is that sum times the ratio of sigma to the linear sum, interpolated bilinearly in slew and load from the statistical grid, which are the coordinates that every reader interpolates the written table in. `--between-indices bilinear` spreads sigma itself bilinearly and runs no linear sums on the full grid. Sigma itself is interpolated and never its ratio to the delay (second review case 2 of the design review), because the delay passes through zero at slow slew and light load on some arcs (a2111oi_1 D1 to Y falling at 0.5 fF is -36.8 ps at 1.5 ns and +23.2 ps at 0.65 ns), where the ratio changes sign. The default arcs are built again from the predicted arcs, and each sigma entry of a default arc is that of the side state with the largest delay or transition at that entry, the larger sigma on a tie.
@@ -219,7 +219,7 @@ With `--leave-out LIST` an LVF library leaves out each arc named by a row `left-
 ## The check stage
 
 ```
-observedsigma check --at dl=0.4,dw=-0.7 [--samples 200] [--seed 1000001] [--lib LIB] [--build build] [--report reports] [--workers N | --dask ADDRESS] [--keep-raw] [--direct] [--leave-out signoff/pending] [--arcs FILE]
+observedsigma check --at dl=0.4,dw=-0.7 [--samples 200] [--seed 1000001] [--lib LIB] [--build build] [--report reports] [--workers N | --dask ADDRESS] [--keep-raw] [--direct] [--leave-out signoff/pending [--left-out-key KEY]] [--arcs FILE]
 ```
 
 The check validates the library that `predict` wrote for the point against runs that the fit never saw, as the off-grid validation of the paper (Section IV) does. The point must lie between nodes, and its enclosing nodes must hold Monte Carlo statistics with the build's seed, count and arc list. It makes three runs on netlists shifted to the point (`build/check/netlists/<cell>.sp`), each reused only when its manifest matches.
@@ -232,7 +232,7 @@ The check validates the library that `predict` wrote for the point against runs 
 
 The figure of an entry is z x sqrt(2) x s x sigma, with sigma and s (the relative standard error of the sample sigma, from the entry's own excess kurtosis) from the independent run, and z = Φ⁻¹(1 − 0.025/M) over all M entries that the run compares in its statistical gates (second review case 3 and design review finding 22). The mean's bound adds z x sigma/sqrt(n) for the noise of the mean (design review finding 18). The paired run is what fails a library with the centre node's sigma everywhere (second review case 4). The paired standard error comes from each sample's share in every sigma involved, because sample k draws the same standard normals at every node and at the point. A missed entry of any gate stops the stage with a non-zero status after the report is written, naming arc, table, entry, values and bound. `--direct` makes and compares the direct runs alone, which also write the netlists that `signoff/predicted.toml` simulates.
 
-With `--leave-out LIST` an arc named by a row `left-out:<arc>:<gate>` of the list is still compared, but the gate named does not judge it; its other gates do. The log and the report's section "Left out" give each left-out arc and gate its misses and worst share of the bound as measured by this run, and z still counts their entries. A named arc that this run does not compare stops the stage, and a named arc that meets the gate it is left out for fails it, so that its row goes. The direct gate judges every arc. Each run's manifest writes the project's own path as `<root>`, so a copy of the project and its build elsewhere, as signoff makes for a planted fault, reuses the finished runs and reports zero transients run.
+With `--leave-out LIST` an arc named by a row `left-out:<arc>:<gate>` of the list is still compared, but the gate named does not judge it; its other gates do. The log and the report's section "Left out" give each left-out arc and gate its misses and worst share of the bound as measured by this run, and z still counts their entries. A named arc that this run does not compare stops the stage, and a named arc that meets the gate it is left out for fails it, so that its row goes. Rows belong to one build's cell set and arc list. `--left-out-key KEY` (default `left-out`) reads the rows `KEY:<arc>:<gate>` alone, so that the mission's build of `cells/core.txt` keeps its rows as `mission-left-out:` beside CI's `left-out:` rows on the same list, and each build judges only its own. `predict` and `python -m observedsigma.paths` take the same option. The direct gate judges every arc. Each run's manifest writes the project's own path as `<root>`, so a copy of the project and its build elsewhere, as signoff makes for a planted fault, reuses the finished runs and reports zero transients run.
 
 On CI's seven arcs the check compares M = 812 entries in its statistical gates, so z = 4.007 (CI's run of a fresh clone of 85710fb, `reports/check_dl+0.4_dw-0.7.md`). Delay, transition, capacitance, sigma and the mean miss nothing there, and the sigma gate's worst entry lies at 0.58 of its figure. The change gate misses on four arcs, one fall transition each at the lightest load: inv_1 A to Y at 10 ps (1.79 of the bound) and xnor3_1 A to X with B = 1, C = 0, B to X with A = 0, C = 1 and B to X with A = 1, C = 0 at 1.5 ns (1.30, 1.10 and 4.49). Those four stand on `signoff/pending` as `left-out:` rows, so the library for use at the point holds nand2_1 and xnor3_1 C to X with A = 0, B = 0. The path sigma of a chain of those arcs passes against 200 Monte Carlo samples of the same chain (24.92 ps from OpenSTA against 26.12 ps for the input rise, bound 3.62 ps, and 8.14 ps against 8.76 ps for the fall, bound 1.27 ps, same run).
 
