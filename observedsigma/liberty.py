@@ -527,6 +527,23 @@ def read_library(path) -> Library:
     return Library(plain(group.args[0]), path, header, cells)
 
 
+def cell_group_text(path, cell):
+    """The text of one cell group of a written library, as written."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"the library {path} does not exist")
+    lines = path.read_text().splitlines()
+    start = next((number for number, line in enumerate(lines) if line.strip() == f'cell ("{cell}") {{'), None)
+    if start is None:
+        raise LibertyError(f"{path} has no cell group of {cell}")
+    depth = 0
+    for number in range(start, len(lines)):
+        depth += lines[number].count("{") - lines[number].count("}")
+        if depth == 0:
+            return "\n".join(lines[start:number + 1])
+    raise LibertyError(f"the cell group of {cell} in {path} does not close")
+
+
 # OpenSTA read-back
 
 def _written_cells(path):

@@ -12,9 +12,10 @@ import numpy as np
 import pandas as pd
 from scipy.stats import norm
 
-from observedsigma import check, report
+from observedsigma import check, liberty, report, tables
 from observedsigma.cells import LIBRARY
 from observedsigma.interpolate import point_tag
+from observedsigma.paths import EDGES, Stage, stage_arc_name
 from observedsigma.stage import StageError
 
 CENTRE = "node_0_0"
@@ -46,6 +47,29 @@ CHANGE = (("cell", "arc", "table", "input_edge"),
 CLASSES = (("cell", "kind", "edge"), ("m", "z", "s", "figure_share", "sigma_misses", "mean_misses"), ())
 FIXED = (("node", "largest_entry"), ("entries", "median_pct", "largest_pct"), ())
 NODE_STATS = (("node", "cell", "arc", "table"), ("slew", "load", "sigma"), ())
+
+# path sigma report of observedsigma.paths
+PATH_TITLE = "# Path sigma against a transistor-level Monte Carlo"
+PATH_COLUMNS = ("input edge", "OpenSTA mean ps", "MC mean ps", "OpenSTA sigma ps", "MC sigma ps", "s", "z", "bound ps",
+                "difference ps", "verdict")
+PATH_MADE = re.compile(r"Made by `(.+)` on the library `([^`]+)`\.")
+PATH_CHAIN = re.compile(r"The chain (\S+) runs (.+?) at (\S+) ps input slew and (\S+) fF load\.")
+PATH_STAGE = re.compile(r"(\w+) (\w+)->(\w+)(?: \(([^)]*)\))?")
+PATH_TIE = re.compile(r"(\w+)=([01])")
+# the report rounds bound and difference to 1 fs
+PATH_ROUNDING_PS = 1e-3
+
+# mapping log: the output of observedsigma.mapping and its exit status
+MAPPING_EXIT = re.compile(r"exit (\d+)")
+MAPPING_DONE = re.compile(r"mapping: (\S+) maps onto (\d+) cells of (\d+) library cells")
+MAPPING_COUNT = re.compile(r"(\S+)\s+(\d+)")
+MAPPING_WANT = re.compile(r"has no (\w+), which abc needs")
+
+# pending rows, padded as the left-out rows of signoff/pending
+ROW_KEY = re.compile(r"[a-z][a-z0-9-]*")
+ROW_COLUMN = 44
+ROW_FIGURES = {"sigma": ("predicted_sigma", "sigma", "{:.3f}"), "mean": ("predicted_mean", "mean", "{:.3f}"),
+               "change": ("predicted_change", "measured_change", "{:+.3f}")}
 
 
 class MissionError(Exception):
@@ -211,6 +235,229 @@ def read_build(build):
         if node not in nodes:
             raise MissionError(f"the check's node {node} has no statistics in {build / 'fit' / 'node_stats.csv'}")
     return summary, doe, frames, nodes
+
+
+def checked_arcs(frames):
+    """{cell: timing arcs} that the check compared, without input capacitance."""
+    direct = frames["direct"]
+    timed = direct[~direct["table"].str.endswith("_capacitance")]
+    found = {}
+    for frame in (timed, frames["sigma"], frames["change"]):
+        for cell, arc in zip(frame["cell"], frame["arc"]):
+            found.setdefault(cell, set()).add(arc)
+    return found
+
+
+def read_library(path, tag, what):
+    try:
+        library = liberty.read_library(path)
+    except liberty.LibertyError as error:
+        raise MissionError(str(error)) from None
+    if not library.name.endswith(f"__{tag}"):
+        raise MissionError(f"{what} {path} is the library {library.name}, which is not at {tag}")
+    return library
+
+
+def read_for_use(path, tag, checked, left_out, listed):
+    """{cell: inputs, {arc: carries sigma} and count of default arcs} of the library for use.
+
+    Every arc of the check must be kept unless check.json leaves it out or it is off the
+    arc list, and no arc that check.json leaves out may be kept.
+    """
+    library = read_library(path, tag, "the library for use")
+    found = {}
+    for name, cell in library.cells.items():
+        if name not in checked:
+            raise MissionError(f"the library for use holds {short(name)}, which the check did not judge")
+        arcs, defaults = {}, 0
+        for pin in cell.pins:
+            if pin.direction != "output":
+                continue
+            try:
+                named = list(tables.characterised_arcs(name, pin))
+            except StageError as error:
+                raise MissionError(f"{path}: {error}") from None
+            defaults += len(pin.arcs) - len(named)
+            for arc, arc_name in named:
+                if arc_name not in checked[name]:
+                    raise MissionError(f"the library for use holds {arc_name}, which the check did not judge")
+                if arc_name in arcs:
+                    raise MissionError(f"the library for use holds {arc_name} twice")
+                carried = sum(table in arc.tables for table in liberty.SIGMA_TABLES.values())
+                if carried not in (0, len(liberty.SIGMA_TABLES)):
+                    raise MissionError(f"{arc_name} of the library for use carries {carried} of the "
+                                       f"{len(liberty.SIGMA_TABLES)} sigma tables")
+                arcs[arc_name] = bool(carried)
+        if not arcs:
+            raise MissionError(f"the library for use holds {short(name)} without any timing arc")
+        found[name] = {"inputs": cell.inputs, "arcs": arcs, "defaults": defaults}
+
+    # compare the kept arcs with the left-out rows and the arc list
+    for cell, names in checked.items():
+        kept = set(found[cell]["arcs"]) if cell in found else set()
+        wrongly_kept = sorted(kept & left_out)
+        if wrongly_kept:
+            raise MissionError(f"the library for use keeps {wrongly_kept[0]}, which check.json leaves out")
+        off_list = kept - set(listed) if listed is not None else set()
+        unjudged = sorted(arc for arc in off_list if found[cell]["arcs"][arc])
+        if unjudged:
+            raise MissionError(f"the library for use gives {unjudged[0]} sigma, but no gate judged it, because it is "
+                               f"off the check's arc list")
+        unexplained = sorted(names - kept - left_out - (names - set(listed) if listed is not None else set()))
+        if unexplained:
+            raise MissionError(f"the library for use lacks {unexplained[0]}, which check.json neither leaves out "
+                               f"nor leaves off its arc list")
+    return found
+
+
+def first_match(pattern, lines, whole=True):
+    for line in lines:
+        found = (pattern.fullmatch if whole else pattern.match)(line.strip())
+        if found:
+            return found
+    return None
+
+
+def path_rows(path, lines):
+    """{edge: {column: text}} of the table of a path sigma report, each row checked."""
+    header = "| " + " | ".join(PATH_COLUMNS) + " |"
+    if header not in lines:
+        raise MissionError(f"{path} has no table of OpenSTA against Monte Carlo sigma")
+    start = lines.index(header) + 1
+    if not lines[start:start + 1] or not lines[start].startswith("|---"):
+        raise MissionError(f"the table of {path} has no line under its header")
+    rows = {}
+    for number, line in enumerate(lines[start + 1:], start + 2):
+        if not line.startswith("|"):
+            break
+        fields = [field.strip() for field in line.strip().strip("|").split("|")]
+        if len(fields) != len(PATH_COLUMNS):
+            raise MissionError(f"{path} line {number}: {len(fields)} columns, where the table has {len(PATH_COLUMNS)}")
+        row = dict(zip(PATH_COLUMNS, fields))
+        if row["input edge"] not in EDGES or row["input edge"] in rows:
+            raise MissionError(f"{path} line {number}: the input edge {row['input edge']!r} is not rise or fall, "
+                               f"or is given twice")
+        for column in PATH_COLUMNS[1:-1]:
+            try:
+                value = float(row[column])
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise MissionError(f"{path} line {number}: {column} is not a number ({row[column]!r})")
+        if row["verdict"] not in ("pass", "miss"):
+            raise MissionError(f"{path} line {number}: the verdict {row['verdict']!r} is neither pass nor miss")
+
+        # refuse a verdict that its own difference and bound contradict beyond their rounding
+        difference, bound = float(row["difference ps"]), float(row["bound ps"])
+        if (row["verdict"] == "pass") != (abs(difference) <= bound) and abs(abs(difference) - bound) > PATH_ROUNDING_PS:
+            raise MissionError(f"{path} line {number}: the verdict {row['verdict']} disagrees with a difference of "
+                               f"{difference:+.3f} ps against a bound of {bound:.3f} ps")
+        rows[row["input edge"]] = row
+    missing = [edge for edge in EDGES if edge not in rows]
+    if missing:
+        raise MissionError(f"the table of {path} has no input-{missing[0]} row")
+    return rows
+
+
+def chain_arcs(path, text, for_use):
+    """Arc names of the stages of a chain such as 'xnor3_1 C->X (A=0, B=0), nand2_1 A->Y (B=1)'."""
+    stages = list(PATH_STAGE.finditer(text))
+    if not stages or ", ".join(stage.group(0) for stage in stages) != text:
+        raise MissionError(f"cannot read the chain of {path} ({text!r}) as stages")
+    arcs = []
+    for stage in stages:
+        cell, source, target, ties = stage.groups()
+        side = {}
+        for tie in ties.split(", ") if ties else []:
+            found = PATH_TIE.fullmatch(tie)
+            if not found:
+                raise MissionError(f"cannot read the tie {tie!r} of the chain of {path}")
+            side[found.group(1)] = int(found.group(2))
+        name = f"{LIBRARY}__{cell}"
+        if name not in for_use:
+            raise MissionError(f"the chain of {path} runs through {cell}, which the library for use does not hold")
+        arc = stage_arc_name(Stage(name, source, target, side), for_use[name]["inputs"])
+        if not for_use[name]["arcs"].get(arc):
+            raise MissionError(f"the chain of {path} uses {arc}, which the library for use does not hold with sigma")
+        arcs.append(arc)
+    return arcs
+
+
+def read_path_report(path, library_path, for_use):
+    """Command, chain and rows of the path sigma report of the library for use."""
+    path = Path(path)
+    if not path.is_file():
+        raise MissionError(f"the path report {path} is missing")
+    lines = path.read_text().splitlines()
+    if lines[:1] != [PATH_TITLE]:
+        raise MissionError(f"{path} does not begin with the title of a path sigma report")
+    made = first_match(PATH_MADE, lines)
+    if not made:
+        raise MissionError(f"{path} has no line naming the command and library it was made by")
+    if made.group(2) != Path(library_path).name:
+        raise MissionError(f"{path} is of the library {made.group(2)}, not of the library for use "
+                           f"{Path(library_path).name}")
+    chain = first_match(PATH_CHAIN, lines, whole=False)
+    if not chain:
+        raise MissionError(f"{path} has no line naming its chain, slew and load")
+    name, stages, slew, load = chain.groups()
+    return {"command": made.group(1), "chain": name, "stages": stages, "slew": slew, "load": load,
+            "arcs": chain_arcs(path, stages, for_use), "rows": path_rows(path, lines)}
+
+
+def read_mapping_log(path, for_use):
+    """The result of observedsigma.mapping on the library for use, from its output and a last line exit N."""
+    path = Path(path)
+    if not path.is_file():
+        raise MissionError(f"the mapping log {path} is missing")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    ending = MAPPING_EXIT.fullmatch(lines[-1]) if lines else None
+    if not ending:
+        raise MissionError(f"{path} does not end in a line exit N with the exit status of the mapping")
+    status, lines = int(ending.group(1)), lines[:-1]
+    done = [found for found in map(MAPPING_DONE.fullmatch, lines) if found]
+
+    # a failure gives its reason on its first mapping: line
+    if status:
+        if done:
+            raise MissionError(f"{path} exits with {status}, but says that {done[0].group(1)} maps")
+        reasons = [line.removeprefix("mapping: ") for line in lines
+                   if line.startswith("mapping: ") and "temporary folder is gone" not in line]
+        if not reasons:
+            raise MissionError(f"{path} exits with {status} without a mapping: line giving the reason")
+        want = MAPPING_WANT.search(reasons[0])
+        return {"status": status, "reason": reasons[0], "want": want.group(1) if want else None}
+
+    # a pass lists each library cell with its count, then the total
+    if len(done) != 1:
+        raise MissionError(f"{path} exits with 0, but has {len(done)} lines saying what the design maps onto")
+    counts = {}
+    for line in lines:
+        if MAPPING_DONE.fullmatch(line):
+            continue
+        found = MAPPING_COUNT.fullmatch(line)
+        if not found:
+            raise MissionError(f"cannot read the line {line!r} of {path}")
+        counts[found.group(1)] = int(found.group(2))
+    design, total, kinds = done[0].group(1), int(done[0].group(2)), int(done[0].group(3))
+    if sum(counts.values()) != total or len(counts) != kinds:
+        raise MissionError(f"the cells listed in {path} do not add up to {total} cells of {kinds} library cells")
+    foreign = sorted(set(counts) - set(for_use))
+    if foreign:
+        raise MissionError(f"{path} maps onto {foreign[0]}, which the library for use does not hold")
+    return {"status": 0, "design": design, "cells": total, "kinds": kinds, "counts": counts}
+
+
+def read_sample(lib, cell, tag):
+    """The library's name and the text of one of its cell groups."""
+    name = cell if cell.startswith(f"{LIBRARY}__") else f"{LIBRARY}__{cell}"
+    library = read_library(lib, tag, "the library to sample")
+    if name not in library.cells:
+        raise MissionError(f"{lib} has no cell {short(name)}")
+    try:
+        return name, liberty.cell_group_text(lib, name)
+    except liberty.LibertyError as error:
+        raise MissionError(str(error)) from None
 
 
 # Consistency of the check's outputs
@@ -380,6 +627,34 @@ def change_rows(cells, gates):
                      f"{where(row)}: {row['predicted_change'] * 1e12:+.3f} ps predicted, "
                      f"{row['measured_change'] * 1e12:+.3f} ps measured"])
     return rows
+
+
+def pending_rows(key, summary, gates, commit):
+    """One pending row an arc and statistical gate that misses, sorted by arc and gate.
+
+    An arc that check.json leaves out counts as any other, with the figures the check
+    measured, so that its row can be compared with the one that leaves it out.
+    """
+    dl, dw = summary["point"]
+    command = f"observedsigma check --at dl={dl:g},dw={dw:g} --samples {summary['samples']}"
+    if summary.get("arc_list_file"):
+        command += f" --arcs {summary['arc_list_file']}"
+    run = (f"(`{command}` in the mission run at commit {commit} (reports/check_{point_tag(dl, dw)}_mission.md), "
+           f"M = {summary['entries']}, z = {summary['z']:.3f})")
+    rows = []
+    for gate in STATISTICAL_GATES:
+        frame, miss, share, _ = gates[gate]
+        predicted, measured, style = ROW_FIGURES[gate]
+        for arc in sorted(set(frame.loc[miss, "arc"])):
+            own = frame["arc"] == arc
+            row, worst_share = worst(frame[own], share[own])
+            entry = (f"{row['table']} at {row['slew'] * 1e12:g} ps, {row['load'] * 1e15:.3g} fF: "
+                     f"{style.format(row[predicted] * 1e12)} ps predicted against "
+                     f"{style.format(row[measured] * 1e12)} ps measured")
+            name = f"{key}:{arc}:{gate}"
+            rows.append((arc, gate, f"{name:<{ROW_COLUMN - 1}} misses {int(miss[own].sum())} of {int(own.sum())} "
+                                    f"entries, worst {worst_share:.2f} of its bound ({entry}) {run}"))
+    return [text for _, _, text in sorted(rows)]
 
 
 def gate_figure(frame, miss, share, left_out):
@@ -681,6 +956,84 @@ An arc holds when no entry misses any gate that judges it. An arc left out of a 
 """ + "\n\n".join(parts) + "\n"
 
 
+FOR_USE_COLUMNS = ["cell", "arcs in the check", "kept with sigma", "kept without sigma", "default arcs",
+                   "left out as pending", "left out off the list"]
+
+
+def article(word):
+    return ("an " if word[:1].lower() in "aeiou" else "a ") + word
+
+
+def for_use_section(summary, frames, left_out, library_path, for_use, path_sigma, mapping, sample):
+    checked = checked_arcs(frames)
+    held = [short(cell) for cell in summary["cells"] if cell in for_use]
+    absent = [short(cell) for cell in summary["cells"] if cell not in for_use]
+    pending = {arc for arc, _ in left_out}
+    listed = summary["arc_list"]
+    rows = []
+    for cell in summary["cells"]:
+        arcs = for_use[cell]["arcs"] if cell in for_use else {}
+        names = checked.get(cell, set())
+        dropped = names - set(arcs)
+        off_list = len(dropped - pending - set(listed)) if listed is not None else 0
+        rows.append([short(cell), len(names), sum(arcs.values()), len(arcs) - sum(arcs.values()),
+                     for_use[cell]["defaults"] if cell in for_use else 0, len(dropped & pending), off_list])
+    absent_text = f" {sentence_list(absent)} {'is' if len(absent) == 1 else 'are'} not in it." if absent else ""
+    sample_note = (f"\n\nThe cell group of {short(sample[0])} in the prediction with every arc (`{sample[1].name}`) is "
+                   f"given as written in `{sample[2].name}`, beside this report." if sample else "")
+
+    # path sigma
+    edges = path_sigma["rows"]
+    missed = [edge for edge in EDGES if edges[edge]["verdict"] == "miss"]
+    path_verdict = ("Both input edges lie within their bounds." if not missed else
+                    f"The input {' and '.join(missed)} {'edge misses its' if len(missed) == 1 else 'edges miss their'} "
+                    f"bound.")
+    path_table = table([[edges[edge][column] for column in PATH_COLUMNS] for edge in EDGES], list(PATH_COLUMNS))
+    arcs = sentence_list(list(dict.fromkeys(path_sigma["arcs"])))
+
+    # mapping
+    if mapping["status"] == 0:
+        counts = ", ".join(f"{short(cell)} x{count}" for cell, count in mapping["counts"].items())
+        mapping_text = (f"`python -m observedsigma.mapping` maps {mapping['design']} onto {mapping['cells']} cells of "
+                        f"{mapping['kinds']} library cells of the library for use ({counts}).")
+    else:
+        want = (f"\n\nThe mapping fails for want of {article(mapping['want'])}, which abc needs and the library for "
+                f"use lacks." if mapping["want"] else "")
+        mapping_text = (f"`python -m observedsigma.mapping` cannot map the design onto the library for use and exits "
+                        f"with {mapping['status']}, giving this reason:\n\n> {mapping['reason']}{want}")
+
+    return f"""## Library for use
+
+The library for use (`{library_path.name}`) is the prediction at the point without the arcs that the list of pending arcs leaves out, as `observedsigma predict --leave-out` writes it. It holds {sentence_list(held)}.{absent_text} The table gives the timing arcs of each checked cell in the check and how many of them the library keeps with and without sigma tables. An arc is left out when the list of pending arcs names it, or when it is off the build's arc list, because then no gate judged its sigma. Default arcs, which the library builds again from the kept arcs of a pin, are counted apart.
+
+{table(rows, FOR_USE_COLUMNS)}{sample_note}
+
+### Path sigma
+
+`{path_sigma['command']}` compared OpenSTA's path sigma on the library for use with a Monte Carlo of the same chain in ngspice. The chain {path_sigma['chain']} runs {path_sigma['stages']} at {path_sigma['slew']} ps input slew and {path_sigma['load']} fF load, through {arcs}. {path_verdict} The table is the path report's own, and its bound is z x sqrt(2) x s x sigma_MC.
+
+{path_table}
+
+### Mapping
+
+{mapping_text}
+"""
+
+
+def sample_text(name, lib, summary, commit, left_out):
+    """The cut cell group after a comment naming its library, command and commit."""
+    dl, dw = summary["point"]
+    left = sorted({arc for arc, _ in left_out if arc.split("__")[0] == short(name)})
+    gates = sorted({gate for arc, gate in left_out if arc in left})
+    listed = f" ({summary['left_out_list']})" if summary["left_out_list"] else ""
+    left_text = (f", and {sentence_list(left)} {'misses' if len(left) == 1 else 'miss'} the check's "
+                 f"{sentence_list(gates)} {'gate' if len(gates) == 1 else 'gates'} and "
+                 f"{'is' if len(left) == 1 else 'are'} left out of the library for use{listed}" if left else "")
+    return (f"/* The {name} cell group of {Path(lib).name}, written by observedsigma predict --at dl={dl:g},dw={dw:g} "
+            f"--out build/lvf/ at commit {commit} in the mission run, and cut out by reports/mission.py. It is the "
+            f"mission run's prediction with every arc, which the check judges{left_text} */\n")
+
+
 def intro(summary, commit, check_report, check_commit, out_dir, nominal_overall):
     dl, dw = summary["point"]
     cells = sentence_list([short(cell) for cell in summary["cells"]])
@@ -697,10 +1050,44 @@ This report gives the acceptance figures of the run made at commit {commit}, whi
 
 # Main
 
+def read_commit(text):
+    if not re.fullmatch(r"[0-9a-f]{7,40}", text):
+        raise MissionError(f"--commit must be a commit hash of 7 to 40 hex digits, not {text!r}")
+    return text
+
+
+def judge_build(summary, frames):
+    """Each gate's rows and shares, M and z, and the left-out rows, once the check's outputs agree."""
+    check_cells(summary, frames)
+    gates = shares(frames)
+    check_flags(gates)
+    check_misses(summary, gates)
+    entries, z = check_z(summary, frames)
+    try:
+        check.gate_arc_counts(frames["sigma"], frames["change"])
+    except StageError as error:
+        raise MissionError(str(error)) from error
+    return gates, entries, z, left_out_rows(summary, gates)
+
+
+def build_rows(arguments, log):
+    build = Path(arguments.build)
+    commit = read_commit(arguments.commit)
+    if not ROW_KEY.fullmatch(arguments.rows):
+        raise MissionError(f"--rows takes a key of lower-case letters, digits and dashes, not {arguments.rows!r}")
+    if not build.is_dir():
+        raise MissionError(f"the build folder {build} is missing")
+    summary, _, frames, _ = read_build(build)
+    gates, entries, z, left_out = judge_build(summary, frames)
+    rows = pending_rows(arguments.rows, summary, gates, commit)
+    log(f"mission: M = {entries}, z = {z:.4f}, {len(left_out)} left-out arcs and gates, {len(rows)} arcs and gates "
+        f"that miss")
+    return rows
+
+
 def build_report(arguments):
     build, out = Path(arguments.build), Path(arguments.out)
-    if not re.fullmatch(r"[0-9a-f]{7,40}", arguments.commit):
-        raise MissionError(f"--commit must be a commit hash of 7 to 40 hex digits, not {arguments.commit!r}")
+    commit = read_commit(arguments.commit)
     if out.suffix != ".md":
         raise MissionError(f"--out must name a .md file, not {out}")
     if not build.is_dir():
@@ -720,27 +1107,39 @@ def build_report(arguments):
           f"{len(frames['change'])} change entries; nominal, {len(reference)} entries")
 
     # consistency
-    check_cells(summary, frames)
-    gates = shares(frames)
-    check_flags(gates)
-    check_misses(summary, gates)
-    entries, z = check_z(summary, frames)
-    try:
-        check.gate_arc_counts(frames["sigma"], frames["change"])
-    except StageError as error:
-        raise MissionError(str(error)) from error
-    left_out = left_out_rows(summary, gates)
+    gates, entries, z, left_out = judge_build(summary, frames)
     per_entry = fixed_sigma_shares(frames["node_stats"])
     check_fixed(frames["fixed"], per_entry)
     print(f"mission: M = {entries}, z = {z:.4f}, {len(left_out)} left-out arcs and gates, "
           f"{len(per_entry)} nodes of fixed sigma")
+
+    # library for use, its path sigma and its mapping
+    for_use_path = Path(arguments.for_use)
+    for_use = read_for_use(for_use_path, tag, checked_arcs(frames), {arc for arc, _ in left_out},
+                           summary["arc_list"])
+    path_sigma = read_path_report(arguments.path_report, for_use_path, for_use)
+    mapping = read_mapping_log(arguments.mapping_log, for_use)
+    kept = sum(len(cell["arcs"]) for cell in for_use.values())
+    with_sigma = sum(sum(cell["arcs"].values()) for cell in for_use.values())
+    print(f"mission: library for use, {len(for_use)} cells, {with_sigma} of {kept} arcs with sigma; path sigma "
+          + ", ".join(f"{edge} {path_sigma['rows'][edge]['verdict']}" for edge in EDGES) + "; mapping "
+          + ("passes" if mapping["status"] == 0 else f"exits with {mapping['status']}"))
+
+    # sample of the prediction with every arc
+    sample = None
+    if arguments.sample_cell:
+        name, group = read_sample(arguments.lib, arguments.sample_cell, tag)
+        sample_path = out.with_name(f"lvf_sample_{short(name)}.lib")
+        sample = (name, Path(arguments.lib), sample_path,
+                  sample_text(name, arguments.lib, summary, commit, left_out) + group + "\n")
+        print(f"mission: sample of {short(name)} from {Path(arguments.lib).name}")
 
     # text
     nominal_picture = out.with_name(f"{out.stem}_nominal.png")
     fixed_picture = out.with_name(f"{out.stem}_fixed_sigma.png")
     overall = report.medians(reference)[0]
     text = "\n".join([
-        intro(summary, arguments.commit, check_report.resolve(), check_commit, out.parent.resolve(), overall),
+        intro(summary, commit, check_report.resolve(), check_commit, out.parent.resolve(), overall),
         run_section(steps, summary, doe, nodes),
         nominal_section(reference, nominal_picture),
         statistical_section(summary, frames, gates, entries, z),
@@ -748,12 +1147,13 @@ def build_report(arguments):
         change_section(summary, gates),
         fixed_section(frames, fixed_picture),
         arcs_section(summary, gates, left_out),
+        for_use_section(summary, frames, left_out, for_use_path, for_use, path_sigma, mapping, sample),
     ])
-    return out, text, reference, per_entry, nominal_picture, fixed_picture
+    return out, text, reference, per_entry, nominal_picture, fixed_picture, sample
 
 
-def write_outputs(out, text, reference, per_entry, nominal_picture, fixed_picture):
-    """Write both figures and then the report, and remove what was written if any step fails."""
+def write_outputs(out, text, reference, per_entry, nominal_picture, fixed_picture, sample):
+    """Write both figures, the sample and then the report, and remove what was written if any step fails."""
     out.parent.mkdir(parents=True, exist_ok=True)
     written = []
     staged = out.with_name(out.name + ".part")
@@ -762,6 +1162,9 @@ def write_outputs(out, text, reference, per_entry, nominal_picture, fixed_pictur
         written.append(nominal_picture)
         fixed_plot(per_entry, fixed_picture)
         written.append(fixed_picture)
+        if sample:
+            written.append(sample[2])
+            sample[2].write_text(sample[3])
         staged.write_text(text)
         os.replace(staged, out)
     except BaseException:
@@ -770,15 +1173,57 @@ def write_outputs(out, text, reference, per_entry, nominal_picture, fixed_pictur
         raise
 
 
+REPORT_OPTIONS = ("check_report", "reference", "steps", "out", "for_use", "path_report", "mapping_log")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the mission acceptance report of a checked build.")
+    parser = argparse.ArgumentParser(description="Write the mission acceptance report of a checked build, or with "
+                                                 "--rows the pending rows of its misses.")
     parser.add_argument("--build", required=True, help="the build folder")
-    parser.add_argument("--check-report", required=True, help="the folder of the check's own report")
-    parser.add_argument("--reference", required=True, help="signoff's models/reference.tt.csv")
-    parser.add_argument("--steps", required=True, help="tab-separated commands of the run")
     parser.add_argument("--commit", required=True, help="the commit the run was made at")
-    parser.add_argument("--out", required=True, help="the report, check_<point>_mission.md")
+    parser.add_argument("--check-report", help="the folder of the check's own report")
+    parser.add_argument("--reference", help="signoff's models/reference.tt.csv")
+    parser.add_argument("--steps", help="tab-separated commands of the run")
+    parser.add_argument("--out", help="the report, check_<point>_mission.md")
+    parser.add_argument("--for-use", metavar="LIB", help="the library for use that predict --leave-out wrote")
+    parser.add_argument("--path-report", metavar="FILE",
+                        help="the report of python -m observedsigma.paths LIB --sigma --monte-carlo on it")
+    parser.add_argument("--mapping-log", metavar="FILE",
+                        help="the output of python -m observedsigma.mapping LIB, then a line exit N")
+    parser.add_argument("--sample-cell", metavar="CELL",
+                        help="write lvf_sample_<cell>.lib beside the report, cut from --lib")
+    parser.add_argument("--lib", metavar="LIB", help="the prediction with every arc, for --sample-cell")
+    parser.add_argument("--rows", metavar="KEY",
+                        help="print a row KEY:<arc>:<gate> for each arc and statistical gate that misses, and "
+                             "write nothing")
     arguments = parser.parse_args(argv)
+    options = {name: getattr(arguments, name) for name in REPORT_OPTIONS + ("sample_cell", "lib")}
+    if arguments.rows is not None:
+        given = [name for name, value in options.items() if value is not None]
+        if given:
+            parser.error(f"--rows prints rows and writes nothing, so it takes no --{given[0].replace('_', '-')}")
+    else:
+        missing = [name for name in REPORT_OPTIONS if options[name] is None]
+        if missing:
+            parser.error("the report needs " + ", ".join("--" + name.replace("_", "-") for name in missing))
+        if (arguments.sample_cell is None) != (arguments.lib is None):
+            parser.error("--sample-cell and --lib go together")
+
+    # rows go to stdout alone, so that they can be appended to a pending list
+    if arguments.rows is not None:
+        def log(line):
+            print(line, file=sys.stderr)
+
+        log(f"mission: reading {arguments.build} for the {arguments.rows} rows")
+        try:
+            rows = build_rows(arguments, log)
+        except MissionError as error:
+            print(f"mission: {error}", file=sys.stderr)
+            return 1
+        for row in rows:
+            print(row)
+        return 0
+
     print(f"mission: reading {arguments.build} for {arguments.out}")
     try:
         written = build_report(arguments)
@@ -786,8 +1231,9 @@ def main(argv=None):
     except (MissionError, report.ReportError) as error:
         print(f"mission: {error}", file=sys.stderr)
         return 1
-    out, _, _, _, nominal_picture, fixed_picture = written
-    print(f"mission: wrote {out}, {nominal_picture.name} and {fixed_picture.name}")
+    out, _, _, _, nominal_picture, fixed_picture, sample = written
+    names = [nominal_picture.name, fixed_picture.name] + ([sample[2].name] if sample else [])
+    print(f"mission: wrote {out}, {sentence_list(names)}")
     return 0
 
 

@@ -63,18 +63,6 @@ def capacitance_rows(nominal, shifted):
     return rows
 
 
-def sample_cell(path, cell):
-    """The text of one cell group of a written library."""
-    lines = Path(path).read_text().splitlines()
-    start = next(number for number, line in enumerate(lines) if line.strip() == f'cell ("{cell}") {{')
-    depth = 0
-    for number in range(start, len(lines)):
-        depth += lines[number].count("{") - lines[number].count("}")
-        if depth == 0:
-            return "\n".join(lines[start:number + 1])
-    raise ValueError(f"the cell group of {cell} in {path} does not close")
-
-
 def write_cut(build, path):
     """The nominal library with only the fit's cells, the cell groups copied as written."""
     from liberty.parser import parse_liberty
@@ -173,7 +161,7 @@ The cell group of {SAMPLE_CELL} in `{lvf_path.name}`, as written: `reports/lvf_s
     (out / "predict_ci.md").write_text(text)
     sample = (f"/* The {SAMPLE_CELL} cell group of {lvf_path.name}, written by observedsigma predict "
               f"--at dl=0.4,dw=-0.7 at commit {commit} on a build of CI's sample made by CI's commands, and cut out by reports/predict_ci.py. It is the prediction with every arc, which the check judges; its arc misses the check's change gate and is left out of the library for use (signoff/pending) */\n"
-              + sample_cell(lvf_path, SAMPLE_CELL) + "\n")
+              + liberty.cell_group_text(lvf_path, SAMPLE_CELL) + "\n")
     (out / "lvf_sample_inv_1.lib").write_text(sample)
     print(f"wrote {out / 'predict_ci.md'} and {out / 'lvf_sample_inv_1.lib'}")
     return 0

@@ -16,6 +16,7 @@ from observedsigma import check
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "mission"
 OUT_NAME = "check_dl+0.5_dw+0_mission"
+LIB_NAME = "observedsigma__tt_025C_1v80__dl+0.5_dw+0.lib"
 
 spec = importlib.util.spec_from_file_location("mission", ROOT / "reports" / "mission.py")
 mission = importlib.util.module_from_spec(spec)
@@ -28,14 +29,16 @@ def case(tmp_path):
     return tmp_path / "case"
 
 
-def arguments(case):
+def arguments(case, mapping="mapping_pass.txt"):
     return ["--build", str(case / "tiny_build"), "--check-report", str(case / "reports"),
             "--reference", str(case / "reference.tt.csv"), "--steps", str(case / "steps.tsv"),
-            "--commit", "57e7b4b", "--out", str(case / "out" / f"{OUT_NAME}.md")]
+            "--commit", "57e7b4b", "--out", str(case / "out" / f"{OUT_NAME}.md"),
+            "--for-use", str(case / "lvf" / LIB_NAME), "--path-report", str(case / "path_sigma_for_use.md"),
+            "--mapping-log", str(case / mapping)]
 
 
-def run(case, capsys):
-    code = mission.main(arguments(case))
+def run(case, capsys, extra=(), mapping="mapping_pass.txt"):
+    code = mission.main(arguments(case, mapping) + list(extra))
     captured = capsys.readouterr()
     print(captured.out + captured.err)
     out = case / "out" / f"{OUT_NAME}.md"
@@ -140,11 +143,147 @@ def test_pictures_are_written_by_the_script(case):
         assert picture.stat().st_size > 5000
 
 
+# Library for use
+
+def test_library_for_use_counts_arcs_with_sigma(case, capsys):
+    code, text, _ = run(case, capsys)
+    assert code == 0
+    section = text[text.index("## Library for use"):]
+
+    # inv_1 keeps its one arc with sigma, nand2_1 keeps A to Y without sigma and its default arc
+    assert "It holds inv_1 and nand2_1." in section
+    assert "| inv_1 | 1 | 1 | 0 | 0 | 0 | 0 |" in section
+    assert "| nand2_1 | 2 | 0 | 1 | 1 | 1 | 0 |" in section
+    assert "fa_1" not in section
+
+    assert "The chain forward runs inv_1 A->Y, inv_1 A->Y, inv_1 A->Y at 500 ps input slew and 5 fF load, " \
+           "through inv_1__A__Y." in section
+    assert "| rise | 60.12 | 59.80 | 1.850 | 1.910 | 0.0500 | 2.241 | 0.303 | -0.060 | pass |" in section
+    assert "Both input edges lie within their bounds." in section
+    assert ("maps adder4 onto 36 cells of 2 library cells of the library for use (inv_1 x8, nand2_1 x28)."
+            in section)
+
+
+def test_failing_mapping_gives_its_reason(case, capsys):
+    code, text, _ = run(case, capsys, mapping="mapping_fail.txt")
+    assert code == 0
+    assert "cannot map the design onto the library for use and exits with 1" in text
+    assert "> Yosys: ERROR: ABC script did not complete successfully" in text
+    assert "The mapping fails for want of an inverter, which abc needs and the library for use lacks." in text
+
+
+# Pending rows
+
+ROWS = ["mission-left-out:nand2_1__A__Y__B_1:sigma   misses 1 of 2 entries, worst 1.02 of its bound "
+        "(cell_rise at 10 ps, 0.5 fF: 2.204 ps predicted against 2.000 ps measured)",
+        "mission-left-out:nand2_1__B__Y__A_1:change  misses 1 of 2 entries, worst 1.50 of its bound "
+        "(cell_rise at 10 ps, 0.5 fF: +0.250 ps predicted against +0.100 ps measured)"]
+RUN = ("(`observedsigma check --at dl=0.5,dw=0 --samples 200 --arcs cells/ci_arcs.txt` in the mission run at commit "
+       "57e7b4b (reports/check_dl+0.5_dw+0_mission.md), M = 18, z = 2.991)")
+
+
+def rows(case, capsys):
+    before = sorted(case.rglob("*"))
+    code = mission.main(["--rows", "mission-left-out", "--build", str(case / "tiny_build"), "--commit", "57e7b4b"])
+    captured = capsys.readouterr()
+    print(captured.out + captured.err)
+    assert sorted(case.rglob("*")) == before
+    return code, captured.out.splitlines(), captured.err
+
+
+def swap_lines(path, first, second):
+    lines = path.read_text().splitlines()
+    lines[first], lines[second] = lines[second], lines[first]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def set_cells(path, line, values):
+    frame = pd.read_csv(path, keep_default_na=False, dtype=str)
+    for column, value in values.items():
+        frame.loc[line - 2, column] = value
+    frame.to_csv(path, index=False)
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+def test_rows_one_per_missed_arc_and_gate(case, capsys, swapped):
+    if swapped:
+        swap_lines(case / "tiny_build/check/sigma_comparison.csv", 3, 4)
+        swap_lines(case / "tiny_build/check/change_comparison.csv", 5, 6)
+    code, lines, error = rows(case, capsys)
+    assert code == 0
+    assert lines == [row + " " + RUN for row in ROWS]
+    assert "mission: reading" in error
+
+
+EDGES = {
+    "sigma inside": ({"predicted_sigma": "1.0999e-12", "sigma_error": "9.99e-14"}, {}, None),
+    "sigma past": ({"predicted_sigma": "1.1001e-12", "sigma_error": "1.001e-13", "sigma_miss": "True"},
+                   {"sigma": 2},
+                   "mission-left-out:inv_1__A__Y:sigma          misses 1 of 2 entries, worst 1.00 of its bound "
+                   "(cell_rise at 10 ps, 0.5 fF: 1.100 ps predicted against 1.000 ps measured)"),
+    "mean past": ({"predicted_mean": "1.2496e-11", "mean_error": "-2.504e-12", "mean_miss": "True"},
+                  {"mean": 1},
+                  "mission-left-out:inv_1__A__Y:mean           misses 1 of 2 entries, worst 1.00 of its bound "
+                  "(cell_fall at 10 ps, 0.5 fF: 12.496 ps predicted against 15.000 ps measured)"),
+}
+
+
+@pytest.mark.parametrize("name", sorted(EDGES))
+def test_rows_each_side_of_a_bound(case, capsys, name):
+    values, misses, expected = EDGES[name]
+    line = 2 if name.startswith("sigma") else 3
+    set_cells(case / "tiny_build/check/sigma_comparison.csv", line, values)
+    summary = case / "tiny_build/check/check.json"
+    set_key(summary, "misses", {**json.loads(summary.read_text())["misses"], **misses})
+    code, lines, _ = rows(case, capsys)
+    assert code == 0
+    assert lines == [row + " " + RUN for row in sorted(ROWS + ([expected] if expected else []))]
+
+
+def test_rows_stop_on_a_garbled_table(case, capsys):
+    edit(case / "tiny_build/check/change_comparison.csv", "True,False\n", "yes,False\n")
+    code, lines, error = rows(case, capsys)
+    assert code == 1
+    assert lines == []
+    assert "mission: " in error and "change_miss of line 6" in error
+
+
+# LVF sample
+
+def test_sample_cell_is_cut_with_its_comment(case, capsys):
+    lib = case / "lvf" / LIB_NAME
+    code, text, _ = run(case, capsys, ["--sample-cell", "nand2_1", "--lib", str(lib)])
+    assert code == 0
+    sample = (case / "out" / "lvf_sample_nand2_1.lib").read_text().splitlines()
+    assert sample[0] == (
+        f"/* The sky130_fd_sc_hd__nand2_1 cell group of {LIB_NAME}, written by observedsigma predict --at "
+        "dl=0.5,dw=0 --out build/lvf/ at commit 57e7b4b in the mission run, and cut out by reports/mission.py. It is "
+        "the mission run's prediction with every arc, which the check judges, and nand2_1__B__Y__A_1 misses the "
+        "check's change gate and is left out of the library for use (signoff/pending) */")
+    assert sample[1] == '  cell ("sky130_fd_sc_hd__nand2_1") {'
+    assert sample[-1] == "  }"
+    assert "\n".join(sample[1:]) in lib.read_text()
+    assert "cell (\"sky130_fd_sc_hd__inv_1\")" not in "\n".join(sample)
+    assert "as written in `lvf_sample_nand2_1.lib`, beside this report." in text
+
+
+def test_sample_of_a_cell_not_in_the_library_stops(case, capsys):
+    code, text, error = run(case, capsys, ["--sample-cell", "fa_1", "--lib", str(case / "lvf" / LIB_NAME)])
+    assert code == 1
+    assert f"{LIB_NAME} has no cell fa_1" in error
+    assert text is None
+    assert not (case / "out").exists() or not list((case / "out").glob("*"))
+
+
 # Inputs that must stop the report
 
 def drop_column(path, column):
     frame = pd.read_csv(path, keep_default_na=False, dtype=str)
     frame.drop(columns=[column]).to_csv(path, index=False)
+
+
+def drop_lines(path, start):
+    path.write_text("".join(line for line in path.read_text().splitlines(True) if not line.startswith(start)))
 
 
 def set_key(path, key, value):
@@ -176,6 +315,24 @@ FAULTS = {
                                       "3,21.0,25.0,nand2"), "does not agree"),
     "garbled steps": (lambda case: edit(case / "steps.tsv", "\t120\t", "\tfast\t"), "line 3"),
     "bad reference": (lambda case: edit(case / "reference.tt.csv", ",110,", ",eleven,"), "own_ps of row 3"),
+    "missing library for use": (lambda case: (case / "lvf" / LIB_NAME).unlink(), "does not exist"),
+    "library for use at another point": (lambda case: edit(case / "lvf" / LIB_NAME, '__dl+0.5_dw+0") {',
+                                                           '__dl+0.4_dw+0") {'), "which is not at dl+0.5_dw+0"),
+    "arc the check did not judge": (lambda case: edit(case / "lvf" / LIB_NAME, 'when : "B";', 'when : "!B";'),
+                                    "holds nand2_1__A__Y__B_0, which the check did not judge"),
+    "path report without its table": (lambda case: drop_lines(case / "path_sigma_for_use.md", "|"),
+                                      "has no table of OpenSTA against Monte Carlo sigma"),
+    "path report of another library": (lambda case: edit(case / "path_sigma_for_use.md", "library `observedsigma",
+                                                         "library `other"), "not of the library for use"),
+    "garbled path row": (lambda case: edit(case / "path_sigma_for_use.md", "| 0.303 |", "| 0.3o3 |"),
+                         "bound ps is not a number"),
+    "path verdict": (lambda case: edit(case / "path_sigma_for_use.md", "| -0.080 | pass |", "| -0.080 | miss |"),
+                     "the verdict miss disagrees"),
+    "mapping log without exit": (lambda case: edit(case / "mapping_pass.txt", "exit 0\n", ""),
+                                 "does not end in a line exit N"),
+    "mapping counts": (lambda case: edit(case / "mapping_pass.txt", "   28\n", "   27\n"), "do not add up"),
+    "mapping without result": (lambda case: edit(case / "mapping_pass.txt", "mapping: adder4", "adder4"),
+                               "exits with 0, but has 0 lines"),
 }
 
 
