@@ -168,7 +168,7 @@ def node_statistics(mc_dir, doe_nodes, nominal_indices, cells=None, every_arc=No
         raise StageError(f"{record_path} is missing, so the seed and count of {mc_dir} are not known")
     record = json.loads(record_path.read_text())
 
-    frames, grids = [], {}
+    frames, grids, failed = [], {}, {}
     for folder in folders:
         node = folder.name
         paths = {name: folder / name for name in ("manifest.json", "summary.json", "stats.csv")}
@@ -184,6 +184,7 @@ def node_statistics(mc_dir, doe_nodes, nominal_indices, cells=None, every_arc=No
                                  f"Carlo runs use {record.get(key)} ({record_path}), and nodes must share seeds "
                                  f"and counts for the paired comparison of sigma")
         grids[node] = manifest.get("stat_grid")
+        failed[node] = json.loads(paths["summary.json"].read_text()).get("failed_cells") or {}
         frame = pd.read_csv(paths["stats.csv"], keep_default_na=False)
         short = frame[frame["n"] != record["samples"]]
         if len(short):
@@ -240,7 +241,8 @@ def node_statistics(mc_dir, doe_nodes, nominal_indices, cells=None, every_arc=No
             if missing:
                 arc, kind, slew, load = missing[0]
                 reason = (f"its samples lack {len(missing)} of {len(wanted)} listed entries of this cell, the first "
-                          f"{arc} {kind} at {slew:g} s, {load:g} F")
+                          f"{arc} {kind} at {slew:g} s, {load:g} F"
+                          + (f", because {failed[node][cell]}" if cell in failed[node] else ""))
                 refused.setdefault(node, {})[cell] = reason
                 log(f"fit: {node} is refused for {cell}: {reason}")
                 continue

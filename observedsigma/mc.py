@@ -14,7 +14,7 @@ from .sampling import STEPS, listed_runs, run_samples, sample_decks, statistical
 from .stage import StageError
 
 NUMBER_MODULES = ("arcs", "cells", "decks", "kit", "mc", "measure", "models", "rawfile", "sampling")
-NODE_OUTPUTS = ("samples.csv", "reference.csv")
+NODE_OUTPUTS = ("samples.csv", "reference.csv", "failed.json")
 
 
 def parse_node(text):
@@ -133,24 +133,31 @@ def run_stage(node_text, samples=200, seed=11, grid="3x3", cells_path=None, buil
         log(f"mc: reusing the finished run in {folder}")
         frame = pd.read_csv(folder / "samples.csv", keep_default_na=False)
         reference = pd.read_csv(folder / "reference.csv", keep_default_na=False)
+        failed = json.loads((folder / "failed.json").read_text())
     else:
         stage.start_run(folder, NODE_OUTPUTS)
         transients = sum(len(deck.runs) for deck in deck_list)
         log(f"mc: {node} ({shift[0]:+.3g}, {shift[1]:+.3g}), {samples} samples from seed {seed}, "
             f"{len(deck_list)} decks, {transients} transients")
         with runner.dask_pool(dask) as executor:
-            frame, reference = run_samples(deck_list, out_dir / "runs", seed, workers, keep_raw,
-                                           runner.done_folder(out_dir / "runs", fields), executor, log)
+            frame, reference, failed = run_samples(deck_list, out_dir / "runs", seed, workers, keep_raw,
+                                                   runner.done_folder(out_dir / "runs", fields), executor, log,
+                                                   per_cell=True)
         frame.to_csv(folder / "samples.csv", index=False)
         reference.to_csv(folder / "reference.csv", index=False)
+        (folder / "failed.json").write_text(json.dumps(failed, indent=1) + "\n")
         stage.write_manifest(folder / "manifest.json", fields)
     after = os.times()
+
+    # a cell with a failed run keeps no sample here, so the fit refuses the node for it alone
+    for cell, reason in failed.items():
+        log(f"mc: {node} holds no complete samples of {cell}, because {reason}")
 
     # node statistics
     table = stats.node_statistics(frame)
     table.to_csv(folder / "stats.csv", index=False)
     summary = {"node": node, "shift": list(shift), "seed": seed, "samples": samples, "stat_grid": grid,
-               "cells": cells, "arc_list": arc_list, "transients": transients,
+               "cells": cells, "failed_cells": failed, "arc_list": arc_list, "transients": transients,
                # decks that ran on Dask workers are not children of this process, so they count no core-s
                "core_seconds": None if dask else round((after.children_user + after.children_system)
                                                        - (before.children_user + before.children_system), 1),

@@ -6,7 +6,7 @@ import subprocess
 import pandas as pd
 import pytest
 
-from observedsigma import doe, mc, models, sampling
+from observedsigma import doe, fit, mc, models, runner, sampling
 from observedsigma.stage import StageError
 
 INV = "sky130_fd_sc_hd__inv_1"
@@ -326,3 +326,78 @@ def test_chosen_step_holds_against_four_times_finer(kit, tmp_path):
     print(f"worst mean share {worst_mean['mean_share']:.2f}, worst sigma change "
           f"{worst_sigma['sigma_change'] * 100:+.2f} %")
     assert comparison["holds"].all()
+
+
+# A failed sample run refuses the node for its cell alone
+
+def made_decks(cells, samples):
+    made = []
+    for cell in cells:
+        for number in [None, *range(samples)]:
+            deck = sampling.SampleDeck(name=f"{cell}__{'reference' if number is None else f'sample{number}'}",
+                                       text="", cell=cell, sample=number)
+            made.append(deck)
+    return made
+
+
+def made_rows(deck):
+    delay = 1e-10 if deck.sample is None else 1e-10 * (1 + 0.01 * (deck.sample + 1))
+    return [{"cell": deck.cell, "arc": f"{deck.cell}__A__Y", "slew": 1e-11, "load": 5e-16, "edge": edge,
+             "out_edge": "fall" if edge == "rise" else "rise", "delay": delay, "transition": 2 * delay}
+            for edge in ("rise", "fall")]
+
+
+def fake_runs(failing):
+    def run(deck_list, run_dir, parse, workers=None, executor=None, keep_raw=False, progress=None, done=None,
+            log=None):
+        results = {deck.name: made_rows(deck) for deck in deck_list if deck.name not in failing}
+        return results, {name: f"{name}: MeasureError: no rise crossing of 0.9" for name in failing}
+    return run
+
+
+@pytest.mark.parametrize("failing", [["cell_b__sample2"], ["cell_b__reference"], ["cell_b__sample0", "cell_b__sample3"]])
+def test_a_failed_run_drops_its_cell_and_keeps_the_other(monkeypatch, tmp_path, failing):
+    monkeypatch.setattr(sampling.runner, "run_decks_allowing_failures", fake_runs(failing))
+    deck_list = made_decks(["cell_a", "cell_b"], 4)
+    frame, reference, failed = sampling.run_samples(deck_list, tmp_path, 11, per_cell=True)
+    print(failed)
+    assert sorted(frame["cell"].unique()) == ["cell_a"] and sorted(reference["cell"].unique()) == ["cell_a"]
+    assert sorted(frame["sample"].unique()) == [0, 1, 2, 3]
+    assert list(failed) == ["cell_b"]
+    assert failed["cell_b"].startswith(f"{len(failing)} of its 5 runs failed")
+    assert f"{failing[0]}: MeasureError" in failed["cell_b"]
+
+
+def test_a_failed_run_in_every_cell_stops_the_node(monkeypatch, tmp_path):
+    monkeypatch.setattr(sampling.runner, "run_decks_allowing_failures", fake_runs(["cell_a__sample1",
+                                                                                 "cell_b__sample0"]))
+    with pytest.raises(StageError, match="every cell has a failed run: cell_a: 1 of its 5 runs failed"):
+        sampling.run_samples(made_decks(["cell_a", "cell_b"], 4), tmp_path, 11, per_cell=True)
+
+
+def test_a_failed_run_stops_a_set_that_is_not_per_cell(tmp_path, monkeypatch):
+    def failing(deck_list, run_dir, parse, workers=None, keep_raw=False, done=None, executor=None, log=None):
+        raise runner.RunError("1 of 10 runs failed")
+    monkeypatch.setattr(sampling.runner, "run_decks", failing)
+    with pytest.raises(runner.RunError, match="1 of 10 runs failed"):
+        sampling.run_samples(made_decks(["cell_a", "cell_b"], 4), tmp_path, 11)
+
+
+def test_the_fit_refuses_a_node_for_the_cell_whose_run_failed_there(mc_build, tmp_path):
+    out = tmp_path / "mc"
+    run_mc(mc_build, node="dl=0,dw=0", out=out)
+    run_mc(mc_build, node="dl=+1,dw=0", out=out)
+    # the cell's failure as mc records it, with its samples gone
+    folder = out / "node_+1_0"
+    summary = json.loads((folder / "summary.json").read_text())
+    summary["failed_cells"] = {INV: "1 of its 7 runs failed, so its samples are not complete; the first, made up"}
+    (folder / "summary.json").write_text(json.dumps(summary))
+    table = pd.read_csv(folder / "stats.csv")
+    table.iloc[0:0].to_csv(folder / "stats.csv", index=False)
+    messages = []
+    nominal_indices = json.loads((mc_build / "nominal" / "indices.json").read_text())
+    _, record = fit.node_statistics(out, ["node_0_0", "node_+1_0"], nominal_indices, cells=[INV],
+                                    log=messages.append)
+    print("\n".join(messages))
+    assert record["cells"][INV] == ["node_0_0"]
+    assert "because 1 of its 7 runs failed" in record["refused"]["node_+1_0"][INV]
