@@ -10,7 +10,8 @@ import pandas as pd
 from . import arcs, decks, models, runner, stage, stats
 from .cells import characterise_logic
 from .kit import Corner, Kit, KitLiberty
-from .sampling import STEPS, listed_runs, run_samples, sample_decks, statistical_indices, statistical_runs
+from .sampling import (STEPS, listed_runs, parse_sample, run_samples, sample_decks, statistical_indices,
+                       statistical_runs)
 from .stage import StageError
 
 NUMBER_MODULES = ("arcs", "cells", "decks", "kit", "mc", "measure", "models", "rawfile", "sampling")
@@ -57,6 +58,36 @@ def fix_seed(out_dir, node, seed, samples):
         return
     record.parent.mkdir(parents=True, exist_ok=True)
     record.write_text(json.dumps({"seed": seed, "samples": samples}, indent=1) + "\n")
+
+
+def failed_cells(deck_list, failures):
+    """{cell: reason} of the cells with a failed run, naming the first and counting the rest."""
+    by_cell = {}
+    for deck in deck_list:
+        if deck.name in failures:
+            by_cell.setdefault(deck.cell, []).append(deck.name)
+    found = {}
+    for cell, names in by_cell.items():
+        total = sum(1 for deck in deck_list if deck.cell == cell)
+        found[cell] = (f"{len(names)} of its {total} runs failed, so its samples are not complete; the first, "
+                       f"{failures[names[0]]}")
+    return found
+
+
+def run_node_samples(deck_list, run_dir, seed, workers, keep_raw, done, executor=None, log=None):
+    """Samples and reference frames of a node, and {cell: reason} of the cells dropped whole
+    for a failed run; a node where every cell has a failed run stops."""
+    _, failures = runner.run_decks_allowing_failures(deck_list, run_dir, parse_sample, workers, executor, keep_raw,
+                                                     done=done, log=log)
+    failed = failed_cells(deck_list, failures)
+    kept = [deck for deck in deck_list if deck.cell not in failed]
+    if not kept:
+        raise StageError("every cell has a failed run: " + "; ".join(f"{cell}: {reason}"
+                                                                     for cell, reason in failed.items()))
+
+    # every kept deck has finished and is kept in done, so this run only reads them back
+    frame, reference = run_samples(kept, run_dir, seed, workers, keep_raw, done, executor, log)
+    return frame, reference, failed
 
 
 def run_stage(node_text, samples=200, seed=11, grid="3x3", cells_path=None, build_dir="build", out_dir=None,
@@ -140,9 +171,8 @@ def run_stage(node_text, samples=200, seed=11, grid="3x3", cells_path=None, buil
         log(f"mc: {node} ({shift[0]:+.3g}, {shift[1]:+.3g}), {samples} samples from seed {seed}, "
             f"{len(deck_list)} decks, {transients} transients")
         with runner.dask_pool(dask) as executor:
-            frame, reference, failed = run_samples(deck_list, out_dir / "runs", seed, workers, keep_raw,
-                                                   runner.done_folder(out_dir / "runs", fields), executor, log,
-                                                   per_cell=True)
+            frame, reference, failed = run_node_samples(deck_list, out_dir / "runs", seed, workers, keep_raw,
+                                                        runner.done_folder(out_dir / "runs", fields), executor, log)
         frame.to_csv(folder / "samples.csv", index=False)
         reference.to_csv(folder / "reference.csv", index=False)
         (folder / "failed.json").write_text(json.dumps(failed, indent=1) + "\n")

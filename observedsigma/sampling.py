@@ -164,45 +164,10 @@ def sample_decks(infos, runs, parameters, netlists, corner, thresholds, indices,
     return deck_list
 
 
-def failed_cells(deck_list, failures):
-    """{cell: reason} of the cells with a failed run, naming the first and counting the rest."""
-    by_cell = {}
-    for deck in deck_list:
-        if deck.name in failures:
-            by_cell.setdefault(deck.cell, []).append(deck.name)
-    found = {}
-    for cell, names in by_cell.items():
-        total = sum(1 for deck in deck_list if deck.cell == cell)
-        found[cell] = (f"{len(names)} of its {total} runs failed, so its samples are not complete; the first, "
-                       f"{failures[names[0]]}")
-    return found
-
-
-def run_samples(deck_list, run_dir, seed, workers=None, keep_raw=False, done=None, executor=None, log=None,
-                per_cell=False):
-    """Samples and reference frames of a deck list, refusing samples that did not get their mismatch.
-
-    A failed run stops the set, unless per_cell, where the cells with a failed run are
-    dropped whole and returned as {cell: reason}; a set in which every cell failed stops.
-    """
-    if not per_cell:
-        results = runner.run_decks(deck_list, run_dir, parse_sample, workers=workers, keep_raw=keep_raw, done=done,
-                                   executor=executor, log=log)
-        frame, reference = sample_frames(deck_list, results, seed)
-        return frame, reference
-    results, failures = runner.run_decks_allowing_failures(deck_list, run_dir, parse_sample, workers, executor,
-                                                           keep_raw, done=done, log=log)
-    failed = failed_cells(deck_list, failures)
-    kept = [deck for deck in deck_list if deck.cell not in failed]
-    if not kept:
-        raise StageError("every cell has a failed run: " + "; ".join(f"{cell}: {reason}"
-                                                                         for cell, reason in failed.items()))
-    frame, reference = sample_frames(kept, results, seed)
-    return frame, reference, failed
-
-
-def sample_frames(deck_list, results, seed):
-    """Samples and reference frames of finished decks, refusing samples that did not get their mismatch."""
+def run_samples(deck_list, run_dir, seed, workers=None, keep_raw=False, done=None, executor=None, log=None):
+    """Samples and reference frames of a deck list, refusing samples that did not get their mismatch."""
+    results = runner.run_decks(deck_list, run_dir, parse_sample, workers=workers, keep_raw=keep_raw, done=done,
+                               executor=executor, log=log)
     rows, reference_rows = [], []
     for deck in deck_list:
         if deck.sample is None:

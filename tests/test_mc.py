@@ -347,19 +347,25 @@ def made_rows(deck):
             for edge in ("rise", "fall")]
 
 
-def fake_runs(failing):
+def fake_runs(monkeypatch, failing):
     def run(deck_list, run_dir, parse, workers=None, executor=None, keep_raw=False, progress=None, done=None,
             log=None):
         results = {deck.name: made_rows(deck) for deck in deck_list if deck.name not in failing}
         return results, {name: f"{name}: MeasureError: no rise crossing of 0.9" for name in failing}
-    return run
+
+    def read_back(deck_list, run_dir, parse, workers=None, executor=None, keep_raw=False, progress=None, done=None,
+                  log=None):
+        assert not set(deck.name for deck in deck_list) & set(failing)
+        return {deck.name: made_rows(deck) for deck in deck_list}
+    monkeypatch.setattr(mc.runner, "run_decks_allowing_failures", run)
+    monkeypatch.setattr(mc.runner, "run_decks", read_back)
 
 
 @pytest.mark.parametrize("failing", [["cell_b__sample2"], ["cell_b__reference"], ["cell_b__sample0", "cell_b__sample3"]])
 def test_a_failed_run_drops_its_cell_and_keeps_the_other(monkeypatch, tmp_path, failing):
-    monkeypatch.setattr(sampling.runner, "run_decks_allowing_failures", fake_runs(failing))
+    fake_runs(monkeypatch, failing)
     deck_list = made_decks(["cell_a", "cell_b"], 4)
-    frame, reference, failed = sampling.run_samples(deck_list, tmp_path, 11, per_cell=True)
+    frame, reference, failed = mc.run_node_samples(deck_list, tmp_path, 11, 1, False, tmp_path / "done")
     print(failed)
     assert sorted(frame["cell"].unique()) == ["cell_a"] and sorted(reference["cell"].unique()) == ["cell_a"]
     assert sorted(frame["sample"].unique()) == [0, 1, 2, 3]
@@ -369,13 +375,12 @@ def test_a_failed_run_drops_its_cell_and_keeps_the_other(monkeypatch, tmp_path, 
 
 
 def test_a_failed_run_in_every_cell_stops_the_node(monkeypatch, tmp_path):
-    monkeypatch.setattr(sampling.runner, "run_decks_allowing_failures", fake_runs(["cell_a__sample1",
-                                                                                 "cell_b__sample0"]))
+    fake_runs(monkeypatch, ["cell_a__sample1", "cell_b__sample0"])
     with pytest.raises(StageError, match="every cell has a failed run: cell_a: 1 of its 5 runs failed"):
-        sampling.run_samples(made_decks(["cell_a", "cell_b"], 4), tmp_path, 11, per_cell=True)
+        mc.run_node_samples(made_decks(["cell_a", "cell_b"], 4), tmp_path, 11, 1, False, tmp_path / "done")
 
 
-def test_a_failed_run_stops_a_set_that_is_not_per_cell(tmp_path, monkeypatch):
+def test_a_failed_run_stops_the_check_s_sample_set(tmp_path, monkeypatch):
     def failing(deck_list, run_dir, parse, workers=None, keep_raw=False, done=None, executor=None, log=None):
         raise runner.RunError("1 of 10 runs failed")
     monkeypatch.setattr(sampling.runner, "run_decks", failing)
