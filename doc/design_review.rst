@@ -810,6 +810,67 @@ refusal of nodes per cell.
        ``::test_residual_share_against_the_change_bound_by_hand`` the
        residual report.
 
+Review of the mission's own runs
+--------------------------------
+
+The short and the 200-sample runs of the specification's commands on
+``cells/core.txt`` found three more faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 26 6 24 27
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 40
+     - One failed sample run stops a node for every cell.
+     - At node_0_-1 one of fa_1's 201 decks (sample 80) ends a run
+       before its output crosses 0.9 V (B to COUT with A = 1, CIN = 0,
+       1.5 ns, 0.5 fF: the run stops at 1.907 ns and the output crosses
+       at 1.956 ns in the same run made 4 ns long), so ``mc`` wrote
+       nothing and the node was lost for all eight cells. The window
+       (1.5 times the delay without mismatch, four transitions and
+       0.1 ns after the input's midpoint) is too short for this sample,
+       whose delay is 0.66 ns against 0.235 ns without mismatch
+       (``mc:late-edge-window``).
+     - High
+     - ``mc`` drops the cell of a failed run whole at that node, names
+       it and the failed decks, and ``fit`` refuses the node for that
+       cell alone. No failed run is given a value, and a node where every
+       cell failed still fails. The check's runs take no such leave.
+     - Built. ``tests/test_mc.py::test_a_failed_run_drops_its_cell_and_keeps_the_other``
+       (a failed sample, a failed reference and two failed samples),
+       ``::test_a_failed_run_in_every_cell_stops_the_node``,
+       ``::test_a_failed_run_stops_the_check_s_sample_set`` and
+       ``::test_the_fit_refuses_a_node_for_the_cell_whose_run_failed_there``.
+   * - 41
+     - Two builds cannot share the pending list.
+     - CI's ``check`` stops on a ``left-out:`` row of an arc that it does
+       not compare, and the mission's check judges CI's rows at another
+       z, so one list cannot hold the rows of both.
+     - High
+     - ``--left-out-key KEY`` reads the rows ``KEY:<arc>:<gate>`` alone.
+       CI keeps ``left-out:``, and the mission's build takes
+       ``mission-left-out:``.
+     - Built. ``tests/test_stage.py::test_each_build_reads_the_left_out_rows_of_its_own_key``,
+       ``::test_a_garbled_left_out_key_is_refused`` and
+       ``tests/test_check.py::test_left_out_arc_that_passes_fails_the_run``
+       (the stale-row message names its key).
+   * - 42
+     - At 20 samples the sigma figure narrows with the draw.
+     - The figure takes sigma and kurtosis from the independent draw
+       alone. In the short run a2111oi_1's C1 to Y rise transition drew
+       0.570 ps with k = -0.63 (s = 0.136) against 1.103 ps in the
+       paired draw, and six entries of the pfet stack missed.
+     - Low
+     - None at 20 samples, where the check is a smoke run. The
+       specification's check takes 200 samples, where s is near 0.05.
+     - Reported in ``reports/mission_short.md``. Not changed.
+
 Findings of the fit, predict and check work
 -------------------------------------------
 

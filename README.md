@@ -270,6 +270,8 @@ The fits-alone form is scored against the point form in `reports/sums_forms.md` 
 
 A stage that stops part way, for a crash, a time-out or a machine that was shut down, loses nothing that it finished. `doe`, `mc`, `check` and the linear sums keep the parsed result of each deck as it finishes, under `runs/done/<key>/` of their run folder, where the key is a digest of everything that sets the run's numbers (the stage's manifest fields). When you run the same command again, every deck whose result is kept under the same key and whose text is the same is reused, and only the rest runs. The numbers are those of an unbroken run (`tests/test_scale.py`). A kept result of other settings is never reused, because its key differs. `--build` may name a folder outside the work tree, so that a long run can go on later on the same machine.
 
+A build fixes its Monte Carlo seed and sample count with its first `mc` run (`build/mc/mc.json`). To go from a short run to the full count in the same build, remove `build/mc` first. The DoE, the linear sums and the nominal run do not depend on the sample count, so they are reused. A build outside the project is named in its decks by its absolute path, and a kept result needs the same deck text, so such a build must stay where it was made, or be reached through a link to it. Stop a long run by its process group (`setsid` at the start, `pkill -s SID` to stop), because a worker process of the pool can otherwise outlive its parent and write into a worker folder that a new run uses.
+
 `doe`, `mc` and `check` can hand their decks to a Dask distributed cluster instead of the local pool, with `--dask ADDRESS`. Install the extra first (`pip install ".[dask]"`, which `make test` also installs), then start a scheduler and its workers. Give each worker one thread, because each deck runs one ngspice process with one thread:
 
 ```
