@@ -620,8 +620,12 @@ by the six-cell run.
        them o22ai_4's). From its counts the 200-sample run is about 1.75
        million transients and 58,000 core-s, of which only the Monte
        Carlo at the nodes and the check, about 22,300 core-s, depend on
-       the sample count. It stands on ``signoff/pending`` as
-       ``mission:six-cell-run``.
+       the sample count. The 200-sample run then ran at 0718363 in the
+       same build (``reports/check_dl+0.4_dw-0.7_mission.md``): 846,612
+       Monte Carlo transients at the nodes (13,311 core-s) and 351,656 in
+       the check (4,756 core-s), with the nominal run, the DoE and every
+       linear sum reused, about 1.74 million transients and 54,000 core-s
+       in all. ``mission:six-cell-run`` has left ``signoff/pending``.
 
 Review of the prediction without simulation and of CI's seven-arc sample
 ------------------------------------------------------------------------

@@ -1140,7 +1140,7 @@ def build_report(arguments):
     overall = report.medians(reference)[0]
     text = "\n".join([
         intro(summary, commit, check_report.resolve(), check_commit, out.parent.resolve(), overall),
-        run_section(steps, summary, doe, nodes),
+        run_section(steps, summary, doe, nodes) + run_note(arguments.run_note),
         nominal_section(reference, nominal_picture),
         statistical_section(summary, frames, gates, entries, z),
         direct_section(frames, summary["misses"]["direct"]),
@@ -1150,6 +1150,19 @@ def build_report(arguments):
         for_use_section(summary, frames, left_out, for_use_path, for_use, path_sigma, mapping, sample),
     ])
     return out, text, reference, per_entry, nominal_picture, fixed_picture, sample
+
+
+def run_note(path):
+    """The operator's own paragraphs on the run, placed under its tables, or nothing without a file."""
+    if path is None:
+        return ""
+    path = Path(path)
+    if not path.is_file():
+        raise MissionError(f"the run note {path} is missing")
+    text = path.read_text().strip()
+    if not text or text.startswith("#"):
+        raise MissionError(f"the run note {path} must hold paragraphs without a heading")
+    return "\n" + text + "\n"
 
 
 def write_outputs(out, text, reference, per_entry, nominal_picture, fixed_picture, sample):
@@ -1193,6 +1206,8 @@ def main(argv=None):
     parser.add_argument("--sample-cell", metavar="CELL",
                         help="write lvf_sample_<cell>.lib beside the report, cut from --lib")
     parser.add_argument("--lib", metavar="LIB", help="the prediction with every arc, for --sample-cell")
+    parser.add_argument("--run-note", metavar="FILE",
+                        help="paragraphs on the run to place under its tables, such as what it reused")
     parser.add_argument("--rows", metavar="KEY",
                         help="print a row KEY:<arc>:<gate> for each arc and statistical gate that misses, and "
                              "write nothing")

@@ -356,3 +356,16 @@ def test_z_is_held_to_its_formula():
     assert (entries, z) == (18, pytest.approx(2.991316, abs=1e-6))
     with pytest.raises(mission.MissionError, match="Phi"):
         mission.check_z({"entries": 18, "z": z + 2e-6}, frames)
+
+
+def test_a_run_note_goes_under_the_run_tables_and_a_bad_one_fails(tmp_path):
+    note = tmp_path / "note.md"
+    note.write_text("The nodes' linear sums were reused from an earlier run.\n")
+    assert mission.run_note(note) == "\nThe nodes' linear sums were reused from an earlier run.\n"
+    assert mission.run_note(None) == ""
+    for text in ("", "# Heading\n"):
+        note.write_text(text)
+        with pytest.raises(mission.MissionError, match="without a heading"):
+            mission.run_note(note)
+    with pytest.raises(mission.MissionError, match="is missing"):
+        mission.run_note(tmp_path / "absent.md")

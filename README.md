@@ -239,6 +239,8 @@ On CI's seven arcs the check compares M = 812 entries in its statistical gates, 
 
 The stage writes `build/check/check.json` and one CSV a comparison, and the report `check_<point>.md` with a plot of predicted against direct sigma in `--report`. The report gives for every class (cell, table kind and edge) m, z, s and the class's figure as a share of sigma, the worst mean and sigma errors, the paired change, and the fixed-sigma error at every node (the error made where the centre node's sigma is used across the grid), which is reported and not gated.
 
+The mission's own acceptance ran the specification's commands as typed on `cells/core.txt` at 200 samples (`reports/check_dl+0.4_dw-0.7_mission.md`, Monte Carlo and check at 0718363). At M = 5,220 entries, so z = 4.426, the direct, sigma and mean gates miss nothing on the seven served cells, and the change gate misses 11 entries on 10 arcs (up to 4.06 of the bound, xnor3_1 B to X with A = 1, C = 0). Those arcs stand on `signoff/pending` as `mission-left-out:` rows. fa_1 is not served at the point, because the DoE refuses node_+1_-1 for it. The nominal median error against the kit's tables is 18.8 %. The library for use holds six cells and 35 arcs with sigma, and its path sigma passes on a chain of five mission cells (19.69 ps from OpenSTA against 22.47 ps from 200 Monte Carlo samples for the input rise, bound 3.91 ps), but abc cannot map the adder onto it without inv_1.
+
 ## Arc lists
 
 The statistical stages can run on a list of arcs instead of every arc of their cells. `doe`, `mc`, `predict` and `check` accept `--arcs FILE`, which holds one arc name a line. An arc name is the cell without its library prefix, the input, the output, and the side pins with their levels (`xnor3_1__C__X__A_0_B_0`). A `#` starts a comment, and blank lines are ignored. Without `--arcs` the list is every arc of the cells, so the specification's commands run as typed. A missing file, a name that is no arc of the build's cells (a misspelt name) and a name given twice are each refused with the name.
@@ -307,6 +309,7 @@ Two checks use the written library as a timing engineer would. `python -m observ
 | `reports/mc_grid.md`, `reports/mc_sensitivity.md`, `reports/mc_2000.md` | the statistical grid, the sensitivity sum and the 2,000-sample study of xnor3_1 at the centre node (`python reports/mc_studies.py`) |
 | `reports/predict_ci.md`, `reports/lvf_sample_inv_1.lib` | the fit and prediction of CI's sample: residuals, sigma at the check point against the centre node, input capacitance and timed paths at dl = +1, dw = +1, OpenSTA's path sigma, and the inv_1 cell group of the predicted library (`python reports/predict_ci.py`) |
 | `reports/mission_short.md` | the specification's commands as typed on `cells/core.txt` at 20 samples: each step's transients and core-seconds, the refusals of the DoE and the size of the 200-sample run |
+| `reports/check_dl+0.4_dw-0.7_mission.md`, its two plots and `reports/lvf_sample_clkbuf_8.lib` | the mission's acceptance at 200 samples on `cells/core.txt`: the run's commands and costs, the nominal error against the kit, the mean, sigma, direct and change gates with each class's m, z and s, the fixed-sigma error at every node, the arcs that hold and miss by cell, and the library for use with its path sigma and mapping (`python reports/mission.py` on the run's build, with `reports/mission_steps.tsv` and `reports/mission_note.md`) |
 | `reports/sums_forms.md` | the fits-alone form of the linear sums scored against the point form at four fixed points, each form's misses against 200 paired samples there, and the fits-alone form at the check point (`python reports/sums_forms.py run`, `check` and `report`) |
 | `reports/check_dl+0.4_dw-0.7.md` and its plot | the check of CI's sample at the check point, from CI's own run: the direct comparison by cell and table, the class figures, the paired change, the left-out arcs with their measured misses and the fixed-sigma error at every node |
 
