@@ -4,6 +4,7 @@ import pytest
 
 from observedsigma import mc, runner
 from observedsigma.runner import RunError
+from observedsigma.stage import StageError
 from test_mc import mc_build  # noqa: F401
 
 NODE = "dl=+1,dw=0"
@@ -35,7 +36,9 @@ def test_a_stopped_node_resumes_with_only_the_rest(mc_build, tmp_path, monkeypat
         return real(deck, run_dir, parse, keep_raw)
 
     monkeypatch.setattr(runner, "run_deck", stops)
-    with runner_threads(monkeypatch), pytest.raises(RunError, match="8 of 21 runs failed"):
+    # a node whose only cell has failed runs stops, and keeps what finished
+    with runner_threads(monkeypatch), pytest.raises(StageError, match="every cell has a failed run: "
+                                                                          ".*inv_1: 8 of its 21 runs failed"):
         run_node(mc_build, tmp_path / "stopped", workers=2)
     assert not (tmp_path / "stopped" / "node_+1_0" / "samples.csv").exists()
 

@@ -283,3 +283,19 @@ def test_the_command_line_default_key_is_the_stages():
     parser = cli.parser()
     for command in (["predict", "--at", "dl=0,dw=0"], ["check", "--at", "dl=0,dw=0"]):
         assert parser.parse_args(command).left_out_key == stage.LEFT_OUT_KEY
+
+
+def test_the_project_pending_list_reads_under_both_builds_keys():
+    from pathlib import Path
+    listed = Path(__file__).parents[1] / "signoff" / "pending"
+    ci_rows = stage.read_left_out(listed)
+    mission_rows = stage.read_left_out(listed, "mission-left-out")
+    print(sorted(ci_rows), sorted(mission_rows))
+    assert ci_rows and mission_rows
+    # every row names an arc of the build's cells and gives the run that measured it
+    for rows, cells in ((ci_rows, {"inv_1", "nand2_1", "xnor3_1"}),
+                        (mission_rows, {"clkbuf_8", "a2111oi_1", "o22ai_4", "mux2i_2", "xnor3_1", "inv_1",
+                                        "nand2_1"})):
+        for arc, gates in rows.items():
+            assert arc.split("__")[0] in cells
+            assert all("observedsigma check --at dl=0.4,dw=-0.7 --samples 200" in reason for reason in gates.values())
