@@ -10,7 +10,7 @@ import pandas as pd
 from . import arcs, decks, models, runner, stage, stats
 from .cells import characterise_logic
 from .kit import Corner, Kit, KitLiberty
-from .sampling import (STEPS, listed_runs, parse_sample, run_samples, sample_decks, statistical_indices,
+from .sampling import (STEPS, listed_runs, run_with_late_edges, sample_decks, sample_frames, statistical_indices,
                        statistical_runs)
 from .stage import StageError
 
@@ -77,16 +77,13 @@ def failed_cells(deck_list, failures):
 def run_node_samples(deck_list, run_dir, seed, workers, keep_raw, done, executor=None, log=None):
     """Samples and reference frames of a node, and {cell: reason} of the cells dropped whole
     for a failed run; a node where every cell has a failed run stops."""
-    _, failures = runner.run_decks_allowing_failures(deck_list, run_dir, parse_sample, workers, executor, keep_raw,
-                                                     done=done, log=log)
+    results, failures = run_with_late_edges(deck_list, run_dir, workers, keep_raw, done, executor, log)
     failed = failed_cells(deck_list, failures)
     kept = [deck for deck in deck_list if deck.cell not in failed]
     if not kept:
         raise StageError("every cell has a failed run: " + "; ".join(f"{cell}: {reason}"
                                                                      for cell, reason in failed.items()))
-
-    # every kept deck has finished and is kept in done, so this run only reads them back
-    frame, reference = run_samples(kept, run_dir, seed, workers, keep_raw, done, executor, log)
+    frame, reference = sample_frames(kept, results, seed)
     return frame, reference, failed
 
 

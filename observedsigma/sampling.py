@@ -1,5 +1,6 @@
 # Monte Carlo sample decks
-from dataclasses import dataclass, field
+import re
+from dataclasses import dataclass, field, replace
 
 import pandas as pd
 
@@ -25,6 +26,7 @@ class SampleDeck(decks.Deck):
     runs: list[tuple[CellArc, decks.Point]] = field(default_factory=list)
     vdd: float = 0.0
     thresholds: measure.Thresholds | None = None
+    whole_stops: list[float] = field(default_factory=list)
 
 
 def statistical_indices(values, grid):
@@ -47,7 +49,7 @@ def sample_deck(info, runs, parameters, netlist, corner, thresholds, drives, see
     is held to 1/steps.per_edge of the transition.
     """
     vdd = corner.voltage
-    lines = []
+    lines, whole_stops = [], []
     for arc, point in runs:
         for pin in info.inputs:
             if pin == arc.input:
@@ -60,6 +62,7 @@ def sample_deck(info, runs, parameters, netlist, corner, thresholds, drives, see
             lines.append(f"alter @cload_{output.lower()}[capacitance] = "
                          f"{point.load if output == arc.output else 0.0:.10g}")
         stop = decks.stop_time(point, drives[arc.name], thresholds)
+        whole_stops.append(stop)
         step = stop / steps.per_run
         if edges is not None:
             delay, transition = edges[(arc.name, point.slew, point.load, point.edge)]
@@ -80,7 +83,50 @@ def sample_deck(info, runs, parameters, netlist, corner, thresholds, drives, see
         loads="\n".join(f"Cload_{output} {output} 0 0" for output in info.outputs),
         ports=" ".join(info.ports), cell=info.name, runs="\n".join(lines))
     return SampleDeck(f"{info.name}__{name}", text, cell=info.name, runs=list(runs), vdd=vdd,
-                      thresholds=thresholds)
+                      thresholds=thresholds, whole_stops=whole_stops)
+
+
+# Runs that end before a late output edge
+
+LATE_FAILURE = re.compile(r": MeasureError: no (rise|fall) crossing")
+TRAN_LINE = re.compile(r"^tran (\S+) (\S+) 0 (\S+)$", re.MULTILINE)
+
+
+def whole_window(deck):
+    """The deck again with every run out to its stop time without the late-edge window, at the same step.
+
+    A sample can switch later than the window that the run without mismatch sets, and
+    then its output never crosses before the run ends. The same step keeps the step
+    rule that the deck was accepted under.
+    """
+    lines = TRAN_LINE.findall(deck.text)
+    if len(lines) != len(deck.whole_stops) or not lines:
+        raise StageError(f"{deck.name} has {len(lines)} transients for {len(deck.whole_stops)} stop times")
+    stops = iter(deck.whole_stops)
+
+    def longer(match):
+        stop = max(float(match.group(2)), next(stops))
+        return f"tran {match.group(1)} {stop:g} 0 {match.group(3)}"
+    return replace(deck, text=TRAN_LINE.sub(longer, deck.text))
+
+
+def run_with_late_edges(deck_list, run_dir, workers=None, keep_raw=False, done=None, executor=None, log=None):
+    """Run every sample deck, and run again with its whole window each deck whose run ended
+    before an output crossed; returns the parsed results and the failures that remain."""
+    results, failures = runner.run_decks_allowing_failures(deck_list, run_dir, parse_sample, workers, executor,
+                                                           keep_raw, done=done, log=log)
+    late = [deck for deck in deck_list if deck.name in failures and LATE_FAILURE.search(failures[deck.name])]
+    if not late:
+        return results, failures
+    if log:
+        log(f"sampling: {len(late)} {'deck ends a run' if len(late) == 1 else 'decks end a run'} before an output "
+            f"crossed, so {'it runs' if len(late) == 1 else 'they run'} again out to each run's whole window at "
+            f"the same step: {', '.join(deck.name for deck in late)}")
+    again, still = runner.run_decks_allowing_failures([whole_window(deck) for deck in late], run_dir, parse_sample,
+                                                      workers, executor, keep_raw, done=done, log=log)
+    for deck in late:
+        del failures[deck.name]
+    return {**results, **again}, {**failures, **still}
 
 
 def parse_sample(raw_path, deck):
@@ -166,8 +212,14 @@ def sample_decks(infos, runs, parameters, netlists, corner, thresholds, indices,
 
 def run_samples(deck_list, run_dir, seed, workers=None, keep_raw=False, done=None, executor=None, log=None):
     """Samples and reference frames of a deck list, refusing samples that did not get their mismatch."""
-    results = runner.run_decks(deck_list, run_dir, parse_sample, workers=workers, keep_raw=keep_raw, done=done,
-                               executor=executor, log=log)
+    results, failures = run_with_late_edges(deck_list, run_dir, workers, keep_raw, done, executor, log)
+    if failures:
+        raise runner.RunError(f"{len(failures)} of {len(deck_list)} runs failed:\n" + "\n".join(failures.values()))
+    return sample_frames(deck_list, results, seed)
+
+
+def sample_frames(deck_list, results, seed):
+    """Samples and reference frames of finished decks, refusing samples that did not get their mismatch."""
     rows, reference_rows = [], []
     for deck in deck_list:
         if deck.sample is None:

@@ -347,18 +347,12 @@ def made_rows(deck):
             for edge in ("rise", "fall")]
 
 
-def fake_runs(monkeypatch, failing):
+def fake_runs(monkeypatch, failing, reason="ngspice exited 1"):
     def run(deck_list, run_dir, parse, workers=None, executor=None, keep_raw=False, progress=None, done=None,
             log=None):
         results = {deck.name: made_rows(deck) for deck in deck_list if deck.name not in failing}
-        return results, {name: f"{name}: MeasureError: no rise crossing of 0.9" for name in failing}
-
-    def read_back(deck_list, run_dir, parse, workers=None, executor=None, keep_raw=False, progress=None, done=None,
-                  log=None):
-        assert not set(deck.name for deck in deck_list) & set(failing)
-        return {deck.name: made_rows(deck) for deck in deck_list}
+        return results, {name: f"{name}: {reason}" for name in failing if name in {deck.name for deck in deck_list}}
     monkeypatch.setattr(mc.runner, "run_decks_allowing_failures", run)
-    monkeypatch.setattr(mc.runner, "run_decks", read_back)
 
 
 @pytest.mark.parametrize("failing", [["cell_b__sample2"], ["cell_b__reference"], ["cell_b__sample0", "cell_b__sample3"]])
@@ -371,21 +365,13 @@ def test_a_failed_run_drops_its_cell_and_keeps_the_other(monkeypatch, tmp_path, 
     assert sorted(frame["sample"].unique()) == [0, 1, 2, 3]
     assert list(failed) == ["cell_b"]
     assert failed["cell_b"].startswith(f"{len(failing)} of its 5 runs failed")
-    assert f"{failing[0]}: MeasureError" in failed["cell_b"]
+    assert f"{failing[0]}: ngspice exited 1" in failed["cell_b"]
 
 
 def test_a_failed_run_in_every_cell_stops_the_node(monkeypatch, tmp_path):
     fake_runs(monkeypatch, ["cell_a__sample1", "cell_b__sample0"])
     with pytest.raises(StageError, match="every cell has a failed run: cell_a: 1 of its 5 runs failed"):
         mc.run_node_samples(made_decks(["cell_a", "cell_b"], 4), tmp_path, 11, 1, False, tmp_path / "done")
-
-
-def test_a_failed_run_stops_the_check_s_sample_set(tmp_path, monkeypatch):
-    def failing(deck_list, run_dir, parse, workers=None, keep_raw=False, done=None, executor=None, log=None):
-        raise runner.RunError("1 of 10 runs failed")
-    monkeypatch.setattr(sampling.runner, "run_decks", failing)
-    with pytest.raises(runner.RunError, match="1 of 10 runs failed"):
-        sampling.run_samples(made_decks(["cell_a", "cell_b"], 4), tmp_path, 11)
 
 
 def test_the_fit_refuses_a_node_for_the_cell_whose_run_failed_there(mc_build, tmp_path):
@@ -406,3 +392,73 @@ def test_the_fit_refuses_a_node_for_the_cell_whose_run_failed_there(mc_build, tm
     print("\n".join(messages))
     assert record["cells"][INV] == ["node_0_0"]
     assert "because 1 of its 7 runs failed" in record["refused"]["node_+1_0"][INV]
+
+
+# A run that ends before a late output edge runs again out to its whole window
+
+def windowed_deck(name, stops, whole):
+    text = "* made deck\n" + "".join(f"alter @va[pwl] = [ 0 0 1 0 ]\ntran 4e-11 {stop:g} 0 4e-11\nwrite out.raw v(A)\n"
+                                     for stop in stops)
+    cell, _, kind = name.partition("__")
+    sample = int(kind.removeprefix("sample")) if kind.startswith("sample") else None
+    return sampling.SampleDeck(name=name, text=text, cell=cell, sample=sample, whole_stops=whole)
+
+
+def test_the_whole_window_lengthens_each_run_at_the_same_step():
+    deck = windowed_deck("cell_a__sample0", [1.907e-9, 2e-10], [3.3e-9, 1e-10])
+    longer = sampling.whole_window(deck)
+    print(longer.text)
+    assert "tran 4e-11 3.3e-09 0 4e-11" in longer.text and "tran 4e-11 2e-10 0 4e-11" in longer.text
+    assert longer.name == deck.name and longer.text.count("tran ") == 2 and deck.text != longer.text
+    with pytest.raises(StageError, match="2 transients for 1 stop times"):
+        sampling.whole_window(windowed_deck("cell_a__sample0", [1e-9, 2e-9], [3e-9]))
+
+
+def late_runs(monkeypatch, late, also_long=()):
+    """Decks in late fail while their first stop is short, and those in also_long fail either way."""
+    ran = []
+
+    def run(deck_list, run_dir, parse, workers=None, executor=None, keep_raw=False, progress=None, done=None,
+            log=None):
+        results, failures = {}, {}
+        for deck in deck_list:
+            ran.append((deck.name, "3.3e-09" in deck.text))
+            if deck.name in also_long or (deck.name in late and "3.3e-09" not in deck.text):
+                failures[deck.name] = f"{deck.name}: MeasureError: no rise crossing of 0.9 at or after 2.5e-11"
+            else:
+                results[deck.name] = made_rows(deck)
+        return results, failures
+    monkeypatch.setattr(sampling.runner, "run_decks_allowing_failures", run)
+    return ran
+
+
+def made_windowed(cells, samples):
+    return [windowed_deck(deck.name, [1.9e-9], [3.3e-9]) for deck in made_decks(cells, samples)]
+
+
+def test_a_late_edge_runs_again_and_the_node_keeps_its_cell(monkeypatch, tmp_path):
+    ran = late_runs(monkeypatch, {"cell_b__sample2"})
+    messages = []
+    frame, reference, failed = mc.run_node_samples(made_windowed(["cell_a", "cell_b"], 4), tmp_path, 11, 1, False,
+                                                   tmp_path / "done", log=messages.append)
+    print("\n".join(messages))
+    assert failed == {} and sorted(frame["cell"].unique()) == ["cell_a", "cell_b"]
+    assert ran.count(("cell_b__sample2", True)) == 1 and len(ran) == 11
+    assert any("1 deck ends a run before an output crossed" in line and "cell_b__sample2" in line
+               for line in messages)
+
+
+def test_a_late_edge_that_stays_late_drops_its_cell(monkeypatch, tmp_path):
+    late_runs(monkeypatch, {"cell_b__sample2"}, also_long={"cell_b__sample2"})
+    _, _, failed = mc.run_node_samples(made_windowed(["cell_a", "cell_b"], 4), tmp_path, 11, 1, False,
+                                       tmp_path / "done")
+    assert list(failed) == ["cell_b"] and "no rise crossing" in failed["cell_b"]
+
+
+def test_the_check_s_sample_set_runs_a_late_edge_again_and_fails_on_any_other(monkeypatch, tmp_path):
+    late_runs(monkeypatch, {"cell_a__sample1"})
+    frame, _ = sampling.run_samples(made_windowed(["cell_a"], 4), tmp_path, 11)
+    assert sorted(frame["sample"].unique()) == [0, 1, 2, 3]
+    fake_runs(monkeypatch, ["cell_a__sample1"])
+    with pytest.raises(runner.RunError, match="1 of 5 runs failed:\ncell_a__sample1: ngspice exited 1"):
+        sampling.run_samples(made_windowed(["cell_a"], 4), tmp_path, 11)
