@@ -839,18 +839,30 @@ The short and the 200-sample runs of the specification's commands on
        nothing and the node was lost for all eight cells. The window
        (1.5 times the delay without mismatch, four transitions and
        0.1 ns after the input's midpoint) is too short for this sample,
-       whose delay is 0.66 ns against 0.235 ns without mismatch
-       (``mc:late-edge-window``).
+       whose delay is 0.66 ns against 0.235 ns without mismatch.
      - High
-     - ``mc`` drops the cell of a failed run whole at that node, names
-       it and the failed decks, and ``fit`` refuses the node for that
-       cell alone. No failed run is given a value, and a node where every
-       cell failed still fails. The check's runs take no such leave.
+     - A deck with a run that ends before its output crosses runs again
+       once, every run out to its stop time without the late-edge window
+       and at the same largest step, in ``mc`` and in the check. A run
+       that still fails makes ``mc`` drop its cell whole at that node
+       and name it and the failed decks, and ``fit`` refuses the node for
+       that cell alone. No failed run is given a value, a node where
+       every cell failed still fails, and any failed run still stops the
+       check.
      - Built. ``tests/test_mc.py::test_a_failed_run_drops_its_cell_and_keeps_the_other``
        (a failed sample, a failed reference and two failed samples),
        ``::test_a_failed_run_in_every_cell_stops_the_node``,
-       ``::test_a_failed_run_stops_the_check_s_sample_set`` and
-       ``::test_the_fit_refuses_a_node_for_the_cell_whose_run_failed_there``.
+       ``::test_the_fit_refuses_a_node_for_the_cell_whose_run_failed_there``,
+       ``::test_the_whole_window_lengthens_each_run_at_the_same_step``,
+       ``::test_a_late_edge_runs_again_and_the_node_keeps_its_cell``,
+       ``::test_a_late_edge_that_stays_late_drops_its_cell`` and
+       ``::test_the_check_s_sample_set_runs_a_late_edge_again_and_fails_on_any_other``.
+       Run: at 070ddaf, ``mc --node dl=0,dw=-1 --samples 200 --seed 11``
+       on fa_1 alone in the mission's build ran sample 80 again and kept
+       it (B to COUT at 1.5 ns, 0.5 fF: 653 ps against a mean of 239 ps
+       and a sigma of 89 ps over the 200 samples, 220 s, 1,574 core-s).
+       The mission's run at 0718363 predates it and refused node_0_-1
+       for fa_1.
    * - 41
      - Two builds cannot share the pending list.
      - CI's ``check`` stops on a ``left-out:`` row of an arc that it does

@@ -171,7 +171,7 @@ The Monte Carlo stage samples the kit's mismatch at one node that the DoE charac
 | `build/mc/node_<l>_<w>/manifest.json`, `summary.json` | what sets the run's numbers, the arc list among them, and its transients and core-seconds |
 | `build/mc/node_<l>_<w>/failed.json` | each cell with a failed run at the node, and why |
 
-Each run also runs every deck with mismatch off. A sample whose every delay and transition equals that reference within one part in a million did not get its mismatch, so the run fails and names each such sample (design review finding 6). The first run of a build fixes the seed and the sample count, and a later run at any node with another seed or count is refused, because the nodes' paired comparison of sigma needs the same standard normals at every node (design review finding 21). A run with another arc list than the build's is refused in the same way (see Arc lists). A sample run that fails, such as one whose output never crosses its threshold, is never given a value. Its cell keeps no sample at that node: `mc` names the cell, the failed decks stay in `build/mc/runs/failed/`, and `fit` refuses the node for that cell alone with the failure as its reason. The other cells keep the node. A node where every cell has a failed run fails. The check's own runs take no such leave, and any failed run stops `check`. Under one seed two nodes draw the same normals: a device's threshold offset over its wrapper's sigma expression is equal at both, sample by sample.
+Each run also runs every deck with mismatch off. A sample whose every delay and transition equals that reference within one part in a million did not get its mismatch, so the run fails and names each such sample (design review finding 6). The first run of a build fixes the seed and the sample count, and a later run at any node with another seed or count is refused, because the nodes' paired comparison of sigma needs the same standard normals at every node (design review finding 21). A run with another arc list than the build's is refused in the same way (see Arc lists). A run ends once the latest output edge that mismatch could give is over, judged from the run without mismatch, and a sample far in the tail can switch later still. A deck with a run whose output has not crossed when it ends is therefore run again once, every run out to its stop time without that window and at the same largest step, and the log names it (fa_1 sample 80 at node_0_-1, B to COUT with A = 1, CIN = 0, 1.5 ns, 0.5 fF: 653 ps against a mean of 239 ps, design review finding 40). A sample run that still fails is never given a value. Its cell keeps no sample at that node: `mc` names the cell, the failed decks stay in `build/mc/runs/failed/`, and `fit` refuses the node for that cell alone with the failure as its reason. The other cells keep the node. A node where every cell has a failed run fails. The check's own runs take no such leave, and any failed run stops `check`. Under one seed two nodes draw the same normals: a device's threshold offset over its wrapper's sigma expression is equal at both, sample by sample.
 
 The decks take the truncation tolerances of the nominal decks (`chgtol=1e-16`, `trtol=0.05`) and a straight ramp, with a largest step of a 25th of the run and never more than the output transition without mismatch. Each run ends once the latest output edge that mismatch could give is over (one and a half times the delay without mismatch, plus four transitions and 0.1 ns). A step is accepted only where, under the same seeds, the mean of every entry lies within 0.5 % or 0.1 ps and sigma within 0.5 % of sigma of a run four times finer, on every arc of xnor3_1 at the statistical grid and the check's point between its indices, at node_0_0 and node_+1_-1, with 20 samples (design review finding 25). `reports/mc_step.md` holds that comparison, the cost of each candidate and the split of a transient's cost into a fixed part and a part per time point, and `tests/test_mc.py::test_chosen_step_holds_against_four_times_finer` holds the rule on three entries of one arc, the slowest slew with the heaviest load among them.
 
