@@ -93,8 +93,13 @@ def run_decks(decks, run_dir, parse, workers=None, executor=None, keep_raw=False
     results, failures = run_decks_allowing_failures(decks, run_dir, parse, workers, executor, keep_raw, progress,
                                                     done, log)
     if failures:
-        raise RunError(f"{len(failures)} of {len(decks)} runs failed:\n" + "\n".join(failures.values()))
+        raise failed_runs(failures, len(decks))
     return results
+
+
+def failed_runs(failures, total):
+    """The error that names every failed run of a set of total decks."""
+    return RunError(f"{len(failures)} of {total} runs failed:\n" + "\n".join(failures.values()))
 
 
 # Finished decks of a run set that stopped part way

@@ -214,7 +214,7 @@ def run_samples(deck_list, run_dir, seed, workers=None, keep_raw=False, done=Non
     """Samples and reference frames of a deck list, refusing samples that did not get their mismatch."""
     results, failures = run_with_late_edges(deck_list, run_dir, workers, keep_raw, done, executor, log)
     if failures:
-        raise runner.RunError(f"{len(failures)} of {len(deck_list)} runs failed:\n" + "\n".join(failures.values()))
+        raise runner.failed_runs(failures, len(deck_list))
     return sample_frames(deck_list, results, seed)
 
 
