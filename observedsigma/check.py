@@ -10,7 +10,7 @@ import pandas as pd
 
 from . import arcs, decks, liberty, models, runner, sampling, stage, stats, tables
 from .cells import LIBRARY, characterise_logic
-from .interpolate import node_name, node_weights, parse_point, point_tag
+from .interpolate import node_levels, node_name, node_weights, parse_point, point_tag, quadratic_weights
 from .kit import Corner, Kit, KitLiberty
 from .stage import StageError, read_left_out
 
@@ -142,12 +142,12 @@ def sample_values(index, cell, arc, slew, load, edge, column, what):
     return rows[column].to_numpy(dtype=float), rows["sample"].tolist()
 
 
-def change_comparison(paired, node_samples, weights, centre, library_by_arc, z):
+def change_comparison(paired, node_samples, nodes, centre, library_by_arc, z):
     """Predicted change of sigma from the centre node against the measured paired change.
 
     The bound is z times the standard error of the paired difference sigma(point) -
     sigma(centre), from the same standard normals at the point and the centre node.
-    Each enclosing node must hold the same samples as the paired run.
+    Each node that the prediction takes sigma from must hold the same samples as the paired run.
     """
     statistics = stats.node_statistics(paired)
     paired_index = sample_index(paired)
@@ -158,7 +158,7 @@ def change_comparison(paired, node_samples, weights, centre, library_by_arc, z):
         what = f"{row.arc} {row.table}"
         point, order = sample_values(paired_index, row.cell, row.arc, row.slew, row.load, row.input_edge, column,
                                      "the run with the nodes' seeds")
-        for levels in list(weights) + [centre]:
+        for levels in list(nodes) + [centre]:
             _, node_order = sample_values(node_index[levels], row.cell, row.arc, row.slew, row.load,
                                           row.input_edge, column, node_name(levels))
             if node_order != order:
@@ -288,6 +288,10 @@ def run_stage(point_text, count=200, seed=CHECK_SEED, lib_path=None, build_dir="
     if not fit_path.is_file():
         raise StageError(f"{fit_path} is missing; run `observedsigma fit` first")
     fit = json.loads(fit_path.read_text())
+    if "sigma" not in fit or "sums" in fit:
+        raise StageError(f"{fit_path} was made by an earlier design, which took sigma between the nodes from linear "
+                         f"sums; run the build's `observedsigma doe` command again, which reuses its finished nodes, "
+                         f"then `observedsigma fit` and `predict`")
     record = fit.get("statistics") or {}
     if not record:
         raise StageError(f"{fit_path} holds no Monte Carlo statistics, so there is no sigma to check")
@@ -295,14 +299,22 @@ def run_stage(point_text, count=200, seed=CHECK_SEED, lib_path=None, build_dir="
     if len(weights) == 1:
         raise StageError(f"dl={dl:g}, dw={dw:g} is the node {node_name(next(iter(weights)))}, which the fit has seen; "
                          f"check a point between nodes")
-    unsampled = [node_name(levels) for levels in weights if node_name(levels) not in record["nodes"]]
-    if unsampled:
-        raise StageError(f"dl={dl:g}, dw={dw:g} is refused: of its enclosing nodes, {', '.join(unsampled)} "
-                         f"{'has' if len(unsampled) == 1 else 'have'} no Monte Carlo statistics")
     node_seeds = range(record["seed"], record["seed"] + record["samples"])
     if seed < node_seeds.stop and node_seeds.start < seed + count:
         raise StageError(f"--seed {seed} with {count} samples shares seeds with the nodes' {node_seeds.start} to "
                          f"{node_seeds.stop - 1}, so the check's samples would not be independent of the fit")
+
+    # a cell that the point does not serve is not in the library, and is named
+    unserved = {cell: reason for cell, reason in stage.served_cells(fit, dl, dw).items() if reason}
+    for cell, reason in unserved.items():
+        log(f"check: {cell} is not checked at {tag}, because {reason}")
+    cells = [cell for cell in fit["cells"] if cell not in unserved]
+    if not cells:
+        raise StageError(f"no cell is served at {tag}: "
+                         + "; ".join(f"{cell}: {reason}" for cell, reason in unserved.items()))
+    form_nodes = sorted({node_levels(node) for cell in cells for node in fit["sigma"]["forms"][cell]["nodes"]})
+
+    # the prediction at the point
     lib_path = Path(lib_path) if lib_path else build_dir / "lvf" / f"observedsigma__{fit['lib']}__{tag}.lib"
     summary_path = lib_path.with_suffix(".json")
     if not lib_path.is_file() or not summary_path.is_file():
@@ -318,13 +330,6 @@ def run_stage(point_text, count=200, seed=CHECK_SEED, lib_path=None, build_dir="
     if made.get("arc_list", arc_list) != arc_list:
         raise StageError(f"{lib_path} was predicted on another arc list than the build's; run `observedsigma "
                          f"predict` again")
-
-    # a cell that an enclosing node was refused for is not in the library, and is named
-    unserved = {cell: reason for cell, reason in
-                stage.served_cells(fit, [node_name(levels) for levels in sorted(weights)]).items() if reason}
-    for cell, reason in unserved.items():
-        log(f"check: {cell} is not checked at {tag}, because {reason}")
-    cells = [cell for cell in fit["cells"] if cell not in unserved]
     library_by_arc = library_arcs(library, cells)
 
     # cells, models and netlists at the point
@@ -418,8 +423,8 @@ def run_stage(point_text, count=200, seed=CHECK_SEED, lib_path=None, build_dir="
     entries = 2 * len(independent) + paired_count
     z = stats.family_z(entries)
     sigma = sigma_comparison(independent, library_by_arc, z)
-    node_samples = read_node_samples(build_dir / "mc", list(weights) + [(0, 0)], record)
-    change = change_comparison(frames["paired"], node_samples, weights, (0, 0), library_by_arc, z)
+    node_samples = read_node_samples(build_dir / "mc", sorted(set(form_nodes) | {(0, 0)}), record)
+    change = change_comparison(frames["paired"], node_samples, form_nodes, (0, 0), library_by_arc, z)
     left_out = read_left_out(left_out_path, left_out_key) if left_out_path else {}
     sigma, change, left_out_rows = mark_left_out(sigma, change, left_out)
     classes = class_figures(sigma[sigma["sigma_gated"]], z)
@@ -434,7 +439,9 @@ def run_stage(point_text, count=200, seed=CHECK_SEED, lib_path=None, build_dir="
         "point": [dl, dw], "shift": list(shift), "library": str(lib_path), "cells": cells,
         "unserved_cells": unserved, "arc_list": arc_list, "arc_list_file": str(arcs_path) if arcs_path else None,
         "seed": seed, "samples": count, "node_seed": record["seed"], "node_samples": record["samples"],
-        "weights": {node_name(levels): weight for levels, weight in sorted(weights.items())},
+        "weights": {node_name(levels): weight for levels, weight in
+                    sorted(quadratic_weights(fit["levels"]["dl"], fit["levels"]["dw"], dl, dw).items())
+                    if levels in form_nodes},
         "entries": entries, "z": z, "transients": transients,
         # decks that ran on Dask workers are not children of this process, so they count no core-s
         "core_seconds": None if dask else round((after.children_user + after.children_system)
@@ -687,7 +694,7 @@ def write_report(report_dir, tag, summary, direct, sigma, change, classes, fixed
 
     text = f"""# Check at {tag}
 
-Made at commit {source_commit()} by `observedsigma check --at dl={summary['point'][0]:g},dw={summary['point'][1]:g} --samples {summary['samples']} --seed {summary['seed']}{' --leave-out ' + summary['left_out_list'] if summary.get('left_out_list') else ''}{' --left-out-key ' + summary['left_out_key'] if summary.get('left_out_list') and summary.get('left_out_key', stage.LEFT_OUT_KEY) != stage.LEFT_OUT_KEY else ''}` on the library `{Path(summary['library']).name}`, for {', '.join(_short(cell) for cell in summary['cells'])}, with {sum(summary['transients'].values())} transients run by this command ({summary['core_seconds'] if summary['core_seconds'] is not None else 'on Dask workers, not counted'} core-s; runs found finished in `build/check` are reused and count zero). The point lies between the nodes {', '.join(f'{node} (weight {weight:.2f})' for node, weight in summary['weights'].items())}, which the fit used, and the check's own runs are new.\n\n{verdict}.
+Made at commit {source_commit()} by `observedsigma check --at dl={summary['point'][0]:g},dw={summary['point'][1]:g} --samples {summary['samples']} --seed {summary['seed']}{' --leave-out ' + summary['left_out_list'] if summary.get('left_out_list') else ''}{' --left-out-key ' + summary['left_out_key'] if summary.get('left_out_list') and summary.get('left_out_key', stage.LEFT_OUT_KEY) != stage.LEFT_OUT_KEY else ''}` on the library `{Path(summary['library']).name}`, for {', '.join(_short(cell) for cell in summary['cells'])}, with {sum(summary['transients'].values())} transients run by this command ({summary['core_seconds'] if summary['core_seconds'] is not None else 'on Dask workers, not counted'} core-s; runs found finished in `build/check` are reused and count zero). The prediction takes sigma at the point from the nodes {', '.join(f'{node} (weight {weight:.3f})' for node, weight in summary['weights'].items())}, which the fit used, and the check's own runs are new.\n\n{verdict}.
 
 ## Delay, transition and capacitance against direct runs
 

@@ -44,12 +44,6 @@ def doe_arguments(command):
     command.add_argument("--workers", type=int, default=None, help="parallel ngspice runs (default: one a core)")
     command.add_argument("--keep-raw", action="store_true", help="keep each run's raw file in build/doe/runs")
     arcs_argument(command, "fixed for the build")
-    command.add_argument("--sums", choices=("point", "fit"), default="point",
-                         help="form of the linear sensitivity sums, fixed for the build: point (default) leaves them "
-                              "to predict at each point; fit runs them here at every accepted node, for a prediction "
-                              "from the fits alone")
-    command.add_argument("--stat-grid", default="3x3",
-                         help="statistical grid of the sums with --sums fit, which mc must then take (default 3x3)")
     command.add_argument("--dask", default=None, metavar="ADDRESS",
                          help="hand the decks to the Dask distributed scheduler at ADDRESS (e.g. tcp://host:8786) "
                               "instead of the local pool; start its workers with --nthreads 1")
@@ -58,8 +52,7 @@ def doe_arguments(command):
 def run_doe(arguments):
     from .doe import run_stage
     run_stage(arguments.dl, arguments.dw, arguments.grid, arguments.dl_levels, arguments.cells, arguments.build,
-              arguments.workers, keep_raw=arguments.keep_raw, arcs_path=arguments.arcs, sums=arguments.sums,
-              stat_grid=arguments.stat_grid, dask=arguments.dask)
+              arguments.workers, keep_raw=arguments.keep_raw, arcs_path=arguments.arcs, dask=arguments.dask)
 
 
 def mc_arguments(command):
@@ -108,27 +101,13 @@ def predict_arguments(command):
     command.add_argument("--left-out-key", default="left-out", metavar="KEY",
                          help="with --leave-out, read the rows KEY:<arc>:<gate> (default left-out), so that "
                               "a build of other cells keeps its own rows on the same list")
-    command.add_argument("--between-nodes", choices=("ratio", "bilinear"), default="ratio",
-                         help="ratio (default) scales the point's own linear threshold sensitivity sum by the ratio "
-                              "of Monte Carlo sigma to it at the nodes; bilinear interpolates sigma itself")
-    command.add_argument("--between-indices", choices=("sensitivity", "bilinear"), default="sensitivity",
-                         help="sensitivity (default) takes the point's linear threshold sensitivity sum at every "
-                              "entry of the tables times the ratio of sigma to it, spread bilinearly from the "
-                              "statistical grid; bilinear spreads sigma itself")
-    command.add_argument("--workers", type=int, default=None,
-                         help="parallel ngspice runs of the linear sums (default: one a core)")
     arcs_argument(command, "must equal the build's, and LVF is written on it")
-    command.add_argument("--sums", choices=("point", "fit"), default=None,
-                         help="form of the linear sums, which must be the build's (default: the build's): point runs "
-                              "the point's own sums, fit takes them from their surface and runs no simulation")
 
 
 def run_predict(arguments):
     from .predict import run_stage
     run_stage(arguments.at, arguments.out, arguments.build, arguments.tables, left_out_path=arguments.leave_out,
-              between=arguments.between_nodes, workers=arguments.workers,
-              between_indices=arguments.between_indices, arcs_path=arguments.arcs, sums=arguments.sums,
-              left_out_key=arguments.left_out_key)
+              arcs_path=arguments.arcs, left_out_key=arguments.left_out_key)
 
 
 def check_arguments(command):

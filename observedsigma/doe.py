@@ -10,9 +10,8 @@ from pathlib import Path
 
 import pandas as pd
 
-from . import arcs, decks, models, rawfile, runner, sampling, sensitivity, stage, tables
+from . import arcs, decks, models, rawfile, runner, sensitivity, stage, tables
 from .cells import characterise_logic
-from .interpolate import supported_terms
 from .kit import Corner, Kit, KitLiberty
 from .stage import StageError
 
@@ -23,9 +22,8 @@ STEPS = decks.ARC_STEPS
 SWEEP_BIASES = (("saturation", 1.0, 1.0), ("linear", 1.0, 0.05))
 NUMBER_MODULES = ("arcs", "cells", "decks", "doe", "kit", "measure", "models", "rawfile")
 NODE_OUTPUTS = ("points.csv", "capacitance.csv")
-# forms of the linear sums: fit runs them here, at every accepted node, for a prediction from the
-# fits alone, and point leaves them to predict at each point
-SUMS = ("point", "fit")
+# the linear sums on every entry at the middle node shape sigma between the statistical indices
+SHAPE_FOLDER = "linear"
 WRAPPER_NAMES = {"sky130_fd_pr__nfet_01v8": ("n", "observedsigma__nfet_01v8"),
                  "sky130_fd_pr__pfet_01v8_hvt": ("p", "observedsigma__pfet_01v8_hvt")}
 
@@ -262,27 +260,17 @@ def capacitance_frame(frame, infos, vdd):
     return pd.DataFrame(rows)
 
 
-def sums_cells(cells, nodes):
-    """The cells whose surface keeps a residual degree of freedom over the accepted nodes, and a
-    reason for every other cell; nodes are Node objects."""
-    levels = [(node.dl, node.dw) for node in nodes]
-    terms, _ = supported_terms(levels)
-    if len(levels) > len(terms):
-        return list(cells), {}
-    reason = (f"its {len(levels)} accepted nodes leave no residual degree of freedom for the {len(terms)} "
-              f"terms {', '.join(terms)}")
-    return [], {cell: reason for cell in cells}
+def middle_node(levels):
+    """The node at the middle level of each axis, whose linear sums shape sigma at every point."""
+    return Node(levels[0][len(levels[0]) // 2], levels[1][len(levels[1]) // 2])
 
 
 def run_stage(dl="10%", dw="10%", grid="3x3", dl_levels=None, cells_path=None, build_dir="build", workers=None,
-              log=print, keep_raw=False, arcs_path=None, sums="point", stat_grid="3x3", dask=None):
+              log=print, keep_raw=False, arcs_path=None, dask=None):
     started = time.time()
     build_dir = Path(build_dir)
     out_dir = build_dir / "doe"
     dl_step, dw_step = parse_step(dl, "dl"), parse_step(dw, "dw")
-    if sums not in SUMS:
-        raise StageError(f"--sums must be one of {', '.join(SUMS)}, not {sums!r}")
-    sampling.statistical_indices([0.0, 1.0], stat_grid)
     levels = parse_levels(grid, dl_levels)
     nodes = grid_nodes(levels)
     nominal_manifest, nominal_indices, nominal_points = stage.read_nominal(build_dir)
@@ -405,32 +393,29 @@ def run_stage(dl="10%", dw="10%", grid="3x3", dl_levels=None, cells_path=None, b
     after = os.times()
     core_seconds = (after.children_user + after.children_system) - (before.children_user + before.children_system)
 
-    # with --sums fit, the linear sums at every accepted node on the statistical grid, and at the
-    # centre on every entry, for a surface of the sums that predict needs no simulation for
-    linear = {"form": sums}
-    if sums == "fit":
-        # a cell's sums run at each of its own accepted nodes, where it has a residual degree of freedom
-        summed, skipped = [], {}
-        for cell in cells:
-            kept, lost = sums_cells([cell], [node for node in valid if cell in node_cells[node.name]])
-            summed += kept
-            skipped.update(lost)
-        places = [node for node in valid if any(cell in node_cells[node.name] for cell in summed)]
+    # the linear sums on every entry at the middle node, for the cells that it serves
+    middle = middle_node(levels)
+    shape = {"node": middle.name, "levels": [middle.dl, middle.dw], "cells": [], "skipped": {},
+             "folder": None, "core_seconds": None}
+    listed = set(arc_list) if arc_list is not None else None
+    for cell in cells:
+        if middle.name in refused or cell not in node_cells.get(middle.name, []):
+            shape["skipped"][cell] = f"the DoE refused the middle node {middle.name} for it"
+        elif listed is not None and not any(arc.name in listed for arc in infos[cell].arcs):
+            shape["skipped"][cell] = "it has no arc on the build's arc list"
+        else:
+            shape["cells"].append(cell)
+    for cell, reason in shape["skipped"].items():
+        log(f"doe: no linear sums of {cell} at {middle.name}, because {reason}")
+    if shape["cells"]:
         before_sums = os.times()
-        for node in places:
-            sensitivity.sums_at(build_dir, out_dir / "linear", "doe", lib_name,
-                                [cell for cell in summed if cell in node_cells[node.name]], stat_grid,
-                                (dl_step, dw_step), [(node.dl, node.dw)], [(0, 0)] if node == Node(0, 0) else [],
-                                workers, log, arc_list)
+        places = [(middle.dl, middle.dw)]
+        sensitivity.sums_at(build_dir, out_dir / SHAPE_FOLDER, "doe", lib_name, shape["cells"], "3x3",
+                            (dl_step, dw_step), places, places, workers, log, arc_list)
         after_sums = os.times()
-        for cell, reason in skipped.items():
-            log(f"doe: no linear sums for {cell}, because {reason}")
-        linear["skipped"] = skipped
-        if summed:
-            linear.update({"cells": summed, "places": [node.name for node in places],
-                           "full": [Node(0, 0).name],
-                           "core_seconds": round(after_sums.children_user + after_sums.children_system
-                                                 - before_sums.children_user - before_sums.children_system, 1)})
+        shape["folder"] = f"{SHAPE_FOLDER}/{sensitivity.place_folder(places[0], True)}"
+        shape["core_seconds"] = round(after_sums.children_user + after_sums.children_system
+                                      - before_sums.children_user - before_sums.children_system, 1)
 
     # the centre node is the nominal run
     centre = out_dir / Node(0, 0).name
@@ -447,12 +432,11 @@ def run_stage(dl="10%", dw="10%", grid="3x3", dl_levels=None, cells_path=None, b
     command += f" --dl-levels {dl_levels}" if dl_levels is not None else ""
     command += f" --cells {cells_path}" if cells_path is not None else ""
     command += f" --arcs {arcs_path}" if arcs_path is not None else ""
-    command += f" --sums {sums}" + (f" --stat-grid {stat_grid}" if sums == "fit" else "")
     summary = {
         "command": command, "dl_step": dl_step, "dw_step": dw_step, "levels": {"dl": levels[0], "dw": levels[1]},
         "cells": cells, "lib": lib_name, "steps": STEPS.fields(),
         "arc_list": arc_list, "arc_list_file": str(arcs_path) if arcs_path is not None else None,
-        "every_arc": every_arc, "sums": sums, "stat_grid": stat_grid if sums == "fit" else None, "linear": linear,
+        "every_arc": every_arc, "shape": shape,
         "nodes": [node.name for node in valid], "refused": refused, "refused_cells": refused_cells,
         "node_cells": node_cells, "level_swaps": swaps,
         "transients": transients, "core_seconds": None if dask else round(core_seconds, 1), "dask": dask,

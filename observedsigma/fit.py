@@ -7,10 +7,9 @@ import numpy as np
 import pandas as pd
 
 from . import liberty, stage, tables
-from .interpolate import TERMS, fit_surface, point_tag, supported_terms
+from .interpolate import TERMS, fit_surface, node_levels, node_name, supported_terms
 from .sampling import statistical_indices
 from .stage import StageError
-from .stats import COLUMNS, family_z, paired_error
 
 ENTRY_KEYS = ("cell", "arc", "pin", "table", "slew", "load")
 CAPACITANCE_TABLES = ("rise_capacitance", "fall_capacitance")
@@ -94,17 +93,6 @@ def node_matrix(doe_dir, nodes, cells):
     return matrix
 
 
-def node_levels(name):
-    """(dl, dw) in steps of a node folder name such as node_+1_-1."""
-    parts = name.split("_")
-    if len(parts) != 3 or parts[0] != "node":
-        raise StageError(f"{name} is not a node name")
-    try:
-        return int(parts[1]), int(parts[2])
-    except ValueError:
-        raise StageError(f"{name} is not a node name") from None
-
-
 def surface_frames(matrix, nodes):
     """The surface of every entry, and its residual at every node."""
     levels = [node_levels(node) for node in nodes]
@@ -168,10 +156,10 @@ def node_statistics(mc_dir, doe_nodes, nominal_indices, cells=None, every_arc=No
         raise StageError(f"{record_path} is missing, so the seed and count of {mc_dir} are not known")
     record = json.loads(record_path.read_text())
 
-    frames, grids, failed = [], {}, {}
+    frames, grids, failed, digests = [], {}, {}, {}
     for folder in folders:
         node = folder.name
-        paths = {name: folder / name for name in ("manifest.json", "summary.json", "stats.csv")}
+        paths = {name: folder / name for name in ("manifest.json", "summary.json", "stats.csv", "samples.csv")}
         for path in paths.values():
             if not path.is_file():
                 raise StageError(f"{node} is refused: {path} is missing, so its Monte Carlo run is not finished")
@@ -184,13 +172,20 @@ def node_statistics(mc_dir, doe_nodes, nominal_indices, cells=None, every_arc=No
                                  f"Carlo runs use {record.get(key)} ({record_path}), and nodes must share seeds "
                                  f"and counts for the paired comparison of sigma")
         grids[node] = manifest.get("stat_grid")
+        digests[node] = stage.digest(paths["samples.csv"].read_bytes())
         failed[node] = json.loads(paths["summary.json"].read_text()).get("failed_cells") or {}
         frame = pd.read_csv(paths["stats.csv"], keep_default_na=False)
+        for column in ("n", "sigma"):
+            frame[column] = numbers(frame, column, paths["stats.csv"])
+        if not (frame["sigma"] > 0).all():
+            first = frame[~(frame["sigma"] > 0)].iloc[0]
+            raise StageError(f"{node} is refused: the sigma of {first['arc']} {first['table']} at {first['slew']:g} s, "
+                             f"{first['load']:g} F is not positive")
         short = frame[frame["n"] != record["samples"]]
         if len(short):
             first = short.iloc[0]
             raise StageError(f"{node} is refused: {first['arc']} {first['table']} at {first['slew']:g} s, "
-                             f"{first['load']:g} F has {first['n']} of {record['samples']} samples")
+                             f"{first['load']:g} F has {first['n']:g} of {record['samples']} samples")
         # a node's indices are judged on the arcs that it ran, and its missing arcs below, per cell
         arcs = sorted(manifest["arcs"]) if "arcs" in manifest else sorted(frame["arc"].unique())
         strangers = sorted(set(frame["arc"]) - set(arcs))
@@ -251,113 +246,69 @@ def node_statistics(mc_dir, doe_nodes, nominal_indices, cells=None, every_arc=No
     table = pd.concat(kept, ignore_index=True) if kept else table.iloc[0:0]
     table["seed"], table["samples"] = record["seed"], record["samples"]
     return table, {"seed": record["seed"], "samples": record["samples"], "nodes": [folder.name for folder in folders],
-                   "stat_grid": grid, "cells": served, "refused": refused, "arc_list": arc_list}
+                   "stat_grid": grid, "cells": served, "refused": refused, "arc_list": arc_list,
+                   "samples_digests": digests}
 
 
-# Surface of the linear sums
+# Sigma across the nodes
 
-LINEAR_OUTPUTS = ("linear_surface.csv", "linear_residuals.csv")
+def sigma_forms(levels, node_cells, shape, log=print):
+    """{cell: {"form", "nodes", "reason"}}: how sigma reaches a point from each cell's sampled nodes.
 
-
-def node_sums(doe_dir, doe):
-    """Linear sums (rows by STATS_KEYS) by node (columns) that doe ran with --sums fit, the centre's
-    taken from its run on every entry, refusing a node that lacks an entry of another. Each cell's
-    sums are kept at its own nodes, and a node that does not serve a cell holds no value of it."""
-    linear = doe.get("linear") or {}
-    frames = {}
-    for node in linear.get("places", []):
-        levels = node_levels(node)
-        folder = doe_dir / "linear" / (point_tag(*levels) + ("_full" if node in linear.get("full", []) else ""))
-        path = folder / "linear.csv"
-        if not path.is_file():
-            raise StageError(f"{node}: {path} is missing, so the DoE's linear sums are not finished")
-        frame = pd.read_csv(path, keep_default_na=False)
-        frames[node] = frame.set_index(list(STATS_KEYS))["linear"].astype(float)
-    if not frames:
-        return None
-    node_cells = doe.get("node_cells") or {node: list(doe["cells"]) for node in frames}
-    stat = [frames[node].index for node in frames if node not in linear.get("full", [])]
-    common = stat[0] if stat else next(iter(frames.values())).index
-    for other in stat[1:]:
-        common = common.union(other)
-    for node, values in frames.items():
-        wanted = common[common.get_level_values("cell").isin(node_cells.get(node, []))]
-        missing = wanted.difference(values.index)
-        if len(missing):
-            cell, arc, table, slew, load = missing[0]
-            raise StageError(f"{node}: the DoE's linear sums lack {arc} {table} at {slew:g} s, {load:g} F")
-    return pd.concat({node: frames[node].reindex(common) for node in frames}, axis=1)
+    A cell sampled at every node of the grid takes each sample as the tensor-product polynomial
+    through the nodes (quadratic on three levels) and sigma over the samples. A cell with fewer
+    sampled nodes, or without the middle node's sums that shape sigma between the statistical
+    indices, has no form and is left out by name.
+    """
+    grid = [(dl, dw) for dl in levels["dl"] for dw in levels["dw"]]
+    forms = {}
+    for cell, nodes in node_cells.items():
+        held = sorted(node_levels(node) for node in nodes)
+        missing = [node_name(node) for node in grid if node not in held]
+        reason = None
+        if cell in shape.get("skipped", {}):
+            reason = f"the DoE ran no linear sums of it at {shape['node']}, because {shape['skipped'][cell]}"
+        elif cell not in shape.get("cells", []):
+            reason = f"the DoE ran no linear sums of it at {shape['node']}"
+        elif missing:
+            reason = (f"it has Monte Carlo samples at {len(held)} of the grid's {len(grid)} nodes (not at "
+                      f"{', '.join(missing)}), and sigma across the nodes is built for the whole grid alone "
+                      f"(reports/node_forms.md)")
+        forms[cell] = {"form": None if reason else "sample quadratic", "nodes": [node_name(node) for node in held],
+                       "reason": reason}
+        if reason:
+            log(f"fit: {cell} has no sigma form, because {reason}")
+    return forms
 
 
-def change_bounds(mc_dir, nodes, record, entries):
-    """{node: Series by STATS_KEYS} of the change gate's bound at each Monte Carlo node other than the
-    centre, z times the paired standard error of sigma(node) - sigma(centre), with z over the M
-    entries that a check of these arcs compares."""
-    if not record or "node_0_0" not in record.get("nodes", []):
-        return {}
-    arcs = entries.get_level_values("arc").unique()
-    statistical = len(entries)
-    z = family_z(2 * (statistical + len(liberty.TABLES) * len(arcs)) + statistical)
+def shape_sums(doe_dir, shape, cells):
+    """The middle node's linear sums on every entry of the cells' tables, refusing a garbled file."""
+    if not shape.get("folder"):
+        return pd.DataFrame(columns=[*STATS_KEYS, "linear"])
+    path = doe_dir / shape["folder"] / "linear.csv"
+    if not path.is_file():
+        raise StageError(f"{path} is missing, so the DoE's linear sums at {shape['node']} are not finished")
+    frame = pd.read_csv(path, keep_default_na=False)
+    missing = [column for column in (*STATS_KEYS, "linear") if column not in frame.columns]
+    if missing:
+        raise StageError(f"{path} has no column {', '.join(missing)}")
+    frame["linear"] = numbers(frame, "linear", path)
+    if not (frame["linear"] > 0).all():
+        first = frame[~(frame["linear"] > 0)].iloc[0]
+        raise StageError(f"{path}: the linear sum of {first['arc']} {first['table']} at {first['slew']:g} s, "
+                         f"{first['load']:g} F is not positive")
+    return frame[frame["cell"].isin(cells)][[*STATS_KEYS, "linear"]]
 
-    def samples(node):
-        path = Path(mc_dir) / node / "samples.csv"
-        if not path.is_file():
-            raise StageError(f"{node} is refused: {path} is missing, so the change gate's bound there is not known")
-        frame = pd.read_csv(path, keep_default_na=False)
-        found = {}
-        for (cell, arc, slew, load, edge), group in frame.groupby(["cell", "arc", "slew", "load", "edge"]):
-            ordered = group.sort_values("sample")
-            for column in COLUMNS:
-                table = tables.table_name(column, ordered["out_edge"].iloc[0])
-                found[(cell, arc, table, slew, load)] = ordered[column].to_numpy(dtype=float)
-        return found
 
-    centre = samples("node_0_0")
-    bounds = {}
-    for node in nodes:
-        if node == "node_0_0" or node not in record.get("nodes", []):
+def check_shape(statistics, sums, forms, shape):
+    """Refuse sums at the middle node that lack an entry of the statistical grid of a cell with a form."""
+    held = set(zip(sums["cell"], sums["arc"], sums["table"], map(_key, sums["slew"]), map(_key, sums["load"])))
+    for row in statistics.itertuples():
+        if (forms.get(row.cell) or {}).get("form") is None:
             continue
-        values = samples(node)
-        bounds[node] = pd.Series({key: z * paired_error([(1.0, values[key]), (-1.0, centre[key])])
-                                  for key in entries if key in values and key in centre}, dtype=float)
-    return bounds
-
-
-def sums_surface(matrix, statistics, bounds):
-    """The surface of the linear sums, and the residual at every node, relative to the sum and, at a
-    Monte Carlo node, as a share of the change gate's bound on sigma (sigma = R L moves by the same
-    share as L)."""
-    nodes = list(matrix.columns)
-    levels = [node_levels(node) for node in nodes]
-    terms, dropped = supported_terms(levels)
-    values = matrix.to_numpy(dtype=float).T
-    coefficients, residuals = fit_surface(levels, values, terms)
-    surface = matrix.index.to_frame(index=False)
-    for number, term in enumerate(terms):
-        surface[f"c_{term}"] = coefficients[number]
-    surface["dropped"] = " ".join(sorted(dropped))
-    sigma = {}
-    if len(statistics):
-        for node, group in statistics.groupby("node"):
-            sigma[node] = group.set_index(list(STATS_KEYS))["sigma"].astype(float)
-    rows = []
-    keys = matrix.index.to_frame(index=False)
-    for number, node in enumerate(nodes):
-        frame = keys.copy()
-        frame["node"] = node
-        frame["linear"] = values[number]
-        frame["residual"] = residuals[number]
-        frame["relative"] = residuals[number] / values[number]
-        frame["bound"] = np.nan
-        if node in bounds and node in sigma:
-            node_sigma = sigma[node].reindex(matrix.index).to_numpy(dtype=float)
-            frame["bound"] = bounds[node].reindex(matrix.index).to_numpy(dtype=float)
-            frame["share"] = np.abs(frame["relative"]) * node_sigma / frame["bound"]
-        rows.append(frame)
-    residual_frame = pd.concat(rows, ignore_index=True)
-    if "share" not in residual_frame:
-        residual_frame["share"] = np.nan
-    return surface, residual_frame, terms, dropped
+        if (row.cell, row.arc, row.table, _key(row.slew), _key(row.load)) not in held:
+            raise StageError(f"the linear sums at {shape['node']} lack {row.arc} {row.table} at {row.slew:g} s, "
+                             f"{row.load:g} F, which the Monte Carlo nodes hold")
 
 
 # Stage
@@ -374,6 +325,11 @@ def run_stage(build_dir="build", log=print):
     if not summary_path.is_file():
         raise StageError(f"{summary_path} is missing; run `observedsigma doe` first")
     doe = json.loads(summary_path.read_text())
+    if "shape" not in doe or "sums" in doe:
+        raise StageError(f"{summary_path} was made by an earlier design, which ran linear sums at the nodes or left "
+                         f"them to predict (--sums); run the same `observedsigma doe` command again, which reuses "
+                         f"its finished nodes and runs the linear sums at the middle node alone, then "
+                         f"`observedsigma fit`")
     nominal_manifest, indices, _ = stage.read_nominal(build_dir)
     if nominal_manifest["lib"] != doe["lib"] or not set(doe["cells"]) <= set(nominal_manifest["cells"]):
         raise StageError(f"{summary_path} was made for other cells or another corner than {build_dir / 'nominal'}")
@@ -385,7 +341,7 @@ def run_stage(build_dir="build", log=print):
 
     # remove an earlier fit first, so that a fit that stops never leaves one behind
     out_dir.mkdir(parents=True, exist_ok=True)
-    for name in (*OUTPUTS, "residuals_over.csv", *LINEAR_OUTPUTS):
+    for name in (*OUTPUTS, "residuals_over.csv"):
         (out_dir / name).unlink(missing_ok=True)
 
     # nodes of the DoE, checked against the DoE's own record, and the nodes that serve each cell
@@ -451,50 +407,21 @@ def run_stage(build_dir="build", log=print):
     else:
         log(f"fit: {build_dir / 'mc'} holds no Monte Carlo node, so predict can write NLDM tables only")
 
-    # the surface of the linear sums, where the DoE ran them
-    linear = {"form": doe.get("sums", "point")}
-    matrix = node_sums(doe_dir, doe) if linear["form"] == "fit" else None
-    if linear["form"] == "fit" and matrix is None:
-        skipped = (doe.get("linear") or {}).get("skipped", {})
-        log("fit: the DoE ran no linear sums, so predict --sums fit has none"
-            + "".join(f"; {cell}: {reason}" for cell, reason in skipped.items()))
-    if matrix is not None:
-        bounds = change_bounds(build_dir / "mc", list(matrix.columns), record, matrix.index)
-        parts, linear_terms, linear_dropped = [], [], {}
-        cells_of = matrix.index.get_level_values("cell")
-        sets = {}
-        for cell in dict.fromkeys(cells_of):
-            held = tuple(node for node in matrix.columns if matrix[node][cells_of == cell].notna().all())
-            sets.setdefault(held, []).append(cell)
-        for held, group_cells in sets.items():
-            part = matrix[cells_of.isin(group_cells)][list(held)]
-            parts.append(sums_surface(part, statistics, bounds))
-            linear_terms = [term for term in TERMS if term in linear_terms or term in parts[-1][2]]
-            linear_dropped.update(parts[-1][3])
-        linear_surface = pd.concat([part[0] for part in parts], ignore_index=True)
-        for term in linear_terms:
-            column = f"c_{term}"
-            linear_surface[column] = linear_surface[column].fillna(0.0) if column in linear_surface else 0.0
-        linear_residuals = pd.concat([part[1] for part in parts], ignore_index=True)
-        linear_surface.to_csv(out_dir / "linear_surface.csv", index=False)
-        linear_residuals.to_csv(out_dir / "linear_residuals.csv", index=False)
-        over = linear_residuals[linear_residuals["share"] > 1]
-        worst = linear_residuals.loc[linear_residuals["relative"].abs().idxmax()]
-        linear.update({"terms": linear_terms, "dropped": linear_dropped, "nodes": list(matrix.columns),
-                       "entries": len(linear_surface), "over_change_bound": int(len(over)),
-                       "worst_relative": float(worst["relative"]),
-                       "worst_share": None if linear_residuals["share"].isna().all()
-                       else float(linear_residuals["share"].max())})
-        log(f"fit: linear sums of {len(linear_surface)} entries on {len(matrix.columns)} nodes with the terms "
-            f"{', '.join(linear_terms)}; worst residual {worst['relative'] * 100:+.3f} % of the sum at {worst['node']} "
-            f"({worst['arc']} {worst['table']} at {worst['slew']:g} s, {worst['load']:g} F); {len(over)} residuals lie "
-            f"over the change gate's bound at the Monte Carlo nodes (linear_residuals.csv)")
-        for term, reason in linear_dropped.items():
-            log(f"fit: the term {term} of the linear sums is dropped, because {reason}")
+    # sigma across the nodes and its shape between the statistical indices, for each cell
+    shape = doe["shape"]
+    forms = sigma_forms(doe["levels"], (record or {}).get("cells", {}), shape, log)
+    sums = shape_sums(doe_dir, shape, [cell for cell, found in forms.items() if found["form"]])
+    check_shape(statistics, sums, forms, shape)
+    for cell, found in forms.items():
+        if found["form"]:
+            log(f"fit: {cell} takes sigma through its nodes {', '.join(found['nodes'])}, shaped between the "
+                f"statistical indices by the linear sums at {shape['node']}")
 
     summary = {
         "lib": doe["lib"], "cells": doe["cells"], "dl_step": doe["dl_step"], "dw_step": doe["dw_step"],
-        "sums": linear,
+        "sigma": {"forms": forms, "shape": shape,
+                  "serving": "a point serves a cell where the four nodes of its grid square are among the cell's "
+                             "nodes and the cell has a form"},
         "levels": doe["levels"], "nodes": nodes, "refused": doe.get("refused", {}),
         "terms": terms, "dropped": dropped, "entries": len(surface),
         "cell_nodes": cell_nodes, "cell_terms": cell_terms, "cell_dropped": cell_dropped, "no_freedom": no_freedom,

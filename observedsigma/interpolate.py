@@ -99,22 +99,57 @@ def between_nodes(values, weights):
     return sum(weight * np.asarray(values[levels], dtype=float) for levels, weight in weights.items())
 
 
-def ratio_between_nodes(values, linears, weights, linear_at_point):
-    """Sigma at a point as its own linear sensitivity sum times the weighted ratio of sigma to
-    that sum at the enclosing nodes, {(dl, dw): value or array}."""
-    missing = [levels for levels in weights if levels not in linears]
-    if missing:
-        raise StageError(f"no linear sum at the enclosing node dl={missing[0][0]:+d}, dw={missing[0][1]:+d}")
-    ratios = {}
-    for levels in weights:
-        linear = np.asarray(linears[levels], dtype=float)
-        if not np.all(linear > 0):
-            raise StageError(f"a linear sum at dl={levels[0]:+d}, dw={levels[1]:+d} is not positive")
-        ratios[levels] = np.asarray(values[levels], dtype=float) / linear
-    point = np.asarray(linear_at_point, dtype=float)
-    if not np.all(point > 0):
-        raise StageError("a linear sum at the point is not positive")
-    return between_nodes(ratios, weights) * point
+# Sigma across the nodes
+
+def lagrange_weights(levels, value, axis="dl"):
+    """[(level, weight)] of the polynomial through every level of one axis, at a value inside them.
+
+    Three levels give the quadratic, and a value on a level takes that level alone.
+    """
+    levels = sorted(float(level) for level in levels)
+    if len(set(levels)) != len(levels):
+        raise StageError(f"the {axis} levels {', '.join(f'{level:g}' for level in levels)} repeat a level")
+    if not levels or not levels[0] <= value <= levels[-1]:
+        raise StageError(f"{axis} = {value:g} lies outside the characterised levels "
+                         f"{', '.join(f'{level:g}' for level in levels)}")
+    weights = []
+    for level in levels:
+        weight = 1.0
+        for other in levels:
+            if other != level:
+                weight *= (value - other) / (level - other)
+        weights.append((level, weight))
+    return weights
+
+
+def quadratic_weights(dl_levels, dw_levels, dl, dw):
+    """{(dl level, dw level): weight} of the tensor-product polynomial through every node of the grid.
+
+    Each weight is the Lagrange weight of its dl level times that of its dw level, so that the
+    weighted sum of the node values returns each node's own value at the node.
+    """
+    weights = {}
+    for dl_level, dl_weight in lagrange_weights(dl_levels, dl, "dl"):
+        for dw_level, dw_weight in lagrange_weights(dw_levels, dw, "dw"):
+            weights[(int(round(dl_level)), int(round(dw_level)))] = dl_weight * dw_weight
+    return weights
+
+
+def square_nodes(dl_levels, dw_levels, dl, dw):
+    """The four nodes of the grid square that holds a point.
+
+    On each axis the square takes the interval whose upper level is the first at or above
+    the value, so a point on an inner level belongs to the square below it.
+    """
+    corners = []
+    for levels, value, axis in ((dl_levels, dl, "dl"), (dw_levels, dw, "dw")):
+        levels = sorted(int(level) for level in levels)
+        if len(levels) < 2 or not levels[0] <= value <= levels[-1]:
+            raise StageError(f"{axis} = {value:g} lies outside the characterised levels "
+                             f"{', '.join(f'{level:g}' for level in levels)}")
+        upper = next(number for number, level in enumerate(levels) if number > 0 and level >= value)
+        corners.append((levels[upper - 1], levels[upper]))
+    return [(dl_level, dw_level) for dl_level in corners[0] for dw_level in corners[1]]
 
 
 # Bilinear interpolation over a table
@@ -162,22 +197,6 @@ def sensitivity_spread(stat_slews, stat_loads, sigma, stat_linear, slews, loads,
     return linear * spread(stat_slews, stat_loads, sigma / stat_linear, slews, loads)
 
 
-def carried_shape(stat_slews, stat_loads, point_stat, centre_stat, slews, loads, centre_full):
-    """A table on the full grid at a point: the centre's table there times the ratio of the point's
-    to the centre's values on the statistical grid, spread bilinearly in slew and load, so that the
-    statistical entries take the point's own values."""
-    point_stat, centre_stat, centre_full = (np.asarray(table, dtype=float)
-                                            for table in (point_stat, centre_stat, centre_full))
-    if point_stat.shape != centre_stat.shape or centre_full.shape != (len(slews), len(loads)):
-        raise StageError(f"the tables to carry are {point_stat.shape} and {centre_stat.shape} on the statistical "
-                         f"grid and {centre_full.shape} on a full grid of {len(slews)} x {len(loads)}")
-    for table, where in ((point_stat, "point's statistical"), (centre_stat, "centre's statistical"),
-                         (centre_full, "centre's full")):
-        if not np.all(np.isfinite(table)) or np.any(table <= 0):
-            raise StageError(f"a value of the {where} grid is not a positive number, so no shape can be carried")
-    return centre_full * spread(stat_slews, stat_loads, point_stat / centre_stat, slews, loads)
-
-
 # Points of process space
 
 def parse_point(text):
@@ -197,3 +216,14 @@ def point_tag(dl, dw):
 def node_name(levels):
     """The folder name of a node, such as node_+1_-1."""
     return "node_" + "_".join("0" if level == 0 else f"{level:+d}" for level in levels)
+
+
+def node_levels(name):
+    """(dl, dw) in steps of a node folder name such as node_+1_-1."""
+    parts = str(name).split("_")
+    if len(parts) != 3 or parts[0] != "node":
+        raise StageError(f"{name} is not a node name")
+    try:
+        return int(parts[1]), int(parts[2])
+    except ValueError:
+        raise StageError(f"{name} is not a node name") from None

@@ -103,16 +103,15 @@ def run_stage(node_text, samples=200, seed=11, grid="3x3", cells_path=None, buil
     if not summary_path.is_file():
         raise StageError(f"{summary_path} is missing; run `observedsigma doe` first")
     doe_summary = json.loads(summary_path.read_text())
+    refused = doe_summary.get("refused", {}).get(node)
+    if refused:
+        log(f"mc: {node} serves no cell, because the DoE refused it for every cell ({refused[0]}), so it is skipped")
+        return None
     if node not in doe_summary["nodes"]:
-        refused = doe_summary.get("refused", {}).get(node)
-        raise StageError(f"{node} is not a characterised node of {summary_path}"
-                         + (f": the DoE refused it ({refused[0]})" if refused else
-                            f" (its nodes are {', '.join(doe_summary['nodes'])})"))
+        raise StageError(f"{node} is not a characterised node of {summary_path} (its nodes are "
+                         f"{', '.join(doe_summary['nodes'])})")
     shift = (levels[0] * doe_summary["dl_step"], levels[1] * doe_summary["dw_step"])
     arc_list = stage.held_arc_list(doe_summary, summary_path, arcs_path, f"mc at {node}")
-    if doe_summary.get("sums") == "fit" and doe_summary.get("stat_grid") != grid:
-        raise StageError(f"{node}: --stat-grid {grid} is refused, because the DoE ran its linear sums on the "
-                         f"{doe_summary.get('stat_grid')} grid (--sums fit, {summary_path})")
     fix_seed(out_dir, node, seed, samples)
     nominal_manifest, indices, nominal_points = stage.read_nominal(build_dir)
     edges = {(row.arc, row.slew, row.load, row.edge): (row.delay, row.transition)
@@ -131,7 +130,8 @@ def run_stage(node_text, samples=200, seed=11, grid="3x3", cells_path=None, buil
                 f"sample of it")
     cells = [cell for cell in cells if cell in served]
     if not cells:
-        raise StageError(f"{node} serves none of the cells asked for")
+        log(f"mc: {node} serves none of the cells asked for, so it is skipped")
+        return None
     kit_lib = KitLiberty(kit, lib_name, cells)
     thresholds = kit_lib.header.thresholds
     folder = out_dir / node

@@ -7,16 +7,13 @@ from types import SimpleNamespace
 import numpy as np
 import pandas as pd
 
-from . import liberty, sensitivity, stage, tables
+from . import liberty, stage, tables
 from .cells import LIBRARY
-from .interpolate import (between_nodes, carried_shape, design_matrix, node_name, node_weights, parse_point,
-                          point_tag, ratio_between_nodes, sensitivity_spread, spread)
+from .interpolate import (between_nodes, design_matrix, node_name, node_weights, parse_point, point_tag,
+                          quadratic_weights, sensitivity_spread)
 from .stage import StageError, read_left_out
 
 MODES = ("lvf", "nldm")
-SUMS = ("point", "fit")
-BETWEEN_NODES = ("ratio", "bilinear")
-BETWEEN_INDICES = ("sensitivity", "bilinear")
 SIGMA_KEYS = ("cell", "arc", "table", "slew", "load")
 INDEX_MATCH = 1e-9
 
@@ -46,39 +43,57 @@ def surface_at(surface, terms, dl, dw):
     return frame
 
 
-def sigma_at(statistics, weights, linear=None):
-    """Sigma of every statistical entry at the point.
+def sample_table(frame, what):
+    """Delay and transition of every statistical entry by sample: rows by SIGMA_KEYS, one column a sample."""
+    missing = [column for column in ("cell", "arc", "slew", "load", "out_edge", "sample", "delay", "transition")
+               if column not in frame.columns]
+    if missing:
+        raise StageError(f"{what} has no column {', '.join(missing)}")
+    parts = []
+    for column, table in (("delay", "cell_{}"), ("transition", "{}_transition")):
+        part = frame[["cell", "arc", "slew", "load", "sample"]].copy()
+        part["table"] = [table.format(edge) for edge in frame["out_edge"]]
+        part["value"] = pd.to_numeric(frame[column], errors="coerce")
+        parts.append(part)
+    long = pd.concat(parts, ignore_index=True)
+    if not np.all(np.isfinite(long["value"].to_numpy(dtype=float))):
+        first = long[~np.isfinite(long["value"].to_numpy(dtype=float))].iloc[0]
+        raise StageError(f"{what}: sample {first['sample']} of {first['arc']} {first['table']} at "
+                         f"{first['slew']:g} s, {first['load']:g} F is not a finite number")
+    if long.duplicated([*SIGMA_KEYS, "sample"]).any():
+        first = long[long.duplicated([*SIGMA_KEYS, "sample"])].iloc[0]
+        raise StageError(f"{what} holds sample {first['sample']} of {first['arc']} {first['table']} twice")
+    return long.pivot_table(index=list(SIGMA_KEYS), columns="sample", values="value", aggfunc="first")
 
-    Without linear sums, sigma is bilinear over the enclosing nodes. With them,
-    {(dl, dw) or "point": Series of linear sums by SIGMA_KEYS}, it is the point's own
-    linear sum times the bilinear ratio of sigma to the linear sum at the nodes.
+
+def sigma_at(node_samples, weights):
+    """Sigma of every statistical entry at the point: each sample's delay and transition as the weighted
+    sum of that sample at the nodes {(dl, dw): weight}, and sigma (n - 1) over the samples.
+
+    node_samples maps each weighted node to its sample_table. Nodes share seeds, so sample k
+    draws the same standard normals at every node, and every node must hold the same entries
+    and samples.
     """
-    parts = {}
+    missing = [levels for levels in weights if levels not in node_samples]
+    if missing:
+        raise StageError(f"{node_name(missing[0])} has no Monte Carlo samples")
+    first = next(iter(weights))
+    index, columns = node_samples[first].index, node_samples[first].columns
     for levels in weights:
-        node = statistics[(statistics["dl"] == levels[0]) & (statistics["dw"] == levels[1])]
-        if node.empty:
-            raise StageError(f"{node_name(levels)} has no Monte Carlo statistics")
-        parts[levels] = node.set_index(list(SIGMA_KEYS))["sigma"].astype(float)
-    combined = pd.concat(parts, axis=1)
-    if combined.isna().any().any():
-        raise StageError("the enclosing nodes do not hold the same statistical entries")
-    if linear is None:
-        return pd.Series(between_nodes({levels: combined[levels] for levels in weights}, weights),
-                         index=combined.index)
-    sums = {}
-    for place in [*weights, "point"]:
-        found = linear.get(place)
-        where = "the point" if place == "point" else node_name(place)
-        if found is None:
-            raise StageError(f"{where} has no linear sensitivity sums")
-        aligned = found.reindex(combined.index)
-        if aligned.isna().any():
-            first = aligned[aligned.isna()].index[0]
-            raise StageError(f"{where} has no linear sum for {first[1]} {first[2]} at {first[3]:g} s, {first[4]:g} F")
-        sums[place] = aligned.to_numpy(dtype=float)
-    values = ratio_between_nodes({levels: combined[levels].to_numpy() for levels in weights},
-                                 {levels: sums[levels] for levels in weights}, weights, sums["point"])
-    return pd.Series(values, index=combined.index)
+        table = node_samples[levels]
+        if not table.index.equals(index):
+            lacking = index.symmetric_difference(table.index)[0]
+            raise StageError(f"{node_name(levels)} and {node_name(first)} do not hold the same statistical entries, "
+                             f"the first {lacking[1]} {lacking[2]} at {lacking[3]:g} s, {lacking[4]:g} F")
+        if not table.columns.equals(columns):
+            raise StageError(f"{node_name(levels)} and {node_name(first)} hold other samples, so the nodes do not "
+                             f"share their seeds sample by sample")
+        if table.isna().any().any():
+            lacking = table[table.isna().any(axis=1)].index[0]
+            raise StageError(f"{node_name(levels)} lacks a sample of {lacking[1]} {lacking[2]} at {lacking[3]:g} s, "
+                             f"{lacking[4]:g} F")
+    combined = sum(weight * node_samples[levels].to_numpy(dtype=float) for levels, weight in weights.items())
+    return pd.Series(np.std(combined, axis=1, ddof=1), index=index)
 
 
 def grid_tables(frame, column):
@@ -182,25 +197,16 @@ def predicted_cells(nominal, cells, values, capacitances, sigmas, left_out=None,
 
 def read_fit(build_dir):
     fit_dir = Path(build_dir) / "fit"
-    paths = {name: fit_dir / name for name in ("fit.json", "surface.csv", "node_stats.csv")}
+    paths = {name: fit_dir / name for name in ("fit.json", "surface.csv")}
     for path in paths.values():
         if not path.is_file():
             raise StageError(f"{path} is missing; run `observedsigma fit` first")
     fit = json.loads(paths["fit.json"].read_text())
-    surface = pd.read_csv(paths["surface.csv"], keep_default_na=False)
-    try:
-        statistics = pd.read_csv(paths["node_stats.csv"], keep_default_na=False)
-    except pd.errors.EmptyDataError:
-        statistics = pd.DataFrame()
-    return fit, surface, statistics
-
-
-def linear_sums_at(places, fit, build_dir, workers=None, log=print, full=(), cells=None, arc_list=None):
-    """Linear sensitivity sums at each place {(dl, dw): Series by SIGMA_KEYS}, run in
-    build/predict/linear/<place> (sensitivity.sums_at)."""
-    return sensitivity.sums_at(build_dir, Path(build_dir) / "predict" / "linear", "predict", fit["lib"],
-                               fit["cells"] if cells is None else cells, fit["statistics"]["stat_grid"],
-                               (fit["dl_step"], fit["dw_step"]), places, full, workers, log, arc_list)
+    if "sigma" not in fit or "sums" in fit:
+        raise StageError(f"{paths['fit.json']} was made by an earlier design, which took sigma between the nodes "
+                         f"from linear sums; run the build's `observedsigma doe` command again, which reuses its "
+                         f"finished nodes, then `observedsigma fit`")
+    return fit, pd.read_csv(paths["surface.csv"], keep_default_na=False)
 
 
 def fit_arcs(surface, cell):
@@ -209,80 +215,16 @@ def fit_arcs(surface, cell):
     return list(dict.fromkeys(rows["arc"]))
 
 
-def enclosing_nodes(fit, dl, dw, mode):
-    """Weights of the nodes that enclose the point, refusing a point that they cannot serve."""
+def enclosing_nodes(fit, dl, dw):
+    """Weights of the nodes that enclose the point, refusing a point outside the grid or beside a
+    node that the DoE refused for every cell."""
     weights = node_weights(fit["levels"]["dl"], fit["levels"]["dw"], dl, dw)
     absent = [node_name(levels) for levels in weights if node_name(levels) not in fit["nodes"]]
     if absent:
         raise StageError(f"dl={dl:g}, dw={dw:g} is refused: of its enclosing nodes, {', '.join(absent)} "
                          f"{'is not a characterised node' if len(absent) == 1 else 'are not characterised nodes'} "
                          f"of the DoE")
-    sampled = (fit.get("statistics") or {}).get("nodes", [])
-    unsampled = [node_name(levels) for levels in weights if node_name(levels) not in sampled]
-    if mode == "lvf" and unsampled:
-        raise StageError(f"dl={dl:g}, dw={dw:g} is refused: of its enclosing nodes, {', '.join(unsampled)} "
-                         f"{'has' if len(unsampled) == 1 else 'have'} no Monte Carlo statistics; give --tables "
-                         f"nldm for delay, transition and capacitance alone")
     return weights
-
-
-def sums_form(fit, requested):
-    """The build's form of the linear sums, once a requested form (None for the build's) equals it."""
-    form = (fit.get("sums") or {}).get("form", "point")
-    if requested is not None and requested not in SUMS:
-        raise StageError(f"--sums must be one of {', '.join(SUMS)}, not {requested!r}")
-    if requested is not None and requested != form:
-        raise StageError(f"--sums {requested} is refused, because this build's DoE fixed the form {form} "
-                         + ("and ran no linear sums at its nodes; run `observedsigma doe --sums fit`, then `fit`"
-                            if requested == "fit" else "; a build takes one form"))
-    return form
-
-
-def surface_sums(build_dir, fit, cells, places, point):
-    """Linear sums from their surface, {(dl, dw): Series by SIGMA_KEYS}: on the statistical grid at
-    each place, and at the point on every entry, where the centre's sums on every entry carry their
-    shape by the ratio of the point's sums to the centre's on the statistical grid. No simulation
-    runs, and a cell whose surface dropped a term is refused."""
-    linear = fit.get("sums") or {}
-    path = Path(build_dir) / "fit" / "linear_surface.csv"
-    if not path.is_file() or "terms" not in linear:
-        raise StageError(f"{path} is missing or the fit holds no surface of the linear sums; run `observedsigma "
-                         f"fit` on a DoE made with --sums fit")
-    if linear.get("dropped"):
-        term, reason = next(iter(linear["dropped"].items()))
-        raise StageError(f"--sums fit refuses {', '.join(cells)}: the surface of their linear sums dropped the "
-                         f"term {term}, because {reason}")
-    surface = pd.read_csv(path, keep_default_na=False)
-    surface = surface[surface["cell"].isin(cells)]
-    missing = [cell for cell in cells if cell not in set(surface["cell"])]
-    if missing:
-        raise StageError(f"--sums fit refuses {', '.join(missing)}: the DoE ran no linear sums of it "
-                         f"({(fit.get('sums') or {}).get('skipped', {}).get(missing[0], 'not in the surface')})")
-    terms = linear["terms"]
-    coefficients = surface[[f"c_{term}" for term in terms]].to_numpy(dtype=float)
-    index = pd.MultiIndex.from_frame(surface[list(SIGMA_KEYS)])
-    found = {levels: pd.Series(coefficients @ design_matrix([list(levels)], terms)[0], index=index)
-             for levels in [*places, point]}
-
-    # the centre's sums on every entry carry their shape to the point
-    centre_path = Path(build_dir) / "doe" / "linear" / f"{point_tag(0, 0)}_full" / "linear.csv"
-    if not centre_path.is_file():
-        raise StageError(f"{centre_path} is missing, so the centre's linear sums on every entry are not known")
-    centre = pd.read_csv(centre_path, keep_default_na=False)
-    centre = centre[centre["cell"].isin(cells)]
-    centre_tables = grid_tables(centre[list(SIGMA_KEYS) + ["linear"]], "linear")
-    point_tables = grid_tables(found[point].rename("linear").reset_index(), "linear")
-    rows = []
-    for key, (stat_slews, stat_loads, point_stat) in point_tables.items():
-        if key not in centre_tables:
-            raise StageError(f"the centre's linear sums on every entry lack {key[1]} {key[2]}")
-        slews, loads, centre_full = centre_tables[key]
-        centre_stat = stat_part(slews, loads, centre_full, stat_slews, stat_loads, f"{key[1]} {key[2]}")
-        table = carried_shape(stat_slews, stat_loads, point_stat, centre_stat, slews, loads, centre_full)
-        rows += [(*key, slew, load, table[i, j]) for i, slew in enumerate(slews) for j, load in enumerate(loads)]
-    full = pd.DataFrame(rows, columns=[*SIGMA_KEYS[:3], "slew", "load", "linear"])
-    found[point] = full.set_index(list(SIGMA_KEYS))["linear"]
-    return found
 
 
 def stat_part(slews, loads, table, stat_slews, stat_loads, what):
@@ -295,97 +237,150 @@ def stat_part(slews, loads, table, stat_slews, stat_loads, what):
     return table[np.ix_(rows, columns)]
 
 
+def served(fit, surface, dl, dw, mode, log):
+    """The cells that the point serves, and {cell: reason} of the others, each named with its arcs."""
+    serving = stage.served_cells(fit, dl, dw, mode == "lvf")
+    unserved = {cell: reason for cell, reason in serving.items() if reason}
+    for cell, reason in unserved.items():
+        log(f"predict: {cell} is left out with its arcs {', '.join(fit_arcs(surface, cell))}, because {reason}")
+    cells = [cell for cell in fit["cells"] if cell not in unserved]
+    if not cells:
+        raise StageError(f"no cell is served at dl={dl:g}, dw={dw:g}: "
+                         + "; ".join(f"{cell}: {reason}" for cell, reason in unserved.items()))
+    return cells, unserved
+
+
+def surface_tables(surface, fit, dl, dw):
+    """The delay and transition tables and the input capacitances of the surface at the point."""
+    frame = surface_at(surface, fit["terms"], dl, dw)
+    capacitances = {(row.cell, row.pin, row.table): float(row.value)
+                    for row in frame[frame["arc"] == ""].itertuples()}
+    values = grid_tables(frame[frame["arc"] != ""].drop(columns="pin"), "value")
+    return values, capacitances
+
+
+def shape_tables(build_dir, fit, cells):
+    """The middle node's linear sums on every entry of the cells' tables, as grid tables."""
+    shape = fit["sigma"]["shape"]
+    path = Path(build_dir) / "doe" / str(shape.get("folder")) / "linear.csv"
+    if not shape.get("folder") or not path.is_file():
+        raise StageError(f"{path} is missing, so the linear sums at {shape['node']} that shape sigma between the "
+                         f"statistical indices are not known; run `observedsigma doe` again")
+    frame = pd.read_csv(path, keep_default_na=False)
+    frame = frame[frame["cell"].isin(cells)]
+    return grid_tables(frame[[*SIGMA_KEYS, "linear"]], "linear")
+
+
+def read_node_samples(build_dir, fit, weights, cells, listed):
+    """{(dl, dw): sample_table} of the cells' listed arcs at every weighted node."""
+    digests = (fit.get("statistics") or {}).get("samples_digests") or {}
+    found = {}
+    for levels in weights:
+        path = Path(build_dir) / "mc" / node_name(levels) / "samples.csv"
+        if not path.is_file():
+            raise StageError(f"{path} is missing, so {node_name(levels)} has no Monte Carlo samples; run `observedsigma "
+                             f"mc` there, then `observedsigma fit`")
+        if stage.digest(path.read_bytes()) != digests.get(node_name(levels)):
+            raise StageError(f"{path} is not the run that the fit was made with; run `observedsigma fit` again")
+        frame = pd.read_csv(path, keep_default_na=False)
+        frame = frame[frame["cell"].isin(cells)] if "cell" in frame.columns else frame
+        if listed is not None and "arc" in frame.columns:
+            frame = frame[frame["arc"].isin(listed)]
+        found[levels] = sample_table(frame, str(path))
+    return found
+
+
+def sigma_tables(build_dir, fit, cells, listed, values, dl, dw, log=print):
+    """{(cell, arc, table): (slews, loads, sigma)} at the point: every sample of the statistical entries
+    as the polynomial through the grid's nodes, sigma over the samples, spread to every entry of the
+    tables in the shape of the middle node's linear sums."""
+    weights = quadratic_weights(fit["levels"]["dl"], fit["levels"]["dw"], dl, dw)
+    log("predict: sigma from " + ", ".join(f"{node_name(levels)} x {weight:+.4f}"
+                                           for levels, weight in sorted(weights.items())))
+    at_point = sigma_at(read_node_samples(build_dir, fit, weights, cells, listed), weights)
+    if not (at_point > 0).all():
+        first = at_point[~(at_point > 0)].index[0]
+        raise StageError(f"sigma of {first[1]} {first[2]} at {first[3]:g} s, {first[4]:g} F comes to "
+                         f"{at_point[first]:.4g} at dl={dl:g}, dw={dw:g}, which is not positive")
+    shapes = shape_tables(build_dir, fit, cells)
+    sigmas = {}
+    for key, (stat_slews, stat_loads, sigma) in grid_tables(at_point.rename("sigma").reset_index(), "sigma").items():
+        if key not in values:
+            raise StageError(f"the node samples hold {key[1]} {key[2]}, which the surface lacks")
+        if key not in shapes:
+            raise StageError(f"the linear sums at {fit['sigma']['shape']['node']} lack {key[1]} {key[2]}")
+        slews, loads, _ = values[key]
+        sum_slews, sum_loads, linear = shapes[key]
+        linear = on_grid((sum_slews, sum_loads, linear), SimpleNamespace(index_1=slews, index_2=loads),
+                         f"{key[1]} linear sums of {key[2]}")
+        stat_linear = stat_part(slews, loads, linear, stat_slews, stat_loads, f"{key[1]} {key[2]}")
+        sigmas[key] = (slews, loads, sensitivity_spread(stat_slews, stat_loads, sigma, stat_linear, slews, loads,
+                                                        linear))
+    return sigmas
+
+
+def library_comment(fit, dl, dw, mode, left_out, off_list, without_sigma, left_out_cells, unserved,
+                    arcs_path):
+    """The first comment of the library: the point, the forms and every arc and cell left out."""
+    shift = (f"dl = {dl:g}, dw = {dw:g} steps ({dl * fit['dl_step'] * 100:+.4g} % length, "
+             f"{dw * fit['dw_step'] * 100:+.4g} % width)")
+    if mode == "nldm":
+        return (f"observedsigma predict at {shift}: delay, transition and capacitance tables alone, "
+                f"without LVF sigma (--tables nldm)"
+                + "".join(f"; left out whole, because {reason}: {cell}" for cell, reason in unserved.items()))
+    shape = fit["sigma"]["shape"]["node"]
+    return (f"observedsigma predict at {shift}: delay, transition and capacitance from the response surface, "
+            f"with no simulation at the point; LVF sigma of the statistical entries over the Monte Carlo samples, "
+            f"each sample taken as the tensor-product polynomial through that sample at the grid's nodes "
+            f"({', '.join(fit['nodes'])}), quadratic in dl and in dw; between the statistical indices, the linear "
+            f"threshold sensitivity sum of {shape} at every entry times the ratio of sigma to it, bilinear in slew "
+            f"and load"
+            + (f"; sigma on the arcs of the list {arcs_path or 'that the build fixed'}, and none on these, "
+               f"because they or a side state of their default group are off it: "
+               f"{', '.join(without_sigma)}" if without_sigma else "")
+            + (f"; left out, with the default arc of their pin and sense, because their sigma missed "
+               f"the check: {', '.join(sorted(left_out))}" if left_out else "")
+            + (f"; left out, with the default arc of their pin and sense, because they are not on the "
+               f"arc list, so no gate judged their sigma: {', '.join(off_list)}" if off_list else "")
+            + (f"; left out whole, because an output lost every arc: {', '.join(left_out_cells)}"
+               if left_out_cells else "")
+            + "".join(f"; left out whole, because {reason}: {cell}" for cell, reason in unserved.items()))
+
+
 def run_stage(point_text, out_dir="build/lvf", build_dir="build", mode="lvf", log=print, left_out_path=None,
-              between="ratio", workers=None, between_indices="sensitivity", arcs_path=None, sums=None,
-              left_out_key=stage.LEFT_OUT_KEY):
+              arcs_path=None, left_out_key=stage.LEFT_OUT_KEY):
     started = time.time()
     if mode not in MODES:
         raise StageError(f"--tables must be one of {', '.join(MODES)}, not {mode!r}")
-    if between not in BETWEEN_NODES:
-        raise StageError(f"--between-nodes must be one of {', '.join(BETWEEN_NODES)}, not {between!r}")
-    if between_indices not in BETWEEN_INDICES:
-        raise StageError(f"--between-indices must be one of {', '.join(BETWEEN_INDICES)}, not "
-                         f"{between_indices!r}")
     dl, dw = parse_point(point_text)
     out_dir = Path(out_dir)
-    fit, surface, statistics = read_fit(build_dir)
+
+    # fit, nominal library and the cells that the point serves
+    fit, surface = read_fit(build_dir)
     library_path = Path(fit["nominal_library"])
     if not library_path.is_file() or stage.digest(library_path.read_bytes()) != fit["nominal_library_digest"]:
         raise StageError(f"{library_path} is not the nominal library that the fit was made with; "
                          f"run `observedsigma fit` again")
     nominal = liberty.read_library(library_path)
     try:
-        weights = enclosing_nodes(fit, dl, dw, mode)
+        enclosing_nodes(fit, dl, dw)
+        written_cells, unserved = served(fit, surface, dl, dw, mode, log)
     except StageError as error:
         unwritten = [name for cell in fit["cells"] for name in fit_arcs(surface, cell)]
         raise StageError(f"{error}; no library is written, so every arc is left unwritten: "
                          f"{', '.join(unwritten)}") from None
-    # a sigma model that missed is left out of libraries with sigma alone
     left_out = read_left_out(left_out_path, left_out_key) if left_out_path and mode == "lvf" else {}
     arc_list = stage.build_arc_list(build_dir, fit, arcs_path, "predict") if mode == "lvf" else None
-    form = sums_form(fit, sums) if mode == "lvf" else None
     listed = set(arc_list) if arc_list is not None else None
-
-    # a cell that an enclosing node was refused for, or without a residual degree of freedom, is left out
-    serving = stage.served_cells(fit, [node_name(levels) for levels in sorted(weights)], mode == "lvf")
-    unserved = {cell: reason for cell, reason in serving.items() if reason}
-    written_cells = [cell for cell in fit["cells"] if cell not in unserved]
-    for cell, reason in unserved.items():
-        log(f"predict: {cell} is left out, because {reason}")
-    if not written_cells:
-        raise StageError(f"no cell is served at dl={dl:g}, dw={dw:g}: "
-                         + "; ".join(f"{cell}: {reason}" for cell, reason in unserved.items()))
 
     # with a list of left-out arcs, an arc off the arc list goes too, because no gate judged its sigma
     off_list = []
     if left_out_path and listed is not None:
         off_list = [name for cell in written_cells for name in fit_arcs(surface, cell) if name not in listed]
-    for levels, weight in sorted(weights.items()):
-        log(f"predict: {node_name(levels)} takes weight {weight:.4f}")
 
-    # surface at the point
-    frame = surface_at(surface, fit["terms"], dl, dw)
-    capacitances = {(row.cell, row.pin, row.table): float(row.value)
-                    for row in frame[frame["arc"] == ""].itertuples()}
-    values = grid_tables(frame[frame["arc"] != ""].drop(columns="pin"), "value")
-
-    # sigma at the point, spread over each table
-    sigmas = {}
-    if mode == "lvf":
-        linear, shaped = None, between_indices == "sensitivity"
-        places = [*weights, (dl, dw)] if between == "ratio" else [(dl, dw)] if shaped else []
-        if form == "fit" and places:
-            sums = surface_sums(build_dir, fit, [cell for cell in written_cells if cell in set(statistics["cell"])],
-                                list(weights), (dl, dw))
-        else:
-            sums = linear_sums_at(places, fit, build_dir, workers, log, full=[(dl, dw)] if shaped else [],
-                                  cells=written_cells, arc_list=arc_list) if places else {}
-        if between == "ratio":
-            linear = {levels: sums[levels] for levels in weights} | {"point": sums[(dl, dw)]}
-        statistics = statistics[statistics["cell"].isin(written_cells)] if len(statistics) else statistics
-        if listed is not None and len(statistics):
-            statistics = statistics[statistics["arc"].isin(listed)]
-        at_point = sigma_at(statistics, weights, linear).rename("sigma").reset_index()
-        stat_tables = grid_tables(at_point, "sigma")
-        full_linear = {}
-        if shaped:
-            point_sums = sums[(dl, dw)].rename("linear").reset_index()
-            full_linear = grid_tables(point_sums, "linear")
-        for key, (stat_slews, stat_loads, sigma) in stat_tables.items():
-            if key not in values:
-                raise StageError(f"the node statistics hold {key[1]} {key[2]}, which the surface lacks")
-            slews, loads, _ = values[key]
-            if not shaped:
-                sigmas[key] = (slews, loads, spread(stat_slews, stat_loads, sigma, slews, loads))
-                continue
-            if key not in full_linear:
-                raise StageError(f"the point has no linear sums of {key[1]} {key[2]}")
-            sum_slews, sum_loads, linear_table = full_linear[key]
-            table = on_grid((sum_slews, sum_loads, linear_table), SimpleNamespace(index_1=slews, index_2=loads),
-                            f"{key[1]} linear sums of {key[2]}")
-            stat_linear = stat_part(sum_slews, sum_loads, table, stat_slews, stat_loads, f"{key[1]} {key[2]}")
-            sigmas[key] = (slews, loads, sensitivity_spread(stat_slews, stat_loads, sigma, stat_linear, slews, loads,
-                                                            table))
+    # tables at the point
+    values, capacitances = surface_tables(surface, fit, dl, dw)
+    sigmas = sigma_tables(build_dir, fit, written_cells, listed, values, dl, dw, log) if mode == "lvf" else {}
 
     # the library, read back by OpenSTA
     lib_name = f"observedsigma__{fit['lib']}__{point_tag(dl, dw)}"
@@ -397,45 +392,20 @@ def run_stage(point_text, out_dir="build/lvf", build_dir="build", mode="lvf", lo
     excluded = {**left_out, **{name: {"list": "not on the build's arc list"} for name in off_list}}
     cells = predicted_cells(nominal, written_cells, values, capacitances, sigmas, excluded, listed, without_sigma)
     left_out_cells = [name for name in written_cells if name not in {cell.name for cell in cells}]
-    shift = (f"dl = {dl:g}, dw = {dw:g} steps ({dl * fit['dl_step'] * 100:+.4g} % length, "
-             f"{dw * fit['dw_step'] * 100:+.4g} % width)")
-    nodes = ", ".join(node_name(levels) for levels in sorted(weights))
-    if mode == "lvf":
-        comment = (f"observedsigma predict at {shift}: delay, transition and capacitance from the response "
-                   f"surface, linear sums "
-                   + ("from their own response surface, with no simulation at the point (--sums fit)"
-                      if form == "fit" else "simulated at the point (--sums point)")
-                   + ", LVF sigma "
-                   + ("as the point's linear threshold sensitivity sum times the ratio of Monte Carlo sigma to "
-                      f"that sum interpolated from the nodes {nodes}" if between == "ratio" else
-                      f"interpolated bilinearly from the Monte Carlo nodes {nodes}")
-                   + ("; between the statistical indices, the point's linear sum at every entry times the ratio "
-                      "of sigma to it, bilinear in slew and load" if between_indices == "sensitivity" else
-                      "; between the statistical indices, bilinear in slew and load")
-                   + (f"; sigma on the arcs of the list {arcs_path or 'that the build fixed'}, and none on these, "
-                      f"because they or a side state of their default group are off it: "
-                      f"{', '.join(without_sigma)}" if without_sigma else "")
-                   + (f"; left out, with the default arc of their pin and sense, because their sigma missed "
-                      f"the check: {', '.join(sorted(left_out))}" if left_out else "")
-                   + (f"; left out, with the default arc of their pin and sense, because they are not on the "
-                      f"arc list, so no gate judged their sigma: {', '.join(off_list)}" if off_list else "")
-                   + (f"; left out whole, because an output lost every arc: {', '.join(left_out_cells)}"
-                      if left_out_cells else "")
-                   + "".join(f"; left out whole, because {reason}: {cell}" for cell, reason in unserved.items()))
-    else:
-        comment = (f"observedsigma predict at {shift}: delay, transition and capacitance tables alone, "
-                   f"without LVF sigma (--tables nldm)"
-                   + "".join(f"; left out whole, because {reason}: {cell}" for cell, reason in unserved.items()))
+    comment = library_comment(fit, dl, dw, mode, left_out, off_list, without_sigma, left_out_cells,
+                              unserved, arcs_path)
     liberty.write_library(lib_path, lib_name, nominal.header, cells, comment)
-    summary = {"point": [dl, dw], "shift": [dl * fit["dl_step"], dw * fit["dw_step"]], "mode": mode, "sums": form,
-               "between_nodes": between if mode == "lvf" else None,
-               "between_indices": between_indices if mode == "lvf" else None,
-               "weights": {node_name(levels): weight for levels, weight in sorted(weights.items())},
+    summary = {"point": [dl, dw], "shift": [dl * fit["dl_step"], dw * fit["dw_step"]], "mode": mode,
+               "weights": {node_name(levels): weight for levels, weight in
+                           sorted(quadratic_weights(fit["levels"]["dl"], fit["levels"]["dw"], dl, dw).items())}
+               if mode == "lvf" else None,
                "cells": [cell.name for cell in cells], "library": str(lib_path), "left_out": left_out,
                "left_out_cells": left_out_cells, "unserved_cells": unserved, "arc_list": arc_list,
                "without_sigma": without_sigma, "off_list": off_list,
                "seconds": round(time.time() - started, 1)}
     lib_path.with_suffix(".json").write_text(json.dumps(summary, indent=1) + "\n")
+
+    # what was left out, by name
     for arc, gates in sorted(left_out.items()):
         log(f"predict: left out {arc}, which missed its {' and '.join(gates)} gate: "
             + "; ".join(gates.values()))

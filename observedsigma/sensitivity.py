@@ -111,6 +111,11 @@ def linear_sums(moved, constants, shift, step_vth=STEP_VTH):
 
 # Sums at places of process space
 
+def place_folder(levels, full):
+    """The folder name of the sums at one place, such as dl+1_dw+0_full for every entry."""
+    return point_tag(*levels) + ("_full" if full else "")
+
+
 def sums_at(build_dir, out_dir, stage_name, lib_name, cells, grid, steps, places, full=(), workers=None, log=print,
             arc_list=None):
     """Linear sensitivity sums at each place {(dl, dw) in steps: Series by SIGMA_KEYS}: of every
@@ -156,7 +161,7 @@ def sums_at(build_dir, out_dir, stage_name, lib_name, cells, grid, steps, places
     for levels in places:
         shift = (levels[0] * steps[0], levels[1] * steps[1])
         runs = every_run if levels in full else stat_runs
-        folder = out_dir / (point_tag(*levels) + ("_full" if levels in full else ""))
+        folder = out_dir / place_folder(levels, levels in full)
         wrappers = models.shifted_wrappers(fets, *shift)
         deck_list = moved_decks(infos, runs, parameters, wrappers, corner, thresholds, drives, edges,
                                 folder / "netlists")

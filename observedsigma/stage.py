@@ -273,32 +273,43 @@ def build_arc_list(build_dir, fit, arcs_path, stage_name):
     return arc_list
 
 
-def served_cells(fit, nodes, statistics=True):
-    """{cell: None} for each fit cell that the enclosing nodes (by name) serve, else {cell: reason}.
+def served_cells(fit, dl, dw, statistics=True):
+    """{cell: None} for each fit cell that a point serves, else {cell: reason}.
 
-    A cell is served where its surface keeps a residual degree of freedom, the DoE ran it at
-    every enclosing node and, with statistics, every enclosing node holds its complete samples.
+    A point serves a cell where the four nodes of its grid square were accepted by the DoE for
+    the cell and its surface keeps a residual degree of freedom, and, with statistics, where
+    the cell has a sigma form and holds complete Monte Carlo samples at those four nodes.
     """
-    record = fit.get("statistics") or {}
-    holders = record.get("cells")
+    from .interpolate import node_name, square_nodes
+
+    square = [node_name(levels) for levels in square_nodes(fit["levels"]["dl"], fit["levels"]["dw"], dl, dw)]
     doe_nodes = fit.get("cell_nodes") or {}
+    record = fit.get("statistics") or {}
+    forms = (fit.get("sigma") or {}).get("forms") or {}
     found = {}
     for cell in fit["cells"]:
         if cell in (fit.get("no_freedom") or {}):
             found[cell] = fit["no_freedom"][cell]
             continue
-        refused = [node for node in nodes if node not in doe_nodes.get(cell, fit.get("nodes", nodes))]
+        refused = [node for node in square if node not in doe_nodes.get(cell, fit.get("nodes", square))]
         if refused:
-            found[cell] = (f"the DoE refused its enclosing {'node' if len(refused) == 1 else 'nodes'} "
-                           f"{', '.join(refused)} for it")
+            found[cell] = (f"the DoE refused {'the node' if len(refused) == 1 else 'the nodes'} {', '.join(refused)} "
+                           f"of the point's grid square for it")
             continue
-        if not statistics or holders is None:
+        if not statistics:
             found[cell] = None
             continue
-        lacking = [node for node in nodes if node not in holders.get(cell, [])]
-        found[cell] = None if not lacking else (
-            f"its enclosing {'node' if len(lacking) == 1 else 'nodes'} {', '.join(lacking)} "
-            f"{'holds' if len(lacking) == 1 else 'hold'} no complete Monte Carlo samples of it"
-            + "".join(f" ({record.get('refused', {}).get(node, {}).get(cell)})" for node in lacking
-                      if record.get("refused", {}).get(node, {}).get(cell)))
+        form = forms.get(cell)
+        if form is None:
+            found[cell] = "it has no Monte Carlo samples at any node"
+            continue
+        lacking = [node for node in square if node not in form["nodes"]]
+        if lacking:
+            found[cell] = (f"{'the node' if len(lacking) == 1 else 'the nodes'} {', '.join(lacking)} of the point's "
+                           f"grid square {'holds' if len(lacking) == 1 else 'hold'} no complete Monte Carlo samples "
+                           f"of it"
+                           + "".join(f" ({record.get('refused', {}).get(node, {}).get(cell)})" for node in lacking
+                                     if record.get("refused", {}).get(node, {}).get(cell)))
+            continue
+        found[cell] = form["reason"] if form["form"] is None else None
     return found

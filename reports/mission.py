@@ -1044,7 +1044,7 @@ def intro(summary, commit, check_report, check_commit, out_dir, nominal_overall)
     misses = summary["misses"]
     return f"""# Mission acceptance at dl={dl:g}, dw={dw:g}
 
-This report gives the acceptance figures of the run made at commit {commit}, which checked {cells} at the point dl={dl:g}, dw={dw:g}.{unserved_text} The point lies between the nodes {nodes}, whose Monte Carlo runs drew {summary['node_samples']} samples each from seeds {seeds}. The check's independent run drew {summary['samples']} samples from seed {summary['seed']}, and its paired run reused the nodes' seeds. The nominal median error against the kit is {nominal_overall:.1f} %, and the check counts {misses['direct']} direct, {misses['sigma']} sigma, {misses['mean']} mean and {misses['change']} change misses among the entries it gates. The check wrote its own report (`{check_report.name}`, in the run's report folder) at commit {check_commit}; its figures are repeated below.
+This report gives the acceptance figures of the run made at commit {commit}, which checked {cells} at the point dl={dl:g}, dw={dw:g}.{unserved_text} Sigma at the point is taken from the nodes {nodes}, whose Monte Carlo runs drew {summary['node_samples']} samples each from seeds {seeds}. The check's independent run drew {summary['samples']} samples from seed {summary['seed']}, and its paired run reused the nodes' seeds. The nominal median error against the kit is {nominal_overall:.1f} %, and the check counts {misses['direct']} direct, {misses['sigma']} sigma, {misses['mean']} mean and {misses['change']} change misses among the entries it gates. The check wrote its own report (`{check_report.name}`, in the run's report folder) at commit {check_commit}; its figures are repeated below.
 """
 
 

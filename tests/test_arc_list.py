@@ -165,14 +165,14 @@ def test_node_lacking_a_listed_arc_is_refused_for_that_cell_alone(listed_build, 
     assert "nand2_1__A__Y__B_1" in record["refused"]["node_+1_-1"][made.NAND]
     assert "node_+1_-1" not in record["cells"][made.NAND] and "node_+1_-1" in record["cells"][made.INV]
 
-    # the check point lies between node_+1_-1 and its neighbours, so nand2_1 is left out there by name
-    path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", build, between="bilinear",
-                             between_indices="bilinear", arcs_path=build / "arcs.txt")
+    # the check point lies in a square of node_+1_-1, so nand2_1 is left out there by name
+    path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", build, arcs_path=build / "arcs.txt")
     written = liberty.read_library(path)
     comment = path.read_text().splitlines()[0]
     print(comment)
     assert list(written.cells) == [made.INV]
-    assert "left out whole, because its enclosing node node_+1_-1 holds no complete Monte Carlo samples" in comment
+    assert ("left out whole, because the node node_+1_-1 of the point's grid square holds no complete Monte Carlo "
+            "samples of it") in comment
     assert comment.endswith(f": {made.NAND} */") or f": {made.NAND}" in comment
 
 
@@ -197,8 +197,7 @@ def test_node_lacking_an_arc_off_the_list_serves_every_cell(listed_build, tmp_pa
 def test_lvf_goes_on_listed_arcs_and_the_comment_names_the_rest(listed_build, tmp_path):
     build = copied(listed_build, tmp_path)
     fit.run_stage(build, log=lambda line: None)
-    path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", build, between="bilinear",
-                             between_indices="bilinear", arcs_path=build / "arcs.txt")
+    path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", build, arcs_path=build / "arcs.txt")
     comment = path.read_text().splitlines()[0]
     print(comment)
     library = liberty.read_library(path)
@@ -217,8 +216,7 @@ def test_library_for_use_leaves_out_arcs_off_the_list(listed_build, tmp_path):
     build = copied(listed_build, tmp_path)
     fit.run_stage(build, log=lambda line: None)
     pending = write_list(tmp_path / "pending", ["left-out:inv_1__A__Y:change misses 1 of 16 entries"])
-    path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", build, between="bilinear",
-                             between_indices="bilinear", arcs_path=build / "arcs.txt", left_out_path=pending)
+    path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", build, arcs_path=build / "arcs.txt", left_out_path=pending)
     comment = path.read_text().splitlines()[0]
     print(comment)
     library = liberty.read_library(path)
@@ -235,15 +233,14 @@ def test_predict_refuses_another_list_and_a_fit_made_on_another(listed_build, tm
     build = copied(listed_build, tmp_path)
     fit.run_stage(build, log=lambda line: None)
     with pytest.raises(StageError, match=r"predict: every arc \(no --arcs\) is refused.*adds nand2_1__B__Y__A_1"):
-        predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", build, between="bilinear", between_indices="bilinear")
+        predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", build)
     summary_path = build / "doe" / "doe.json"
     summary = json.loads(summary_path.read_text())
     summary["arc_list"] = ["inv_1__A__Y"]
     summary_path.write_text(json.dumps(summary))
     write_list(build / "one.txt", ["inv_1__A__Y"])
     with pytest.raises(StageError, match="the fit was made on another arc list"):
-        predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", build, between="bilinear",
-                          between_indices="bilinear", arcs_path=build / "one.txt")
+        predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", build, arcs_path=build / "one.txt")
 
     # NLDM tables carry no sigma, so they take no list
     assert predict.run_stage("dl=1,dw=1", tmp_path / "nldm", build, mode="nldm").is_file()

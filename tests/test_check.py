@@ -1,11 +1,13 @@
 # Check gates on made-up runs
+import json
 import math
+import shutil
 
 import numpy as np
 import pandas as pd
 import pytest
 
-from observedsigma import check, liberty, stats
+from observedsigma import check, liberty, models, predict, stats
 from observedsigma.stage import StageError
 
 CELL = "sky130_fd_sc_hd__inv_1"
@@ -209,7 +211,6 @@ def fitted_build(tmp_path_factory):
 
 @pytest.mark.parametrize("point, seed, message", [
     ("dl=1,dw=0", check.CHECK_SEED, "which the fit has seen"),
-    ("dl=0.5,dw=0.5", check.CHECK_SEED, "have no Monte Carlo statistics"),
     ("dl=0.4,dw=-0.7", 100, "shares seeds with the nodes' 11 to 210"),
     ("dl=0.4,dw=-0.7", check.CHECK_SEED, "run `observedsigma predict"),
     ("dl=2.4,dw=0", check.CHECK_SEED, "outside the characterised levels"),
@@ -217,6 +218,30 @@ def fitted_build(tmp_path_factory):
 def test_check_refuses_before_running(fitted_build, point, seed, message):
     with pytest.raises(StageError, match=message):
         check.run_stage(point, 200, seed, build_dir=fitted_build, report_dir=fitted_build / "reports")
+
+
+def test_check_refuses_a_point_that_serves_no_cell(fitted_build, tmp_path):
+    import shutil
+    from observedsigma import fit
+    build = tmp_path / "build"
+    shutil.copytree(fitted_build, build)
+    shutil.rmtree(build / "mc" / "node_+2_+1")
+    fit.run_stage(build, log=lambda line: None)
+    with pytest.raises(StageError, match=r"no cell is served at dl\+0.5_dw\+0.5: .*8 of the grid's 9 nodes"):
+        check.run_stage("dl=0.5,dw=0.5", 200, check.CHECK_SEED, build_dir=build, report_dir=tmp_path / "reports")
+
+
+def test_check_refuses_a_fit_of_the_earlier_design(fitted_build, tmp_path):
+    import json
+    import shutil
+    build = tmp_path / "build"
+    shutil.copytree(fitted_build, build)
+    path = build / "fit" / "fit.json"
+    summary = json.loads(path.read_text())
+    del summary["sigma"]
+    path.write_text(json.dumps(summary))
+    with pytest.raises(StageError, match="earlier design"):
+        check.run_stage("dl=0.4,dw=-0.7", 200, check.CHECK_SEED, build_dir=build, report_dir=tmp_path / "reports")
 
 
 def test_check_refuses_an_nldm_library(fitted_build, tmp_path):
@@ -400,3 +425,36 @@ def test_deck_whose_runs_and_tran_lines_differ_fails():
     arc.text = arc.text.replace("tran 1p 1n 0 1p\n", "", 1)
     with pytest.raises(StageError, match="arc runs 1 transients but lists 2"):
         check.deck_transients([arc])
+
+
+# Shift of the netlists at the point
+
+class ShiftSeen(Exception):
+    pass
+
+
+def test_check_shifts_the_netlists_by_the_point_times_the_steps(fitted_build, tmp_path, monkeypatch):
+    build = tmp_path / "build"
+    shutil.copytree(fitted_build, build)
+    path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", build)
+
+    # give the axes other steps, so that a swapped or divided step shows
+    fit_path = build / "fit" / "fit.json"
+    fit = json.loads(fit_path.read_text())
+    fit.update({"dl_step": 0.1, "dw_step": 0.05})
+    fit_path.write_text(json.dumps(fit))
+
+    # stop at the shifted wrappers, before any simulation
+    seen = []
+
+    def record(fets, dl, dw, *args, **kwargs):
+        seen.append((dl, dw))
+        raise ShiftSeen
+
+    monkeypatch.setattr(check, "characterise_logic", lambda *args, **kwargs: {})
+    monkeypatch.setattr(models, "shifted_wrappers", record)
+    with pytest.raises(ShiftSeen):
+        check.run_stage("dl=0.4,dw=-0.7", 200, check.CHECK_SEED, lib_path=path, build_dir=build,
+                        report_dir=tmp_path / "reports")
+    print(f"shift at dl=0.4, dw=-0.7: {seen}")
+    assert seen == [pytest.approx((0.04, -0.035), rel=1e-12)]

@@ -2,7 +2,9 @@
 import inspect
 import json
 import math
+import os
 import shutil
+from types import SimpleNamespace
 
 import pandas as pd
 import pytest
@@ -159,13 +161,20 @@ def test_nodes_run_then_reuse_and_never_mix(doe_build):
     merged = points["node_+1_0"].merge(points["node_0_0"], on=["slew", "load", "edge"], suffixes=("", "_centre"))
     heavy = merged[merged["load"] == max(grid[1])]
     assert (heavy["delay"] > heavy["delay_centre"]).all()
+    # the linear sums on every entry at the middle node, for the shape of sigma between the indices
+    shape = first["shape"]
+    assert shape["node"] == "node_+1_0" and shape["cells"] == [INV] and shape["skipped"] == {}
+    sums = pd.read_csv(build / "doe" / shape["folder"] / "linear.csv", keep_default_na=False)
+    assert len(sums) == 4 * len(grid[0]) * len(grid[1]) and (sums["linear"] > 0).all()
+    assert shape["core_seconds"] > 0
     capacitance = {name: pd.read_csv(build / "doe" / name / "capacitance.csv") for name in first["nodes"]}
     assert capacitance["node_+2_0"]["rise_capacitance"].iloc[0] > capacitance["node_0_0"]["rise_capacitance"].iloc[0]
 
-    print("the same command again reuses every node")
+    print("the same command again reuses every node and the middle node's sums")
     second, messages = run_doe(build, cells_file)
     assert second["transients"] == 0
     assert sum("reusing the finished run" in message for message in messages) == 2
+    assert sum("reusing the linear sums" in message for message in messages) == 1
 
     print("a 20 % step after a 10 % step runs every shifted node again")
     third, messages = run_doe(build, cells_file, step="20%")
@@ -248,3 +257,36 @@ def test_doe_takes_the_nominal_step():
 
 def test_quarter_bound_is_the_specification_limit():
     assert QUARTER_PCT == nominal.ARC_ERROR_PCT / 4 and QUARTER_S == nominal.ARC_ERROR_S / 4
+
+
+# Core seconds of the node runs
+
+def test_core_seconds_are_the_children_time_of_the_node_runs(tmp_path, monkeypatch):
+    # write a nominal run of inv_1
+    slews, loads = [1e-11, 1e-10, 1.5e-9], [5e-16, 1e-14, 1e-13]
+    nominal_dir = tmp_path / "nominal"
+    nominal_dir.mkdir()
+    (nominal_dir / "manifest.json").write_text(json.dumps({"stage": "nominal", "lib": LIB, "cells": [INV]}))
+    (nominal_dir / "indices.json").write_text(json.dumps({"inv_1__A__Y": [slews, loads]}))
+    rows = [{"cell": INV, "arc": "inv_1__A__Y", "input": "A", "output": "Y", "sense": "negative_unate", "when": "",
+             "slew": slew, "load": load, "edge": edge, "out_edge": out, "delay": 2e-11, "transition": 3e-11,
+             "charge": 3e-15}
+            for slew in slews for load in loads for edge, out in (("rise", "fall"), ("fall", "rise"))]
+    pd.DataFrame(rows).to_csv(nominal_dir / "points.csv", index=False)
+
+    # make up the truth table and the sweep, and take a one-node grid, so no deck runs
+    info = SimpleNamespace(name=INV, inputs=["A"], devices=[], arcs=[SimpleNamespace(name="inv_1__A__Y")])
+    monkeypatch.setattr(doe, "characterise_logic", lambda *args, **kwargs: {INV: info})
+    monkeypatch.setattr(doe.runner, "run_decks_allowing_failures", lambda *args, **kwargs: ({}, {}))
+    monkeypatch.setattr(doe.sensitivity, "sums_at", lambda *args, **kwargs: {})
+
+    # feed made-up times (user, system, children user, children system, elapsed), the node runs' first and
+    # then the middle node's sums
+    times = iter([(7.0, 11.0, 1.0, 0.5, 100.0), (9.0, 13.0, 4.0, 2.5, 200.0),
+                  (9.0, 13.0, 4.0, 2.5, 200.0), (9.5, 13.5, 10.0, 4.5, 300.0)])
+    monkeypatch.setattr(doe, "os", SimpleNamespace(times=lambda: os.times_result(next(times))))
+    summary = doe.run_stage(grid="1x1", build_dir=tmp_path, log=print)
+    recorded = json.loads((tmp_path / "doe" / "doe.json").read_text())
+    print(f"core seconds {summary['core_seconds']}, in doe.json {recorded['core_seconds']}")
+    assert summary["nodes"] == ["node_0_0"] and summary["transients"] == 0
+    assert recorded["core_seconds"] == 5.0 and recorded["shape"]["core_seconds"] == 8.0

@@ -8,7 +8,7 @@ import pandas as pd
 import pytest
 from liberty.parser import parse_liberty
 
-from observedsigma import fit, interpolate, liberty, predict, sampling, stage
+from observedsigma import fit, interpolate, liberty, predict, runner, sampling, sensitivity, stage
 from observedsigma.kit import Kit, KitLiberty
 from observedsigma.stage import StageError
 
@@ -21,7 +21,8 @@ LOADS = [5e-16, 1e-14, 1e-13]
 STAT_SLEWS, STAT_LOADS = [SLEWS[0], SLEWS[-1]], [LOADS[0], LOADS[-1]]
 DL_LEVELS, DW_LEVELS = (0, 1, 2), (-1, 0, 1)
 NODES = [(dl, dw) for dl in DL_LEVELS for dw in DW_LEVELS]
-MC_NODES = [(0, -1), (0, 0), (1, -1), (1, 0)]
+MIDDLE = (1, 0)
+SHAPE_FOLDER = "linear/dl+1_dw+0_full"
 
 # arcs: name, cell, input, output, sense, when
 ARCS = [
@@ -48,6 +49,27 @@ def sigma_value(number, table, slew, load, dl, dw):
     """Node sigma, different at every node, entry and table."""
     return (1e-12 + 0.01 * slew + 30 * load) * (1 + 0.05 * number + 0.02 * len(table)) \
         * (1 + 0.06 * dl - 0.04 * dw + 0.003 * dl * dw)
+
+
+def sum_value(number, table, slew, load):
+    """Linear sums at the middle node, curved in slew so that bilinear spread alone would miss them."""
+    return (0.8e-12 + 0.008 * slew + 25 * load) * (1 + 0.03 * number + 0.01 * len(table)) \
+        * (1 + 0.5 * (slew / SLEWS[-1]) ** 0.5)
+
+
+def write_shape_sums(folder, arcs=ARCS):
+    rows = []
+    for number, (arc, cell, *_rest) in enumerate(ARCS):
+        if arc not in [entry[0] for entry in arcs]:
+            continue
+        for table, edge in (("cell_fall", "rise"), ("fall_transition", "rise"), ("cell_rise", "fall"),
+                            ("rise_transition", "fall")):
+            for slew in SLEWS:
+                for load in LOADS:
+                    rows.append({"cell": cell, "arc": arc, "table": table, "slew": slew, "load": load,
+                                 "input_edge": edge, "linear": sum_value(number, table, slew, load)})
+    folder.mkdir(parents=True, exist_ok=True)
+    pd.DataFrame(rows).to_csv(folder / "linear.csv", index=False)
 
 
 def write_doe_node(folder, dl, dw):
@@ -77,6 +99,31 @@ def indices():
     return {arc[0]: (SLEWS, LOADS) for arc in ARCS}
 
 
+def standard_normals(count, columns, seed=11):
+    """Normals with mean 0 and sigma (n - 1) 1 in each column, the same at every node."""
+    normals = np.random.default_rng(seed).standard_normal((count, columns))
+    normals -= normals.mean(axis=0)
+    return normals / normals.std(axis=0, ddof=1)
+
+
+def write_mc_samples(folder, dl, dw, seed, count):
+    """Samples of every statistical entry, mean plus sigma times the same normals at every node, so that
+    the polynomial through the nodes of every sample has the polynomial of sigma as its sigma."""
+    normals = standard_normals(count, 2)
+    rows = []
+    for number, (arc, cell, *_rest) in enumerate(ARCS):
+        for edge, out in (("rise", "fall"), ("fall", "rise")):
+            for slew in STAT_SLEWS:
+                for load in STAT_LOADS:
+                    delay = sigma_value(number, f"cell_{out}", slew, load, dl, dw) * normals[:, 0]
+                    transition = sigma_value(number, f"{out}_transition", slew, load, dl, dw) * normals[:, 1]
+                    for sample in range(count):
+                        rows.append({"sample": sample, "seed": seed + sample, "cell": cell, "arc": arc, "slew": slew,
+                                     "load": load, "edge": edge, "out_edge": out,
+                                     "delay": 50e-12 + delay[sample], "transition": 40e-12 + transition[sample]})
+    pd.DataFrame(rows).to_csv(folder / "samples.csv", index=False)
+
+
 def write_mc_node(folder, dl, dw, seed=11, samples=200):
     rows = []
     for number, (arc, cell, *_rest) in enumerate(ARCS):
@@ -91,6 +138,7 @@ def write_mc_node(folder, dl, dw, seed=11, samples=200):
                                  "rise_fall_correlation": -0.1})
     folder.mkdir(parents=True, exist_ok=True)
     pd.DataFrame(rows).to_csv(folder / "stats.csv", index=False)
+    write_mc_samples(folder, dl, dw, seed, samples)
     made_on = stage.digest(json.dumps(indices(), sort_keys=True))
     manifest = {"stage": "mc", "seed": seed, "samples": samples, "stat_grid": "2x2", "cells": [INV, NAND],
                 "indices": made_on}
@@ -123,8 +171,8 @@ def header():
 
 
 def write_build(build, header, doe_fields=None, mc_fields=None):
-    """A made-up build: a nominal run, a 3 x 3 DoE whose doe.json takes doe_fields, and Monte Carlo at
-    four nodes whose manifests take mc_fields."""
+    """A made-up build: a nominal run, a 3 x 3 DoE with the linear sums on every entry at its middle node,
+    whose doe.json takes doe_fields, and Monte Carlo at all nine nodes whose manifests take mc_fields."""
     print(f"\nwriting a made-up build in {build}")
     nominal = build / "nominal"
     nominal.mkdir(parents=True)
@@ -135,13 +183,16 @@ def write_build(build, header, doe_fields=None, mc_fields=None):
                           header, nominal_cells())
     for dl, dw in NODES:
         write_doe_node(build / "doe" / predict.node_name((dl, dw)), dl, dw)
+    write_shape_sums(build / "doe" / SHAPE_FOLDER)
+    shape = {"node": predict.node_name(MIDDLE), "levels": list(MIDDLE), "cells": [INV, NAND], "skipped": {},
+             "folder": SHAPE_FOLDER, "core_seconds": 1.0}
     summary = {"dl_step": 0.1, "dw_step": 0.1, "levels": {"dl": list(DL_LEVELS), "dw": list(DW_LEVELS)},
                "cells": [INV, NAND], "lib": LIB, "nodes": [predict.node_name(node) for node in NODES],
-               "refused": {}, **(doe_fields or {})}
+               "refused": {}, "shape": shape, **(doe_fields or {})}
     (build / "doe" / "doe.json").write_text(json.dumps(summary))
     (build / "mc").mkdir()
     (build / "mc" / "mc.json").write_text(json.dumps({"seed": 11, "samples": 200}))
-    for dl, dw in MC_NODES:
+    for dl, dw in NODES:
         folder = build / "mc" / predict.node_name((dl, dw))
         write_mc_node(folder, dl, dw)
         if mc_fields:
@@ -152,7 +203,7 @@ def write_build(build, header, doe_fields=None, mc_fields=None):
 
 @pytest.fixture(scope="module")
 def made_build(tmp_path_factory, header):
-    """A build with a nominal run, a 3 x 3 DoE and Monte Carlo at four nodes."""
+    """A build with a nominal run, a 3 x 3 DoE and Monte Carlo at every node."""
     return write_build(tmp_path_factory.mktemp("fit_build") / "build", header)
 
 
@@ -186,7 +237,7 @@ def test_fit_recovers_every_entry_exactly(fitted):
 def test_fit_gathers_node_statistics(fitted):
     statistics = pd.read_csv(fitted / "fit" / "node_stats.csv", keep_default_na=False)
     summary = json.loads((fitted / "fit" / "fit.json").read_text())
-    assert sorted(statistics["node"].unique()) == sorted(predict.node_name(node) for node in MC_NODES)
+    assert sorted(statistics["node"].unique()) == sorted(predict.node_name(node) for node in NODES)
     assert summary["statistics"]["seed"] == 11 and summary["statistics"]["samples"] == 200
     assert set(statistics.columns) >= {"mean", "sigma", "sigma_error", "skewness", "skewness_error",
                                        "rise_fall_correlation"}
@@ -199,6 +250,7 @@ def test_refused_node_is_named_and_left_out(made_build, tmp_path):
     summary["nodes"].remove("node_+2_+1")
     summary["refused"] = {"node_+2_+1": ["a made-up reason"]}
     summary_path.write_text(json.dumps(summary))
+    shutil.rmtree(build / "mc" / "node_+2_+1")
     lines = []
     result = fit.run_stage(build, log=lines.append)
     print("\n".join(lines))
@@ -357,8 +409,17 @@ def test_residual_just_past_and_inside_the_quarter_bound(scale, over):
 
 # predict
 
-def test_predict_writes_lvf_at_the_check_point(fitted, tmp_path):
-    path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, between="bilinear", between_indices="bilinear")
+def test_predict_writes_lvf_at_the_check_point(fitted, tmp_path, monkeypatch):
+    # predict runs no simulation
+    def refuse(*args, **kwargs):
+        raise AssertionError("predict ran a simulation")
+
+    for name in ("run_decks", "run_decks_allowing_failures"):
+        monkeypatch.setattr(runner, name, refuse)
+    monkeypatch.setattr(sensitivity, "sums_at", refuse)
+    assert not {"runner", "sensitivity", "sampling"} & set(vars(predict))
+
+    path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted)
     text = path.read_text()
     print(text.splitlines()[0])
     assert text.startswith("/* observedsigma predict at dl = 0.4, dw = -0.7")
@@ -372,18 +433,23 @@ def test_predict_writes_lvf_at_the_check_point(fitted, tmp_path):
     hand = base * (1 + 0.08 * dl - 0.05 * dw + 0.01 * dl * dl + 0.006 * dl * dw + 0.004 * dw * dw)
     assert arc.tables["cell_rise"][1, 2] == pytest.approx(hand, rel=1e-9)
 
-    # sigma: bilinear over the nodes at the statistical corners, then over slew and load
-    weights = {(0, -1): 0.42, (1, -1): 0.28, (0, 0): 0.18, (1, 0): 0.12}
-    corners = np.array([[sum(weight * sigma_value(1, "cell_rise", slew, load, *node)
-                             for node, weight in weights.items()) for load in STAT_LOADS] for slew in STAT_SLEWS])
+    # sigma at the statistical corners: the made-up sigma lies in the span of the tensor-product
+    # quadratic, so the nine nodes give it back exactly at the point
+    corners = np.array([[sigma_value(1, "cell_rise", slew, load, dl, dw) for load in STAT_LOADS]
+                        for slew in STAT_SLEWS])
+    assert arc.tables["ocv_sigma_cell_rise"][0, 0] == pytest.approx(corners[0, 0], rel=1e-9)
+    assert arc.tables["ocv_sigma_cell_rise"][2, 2] == pytest.approx(corners[1, 1], rel=1e-9)
+
+    # between the statistical slews, the middle node's sums times the bilinear ratio of sigma to them
     t = (SLEWS[1] - SLEWS[0]) / (SLEWS[2] - SLEWS[0])
-    hand_sigma = (1 - t) * corners[0, 1] + t * corners[1, 1]
+    ratio = ((1 - t) * corners[0, 1] / sum_value(1, "cell_rise", SLEWS[0], LOADS[2])
+             + t * corners[1, 1] / sum_value(1, "cell_rise", SLEWS[2], LOADS[2]))
+    hand_sigma = sum_value(1, "cell_rise", SLEWS[1], LOADS[2]) * ratio
+    bilinear_sigma = (1 - t) * corners[0, 1] + t * corners[1, 1]
     print(f"sigma at {SLEWS[1]:g} s, {LOADS[2]:g} F: {arc.tables['ocv_sigma_cell_rise'][1, 2]:.6g}, "
-          f"by hand {hand_sigma:.6g}")
+          f"by hand {hand_sigma:.6g}, bilinear alone {bilinear_sigma:.6g}")
     assert arc.tables["ocv_sigma_cell_rise"][1, 2] == pytest.approx(hand_sigma, rel=1e-9)
-    assert arc.tables["ocv_sigma_cell_fall"][0, 0] == pytest.approx(
-        sum(weight * sigma_value(1, "cell_fall", SLEWS[0], LOADS[0], *node) for node, weight in weights.items()),
-        rel=1e-9)
+    assert abs(hand_sigma / bilinear_sigma - 1) > 0.01
 
     # input capacitance follows the gate area
     pin = cell.pin("B")
@@ -398,48 +464,185 @@ def test_predict_writes_lvf_at_the_check_point(fitted, tmp_path):
     assert all(str(group.get_attribute("sigma_type")) == "early_and_late" for group in groups)
 
 
+@pytest.mark.parametrize("point", [(1.4, 0.6), (2.0, -0.25), (1.0, 0.0)])
+def test_predicted_sigma_off_the_grid_and_at_a_node(fitted, tmp_path, point):
+    path = predict.run_stage(f"dl={point[0]},dw={point[1]}", tmp_path / "lvf", fitted)
+    arc = liberty.read_library(path).cells[INV].pin("Y").arcs[0]
+    value = arc.tables["ocv_sigma_cell_fall"][2, 0]
+    hand = sigma_value(0, "cell_fall", SLEWS[2], LOADS[0], *point)
+    print(f"sigma at {point}: {value:.6g}, by hand {hand:.6g}")
+    assert value == pytest.approx(hand, rel=1e-9)
+
+
 def test_predicted_sigma_differs_from_the_centre_node(fitted, tmp_path):
-    path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, between="bilinear", between_indices="bilinear")
+    path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted)
     arc = liberty.read_library(path).cells[INV].pin("Y").arcs[0]
     centre = sigma_value(0, "cell_rise", SLEWS[0], LOADS[0], 0, 0)
     print(f"sigma {arc.tables['ocv_sigma_cell_rise'][0, 0]:.6g} at the point, {centre:.6g} at the centre")
     assert abs(arc.tables["ocv_sigma_cell_rise"][0, 0] / centre - 1) > 0.02
 
 
-def test_predict_by_ratio_refuses_a_nominal_run_without_the_statistical_entries(fitted, tmp_path):
-    # the made-up nominal run holds no delays, so the linear sums have no stop time to run with
-    with pytest.raises(StageError, match="the nominal run has no column slew, .* which the linear sums need"):
-        predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted)
-    assert not list((tmp_path / "lvf").glob("*.lib"))
+def test_predict_refuses_a_build_of_the_earlier_design(fitted, tmp_path):
+    build = copy_build(fitted, tmp_path)
+    path = build / "fit" / "fit.json"
+    summary = json.loads(path.read_text())
+    summary["sums"] = {"form": "point"}
+    path.write_text(json.dumps(summary))
+    with pytest.raises(StageError, match="earlier design.*run the build's `observedsigma doe` command again"):
+        predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", build)
 
 
-def test_predict_refuses_an_unknown_way_between_nodes(fitted, tmp_path):
-    with pytest.raises(StageError, match="--between-nodes must be one of ratio, bilinear"):
-        predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, between="quadratic")
+def test_fit_refuses_a_doe_of_the_earlier_design(made_build, tmp_path):
+    build = copy_build(made_build, tmp_path)
+    path = build / "doe" / "doe.json"
+    summary = json.loads(path.read_text())
+    del summary["shape"]
+    summary["sums"] = "point"
+    path.write_text(json.dumps(summary))
+    with pytest.raises(StageError, match="earlier design.*run the same `observedsigma doe` command again"):
+        fit.run_stage(build)
 
 
-def test_predict_refuses_an_unknown_way_between_indices(fitted, tmp_path):
-    with pytest.raises(StageError, match="--between-indices must be one of sensitivity, bilinear"):
-        predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, between_indices="log")
+@pytest.mark.parametrize("damage, message", [
+    ("missing", "linear.csv is missing"),
+    ("garbled", "linear 'garbled' .* is not a finite number"),
+    ("short", "the linear sums at node_\\+1_0 lack inv_1__A__Y"),
+])
+def test_fit_refuses_missing_or_garbled_shape_sums(made_build, tmp_path, damage, message):
+    build = copy_build(made_build, tmp_path)
+    path = build / "doe" / SHAPE_FOLDER / "linear.csv"
+    if damage == "missing":
+        path.unlink()
+    else:
+        frame = pd.read_csv(path, keep_default_na=False)
+        if damage == "garbled":
+            frame["linear"] = frame["linear"].astype(object)
+            frame.loc[2, "linear"] = "garbled"
+        else:
+            frame = frame[~((frame["arc"] == "inv_1__A__Y") & (frame["slew"] == SLEWS[0])
+                            & (frame["load"] == LOADS[0]))]
+        frame.to_csv(path, index=False)
+    with pytest.raises(StageError, match=message):
+        fit.run_stage(build)
 
 
-def test_predict_by_sensitivity_spread_refuses_a_nominal_run_without_the_entries(fitted, tmp_path):
-    # sigma between nodes is bilinear, but the spread still needs the point's linear sums on the full grid
-    with pytest.raises(StageError, match="the nominal run has no column slew, .* which the linear sums need"):
-        predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, between="bilinear")
-    assert not list((tmp_path / "lvf").glob("*.lib"))
+@pytest.mark.parametrize("value, message", [("garbled", "sigma 'garbled' .* is not a finite number"),
+                                            ("-1e-12", "is not positive")])
+def test_fit_refuses_garbled_node_statistics(made_build, tmp_path, value, message):
+    build = copy_build(made_build, tmp_path)
+    path = build / "mc" / "node_+2_+1" / "stats.csv"
+    frame = pd.read_csv(path, keep_default_na=False)
+    frame["sigma"] = frame["sigma"].astype(object)
+    frame.loc[4, "sigma"] = value
+    frame.to_csv(path, index=False)
+    with pytest.raises(StageError, match=message):
+        fit.run_stage(build)
+
+
+def test_fit_refuses_missing_node_statistics(made_build, tmp_path):
+    build = copy_build(made_build, tmp_path)
+    (build / "mc" / "node_+2_+1" / "stats.csv").unlink()
+    with pytest.raises(StageError, match=r"node_\+2_\+1 is refused: .*stats.csv is missing"):
+        fit.run_stage(build)
 
 
 @pytest.mark.parametrize("point", ["dl=2.5,dw=0", "dl=-0.1,dw=0", "dl=1,dw=1.2"])
 def test_predict_refuses_a_point_outside_the_nodes(fitted, tmp_path, point):
     with pytest.raises(StageError, match="outside the characterised levels"):
-        predict.run_stage(point, tmp_path / "lvf", fitted, between="bilinear", between_indices="bilinear")
+        predict.run_stage(point, tmp_path / "lvf", fitted)
     assert not list((tmp_path / "lvf").glob("*.lib")) if (tmp_path / "lvf").exists() else True
 
 
-def test_predict_refuses_lvf_where_no_statistics_enclose(fitted, tmp_path):
-    with pytest.raises(StageError, match=r"node_0_\+1, node_\+1_\+1 have no Monte Carlo statistics"):
-        predict.run_stage("dl=0.5,dw=0.5", tmp_path / "lvf", fitted, between="bilinear", between_indices="bilinear")
+def test_predict_refuses_lvf_where_a_node_has_no_statistics(made_build, tmp_path):
+    build = copy_build(made_build, tmp_path)
+    shutil.rmtree(build / "mc" / "node_+2_+1")
+    fit.run_stage(build)
+    with pytest.raises(StageError, match=r"no cell is served .* Monte Carlo samples at 8 of the grid's 9 nodes "
+                                         r"\(not at node_\+2_\+1\).*every arc is left unwritten: inv_1__A__Y, "
+                                         r"nand2_1__A__Y__B_1, nand2_1__B__Y__A_1"):
+        predict.run_stage("dl=0.5,dw=0.5", tmp_path / "lvf", build)
+    assert predict.run_stage("dl=0.5,dw=0.5", tmp_path / "nldm", build, mode="nldm").is_file()
+
+
+# one serving rule, for a cell with the seven nodes that fa_1 keeps
+
+SEVEN_LOST = ("node_+1_-1", "node_+2_-1")
+
+
+@pytest.fixture(scope="module")
+def seven_node_build(tmp_path_factory, header):
+    """The made-up build with node_+1_-1 and node_+2_-1 refused for inv_1 by the DoE, as fa_1 has them,
+    and no inv_1 sample there."""
+    build = write_build(tmp_path_factory.mktemp("seven_build") / "build", header)
+    summary_path = build / "doe" / "doe.json"
+    summary = json.loads(summary_path.read_text())
+    summary["node_cells"] = {predict.node_name(node): [NAND] if predict.node_name(node) in SEVEN_LOST else [INV, NAND]
+                             for node in NODES}
+    summary["refused_cells"] = {node: {INV: ["a made-up current that moves the wrong way"]} for node in SEVEN_LOST}
+    summary_path.write_text(json.dumps(summary))
+    for node in SEVEN_LOST:
+        manifest_path = build / "doe" / node / "manifest.json"
+        manifest = json.loads(manifest_path.read_text())
+        manifest_path.write_text(json.dumps({**manifest, "cells": [NAND]}))
+        for name in ("stats.csv", "samples.csv"):
+            path = build / "mc" / node / name
+            frame = pd.read_csv(path, keep_default_na=False)
+            frame[frame["cell"] == NAND].to_csv(path, index=False)
+        manifest_path = build / "mc" / node / "manifest.json"
+        manifest = json.loads(manifest_path.read_text())
+        made_on = stage.digest(json.dumps({arc: value for arc, value in indices().items() if arc.startswith("nand2")},
+                                          sort_keys=True))
+        manifest_path.write_text(json.dumps({**manifest, "cells": [NAND], "indices": made_on}))
+    lines = []
+    fit.run_stage(build, log=lines.append)
+    print("\n".join(lines))
+    return build
+
+
+@pytest.mark.parametrize("point, inside", [((0.5, 0.001), True), ((0.5, -0.001), False),
+                                           ((1.999, 0.001), True), ((1.5, -0.001), False)])
+def test_serving_rule_just_inside_and_outside_a_square_with_a_refused_node(seven_node_build, point, inside):
+    summary = json.loads((seven_node_build / "fit" / "fit.json").read_text())
+    assert summary["cell_nodes"][INV] == [node for node in summary["nodes"] if node not in SEVEN_LOST]
+    nldm = stage.served_cells(summary, *point, statistics=False)
+    lvf = stage.served_cells(summary, *point)
+    print(f"{point}: NLDM {nldm[INV]!r}; LVF {lvf[INV]!r}")
+    assert (nldm[INV] is None) == inside and nldm[NAND] is None and lvf[NAND] is None
+    if not inside:
+        assert "node_+1_-1" in nldm[INV] and "of the point's grid square for it" in nldm[INV]
+        assert nldm[INV] == lvf[INV]
+    else:
+        assert "Monte Carlo samples at 7 of the grid's 9 nodes" in lvf[INV]
+
+
+def test_predict_and_check_leave_the_seven_node_cell_out_with_the_same_reason(seven_node_build, tmp_path,
+                                                                               monkeypatch):
+    from observedsigma import check
+
+    lines = []
+    path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", seven_node_build, log=lines.append)
+    summary = json.loads(path.with_suffix(".json").read_text())
+    reason = summary["unserved_cells"][INV]
+    print(f"predict: {reason}")
+    assert list(summary["unserved_cells"]) == [INV] and summary["cells"] == [NAND]
+    assert "the DoE refused the node node_+1_-1 of the point's grid square for it" == reason
+    assert any(line.startswith(f"predict: {INV} is left out with its arcs inv_1__A__Y, because {reason}")
+               for line in lines)
+
+    # check names the same cell and reason before its first run
+    class Stop(Exception):
+        pass
+
+    def stop(*args, **kwargs):
+        raise Stop
+
+    monkeypatch.setattr(check, "characterise_logic", stop)
+    logged = []
+    with pytest.raises(Stop):
+        check.run_stage("dl=0.4,dw=-0.7", 200, check.CHECK_SEED, lib_path=path, build_dir=seven_node_build,
+                        report_dir=tmp_path / "reports", log=logged.append)
+    print("\n".join(logged))
+    assert logged == [f"check: {INV} is not checked at dl+0.4_dw-0.7, because {reason}"]
 
 
 def test_predict_nldm_at_a_node_without_statistics(fitted, tmp_path):
@@ -462,7 +665,7 @@ def test_predict_refuses_a_changed_nominal_library(made_build, tmp_path):
     path = build / "lib" / "nominal" / f"observedsigma__{LIB}.lib"
     path.write_text(path.read_text() + "\n")
     with pytest.raises(StageError, match="not the nominal library that the fit was made with"):
-        predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", build, between="bilinear", between_indices="bilinear")
+        predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", build)
 
 
 def test_predict_refuses_a_point_beside_a_refused_node(made_build, tmp_path):
@@ -472,6 +675,7 @@ def test_predict_refuses_a_point_beside_a_refused_node(made_build, tmp_path):
     summary["nodes"].remove("node_+2_+1")
     summary["refused"] = {"node_+2_+1": ["a made-up reason"]}
     summary_path.write_text(json.dumps(summary))
+    shutil.rmtree(build / "mc" / "node_+2_+1")
     fit.run_stage(build)
     with pytest.raises(StageError, match=r"node_\+2_\+1 is not a characterised node"):
         predict.run_stage("dl=1.5,dw=0.5", tmp_path / "nldm", build, mode="nldm")
@@ -487,10 +691,8 @@ def pending_list(tmp_path, rows):
 
 def test_predict_leaves_out_a_listed_arc_and_its_default_arc(fitted, tmp_path):
     listed = pending_list(tmp_path, ["left-out:nand2_1__A__Y__B_1:sigma  3 of its figure at 1.5 ns, 0.5 fF\n"])
-    whole = liberty.read_library(predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "whole", fitted,
-                                                   between="bilinear", between_indices="bilinear"))
-    path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, left_out_path=listed,
-                             between="bilinear", between_indices="bilinear")
+    whole = liberty.read_library(predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "whole", fitted))
+    path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, left_out_path=listed)
     first = path.read_text().splitlines()[0]
     print(first)
     assert "left out, with the default arc of their pin and sense" in first and "nand2_1__A__Y__B_1" in first
@@ -506,7 +708,7 @@ def test_predict_leaves_out_a_listed_arc_and_its_default_arc(fitted, tmp_path):
 
 def test_predict_leaves_out_an_arc_listed_for_its_path_gate(fitted, tmp_path):
     listed = pending_list(tmp_path, ["left-out:nand2_1__A__Y__B_1:path  1.02 of its bound on a chain\n"])
-    path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, left_out_path=listed, between="bilinear", between_indices="bilinear")
+    path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, left_out_path=listed)
     kept = [(arc.related_pin, arc.when) for arc in liberty.read_library(path).cells[NAND].pin("Y").arcs]
     assert sorted(kept) == [("B", ""), ("B", "A")]
 
@@ -527,20 +729,18 @@ def test_predict_nldm_keeps_a_listed_arc(fitted, tmp_path):
 ])
 def test_garbled_left_out_list_fails(fitted, tmp_path, rows, message):
     with pytest.raises(StageError, match=message):
-        predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, left_out_path=pending_list(tmp_path, rows),
-                          between="bilinear", between_indices="bilinear")
+        predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, left_out_path=pending_list(tmp_path, rows))
 
 
 def test_missing_left_out_list_fails(fitted, tmp_path):
     with pytest.raises(StageError, match="is missing"):
-        predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, left_out_path=tmp_path / "nothing",
-                          between="bilinear", between_indices="bilinear")
+        predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, left_out_path=tmp_path / "nothing")
 
 
 def test_predict_leaves_out_a_cell_whose_output_lost_every_arc(fitted, tmp_path):
     listed = pending_list(tmp_path, ["left-out:inv_1__A__Y:sigma  2 of its figure\n",
                                      "left-out:inv_1__A__Y:change  2 of its bound\n"])
-    path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, left_out_path=listed, between="bilinear", between_indices="bilinear")
+    path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, left_out_path=listed)
     library = liberty.read_library(path)
     assert INV not in library.cells and NAND in library.cells
     assert "left out whole, because an output lost every arc: sky130_fd_sc_hd__inv_1" in path.read_text()
@@ -549,9 +749,9 @@ def test_predict_leaves_out_a_cell_whose_output_lost_every_arc(fitted, tmp_path)
 def test_predict_with_every_cell_left_out_writes_nothing(fitted, tmp_path):
     listed = pending_list(tmp_path, [f"left-out:{arc}:sigma  2 of its figure\n"
                                      for arc in ("inv_1__A__Y", "nand2_1__A__Y__B_1", "nand2_1__B__Y__A_1")])
-    earlier = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, between="bilinear", between_indices="bilinear")
+    earlier = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted)
     with pytest.raises(StageError, match="every cell is left out"):
-        predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, left_out_path=listed, between="bilinear", between_indices="bilinear")
+        predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, left_out_path=listed)
     assert not earlier.exists() and not earlier.with_suffix(".json").exists()
 
 
@@ -564,3 +764,52 @@ def test_full_runs_take_every_entry_of_every_arc_and_both_edges():
     assert {(point.slew, point.load, point.edge) for _, point in runs} == {
         (slew, load, edge) for slew in (1e-11, 2e-11, 4e-11) for load in (5e-16, 1e-15) for edge in ("rise", "fall")}
     assert all(run_arc is arc for run_arc, _ in runs)
+
+
+# Refusals of a DoE made for other cells or another corner
+
+def edit_json(path, change):
+    record = json.loads(path.read_text())
+    change(record)
+    path.write_text(json.dumps(record))
+
+
+@pytest.mark.parametrize("cause", ["cells", "corner"])
+def test_doe_for_other_cells_or_another_corner_than_the_nominal_run_is_refused(made_build, tmp_path, cause):
+    build = copy_build(made_build, tmp_path)
+    if cause == "cells":
+        edit_json(build / "nominal" / "manifest.json", lambda record: record.update(cells=[INV]))
+    else:
+        edit_json(build / "doe" / "doe.json", lambda record: record.update(lib="ss_100C_1v60"))
+    print(f"the DoE differs from the nominal run in its {cause} alone")
+    with pytest.raises(StageError, match="was made for other cells or another corner than"):
+        fit.run_stage(build)
+
+
+@pytest.mark.parametrize("cause", ["cells", "corner"])
+def test_node_run_for_other_cells_or_another_corner_is_refused(made_build, tmp_path, cause):
+    build = copy_build(made_build, tmp_path)
+    path = build / "doe" / "node_+1_0" / "manifest.json"
+    if cause == "cells":
+        edit_json(path, lambda record: record.update(cells=[INV]))
+    else:
+        edit_json(path, lambda record: record.update(lib="ss_100C_1v60"))
+    print(f"node_+1_0 differs from doe.json in its {cause} alone")
+    with pytest.raises(StageError, match=r"node_\+1_0 was run for other cells or another corner than"):
+        fit.run_stage(build)
+
+
+# A second fit into the same folder
+
+def test_fit_twice_into_the_same_folder_gives_the_same_outputs(made_build, tmp_path):
+    build = copy_build(made_build, tmp_path)
+    shutil.rmtree(build / "fit", ignore_errors=True)
+    outputs = (*fit.OUTPUTS, "residuals_over.csv")
+    runs = []
+    for number in (1, 2):
+        summary = fit.run_stage(build)
+        print(f"fit run {number}: {summary['entries']} entries")
+        found = {name: (build / "fit" / name).read_text() for name in outputs}
+        found["fit.json"] = {key: value for key, value in json.loads(found["fit.json"]).items() if key != "seconds"}
+        runs.append((found, sorted(path.name for path in (build / "fit").iterdir())))
+    assert runs[1] == runs[0]

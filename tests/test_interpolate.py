@@ -133,16 +133,111 @@ def test_between_nodes_refuses_a_missing_node():
         interpolate.between_nodes(CORNERS, weights)
 
 
-def test_sigma_between_nodes_off_the_grid():
-    rows = []
-    for (dl, dw), sigma in CORNERS.items():
-        rows.append({"node": predict.node_name((dl, dw)), "dl": dl, "dw": dw, "cell": "demo", "arc": "demo__A__Y",
-                     "table": "cell_rise", "slew": 1e-11, "load": 5e-16, "sigma": sigma * 1e-12})
-    statistics = pd.DataFrame(rows)
-    weights = interpolate.node_weights([0, 1, 2], [-1, 0, 1], 1.4, 0.6)
-    sigma = predict.sigma_at(statistics, weights).iloc[0]
-    print(f"sigma at (1.4, 0.6): {sigma!r}")
-    assert sigma == pytest.approx(17.24e-12, rel=1e-12)
+# Sigma across the nodes: the tensor-product quadratic through nine nodes
+
+# node values all different, and not a quadratic of the levels
+NINE = {(0, -1): 3.0, (0, 0): 17.0, (0, 1): 8.0, (1, -1): 5.0, (1, 0): 10.0, (1, 1): 13.0,
+        (2, -1): 41.0, (2, 0): 20.0, (2, 1): 29.0}
+
+
+def test_quadratic_weights_at_the_check_point():
+    weights = interpolate.quadratic_weights([0, 1, 2], [-1, 0, 1], 0.4, -0.7)
+    print(f"weights at (0.4, -0.7): {weights}")
+
+    # Lagrange weights 0.48, 0.64 and -0.12 over dl = 0, 1, 2; 0.595, 0.51 and -0.105 over dw = -1, 0, 1
+    dl_weights, dw_weights = {0: 0.48, 1: 0.64, 2: -0.12}, {-1: 0.595, 0: 0.51, 1: -0.105}
+    assert weights.keys() == NINE.keys()
+    for (dl, dw), weight in weights.items():
+        assert weight == pytest.approx(dl_weights[dl] * dw_weights[dw], abs=1e-12)
+    # rows dl = 0, 1, 2: 0.48 x 9.615 + 0.64 x 6.71 - 0.12 x 31.55
+    assert interpolate.between_nodes(NINE, weights) == pytest.approx(5.1236, abs=1e-12)
+
+
+def test_quadratic_weights_in_the_last_interval_of_both_axes():
+    # 1 < dl < 2 and 0 < dw < 1: -0.12, 0.84, 0.28 over dl and -0.12, 0.64, 0.48 over dw
+    weights = interpolate.quadratic_weights([0, 1, 2], [-1, 0, 1], 1.4, 0.6)
+    dl_weights, dw_weights = {0: -0.12, 1: 0.84, 2: 0.28}, {-1: -0.12, 0: 0.64, 1: 0.48}
+    for (dl, dw), weight in weights.items():
+        assert weight == pytest.approx(dl_weights[dl] * dw_weights[dw], abs=1e-12)
+    # rows dl = 0, 1, 2: -0.12 x 14.36 + 0.84 x 12.04 + 0.28 x 21.8
+    value = interpolate.between_nodes(NINE, weights)
+    print(f"value at (1.4, 0.6): {value!r}")
+    assert value == pytest.approx(14.4944, abs=1e-12)
+
+
+def test_quadratic_weights_return_a_node_own_value():
+    for node, value in NINE.items():
+        weights = interpolate.quadratic_weights([0, 1, 2], [-1, 0, 1], *node)
+        assert interpolate.between_nodes(NINE, weights) == pytest.approx(value, abs=1e-12)
+        assert weights[node] == pytest.approx(1.0) and sum(abs(weight) for weight in weights.values()) == \
+            pytest.approx(1.0)
+
+
+def test_quadratic_weights_recover_a_quadratic_exactly():
+    values = {node: quadratic(*node) for node in NINE}
+    weights = interpolate.quadratic_weights([0, 1, 2], [-1, 0, 1], 1.7, -0.3)
+    assert interpolate.between_nodes(values, weights) == pytest.approx(quadratic(1.7, -0.3), rel=1e-12)
+
+
+@pytest.mark.parametrize("point", [(2.01, 0.0), (-0.5, 0.0), (1.0, 1.2), (1.0, -1.01)])
+def test_quadratic_weights_refuse_a_point_outside(point):
+    with pytest.raises(StageError, match="outside the characterised levels"):
+        interpolate.quadratic_weights([0, 1, 2], [-1, 0, 1], *point)
+
+
+def test_quadratic_weights_refuse_a_repeated_level():
+    with pytest.raises(StageError, match="repeat a level"):
+        interpolate.quadratic_weights([0, 1, 1], [-1, 0, 1], 0.5, 0.0)
+
+
+def node_samples(scale, normals):
+    """A node's sample table: one entry whose samples are 50 ps plus scale times the normals."""
+    frame = pd.DataFrame({"cell": "demo", "arc": "demo__A__Y", "slew": 1e-11, "load": 5e-16, "out_edge": "rise",
+                          "sample": range(len(normals)), "delay": 50e-12 + scale * normals,
+                          "transition": 40e-12 + 0.5 * scale * normals})
+    return predict.sample_table(frame, "a made-up node")
+
+
+def test_sigma_across_the_nodes_off_the_grid():
+    normals = np.array([-1.5, -0.5, 0.0, 0.5, 1.5])
+    normals = normals / normals.std(ddof=1)
+    samples = {node: node_samples(value * 1e-12, normals) for node, value in NINE.items()}
+    weights = interpolate.quadratic_weights([0, 1, 2], [-1, 0, 1], 1.4, 0.6)
+    sigma = predict.sigma_at(samples, weights)
+    print(f"sigma at (1.4, 0.6): {sigma.to_dict()}")
+    assert sigma[("demo", "demo__A__Y", "cell_rise", 1e-11, 5e-16)] == pytest.approx(14.4944e-12, rel=1e-12)
+    assert sigma[("demo", "demo__A__Y", "rise_transition", 1e-11, 5e-16)] == pytest.approx(7.2472e-12, rel=1e-12)
+
+    # each sample is interpolated, so a sample that moves against the others at one node changes sigma
+    # otherwise than sigma's own interpolation
+    bent = dict(samples)
+    bent[(2, 1)] = node_samples(29e-12, normals[::-1])
+    assert predict.sigma_at(bent, weights).iloc[0] != pytest.approx(14.4944e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("missing node", r"node_\+2_\+1 has no Monte Carlo samples"),
+    ("other samples", "hold other samples"),
+    ("other entries", "do not hold the same statistical entries"),
+    ("garbled", "is not a finite number"),
+])
+def test_sigma_across_the_nodes_refuses_missing_or_garbled_samples(damage, message):
+    normals = np.array([-1.0, 0.0, 1.0])
+    samples = {node: node_samples(value * 1e-12, normals) for node, value in NINE.items()}
+    weights = interpolate.quadratic_weights([0, 1, 2], [-1, 0, 1], 1.4, 0.6)
+    with pytest.raises(StageError, match=message):
+        if damage == "missing node":
+            del samples[(2, 1)]
+        elif damage == "other samples":
+            samples[(2, 1)] = samples[(2, 1)].rename(columns={2: 3})
+        elif damage == "other entries":
+            samples[(2, 1)] = samples[(2, 1)].iloc[1:]
+        else:
+            frame = pd.DataFrame({"cell": "demo", "arc": "demo__A__Y", "slew": 1e-11, "load": 5e-16,
+                                  "out_edge": "rise", "sample": [0, 1, 2], "delay": ["1e-11", "garbled", "2e-11"],
+                                  "transition": [1e-11, 1e-11, 1e-11]})
+            samples[(2, 1)] = predict.sample_table(frame, "a made-up node")
+        predict.sigma_at(samples, weights)
 
 
 # Bilinear interpolation over a table
@@ -258,3 +353,17 @@ def test_points_read_and_name():
     for text in ("dl=0.4", "dw=-0.7,dl=0.4", "dl=0.4;dw=-0.7", "dl=x,dw=1"):
         with pytest.raises(StageError, match="--at must read as"):
             interpolate.parse_point(text)
+
+
+# Bilinear index refusals, one bad axis at a time
+
+@pytest.mark.parametrize("xs, ys, table, point", [
+    ([0.1], LOADS, [[3.0, 7.0, 11.0]], (0.1, 40.0)),
+    (SLEWS, [10.0], [[2.0], [7.0], [13.0]], (1.0, 10.0)),
+    ([0.01, 1.5, 0.1], LOADS, TABLE, (0.05, 40.0)),
+    (SLEWS, [0.5, 100.0, 10.0], TABLE, (1.0, 5.0)),
+], ids=["one slew", "one load", "slews out of order", "loads out of order"])
+def test_bilinear_refuses_each_bad_axis_alone(xs, ys, table, point):
+    print(f"slews {xs}, loads {ys}")
+    with pytest.raises(StageError, match="two or more strictly increasing index values"):
+        interpolate.bilinear(xs, ys, table, *point)

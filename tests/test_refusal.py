@@ -95,7 +95,8 @@ def test_each_cell_takes_the_surface_of_its_own_nodes(tmp_path):
     comment = path.read_text().splitlines()[0]
     print(comment)
     assert list(liberty.read_library(path).cells) == [made.INV]
-    assert f"left out whole, because the DoE refused its enclosing node node_+2_+1 for it: {made.NAND}" in comment
+    assert (f"left out whole, because the DoE refused the node node_+2_+1 of the point's grid square for it: "
+            f"{made.NAND}") in comment
 
     # elsewhere both cells are written, and nand2_1's surface is the quadratic itself
     path = predict.run_stage("dl=0.5,dw=0.5", tmp_path / "both", build, mode="nldm")

@@ -5,7 +5,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from observedsigma import interpolate, models, predict, sensitivity
+from observedsigma import models, sensitivity
 from observedsigma.stage import StageError
 
 NFET, PFET = "sky130_fd_sc_hd__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
@@ -94,72 +94,6 @@ def test_moved_netlist_moves_one_device(kit):
     stranger = type(device)(**{**device.__dict__, "name": "X99"})
     with pytest.raises(StageError, match="0 device lines X99"):
         sensitivity.moved_netlist(info, stranger, 1, wrappers)
-
-
-# Ratio between nodes
-
-# corner values all differ, and so do their ratios to the linear sums
-SIGMAS = {(1, 0): 10.0, (2, 0): 20.0, (1, 1): 13.0, (2, 1): 29.0}
-LINEARS = {(1, 0): 4.0, (2, 0): 5.0, (1, 1): 2.0, (2, 1): 10.0}
-
-
-def test_ratio_between_nodes_off_the_grid_in_the_last_interval():
-    # (1.4, 0.6) weighs (1, 0) 0.24, (2, 0) 0.16, (1, 1) 0.36 and (2, 1) 0.24; the ratios are 2.5, 4, 6.5 and 2.9
-    weights = interpolate.node_weights([0, 1, 2], [-1, 0, 1], 1.4, 0.6)
-    hand = (0.24 * 2.5 + 0.16 * 4.0 + 0.36 * 6.5 + 0.24 * 2.9) * 3.3
-    value = interpolate.ratio_between_nodes(SIGMAS, LINEARS, weights, 3.3)
-    print(f"ratio between nodes at (1.4, 0.6): {value!r}, by hand {hand!r}")
-    assert value == pytest.approx(hand, rel=1e-12)
-
-
-def test_ratio_between_nodes_at_a_node_is_the_node_scaled():
-    weights = interpolate.node_weights([0, 1, 2], [-1, 0, 1], 2.0, 1.0)
-    assert interpolate.ratio_between_nodes(SIGMAS, LINEARS, weights, 10.0) == pytest.approx(29.0, rel=1e-12)
-
-
-def test_ratio_between_nodes_refuses_a_missing_or_bad_sum():
-    weights = interpolate.node_weights([0, 1, 2], [-1, 0, 1], 1.4, 0.6)
-    with pytest.raises(StageError, match=r"no linear sum at the enclosing node dl=\+2, dw=\+1"):
-        interpolate.ratio_between_nodes(SIGMAS, {k: v for k, v in LINEARS.items() if k != (2, 1)}, weights, 3.3)
-    with pytest.raises(StageError, match=r"dl=\+1, dw=\+1 is not positive"):
-        interpolate.ratio_between_nodes(SIGMAS, {**LINEARS, (1, 1): 0.0}, weights, 3.3)
-    with pytest.raises(StageError, match="at the point is not positive"):
-        interpolate.ratio_between_nodes(SIGMAS, LINEARS, weights, float("nan"))
-
-
-def statistics_frame():
-    rows = []
-    for (dl, dw), sigma in SIGMAS.items():
-        rows.append({"node": predict.node_name((dl, dw)), "dl": dl, "dw": dw, "cell": "demo", "arc": "demo__A__Y",
-                     "table": "cell_rise", "slew": 1e-11, "load": 5e-16, "sigma": sigma * 1e-12})
-    return pd.DataFrame(rows)
-
-
-def linear_series(value):
-    index = pd.MultiIndex.from_tuples([("demo", "demo__A__Y", "cell_rise", 1e-11, 5e-16)],
-                                      names=list(predict.SIGMA_KEYS))
-    return pd.Series([value], index=index)
-
-
-def test_sigma_at_by_ratio_off_the_grid():
-    weights = interpolate.node_weights([0, 1, 2], [-1, 0, 1], 1.4, 0.6)
-    linear = {levels: linear_series(value) for levels, value in LINEARS.items()} | {"point": linear_series(3.3)}
-    sigma = predict.sigma_at(statistics_frame(), weights, linear).iloc[0]
-    hand = (0.24 * 2.5 + 0.16 * 4.0 + 0.36 * 6.5 + 0.24 * 2.9) * 3.3e-12
-    assert sigma == pytest.approx(hand, rel=1e-12)
-    bilinear = predict.sigma_at(statistics_frame(), weights).iloc[0]
-    assert bilinear == pytest.approx((0.24 * 10 + 0.16 * 20 + 0.36 * 13 + 0.24 * 29) * 1e-12, rel=1e-12)
-
-
-def test_sigma_at_by_ratio_refuses_a_place_without_sums():
-    weights = interpolate.node_weights([0, 1, 2], [-1, 0, 1], 1.4, 0.6)
-    linear = {levels: linear_series(value) for levels, value in LINEARS.items()}
-    with pytest.raises(StageError, match="the point has no linear sensitivity sums"):
-        predict.sigma_at(statistics_frame(), weights, linear)
-    other = pd.Series([1.0], index=pd.MultiIndex.from_tuples([("demo", "demo__A__Y", "cell_fall", 1e-11, 5e-16)],
-                                                               names=list(predict.SIGMA_KEYS)))
-    with pytest.raises(StageError, match="node_\\+2_\\+1 has no linear sum for demo__A__Y cell_rise"):
-        predict.sigma_at(statistics_frame(), weights, linear | {(2, 1): other, "point": linear_series(3.3)})
 
 
 # Against Monte Carlo

@@ -210,42 +210,67 @@ def test_subset_cells(kit, tmp_path):
         stage.subset_cells(available, chosen, kit, "a made-up run")
 
 
-# cells that a point's enclosing nodes serve
+# cells that a point serves
 
+NINE = [f"node_{dl}_{dw}".replace("_+0", "_0").replace("_-0", "_0") for dl in ("0", "+1", "+2")
+        for dw in ("-1", "0", "+1")]
+SEVEN = [node for node in NINE if node not in ("node_+1_-1", "node_+2_-1")]
+EIGHT = [node for node in NINE if node != "node_+1_-1"]
 SERVED_FIT = {
     "cells": ["a2111oi_1", "fa_1", "xnor3_1"],
-    "nodes": ["node_0_-1", "node_0_0", "node_+1_-1", "node_+1_0"],
-    "cell_nodes": {"a2111oi_1": ["node_0_-1", "node_0_0", "node_+1_-1", "node_+1_0"],
-                   "fa_1": ["node_0_-1", "node_0_0", "node_+1_0"],
-                   "xnor3_1": ["node_0_-1", "node_0_0", "node_+1_-1", "node_+1_0"]},
+    "levels": {"dl": [0, 1, 2], "dw": [-1, 0, 1]},
+    "nodes": NINE,
+    "cell_nodes": {"a2111oi_1": NINE, "fa_1": SEVEN, "xnor3_1": NINE},
     "no_freedom": {},
-    "statistics": {"cells": {"a2111oi_1": ["node_0_-1", "node_0_0", "node_+1_-1", "node_+1_0"],
-                             "fa_1": ["node_0_-1", "node_0_0", "node_+1_0"],
-                             "xnor3_1": ["node_0_-1", "node_0_0", "node_+1_0"]},
-                   "refused": {"node_+1_-1": {"xnor3_1": "2 of 20 samples missing"}}},
+    "statistics": {"refused": {"node_+1_-1": {"xnor3_1": "2 of 20 samples missing"}}},
+    "sigma": {"forms": {
+        "a2111oi_1": {"form": "quadratic", "nodes": NINE, "reason": None},
+        "fa_1": {"form": None, "nodes": SEVEN, "reason": "it has Monte Carlo samples at 7 of the grid's 9 nodes"},
+        "xnor3_1": {"form": None, "nodes": EIGHT, "reason": "it has Monte Carlo samples at 8 of the grid's 9 nodes"},
+    }},
 }
 
 
-def test_a_cell_is_served_only_where_every_enclosing_node_holds_it():
-    enclosing = ["node_0_-1", "node_0_0", "node_+1_-1", "node_+1_0"]
-    found = stage.served_cells(SERVED_FIT, enclosing)
+def test_a_cell_is_served_only_where_its_square_and_form_hold_it():
+    found = stage.served_cells(SERVED_FIT, 0.4, -0.7)
     print(found)
     assert found["a2111oi_1"] is None
-    assert found["fa_1"] == "the DoE refused its enclosing node node_+1_-1 for it"
-    assert found["xnor3_1"].startswith("its enclosing node node_+1_-1 holds no complete Monte Carlo samples")
+    assert found["fa_1"] == "the DoE refused the node node_+1_-1 of the point's grid square for it"
+    assert found["xnor3_1"].startswith("the node node_+1_-1 of the point's grid square holds no complete Monte "
+                                       "Carlo samples of it")
     assert "2 of 20 samples missing" in found["xnor3_1"]
 
     # NLDM alone needs the DoE's nodes, not the samples
-    tables_only = stage.served_cells(SERVED_FIT, enclosing, statistics=False)
+    tables_only = stage.served_cells(SERVED_FIT, 0.4, -0.7, statistics=False)
     assert tables_only["xnor3_1"] is None and tables_only["fa_1"] is not None
 
-    # a point on the line dl = 0 takes two nodes, both of which hold fa_1
-    assert stage.served_cells(SERVED_FIT, ["node_0_-1", "node_0_0"])["fa_1"] is None
+    # in a square of accepted nodes, a cell without a form is left out with its form's reason
+    found = stage.served_cells(SERVED_FIT, 0.5, 0.5)
+    assert found["fa_1"] == "it has Monte Carlo samples at 7 of the grid's 9 nodes" and found["a2111oi_1"] is None
+    assert stage.served_cells(SERVED_FIT, 0.5, 0.5, statistics=False)["fa_1"] is None
+
+
+@pytest.mark.parametrize("point, square", [
+    ((0.0, -0.5), "node_+1_-1"),        # the first line takes the first square
+    ((1.0, 0.0), "node_+1_-1"),         # an inner line takes the square below
+    ((1.0, 0.001), None),
+    ((2.0, 1.0), None),
+])
+def test_a_point_on_a_grid_line_takes_one_square(point, square):
+    found = stage.served_cells(SERVED_FIT, *point, statistics=False)["fa_1"]
+    print(f"{point}: {found}")
+    assert (found is None) if square is None else (square in found)
+
+
+@pytest.mark.parametrize("point", [(2.01, 0.0), (-0.01, 0.0), (1.0, 1.01), (1.0, -1.2)])
+def test_a_point_outside_the_grid_is_refused(point):
+    with pytest.raises(stage.StageError, match="outside the characterised levels"):
+        stage.served_cells(SERVED_FIT, *point)
 
 
 def test_a_cell_without_a_residual_degree_of_freedom_is_never_served():
     fit = dict(SERVED_FIT, no_freedom={"a2111oi_1": "6 nodes for 6 terms"})
-    assert stage.served_cells(fit, ["node_0_0"])["a2111oi_1"] == "6 nodes for 6 terms"
+    assert stage.served_cells(fit, 0.5, 0.5)["a2111oi_1"] == "6 nodes for 6 terms"
 
 
 # left-out rows under their own key
