@@ -182,11 +182,11 @@ def bilinear_weights(point):
 
 
 TENSOR = "tensor-product quadratic of sigma through the nine nodes"
-PER_SAMPLE = "the same quadratic applied to every sample"
+PER_SAMPLE = "tensor-product quadratic applied to every sample"
 LOG_SQUARES = "least-squares quadratic in log sigma over the nine nodes"
 SEVEN = "least-squares quadratic of sigma over seven nodes (node_+1_-1 and node_+2_-1 left out)"
 BILINEAR = "bilinear sigma over the four enclosing nodes"
-POINT_SUMS = "the point's simulated sums times the bilinear ratio of sigma to them at the four nodes (reference)"
+POINT_SUMS = "point's simulated sums times the bilinear ratio of sigma to them at the four nodes (reference)"
 CANDIDATES = (TENSOR, PER_SAMPLE, LOG_SQUARES, SEVEN, BILINEAR, POINT_SUMS)
 # forms that run no simulation at the point, among which the build takes the best
 NO_SIMULATION = (TENSOR, PER_SAMPLE, LOG_SQUARES, BILINEAR)
@@ -348,6 +348,17 @@ def summary_rows(frame, points):
     return out
 
 
+def sum_at(levels, arc, table, slew, load):
+    """One linear sum of a place's sums on every entry, in ps, at the entry nearest the slew and load."""
+    sums = read_sums(sums_folder(levels, True))
+    rows = sums[(sums.index.get_level_values("arc") == arc) & (sums.index.get_level_values("table") == table)]
+    slews = np.array(sorted(set(rows.index.get_level_values("slew"))))
+    loads = np.array(sorted(set(rows.index.get_level_values("load"))))
+    slew, load = slews[nearest(slews, [slew])[0]], loads[nearest(loads, [load])[0]]
+    value = rows[(rows.index.get_level_values("slew") == slew) & (rows.index.get_level_values("load") == load)]
+    return f"{float(value.iloc[0]) * 1e12:.4f} ps at {point_tag(*levels)}"
+
+
 def run_lines():
     made = json.loads((OUT / "run.json").read_text())
     lines = [f"The runs were made at commit {made['commit']}"
@@ -407,6 +418,12 @@ def report():
     transitions = frame[frame["table"].str.endswith("_transition")]
     lines += ["", "For output transitions alone:", ""]
     lines += sigma_spread._table(header, [row for row in summary_rows(transitions, points)])
+    relative = (frame[frame["candidate"] == TENSOR].assign(share=lambda rows: rows["change_error"] / rows["truth"])
+                .groupby("point", sort=False)["share"].median() * 100)
+    lines += ["", "The median paired standard error is "
+              + ", ".join(f"{value:.3f} % of sigma at {point}" for point, value in relative.items())
+              + ". The closer a point lies to the centre node, the smaller the change that the gate asks a form to "
+                "hold, which is why every form, the point's own sums among them, misses at the point nearest it."]
     lines += ["", "Summed over the six points, log10 P of the change gate is "
               + ", ".join(f"{total[name]:.2f} for the {name}" for name in CANDIDATES) + "."]
 
@@ -428,6 +445,20 @@ def report():
     lines += sigma_spread._table(["shape", "point", "between entries", "misses against the truth", "worst share",
                                   "P", "entries off the grid", "misses against the point's shape", "worst share",
                                   "sum error"], rows)
+    middle = between[between["shape"] == f"{node_name(MIDDLE)}'s sums"]
+    on_delay = middle[middle["table"].str.startswith("cell_")]
+    lines += ["", f"Of the {int(middle['reference_misses'].sum())} entries where {node_name(MIDDLE)}'s shape misses the "
+              f"point's own over the six points, {int(on_delay['reference_misses'].sum())} lie in delay tables and "
+              f"the rest in output transitions. There the point's own sums are no steady reference either, because "
+              f"a small transition's sum moves by several times between nearby points (inv_1's fall transition at "
+              f"23 ps, 0.918 fF: {sum_at((0.7, 0.8), 'inv_1__A__Y', 'fall_transition', 23.05e-12, 0.918e-15)}, "
+              f"{sum_at((1.6, 0.3), 'inv_1__A__Y', 'fall_transition', 23.05e-12, 0.918e-15)}, "
+              f"{sum_at((0.8, -0.4), 'inv_1__A__Y', 'fall_transition', 23.05e-12, 0.918e-15)}, "
+              f"and {sum_at(MIDDLE, 'inv_1__A__Y', 'fall_transition', 23.05e-12, 0.918e-15)} ({node_name(MIDDLE)})). "
+              f"Against the paired truth at the check's between entry, {node_name(MIDDLE)}'s shape misses "
+              f"{int((middle['truth_share'] > 1).sum())} of {len(middle)} entries and node_0_0's "
+              f"{int((between[between['shape'] == 'node_0_0' + chr(39) + 's sums']['truth_share'] > 1).sum())}, "
+              f"so the shape is taken from {node_name(MIDDLE)}."]
 
     # decision
     shortfall = [point for point in points if passing[best][point] < WANTED]
