@@ -180,8 +180,11 @@ def predicted_cells(nominal, cells, values, capacitances, sigmas, left_out=None,
                                          f"{short} {arc.related_pin} to {pin.name} {arc.timing_sense} default")
             pins.append(liberty.Pin(pin.name, "output", function=pin.function, max_capacitance=pin.max_capacitance,
                                     arcs=kept))
-        # a cell with an output that has lost every arc is left out whole
-        if any(pin.direction == "output" and not pin.arcs for pin in pins):
+        # a cell with a pin that has lost every arc is left out whole, because a tool would time an
+        # input without arcs as no path at all
+        timed = {arc.related_pin for pin in pins if pin.direction == "output" for arc in pin.arcs}
+        if any(pin.direction == "output" and not pin.arcs for pin in pins) or any(
+                pin.direction == "input" and pin.name not in timed for pin in pins):
             continue
         written.append(liberty.Cell(name, cell.area, pins, dict(cell.supplies)))
     unknown = sorted(set(left_out) - found)
@@ -342,7 +345,7 @@ def library_comment(fit, dl, dw, mode, left_out, off_list, without_sigma, left_o
                f"the check: {', '.join(sorted(left_out))}" if left_out else "")
             + (f"; left out, with the default arc of their pin and sense, because they are not on the "
                f"arc list, so no gate judged their sigma: {', '.join(off_list)}" if off_list else "")
-            + (f"; left out whole, because an output lost every arc: {', '.join(left_out_cells)}"
+            + (f"; left out whole, because a pin lost every arc: {', '.join(left_out_cells)}"
                if left_out_cells else "")
             + "".join(f"; left out whole, because {reason}: {cell}" for cell, reason in unserved.items()))
 
@@ -410,7 +413,7 @@ def run_stage(point_text, out_dir="build/lvf", build_dir="build", mode="lvf", lo
         log(f"predict: left out {arc}, which missed its {' and '.join(gates)} gate: "
             + "; ".join(gates.values()))
     for name in left_out_cells:
-        log(f"predict: left out {name} whole, because an output lost every arc")
+        log(f"predict: left out {name} whole, because a pin lost every arc")
     if off_list:
         log(f"predict: left out {len(off_list)} arcs off the arc list, with their default arcs: {', '.join(off_list)}")
     if without_sigma:

@@ -215,15 +215,17 @@ def test_lvf_goes_on_listed_arcs_and_the_comment_names_the_rest(listed_build, tm
 def test_library_for_use_leaves_out_arcs_off_the_list(listed_build, tmp_path):
     build = copied(listed_build, tmp_path)
     fit.run_stage(build, log=lambda line: None)
-    pending = write_list(tmp_path / "pending", ["left-out:inv_1__A__Y:change misses 1 of 16 entries"])
+    pending = write_list(tmp_path / "pending", ["left-out:nand2_1__A__Y__B_1:change misses 1 of 16 entries"])
     path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", build, arcs_path=build / "arcs.txt", left_out_path=pending)
     comment = path.read_text().splitlines()[0]
     print(comment)
+
+    # nand2_1 loses A to Y to its row and B to Y to the list, so its pins have no arc and it goes whole
     library = liberty.read_library(path)
-    assert list(library.cells) == [made.NAND]
-    assert [(arc.related_pin, arc.when) for arc in library.cells[made.NAND].pin("Y").arcs] == [("A", "B"), ("A", "")]
+    assert list(library.cells) == [made.INV]
     assert "because they are not on the arc list, so no gate judged their sigma: nand2_1__B__Y__A_1" in comment
-    assert "because their sigma missed the check: inv_1__A__Y" in comment
+    assert "because their sigma missed the check: nand2_1__A__Y__B_1" in comment
+    assert f"left out whole, because a pin lost every arc: {made.NAND}" in comment
     summary = json.loads(path.with_suffix(".json").read_text())
     assert summary["off_list"] == ["nand2_1__B__Y__A_1"] and summary["arc_list"] == ["inv_1__A__Y",
                                                                                      "nand2_1__A__Y__B_1"]
@@ -296,8 +298,8 @@ def test_predicted_default_group_with_one_listed_state_is_written_without_sigma_
               ("A&!B", "positive_unate")]
     arcs = [side_arc(when, sense, 50e-12) for when, sense in states]
     nominal_cell = liberty.Cell(xnor, 18.77, [
-        *(liberty.Pin(pin, "input", capacitance=2e-15, rise_capacitance=2e-15, fall_capacitance=2e-15)
-          for pin in "ABC"),
+        # C alone is an input here, so that no pin is left without an arc
+        liberty.Pin("C", "input", capacitance=2e-15, rise_capacitance=2e-15, fall_capacitance=2e-15),
         liberty.Pin("X", "output", function="!(A^B^C)", max_capacitance=made.LOADS[-1],
                     arcs=tables.with_default_arcs(arcs))], dict(made.SUPPLIES))
     nominal = type("Nominal", (), {"cells": {xnor: nominal_cell}, "path": Path("made_up.lib")})()

@@ -207,6 +207,14 @@ def made_build(tmp_path_factory, header):
     return write_build(tmp_path_factory.mktemp("fit_build") / "build", header)
 
 
+@pytest.fixture(scope="module")
+def nominal_library(tmp_path_factory, header):
+    """The nominal library of the made-up cells alone, for tests of the arcs."""
+    path = tmp_path_factory.mktemp("nominal_cells") / f"observedsigma__{LIB}.lib"
+    liberty.write_library(path, f"observedsigma__{LIB}", header, nominal_cells())
+    return path
+
+
 def copy_build(made_build, tmp_path):
     build = tmp_path / "build"
     shutil.copytree(made_build, build)
@@ -689,7 +697,18 @@ def pending_list(tmp_path, rows):
     return path
 
 
-def test_predict_leaves_out_a_listed_arc_and_its_default_arc(fitted, tmp_path):
+def test_leave_out_takes_a_listed_arc_and_its_default_arc(nominal_library):
+    # every arc of nand2_1's output, then its default arcs
+    library = liberty.read_library(nominal_library)
+    arcs = library.cells[NAND].pin("Y").arcs
+    names = ["nand2_1__A__Y__B_1", "nand2_1__B__Y__A_1"]
+    kept = predict.leave_out(arcs, names, {"nand2_1__A__Y__B_1": {"sigma": "3 of its figure"}})
+    print(f"nand2_1 Y arcs kept: {[(arc.related_pin, arc.when) for arc in kept]}")
+    assert sorted((arc.related_pin, arc.when) for arc in kept) == [("B", ""), ("B", "A")]
+    assert len(arcs) == 4
+
+
+def test_predict_leaves_out_a_listed_arc_with_its_cell_when_a_pin_loses_every_arc(fitted, tmp_path):
     listed = pending_list(tmp_path, ["left-out:nand2_1__A__Y__B_1:sigma  3 of its figure at 1.5 ns, 0.5 fF\n"])
     whole = liberty.read_library(predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "whole", fitted))
     path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, left_out_path=listed)
@@ -697,20 +716,18 @@ def test_predict_leaves_out_a_listed_arc_and_its_default_arc(fitted, tmp_path):
     print(first)
     assert "left out, with the default arc of their pin and sense" in first and "nand2_1__A__Y__B_1" in first
     library = liberty.read_library(path)
-    kept = [(arc.related_pin, arc.when) for arc in library.cells[NAND].pin("Y").arcs]
-    print(f"nand2_1 Y arcs: {kept}")
-    assert sorted(kept) == [("B", ""), ("B", "A")]
-    assert len(whole.cells[NAND].pin("Y").arcs) == 4
+    assert NAND not in library.cells and len(whole.cells[NAND].pin("Y").arcs) == 4
     assert len(library.cells[INV].pin("Y").arcs) == len(whole.cells[INV].pin("Y").arcs) == 1
     summary = json.loads(path.with_suffix(".json").read_text())
-    assert list(summary["left_out"]) == ["nand2_1__A__Y__B_1"]
+    assert list(summary["left_out"]) == ["nand2_1__A__Y__B_1"] and summary["left_out_cells"] == [NAND]
 
 
 def test_predict_leaves_out_an_arc_listed_for_its_path_gate(fitted, tmp_path):
     listed = pending_list(tmp_path, ["left-out:nand2_1__A__Y__B_1:path  1.02 of its bound on a chain\n"])
     path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, left_out_path=listed)
-    kept = [(arc.related_pin, arc.when) for arc in liberty.read_library(path).cells[NAND].pin("Y").arcs]
-    assert sorted(kept) == [("B", ""), ("B", "A")]
+    summary = json.loads(path.with_suffix(".json").read_text())
+    assert summary["left_out"] == {"nand2_1__A__Y__B_1": {"path": "1.02 of its bound on a chain"}}
+    assert NAND not in liberty.read_library(path).cells
 
 
 def test_predict_nldm_keeps_a_listed_arc(fitted, tmp_path):
@@ -743,7 +760,19 @@ def test_predict_leaves_out_a_cell_whose_output_lost_every_arc(fitted, tmp_path)
     path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, left_out_path=listed)
     library = liberty.read_library(path)
     assert INV not in library.cells and NAND in library.cells
-    assert "left out whole, because an output lost every arc: sky130_fd_sc_hd__inv_1" in path.read_text()
+    assert "left out whole, because a pin lost every arc: sky130_fd_sc_hd__inv_1" in path.read_text()
+
+
+def test_predict_leaves_out_a_cell_whose_input_lost_every_arc(fitted, tmp_path):
+    # nand2_1 keeps B to Y, but A loses its only arc, so a tool would time A as no path at all
+    listed = pending_list(tmp_path, ["left-out:nand2_1__A__Y__B_1:change  2 of its bound\n"])
+    whole = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "whole", fitted)
+    assert NAND in liberty.read_library(whole).cells
+    path = predict.run_stage("dl=0.4,dw=-0.7", tmp_path / "lvf", fitted, left_out_path=listed)
+    library = liberty.read_library(path)
+    print(path.read_text().splitlines()[0])
+    assert NAND not in library.cells and INV in library.cells
+    assert "left out whole, because a pin lost every arc: sky130_fd_sc_hd__nand2_1" in path.read_text()
 
 
 def test_predict_with_every_cell_left_out_writes_nothing(fitted, tmp_path):
