@@ -13,7 +13,7 @@ test or run that holds the build to it. Every stage is built. A finding
 whose test or run is not met yet stands on ``signoff/pending`` under the
 key given in the last column, and CI prints that list on every run. The
 review of the first landing, further down, added findings 13 to 24, and
-the later reviews findings 25 to 39.
+the later reviews findings 25 to 46.
 
 Findings
 --------
@@ -674,12 +674,12 @@ refusal of nodes per cell.
      - High
      - ``predict`` never changes form by itself. ``--sums fit`` runs no
        simulation and ``--sums point`` runs the point's sums.
-     - Built. A build's form is fixed by ``doe --sums`` and
-       ``predict --sums`` must name the same one
-       (``tests/test_sums.py::test_a_build_takes_one_form``).
-       ``--sums fit`` writes its library with every simulation refused
-       (``::test_predict_from_the_fits_alone_runs_no_simulation_and_matches_hand_values``),
-       and ``--sums point`` is the form that CI runs.
+     - Built, then replaced with finding 43's design, in which
+       ``predict`` has one form and runs no simulation at all: it
+       imports neither the sums nor the runner, and
+       ``tests/test_fit.py::test_predict_writes_lvf_at_the_check_point``
+       writes the library with every simulation refused. ``--sums`` and
+       its tests are removed.
    * - 32
      - Fixed tolerances on the replaced sums are not scored against the
        change gate.
@@ -740,12 +740,12 @@ refusal of nodes per cell.
      - Medium
      - ``doe`` runs no sums for a cell without a residual degree of
        freedom, and names it.
-     - Built in ``doe --sums fit``, which runs no sums for a cell whose
-       accepted nodes leave no residual degree of freedom and names it
-       in its log and in ``doe.json``
-       (``tests/test_sums.py::test_sums_need_a_residual_degree_of_freedom``).
-       ``predict --sums fit`` refuses such a cell. The six-cell run's
-       counts are owed to the mission run.
+     - Built in ``doe --sums fit``, then removed with that form. The
+       sums now run at the middle node alone, for the cells that it
+       serves, and a cell with fewer sampled nodes than the grid's nine
+       has no sigma form (finding 43), so fa_1 costs its middle-node
+       sums but no sums at the other nodes. The six-cell run's counts
+       are owed to the mission run.
    * - 35
      - ``doe`` pays for the sums of both forms.
      - With the sums at every accepted node and on every entry at the
@@ -754,10 +754,9 @@ refusal of nodes per cell.
      - High
      - The form is fixed by ``doe`` and kept in ``doe.json``, and
        ``doe`` runs the sums only for ``--sums fit``.
-     - Built. CI runs ``doe`` in the default form, which runs no sums,
-       and took 561 s whole on eight cores (fresh clone of 99d886a).
-       The fits-alone form's sums at CI's nine nodes cost 8 x 3,528 and
-       23,776 transients in the study build (``reports/sums_forms.md``).
+     - Built, then replaced: ``doe`` now always runs the sums on every
+       entry at the middle node and nowhere else, and ``predict`` runs
+       none, so a build pays one set of sums.
    * - 36
      - The score at dw > 0 rewards a wrong sum.
      - With R taken as 1 at dl = 0.7, dw = 0.8, a surface that
@@ -784,8 +783,8 @@ refusal of nodes per cell.
        keeps the levels where no level or only one cell's is refused.
        The commands as typed on ``cells/core.txt`` log "the kit refuses
        dl = -1 for every cell, so the dl levels are 0, 1, 2". The
-       refusal of a dropped term is
-       ``tests/test_sums.py::test_a_surface_without_a_term_is_refused_naming_it``.
+       surface of the sums and its refusal of a dropped term are
+       removed with the fits-alone form.
    * - 38
      - The flipped dL fault cannot reach ``check``.
      - With every node at dl >= 0, the flipped reading of dl = 0.4 has
@@ -795,12 +794,9 @@ refusal of nodes per cell.
      - The fault is caught by the interpolation tests against hand
        values and by ``predict``'s refusal, which names every arc that
        it leaves unwritten.
-     - Built. The fault's command runs ``tests/test_interpolate.py`` and
-       ``tests/test_sums.py``, whose hand values of the fits-alone form
-       write the node weights out, and
-       ``tests/test_sums.py::test_a_refused_point_names_every_arc_left_unwritten``
-       holds the refusal in both forms at dl = 1.6, where the flipped
-       reading puts the check point.
+     - Built, then replaced by finding 45: with levels 0, 1 and 2 the
+       flipped reading of dl = 0.4 is 1.6, inside the nodes, so the fault
+       is planted again in the weights that ``predict`` calls.
    * - 39
      - The fits-alone form misses a node's own sigma.
      - Sigma written as R times the surface's L, with R formed from the
@@ -808,11 +804,11 @@ refusal of nodes per cell.
      - Medium
      - R is formed from the surface's own L at each node, and L's
        residual is reported against the change gate's bound.
-     - Built.
-       ``tests/test_sums.py::test_predict_from_the_fits_alone_at_a_node_returns_its_own_sigma``
-       holds every statistical entry at node_+1_0 to its node sigma, and
-       ``::test_residual_share_against_the_change_bound_by_hand`` the
-       residual report.
+     - Built, then removed with the fits-alone form. The polynomial
+       through the nine nodes returns a node's own sigma there
+       (``tests/test_interpolate.py::test_quadratic_weights_return_a_node_own_value``
+       and ``tests/test_fit.py::test_predicted_sigma_off_the_grid_and_at_a_node``
+       at node_+1_0).
 
 Review of the mission's own runs
 --------------------------------
@@ -887,10 +883,111 @@ The short and the 200-sample runs of the specification's commands on
        specification's check takes 200 samples, where s is near 0.05.
      - Reported in ``reports/mission_short.md``. Not changed.
 
+Review of sigma from every node and of extracted netlists
+----------------------------------------------------------
+
+At the fifth review the mission's acceptance stood with 11 change-gate
+misses on 10 arcs, and ``predict`` cost 31,000 core-s a point for the
+point's own sums. The plan took Monte Carlo to every DoE node, sigma across
+the nodes from a polynomial through them, the shape between indices from
+one node's sums, and extracted netlists as a build's netlist kind. One
+reviewer read the revision and found four faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 26 6 24 27
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 43
+     - Two rules decide which cells a point serves, and the hull rule
+       serves fa_1 where its device failed.
+     - fa_1 keeps seven nodes. The mission point dl = 0.4, dw = -0.7
+       lies inside fa_1's hull, in the square of node_+1_-1, which was
+       refused for fa_1's 0.42 um pfet_01v8_hvt, while ``check`` served
+       by the four enclosing nodes.
+     - High
+     - One serving rule per cell, written by ``fit`` and read by
+       ``predict``, ``check`` and the predicted library's cells: a point
+       serves a cell only where all four nodes of its grid square are
+       accepted for it. The least-squares form for a cell with fewer than
+       nine nodes only once the study has scored it.
+     - Built. ``stage.served_cells`` is the one rule
+       (``tests/test_stage.py::test_a_cell_is_served_only_where_its_square_and_form_hold_it``,
+       ``::test_a_point_on_a_grid_line_takes_one_square``). On a build
+       with fa_1's seven nodes,
+       ``tests/test_fit.py::test_serving_rule_just_inside_and_outside_a_square_with_a_refused_node``
+       holds the rule just inside and outside the squares of
+       node_+1_-1, and
+       ``::test_predict_and_check_leave_the_seven_node_cell_out_with_the_same_reason``
+       has ``predict`` and ``check`` leave the cell out at dl = 0.4,
+       dw = -0.7 with the same reason. ``reports/node_forms.md`` scores
+       the least-squares quadratic over seven nodes at the two study
+       points that it serves (P 0.113 and 0.301), short of 95 %, so a
+       cell with fewer than nine sampled nodes has no sigma form and is
+       left out of every LVF library by name. fa_1 stands on
+       ``signoff/pending`` for it (``fit:seven-node-form``).
+   * - 44
+     - Extracted netlists cannot reach the stages, and their area shift
+       is compared with itself.
+     - ``signoff extract`` writes device lines with ``ad``, ``pd``,
+       ``as`` and ``ps`` and adds wiring lines, which the cell reader
+       takes for devices. Scaling a whole perimeter with width and
+       comparing with a drawn device scaled by the same rule cannot fail.
+     - High
+     - Read device parameters by name and carry every other line through
+       the shift, the sums and the decks. Areas follow the width ratio and
+       only the width-running part of a perimeter, held against hand
+       geometry of one extracted device.
+     - Not built. It belongs to the extracted netlist kind, which stands
+       on ``signoff/pending`` (``mission:extracted-netlists``) with its
+       planted fault (``mission:extracted-fault``).
+   * - 45
+     - The planted faults no longer fail as the table says.
+     - The flipped dL patch turns dl = 0.4 into 1.6 on levels 0, 1 and 2,
+       inside the nodes, so ``predict`` does not refuse, and the fault's
+       command runs the sums tests whose forms go. A plain-netlist fault
+       on inv_1 or nand2_1 would pass signoff's 5 %.
+     - Medium
+     - Plant the flip in the weights that ``predict`` calls, caught by
+       hand weights and by ``check``'s change gate. Plant the netlist
+       fault on xnor3_1.
+     - Built for the flip. ``tests/faults/flipped_dl_axis.patch`` flips
+       dl inside ``interpolate.quadratic_weights``. In
+       ``signoff/observedsigma.toml`` it must fail
+       ``tests/test_interpolate.py::test_quadratic_weights_at_the_check_point``
+       (0.48, 0.64 and -0.12 over dl = 0, 1, 2, flipped to -0.12, 0.64 and
+       0.48), and in ``signoff/predicted.toml``
+       (``flipped_dl_axis_change``) ``check``'s change gate on the copied
+       runs. The netlist fault waits for the extracted kind
+       (``mission:extracted-fault``).
+   * - 46
+     - Half of the served area was never scored, and the shape is carried
+       from an edge node.
+     - With dl levels 0, 1 and 2, points up to dl = 2 are served, but
+       every study point lay at dl < 1, and node_0_0 now sits at the edge
+       of dl.
+     - Medium
+     - Take the shape sums at the middle node and score the forms at two
+       more fixed points with 1 < dl < 2.
+     - Built and run. ``doe`` runs the sums on every entry at node_+1_0
+       alone (``tests/test_doe.py::test_nodes_run_then_reuse_and_never_mix``).
+       ``reports/node_forms.md`` adds dl = 1.3, dw = -0.6 and dl = 1.6,
+       dw = 0.3 to the four earlier points. Against the paired truth at
+       the check's between entry, node_+1_0's shape misses 1 of 168
+       entries over the six points and node_0_0's 2. Against the point's
+       own sums on every other entry, node_+1_0's shape misses 65 of
+       14,208, every one an output transition, where the point's own sums
+       are themselves unsteady between nearby points.
+
 Findings of the fit, predict and check work
 -------------------------------------------
 
-Building the later stages turned up three more faults of the design as it
+Building the later stages turned up four more faults of the design as it
 was written. Each was measured and is held by a test or a report.
 
 HSPICE mode and the shifted wrappers
@@ -933,7 +1030,22 @@ the arc missed, and the arc's other gates still judge it
 (``tests/test_check.py::test_left_out_arc_is_still_judged_by_its_other_gates``,
 ``::test_left_out_arc_that_passes_fails_the_run``). ``predict --leave-out``
 drops the arc and the default arc of its pin and sense
-(``tests/test_fit.py::test_predict_leaves_out_a_listed_arc_and_its_default_arc``).
+(``tests/test_fit.py::test_leave_out_takes_a_listed_arc_and_its_default_arc``).
+
+An input without arcs in the library for use
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Once inv_1 passed every gate with sigma from all nine nodes, the library
+for use at the check point reached abc with inv_1, nand2_1 and an
+xnor3_1 whose input A had no timing arc: A to X with B = 1, C = 0 was
+left out by its change row, and the other three A to X arcs are off CI's
+arc list. abc stopped on an assertion (``Delay > 0`` in
+``Abc_SclProduceGenlibStr``), and a timer would see A as no path at all.
+A cell is now left out of a library whole when an input pin, like an
+output pin, has lost every arc
+(``tests/test_fit.py::test_predict_leaves_out_a_cell_whose_input_lost_every_arc``),
+so the library for use holds inv_1 and nand2_1, which abc refuses as two
+cell classes (``mission:for-use-library``).
 
 The change of sigma between nodes
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -964,6 +1076,14 @@ pass probability that the study asks for, and the ratio, which scored
 highest, is built in ``predict``. At the check point, which took no part
 in the choice, the change gate now misses 4 of 540 entries, all
 transitions, where bilinear sigma missed 21 (``mission:change-gate``).
+
+With Monte Carlo at all nine nodes, the study of ``reports/node_forms.md``
+scored six forms at six points fixed before its runs and chose the
+tensor-product quadratic through the nine nodes applied to every sample,
+which runs no simulation at the point. It replaces the ratio. No form
+reaches the 95 % pass probability at any of the six points, and at the
+check point the built form misses 1 of 252 change entries
+(``mission:change-gate``, finding 43).
 
 Zero shift
 ----------
