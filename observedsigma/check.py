@@ -305,13 +305,9 @@ def run_stage(point_text, count=200, seed=CHECK_SEED, lib_path=None, build_dir="
                          f"{node_seeds.stop - 1}, so the check's samples would not be independent of the fit")
 
     # a cell that the point does not serve is not in the library, and is named
-    unserved = {cell: reason for cell, reason in stage.served_cells(fit, dl, dw).items() if reason}
+    cells, unserved = stage.point_cells(fit, dl, dw)
     for cell, reason in unserved.items():
         log(f"check: {cell} is not checked at {tag}, because {reason}")
-    cells = [cell for cell in fit["cells"] if cell not in unserved]
-    if not cells:
-        raise StageError(f"no cell is served at {tag}: "
-                         + "; ".join(f"{cell}: {reason}" for cell, reason in unserved.items()))
     form_nodes = sorted({node_levels(node) for cell in cells for node in fit["sigma"]["forms"][cell]["nodes"]})
 
     # the prediction at the point

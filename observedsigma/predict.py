@@ -242,14 +242,9 @@ def stat_part(slews, loads, table, stat_slews, stat_loads, what):
 
 def served(fit, surface, dl, dw, mode, log):
     """The cells that the point serves, and {cell: reason} of the others, each named with its arcs."""
-    serving = stage.served_cells(fit, dl, dw, mode == "lvf")
-    unserved = {cell: reason for cell, reason in serving.items() if reason}
+    cells, unserved = stage.point_cells(fit, dl, dw, mode == "lvf")
     for cell, reason in unserved.items():
         log(f"predict: {cell} is left out with its arcs {', '.join(fit_arcs(surface, cell))}, because {reason}")
-    cells = [cell for cell in fit["cells"] if cell not in unserved]
-    if not cells:
-        raise StageError(f"no cell is served at dl={dl:g}, dw={dw:g}: "
-                         + "; ".join(f"{cell}: {reason}" for cell, reason in unserved.items()))
     return cells, unserved
 
 

@@ -313,3 +313,14 @@ def served_cells(fit, dl, dw, statistics=True):
             continue
         found[cell] = form["reason"] if form["form"] is None else None
     return found
+
+
+def point_cells(fit, dl, dw, statistics=True):
+    """The fit's cells that a point serves, in order, and {cell: reason} of the others, refusing a
+    point that serves no cell."""
+    unserved = {cell: reason for cell, reason in served_cells(fit, dl, dw, statistics).items() if reason}
+    cells = [cell for cell in fit["cells"] if cell not in unserved]
+    if not cells:
+        raise StageError(f"no cell is served at dl={dl:g}, dw={dw:g}: "
+                         + "; ".join(f"{cell}: {reason}" for cell, reason in unserved.items()))
+    return cells, unserved

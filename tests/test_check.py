@@ -227,7 +227,7 @@ def test_check_refuses_a_point_that_serves_no_cell(fitted_build, tmp_path):
     shutil.copytree(fitted_build, build)
     shutil.rmtree(build / "mc" / "node_+2_+1")
     fit.run_stage(build, log=lambda line: None)
-    with pytest.raises(StageError, match=r"no cell is served at dl\+0.5_dw\+0.5: .*8 of the grid's 9 nodes"):
+    with pytest.raises(StageError, match=r"no cell is served at dl=0.5, dw=0.5: .*8 of the grid's 9 nodes"):
         check.run_stage("dl=0.5,dw=0.5", 200, check.CHECK_SEED, build_dir=build, report_dir=tmp_path / "reports")
 
 

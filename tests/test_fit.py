@@ -215,6 +215,16 @@ def nominal_library(tmp_path_factory, header):
     return path
 
 
+def refuse_node(build, node):
+    """The DoE refuses the node for every cell, so no Monte Carlo runs there."""
+    summary_path = build / "doe" / "doe.json"
+    summary = json.loads(summary_path.read_text())
+    summary["nodes"].remove(node)
+    summary["refused"] = {node: ["a made-up reason"]}
+    summary_path.write_text(json.dumps(summary))
+    shutil.rmtree(build / "mc" / node)
+
+
 def copy_build(made_build, tmp_path):
     build = tmp_path / "build"
     shutil.copytree(made_build, build)
@@ -253,12 +263,7 @@ def test_fit_gathers_node_statistics(fitted):
 
 def test_refused_node_is_named_and_left_out(made_build, tmp_path):
     build = copy_build(made_build, tmp_path)
-    summary_path = build / "doe" / "doe.json"
-    summary = json.loads(summary_path.read_text())
-    summary["nodes"].remove("node_+2_+1")
-    summary["refused"] = {"node_+2_+1": ["a made-up reason"]}
-    summary_path.write_text(json.dumps(summary))
-    shutil.rmtree(build / "mc" / "node_+2_+1")
+    refuse_node(build, "node_+2_+1")
     lines = []
     result = fit.run_stage(build, log=lines.append)
     print("\n".join(lines))
@@ -678,12 +683,7 @@ def test_predict_refuses_a_changed_nominal_library(made_build, tmp_path):
 
 def test_predict_refuses_a_point_beside_a_refused_node(made_build, tmp_path):
     build = copy_build(made_build, tmp_path)
-    summary_path = build / "doe" / "doe.json"
-    summary = json.loads(summary_path.read_text())
-    summary["nodes"].remove("node_+2_+1")
-    summary["refused"] = {"node_+2_+1": ["a made-up reason"]}
-    summary_path.write_text(json.dumps(summary))
-    shutil.rmtree(build / "mc" / "node_+2_+1")
+    refuse_node(build, "node_+2_+1")
     fit.run_stage(build)
     with pytest.raises(StageError, match=r"node_\+2_\+1 is not a characterised node"):
         predict.run_stage("dl=1.5,dw=0.5", tmp_path / "nldm", build, mode="nldm")
