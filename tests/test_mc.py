@@ -462,3 +462,22 @@ def test_the_check_s_sample_set_runs_a_late_edge_again_and_fails_on_any_other(mo
     fake_runs(monkeypatch, ["cell_a__sample1"])
     with pytest.raises(runner.RunError, match="1 of 5 runs failed:\ncell_a__sample1: ngspice exited 1"):
         sampling.run_samples(made_windowed(["cell_a"], 4), tmp_path, 11)
+
+
+# A node that serves no cell
+
+def test_a_node_refused_for_every_cell_is_skipped_by_name(tmp_path):
+    (tmp_path / "doe").mkdir()
+    (tmp_path / "doe" / "doe.json").write_text(json.dumps({
+        "nodes": ["node_0_0", "node_+1_0"], "refused": {"node_+1_-1": ["a made-up current that moves the wrong way"]},
+        "dl_step": 0.1, "dw_step": 0.1, "cells": [INV]}))
+    messages = []
+    assert mc.run_stage("dl=+1,dw=-1", build_dir=tmp_path, log=messages.append) is None
+    print("\n".join(messages))
+    assert messages == ["mc: node_+1_-1 serves no cell, because the DoE refused it for every cell (a made-up current "
+                        "that moves the wrong way), so it is skipped"]
+    assert not (tmp_path / "mc").exists()
+
+    # a node that the grid does not hold is still refused
+    with pytest.raises(StageError, match=r"node_\+2_0 is not a characterised node"):
+        mc.run_stage("dl=+2,dw=0", build_dir=tmp_path, log=messages.append)
