@@ -547,7 +547,13 @@ by the six-cell run.
        runs on the other six cores at the same time) it took 2,033 s,
        measured, not computed. Both lie inside the specification's
        60 minutes and the 50 that CI is sized to, so ``mission:budget``
-       has left ``signoff/pending``.
+       has left ``signoff/pending``. With Monte Carlo at all nine nodes
+       and no simulation in ``predict`` (finding 43), ``.ci/run`` took
+       1,505 s and about 10,200 core-s on eight cores (fresh clone of
+       aa4f2e8): the DoE 1,457 core-s with the middle node's sums, the
+       nine nodes 575 to 746 core-s each, the check 1,495 core-s. The
+       same steps cost about 1.8 times their core-s of 99d886a on this
+       machine (the nominal stage 510 against 291 core-s).
    * - 27
      - Refusing a node for one cell stops every cell.
      - ``fit`` requires every node to hold the same cells, so
