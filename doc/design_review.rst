@@ -696,14 +696,17 @@ refusal of nodes per cell.
      - Score the surface and the carried shape by the study's pass
        probability, at the three study points and at dl = 0.7,
        dw = 0.8.
-     - Run. ``reports/sums_forms.md`` scores the fits-alone form against
-       the point form at the three study points and at dl = 0.7,
+     - Run. ``reports/sums_forms.md`` (at commit 114ac2d, removed with
+       the form and summed up in ``reports/node_forms.md``) scores the
+       fits-alone form against the point form at the three study points
+       and at dl = 0.7,
        dw = 0.8, by the change gate's bound and noise with z for CI's
        M = 812, and gives each form's own misses against 200 paired
        samples at every scored point. The fits-alone form passes the
        point form's gate with probability 10^-421, 0.003, 8e-23 and 0.618
-       at the four points, so ``--sums point`` stays the default and
-       ``mission:sums-fit`` stands on ``signoff/pending``. Against the
+       at the four points, so ``--sums point`` stayed the default and
+       ``mission:sums-fit`` stood on ``signoff/pending`` until both forms
+       were replaced (finding 43). Against the
        truth it misses the change gate at 20, 0, 1 and 0 of 252 entries,
        and the point form at 5, 1, 1 and 0. Near the centre node
        (dl = 0.2, dw = -0.2) the paired standard error is a few
@@ -771,7 +774,8 @@ refusal of nodes per cell.
      - Score the fits-alone form against the point form by the
        difference of their sigmas at every entry of the four scored
        points, with the change gate's bound and noise.
-     - Run in ``reports/sums_forms.md``, with Monte Carlo at the six
+     - Run in ``reports/sums_forms.md`` (at commit 114ac2d), with Monte
+       Carlo at the six
        nodes of dl levels 0 and 1 so that dl = 0.7, dw = 0.8 has its own
        enclosing nodes and R, and 200 paired samples there.
    * - 37
