@@ -112,7 +112,7 @@ def main(argv=None):
 
     text = f"""# Fit and prediction of the CI sample
 
-Made at commit {commit} from a build made by CI's own commands: `observedsigma fit`, then `observedsigma predict --at dl=0.4,dw=-0.7 --out build/lvf/every_arc` (every arc, as the check judges it; the library for use leaves out the arcs that `signoff/pending` lists) and `observedsigma predict --at dl=1,dw=1 --tables nldm --out build/lvf`, after the DoE (`doe --dl 10% --dw 10% --grid 3x3 --dl-levels 0,1,2 --cells cells/ci.txt --arcs cells/ci_arcs.txt`) and Monte Carlo at {len((fit.get('statistics') or {{}}).get('nodes', []))} nodes ({', '.join((fit.get('statistics') or {{}}).get('nodes', []))}; `mc --samples 200 --seed 11 --stat-grid 3x3 --arcs cells/ci_arcs.txt`). Written by `python reports/predict_ci.py`.
+Written at commit {commit} from a build made by CI's own commands: `observedsigma fit`, then `observedsigma predict --at dl=0.4,dw=-0.7 --out build/lvf/every_arc` (every arc, as the check judges it; the library for use leaves out the arcs that `signoff/pending` lists) and `observedsigma predict --at dl=1,dw=1 --tables nldm --out build/lvf`, after the DoE (`doe --dl 10% --dw 10% --grid 3x3 --dl-levels 0,1,2 --cells cells/ci.txt --arcs cells/ci_arcs.txt`) and Monte Carlo at {len((fit.get('statistics') or {{}}).get('nodes', []))} nodes ({', '.join((fit.get('statistics') or {{}}).get('nodes', []))}; `mc --samples 200 --seed 11 --stat-grid 3x3 --arcs cells/ci_arcs.txt`). Written by `python reports/predict_ci.py`.
 
 ## Response surface
 
@@ -160,7 +160,7 @@ The cell group of {SAMPLE_CELL} in `{lvf_path.name}`, as written: `reports/lvf_s
 """
     (out / "predict_ci.md").write_text(text)
     sample = (f"/* The {SAMPLE_CELL} cell group of {lvf_path.name}, written by observedsigma predict "
-              f"--at dl=0.4,dw=-0.7 at commit {commit} on a build of CI's sample made by CI's commands, and cut out by reports/predict_ci.py. It is the prediction with every arc, which the check judges */\n"
+              f"--at dl=0.4,dw=-0.7 in a build of CI's sample made by CI's commands, and cut out by reports/predict_ci.py at commit {commit}. It is the prediction with every arc, which the check judges */\n"
               + liberty.cell_group_text(lvf_path, SAMPLE_CELL) + "\n")
     (out / "lvf_sample_inv_1.lib").write_text(sample)
     print(f"wrote {out / 'predict_ci.md'} and {out / 'lvf_sample_inv_1.lib'}")
