@@ -1,8 +1,8 @@
 # Check at dl+0.4_dw-0.7
 
-Made at commit 85710fb by `observedsigma check --at dl=0.4,dw=-0.7 --samples 200 --seed 1000001 --leave-out signoff/pending` on the library `observedsigma__tt_025C_1v80__dl+0.4_dw-0.7.lib`, for xnor3_1, inv_1, nand2_1, with 55602 transients run by this command (861.9 core-s; runs found finished in `build/check` are reused and count zero). The point lies between the nodes node_0_-1 (weight 0.42), node_0_0 (weight 0.18), node_+1_-1 (weight 0.28), node_+1_0 (weight 0.12), which the fit used, and the check's own runs are new.
+Made at commit aa4f2e8 by `observedsigma check --at dl=0.4,dw=-0.7 --samples 200 --seed 1000001 --leave-out signoff/pending` on the library `observedsigma__tt_025C_1v80__dl+0.4_dw-0.7.lib`, for xnor3_1, inv_1, nand2_1, with 55602 transients run by this command (1482.6 core-s; runs found finished in `build/check` are reused and count zero). The prediction takes sigma at the point from the nodes node_0_-1 (weight 0.286), node_0_0 (weight 0.245), node_0_+1 (weight -0.050), node_+1_-1 (weight 0.381), node_+1_0 (weight 0.326), node_+1_+1 (weight -0.067), node_+2_-1 (weight -0.071), node_+2_0 (weight -0.061), node_+2_+1 (weight 0.013), which the fit used, and the check's own runs are new.
 
-The sigma gate judged 7 arcs and left out 0; the mean gate judged 7 arcs and left out 0; the change gate judged 3 arcs and left out 4. Among the judged arcs, every entry lies within its bound.
+The sigma gate judged 7 arcs and left out 0; the mean gate judged 7 arcs and left out 0; the change gate judged 6 arcs and left out 1. Among the judged arcs, every entry lies within its bound.
 
 ## Delay, transition and capacitance against direct runs
 
@@ -52,13 +52,13 @@ For each class (cell, table kind and output edge) the table gives m, z, s at the
 | xnor3_1 | transition | fall | 40 | 4.007 | 0.0678 | 38.4 % | 0 | 0 |
 | xnor3_1 | transition | rise | 40 | 4.007 | 0.0559 | 31.7 % | 0 | 0 |
 
-The worst sigma entry is xnor3_1__B__X__A_0_C_1 rise_transition at 1500 ps, 0.5 fF: predicted 1.088 ps against 1.319 ps, 0.58 of its figure. The worst mean entry is xnor3_1__A__X__B_1_C_0 fall_transition at 1500 ps, 0.5 fF: 72.72 ps against 75.76 ps, 0.53 of its bound.
+The worst sigma entry is xnor3_1__A__X__B_1_C_0 fall_transition at 282.311 ps, 3.38 fF: predicted 1.763 ps against 1.367 ps, 0.92 of its figure. The worst mean entry is xnor3_1__A__X__B_1_C_0 fall_transition at 1500 ps, 0.5 fF: 72.72 ps against 75.76 ps, 0.53 of its bound.
 
 ![predicted against direct sigma](check_dl+0.4_dw-0.7_sigma.png)
 
 ## Change of sigma from the centre node
 
-A second run at the point uses the nodes' seeds, so sample k draws the same standard normals at every node and at the point. The predicted change from the centre node must match the measured paired change within z times the standard error of the paired difference sigma(point) - sigma(centre), which comes from each sample's share in both sigmas. The worst entry is nand2_1__A__Y__B_1 rise_transition at 1500 ps, 6.3 fF: predicted -0.269 ps against -0.303 ps measured, 0.44 of its bound of 0.079 ps. Across the 108 gated entries the median paired standard error is 0.54 % of sigma and the median measured change is 12.45 % of the centre node's sigma.
+A second run at the point uses the nodes' seeds, so sample k draws the same standard normals at every node and at the point. The predicted change from the centre node must match the measured paired change within z times the standard error of the paired difference sigma(point) - sigma(centre), which comes from each sample's share in both sigmas. The worst entry is inv_1__A__Y fall_transition at 282.311 ps, 0.5 fF: predicted +0.051 ps against +0.058 ps measured, 0.61 of its bound of 0.012 ps. Across the 216 gated entries the median paired standard error is 0.54 % of sigma and the median measured change is 11.98 % of the centre node's sigma.
 
 ## Left out
 
@@ -66,10 +66,7 @@ These arcs are left out of the written library with the default arc of their pin
 
 | arc | gate | entries | misses | worst share of bound |
 |---|---|---|---|---|
-| inv_1__A__Y | change | 36 | 1 | 1.79 |
-| xnor3_1__A__X__B_1_C_0 | change | 36 | 1 | 1.30 |
-| xnor3_1__B__X__A_0_C_1 | change | 36 | 1 | 1.10 |
-| xnor3_1__B__X__A_1_C_0 | change | 36 | 1 | 4.49 |
+| xnor3_1__A__X__B_1_C_0 | change | 36 | 1 | 1.07 |
 
 ## Fixed-sigma error
 
@@ -77,7 +74,12 @@ The error made where the centre node's sigma is used at every node, as a share o
 
 | node | entries | median % | largest % | largest at |
 |---|---|---|---|---|
+| node_+1_+1 | 252 | 14.87 | 82.40 | xnor3_1__B__X__A_0_C_1 rise_transition |
 | node_+1_-1 | 252 | 14.92 | 46.82 | inv_1__A__Y fall_transition |
 | node_+1_0 | 252 | 6.84 | 57.58 | nand2_1__A__Y__B_1 rise_transition |
+| node_+2_+1 | 252 | 18.85 | 175.80 | xnor3_1__B__X__A_0_C_1 rise_transition |
+| node_+2_-1 | 252 | 10.87 | 90.91 | xnor3_1__B__X__A_0_C_1 rise_transition |
+| node_+2_0 | 252 | 11.00 | 125.51 | xnor3_1__B__X__A_0_C_1 rise_transition |
+| node_0_+1 | 252 | 14.55 | 54.09 | inv_1__A__Y fall_transition |
 | node_0_-1 | 252 | 13.30 | 35.90 | inv_1__A__Y fall_transition |
 | node_0_0 | 252 | 0.00 | 0.00 | xnor3_1__A__X__B_1_C_0 cell_fall |
