@@ -553,7 +553,10 @@ by the six-cell run.
        aa4f2e8): the DoE 1,457 core-s with the middle node's sums, the
        nine nodes 575 to 746 core-s each, the check 1,495 core-s. The
        same steps cost about 1.8 times their core-s of 99d886a on this
-       machine (the nominal stage 510 against 291 core-s).
+       machine (the nominal stage 510 against 291 core-s). On two cores
+       (fresh clone of 2d0f900) it passed in 4,693 s, past the
+       specification's 60 minutes, and stands on ``signoff/pending``
+       (``ci:two-core-time``).
    * - 27
      - Refusing a node for one cell stops every cell.
      - ``fit`` requires every node to hold the same cells, so

@@ -289,7 +289,7 @@ The statistical stages can run on a list of arcs instead of every arc of their c
 
 `check` runs its independent and paired Monte Carlo on the listed arcs only, so the list sets its entry count M (and so z), its class figures and its paired reads. Its direct runs without mismatch still cover every arc. The default chain of `python -m observedsigma.paths LIB --sigma` enters each cell at the first arc that carries sigma tables (see The predict stage), so on a library with a list it uses listed arcs.
 
-CI's list is `cells/ci_arcs.txt`, which holds seven arcs: inv_1 A to Y, both arcs of nand2_1, and four arcs of xnor3_1 (C to X with A = 0, B = 0, A to X with B = 1, C = 0, B to X with A = 0, C = 1, and B to X with A = 1, C = 0). Every step of CI's statistical chain (`doe`, `mc` at the nine nodes, `predict` and `check`) takes it. The list is there for CI's time, which must stay within the specification's 60 minutes and is sized to 50 minutes on eight cores (*observedsigma architecture*, section "CI and budgets"). With it and Monte Carlo at all nine nodes, `.ci/run` took 1,505 s and about 10,200 core-s on eight cores (fresh clone of aa4f2e8, empty HOME), and it prints the time and core-seconds of every step. The DoE took 1,457 core-s, 1,026 of them the middle node's sums on every entry (23,776 transients), each Monte Carlo node 575 to 746 core-s (25,326 transients, 5,742 core-s for the nine), `predict` 6 core-s and the check 1,495 core-s. The other eight arcs of xnor3_1 passed every statistical gate in the last CI that ran them (4aea0a5 with 57df119, with the earlier form), and the mission's run of its six cells judges them again.
+CI's list is `cells/ci_arcs.txt`, which holds seven arcs: inv_1 A to Y, both arcs of nand2_1, and four arcs of xnor3_1 (C to X with A = 0, B = 0, A to X with B = 1, C = 0, B to X with A = 0, C = 1, and B to X with A = 1, C = 0). Every step of CI's statistical chain (`doe`, `mc` at the nine nodes, `predict` and `check`) takes it. The list is there for CI's time, which must stay within the specification's 60 minutes and is sized to 50 minutes on eight cores (*observedsigma architecture*, section "CI and budgets"). With it and Monte Carlo at all nine nodes, `.ci/run` took 1,505 s and about 10,200 core-s on eight cores (fresh clone of aa4f2e8, empty HOME), and it prints the time and core-seconds of every step. The DoE took 1,457 core-s, 1,026 of them the middle node's sums on every entry (23,776 transients), each Monte Carlo node 575 to 746 core-s (25,326 transients, 5,742 core-s for the nine), `predict` 6 core-s and the check 1,495 core-s. On two cores (`taskset -c 0,1`, fresh clone of 2d0f900) it passed in 4,693 s, past the specification's 60 minutes, so that time stands on `signoff/pending` (`ci:two-core-time`). The other eight arcs of xnor3_1 passed every statistical gate in the last CI that ran them (4aea0a5 with 57df119, with the earlier form), and the mission's run of its six cells judges them again.
 
 ## Long runs
 
