@@ -23,7 +23,7 @@ import sigma_spread  # noqa: E402
 import sigma_truth  # noqa: E402
 
 from observedsigma import check, sampling, sensitivity, stage, stats  # noqa: E402
-from observedsigma.interpolate import node_name, point_tag, sensitivity_spread  # noqa: E402
+from observedsigma.interpolate import node_name, point_tag, quadratic_weights, sensitivity_spread  # noqa: E402
 
 BUILD = sigma_truth.BUILD
 WORKERS = int(os.environ.get("WORKERS", os.cpu_count() or 2))
@@ -141,25 +141,11 @@ def run():
               "the sums on the statistical grid at the other nodes")
 
 
-
 # Candidates across nodes
 
-def lagrange(levels, value):
-    """Weights of the interpolating polynomial through every level of one axis."""
-    weights = []
-    for k, level in enumerate(levels):
-        weight = 1.0
-        for m, other in enumerate(levels):
-            if m != k:
-                weight *= (value - other) / (level - other)
-        weights.append(weight)
-    return weights
-
-
 def tensor_weights(point):
-    """{node: weight} of the tensor-product quadratic through the nine nodes."""
-    dl_weights, dw_weights = lagrange(DL_LEVELS, point[0]), lagrange(DW_LEVELS, point[1])
-    return {(dl, dw): a * b for dl, a in zip(DL_LEVELS, dl_weights) for dw, b in zip(DW_LEVELS, dw_weights)}
+    """{node: weight} of the tensor-product quadratic through the nine nodes, as predict takes it."""
+    return quadratic_weights(DL_LEVELS, DW_LEVELS, *point)
 
 
 def least_squares_weights(nodes, point):
