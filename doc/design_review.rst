@@ -976,8 +976,10 @@ reviewer read the revision and found four faults.
        (0.48, 0.64 and -0.12 over dl = 0, 1, 2, flipped to -0.12, 0.64 and
        0.48), and in ``signoff/predicted.toml``
        (``flipped_dl_axis_change``) ``check``'s change gate on the copied
-       runs. The netlist fault waits for the extracted kind
-       (``mission:extracted-fault``).
+       runs. In signoff's fault runs of CI's fresh clone of aa4f2e8 the
+       first printed the failing test and the second 202 change misses
+       (and 6 sigma misses) with no transient run again. The netlist
+       fault waits for the extracted kind (``mission:extracted-fault``).
    * - 46
      - Half of the served area was never scored, and the shape is carried
        from an edge node.
