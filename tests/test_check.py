@@ -221,7 +221,6 @@ def test_check_refuses_before_running(fitted_build, point, seed, message):
 
 
 def test_check_refuses_a_point_that_serves_no_cell(fitted_build, tmp_path):
-    import shutil
     from observedsigma import fit
     build = tmp_path / "build"
     shutil.copytree(fitted_build, build)
@@ -232,8 +231,6 @@ def test_check_refuses_a_point_that_serves_no_cell(fitted_build, tmp_path):
 
 
 def test_check_refuses_a_fit_of_the_earlier_design(fitted_build, tmp_path):
-    import json
-    import shutil
     build = tmp_path / "build"
     shutil.copytree(fitted_build, build)
     path = build / "fit" / "fit.json"
